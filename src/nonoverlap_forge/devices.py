@@ -1,0 +1,321 @@
+# ----------------------------------------------------------------------------
+# devices.py : MOS rows, taps and contacts drawn by the library
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import enum
+from dataclasses import dataclass
+
+from .geometry import Box, Cell, GeometryError
+from .netlist import Device
+from .pdk import Pdk
+
+
+class Polarity(enum.Enum):
+    N = "n"
+    P = "p"
+
+    @property
+    def implant(self) -> str:
+        return "nsdm" if self is Polarity.N else "psdm"
+
+    @property
+    def tap_implant(self) -> str:
+        return "psdm" if self is Polarity.N else "nsdm"
+
+
+def snap(value: int, grid: int) -> int:
+    """Round down to the grid, towards minus infinity."""
+    return (value // grid) * grid
+
+
+@dataclass
+class Pen:
+    """Draws into a cell, optionally turned 180 degrees about the origin."""
+
+    cell: Cell
+    turned: bool = False
+
+    @property
+    def pdk(self) -> Pdk:
+        return self.cell.pdk
+
+    def place(self, box: Box) -> Box:
+        return box.rotated() if self.turned else box
+
+    def rect(self, layer: str, box: Box) -> Box:
+        return self.cell.rect(layer, self.place(box))
+
+    def pin(self, net: str, layer: str, box: Box) -> None:
+        self.cell.pin(net, layer, self.place(box))
+
+
+# ============================================================================
+# Contacts and vias
+# ============================================================================
+
+def mcon(pen: Pen, x: int, y: int, met1_wide: bool = True) -> Box:
+    """mcon at (x, y) with its met1 pad; the li underneath is the caller's."""
+    pdk = pen.pdk
+    size = pdk.nm("mcon.size")
+    cut = Box.centred(x, y, size, size)
+    pen.rect("mcon", cut)
+    side = pdk.nm("met1.mcon.one")
+    pad = cut.grow(side, pdk.nm("met1.mcon"))
+    if met1_wide:
+        # the pad alone must meet the met1 area rule
+        need = -(-pdk.nm("met1.area") // pad.height)
+        extra = max(0, need - pad.width)
+        half = -(-extra // (2 * pdk.grid_nm)) * pdk.grid_nm
+        pad = pad.grow(half, 0)
+    return pen.rect("met1", pad)
+
+
+def via1(pen: Pen, x: int, y: int, met1_along_x: bool = True,
+         met2_along_x: bool = True) -> Box:
+    """via at (x, y) with met1 and met2 pads, each with its long enclosure
+    along the wire that it joins."""
+    pdk = pen.pdk
+    size = pdk.nm("via.size")
+    cut = Box.centred(x, y, size, size)
+    pen.rect("via", cut)
+    one, all_sides = pdk.nm("met1.via.one"), pdk.nm("met1.via")
+    pen.rect("met1", cut.grow(one, all_sides) if met1_along_x else cut.grow(all_sides, one))
+    one, all_sides = pdk.nm("met2.via.one"), pdk.nm("met2.via")
+    return pen.rect("met2", cut.grow(one, all_sides) if met2_along_x
+                    else cut.grow(all_sides, one))
+
+
+def fill_line(start: int, stop: int, size: int, space: int, grid: int) -> list[int]:
+    """Centres of as many cuts as fit between start and stop, centred as a group."""
+    count = (stop - start + space) // (size + space)
+    if count < 1:
+        raise GeometryError(f"no room for a {size} nm cut between {start} and {stop}")
+    used = count * size + (count - 1) * space
+    first = start + snap((stop - start - used) // 2, grid) + size // 2
+    return [first + index * (size + space) for index in range(count)]
+
+
+def licon_column(pdk: Pdk, x: int, y0: int, y1: int, margin: int) -> list[Box]:
+    """Licons centred on x, filling [y0 + margin, y1 - margin] at the rule pitch."""
+    size = pdk.nm("licon.size")
+    centres = fill_line(y0 + margin, y1 - margin, size, pdk.nm("licon.space"), pdk.grid_nm)
+    return [Box.centred(x, y, size, size) for y in centres]
+
+
+def licon_row(pdk: Pdk, y: int, x0: int, x1: int, margin: int) -> list[Box]:
+    size = pdk.nm("licon.size")
+    centres = fill_line(x0 + margin, x1 - margin, size, pdk.nm("licon.space"), pdk.grid_nm)
+    return [Box.centred(x, y, size, size) for x in centres]
+
+
+# ============================================================================
+# MOS row
+# ============================================================================
+
+@dataclass(frozen=True)
+class MosRow:
+    """Fingers side by side on one diffusion; finger i lies between columns i and i + 1."""
+
+    polarity: Polarity
+    finger_w: int
+    length: int
+    columns: tuple[str, ...]
+    gates: tuple[str, ...]
+
+    def __post_init__(self) -> None:
+        if len(self.columns) != len(self.gates) + 1:
+            raise GeometryError("a row needs one more diffusion column than gates")
+
+    def groups(self) -> list[tuple[str, int, int]]:
+        """Runs of adjacent fingers with one gate net: (net, first, last)."""
+        runs: list[tuple[str, int, int]] = []
+        for index, net in enumerate(self.gates):
+            if runs and runs[-1][0] == net:
+                runs[-1] = (net, runs[-1][1], index)
+            else:
+                runs.append((net, index, index))
+        return runs
+
+
+@dataclass
+class DrawnRow:
+    diff: Box
+    column_x: list[int]
+    column_li: list[Box]
+    gate_li: list[tuple[str, Box]]
+    strap_y: int
+
+
+def column_widths(pdk: Pdk, count: int) -> list[int]:
+    inner = 2 * pdk.nm("licon.gate") + pdk.nm("licon.size")
+    end = pdk.nm("licon.diff.one") + pdk.nm("licon.size") + pdk.nm("licon.gate")
+    end = max(end, pdk.nm("poly.sd"))
+    end = -(-end // pdk.grid_nm) * pdk.grid_nm
+    return [end] + [inner] * (count - 2) + [end]
+
+
+def row_length(pdk: Pdk, row: MosRow) -> int:
+    return sum(column_widths(pdk, len(row.columns))) + len(row.gates) * row.length
+
+
+def row_devices(row: MosRow, model: str, body: str, prefix: str) -> list[Device]:
+    """One device per finger, drain on the left column."""
+    devices = []
+    for index, gate in enumerate(row.gates):
+        drain, source = row.columns[index], row.columns[index + 1]
+        devices.append(Device(f"{prefix}{index}", model, (drain, gate, source, body),
+                              (("w", row.finger_w / 1000), ("l", row.length / 1000))))
+    return devices
+
+
+def draw_row(pen: Pen, row: MosRow, x0: int, y0: int) -> DrawnRow:
+    """Diffusion from (x0, y0), gates strapped above it, li on every column."""
+    pdk = pen.pdk
+    width, length = row.finger_w, row.length
+    widths = column_widths(pdk, len(row.columns))
+
+    # columns and fingers
+    edges = [x0]
+    for index, column in enumerate(widths):
+        edges.append(edges[-1] + column)
+        if index < len(row.gates):
+            edges.append(edges[-1] + length)
+    diff = Box(x0, y0, edges[-1], y0 + width)
+    pen.rect("diff", diff)
+    implant = diff.grow(pdk.nm("implant.diff"))
+    pen.rect(row.polarity.implant, implant)
+
+    column_x: list[int] = []
+    column_li: list[Box] = []
+    margin = pdk.nm("licon.diff.one")
+    li_one = pdk.nm("li.licon.one")
+    for index in range(len(row.columns)):
+        left, right = edges[2 * index], edges[2 * index + 1]
+        if index == 0:
+            centre = right - pdk.nm("licon.gate") - pdk.nm("licon.size") // 2
+        elif index == len(row.columns) - 1:
+            centre = left + pdk.nm("licon.gate") + pdk.nm("licon.size") // 2
+        else:
+            centre = (left + right) // 2
+        cuts = licon_column(pdk, centre, diff.y0, diff.y1, margin)
+        for cut in cuts:
+            pen.rect("licon", cut)
+        stripe = Box(cuts[0].x0, cuts[0].y0 - li_one, cuts[0].x1, cuts[-1].y1 + li_one)
+        pen.rect("li", stripe)
+        column_x.append(centre)
+        column_li.append(stripe)
+
+    # gate straps, one per run of fingers with the same gate net
+    size = pdk.nm("licon.size")
+    poly_licon_space = pdk.nm("licon.poly.diff" if row.polarity is Polarity.N
+                              else "licon.poly.pdiff")
+    strap_licon_y0 = diff.y1 + max(poly_licon_space,
+                                   max(box.y1 for box in column_li) - diff.y1
+                                   + pdk.nm("li.space"))
+    strap_licon_y0 = -(-strap_licon_y0 // pdk.grid_nm) * pdk.grid_nm
+    strap = Box(0, strap_licon_y0 - pdk.nm("licon.poly.one"),
+                0, strap_licon_y0 + size + pdk.nm("licon.poly.one"))
+    if strap.y0 - diff.y1 < pdk.nm("poly.diff"):
+        raise GeometryError("gate strap too close to the diffusion")
+    endcap = pdk.nm("poly.endcap")
+    gate_li: list[tuple[str, Box]] = []
+    previous_right: int | None = None
+    npc_x0: int | None = None
+    npc_x1 = 0
+    for net, first, last in row.groups():
+        finger_left = edges[2 * first + 1]
+        finger_right = edges[2 * last + 2]
+        for finger in range(first, last + 1):
+            left = edges[2 * finger + 1]
+            pen.rect("poly", Box(left, diff.y0 - endcap, left + length, strap.y0))
+        if first == last:
+            centres = [(finger_left + finger_right) // 2]
+            half = max(length, size + 2 * pdk.nm("licon.poly")) // 2
+            half = -(-half // pdk.grid_nm) * pdk.grid_nm
+            strap_x0, strap_x1 = centres[0] - half, centres[0] + half
+        else:
+            centres = column_x[first + 1:last + 1]
+            strap_x0, strap_x1 = finger_left, finger_right
+        if previous_right is not None and strap_x0 - previous_right < pdk.nm("poly.space"):
+            raise GeometryError(f"gate straps of {net} closer than {pdk.rule('poly.space').name}")
+        previous_right = strap_x1
+        pen.rect("poly", Box(strap_x0, strap.y0, strap_x1, strap.y1))
+        cuts = [Box(x - size // 2, strap_licon_y0, x - size // 2 + size, strap_licon_y0 + size)
+                for x in centres]
+        for cut in cuts:
+            pen.rect("licon", cut)
+        npc_x0 = cuts[0].x0 if npc_x0 is None else npc_x0
+        npc_x1 = cuts[-1].x1
+        li = Box(cuts[0].x0 - li_one, cuts[0].y0, cuts[-1].x1 + li_one, cuts[0].y1)
+        pen.rect("li", li)
+        gate_li.append((net, li))
+
+    # one npc strip over every poly licon of the row
+    assert npc_x0 is not None
+    npc = pdk.nm("npc.licon")
+    pen.rect("npc", Box(npc_x0 - npc, strap_licon_y0 - npc, npc_x1 + npc,
+                        strap_licon_y0 + size + npc))
+
+    return DrawnRow(diff, column_x, column_li, gate_li, strap.y1)
+
+
+# ============================================================================
+# Tap ring
+# ============================================================================
+
+def tap_ring_width(pdk: Pdk) -> int:
+    return pdk.nm("licon.size") + 2 * pdk.nm("licon.tap.one")
+
+
+def draw_tap_ring(pen: Pen, inner: Box, polarity: Polarity) -> list[Box]:
+    """Closed tap ring outside `inner`, contacted to li and met1 all round.
+
+    polarity is that of the transistors inside: a P+ ring for N, an N+ ring
+    in nwell for P. Returns the four met1 sides.
+    """
+    pdk = pen.pdk
+    ring = tap_ring_width(pdk)
+    outer = inner.grow(ring)
+    sides = [
+        Box(outer.x0, outer.y0, outer.x1, inner.y0),          # bottom
+        Box(outer.x0, inner.y1, outer.x1, outer.y1),          # top
+        Box(outer.x0, inner.y0, inner.x0, inner.y1),          # left
+        Box(inner.x1, inner.y0, outer.x1, inner.y1),          # right
+    ]
+    for side in sides:
+        pen.rect("tap", side)
+        pen.rect("li", side)
+    implant = polarity.tap_implant
+    enclosure = pdk.nm("implant.diff")
+    for side in sides[:2]:
+        pen.rect(implant, side.grow(enclosure))
+    for side in sides[2:]:
+        pen.rect(implant, Box(side.x0 - enclosure, side.y0, side.x1 + enclosure, side.y1))
+
+    # licons and mcons along each side; the long sides own the corners
+    size, grid = pdk.nm("mcon.size"), pdk.grid_nm
+    tap_margin = pdk.nm("licon.tap.one")
+    corner_clear = 100
+    for index, side in enumerate(sides):
+        if index < 2:
+            cuts = licon_row(pdk, side.cy, side.x0, side.x1, tap_margin)
+            centres = fill_line(side.x0 + tap_margin, side.x1 - tap_margin, size,
+                                pdk.nm("mcon.space"), grid)
+            contacts = [Box.centred(x, side.cy, size, size) for x in centres]
+        else:
+            cuts = licon_column(pdk, side.cx, side.y0, side.y1, corner_clear)
+            centres = fill_line(side.y0 + corner_clear, side.y1 - corner_clear, size,
+                                pdk.nm("mcon.space"), grid)
+            contacts = [Box.centred(side.cx, y, size, size) for y in centres]
+        for cut in cuts:
+            pen.rect("licon", cut)
+        for cut in contacts:
+            pen.rect("mcon", cut)
+    met1 = []
+    for side in sides:
+        met1.append(pen.rect("met1", side))
+
+    if polarity is Polarity.P:
+        pen.rect("nwell", outer.grow(pdk.nm("nwell.ntap")))
+    return met1

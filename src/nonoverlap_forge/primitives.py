@@ -1,0 +1,279 @@
+# ----------------------------------------------------------------------------
+# primitives.py : guard_ring and diffpair_cc
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from typing import ClassVar
+
+from .devices import (DrawnRow, MosRow, Pen, Polarity, draw_row, draw_tap_ring, mcon, row_devices,
+                      row_length, snap, tap_ring_width, via1)
+from .geometry import Box, Cell
+from .netlist import Subckt
+from .pdk import Pdk
+from .route import wire
+from .units import Length, UnitError, check_count, check_fields, um
+
+# Clearance from the outermost routing to the inside of a guard ring
+RING_CLEARANCE = 400
+
+
+def _model(pdk: Pdk, polarity: Polarity) -> str:
+    return pdk.nmos if polarity is Polarity.N else pdk.pmos
+
+
+# ============================================================================
+# guard_ring
+# ============================================================================
+
+@dataclass(frozen=True)
+class GuardRing:
+    """One transistor inside a closed tap ring that ties its body."""
+
+    pdk: Pdk
+    polarity: Polarity = Polarity.N
+    finger_w: Length = field(default_factory=lambda: um(1))
+    l: Length = field(default_factory=lambda: um(0.15))
+    fingers: int = 2
+    name: str = "guard_ring"
+
+    ports: ClassVar[tuple[str, ...]] = ("D", "G", "S", "B")
+
+    def __post_init__(self) -> None:
+        check_fields(self, self.pdk, {"finger_w": "gate.width", "l": "poly.width"})
+        check_count(type(self).__name__, "fingers", self.fingers, 2)
+        if self.fingers % 2:
+            raise UnitError(f"GuardRing.fingers = {self.fingers}: must be even, "
+                            "so that the source lies at both ends")
+
+    def row(self) -> MosRow:
+        columns = ["S"] + ["D" if index % 2 == 0 else "S" for index in range(self.fingers)]
+        return MosRow(self.polarity, self.finger_w.nm, self.l.nm, tuple(columns),
+                      ("G",) * self.fingers)
+
+    def circuit(self) -> Subckt:
+        subckt = Subckt(self.name, self.ports)
+        for device in row_devices(self.row(), _model(self.pdk, self.polarity), "B", "M"):
+            subckt.add(device)
+        return subckt
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        row = self.row()
+        length = row_length(pdk, row)
+        x0 = -snap(length // 2, pdk.grid_nm)
+        drawn = draw_row(pen, row, x0, 0)
+
+        # source and drain buses inside the diffusion
+        bus_h = pdk.nm("mcon.size") + 2 * pdk.nm("met1.mcon.one")
+        pitch = bus_h + pdk.nm("met1.space")
+        centre = drawn.diff.cy
+        bus_y = {"S": snap(centre + pitch // 2, pdk.grid_nm),
+                 "D": snap(centre - pitch // 2, pdk.grid_nm)}
+        size = pdk.nm("mcon.size")
+        for net, y in bus_y.items():
+            xs = [x for x, name in zip(drawn.column_x, row.columns) if name == net]
+            for x in xs:
+                pen.rect("mcon", Box.centred(x, y, size, size))
+            reach = size // 2 + pdk.nm("met1.mcon.one")
+            bus = Box(drawn.diff.x0, y - bus_h // 2, drawn.diff.x1, y - bus_h // 2 + bus_h)
+            bus = bus.union(Box(min(xs) - reach, bus.y0, max(xs) + reach, bus.y1))
+            pen.pin(net, "met1", bus)
+
+        # gate contact
+        net, li = drawn.gate_li[0]
+        pad = mcon(pen, li.cx, li.cy)
+        cell.pin(net, "met1", pad)
+
+        inner = cell.bbox().grow(RING_CLEARANCE)
+        sides = draw_tap_ring(pen, inner, self.polarity)
+        cell.pin("B", "met1", sides[1])
+        cell.place_origin()
+        return cell
+
+
+# ============================================================================
+# diffpair_cc
+# ============================================================================
+
+@dataclass(frozen=True)
+class DiffPairCC:
+    """Input pair in common centroid, rows ABBA over BAAB, dummies at both ends.
+
+    The upper half is drawn once and again turned 180 degrees with A and B
+    exchanged, so the two devices see the same wiring.
+    """
+
+    pdk: Pdk
+    finger_w: Length = field(default_factory=lambda: um(4))
+    l: Length = field(default_factory=lambda: um(0.5))
+    fingers: int = 8
+    dummies: int = 1
+    polarity: Polarity = Polarity.N
+    name: str = "diffpair_cc"
+
+    ports: ClassVar[tuple[str, ...]] = ("D1", "D2", "G1", "G2", "S", "B")
+    ROW_GAP: ClassVar[int] = 600
+
+    def __post_init__(self) -> None:
+        check_fields(self, self.pdk, {"finger_w": "gate.width", "l": "poly.width"})
+        check_count(type(self).__name__, "fingers", self.fingers, 8)
+        check_count(type(self).__name__, "dummies", self.dummies, 1)
+        if self.fingers % 8:
+            raise UnitError(f"DiffPairCC.fingers = {self.fingers}: must be a multiple of 8 "
+                            "(four units per device, each with a source at both ends)")
+        if self.polarity is not Polarity.N:
+            raise UnitError("DiffPairCC.polarity = P: only the NMOS pair is drawn")
+
+    def row(self, nets: dict[str, str]) -> MosRow:
+        """The upper row ABBA with net roles DA, DB, GA, GB mapped by nets."""
+        unit = self.fingers // 4
+        columns = ["S"]
+        gates: list[str] = []
+        for _ in range(self.dummies):
+            gates.append("B")
+            columns.append("S")
+        for side in "ABBA":
+            for finger in range(unit):
+                gates.append(nets["G" + side])
+                columns.append(nets["D" + side] if finger % 2 == 0 else "S")
+        for _ in range(self.dummies):
+            gates.append("B")
+            columns.append("S")
+        return MosRow(self.polarity, self.finger_w.nm, self.l.nm, tuple(columns), tuple(gates))
+
+    def halves(self) -> list[dict[str, str]]:
+        return [{"DA": "D1", "DB": "D2", "GA": "G1", "GB": "G2"},
+                {"DA": "D2", "DB": "D1", "GA": "G2", "GB": "G1"}]
+
+    def circuit(self) -> Subckt:
+        subckt = Subckt(self.name, self.ports)
+        model = _model(self.pdk, self.polarity)
+        for index, nets in enumerate(self.halves()):
+            for device in row_devices(self.row(nets), model, "B", f"M{index}_"):
+                subckt.add(device)
+        return subckt
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        cell = Cell(pdk, self.name)
+        extent = Box(0, 0, 0, 0)
+        drawn_rows = []
+        for index, nets in enumerate(self.halves()):
+            half, drawn = self._half(Pen(cell, turned=index == 1), nets)
+            extent = extent.union(half)
+            drawn_rows.append(drawn)
+        # one implant over both rows, the gap between them being narrower than nsd.2
+        upper = drawn_rows[0].diff.grow(pdk.nm("implant.diff"))
+        cell.rect(self.polarity.implant, upper.union(upper.rotated()))
+
+        inner = extent.grow(RING_CLEARANCE)
+        sides = draw_tap_ring(Pen(cell), inner, self.polarity)
+
+        # dummy gates reach the ring in li
+        overlap = 100
+        for index, drawn in enumerate(drawn_rows):
+            pen = Pen(cell, turned=index == 1)
+            for net, li in drawn.gate_li:
+                if net != "B":
+                    continue
+                if li.cx < 0:
+                    pen.rect("li", Box(inner.x0 - overlap, li.y0, li.x1, li.y1))
+                else:
+                    pen.rect("li", Box(li.x0, li.y0, inner.x1 + overlap, li.y1))
+        cell.pin("B", "met1", sides[1])
+        cell.place_origin()
+        return cell
+
+    # ------------------------------------------------------------------------
+
+    def _half(self, pen: Pen, nets: dict[str, str]) -> tuple[Box, DrawnRow]:
+        """Upper row, its buses and the left connectors; returns its extent."""
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        row = self.row(nets)
+        length = row_length(pdk, row)
+        x0 = -snap(length // 2, grid)
+        drawn = draw_row(pen, row, x0, self.ROW_GAP // 2)
+
+        size = pdk.nm("mcon.size")
+        via_pad = pdk.nm("via.size") + 2 * pdk.nm("met1.via.one")
+        bus_h = size + 2 * pdk.nm("met1.mcon.one")
+        pitch = bus_h + pdk.nm("met1.space")
+        column_pitch = via_pad + 180
+
+        # connector columns left of the row, right ones come from the other half
+        x_drain = drawn.diff.x0 - 400
+        x_source = x_drain - column_pitch
+        x_gate = x_source - column_pitch
+
+        # source and drain buses inside the diffusion
+        centre = drawn.diff.cy
+        bus_y = {"S": snap(centre + pitch, grid), nets["DA"]: centre,
+                 nets["DB"]: snap(centre - pitch, grid)}
+        reach = size // 2 + pdk.nm("met1.mcon.one")
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        for net, y in bus_y.items():
+            xs = [x for x, name in zip(drawn.column_x, row.columns) if name == net]
+            for x in xs:
+                pen.rect("mcon", Box.centred(x, y, size, size))
+            left, right = min(xs) - reach, max(xs) + reach
+            if net == "S":
+                left, right = x_source - via_reach, -x_source + via_reach
+            elif net == nets["DA"]:
+                left = x_drain - via_reach
+            else:
+                right = -x_drain + via_reach
+            pen.rect("met1", Box(left, y - bus_h // 2, right, y - bus_h // 2 + bus_h))
+
+        # drain and source connectors in met2
+        lower_da = -bus_y[nets["DB"]]
+        for x, top, bottom, net in ((x_drain, bus_y[nets["DA"]], lower_da, nets["DA"]),
+                                    (x_source, bus_y["S"], -bus_y["S"], "S")):
+            via1(pen, x, top, met2_along_x=False)
+            via1(pen, x, bottom, met2_along_x=False)
+            half = via_pad // 2
+            pen.pin(net, "met2", Box(x - half, bottom - via_reach, x - half + via_pad,
+                                     top + via_reach))
+
+        # gate buses in met2 above the row, A outer and B inner
+        bus2_h = pdk.nm("via.size") + 2 * pdk.nm("met2.via")
+        inner_y = snap(drawn.strap_y + 400 + bus2_h // 2, grid)
+        outer_y = inner_y + bus2_h + 180
+        gate_y = {nets["GA"]: outer_y, nets["GB"]: inner_y}
+        stubs: dict[str, list[int]] = {nets["GA"]: [], nets["GB"]: []}
+        for net, li in drawn.gate_li:
+            if net == "B":
+                continue
+            x = li.cx
+            pen.rect("mcon", Box.centred(x, li.cy, size, size))
+            stub_bottom = li.cy - size // 2 - pdk.nm("met1.mcon.one")
+            pen.rect("met1", Box(x - via_pad // 2, stub_bottom, x - via_pad // 2 + via_pad,
+                                 gate_y[net] + via_reach))
+            via1(pen, x, gate_y[net], met1_along_x=False)
+            stubs[net].append(x)
+        ga_box = Box(x_gate - via_reach, outer_y - bus2_h // 2, max(stubs[nets["GA"]]) + via_reach,
+                     outer_y - bus2_h // 2 + bus2_h)
+        pen.pin(nets["GA"], "met2", ga_box)
+        pen.rect("met2", Box(min(stubs[nets["GB"]]) - via_reach, inner_y - bus2_h // 2,
+                             -x_gate + via_reach, inner_y - bus2_h // 2 + bus2_h))
+
+        # gate connector in met1, upper A bus to the lower row's A bus
+        via1(pen, x_gate, outer_y, met1_along_x=False)
+        via1(pen, x_gate, -inner_y, met1_along_x=False)
+        pen.rect("met1", Box(x_gate - via_pad // 2, -inner_y - via_reach,
+                             x_gate - via_pad // 2 + via_pad, outer_y + via_reach))
+
+        extent = Box(x_gate - via_pad // 2, -(outer_y + via_reach),
+                     -(x_gate - via_pad // 2), outer_y + via_reach)
+        return extent, drawn
+
+
+CELLS = {"guard_ring": GuardRing, "diffpair_cc": DiffPairCC}
+
+
+def default_cells(pdk: Pdk) -> list[GuardRing | DiffPairCC]:
+    """The primitives at the sizes the stage uses."""
+    return [GuardRing(pdk), DiffPairCC(pdk)]
