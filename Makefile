@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv views test signoff table check clean
+.PHONY: all venv views test signoff table check sizing clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit || exit 1; done
@@ -56,6 +56,24 @@ table:
 check: all test table signoff
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+
+# ============================================================================
+# Sizing runs outside CI
+# ============================================================================
+SKY130_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CORNERS    := tt:tt:27 ss_cold:ss:-40 ss_hot:ss:125 ff_cold:ff:-40 ff_hot:ff:125
+PAIR       ?= build/sky130/spice/diffpair_cc.spice
+
+sizing: $(VENV)/.done
+	$(MAKE) views KIT=sky130
+	@mkdir -p build/sky130/sizing
+	@for corner in $(CORNERS); do \
+		name=$${corner%%:*}; rest=$${corner#*:}; process=$${rest%%:*}; temp=$${rest#*:}; \
+		sed -e "s|@LIB@|$(SKY130_LIB)|" -e "s|@PROCESS@|$$process|" -e "s|@TEMP@|$$temp|" \
+		    -e "s|@NAME@|$$name|" -e "s|@CELL@|$(PAIR)|" \
+		    benches/sizing/diffpair_gmid.sp > build/sky130/sizing/diffpair_gmid_$$name.sp; \
+		ngspice -b build/sky130/sizing/diffpair_gmid_$$name.sp 2>&1 | grep '^corner' || exit 1; \
+	done
 
 clean:
 	rm -rf build

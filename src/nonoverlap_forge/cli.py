@@ -19,7 +19,7 @@ def views(args: argparse.Namespace) -> int:
     if not pdk.drawable:
         print(f"{pdk.name}: no cells drawn yet, {out} left empty")
         return 0
-    summary = build(list(default_cells(pdk)), out)
+    summary = build(default_cells(pdk), out)
     print(f"{pdk.name}: {len(summary)} cells in {out}")
     print(f"  {'cell':<14} {'width um':>9} {'height um':>10}  ports")
     for name, width, height, ports in summary:

@@ -13,6 +13,7 @@ from .netlist import Subckt
 from .pdk import Pdk
 from .route import wire
 from .units import Length, UnitError, check_count, check_fields, um
+from .views import Drawable
 
 # Clearance from the outermost routing to the inside of a guard ring
 RING_CLEARANCE = 400
@@ -45,6 +46,12 @@ class GuardRing:
         if self.fingers % 2:
             raise UnitError(f"GuardRing.fingers = {self.fingers}: must be even, "
                             "so that the source lies at both ends")
+
+    def directions(self) -> dict[str, str]:
+        return {"G": "INPUT"}
+
+    def uses(self) -> dict[str, str]:
+        return {"B": "GROUND" if self.polarity is Polarity.N else "POWER"}
 
     def row(self) -> MosRow:
         columns = ["S"] + ["D" if index % 2 == 0 else "S" for index in range(self.fingers)]
@@ -107,8 +114,8 @@ class DiffPairCC:
     """
 
     pdk: Pdk
-    finger_w: Length = field(default_factory=lambda: um(4))
-    l: Length = field(default_factory=lambda: um(0.5))
+    finger_w: Length = field(default_factory=lambda: um(3))
+    l: Length = field(default_factory=lambda: um(0.35))
     fingers: int = 8
     dummies: int = 1
     polarity: Polarity = Polarity.N
@@ -126,6 +133,12 @@ class DiffPairCC:
                             "(four units per device, each with a source at both ends)")
         if self.polarity is not Polarity.N:
             raise UnitError("DiffPairCC.polarity = P: only the NMOS pair is drawn")
+
+    def directions(self) -> dict[str, str]:
+        return {"G1": "INPUT", "G2": "INPUT", "D1": "OUTPUT", "D2": "OUTPUT"}
+
+    def uses(self) -> dict[str, str]:
+        return {"B": "GROUND"}
 
     def row(self, nets: dict[str, str]) -> MosRow:
         """The upper row ABBA with net roles DA, DB, GA, GB mapped by nets."""
@@ -274,6 +287,6 @@ class DiffPairCC:
 CELLS = {"guard_ring": GuardRing, "diffpair_cc": DiffPairCC}
 
 
-def default_cells(pdk: Pdk) -> list[GuardRing | DiffPairCC]:
+def default_cells(pdk: Pdk) -> list[Drawable]:
     """The primitives at the sizes the stage uses."""
     return [GuardRing(pdk), DiffPairCC(pdk)]

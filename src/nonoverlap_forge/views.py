@@ -22,10 +22,15 @@ class LefError(ValueError):
 
 
 class Drawable(Protocol):
-    name: str
-    pdk: Pdk
-    ports: tuple[str, ...]
+    @property
+    def name(self) -> str: ...
+    @property
+    def pdk(self) -> Pdk: ...
+    @property
+    def ports(self) -> tuple[str, ...]: ...
 
+    def directions(self) -> dict[str, str]: ...
+    def uses(self) -> dict[str, str]: ...
     def circuit(self) -> Subckt: ...
     def layout(self) -> Cell: ...
 
@@ -94,7 +99,8 @@ def _rect(box: kdb.Box) -> str:
     return f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
 
 
-def write_lef(gds: Path, pdk: Pdk, directions: dict[str, str] | None = None) -> str:
+def write_lef(gds: Path, pdk: Pdk, directions: dict[str, str] | None = None,
+              uses: dict[str, str] | None = None) -> str:
     """LEF 5.8 abstract of the one top cell in gds: SIZE, PIN and OBS."""
     layout = _read(gds)
     top = _top(layout, gds)
@@ -105,6 +111,7 @@ def write_lef(gds: Path, pdk: Pdk, directions: dict[str, str] | None = None) -> 
     pins = read_pins(layout, top, pdk, gds)
     origin = kdb.Trans(-bbox.left, -bbox.bottom)
     directions = directions or {}
+    uses = uses or {}
 
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;", "  ORIGIN 0 0 ;",
@@ -113,7 +120,7 @@ def write_lef(gds: Path, pdk: Pdk, directions: dict[str, str] | None = None) -> 
     pin_regions: dict[str, kdb.Region] = {}
     for net in names:
         out += [f"  PIN {net}", f"    DIRECTION {directions.get(net, 'INOUT')} ;",
-                "    USE SIGNAL ;", "    PORT"]
+                f"    USE {uses.get(net, 'SIGNAL')} ;", "    PORT"]
         for pin in (pin for pin in pins if pin.net == net):
             out.append(f"      LAYER {LEF_LAYERS[pdk.name][pin.layer]} ;")
             for box in pin.boxes:
@@ -154,9 +161,8 @@ def build(cells: list[Drawable], out: Path) -> list[tuple[str, float, float, tup
         cell.write_gds(str(gds))
         (out / "spice" / f"{primitive.name}.spice").write_text(
             to_spice(primitive.circuit(), f"{primitive.name}, written by nonoverlap-forge"))
-        directions = getattr(primitive, "directions", None)
         (out / "lef" / f"{primitive.name}.lef").write_text(
-            write_lef(gds, primitive.pdk, directions))
+            write_lef(gds, primitive.pdk, primitive.directions(), primitive.uses()))
         box = cell.bbox()
         summary.append((primitive.name, box.width / 1000, box.height / 1000, primitive.ports))
     return summary

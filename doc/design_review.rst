@@ -1,0 +1,208 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : design review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+The residue stage samples a differential input through bootstrapped switches
+onto C1 and C2, resolves it against +Vref/4 and -Vref/4, and amplifies it by 2
+with C2 flipped around a folded-cascode OTA, at 25 MS/s on SKY130 and IHP
+SG13G2. The stage and the layout library it is drawn with went through one
+design review before any design work began. The reviewers read only the
+requirements and the architecture, worked concrete cases (several with short
+ngspice runs on the kit models) and reported each failure they could show. The
+ten findings DR1 to DR10 are those of the design review of the architecture,
+and every fix is now part of the architecture with no requirement eased. One
+further case, R2-1, comes from a second review of the plan, in which the cases
+were found by reading the plan and the specification and nothing was
+simulated.
+
+1. Findings
+===========
+
+Each finding is listed in the following table with its failing case, its fix
+and the test or run that covers it, where a step is one of the order of work
+in the architecture, section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ngspice ignores ``.ic`` and ``.nodeset`` in ``.op``, ``.ac`` and
+       ``.noise``, so a node held only by charge (the CMFB control net, a
+       bootstrapped gate, a comparator's capacitor node) falls to 0 V or
+       leaves the matrix singular. A SKY130 bootstrapped gate set to 2.7 V by
+       ``.ic`` sat at 6e-11 V in ``.op``, and its ``.noise`` gave 11.7 uV
+       against a kT/C of 101.8 uV.
+     - Serious
+     - The OTA gain is measured in a clocked transient, or in ``.ac`` with
+       the CMFB control net held, and the bench is named ``ota_dc``. Every
+       charge-held node that a small-signal bench needs is a labelled net,
+       held through a 1e12 H inductor to its value at the end of a clocked
+       transient, and the bench fails if the two differ by more than 5 mV
+       (the architecture, sections 2.3 and 6.2).
+     - Not built yet. The ``ota_dc`` and ``ktc`` benches come in step 2,
+       ``capgain`` in step 7 and ``loop`` in step 8. Each prints its
+       held-node differences, and a bench test with a wrong hold value must
+       fail. The rows ``stage-KIT:spec:ota_dc_gain`` and
+       ``stage-KIT:spec:ktc_noise`` are pending.
+   * - DR2
+     - A 10/0.15 um nfet_01v8 switch onto 400 fF, with ``.noise`` from 1 Hz
+       to 1 THz, gives a ratio sqrt(kT/C)/onoise of 1.12 at tt and 1.50 at
+       ff_cold, because the kit's channel-noise model gives less than kT/C.
+       The first range of 0.9 to 1.1 could not be met on SKY130, although a
+       100 ohm resistor gives 1.002 and sg13_lv_nmos 0.996 to 1.002.
+     - Serious
+     - The trnoise source is sized from k, the corner's temperature and the
+       sampling capacitance, and the held case is the whole sampling path
+       with the 50 ohm source. The locked range is 0.8 to 1.25, which still
+       catches a missing sqrt(2) or a doubled capacitance. A wrong
+       temperature (at most 13 % in rms) lies inside that range, so
+       ``measure.ktc`` is tested against a hand calculation at 27 C and
+       125 C (the architecture, sections 2.3 and 6.3).
+     - Not built yet. ``measure.ktc`` with its tests (a resistor-only
+       network at a ratio of 1.00, and a doubled capacitance, which must
+       fail) and the ``ktc`` bench at five corners come in step 2. The rows
+       ``stage-KIT:spec:ktc_noise`` are pending.
+   * - DR3
+     - On SKY130 an nfet_01v8 input device at 55 uA needs a Vgs of 0.757 V
+       at ss_cold, so at a 0.9 V input common mode the tail node sits at
+       0.06 V (W/L 6/0.3) to 0.18 V (W = 100 um), below the 0.2 to 0.25 V
+       that a cascoded tail needs. On SG13G2 an NMOS summing-node switch at
+       0.8 V with its gate at 1.2 V has an on-resistance of 12.5 Mohm at
+       ss_cold.
+     - Serious
+     - The OTA input common mode VCMI is a stage pin of its own on both
+       kits, about 1.1 V on SKY130 and 0.8 V on SG13G2, confirmed by the
+       ss_cold headroom check. Switches that connect VCMI, VREFP or the top
+       of the output swing are PMOS or transmission gates (the architecture,
+       sections 3.1 and 3.3).
+     - The VCMI values (1.1 V on SKY130, 0.8 V on SG13G2) are in the
+       library's PDK data. The headroom bench, an operating point at ss_cold
+       and ff_hot that prints the Vds - Vdsat margin of every stacked
+       transistor, comes with the OTA in step 2 (the issue "Stage schematic
+       on SKY130, part 1"). The rows ``spec:cell:KIT/ota`` are pending.
+   * - DR4
+     - The amplify-phase load is about 0.85 pF per side, not 0.7 pF, and at
+       ss_hot gm/Id falls to 12.75 on SKY130 and 12.3 on SG13G2 (15.5 and
+       16.1 at tt), so with 55 uA per side settling takes 17.4 ns and 16.9 ns
+       against 16 ns. In the other direction, a quarter-width pair in
+       moderate inversion raises tau only about 1.6 times, so a design with
+       tau below 1.67 ns hides the input_pair_quarter_w fault.
+     - Serious
+     - The load is budgeted item by item and the pair is sized at the ss_hot
+       gm/Id, about 65 uA per side. The target at the worst corner is a tau
+       of 2 to 2.3 ns (an error near 0.06 to 0.1 % at 16 ns), and spare
+       current goes to gain and the other rows (the architecture,
+       section 3.3).
+     - ``diffpair_cc`` is drawn at 8 fingers of 3 um by 0.35 um per side
+       (24 um). At 65 uA per side its ss_hot gm/Id is 14.2 and its gate
+       capacitance 51 fF (58 fF extracted), for a hand tau of 2.2 ns at the
+       worst corner (``make sizing``, primitives datasheet, section 3). It is
+       clean in DRC, LVS, extraction and LEF on SKY130. The settling bench at
+       five corners comes in step 2 and the input_pair_quarter_w fault in
+       step 4.
+   * - DR5
+     - The comparator's input capacitance Cp loads the C onto 3C node, so
+       its offset is referred to the input as sigma (4C + Cp)/4C. On SG13G2,
+       with 4C = 40 fF, Cp about 11 fF and the 8 mV sigma first budgeted,
+       3 sigma reaches 30.6 mV of the 31.25 mV limit and leaves 0.65 mV for
+       the mean.
+     - Serious
+     - The offset is budgeted as sigma (4C + Cp)/4C with 4C at least 5.7 Cp
+       (about 62 fF), which leaves a 3 mV mean within Vref/16 on SG13G2.
+       The 2 x 4C of the next sub-ADC is counted in the settling load (the
+       architecture, section 3.3).
+     - Not built yet. The rows threshold_hi_mc and threshold_lo_mc, from the
+       comparator bench on ``subadc`` with 30 samples at tt, come in step 2
+       on SKY130 and step 6 on SG13G2. They are pending on both kits.
+   * - DR6
+     - Code 01 at Vi = +/-0.2 Vref holds only while the threshold error is
+       below Vref/20. On SG13G2 at ss_cold an error of -28 mV passes
+       threshold_hi (31.25 mV), yet the comparator flips at 97 mV, under
+       Vi = 100 mV, which gives code 10 and a residue error of 100 % of Vref.
+     - Serious
+     - The systematic threshold error, kickback and charge injection
+       included, is budgeted at Vref/32 at every corner and crossing, and the
+       datasheet prints its margin (the architecture, section 3.3).
+     - Not built yet. table_codes at five corners comes in step 2 on the
+       schematic and in step 4 after extraction. The crossing runs are made
+       before the corners count as closed, and the rows
+       ``spec:crossings:KIT`` are pending.
+   * - DR7
+     - Coupling Cf from a summing node to its own output gives a gain of
+       (C1 + C2)/(C2 + Cf), and 1 fF on 200 fF gives 1.990, the whole
+       tolerance. After the finite-gain error (0.18 %) and a 3 sigma ratio
+       error on SG13G2 (0.18 %), only 0.28 fF of net coupling is left.
+     - Serious
+     - Net coupling from a summing node to its output is budgeted at
+       0.25 fF per side, the top-plate nets are shielded to a quiet supply,
+       and ``measure.capgain`` includes the coupling capacitances (the
+       architecture, sections 3.3 and 6.3).
+     - Not built yet. residue_gain after extraction comes in step 4 on
+       SKY130 and step 6 on SG13G2, and the capgain row with
+       ``measure.capgain`` in step 7.
+   * - DR8
+     - On SG13G2 at VDD = 1.08 V and 125 C, with VCM at 0.6 V, a +Vref
+       residue puts an output at 0.85 V. That leaves 0.23 V for a PMOS
+       source and cascode that need 0.21 to 0.30 V.
+     - Serious
+     - VCM on SG13G2 is 0.55 V (VREFP 0.8 V, VREFN 0.3 V). The references
+       stay at nominal in the crossing runs, and the headroom check includes
+       VDD - 10 % (the architecture, sections 2.1 and 6.6).
+     - The SG13G2 VCM of 0.55 V is in the library's PDK data. Nothing on
+       SG13G2 is drawn yet. The crossing runs of each block's shortest bench
+       come in step 6, and the row ``spec:crossings:sg13g2`` is pending.
+   * - DR9
+     - At step 1 no ``table`` bench exists, so ``signoff sim --schematic``
+       exits non-zero and the ring check has no capacitor array to check.
+       CI would be red although both items are on the pending list.
+     - Serious
+     - A ``make check`` step that a ``spec:`` row of the pending list covers
+       is run and printed, and gates CI only once that row is removed, as
+       ``signoff run`` does for its own items (the architecture, section 5).
+     - Covered now. The ``table`` step of ``make check`` runs
+       ``signoff sim ... table --schematic --corner tt`` for both kits and
+       fails the build only once ``spec:table:KIT/schematic`` has left the
+       pending list. ``.ci/run`` is green at step 1 with those rows pending.
+       The ring check is written in step 3 and is gated in the same way by
+       ``spec:check:rings``.
+   * - DR10
+     - Per kit the plan needs about 136 runs (50 corner runs with the stretch
+       rows, capgain, 60 mismatch samples, 20 fault re-runs and the
+       schematic table), or 52 to 55 CPU-minutes at its own caps and over 104
+       for both kits before DRC, LVS, extraction and rebuilds. A
+       150-transistor stage took 15 s for 200 ns on SKY130 (6 s of it loading
+       the models) and 14 s on SG13G2, and 25 s and 41 s for 560 ns.
+     - Serious
+     - A run ledger sets a cap per bench, and each bench runs on the smallest
+       cell that defines its figure (``ota``, ``sampler`` with ``clockgen``,
+       ``subadc``). CI runs the schematic table at tt only, and every bench
+       is timed when it is written and entered in the ledger of the CI
+       budget (the architecture, section 6.6).
+     - The CI budget holds the measured time of ``.ci/run`` per step. The
+       benches are timed as they are written in step 2.
+   * - R2-1
+     - With two stages, the second on the inverted clock, one CLK edge ends
+       the first stage's p2 and the second stage's p1e. If p2 falls 0.2 ns
+       before that p1e (for example when taken from an early tap), the flip
+       switch opens while the next stage still tracks, and its
+       signal-dependent charge is sampled with the OTA out of feedback,
+       which no bench with fixed load capacitors can see.
+     - Serious
+     - The clock generator will carry the rule that its CLK-to-p2 fall delay
+       exceeds the CLK-to-p1e fall delay of a stage on the inverted clock by
+       a stated margin at every corner, skew between stages included. Its
+       description states which CLK level amplifies, and a ``clockgen``
+       bench checks the rule.
+     - Not built yet. The rows ``spec:cell:sky130/clockgen`` and
+       ``spec:cell:sg13g2/clockgen`` stay pending until the clock generator
+       and its bench exist (step 2 on SKY130, step 6 on SG13G2).

@@ -1,0 +1,152 @@
+.. ----------------------------------------------------------------------------
+.. primitives.rst : guard_ring and diffpair_cc datasheet
+.. ----------------------------------------------------------------------------
+
+==========
+Primitives
+==========
+
+The primitives are drawn by the library from its own MOS rows, taps and
+contacts, with no PCell or cell of the PDK placed. A MOS row is one diffusion
+with its fingers side by side. Sources and drains are shared between
+neighbouring fingers, every diffusion column carries a full column of licons
+under an li stripe, and the gates of adjacent fingers on one net are joined by
+a poly strap above the diffusion with its licons between the fingers. Each
+primitive is a frozen dataclass that writes its schematic, GDS and LEF from the
+same fields, and refuses a length off the 5 nm grid, a negative length or one
+below the PDK rule when it is made.
+
+1. guard_ring
+=============
+
+``guard_ring`` is one transistor inside a closed tap ring, which ties its body.
+The ring is a P+ tap for an NMOS and an N+ tap in nwell for a PMOS, contacted
+to li and met1 all round. The signed-off cell is the NMOS one, with two fingers
+of 1 um by 0.15 um. The PMOS ring is built by the same code and was run through
+``signoff``'s DRC and LVS on its own outside CI (clean on 2026-12-22), but it is
+not a signed-off cell.
+
+The pins are listed in the following table, all on met1.
+
+======  =========  ============================================
+Pin     Direction  Function
+======  =========  ============================================
+D       inout      drain bus
+G       input      gate contact
+S       inout      source bus
+B       inout      ring, body of the transistor (ground for NMOS)
+======  =========  ============================================
+
+2. diffpair_cc
+==============
+
+``diffpair_cc`` is the OTA's NMOS input pair in common centroid. The upper row
+holds the units A B B A and the lower row B A A B, with one dummy finger at
+each end of each row, inside a P+ guard ring. The upper half, with its buses
+and the connectors on its left, is drawn once and then again turned 180
+degrees with A and B exchanged. The two devices therefore see the same wiring,
+contact count, bus length and via count. The dummies share the source
+diffusion, with their gates in li to the ring.
+
+Each row carries three met1 buses over its diffusion (source, drain A,
+drain B) and two met2 gate buses above its straps. The drains and the source
+are joined between the rows by met2 connectors, and the gates by a met1
+connector at each side. The pins are listed in the following table.
+
+======  =========  ======  ===================================
+Pin     Direction  Layer   Function
+======  =========  ======  ===================================
+D1      output     met2    drain of the device on G1
+D2      output     met2    drain of the device on G2
+G1      input      met2    gate bus, upper row
+G2      input      met2    gate bus, lower row
+S       inout      met2    common source (tail), both sides
+B       inout      met1    ring, body and dummy gates
+======  =========  ======  ===================================
+
+3. Size of the input pair
+=========================
+
+The pair is sized for the settling target of the OTA at about 65 uA per side.
+The time constant in the amplify phase is tau = CL / (beta gm), with
+CL = 0.85 pF per side and beta = C2 / (C1 + C2 + Cg + 10 fF), where Cg is
+the gate capacitance of one side and 10 fF stands for the summing-node wiring.
+The target at the worst corner is a tau of 2 to 2.3 ns. A longer tau misses the
+settling row, and a shorter one hides the input_pair_quarter_w fault. Cg
+matters as much as gm, because it lowers beta. With 4 um by 0.5 um fingers, gm
+is higher but Cg is 94 fF and the worst-corner tau is 2.36 ns.
+
+The candidates are compared in the following table, each with 8 fingers per
+side. Each line comes from ``benches/sizing/diffpair_gmid.sp`` run with
+ngspice 45 on the schematic that ``DiffPairCC`` writes for that finger width
+and length (2026-12-22). The deck holds a 130 uA tail, the gates at VCMI =
+1.1 V and the drains at 1.3 V. It gives gm from a +/-1 mV differential step
+and Cg from the gate current at 1 MHz.
+
+=============  =========  =========  =====  ========  =========
+Finger (um)    tt gm/Id   ss_hot     Cg     beta      tau at
+                          gm/Id      (fF)             ss_hot (ns)
+=============  =========  =========  =====  ========  =========
+4 x 0.5        16.7       13.9       90     0.400     2.36
+3 x 0.5        15.4       12.9       70     0.417     2.44
+2 x 0.5        13.5       11.2       48     0.437     2.67
+4 x 0.35       18.3       15.1       67     0.419     2.07
+**3 x 0.35**   **17.1**   **14.2**   **51** **0.433** **2.13**
+2 x 0.35       15.1       12.6       35     0.449     2.30
+3 x 0.25       18.5       15.1       40     0.445     1.95
+=============  =========  =========  =====  ========  =========
+
+The pair is drawn with 8 fingers of 3 um by 0.35 um per side (24 um). It lies
+in the middle of the target band, and its 0.35 um length keeps more output
+resistance at the folding node and better matching than the 0.25 um option,
+whose tau falls under 2 ns. A quarter-width pair (6 um) raises tau well past
+3 ns, so the settling fault stays visible.
+
+The chosen size is listed at the five corners in the following table, from
+``make sizing`` (2026-12-22). The tail node stays at 0.28 V or above at
+ss_cold, above the 0.2 to 0.25 V that a cascoded tail needs.
+
+=========  =========  ==========  =========  =======  ========
+Corner     Vgs (V)    Tail (V)    gm (mS)    gm/Id    Cg (fF)
+=========  =========  ==========  =========  =======  ========
+tt         0.773      0.327       1.110      17.1     53.2
+ss_cold    0.821      0.279       1.256      19.3     54.6
+ss_hot     0.750      0.350       0.921      14.2     51.4
+ff_cold    0.788      0.312       1.288      19.8     55.3
+ff_hot     0.716      0.384       0.944      14.5     52.0
+=========  =========  ==========  =========  =======  ========
+
+The same deck on the netlist that ``signoff`` extracts from the layout
+(``make sizing PAIR=build/signoff/stage-sky130/netlists/diffpair_cc.spice``)
+gives the same gm and a Cg of 60.2 fF at tt and 58.4 fF at ss_hot, so the
+layout adds about 7 fF per gate. With that, tau at ss_hot is 2.17 ns.
+
+Two figures were compared with a second calculation. A single nfet_01v8 of the
+same total width, diode-connected at 65 uA, gives a gm/Id of 16.5 at tt and
+13.6 at ss_hot for 4 um by 0.5 um fingers, against 16.7 and 13.9 from the pair
+deck, which adds the body effect and a lower Vds. For Cg, the model's 4.15 nm
+oxide gives 8.3 fF/um2, so 2/3 W L Cox is 47 fF for 24 um by 0.35 um, and the
+overlap of 0.245 fF/um per edge adds 12 fF. The hand figure of 59 fF lies
+above the 53 fF simulated at tt because the pair works in moderate inversion,
+where Cgs is less than 2/3 W L Cox.
+
+4. Sign-off
+===========
+
+Both cells are clean in DRC (KLayout's deck and Magic's full rules), LVS,
+extraction and LEF in ``signoff run signoff/stage-sky130.toml`` (2026-12-22),
+which ends SIGNOFF OPEN because no bench exists yet. The figures of that run
+are given in the following table.
+
+=============  ============  =============  ==============
+Cell           Size (um)     Area (um2)     Wiring (fF)
+=============  ============  =============  ==============
+guard_ring     3.27 x 3.46   11.3           1.03
+diffpair_cc    11.58 x 11.61 134.4          19.0
+=============  ============  =============  ==============
+
+The schematic gives each finger its width and length only. Magic's netlist
+adds the junction areas (``ad``, ``as``, ``pd``, ``ps``), so the diffusion
+capacitance appears only after extraction. The schematic of each finger lists
+its drain first, on the diffusion column to its left, and netgen treats the
+source and drain as interchangeable.

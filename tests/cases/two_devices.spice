@@ -1,0 +1,6 @@
+* inv
+
+.subckt inv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends inv

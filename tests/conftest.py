@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# conftest.py : shared fixtures
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def cases() -> Path:
+    return CASES

@@ -1,0 +1,20 @@
+# ----------------------------------------------------------------------------
+# test_cli.py : the views command
+# ----------------------------------------------------------------------------
+from nonoverlap_forge.cli import main
+
+
+def test_views_of_both_kits(tmp_path, capsys):
+    assert main(["views", "--pdk", "sky130", "--out", str(tmp_path / "sky130")]) == 0
+    for folder, suffix in (("gds", "gds"), ("spice", "spice"), ("lef", "lef")):
+        names = sorted(path.stem for path in (tmp_path / "sky130" / folder).glob(f"*.{suffix}"))
+        assert names == ["diffpair_cc", "guard_ring"]
+    assert main(["views", "--pdk", "sg13g2", "--out", str(tmp_path / "sg13g2")]) == 0
+    assert not any((tmp_path / "sg13g2").iterdir())
+    printed = capsys.readouterr().out
+    assert "diffpair_cc" in printed and "D1 D2 G1 G2 S B" in printed
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    assert main(["views", "--pdk", "nokit", "--out", str(tmp_path)]) == 1
+    assert "unknown PDK 'nokit'" in capsys.readouterr().err
