@@ -145,6 +145,21 @@ guard_ring     3.27 x 3.46   11.3           1.03
 diffpair_cc    11.58 x 11.61 134.4          19.0
 =============  ============  =============  ==============
 
+The wiring capacitance of ``diffpair_cc`` in the same run's extracted netlist
+is given in the following table. Every coupling of one side has an equal
+partner on the other side, to the last digit that Magic prints.
+
+=============  ===========  =============  ===========
+Coupling       Side 1 (fF)  Coupling       Side 2 (fF)
+=============  ===========  =============  ===========
+D1 to S        2.552        D2 to S        2.552
+D1 to G1       0.653        D2 to G2       0.653
+D1 to G2       0.123        D2 to G1       0.123
+G1 to B        3.093        G2 to B        3.093
+G1 to S        0.901        G2 to S        0.901
+D1 to B        0.186        D2 to B        0.186
+=============  ===========  =============  ===========
+
 The schematic gives each finger its width and length only. Magic's netlist
 adds the junction areas (``ad``, ``as``, ``pd``, ``ps``), so the diffusion
 capacitance appears only after extraction. The schematic of each finger lists

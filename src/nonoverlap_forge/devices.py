@@ -54,21 +54,19 @@ class Pen:
 # Contacts and vias
 # ============================================================================
 
-def mcon(pen: Pen, x: int, y: int, met1_wide: bool = True) -> Box:
-    """mcon at (x, y) with its met1 pad; the li underneath is the caller's."""
+def mcon(pen: Pen, x: int, y: int) -> Box:
+    """mcon at (x, y) with a met1 pad that meets the area rule alone; the li
+    underneath is the caller's."""
     pdk = pen.pdk
     size = pdk.nm("mcon.size")
     cut = Box.centred(x, y, size, size)
     pen.rect("mcon", cut)
     side = pdk.nm("met1.mcon.one")
     pad = cut.grow(side, pdk.nm("met1.mcon"))
-    if met1_wide:
-        # the pad alone must meet the met1 area rule
-        need = -(-pdk.nm("met1.area") // pad.height)
-        extra = max(0, need - pad.width)
-        half = -(-extra // (2 * pdk.grid_nm)) * pdk.grid_nm
-        pad = pad.grow(half, 0)
-    return pen.rect("met1", pad)
+    need = -(-pdk.nm("met1.area") // pad.height)
+    extra = max(0, need - pad.width)
+    half = -(-extra // (2 * pdk.grid_nm)) * pdk.grid_nm
+    return pen.rect("met1", pad.grow(half, 0))
 
 
 def via1(pen: Pen, x: int, y: int, met1_along_x: bool = True,

@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
-import hashlib
 from dataclasses import dataclass, field
-from typing import Iterator
 
 import klayout.db as kdb
 
@@ -108,11 +106,6 @@ class Cell:
     def region(self, layer: str) -> kdb.Region:
         return kdb.Region(self.cell.begin_shapes_rec(self._layer(layer)))
 
-    def boxes(self, layer: str) -> Iterator[Box]:
-        for polygon in self.region(layer).merged().each():
-            bbox = polygon.bbox()
-            yield Box(bbox.left, bbox.bottom, bbox.right, bbox.top)
-
     def bbox(self) -> Box:
         bbox = self.cell.bbox()
         return Box(bbox.left, bbox.bottom, bbox.right, bbox.top)
@@ -128,7 +121,3 @@ class Cell:
     def write_gds(self, path: str) -> None:
         self.layout.write(path)
 
-
-def digest(*parts: object) -> str:
-    text = "_".join(str(part) for part in parts)
-    return hashlib.sha1(text.encode()).hexdigest()[:6]

@@ -262,9 +262,7 @@ class DiffPairCC:
                 continue
             x = li.cx
             pen.rect("mcon", Box.centred(x, li.cy, size, size))
-            stub_bottom = li.cy - size // 2 - pdk.nm("met1.mcon.one")
-            pen.rect("met1", Box(x - via_pad // 2, stub_bottom, x - via_pad // 2 + via_pad,
-                                 gate_y[net] + via_reach))
+            wire(pen, "met1", (x, li.cy), (x, gate_y[net]), via_pad)
             via1(pen, x, gate_y[net], met1_along_x=False)
             stubs[net].append(x)
         ga_box = Box(x_gate - via_reach, outer_y - bus2_h // 2, max(stubs[nets["GA"]]) + via_reach,
@@ -276,15 +274,11 @@ class DiffPairCC:
         # gate connector in met1, upper A bus to the lower row's A bus
         via1(pen, x_gate, outer_y, met1_along_x=False)
         via1(pen, x_gate, -inner_y, met1_along_x=False)
-        pen.rect("met1", Box(x_gate - via_pad // 2, -inner_y - via_reach,
-                             x_gate - via_pad // 2 + via_pad, outer_y + via_reach))
+        wire(pen, "met1", (x_gate, -inner_y), (x_gate, outer_y), via_pad)
 
         extent = Box(x_gate - via_pad // 2, -(outer_y + via_reach),
                      -(x_gate - via_pad // 2), outer_y + via_reach)
         return extent, drawn
-
-
-CELLS = {"guard_ring": GuardRing, "diffpair_cc": DiffPairCC}
 
 
 def default_cells(pdk: Pdk) -> list[Drawable]:

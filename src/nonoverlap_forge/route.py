@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# route.py : straight wires and L-shaped routes
+# route.py : straight wires with widths checked against the rules
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -19,9 +19,3 @@ def wire(pen: Pen, layer: str, start: tuple[int, int], end: tuple[int, int], wid
               max(y0, y1) - half + width)
     return pen.rect(layer, box)
 
-
-def elbow(pen: Pen, layer: str, start: tuple[int, int], end: tuple[int, int], width: int,
-          horizontal_first: bool = True) -> list[Box]:
-    """Two straight wires from start to end through one corner."""
-    corner = (end[0], start[1]) if horizontal_first else (start[0], end[1])
-    return [wire(pen, layer, start, corner, width), wire(pen, layer, corner, end, width)]

@@ -1,0 +1,40 @@
+# nonoverlap-forge
+
+nonoverlap-forge is a Python library of typed layout primitives and a 1.5-bit pipelined-ADC residue stage
+(x2, with flip-around sampling, two clocked comparators and a 2-bit DAC) built from them. One source targets
+SKY130 and IHP SG13G2. Every primitive is a frozen dataclass whose fields carry units, and one object writes
+the cell's SPICE schematic, GDS and LEF. The transistors, taps and contacts are the library's own drawing, and
+no PCell or cell of a PDK is placed.
+
+Drawn so far on SKY130: `guard_ring` (one transistor in a closed tap ring) and `diffpair_cc` (the OTA's input
+pair in common centroid). Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in
+`signoff/pending`.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the views of both kits into `build/KIT/{gds,spice,lef}` and prints each cell with its size and ports |
+| `make check` | the test command: views of both kits, pytest, mypy, the schematic table step, `signoff run` on both configurations, and the pending list |
+
+`make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. The variable is KIT because the environment's
+`PDK` names the installed kit for the tools. `make sizing` runs the input pair's gm/Id deck at the five
+corners, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+
+## Tools
+
+The Makefile creates a virtual environment in `.venv` for the Python packages (klayout, numpy, jinja2, pytest
+and mypy). The machine must provide Python 3.11, GNU make, ngspice 45, Magic 8.3, netgen, KLayout, the PDKs
+under `$PDK_ROOT` (sky130A and ihp-sg13g2), and `signoff`.
+
+`signoff` is the project's sign-off: `signoff run signoff/stage-sky130.toml` judges the lock, DRC, LVS,
+extraction, LEF, the specification's rows, rebuilt views and planted faults. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on `signoff/pending`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/primitives.rst` | pins, drawing and the input pair's size with the runs behind it |
+| `doc/design_review.rst` | the review findings, their fixes and what covers each |
+| `doc/ci_budget.rst` | time of each CI step and the bench ledger |
