@@ -122,6 +122,8 @@ class MosRow:
     gates: tuple[str, ...]
 
     def __post_init__(self) -> None:
+        if not self.gates:
+            raise GeometryError("a row needs at least one finger")
         if len(self.columns) != len(self.gates) + 1:
             raise GeometryError("a row needs one more diffusion column than gates")
 

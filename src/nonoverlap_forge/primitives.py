@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 
 from .devices import (DrawnRow, MosRow, Pen, Polarity, draw_row, draw_tap_ring, mcon, row_devices,
-                      row_length, snap, tap_ring_width, via1)
+                      row_length, snap, via1)
 from .geometry import Box, Cell
 from .netlist import Subckt
 from .pdk import Pdk
@@ -15,8 +15,11 @@ from .route import wire
 from .units import Length, UnitError, check_count, check_fields, um
 from .views import Drawable
 
-# Clearance from the outermost routing to the inside of a guard ring
-RING_CLEARANCE = 400
+# Routing clearances in nm
+RING_CLEARANCE = 400        # outermost routing to the inside of a guard ring
+CONNECTOR_GAP  = 400        # row diffusion to the first connector column
+ROUTE_SPACE    = 180        # between parallel wires, above m1.2 and m2.2
+STRAP_TO_BUS   = 400        # gate strap to the first gate bus
 
 
 def _model(pdk: Pdk, polarity: Polarity) -> str:
@@ -215,10 +218,10 @@ class DiffPairCC:
         via_pad = pdk.nm("via.size") + 2 * pdk.nm("met1.via.one")
         bus_h = size + 2 * pdk.nm("met1.mcon.one")
         pitch = bus_h + pdk.nm("met1.space")
-        column_pitch = via_pad + 180
+        column_pitch = via_pad + ROUTE_SPACE
 
         # connector columns left of the row, right ones come from the other half
-        x_drain = drawn.diff.x0 - 400
+        x_drain = drawn.diff.x0 - CONNECTOR_GAP
         x_source = x_drain - column_pitch
         x_gate = x_source - column_pitch
 
@@ -253,8 +256,8 @@ class DiffPairCC:
 
         # gate buses in met2 above the row, A outer and B inner
         bus2_h = pdk.nm("via.size") + 2 * pdk.nm("met2.via")
-        inner_y = snap(drawn.strap_y + 400 + bus2_h // 2, grid)
-        outer_y = inner_y + bus2_h + 180
+        inner_y = snap(drawn.strap_y + STRAP_TO_BUS + bus2_h // 2, grid)
+        outer_y = inner_y + bus2_h + ROUTE_SPACE
         gate_y = {nets["GA"]: outer_y, nets["GB"]: inner_y}
         stubs: dict[str, list[int]] = {nets["GA"]: [], nets["GB"]: []}
         for net, li in drawn.gate_li:
