@@ -86,10 +86,13 @@ in the architecture, section 7.
        of the output swing are PMOS or transmission gates (the architecture,
        sections 3.1 and 3.3).
      - The VCMI values (1.1 V on SKY130, 0.8 V on SG13G2) are in the
-       library's PDK data. The headroom bench, an operating point at ss_cold
-       and ff_hot that prints the Vds - Vdsat margin of every stacked
-       transistor, comes with the OTA in step 2 (the issue "Stage schematic
-       on SKY130, part 1"). The rows ``spec:cell:KIT/ota`` are pending.
+       library's PDK data. With the pair as drawn at 65 uA per side and its
+       gates at 1.1 V, the tail node sits at 0.279 V at ss_cold (``make
+       sizing``, primitives datasheet, section 3), which leaves little
+       margin over the 0.2 to 0.25 V of a cascoded tail. The headroom bench,
+       an operating point at ss_cold and ff_hot that prints the Vds - Vdsat
+       margin of every stacked transistor, comes with the OTA in step 2. The
+       rows ``spec:cell:KIT/ota`` are pending.
    * - DR4
      - The amplify-phase load is about 0.85 pF per side, not 0.7 pF, and at
        ss_hot gm/Id falls to 12.75 on SKY130 and 12.3 on SG13G2 (15.5 and

@@ -81,26 +81,28 @@ side. Each line comes from ``benches/sizing/diffpair_gmid.sp`` run with
 ngspice 45 on the schematic that ``DiffPairCC`` writes for that finger width
 and length (2026-12-22). The deck holds a 130 uA tail, the gates at VCMI =
 1.1 V and the drains at 1.3 V. It gives gm from a +/-1 mV differential step
-and Cg from the gate current at 1 MHz.
+and Cg (at ss_hot in the table) from the gate current at 1 MHz.
 
-=============  =========  =========  =====  ========  =========
-Finger (um)    tt gm/Id   ss_hot     Cg     beta      tau at
-                          gm/Id      (fF)             ss_hot (ns)
-=============  =========  =========  =====  ========  =========
-4 x 0.5        16.7       13.9       90     0.400     2.36
-3 x 0.5        15.4       12.9       70     0.417     2.44
-2 x 0.5        13.5       11.2       48     0.437     2.67
-4 x 0.35       18.3       15.1       67     0.419     2.07
-**3 x 0.35**   **17.1**   **14.2**   **51** **0.433** **2.13**
-2 x 0.35       15.1       12.6       35     0.449     2.30
-3 x 0.25       18.5       15.1       40     0.445     1.95
-=============  =========  =========  =====  ========  =========
+================  ========  ============  =======  =====  ================
+Finger (um)       tt gm/Id  ss_hot gm/Id  Cg (fF)  beta   ss_hot tau (ns)
+================  ========  ============  =======  =====  ================
+4 x 0.5           16.7      13.9          90       0.400  2.36
+3 x 0.5           15.4      12.9          70       0.417  2.44
+2 x 0.5           13.5      11.2          48       0.437  2.67
+4 x 0.35          18.3      15.1          67       0.419  2.07
+3 x 0.35 (drawn)  17.1      14.2          51       0.433  2.13
+2 x 0.35          15.1      12.6          35       0.449  2.30
+3 x 0.25          18.5      15.1          40       0.445  1.95
+================  ========  ============  =======  =====  ================
 
 The pair is drawn with 8 fingers of 3 um by 0.35 um per side (24 um). It lies
 in the middle of the target band, and its 0.35 um length keeps more output
 resistance at the folding node and better matching than the 0.25 um option,
-whose tau falls under 2 ns. A quarter-width pair (6 um) raises tau well past
-3 ns, so the settling fault stays visible.
+whose tau falls under 2 ns. The same deck on a quarter-width pair (8 fingers
+of 0.75 um) gives gm = 0.537 mS and Cg = 13.7 fF at ss_hot, so tau rises from
+2.13 ns to 3.35 ns. The small-signal error after 15.5 ns then rises from about
+0.07 % to about 1 %, so the input_pair_quarter_w fault stays visible against
+the 0.25 % settling limit.
 
 The chosen size is listed at the five corners in the following table, from
 ``make sizing`` (2026-12-22). The tail node stays at 0.28 V or above at
@@ -138,12 +140,12 @@ extraction and LEF in ``signoff run signoff/stage-sky130.toml`` (2026-12-22),
 which ends SIGNOFF OPEN because no bench exists yet. The figures of that run
 are given in the following table.
 
-=============  ============  =============  ==============
-Cell           Size (um)     Area (um2)     Wiring (fF)
-=============  ============  =============  ==============
-guard_ring     3.27 x 3.46   11.3           1.03
-diffpair_cc    11.58 x 11.61 134.4          19.0
-=============  ============  =============  ==============
+=============  ==============  ============  ============
+Cell           Size (um)       Area (um2)    Wiring (fF)
+=============  ==============  ============  ============
+guard_ring     3.27 x 3.46     11.3          1.03
+diffpair_cc    11.58 x 11.61   134.4         19.0
+=============  ==============  ============  ============
 
 The wiring capacitance of ``diffpair_cc`` in the same run's extracted netlist
 is given in the following table. Every coupling of one side has an equal
