@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv views test signoff table check sizing clean
+.PHONY: all venv views test signoff table check sizing nfet-gmid clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit || exit 1; done
@@ -62,17 +62,39 @@ check: all test table signoff
 # ============================================================================
 SKY130_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CORNERS    := tt:tt:27 ss_cold:ss:-40 ss_hot:ss:125 ff_cold:ff:-40 ff_hot:ff:125
+SIZING     := build/sky130/sizing
+
+# make sizing: the drawn pair; FINGER and LENGTH (um) give another size, PAIR
+# another netlist of the same subcircuit, such as the extracted one
+ifdef FINGER
+PAIR       := $(SIZING)/diffpair_cc_$(FINGER)_$(LENGTH).spice
+else
 PAIR       ?= build/sky130/spice/diffpair_cc.spice
+endif
+
+define render
+	sed -e "s|@LIB@|$(SKY130_LIB)|" -e "s|@PROCESS@|$$process|" -e "s|@TEMP@|$$temp|" \
+	    -e "s|@NAME@|$$name|" -e "s|@CELL@|$(PAIR)|" -e "s|@FINGER_W@|$(or $(FINGER),3)|" \
+	    -e "s|@LENGTH@|$(or $(LENGTH),0.35)|" benches/sizing/$(1).sp \
+	    > $(SIZING)/$(1)_$$name.sp; \
+	ngspice -b $(SIZING)/$(1)_$$name.sp 2>&1 | grep '^corner' || exit 1
+endef
 
 sizing: $(VENV)/.done
 	$(MAKE) views KIT=sky130
-	@mkdir -p build/sky130/sizing
+	@mkdir -p $(SIZING)
+	$(if $(FINGER),$(FORGE) pair --pdk sky130 --finger-w $(FINGER) --l $(LENGTH) --out $(PAIR))
 	@for corner in $(CORNERS); do \
 		name=$${corner%%:*}; rest=$${corner#*:}; process=$${rest%%:*}; temp=$${rest#*:}; \
-		sed -e "s|@LIB@|$(SKY130_LIB)|" -e "s|@PROCESS@|$$process|" -e "s|@TEMP@|$$temp|" \
-		    -e "s|@NAME@|$$name|" -e "s|@CELL@|$(PAIR)|" \
-		    benches/sizing/diffpair_gmid.sp > build/sky130/sizing/diffpair_gmid_$$name.sp; \
-		ngspice -b build/sky130/sizing/diffpair_gmid_$$name.sp 2>&1 | grep '^corner' || exit 1; \
+		$(call render,diffpair_gmid); \
+	done
+
+# second simulation: one diode-connected nfet_01v8 of the pair's size per side
+nfet-gmid: $(VENV)/.done
+	@mkdir -p $(SIZING)
+	@for corner in tt:tt:27 ss_hot:ss:125; do \
+		name=$${corner%%:*}; rest=$${corner#*:}; process=$${rest%%:*}; temp=$${rest#*:}; \
+		$(call render,nfet_gmid); \
 	done
 
 clean:

@@ -24,7 +24,7 @@ Step                               Wall (s)    CPU (s)    Note
 =================================  ==========  =========  ===========================
 ``make venv``                      14.8        14.1       pip install from PyPI
 ``make all`` (views, both kits)    0.4         0.4        two SKY130 cells
-pytest                             0.6         0.5        32 tests
+pytest                             0.6         0.5        35 tests
 mypy                               2.2         2.3        without a cache
 ``make table`` (both kits)         1.2         2.7        no bench yet, open
 ``signoff run`` stage-sky130       3.6         5.9        DRC, LVS, extraction, LEF
@@ -48,4 +48,5 @@ Bench                          Cell         Runs      Measured
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 =============================  ===========  ========  ==========================
 
-The sizing deck runs only through ``make sizing`` and is not part of CI.
+The time was taken on ``make sizing`` (2026-12-22). The sizing decks run only
+through ``make sizing`` and ``make nfet-gmid`` and are not part of CI.

@@ -77,9 +77,9 @@ matters as much as gm, because it lowers beta. With 4 um by 0.5 um fingers, gm
 is higher but Cg is 94 fF and the worst-corner tau is 2.36 ns.
 
 The candidates are compared in the following table, each with 8 fingers per
-side. Each line comes from ``benches/sizing/diffpair_gmid.sp`` run with
-ngspice 45 on the schematic that ``DiffPairCC`` writes for that finger width
-and length (2026-12-22). The deck holds a 130 uA tail, the gates at VCMI =
+side. Each line comes from ``make sizing FINGER=w LENGTH=l`` (ngspice 45,
+2026-12-22), which runs ``benches/sizing/diffpair_gmid.sp`` on the schematic
+that ``DiffPairCC`` writes for that finger width and length. The deck holds a 130 uA tail, the gates at VCMI =
 1.1 V and the drains at 1.3 V. It gives gm from a +/-1 mV differential step
 and Cg (at ss_hot in the table) from the gate current at 1 MHz.
 
@@ -98,8 +98,8 @@ Finger (um)       tt gm/Id  ss_hot gm/Id  Cg (fF)  beta   ss_hot tau (ns)
 The pair is drawn with 8 fingers of 3 um by 0.35 um per side (24 um). It lies
 in the middle of the target band, and its 0.35 um length keeps more output
 resistance at the folding node and better matching than the 0.25 um option,
-whose tau falls under 2 ns. The same deck on a quarter-width pair (8 fingers
-of 0.75 um) gives gm = 0.537 mS and Cg = 13.7 fF at ss_hot, so tau rises from
+whose tau falls under 2 ns. A quarter-width pair (8 fingers of 0.75 um,
+``make sizing FINGER=0.75 LENGTH=0.35``) gives gm = 0.537 mS and Cg = 13.7 fF at ss_hot, so tau rises from
 2.13 ns to 3.35 ns. The small-signal error after 15.5 ns then rises from about
 0.07 % to about 1 %, so the input_pair_quarter_w fault stays visible against
 the 0.25 % settling limit.
@@ -123,10 +123,10 @@ The same deck on the netlist that ``signoff`` extracts from the layout
 gives the same gm and a Cg of 60.2 fF at tt and 58.4 fF at ss_hot, so the
 layout adds about 7 fF per gate. With that, tau at ss_hot is 2.17 ns.
 
-Two figures were compared with a second calculation. A single nfet_01v8 of the
-same total width, diode-connected at 65 uA, gives a gm/Id of 16.5 at tt and
-13.6 at ss_hot for 4 um by 0.5 um fingers, against 16.7 and 13.9 from the pair
-deck, which adds the body effect and a lower Vds. For Cg, the model's 4.15 nm
+Two figures were compared with a second calculation. For gm/Id,
+``make nfet-gmid`` (2026-12-22) runs one nfet_01v8 of 24 um by 0.35 um,
+diode-connected at 65 uA with no body effect, and gives 17.2 at tt and 14.1 at
+ss_hot, against 17.1 and 14.2 from the pair deck. For Cg, the model's 4.15 nm
 oxide gives 8.3 fF/um2, so 2/3 W L Cox is 47 fF for 24 um by 0.35 um, and the
 overlap of 0.245 fF/um per edge adds 12 fF. The hand figure of 59 fF lies
 above the 53 fF simulated at tt because the pair works in moderate inversion,

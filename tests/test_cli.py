@@ -18,3 +18,17 @@ def test_views_of_both_kits(tmp_path, capsys):
 def test_unknown_kit_fails(tmp_path, capsys):
     assert main(["views", "--pdk", "nokit", "--out", str(tmp_path)]) == 1
     assert "unknown PDK 'nokit'" in capsys.readouterr().err
+
+
+def test_pair_at_another_size(tmp_path):
+    out = tmp_path / "pair.spice"
+    assert main(["pair", "--pdk", "sky130", "--finger-w", "0.75", "--l", "0.35",
+                 "--out", str(out)]) == 0
+    lines = [line for line in out.read_text().splitlines() if line.startswith("X")]
+    assert len(lines) == 20 and all("w=0.75 l=0.35" in line for line in lines)
+
+
+def test_pair_below_rule_fails(tmp_path, capsys):
+    assert main(["pair", "--pdk", "sky130", "--finger-w", "0.4", "--l", "0.35",
+                 "--out", str(tmp_path / "pair.spice")]) == 1
+    assert "below difftap.2" in capsys.readouterr().err

@@ -4,7 +4,7 @@
 import pytest
 
 from nonoverlap_forge.devices import Polarity
-from nonoverlap_forge.pdk import sky130
+from nonoverlap_forge.pdk import sg13g2, sky130
 from nonoverlap_forge.primitives import DiffPairCC, GuardRing
 from nonoverlap_forge.units import Length, UnitError, nm, um
 
@@ -53,3 +53,8 @@ def test_counts_refused():
 def test_pmos_pair_refused():
     with pytest.raises(UnitError, match="polarity"):
         DiffPairCC(sky130, polarity=Polarity.P)
+
+
+def test_references_follow_the_common_mode():
+    assert (sky130.vrefp, sky130.vrefn) == (1.3, 0.5)
+    assert (sg13g2.vrefp, sg13g2.vrefn) == (0.8, 0.3)

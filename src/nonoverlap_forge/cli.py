@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 from . import pdk as pdks
-from .primitives import default_cells
+from .netlist import to_spice
+from .primitives import DiffPairCC, default_cells
+from .units import um
 from .views import build
 
 
@@ -27,6 +29,15 @@ def views(args: argparse.Namespace) -> int:
     return 0
 
 
+def pair_schematic(args: argparse.Namespace) -> int:
+    pair = DiffPairCC(pdks.get(args.pdk), finger_w=um(args.finger_w), l=um(args.l),
+                      fingers=args.fingers)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(to_spice(pair.circuit(), f"diffpair_cc, {args.fingers} fingers "
+                                       f"of {args.finger_w} um by {args.l} um per side"))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="nonoverlap-forge")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -34,6 +45,13 @@ def main(argv: list[str] | None = None) -> int:
     view.add_argument("--pdk", required=True, help="sky130 or sg13g2")
     view.add_argument("--out", required=True, help="output folder, e.g. build/sky130")
     view.set_defaults(run=views)
+    pair = commands.add_parser("pair", help="write the schematic of diffpair_cc at another size")
+    pair.add_argument("--pdk", required=True)
+    pair.add_argument("--finger-w", type=float, required=True, help="finger width in um")
+    pair.add_argument("--l", type=float, required=True, help="gate length in um")
+    pair.add_argument("--fingers", type=int, default=8, help="fingers per side")
+    pair.add_argument("--out", required=True)
+    pair.set_defaults(run=pair_schematic)
     args = parser.parse_args(argv)
     try:
         return int(args.run(args))

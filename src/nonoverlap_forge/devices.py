@@ -260,6 +260,24 @@ def draw_row(pen: Pen, row: MosRow, x0: int, y0: int) -> DrawnRow:
     return DrawnRow(diff, column_x, column_li, gate_li, strap.y1)
 
 
+def contact_bus(pen: Pen, drawn: DrawnRow, row: MosRow, net: str, y: int) -> tuple[int, int]:
+    """mcons at height y on every column of net; returns the x span a met1
+    bus needs to cover them."""
+    pdk = pen.pdk
+    size = pdk.nm("mcon.size")
+    xs = [x for x, name in zip(drawn.column_x, row.columns) if name == net]
+    if not xs:
+        raise GeometryError(f"no diffusion column on net {net}")
+    for x in xs:
+        pen.rect("mcon", Box.centred(x, y, size, size))
+    reach = size // 2 + pdk.nm("met1.mcon.one")
+    return min(xs) - reach, max(xs) + reach
+
+
+def bus_height(pdk: Pdk) -> int:
+    return pdk.nm("mcon.size") + 2 * pdk.nm("met1.mcon.one")
+
+
 # ============================================================================
 # Tap ring
 # ============================================================================

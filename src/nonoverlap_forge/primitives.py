@@ -6,8 +6,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import (DrawnRow, MosRow, Pen, Polarity, draw_row, draw_tap_ring, mcon, row_devices,
-                      row_length, snap, via1)
+from .devices import (DrawnRow, MosRow, Pen, Polarity, bus_height, contact_bus, draw_row,
+                      draw_tap_ring, mcon, row_devices, row_length, snap, via1)
 from .geometry import Box, Cell
 from .netlist import Subckt
 from .pdk import Pdk
@@ -77,19 +77,15 @@ class GuardRing:
         drawn = draw_row(pen, row, x0, 0)
 
         # source and drain buses inside the diffusion
-        bus_h = pdk.nm("mcon.size") + 2 * pdk.nm("met1.mcon.one")
+        bus_h = bus_height(pdk)
         pitch = bus_h + pdk.nm("met1.space")
         centre = drawn.diff.cy
         bus_y = {"S": snap(centre + pitch // 2, pdk.grid_nm),
                  "D": snap(centre - pitch // 2, pdk.grid_nm)}
-        size = pdk.nm("mcon.size")
         for net, y in bus_y.items():
-            xs = [x for x, name in zip(drawn.column_x, row.columns) if name == net]
-            for x in xs:
-                pen.rect("mcon", Box.centred(x, y, size, size))
-            reach = size // 2 + pdk.nm("met1.mcon.one")
-            bus = Box(drawn.diff.x0, y - bus_h // 2, drawn.diff.x1, y - bus_h // 2 + bus_h)
-            bus = bus.union(Box(min(xs) - reach, bus.y0, max(xs) + reach, bus.y1))
+            left, right = contact_bus(pen, drawn, row, net, y)
+            bus = Box(min(left, drawn.diff.x0), y - bus_h // 2, max(right, drawn.diff.x1),
+                      y - bus_h // 2 + bus_h)
             pen.pin(net, "met1", bus)
 
         # gate contact
@@ -216,7 +212,7 @@ class DiffPairCC:
 
         size = pdk.nm("mcon.size")
         via_pad = pdk.nm("via.size") + 2 * pdk.nm("met1.via.one")
-        bus_h = size + 2 * pdk.nm("met1.mcon.one")
+        bus_h = bus_height(pdk)
         pitch = bus_h + pdk.nm("met1.space")
         column_pitch = via_pad + ROUTE_SPACE
 
@@ -229,13 +225,9 @@ class DiffPairCC:
         centre = drawn.diff.cy
         bus_y = {"S": snap(centre + pitch, grid), nets["DA"]: centre,
                  nets["DB"]: snap(centre - pitch, grid)}
-        reach = size // 2 + pdk.nm("met1.mcon.one")
         via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
         for net, y in bus_y.items():
-            xs = [x for x, name in zip(drawn.column_x, row.columns) if name == net]
-            for x in xs:
-                pen.rect("mcon", Box.centred(x, y, size, size))
-            left, right = min(xs) - reach, max(xs) + reach
+            left, right = contact_bus(pen, drawn, row, net, y)
             if net == "S":
                 left, right = x_source - via_reach, -x_source + via_reach
             elif net == nets["DA"]:

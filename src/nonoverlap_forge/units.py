@@ -29,17 +29,6 @@ class Length:
     def um(self) -> float:
         return self.nm / 1000.0
 
-    def __add__(self, other: Length) -> Length:
-        return Length(self.nm + other.nm)
-
-    def __sub__(self, other: Length) -> Length:
-        return Length(self.nm - other.nm)
-
-    def __mul__(self, factor: int) -> Length:
-        return Length(self.nm * factor)
-
-    __rmul__ = __mul__
-
     def __str__(self) -> str:
         return f"{self.nm / 1000:g}u"
 

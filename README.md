@@ -19,7 +19,7 @@ pair in common centroid). Nothing is drawn on SG13G2 yet. What is not yet built 
 
 `make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. The variable is KIT because the environment's
 `PDK` names the installed kit for the tools. `make sizing` runs the input pair's gm/Id deck at the five
-corners, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for another netlist such as the extracted one). `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
 ## Tools
 
