@@ -8,10 +8,10 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv views test signoff table check sizing nfet-gmid clean
+.PHONY: all venv views test signoff table check sizing nfet-gmid headroom clean
 
 all: $(VENV)/.done
-	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit || exit 1; done
+	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
 
 # ============================================================================
 # Python environment
@@ -28,7 +28,7 @@ $(VENV)/.done: pyproject.toml
 # Views of one kit
 # ============================================================================
 views: $(VENV)/.done
-	$(FORGE) views --pdk $(KIT) --out build/$(KIT)
+	$(FORGE) views --pdk $(KIT) --out build/$(KIT) --benches benches
 
 # ============================================================================
 # Tests and sign-off
@@ -95,6 +95,14 @@ nfet-gmid: $(VENV)/.done
 	@for corner in tt:tt:27 ss_hot:ss:125; do \
 		name=$${corner%%:*}; rest=$${corner#*:}; process=$${rest%%:*}; temp=$${rest#*:}; \
 		$(call render,nfet_gmid); \
+	done
+
+# Vds - Vdsat of the OTA and bias stacks at the corners that set the headroom
+headroom: $(VENV)/.done
+	$(MAKE) views KIT=sky130
+	@for corner in ss_cold ff_hot; do \
+		signoff sim signoff/stage-sky130.toml headroom --schematic --corner $$corner \
+			--out build/signoff/headroom-$$corner || exit 1; \
 	done
 
 clean:

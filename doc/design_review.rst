@@ -49,11 +49,17 @@ in the architecture, section 7.
        held through a 1e12 H inductor to its value at the end of a clocked
        transient, and the bench fails if the two differ by more than 5 mV
        (the architecture, sections 2.3 and 6.2).
-     - Not built yet. The ``ota_dc`` and ``ktc`` benches come in step 2,
-       ``capgain`` in step 7 and ``loop`` in step 8. Each prints its
-       held-node differences, and a bench test with a wrong hold value must
-       fail. The rows ``stage-KIT:spec:ota_dc_gain`` and
-       ``stage-KIT:spec:ktc_noise`` are pending.
+     - On SKY130, ``ota_dc``, ``loop`` and ``headroom`` hold the CMFB net
+       (a labelled net of ``ota``) through 1e12 H and a switch that opens in
+       the clocked transient, and their post fails when the held net and the
+       transient differ by more than 5 mV or the common mode has not settled.
+       At five corners the two agree within 0.03 mV (``signoff sim ... ota_dc
+       loop headroom --schematic``, 2026-12-23, OTA datasheet, section 4.1).
+       ``tests/test_measure.py`` holds a case 0.1 mV past the limit on each
+       side, which fails. The ``ktc`` bench (bootstrapped gate) comes with
+       the sampler and ``capgain`` in step 7. The rows
+       ``stage-KIT:spec:ota_dc_gain`` stay pending until the OTA is laid out,
+       and ``stage-KIT:spec:ktc_noise`` until the sampler exists.
    * - DR2
      - A 10/0.15 um nfet_01v8 switch onto 400 fF, with ``.noise`` from 1 Hz
        to 1 THz, gives a ratio sqrt(kT/C)/onoise of 1.12 at tt and 1.50 at
@@ -85,14 +91,14 @@ in the architecture, section 7.
        ss_cold headroom check. Switches that connect VCMI, VREFP or the top
        of the output swing are PMOS or transmission gates (the architecture,
        sections 3.1 and 3.3).
-     - The VCMI values (1.1 V on SKY130, 0.8 V on SG13G2) are in the
-       library's PDK data. With the pair as drawn at 65 uA per side and its
-       gates at 1.1 V, the tail node sits at 0.279 V at ss_cold (``make
-       sizing``, primitives datasheet, section 3), which leaves little
-       margin over the 0.2 to 0.25 V of a cascoded tail. The headroom bench,
-       an operating point at ss_cold and ff_hot that prints the Vds - Vdsat
-       margin of every stacked transistor, comes with the OTA in step 2. The
-       rows ``spec:cell:KIT/ota`` are pending.
+     - The ``headroom`` bench prints Vds - Vdsat of every stacked
+       transistor of ``ota`` and ``bias`` with the outputs at VCM and
+       VCM +/- Vref/2 (``make headroom``). With VCMI at 1.1 V the SKY130 tail
+       cascode was 22 mV into triode at ss_hot, so VCMI on SKY130 is now
+       1.2 V, and every stacked device keeps at least 95 mV at ss_cold,
+       74 mV at ff_hot and 58 mV at ss_hot (2026-12-23, OTA datasheet,
+       section 3.3). VCMI on SG13G2 stays 0.8 V until its OTA is sized. The
+       rows ``spec:cell:KIT/ota`` stay pending until the OTA is laid out.
    * - DR4
      - The amplify-phase load is about 0.85 pF per side, not 0.7 pF, and at
        ss_hot gm/Id falls to 12.75 on SKY130 and 12.3 on SG13G2 (15.5 and
@@ -110,9 +116,13 @@ in the architecture, section 7.
        (24 um). At 65 uA per side its ss_hot gm/Id is 14.2 and its gate
        capacitance 51 fF (58 fF extracted), for a hand tau of 2.2 ns at the
        worst corner (``make sizing``, primitives datasheet, section 3). It is
-       clean in DRC, LVS, extraction and LEF on SKY130. The settling bench at
-       five corners comes in step 2 and the input_pair_quarter_w fault in
-       step 4.
+       clean in DRC, LVS, extraction and LEF on SKY130. The OTA's benches
+       load each output item by item (the items add to 724 fF, below the
+       plan's 0.85 pF), and the differential loop's crossover gives
+       1 / (2 pi fc) = 1.98 ns at ss_hot, the worst corner, and 1.43 to
+       1.88 ns elsewhere (``loop``, 2026-12-23, OTA datasheet, section 3.2).
+       The settling bench of the whole stage, with slewing, and the
+       input_pair_quarter_w fault come with the stage.
    * - DR5
      - The comparator's input capacitance Cp loads the C onto 3C node, so
        its offset is referred to the input as sigma (4C + Cp)/4C. On SG13G2,

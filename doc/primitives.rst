@@ -105,8 +105,12 @@ whose tau falls under 2 ns. A quarter-width pair (8 fingers of 0.75 um,
 the 0.25 % settling limit.
 
 The chosen size is listed at the five corners in the following table, from
-``make sizing`` (2026-12-22). The tail node stays at 0.28 V or above at
-ss_cold, above the 0.2 to 0.25 V that a cascoded tail needs.
+``make sizing`` (2026-12-22), with the gates at the starting VCMI of 1.1 V.
+The tail node then sits at 0.28 V at ss_cold, which the OTA's cascoded tail
+did not hold at ss_hot, so the OTA runs the pair at VCMI = 1.2 V (OTA
+datasheet, section 2.6). That raises the tail node by about 0.1 V. At tt the
+OTA's held operating point gives the pair a gm of 1.119 mS at 65 uA, a gm/Id
+of 17.2 against 17.1 here (``ota_dc``, 2026-12-23).
 
 =========  =========  ==========  =========  =======  ========
 Corner     Vgs (V)    Tail (V)    gm (mS)    gm/Id    Cg (fF)

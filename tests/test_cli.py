@@ -6,9 +6,11 @@ from nonoverlap_forge.cli import main
 
 def test_views_of_both_kits(tmp_path, capsys):
     assert main(["views", "--pdk", "sky130", "--out", str(tmp_path / "sky130")]) == 0
-    for folder, suffix in (("gds", "gds"), ("spice", "spice"), ("lef", "lef")):
+    for folder, suffix in (("gds", "gds"), ("lef", "lef")):
         names = sorted(path.stem for path in (tmp_path / "sky130" / folder).glob(f"*.{suffix}"))
         assert names == ["diffpair_cc", "guard_ring"]
+    names = sorted(path.stem for path in (tmp_path / "sky130" / "spice").glob("*.spice"))
+    assert names == ["bias", "diffpair_cc", "guard_ring", "ota"]
     assert main(["views", "--pdk", "sg13g2", "--out", str(tmp_path / "sg13g2")]) == 0
     assert not any((tmp_path / "sg13g2").iterdir())
     printed = capsys.readouterr().out

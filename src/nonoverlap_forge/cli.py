@@ -4,14 +4,19 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from . import pdk as pdks
+from .benches import BenchError, render
+from .measure import (MeasureError, headroom_figures, hold_figures, loop_figures,
+                      ota_dc_figures, read_raw)
 from .netlist import to_spice
 from .primitives import DiffPairCC, default_cells
+from .stage import Bias, Ota, circuit_cells
 from .units import um
-from .views import build
+from .views import build, write_circuits
 
 
 def views(args: argparse.Namespace) -> int:
@@ -26,6 +31,17 @@ def views(args: argparse.Namespace) -> int:
     print(f"  {'cell':<14} {'width um':>9} {'height um':>10}  ports")
     for name, width, height, ports in summary:
         print(f"  {name:<14} {width:>9.3f} {height:>10.3f}  {' '.join(ports)}")
+    if not pdk.circuits:
+        return 0
+    blocks = circuit_cells(pdk)
+    write_circuits(blocks, out)
+    for block in blocks:
+        print(f"  {block.name:<14} {'schematic only':>20}  {' '.join(block.ports)}")
+    if args.benches:
+        bias = next(block for block in blocks if isinstance(block, Bias))
+        ota = next(block for block in blocks if isinstance(block, Ota))
+        written = render(pdk, ota, bias, Path(args.benches), out / "benches")
+        print(f"  {len(written)} benches in {out / 'benches'}")
     return 0
 
 
@@ -38,12 +54,34 @@ def pair_schematic(args: argparse.Namespace) -> int:
     return 0
 
 
+def post(args: argparse.Namespace) -> int:
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not (folder / "run.log").is_file():
+        raise MeasureError(f"no run.log in '{folder}' (set SIGNOFF_DIR or --dir)")
+    raw = read_raw((folder / "run.log").read_text(errors="replace"))
+    notes: list[str] = []
+    if args.bench == "ota_dc":
+        figures = ota_dc_figures(raw)
+    elif args.bench == "loop":
+        figures = loop_figures(folder)
+        figures.update(hold_figures(raw))
+    else:
+        figures, notes = headroom_figures(raw)
+        figures.update(hold_figures(raw))
+    for note in notes:
+        print(f"least margin, {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="nonoverlap-forge")
     commands = parser.add_subparsers(dest="command", required=True)
     view = commands.add_parser("views", help="write GDS, SPICE and LEF of every drawn cell")
     view.add_argument("--pdk", required=True, help="sky130 or sg13g2")
     view.add_argument("--out", required=True, help="output folder, e.g. build/sky130")
+    view.add_argument("--benches", help="folder of the bench templates, e.g. benches")
     view.set_defaults(run=views)
     pair = commands.add_parser("pair", help="write the schematic of diffpair_cc at another size")
     pair.add_argument("--pdk", required=True)
@@ -52,10 +90,14 @@ def main(argv: list[str] | None = None) -> int:
     pair.add_argument("--fingers", type=int, default=8, help="fingers per side")
     pair.add_argument("--out", required=True)
     pair.set_defaults(run=pair_schematic)
+    figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
+    figures.add_argument("bench", choices=("ota_dc", "loop", "headroom"))
+    figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
+    figures.set_defaults(run=post)
     args = parser.parse_args(argv)
     try:
         return int(args.run(args))
-    except (pdks.PdkError, ValueError) as error:
+    except (pdks.PdkError, BenchError, MeasureError, ValueError) as error:
         print(f"nonoverlap-forge: {error}", file=sys.stderr)
         return 1
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from .geometry import Box, Cell, GeometryError
 from .netlist import Device
 from .pdk import Pdk
+from .units import Length, check_length
 
 
 class Polarity(enum.Enum):
@@ -157,6 +158,37 @@ def column_widths(pdk: Pdk, count: int) -> list[int]:
 
 def row_length(pdk: Pdk, row: MosRow) -> int:
     return sum(column_widths(pdk, len(row.columns))) + len(row.gates) * row.length
+
+
+# ============================================================================
+# Schematic devices of blocks
+# ============================================================================
+
+@dataclass(frozen=True)
+class MosUnit:
+    """One finger of a device that a block repeats: width and length."""
+
+    w: Length
+    l: Length
+
+    def check(self, owner: str, field: str, pdk: Pdk) -> None:
+        check_length(owner, f"{field}.w", self.w, pdk.rule("gate.width"), pdk.grid_nm)
+        check_length(owner, f"{field}.l", self.l, pdk.rule("poly.width"), pdk.grid_nm)
+
+
+def mos(pdk: Pdk, name: str, polarity: Polarity, nets: tuple[str, str, str, str],
+        unit: MosUnit, count: int = 1) -> Device:
+    """count fingers of unit in parallel, as one kit device with its multipliers."""
+    model = pdk.nmos if polarity is Polarity.N else pdk.pmos
+    params: list[tuple[str, float]] = [("w", unit.w.um), ("l", unit.l.um)]
+    if count > 1:
+        params += [(key, count) for key in pdk.multipliers]
+    return Device(name, model, nets, tuple(params))
+
+
+def mim(pdk: Pdk, name: str, top: str, bottom: str, side: Length) -> Device:
+    """A square MIM capacitor, top plate first."""
+    return Device(name, pdk.mim, (top, bottom), (("w", side.um), ("l", side.um)))
 
 
 def row_devices(row: MosRow, model: str, body: str, prefix: str) -> list[Device]:

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import hashlib
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields, is_dataclass
+from typing import Any
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -105,3 +107,13 @@ def to_spice(top: Subckt, title: str | None = None) -> str:
     for subckt in ordered:
         out += [""] + subckt.lines()
     return "\n".join(out) + "\n"
+
+
+def inner_name(base: str, owner: Any) -> str:
+    """Subcircuit name of an inner instance: generator and a short digest of its fields."""
+    if not is_dataclass(owner):
+        raise NetlistError(f"{base}: the digest needs a dataclass, got {type(owner).__name__}")
+    values = [(item.name, repr(getattr(owner, item.name))) for item in fields(owner)
+              if item.name not in ("pdk", "name")]
+    digest = hashlib.sha1(repr((getattr(owner, "pdk").name, values)).encode()).hexdigest()
+    return f"{base}_{digest[:6]}"

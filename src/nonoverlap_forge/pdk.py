@@ -31,6 +31,9 @@ class Pdk:
     nmos: str
     pmos: str
     mim: str
+    circuits: bool = False                    # the library writes this kit's block circuits
+    multipliers: tuple[str, ...] = ("m",)     # instance parameters that multiply a device
+    mos_probe: str = "@m.{path}[{param}]"     # ngspice name of a MOS operating-point value
     layers: dict[str, tuple[int, int]] = field(default_factory=dict)
     rules: dict[str, Rule] = field(default_factory=dict)
 
@@ -151,10 +154,14 @@ sky130 = Pdk(
     vdd=Volts(1.8),
     vref=Volts(0.8),
     vcm=Volts(0.9),
-    vcmi=Volts(1.1),
+    vcmi=Volts(1.2),
     nmos="sky130_fd_pr__nfet_01v8",
     pmos="sky130_fd_pr__pfet_01v8",
     mim="sky130_fd_pr__cap_mim_m3_1",
+    circuits=True,
+    # m multiplies the device, mult scales the kit's mismatch term by 1/sqrt(mult)
+    multipliers=("m", "mult"),
+    mos_probe="@m.{path}.m{model}[{param}]",
     layers=SKY130_LAYERS,
     rules=SKY130_RULES,
 )

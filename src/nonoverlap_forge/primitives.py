@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# primitives.py : guard_ring and diffpair_cc
+# primitives.py : guard_ring, diffpair_cc and mirror_cascode
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import (DrawnRow, MosRow, Pen, Polarity, bus_height, contact_bus, draw_row,
-                      draw_tap_ring, mcon, row_devices, row_length, snap, via1)
+from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, contact_bus,
+                      draw_row, draw_tap_ring, mcon, mos, row_devices, row_length, snap, via1)
 from .geometry import Box, Cell
 from .netlist import Subckt
 from .pdk import Pdk
@@ -274,6 +274,54 @@ class DiffPairCC:
         extent = Box(x_gate - via_pad // 2, -(outer_y + via_reach),
                      -(x_gate - via_pad // 2), outer_y + via_reach)
         return extent, drawn
+
+
+# ============================================================================
+# mirror_cascode
+# ============================================================================
+
+@dataclass(frozen=True)
+class MirrorCascode:
+    """Wide-swing cascode current mirror: one input stack and any number of outputs.
+
+    The input stack's cascode takes the reference current at IN, which is also
+    the gate of every bottom device, so the bottom devices sit at the Vds that
+    CASC leaves them. Output k gives (output fingers / input fingers) of the
+    input current at OUTk. Only the circuit is written so far.
+    """
+
+    pdk: Pdk
+    polarity: Polarity = Polarity.N
+    unit: MosUnit = field(default_factory=lambda: MosUnit(um(4), um(1)))
+    cascode: MosUnit = field(default_factory=lambda: MosUnit(um(4), um(0.5)))
+    input_fingers: int = 2
+    output_fingers: tuple[int, ...] = ()
+    name: str = "mirror_cascode"
+
+    def __post_init__(self) -> None:
+        owner = type(self).__name__
+        self.unit.check(owner, "unit", self.pdk)
+        self.cascode.check(owner, "cascode", self.pdk)
+        check_count(owner, "input_fingers", self.input_fingers, 1)
+        for index, count in enumerate(self.output_fingers):
+            check_count(owner, f"output_fingers[{index}]", count, 1)
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        outputs = tuple(f"OUT{index + 1}" for index in range(len(self.output_fingers)))
+        return ("IN", "CASC", *outputs, "S", "B")
+
+    def circuit(self) -> Subckt:
+        subckt = Subckt(self.name, self.ports)
+        stacks = [("IN", self.input_fingers)]
+        stacks += [(f"OUT{index + 1}", count) for index, count in enumerate(self.output_fingers)]
+        for index, (drain, count) in enumerate(stacks):
+            middle = f"X{index}"
+            subckt.add(mos(self.pdk, f"MB{index}", self.polarity, (middle, "IN", "S", "B"),
+                           self.unit, count))
+            subckt.add(mos(self.pdk, f"MC{index}", self.polarity, (drain, "CASC", middle, "B"),
+                           self.cascode, count))
+        return subckt
 
 
 def default_cells(pdk: Pdk) -> list[Drawable]:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Protocol
@@ -149,6 +150,23 @@ def write_lef(gds: Path, pdk: Pdk, directions: dict[str, str] | None = None,
 # ============================================================================
 # Build
 # ============================================================================
+
+class Circuit(Protocol):
+    @property
+    def name(self) -> str: ...
+    @property
+    def ports(self) -> tuple[str, ...]: ...
+
+    def circuit(self) -> Subckt: ...
+
+
+def write_circuits(blocks: Sequence[Circuit], out: Path) -> None:
+    """Schematics of blocks that have no layout yet, into out/spice."""
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    for block in blocks:
+        (out / "spice" / f"{block.name}.spice").write_text(
+            to_spice(block.circuit(), f"{block.name}, written by nonoverlap-forge"))
+
 
 def build(cells: list[Drawable], out: Path) -> list[tuple[str, float, float, tuple[str, ...]]]:
     """Write gds/, spice/ and lef/ under out; returns name, size and ports of each cell."""

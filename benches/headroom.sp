@@ -1,0 +1,31 @@
+* headroom : Vds - Vdsat of every stacked transistor of ota and bias, {{ kit }}
+{% include "ota_setup.sp" %}
+
+* differential drive with the same DC servo as ota_dc, 1 Mohm into 1 F
+Vac    vac    0      0
+Ep     vinp   vcmi   vac sv 0.5
+En     vinn   vcmi   vac sv -0.5
+Bdm    dm     0      v = v(voutp) - v(voutn)
+Vdmt   dmt    0      0
+Bserv  serv   0      v = 0.3 * tanh(20 * (v(dm) - v(dmt)))
+Rserv  serv   sv     1meg
+Cserv  sv     0      1
+
+Xdut   vinp vinn voutp voutn voutp voutn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd 0 ota
+Clp    voutp  0      {{ load.open_loop_ff }}f
+Cln    voutn  0      {{ load.open_loop_ff }}f
+
+.control
+{% include "ota_hold.sp" %}
+
+* outputs at VCM and at VCM +/- Vref/2 per side
+foreach target 0 {{ vref }} {{ -vref }}
+  alter Vdmt dc = $target
+  op
+  echo "raw case $target $&v(voutp) $&v(voutn)"
+{%- for device in stacked %}
+  echo "raw margin {{ device.name }} $&{{ device.vds }} $&{{ device.vdsat }}"
+{%- endfor %}
+end
+.endc
+.end

@@ -1,0 +1,331 @@
+.. ----------------------------------------------------------------------------
+.. ota.rst : OTA and bias design note, SKY130 schematic
+.. ----------------------------------------------------------------------------
+
+==============
+OTA and bias
+==============
+
+The OTA is a fully differential folded cascode. Its NMOS input pair
+(``diffpair_cc``) sits on a cascoded NMOS tail and folds into PMOS current
+sources, and the output branches stack a PMOS cascode over an NMOS cascode and
+an NMOS sink. A switched-capacitor CMFB, clocked by P1 and P2, holds the output
+common mode at VCM. The ``bias`` cell turns the reference current IBIAS into
+the four gate voltages of the OTA through wide-swing cascode mirrors. Every
+current of the OTA is a whole number of the bias cell's fingers, so the
+currents follow IBIAS and the folding nodes stay balanced at every corner. This
+note covers the SKY130 schematic. The cells have no layout yet.
+
+1. Circuit
+==========
+
+1.1 Pins
+--------
+
+The pins of ``ota`` are listed in their netlist order in the following table.
+
+=========================  =========  ==============================================
+Pin                        Direction  Function
+=========================  =========  ==============================================
+VINP, VINN                 in         summing nodes, common mode VCMI
+VOUTP, VOUTN               out        differential output
+SENSEP, SENSEN             in         CMFB sense of VOUTP and VOUTN
+VCM                        in         output common mode reference
+VBN, VBNC, VBP, VBPC       in         gate voltages from ``bias``
+P1, P1B, P2, P2B           in         sample and amplify phases with complements
+VDD, VSS                   supply
+=========================  =========  ==============================================
+
+The CMFB reads the outputs at SENSEP and SENSEN, which the stage joins to
+VOUTP and VOUTN beside the load. A bench can then break the differential and
+the common-mode loop with one probe at the outputs. The CMFB works the same
+with SENSEP and SENSEN exchanged, because it senses only the common mode. The
+CMFB control net is the labelled inner net CMFB.
+
+The pins of ``bias`` are IBIAS (a current fed from VDD), VBN, VBNC, VBP, VBPC,
+VDD and VSS.
+
+1.2 Devices
+-----------
+
+The devices of ``ota`` are listed in the following table, with the currents at
+the nominal IBIAS of 10 uA. The bias cell's unit is 5 uA per finger of each
+kind.
+
+=================  =====================  ======  ================  =========  ===========
+Devices            Function               Type    Finger W/L (um)   Fingers    Current
+=================  =====================  ======  ================  =========  ===========
+MTAIL              tail                   nfet    4 / 1             26         130 uA
+MTAILC             tail cascode           nfet    4 / 0.5           26         130 uA
+diffpair_cc        input pair             nfet    3 / 0.35          8 a side   65 uA a side
+MSRC1, MSRC2       folding sources        pfet    8 / 1             26 each    130 uA each
+MPC1, MPC2         PMOS cascodes          pfet    8 / 0.5           13 each    65 uA each
+MNC1, MNC2         NMOS cascodes          nfet    4 / 0.5           13 each    65 uA each
+MSINK1, MSINK2     sinks on VBN           nfet    4 / 1             9 each     45 uA each
+MSINKC1, MSINKC2   sinks on CMFB          nfet    4 / 1             4 each     20 uA each
+CS1, CS2           CMFB sense             MIM     5 x 5             1 each     50 fF each
+CR1, CR2           CMFB refresh           MIM     7 x 7             1 each     98 fF each
+SA to SD           CMFB switches          n + p   0.42 / 0.15       16         transmission gates
+=================  =====================  ======  ================  =========  ===========
+
+Side 1 of the pair (VINP) folds into MSRC1 and drives VOUTN, and side 2 drives
+VOUTP. Parallel fingers of one device are written as one kit device with ``m``
+and ``mult`` equal to the finger count. ``m`` multiplies the device, and the
+kit's mismatch term divides by the square root of ``mult``. signoff's LVS
+compares ``m`` against the drawn fingers (a guard ring written as one device
+with ``m=2`` passed, and ``m=3`` failed, in a scratch configuration on
+2026-12-23).
+
+The devices of ``bias`` are listed in the following table. The chain has no
+loop, so it has no state with zero current.
+
+=====================  =========================================  ===================  ========
+Devices                Function                                   W/L (um) x fingers   Current
+=====================  =========================================  ===================  ========
+MREF                   diode on IBIAS                             nfet 4/1 x 2         10 uA
+MPULLP, MPULLC         simple mirrors into the PMOS stack, VBPC   nfet 4/1 x 2 each    10 uA each
+PMOS mirror_cascode    input stack on VBP, outputs to VBN, VBNC   pfet 8/1, 8/0.5 x 2  30 uA
+MPCB                   VBPC diode                                 pfet 2/1 x 1         10 uA
+NMOS mirror_cascode    input stack on VBN                         nfet 4/1, 4/0.5 x 2  10 uA
+MNCB                   VBNC diode                                 nfet 0.8/1 x 1       10 uA
+=====================  =========================================  ===================  ========
+
+1.3 CMFB
+--------
+
+Each sense capacitor joins an output to the CMFB net. During P2 each refresh
+capacitor sits between VCM and VBN, and during P1 it sits across its sense
+capacitor. The output common mode therefore settles where the sense capacitors
+hold VCM - VBN, which is VCM plus the offset of the CMFB net from VBN. Only 4 of
+the 13 sink fingers of each side hang on the CMFB net, which keeps that net
+light (two sense and two refresh capacitors against 8 sink fingers) and lets
+the refresh settle within the 30 periods of the benches' transients. The refresh
+capacitors load the outputs only during P1, when the stage samples. The output
+common mode settles within 2 mV of VCM at every corner (section 3).
+
+2. Sizing
+=========
+
+2.1 Load
+--------
+
+The amplify-phase load per side is budgeted item by item in the following
+table.
+
+==================================  ==========  ==========================
+Item                                Value (fF)  Where in the benches
+==================================  ==========  ==========================
+next stage's C1 + C2                400         bench capacitor
+next sub-ADC's 2 x 4C               124         bench capacitor
+(1 - beta) C2                       110         C1 and C2 in ``loop``
+CMFB sense capacitor                50          in ``ota``
+drains and wiring                   40          bench capacitor
+==================================  ==========  ==========================
+
+The items add to 724 fF. The architecture (section 3.3, item 4) states the
+total as about 0.85 pF, and the hand figures below use 0.85 pF, which
+overstates tau by about 15 %. ``ota_dc``
+loads each output with 674 fF (all items but the CMFB capacitor, which is in the
+cell). ``loop`` draws C1 and C2 and loads each output with 564 fF.
+
+2.2 Input pair and speed
+------------------------
+
+The pair is drawn with 8 fingers of 3 um by 0.35 um per side (primitives
+datasheet, section 3). At 65 uA per side its ss_hot gm/Id is 14.2, so gm is
+0.921 mS, and with its gate capacitance of 51 fF the feedback factor is
+beta = 200 / (400 + 51 + 10) = 0.434. The hand tau at ss_hot is then
+0.85 pF / (0.434 x 0.921 mS) = 2.13 ns. The loop bench measures the crossover
+of the differential loop gain, and 1 / (2 pi fc) is 1.98 ns at ss_hot, lower
+than the hand figure because the load items add to less than 0.85 pF.
+
+2.3 Gain
+--------
+
+The sources and sinks are 1 um long and the cascodes 0.5 um, with cascode
+biases that leave each lower device about 100 mV above Vdsat. The hand
+calculation takes gm, gds and gmbs of side 1 from the held operating point of
+``ota_dc`` at tt and is listed in the following table.
+
+===================================================  =============
+Quantity                                             tt
+===================================================  =============
+pair gm (8 fingers)                                  1.119 mS
+folding node, source and pair ro in parallel         32.7 kohm
+PMOS branch, ro + (1 + (gm + gmbs) ro) Rfold         5.08 Mohm
+NMOS branch, ro + (1 + (gm + gmbs) ro) Rsink         7.31 Mohm
+output resistance                                    3.00 Mohm
+share of the pair current that enters the cascode    0.97
+gain, gm x share x Rout                              70.29 dB
+simulated ``dc_gain_db``                             70.28 dB
+===================================================  =============
+
+The hand figure agrees with the simulation within 0.02 dB at every corner
+(``hand_gain_db`` in section 3). The target of 62 dB at tt is met with 8 dB to
+spare, and the row's 55 dB with 13.7 dB at the worst corner.
+
+2.4 Folding-node pole
+---------------------
+
+The folding-node pole is (gm + gmbs) of the PMOS cascode over the node's
+capacitance. The schematic carries no junction areas, so ``fold_pole_mhz``
+(1.08 to 1.17 GHz) counts only the devices' intrinsic and overlap capacitance,
+about 170 fF. The drawn junctions add about 120 fF at zero bias (26 source
+fingers of 8 um at 0.74 fF/um2 and 0.24 fF/um of gate edge, 13 cascode fingers
+and the pair's drains), which brings the pole to about 0.65 GHz at tt. The
+differential loop crosses over at 80 to 111 MHz (beta GBW), so 3 beta GBW is
+240 to 330 MHz, about half the pole.
+
+2.5 Supply current
+------------------
+
+The OTA draws 260 uA (tail 130 uA and two 65 uA output branches from the
+sources' 260 uA) and the bias 50 uA, 310 uA in all against the plan's 0.3 to
+0.5 mA for the OTA and 0.05 mA for the bias. The measured supply current is
+304 to 316 uA (``idd_ua``, section 3).
+
+2.6 Headroom and VCMI
+---------------------
+
+Each output moves 0.4 V either side of VCM, from 0.5 V to 1.3 V. At 1.3 V the
+PMOS source and cascode share 0.5 V, and at 0.5 V the NMOS cascode and sink
+do. The VBPC and VBNC diodes are sized so that the lower devices keep about
+100 mV over Vdsat at tt and the stacks stay saturated at both swing ends at
+every corner. The tail shares VBNC with the output branches, so its cascode
+takes what the pair's Vgs leaves. With the pair's gates at 1.1 V, the starting
+value of VCMI, the tail cascode was 22 mV into triode at ss_hot and had 31 mV
+at ss_cold (``headroom`` with ``Pdk.vcmi`` at 1.1 V, 2026-12-23). VCMI is
+therefore 1.2 V on SKY130 (``Pdk.vcmi``), which raises the tail node by 0.1 V
+and leaves the pair over 1 V of Vds. Switches to VCMI must be PMOS or
+transmission gates.
+
+3. Results
+==========
+
+Every figure in this section comes from
+``signoff sim signoff/stage-sky130.toml ota_dc loop headroom --schematic -j 8``
+(2026-12-23, ngspice 45), which ran each bench at the five corners of the
+locked specification on the schematic.
+
+3.1 ota_dc
+----------
+
+The open-loop figures are listed in the following table. ``end_gain_db`` is
+the gain with the outputs at VCM +/- Vref/2 per side, the worse of the two
+polarities. ``swing_v`` is the largest differential output, in steps of 0.1 V
+from Vref outward, at which the gain stays at or above 55 dB.
+
+=========  ==========  ===========  ============  =========  ========  =======  =======
+Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v    ugf_mhz   ocm_v    idd_ua
+=========  ==========  ===========  ============  =========  ========  =======  =======
+tt         70.28       67.47        70.29         1.0        216       0.901    310
+ss_cold    70.82       68.09        70.84         1.1        237       0.900    304
+ss_hot     69.45       63.22        69.46         0.9        180       0.901    314
+ff_cold    69.65       67.83        69.66         1.1        250       0.901    306
+ff_hot     68.68       63.23        68.70         0.9        190       0.901    316
+=========  ==========  ===========  ============  =========  ========  =======  =======
+
+The row ``ota_dc_gain`` (at least 55 dB) is met on the schematic at every
+corner, and signoff's item ``ota_dc_gain/schematic`` passes. The row itself
+stays on the pending list until the OTA is laid out.
+
+3.2 loop
+--------
+
+The loop gains of the amplify configuration are listed in the following
+table. ``pm_deg`` is the smaller of the two margins, and ``t0_dm_db`` is the
+differential loop gain at 1 kHz.
+
+=========  ==========  ==========  ==========  ==========  ========  =========
+Corner     pm_dm_deg   pm_cm_deg   fc_dm_mhz   fc_cm_mhz   tau_ns    t0_dm_db
+=========  ==========  ==========  ==========  ==========  ========  =========
+tt         79.4        87.7        96.5        21.7        1.65      61.0
+ss_cold    79.0        87.2        105.9       25.9        1.50      61.7
+ss_hot     80.3        89.3        80.4        20.9        1.98      60.1
+ff_cold    78.9        86.9        111.4       21.3        1.43      60.7
+ff_hot     80.2        87.9        84.6        17.2        1.88      59.5
+=========  ==========  ==========  ==========  ==========  ========  =========
+
+The stretch row ``phase_margin`` (at least 60 deg) is met on the schematic at
+every corner. The differential loop gain at 1 kHz is 60 dB, about 2 dB below
+the open-loop gain times the hand feedback factor of 0.434. At low frequency
+the folding node still carries gain, which multiplies the pair's gate-drain
+capacitance and lowers the feedback factor, and the stage's gain error is
+counted from this loop gain.
+
+3.3 headroom
+------------
+
+The least Vds - Vdsat of all stacked devices of ``ota`` and ``bias`` is listed
+in the following table, with the outputs at VCM and at VCM +/- Vref/2 per side.
+
+=========  ==================  ==================  ==================
+Corner     at VCM (mV)         +Vref (mV)          -Vref (mV)
+=========  ==================  ==================  ==================
+tt         107, MTAIL          107, MTAIL          107, MTAIL
+ss_cold    97, PMOS mirror     95, MSRC2           95, MSRC1
+ss_hot     58, MTAILC          58, MTAILC          58, MTAILC
+ff_cold    85, MTAIL           85, MTAIL           85, MTAIL
+ff_hot     108, MTAIL          74, MPC2            74, MPC1
+=========  ==================  ==================  ==================
+
+Every stacked transistor is saturated at ss_cold and ff_hot, and at the other
+three corners too.
+
+4. Benches
+==========
+
+The benches are jinja2 templates in ``benches/``, rendered per kit into
+``build/KIT/benches/`` by ``make views``, and listed in
+``signoff/stage-sky130.toml``. Each instantiates ``bias`` and ``ota``, feeds
+IBIAS from VDD, and clocks P1 and P2 at 25 MHz with 0.5 ns gaps, P2 first. The
+post command ``nonoverlap-forge post BENCH`` reads the deck's raw lines from
+``$SIGNOFF_DIR`` and prints the figures.
+
+4.1 Holding the CMFB net
+------------------------
+
+The CMFB net is held only by charge, so a small-signal analysis cannot find it.
+Every OTA bench first finds an operating point with the CMFB net held through
+1e12 H and a switch to a servo on the output common mode, then runs a clocked
+transient of 30 periods in which the switch opens after 10 ns and the CMFB
+settles on its own. The servo then holds the output common mode at the
+transient's last-period mean, and the post fails if the held CMFB net differs
+from its transient mean by more than 5 mV, or if the output common mode still
+moves by more than 1 mV over the last five periods. The held net and the
+transient agree within 0.03 mV at every corner.
+
+The switch is needed because the output common mode moves 1e4 times as much
+as the CMFB net. A servo that stayed on through the inductor in the transient
+kept pulling the net by microvolts, which set the common mode swinging slowly
+by millivolts. The 1 pF capacitor beside the switch keeps the transient's
+first steps from failing.
+
+4.2 ota_dc, loop and headroom
+-----------------------------
+
+``ota_dc`` drives the inputs around VCMI and sets the output difference with a
+DC servo through 1 Mohm into 1 F, which stays still in the transient and from
+1 Hz up. It measures the gain at 1 Hz and the unity-gain frequency in ``.ac``,
+and the gain at the swing ends and beyond. It also prints gm, gds and gmbs of
+side 1 for the hand calculation of section 2.3.
+
+``loop`` breaks both outputs between the OTA and its load with Tian's probe, a
+series voltage source and a current source into the OTA side of each output,
+and combines the voltage and current injections as Middlebrook's formula
+does, in differential and in common mode. The probe was compared with a loop
+of known return ratios (``tests/cases/tian_loop.sp``), whose margins it
+reproduces within 0.01 deg.
+
+``headroom`` prints Vds and Vdsat of every stacked transistor at the three
+output levels. It is run with ``make headroom`` at ss_cold and ff_hot, and no
+row uses it, so ``signoff run`` does not run it.
+
+5. Limits of this note
+======================
+
+The schematic devices carry no junction areas, so the folding-node pole, the
+unity-gain frequencies and tau are somewhat optimistic until the areas come
+with the clock generator and sampler work. Mismatch was not simulated, because
+no OTA row has samples. The settling of a full-scale step, with slewing, is
+measured by the stage's ``settling`` bench, which does not exist yet.

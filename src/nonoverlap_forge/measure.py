@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# measure.py : figures of the OTA benches from what the decks wrote
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+from collections.abc import Iterable
+from pathlib import Path
+
+import numpy as np
+
+HOLD_LIMIT    = 5e-3      # held CMFB net against the transient, V
+SETTLE_LIMIT  = 1e-3      # output common-mode drift over the deck's drift window, V
+
+
+class MeasureError(ValueError):
+    """A bench output that is missing, garbled or out of its bench's own bounds."""
+
+
+# ============================================================================
+# Raw lines of a run log
+# ============================================================================
+
+def read_raw(text: str) -> dict[str, list[list[float | str]]]:
+    """Lines 'raw NAME VALUE ...' of a run log, each VALUE a number unless it is a word.
+
+    A number that does not parse, or that is nan or infinite, is refused, so
+    a measurement that ngspice could not make never reaches a figure.
+    """
+    found: dict[str, list[list[float | str]]] = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "raw":
+            continue
+        if len(words) < 3:
+            raise MeasureError(f"line {number}: raw line without a value: {line!r}")
+        values: list[float | str] = []
+        for word in words[2:]:
+            if word[0].isalpha() or word[0] == "_":
+                values.append(word)
+                continue
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"line {number}: unreadable number {word!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"line {number}: {words[1]} is {word}")
+            values.append(value)
+        found.setdefault(words[1], []).append(values)
+    return found
+
+
+def scalar(raw: dict[str, list[list[float | str]]], name: str) -> float:
+    entries = raw.get(name)
+    if not entries:
+        raise MeasureError(f"no raw value {name}")
+    if len(entries) != 1 or len(entries[0]) != 1 or isinstance(entries[0][0], str):
+        raise MeasureError(f"raw value {name} is not one number: {entries}")
+    return float(entries[0][0])
+
+
+# ============================================================================
+# CMFB hold
+# ============================================================================
+
+def hold_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """Check that the held CMFB net matches the clocked transient, which has settled."""
+    ctrl_tran, ctrl_hold = scalar(raw, "ctrl_tran"), scalar(raw, "ctrl_hold")
+    ocm_tran, ocm_early = scalar(raw, "ocm_tran"), scalar(raw, "ocm_early")
+    if abs(ctrl_hold - ctrl_tran) > HOLD_LIMIT:
+        raise MeasureError(f"held CMFB net {ctrl_hold:.4f} V differs from the transient's "
+                           f"{ctrl_tran:.4f} V by more than {HOLD_LIMIT * 1e3:g} mV")
+    if abs(ocm_tran - ocm_early) > SETTLE_LIMIT:
+        raise MeasureError(f"output common mode still moves {1e3 * (ocm_tran - ocm_early):.2f} "
+                           f"mV over the drift window, more than {SETTLE_LIMIT * 1e3:g} mV")
+    # the supply source's current flows into its positive node, so it reads negative
+    return {"hold_mv": 1e3 * (ctrl_hold - ctrl_tran), "ocm_v": ocm_tran,
+            "idd_ua": -1e6 * scalar(raw, "idd")}
+
+
+# ============================================================================
+# ota_dc
+# ============================================================================
+
+def swing_reached(steps: list[tuple[float, float]], floor: float) -> float:
+    """Largest |output difference| of the steps, taken outward from the first, whose
+    gain stays at or above floor; 0 when the first already falls below."""
+    reached = 0.0
+    for target, gain in steps:
+        if gain < floor:
+            break
+        reached = abs(target)
+    return reached
+
+
+def signal_devices(raw: dict[str, list[list[float | str]]]) -> dict[str, dict[str, float]]:
+    """Operating point of each signal-path role, scaled to the devices it stands for."""
+    keys = ("gm", "gds", "gmbs", "cdd", "css")
+    found: dict[str, dict[str, float]] = {}
+    for line in raw.get("opdev", []):
+        if len(line) != 2 + len(keys) or any(isinstance(value, str) for value in line[1:]):
+            raise MeasureError(f"garbled opdev line {line}")
+        role, count = str(line[0]), float(line[1])
+        if role in found:
+            raise MeasureError(f"two opdev lines for {role}")
+        found[role] = {key: count * float(value) for key, value in zip(keys, line[2:])}
+    missing = {"pair", "source", "pcascode", "ncascode", "sink", "sinkc"} - set(found)
+    if missing:
+        raise MeasureError(f"no opdev line for {', '.join(sorted(missing))}")
+    return found
+
+
+def hand_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
+    """Differential gain (dB) and folding-node pole (Hz) from gm, gds and gmbs.
+
+    Each output sees the PMOS cascode over the folding node (source and pair in
+    parallel) against the NMOS cascode over both sinks. The pair's current
+    reaches the output in the share that the folding node leaves to the
+    cascode's source.
+    """
+    pair, source, up = devices["pair"], devices["source"], devices["pcascode"]
+    down, sink, sinkc = devices["ncascode"], devices["sink"], devices["sinkc"]
+    fold = 1 / (source["gds"] + pair["gds"])
+    r_up_cascode = 1 / up["gds"]
+    r_up = r_up_cascode + (1 + (up["gm"] + up["gmbs"]) * r_up_cascode) * fold
+    r_down_cascode = 1 / down["gds"]
+    r_down = r_down_cascode + (1 + (down["gm"] + down["gmbs"]) * r_down_cascode) / (
+        sink["gds"] + sinkc["gds"])
+    output = r_up * r_down / (r_up + r_down)
+    into_cascode = r_up_cascode / (1 + (up["gm"] + up["gmbs"]) * r_up_cascode)
+    share = fold / (fold + into_cascode)
+    gain = pair["gm"] * share * output
+    fold_capacitance = pair["cdd"] + source["cdd"] + up["css"]
+    pole = (up["gm"] + up["gmbs"]) / (2 * math.pi * fold_capacitance)
+    return 20 * math.log10(gain), pole
+
+
+def ota_dc_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    figures = hold_figures(raw)
+    floor = scalar(raw, "gain_floor")
+    vref = scalar(raw, "vref")
+    steps = raw.get("swing", [])
+    if any(len(step) != 2 or isinstance(step[0], str) or isinstance(step[1], str)
+           for step in steps):
+        raise MeasureError(f"garbled swing line in {steps}")
+    ends = {}
+    reached = []
+    for sign in (1.0, -1.0):
+        side = [(float(step[0]), float(step[1])) for step in steps if float(step[0]) * sign > 0]
+        if not side or not math.isclose(side[0][0], sign * vref, abs_tol=1e-6):
+            raise MeasureError(f"no swing step at {sign * vref:+g} V")
+        ends[sign] = side[0][1]
+        reached.append(swing_reached(side, floor))
+    hand_db, pole = hand_gain(signal_devices(raw))
+    figures.update({
+        "hand_gain_db": hand_db,
+        "fold_pole_mhz": pole / 1e6,
+        "dc_gain_db": scalar(raw, "gain_vcm"),
+        "end_gain_db": min(ends.values()),
+        "ugf_mhz": scalar(raw, "ugf") / 1e6,
+        "swing_v": min(reached),
+    })
+    return figures
+
+
+# ============================================================================
+# loop: Tian's probe
+# ============================================================================
+
+def read_wrdata(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]:
+    """Frequency and complex vectors of an ngspice wrdata file of an .ac run."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 3 * vectors or data.shape[0] < 2:
+        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                           f"need {3 * vectors} columns for {vectors} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    frequency = data[:, 0]
+    columns = [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
+    return frequency, columns
+
+
+def tian(v_ota: np.ndarray, v_load: np.ndarray, i_probe: np.ndarray,
+         injected: float) -> np.ndarray:
+    """Loop gain from the two injections of one probe (Middlebrook's combination).
+
+    v_ota and v_load are the voltages either side of the series source under
+    voltage injection. i_probe is the current through that source, from the
+    load side to the OTA side, under current injection of injected into the
+    OTA side.
+    """
+    with np.errstate(divide="raise", invalid="raise"):
+        try:
+            tv = -v_ota / v_load
+            forward = -i_probe
+            ti = -(forward - injected) / forward
+            loop: np.ndarray = (tv * ti - 1) / (tv + ti + 2)
+            return loop
+        except FloatingPointError:
+            raise MeasureError("probe voltage or current is zero; the loop is open") from None
+
+
+def phase_margin(frequency: np.ndarray, loop: np.ndarray) -> tuple[float, float]:
+    """Phase margin (deg) and crossover frequency (Hz) of a loop gain T.
+
+    T must be positive and above one at the first frequency, as a negative
+    feedback loop is, and must fall through one.
+    """
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop gain {magnitude[0]:.1f} dB at {frequency[0]:g} Hz, "
+                           "below one")
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"loop gain phase {phase[0]:.0f} deg at {frequency[0]:g} Hz; "
+                           "the feedback is positive")
+    below = np.nonzero(magnitude <= 0)[0]
+    if not below.size:
+        raise MeasureError("loop gain stays above one over the whole sweep")
+    index = int(below[0])
+    left, right = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    crossing = 10 ** (left + share * (right - left))
+    at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180 + at), float(crossing)
+
+
+def loop_figures(folder: Path) -> dict[str, float]:
+    figures: dict[str, float] = {}
+    for mode in ("dm", "cm"):
+        frequency, (out_p, out_n, load_p, load_n) = read_wrdata(folder / f"loop_{mode}_v.txt", 4)
+        frequency_i, (probe_p, probe_n) = read_wrdata(folder / f"loop_{mode}_i.txt", 2)
+        if not np.array_equal(frequency, frequency_i):
+            raise MeasureError(f"loop_{mode}: the two sweeps have different frequencies")
+        if mode == "dm":
+            loop = tian(out_p - out_n, load_p - load_n, probe_p - probe_n, 1.0)
+        else:
+            loop = tian((out_p + out_n) / 2, (load_p + load_n) / 2, probe_p + probe_n, 1.0)
+        margin, crossing = phase_margin(frequency, loop)
+        figures[f"pm_{mode}_deg"] = margin
+        figures[f"fc_{mode}_mhz"] = crossing / 1e6
+        figures[f"t0_{mode}_db"] = float(20 * np.log10(abs(loop[0])))
+    figures["pm_deg"] = min(figures["pm_dm_deg"], figures["pm_cm_deg"])
+    figures["tau_ns"] = 1e9 / (2 * math.pi * figures["fc_dm_mhz"] * 1e6)
+    return figures
+
+
+# ============================================================================
+# headroom
+# ============================================================================
+
+def headroom_figures(raw: dict[str, list[list[float | str]]],
+                     cases: Iterable[str] = ("vcm", "plus", "minus")) -> tuple[dict[str, float],
+                                                                              list[str]]:
+    """Least Vds - Vdsat of the stacked devices in each case, and the worst devices.
+
+    The deck prints a 'case' line with the output difference, then one
+    'margin' line per device. Every case must list the same devices.
+    """
+    names = list(cases)
+    blocks: list[list[list[float | str]]] = []
+    case_lines = raw.get("case", [])
+    margins = raw.get("margin", [])
+    if len(case_lines) != len(names):
+        raise MeasureError(f"{len(case_lines)} cases, need {len(names)}")
+    if not margins or len(margins) % len(names):
+        raise MeasureError(f"{len(margins)} margin lines for {len(names)} cases")
+    size = len(margins) // len(names)
+    blocks = [margins[index * size:(index + 1) * size] for index in range(len(names))]
+    devices = [str(line[0]) for line in blocks[0]]
+    figures: dict[str, float] = {}
+    worst: list[str] = []
+    for name, block in zip(names, blocks):
+        if [str(line[0]) for line in block] != devices:
+            raise MeasureError(f"case {name} lists other devices than case {names[0]}")
+        values = []
+        for line in block:
+            if len(line) != 3 or isinstance(line[1], str) or isinstance(line[2], str):
+                raise MeasureError(f"garbled margin line {line}")
+            values.append((abs(float(line[1])) - abs(float(line[2])), str(line[0])))
+        least, device = min(values)
+        figures[f"margin_{name}_mv"] = 1e3 * least
+        worst.append(f"{name}: {device} {1e3 * least:.0f} mV")
+    figures["min_margin_mv"] = min(figures[f"margin_{name}_mv"] for name in names)
+    return figures, worst

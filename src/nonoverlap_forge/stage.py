@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------------
+# stage.py : bias and OTA blocks of the residue stage
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+from typing import ClassVar
+
+from .devices import MosUnit, Polarity, mim, mos
+from .netlist import Device, Instance, Subckt, inner_name
+from .pdk import Pdk
+from .primitives import DiffPairCC, MirrorCascode
+from .units import Amperes, Length, UnitError, check_count, check_length, um
+
+N, P = Polarity.N, Polarity.P
+
+
+@dataclass(frozen=True)
+class Stacked:
+    """A device that must stay saturated: its path below the block and its polarity."""
+
+    path: str
+    polarity: Polarity
+
+
+@dataclass(frozen=True)
+class SignalDevice:
+    """A device of one side's signal path: its role, path, polarity and the count of
+    identical devices that its operating point stands for."""
+
+    role: str
+    path: str
+    polarity: Polarity
+    count: int = 1
+
+
+@dataclass(frozen=True)
+class AmplifyLoad:
+    """Load on each OTA output in the amplify phase, item by item, in fF."""
+
+    next_sampling_ff: float = 400.0     # next stage's C1 + C2
+    next_subadc_ff: float = 124.0       # next sub-ADC's 2 x 4C
+    wiring_ff: float = 40.0             # drains and wiring
+    c1_ff: float = 200.0
+    c2_ff: float = 200.0
+    feedback_ff: float = 110.0          # (1 - beta) C2, when C1 and C2 are not drawn
+
+    @property
+    def closed_loop_ff(self) -> float:
+        return self.next_sampling_ff + self.next_subadc_ff + self.wiring_ff
+
+    @property
+    def open_loop_ff(self) -> float:
+        return self.closed_loop_ff + self.feedback_ff
+
+
+# ============================================================================
+# bias
+# ============================================================================
+
+@dataclass(frozen=True)
+class Bias:
+    """IBIAS to the OTA's gate voltages VBN, VBNC, VBP and VBPC.
+
+    IBIAS sets the unit current in a plain diode, whose simple mirrors pull it
+    from the PMOS mirror's input stack and from the VBPC diode. The PMOS
+    cascode mirror pushes it into the NMOS mirror's input stack and the VBNC
+    diode. The chain has no loop, so it has no zero-current state.
+    """
+
+    pdk: Pdk
+    n_unit: MosUnit = field(default_factory=lambda: MosUnit(um(4), um(1)))
+    n_cascode: MosUnit = field(default_factory=lambda: MosUnit(um(4), um(0.5)))
+    p_unit: MosUnit = field(default_factory=lambda: MosUnit(um(8), um(1)))
+    p_cascode: MosUnit = field(default_factory=lambda: MosUnit(um(8), um(0.5)))
+    n_cascode_bias: MosUnit = field(default_factory=lambda: MosUnit(um(0.8), um(1)))
+    p_cascode_bias: MosUnit = field(default_factory=lambda: MosUnit(um(2), um(1)))
+    branch_fingers: int = 2
+    current: Amperes = Amperes(10e-6)
+    name: str = "bias"
+
+    ports: ClassVar[tuple[str, ...]] = ("IBIAS", "VBN", "VBNC", "VBP", "VBPC", "VDD", "VSS")
+
+    def __post_init__(self) -> None:
+        owner = type(self).__name__
+        for key in ("n_unit", "n_cascode", "p_unit", "p_cascode", "n_cascode_bias",
+                    "p_cascode_bias"):
+            getattr(self, key).check(owner, key, self.pdk)
+        check_count(owner, "branch_fingers", self.branch_fingers, 1)
+        if not 0 < self.current < 1e-3:
+            raise UnitError(f"{owner}.current = {self.current}: outside 0 to 1 mA")
+
+    @property
+    def finger_current(self) -> float:
+        return self.current / self.branch_fingers
+
+    def p_mirror(self) -> MirrorCascode:
+        mirror = MirrorCascode(self.pdk, P, self.p_unit, self.p_cascode, self.branch_fingers,
+                               (self.branch_fingers, self.branch_fingers))
+        return replace(mirror, name=inner_name(mirror.name, mirror))
+
+    def n_mirror(self) -> MirrorCascode:
+        mirror = MirrorCascode(self.pdk, N, self.n_unit, self.n_cascode, self.branch_fingers)
+        return replace(mirror, name=inner_name(mirror.name, mirror))
+
+    def circuit(self) -> Subckt:
+        pdk, fingers = self.pdk, self.branch_fingers
+        subckt = Subckt(self.name, self.ports)
+
+        # reference diode and its simple mirrors
+        subckt.add(mos(pdk, "MREF", N, ("IBIAS", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
+        subckt.add(mos(pdk, "MPULLP", N, ("VBP", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
+        subckt.add(mos(pdk, "MPULLC", N, ("VBPC", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
+
+        # PMOS cascode mirror and its cascode bias
+        p_mirror, n_mirror = self.p_mirror(), self.n_mirror()
+        subckt.children += [p_mirror.circuit(), n_mirror.circuit()]
+        subckt.instances.append(Instance("PM", p_mirror.name,
+                                         ("VBP", "VBPC", "VBN", "VBNC", "VDD", "VDD")))
+        subckt.add(mos(pdk, "MPCB", P, ("VBPC", "VBPC", "VDD", "VDD"), self.p_cascode_bias))
+
+        # NMOS cascode mirror input and its cascode bias
+        subckt.instances.append(Instance("NM", n_mirror.name, ("VBN", "VBNC", "VSS", "VSS")))
+        subckt.add(mos(pdk, "MNCB", N, ("VBNC", "VBNC", "VSS", "VSS"), self.n_cascode_bias))
+        return subckt
+
+    def stacked(self) -> list[Stacked]:
+        devices = [Stacked(name, N) for name in ("xmref", "xmpullp", "xmpullc", "xmncb")]
+        devices.append(Stacked("xmpcb", P))
+        for instance, polarity, count in (("xpm", P, 3), ("xnm", N, 1)):
+            for index in range(count):
+                devices += [Stacked(f"{instance}.xmb{index}", polarity),
+                            Stacked(f"{instance}.xmc{index}", polarity)]
+        return devices
+
+
+# ============================================================================
+# ota
+# ============================================================================
+
+@dataclass(frozen=True)
+class Ota:
+    """Fully differential folded cascode with cascoded tail and switched-capacitor CMFB.
+
+    The NMOS pair folds into PMOS sources and PMOS cascodes, over NMOS cascodes
+    and sinks. Part of each sink has its gate on the CMFB net and the rest on
+    VBN, which keeps the CMFB net light. Two sense capacitors hold it against
+    the outputs; two refresh capacitors sit between VCM and VBN during
+    P2 and across the sense capacitors during P1, which makes the output
+    common mode settle at VCM plus the sinks' offset from VBN. The CMFB reads
+    the outputs at SENSEP and SENSEN, which the stage joins to VOUTP and VOUTN
+    beside the load, so a bench can break both loops at the outputs.
+    Every device but the pair and the CMFB switches is a whole number of the
+    bias cell's fingers, so the currents follow its unit current.
+    """
+
+    pdk: Pdk
+    bias: Bias
+    pair: DiffPairCC
+    tail_fingers: int = 26
+    source_fingers: int = 26
+    cascode_fingers: int = 13
+    sink_fingers: int = 13
+    cmfb_fingers: int = 4
+    sense: Length = field(default_factory=lambda: um(5))
+    refresh: Length = field(default_factory=lambda: um(7))
+    switch: MosUnit = field(default_factory=lambda: MosUnit(um(0.42), um(0.15)))
+    name: str = "ota"
+
+    ports: ClassVar[tuple[str, ...]] = (
+        "VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN", "VCM", "VBN", "VBNC", "VBP",
+        "VBPC", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
+
+    def __post_init__(self) -> None:
+        owner = type(self).__name__
+        for key in ("tail_fingers", "source_fingers", "cascode_fingers", "sink_fingers",
+                    "cmfb_fingers"):
+            check_count(owner, key, getattr(self, key), 1)
+        if self.cmfb_fingers >= self.sink_fingers:
+            raise UnitError(f"{owner}.cmfb_fingers = {self.cmfb_fingers}: must be fewer than "
+                            f"sink_fingers ({self.sink_fingers}), the rest sit on VBN")
+        if self.tail_fingers % 2:
+            raise UnitError(f"{owner}.tail_fingers = {self.tail_fingers}: must be even, "
+                            "half to each side")
+        if self.source_fingers != self.tail_fingers // 2 + self.sink_fingers:
+            raise UnitError(f"{owner}.source_fingers = {self.source_fingers}: must carry half "
+                            f"the tail and the sink ({self.tail_fingers // 2} + "
+                            f"{self.sink_fingers})")
+        if self.cascode_fingers != self.sink_fingers:
+            raise UnitError(f"{owner}.cascode_fingers = {self.cascode_fingers}: must equal "
+                            f"sink_fingers ({self.sink_fingers}), since both carry one current")
+        rule = self.pdk.rule("gate.width")
+        check_length(owner, "sense", self.sense, None, self.pdk.grid_nm)
+        check_length(owner, "refresh", self.refresh, None, self.pdk.grid_nm)
+        self.switch.check(owner, "switch", self.pdk)
+        if self.sense.nm < rule.nm or self.refresh.nm < rule.nm:
+            raise UnitError(f"{owner}: CMFB capacitor side below {rule.name}")
+
+    @property
+    def tail_current(self) -> float:
+        return self.tail_fingers * self.bias.finger_current
+
+    @property
+    def branch_current(self) -> float:
+        return self.sink_fingers * self.bias.finger_current
+
+    def _switch(self, name: str, a: str, b: str, phase: str) -> list[Device]:
+        return [mos(self.pdk, f"{name}N", N, (a, phase, b, "VSS"), self.switch),
+                mos(self.pdk, f"{name}P", P, (a, f"{phase}B", b, "VDD"), self.switch)]
+
+    def circuit(self) -> Subckt:
+        pdk, bias = self.pdk, self.bias
+        subckt = Subckt(self.name, self.ports)
+
+        # cascoded tail and input pair
+        subckt.add(mos(pdk, "MTAIL", N, ("XT", "VBN", "VSS", "VSS"), bias.n_unit,
+                       self.tail_fingers))
+        subckt.add(mos(pdk, "MTAILC", N, ("TAIL", "VBNC", "XT", "VSS"), bias.n_cascode,
+                       self.tail_fingers))
+        subckt.children.append(self.pair.circuit())
+        subckt.instances.append(Instance("PAIR", self.pair.name,
+                                         ("F1", "F2", "VINP", "VINN", "TAIL", "VSS")))
+
+        # folding branches, side 1 from VINP drives VOUTN
+        for side, out in (("1", "VOUTN"), ("2", "VOUTP")):
+            fold, sink = f"F{side}", f"S{side}"
+            subckt.add(mos(pdk, f"MSRC{side}", P, (fold, "VBP", "VDD", "VDD"), bias.p_unit,
+                           self.source_fingers))
+            subckt.add(mos(pdk, f"MPC{side}", P, (out, "VBPC", fold, "VDD"), bias.p_cascode,
+                           self.cascode_fingers))
+            subckt.add(mos(pdk, f"MNC{side}", N, (out, "VBNC", sink, "VSS"), bias.n_cascode,
+                           self.cascode_fingers))
+            subckt.add(mos(pdk, f"MSINK{side}", N, (sink, "VBN", "VSS", "VSS"), bias.n_unit,
+                           self.sink_fingers - self.cmfb_fingers))
+            subckt.add(mos(pdk, f"MSINKC{side}", N, (sink, "CMFB", "VSS", "VSS"), bias.n_unit,
+                           self.cmfb_fingers))
+
+        # switched-capacitor CMFB, top plates on the quiet side
+        for side, sense in (("1", "SENSEP"), ("2", "SENSEN")):
+            near, far = f"RA{side}", f"RB{side}"
+            subckt.add(mim(pdk, f"CS{side}", "CMFB", sense, self.sense))
+            subckt.add(mim(pdk, f"CR{side}", far, near, self.refresh))
+            for device in (self._switch(f"SA{side}", near, sense, "P1")
+                           + self._switch(f"SB{side}", far, "CMFB", "P1")
+                           + self._switch(f"SC{side}", near, "VCM", "P2")
+                           + self._switch(f"SD{side}", far, "VBN", "P2")):
+                subckt.add(device)
+        return subckt
+
+    def stacked(self) -> list[Stacked]:
+        devices = [Stacked("xmtail", N), Stacked("xmtailc", N)]
+        for side in "12":
+            devices += [Stacked(f"xmsrc{side}", P), Stacked(f"xmpc{side}", P),
+                        Stacked(f"xmnc{side}", N), Stacked(f"xmsink{side}", N),
+                        Stacked(f"xmsinkc{side}", N)]
+        for device in self.pair.circuit().devices:
+            if device.nets[1] != "B":
+                devices.append(Stacked(f"xpair.x{device.name.lower()}", N))
+        return devices
+
+
+    def signal(self) -> list[SignalDevice]:
+        """Side 1 from VINP to VOUTN: pair finger, source, cascodes and both sinks."""
+        fingers = [device for device in self.pair.circuit().devices
+                   if device.nets[1] == "G1" and "D1" in (device.nets[0], device.nets[2])]
+        return [SignalDevice("pair", f"xpair.x{fingers[0].name.lower()}", N, len(fingers)),
+                SignalDevice("source", "xmsrc1", P), SignalDevice("pcascode", "xmpc1", P),
+                SignalDevice("ncascode", "xmnc1", N), SignalDevice("sink", "xmsink1", N),
+                SignalDevice("sinkc", "xmsinkc1", N)]
+
+
+def circuit_cells(pdk: Pdk) -> list[Bias | Ota]:
+    """The blocks whose circuits exist so far, at the sizes the stage uses."""
+    bias = Bias(pdk)
+    return [bias, Ota(pdk, bias, DiffPairCC(pdk))]

@@ -1,0 +1,276 @@
+# ----------------------------------------------------------------------------
+# test_measure.py : figures of the OTA benches
+# ----------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from nonoverlap_forge.cli import main
+from nonoverlap_forge.measure import (HOLD_LIMIT, SETTLE_LIMIT, MeasureError, hand_gain,
+                                      headroom_figures, hold_figures, loop_figures,
+                                      ota_dc_figures, phase_margin, read_raw, signal_devices,
+                                      swing_reached, tian)
+
+HOLD = ("raw ctrl_tran 0.674300\nraw ctrl_hold {hold}\nraw ocm_tran 0.9010\n"
+        "raw ocm_early {early}\nraw idd -3.1e-4\n")
+
+
+def hold_log(hold_offset=0.0, drift=0.0):
+    return HOLD.format(hold=0.6743 + hold_offset, early=0.9010 - drift)
+
+
+def text(cases, name):
+    return (cases / "ota_tt" / name).read_text()
+
+
+# ============================================================================
+# Raw lines
+# ============================================================================
+
+def test_raw_lines_read_numbers_and_words():
+    raw = read_raw("noise\nraw gain 70.2\nraw margin xdut.xm1 0.5 -0.1\nraw gain 3\n")
+    assert raw["gain"] == [[70.2], [3.0]]
+    assert raw["margin"] == [["xdut.xm1", 0.5, -0.1]]
+
+
+@pytest.mark.parametrize("line", ["raw gain 7o.2", "raw gain", "raw gain 1e999", "raw gain -inf"])
+def test_garbled_raw_line_fails(line):
+    with pytest.raises(MeasureError):
+        read_raw(line)
+
+
+def test_nan_never_becomes_a_figure(cases):
+    log = re.sub(r"raw gain_vcm \S+", "raw gain_vcm nan", text(cases, "ota_dc_raw.txt"))
+    with pytest.raises(MeasureError, match="gain_vcm is not one number"):
+        ota_dc_figures(read_raw(log))
+
+
+# ============================================================================
+# CMFB hold
+# ============================================================================
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_just_inside_and_just_past_its_limit(sign):
+    inside = hold_figures(read_raw(hold_log(sign * (HOLD_LIMIT - 1e-4))))
+    assert abs(inside["hold_mv"]) < HOLD_LIMIT * 1e3
+    with pytest.raises(MeasureError, match="held CMFB net"):
+        hold_figures(read_raw(hold_log(sign * (HOLD_LIMIT + 1e-4))))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unsettled_common_mode_fails(sign):
+    hold_figures(read_raw(hold_log(drift=sign * (SETTLE_LIMIT - 1e-4))))
+    with pytest.raises(MeasureError, match="still moves"):
+        hold_figures(read_raw(hold_log(drift=sign * (SETTLE_LIMIT + 1e-4))))
+
+
+def test_missing_hold_value_fails():
+    with pytest.raises(MeasureError, match="no raw value ctrl_hold"):
+        hold_figures(read_raw("raw ctrl_tran 0.6\nraw ocm_tran 0.9\nraw ocm_early 0.9\n"))
+
+
+# ============================================================================
+# ota_dc
+# ============================================================================
+
+def test_ota_dc_figures_of_the_tt_run(cases):
+    figures = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))
+    assert figures["dc_gain_db"] == pytest.approx(70.2747, abs=1e-3)
+    assert figures["end_gain_db"] == pytest.approx(67.47, abs=0.01)
+    assert figures["swing_v"] == pytest.approx(1.0)
+    assert figures["ugf_mhz"] == pytest.approx(216.15, abs=0.01)
+
+
+def test_dc_gain_agrees_with_the_hand_calculation(cases):
+    """gm, gds and gmbs of the tt operating point against the simulated gain."""
+    raw = read_raw(text(cases, "ota_dc_raw.txt"))
+    hand_db, pole = hand_gain(signal_devices(raw))
+    assert abs(hand_db - ota_dc_figures(raw)["dc_gain_db"]) < 2.0
+    assert 100e6 < pole < 10e9
+
+
+def test_hand_gain_of_ideal_cascodes():
+    """gm ro = 100 in both cascodes, ro = 100 kohm below each: both branches by hand."""
+    ro, gm = 100e3, 1e-3
+    device = {"gm": gm, "gds": 1 / ro, "gmbs": 0.0, "cdd": 0.0, "css": 100e-15}
+    half = {**device, "gds": 0.5 / ro}
+    devices = {"pair": half, "source": half, "pcascode": device, "ncascode": device,
+               "sink": half, "sinkc": half}
+    up = down = ro + (1 + gm * ro) * ro
+    share = ro / (ro + ro / (1 + gm * ro))
+    hand_db, pole = hand_gain(devices)
+    assert hand_db == pytest.approx(20 * math.log10(gm * share * up * down / (up + down)))
+    assert pole == pytest.approx(gm / (2 * math.pi * 100e-15))
+
+
+def test_missing_signal_device_fails(cases):
+    lines = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
+             if not line.startswith("raw opdev sinkc")]
+    with pytest.raises(MeasureError, match="no opdev line for sinkc"):
+        ota_dc_figures(read_raw("\n".join(lines)))
+
+
+def test_swing_stops_at_the_first_step_below_the_floor():
+    assert swing_reached([(0.8, 60.0), (0.9, 56.0), (1.0, 54.9), (1.1, 58.0)], 55.0) == 0.9
+    assert swing_reached([(-0.8, 54.0), (-0.9, 60.0)], 55.0) == 0.0
+    assert swing_reached([(0.8, 55.0)], 55.0) == 0.8
+
+
+def test_swing_is_the_smaller_of_the_two_sides(cases):
+    base = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
+            if not line.startswith("raw swing")]
+    for first, second in ((1.0, 0.9), (0.9, 1.0)):
+        steps = [f"raw swing {sign * 0.8:.3f} 60" for sign in (1, -1)]
+        steps += [f"raw swing {0.9:.3f} {60 if first >= 0.9 else 50}",
+                  f"raw swing {1.0:.3f} {60 if first >= 1.0 else 50}",
+                  f"raw swing {1.1:.3f} 50",
+                  f"raw swing {-0.9:.3f} {60 if second >= 0.9 else 50}",
+                  f"raw swing {-1.0:.3f} {60 if second >= 1.0 else 50}",
+                  f"raw swing {-1.1:.3f} 50"]
+        figures = ota_dc_figures(read_raw("\n".join(base + steps)))
+        assert figures["swing_v"] == pytest.approx(0.9)
+
+
+def test_missing_swing_end_fails(cases):
+    lines = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
+             if not line.startswith("raw swing -")]
+    with pytest.raises(MeasureError, match="no swing step at -0.8"):
+        ota_dc_figures(read_raw("\n".join(lines)))
+
+
+# ============================================================================
+# loop
+# ============================================================================
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_poles_by_hand():
+    frequency = np.logspace(3, 11, 801)
+    gain, first, second = 1000.0, 1e5, 2e8
+    margin, crossing = phase_margin(frequency, two_pole(frequency, gain, first, second))
+    # crossing where |T| = 1, solved by hand for these poles
+    expected = math.sqrt((-(first**2 + second**2) + math.sqrt(
+        (first**2 + second**2) ** 2 + 4 * (gain**2 - 1) * first**2 * second**2)) / 2)
+    assert crossing == pytest.approx(expected, rel=2e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(expected / first)
+                                                      + math.atan(expected / second)), abs=0.2)
+
+
+@pytest.mark.parametrize("second, above", [(1.55e8, True), (1.45e8, False)])
+def test_phase_margin_either_side_of_sixty(second, above):
+    frequency = np.logspace(3, 11, 801)
+    margin, _ = phase_margin(frequency, two_pole(frequency, 2000.0, 5e4, second))
+    assert (margin >= 60) is above
+
+
+def test_positive_feedback_open_or_unending_loop_fails():
+    frequency = np.logspace(3, 10, 141)
+    loop = two_pole(frequency, 1000.0, 1e5, 1e9)
+    with pytest.raises(MeasureError, match="positive"):
+        phase_margin(frequency, -loop)
+    with pytest.raises(MeasureError, match="below one"):
+        phase_margin(frequency, loop / 1e6)
+    with pytest.raises(MeasureError, match="stays above one"):
+        phase_margin(frequency, loop * 1e9)
+    with pytest.raises(MeasureError, match="loop is open"):
+        tian(np.ones(3), np.zeros(3), np.ones(3), 1.0)
+
+
+def test_tian_probe_against_known_loops(tmp_path, cases):
+    """A second simulation: ngspice on a loop whose DM and CM return ratios are known."""
+    shutil.copy(cases / "tian_loop.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = loop_figures(tmp_path)
+    frequency = np.logspace(3, 10, 141)
+    s = 2j * np.pi * frequency
+    feedback = 1 / (10e3 + 1 / (s * 0.1e-12))
+    node = 1 / (2 / 100e3 + 2 * s * 1e-12 + feedback)
+    rc = feedback / (s * 0.1e-12)
+    for mode, gm in (("dm", 1e-3), ("cm", 0.2e-3)):
+        margin, crossing = phase_margin(frequency, gm * rc * node)
+        assert figures[f"pm_{mode}_deg"] == pytest.approx(margin, abs=0.01)
+        assert figures[f"fc_{mode}_mhz"] == pytest.approx(crossing / 1e6, rel=1e-4)
+    assert figures["pm_deg"] == figures["pm_dm_deg"] < figures["pm_cm_deg"]
+
+
+def test_loop_figures_of_the_tt_run(cases):
+    figures = loop_figures(cases / "ota_tt")
+    assert figures["pm_dm_deg"] == pytest.approx(79.40, abs=0.01)
+    assert figures["pm_cm_deg"] == pytest.approx(87.69, abs=0.01)
+    assert figures["pm_deg"] == figures["pm_dm_deg"]
+    assert figures["tau_ns"] == pytest.approx(1e3 / (2 * math.pi * figures["fc_dm_mhz"]))
+
+
+def test_garbled_or_missing_loop_data_fails(tmp_path, cases):
+    for name in ("loop_dm_v.txt", "loop_dm_i.txt", "loop_cm_v.txt"):
+        shutil.copy(cases / "ota_tt" / name, tmp_path)
+    with pytest.raises(MeasureError, match="loop_cm_i.txt"):
+        loop_figures(tmp_path)
+    lines = (cases / "ota_tt" / "loop_cm_i.txt").read_text().splitlines()
+    (tmp_path / "loop_cm_i.txt").write_text("\n".join(lines[:5] + ["1e3 nan 0 1e3 0 0"]))
+    with pytest.raises(MeasureError):
+        loop_figures(tmp_path)
+
+
+# ============================================================================
+# headroom
+# ============================================================================
+
+def margins(first, second):
+    lines = []
+    for target in (0, 0.8, -0.8):
+        lines.append(f"raw case {target} 0.9 0.9")
+        lines.append(f"raw margin xdut.xma 0.300 {0.300 - first}")
+        lines.append(f"raw margin xdut.xmb -0.300 {-(0.300 - second)}")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.08), (0.08, 0.05)])
+def test_headroom_picks_the_least_margin_in_either_order(first, second):
+    figures, worst = headroom_figures(read_raw(margins(first, second)))
+    assert figures["min_margin_mv"] == pytest.approx(1e3 * min(first, second))
+    assert ("xdut.xma" if first < second else "xdut.xmb") in worst[0]
+
+
+def test_headroom_reports_a_device_out_of_saturation():
+    figures, _ = headroom_figures(read_raw(margins(-0.01, 0.05)))
+    assert figures["min_margin_mv"] == pytest.approx(-10.0)
+
+
+def test_headroom_of_the_tt_run(cases):
+    figures, worst = headroom_figures(read_raw(text(cases, "headroom_raw.txt")))
+    assert figures["min_margin_mv"] == pytest.approx(107.14, abs=0.01)
+    assert worst[0].startswith("vcm: xdut.xmtail ")
+
+
+def test_headroom_with_a_case_or_device_missing_fails(cases):
+    lines = text(cases, "headroom_raw.txt").splitlines()
+    with pytest.raises(MeasureError, match="cases"):
+        headroom_figures(read_raw("\n".join(line for line in lines
+                                            if not line.startswith("raw case -"))))
+    first = next(number for number, line in enumerate(lines) if line.startswith("raw margin"))
+    dropped = lines[:first] + lines[first + 1:]
+    with pytest.raises(MeasureError):
+        headroom_figures(read_raw("\n".join(dropped)))
+
+
+# ============================================================================
+# Post command
+# ============================================================================
+
+def test_post_prints_figures_and_fails_without_a_run(tmp_path, cases, capsys, monkeypatch):
+    shutil.copy(cases / "ota_tt" / "ota_dc_raw.txt", tmp_path / "run.log")
+    assert main(["post", "ota_dc", "--dir", str(tmp_path)]) == 0
+    assert "dc_gain_db = 70.27" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "nowhere"))
+    assert main(["post", "loop"]) == 1
+    assert "no run.log" in capsys.readouterr().err

@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# test_stage.py : bias, OTA and mirror circuits, and their benches
+# ----------------------------------------------------------------------------
+from collections import Counter
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from nonoverlap_forge.benches import BENCHES, BenchError, render
+from nonoverlap_forge.devices import MosUnit, Polarity, mos
+from nonoverlap_forge.netlist import inner_name, to_spice
+from nonoverlap_forge.pdk import sky130
+from nonoverlap_forge.primitives import DiffPairCC, MirrorCascode
+from nonoverlap_forge.stage import Bias, Ota, circuit_cells
+from nonoverlap_forge.units import UnitError, um
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture
+def bias():
+    return Bias(sky130)
+
+
+@pytest.fixture
+def ota(bias):
+    return Ota(sky130, bias, DiffPairCC(sky130))
+
+
+def net_uses(subckt):
+    uses = Counter(subckt.ports)
+    for device in subckt.devices:
+        uses.update(device.nets)
+    for instance in subckt.instances:
+        uses.update(instance.nets)
+    return uses
+
+
+# ============================================================================
+# Circuits
+# ============================================================================
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_every_net_joins_at_least_two_terminals(index):
+    block = circuit_cells(sky130)[index]
+    lonely = [net for net, count in net_uses(block.circuit()).items() if count < 2]
+    assert not lonely
+
+
+def test_ota_ports_and_labelled_cmfb_net(ota):
+    subckt = ota.circuit()
+    assert subckt.ports == ota.ports
+    assert "CMFB" in net_uses(subckt)
+    assert subckt.ports[:6] == ("VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN")
+
+
+def test_currents_follow_the_bias_unit(ota):
+    assert ota.tail_current == pytest.approx(130e-6)
+    assert ota.branch_current == pytest.approx(65e-6)
+    source = ota.source_fingers * ota.bias.finger_current
+    assert source == pytest.approx(ota.tail_current / 2 + ota.branch_current)
+
+
+def test_parallel_fingers_carry_m_and_mult():
+    unit = MosUnit(um(4), um(1))
+    many = mos(sky130, "M1", Polarity.N, ("D", "G", "S", "B"), unit, 13)
+    assert many.line().endswith("w=4 l=1 m=13 mult=13")
+    one = mos(sky130, "M2", Polarity.P, ("D", "G", "S", "B"), unit)
+    assert one.line() == "XM2 D G S B sky130_fd_pr__pfet_01v8 w=4 l=1"
+
+
+def test_side_one_folds_vinp_into_voutn(ota):
+    devices = {device.name: device for device in ota.circuit().devices}
+    assert devices["MPC1"].nets[0] == "VOUTN" and devices["MNC1"].nets[0] == "VOUTN"
+    assert devices["MPC2"].nets[0] == "VOUTP" and devices["MNC2"].nets[0] == "VOUTP"
+    assert devices["MSINKC1"].nets[1] == "CMFB" and devices["MSINK1"].nets[1] == "VBN"
+
+
+@pytest.mark.parametrize("change, field", [
+    ({"source_fingers": 25}, "source_fingers"),
+    ({"cascode_fingers": 12}, "cascode_fingers"),
+    ({"tail_fingers": 25}, "tail_fingers"),
+    ({"cmfb_fingers": 13}, "cmfb_fingers"),
+    ({"cmfb_fingers": 0}, "cmfb_fingers"),
+    ({"switch": MosUnit(um(0.41), um(0.15))}, "switch.w"),
+    ({"refresh": um(0.4)}, "CMFB capacitor"),
+])
+def test_ota_refuses_sizes_that_break_its_balance_or_rules(ota, change, field):
+    with pytest.raises(UnitError, match=field):
+        replace(ota, **change)
+
+
+def test_bias_refuses_a_cascode_below_the_rule(bias):
+    with pytest.raises(UnitError, match=r"p_cascode.l = 0.1u: below poly.1a"):
+        replace(bias, p_cascode=MosUnit(um(8), um(0.1)))
+
+
+def test_mirror_outputs_and_names():
+    mirror = MirrorCascode(sky130, Polarity.P, output_fingers=(2, 4))
+    subckt = mirror.circuit()
+    assert subckt.ports == ("IN", "CASC", "OUT1", "OUT2", "S", "B")
+    assert [device.nets[0] for device in subckt.devices if device.name.startswith("MC")] == \
+        ["IN", "OUT1", "OUT2"]
+    other = replace(mirror, output_fingers=(2, 2))
+    assert inner_name("mirror_cascode", mirror) == inner_name("mirror_cascode", mirror)
+    assert inner_name("mirror_cascode", mirror) != inner_name("mirror_cascode", other)
+
+
+def test_bias_writes_its_mirrors_once(bias):
+    text = to_spice(bias.circuit())
+    names = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert len(names) == len(set(names)) == 3
+
+
+def test_stacked_devices_exist_in_the_circuits(ota, bias):
+    for block in (ota, bias):
+        written = to_spice(block.circuit()).lower()
+        for device in block.stacked():
+            assert f"\n{device.path.split('.')[-1]} " in written, device
+
+
+# ============================================================================
+# Benches
+# ============================================================================
+
+def test_benches_render_with_the_locked_limit(tmp_path, ota, bias):
+    written = render(sky130, ota, bias, ROOT / "benches", tmp_path)
+    assert sorted(path.stem for path in written) == sorted(BENCHES)
+    ota_dc = (tmp_path / "ota_dc.sp").read_text()
+    assert "if gain < 55.0" in ota_dc
+    assert "Vcmi   vcmi   0      1.2" in ota_dc
+    headroom = (tmp_path / "headroom.sp").read_text()
+    for device in ota.stacked():
+        assert f"raw margin xdut.{device.path} " in headroom
+
+
+def test_benches_without_limits_fail(tmp_path, ota, bias):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for path in (ROOT / "benches").glob("*.sp"):
+        (benches / path.name).write_text(path.read_text())
+    with pytest.raises(BenchError, match="stage-sky130.limits.toml"):
+        render(sky130, ota, bias, benches, tmp_path / "out")

@@ -7,17 +7,19 @@ the cell's SPICE schematic, GDS and LEF. The transistors, taps and contacts are 
 no PCell or cell of a PDK is placed.
 
 Drawn so far on SKY130: `guard_ring` (one transistor in a closed tap ring) and `diffpair_cc` (the OTA's input
-pair in common centroid). Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in
-`signoff/pending`.
+pair in common centroid). The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
+its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
+Nothing is drawn or simulated on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views of both kits into `build/KIT/{gds,spice,lef}` and prints each cell with its size and ports |
+| `make` | builds the views of both kits into `build/KIT/{gds,spice,lef}`, renders the benches into `build/KIT/benches`, and prints each cell with its size and ports |
 | `make check` | the test command: views of both kits, pytest, mypy, the schematic table step, `signoff run` on both configurations, and the pending list |
 
-`make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. The variable is KIT because the environment's
+`make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. `make headroom` runs the OTA's headroom bench at
+ss_cold and ff_hot, outside CI. The variable is KIT because the environment's
 `PDK` names the installed kit for the tools. `make sizing` runs the input pair's gm/Id deck at the five
 corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for another netlist such as the extracted one). `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
@@ -36,5 +38,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 | Document | Contents |
 |---|---|
 | `doc/primitives.rst` | pins, drawing and the input pair's size with the runs behind it |
+| `doc/ota.rst` | the OTA and bias: circuit, hand sizing, benches and results at five corners |
 | `doc/design_review.rst` | the review findings, their fixes and what covers each |
 | `doc/ci_budget.rst` | time of each CI step and the bench ledger |
