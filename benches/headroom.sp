@@ -1,4 +1,7 @@
 * headroom : Vds - Vdsat of every stacked transistor of ota and bias, {{ kit }}
+* ----------------------------------------------------------------------------
+* headroom.sp : Vds - Vdsat of the stacked devices of ota and bias
+* ----------------------------------------------------------------------------
 {% include "ota_setup.sp" %}
 
 * differential drive with the same DC servo as ota_dc, 1 Mohm into 1 F

@@ -1,4 +1,7 @@
 * loop : loop gain of the amplify phase by Tian's probe at the OTA outputs, {{ kit }}
+* ----------------------------------------------------------------------------
+* loop.sp : loop-gain phase margin of the amplify phase by Tian's probe
+* ----------------------------------------------------------------------------
 {% include "ota_setup.sp" %}
 
 * probes: series sources from the OTA side to the load side, currents into the OTA side
@@ -9,7 +12,7 @@ Izn    0      voutn  dc 0 ac 0
 
 Xdut   vinp vinn voutp voutn lp ln vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd 0 ota
 
-* flip-around network; the summing nodes sit at VCMI through 1e12 H
+* flip-around network, summing nodes at VCMI through 1e12 H
 C2p    lp     vinn   {{ load.c2_ff }}f
 C2n    ln     vinp   {{ load.c2_ff }}f
 C1p    vinn   0      {{ load.c1_ff }}f

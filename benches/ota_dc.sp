@@ -1,8 +1,11 @@
 * ota_dc : open-loop differential gain of the OTA, {{ kit }}
+* ----------------------------------------------------------------------------
+* ota_dc.sp : open-loop gain, swing and unity-gain frequency of the OTA
+* ----------------------------------------------------------------------------
 {% include "ota_setup.sp" %}
 
-* differential drive around VCMI; a DC servo sets the output difference
-* through 1 Mohm into 1 F, a time constant of 12 days, so it holds still in
+* differential drive around VCMI, with a DC servo on the output difference
+* through 1 Mohm into 1 F, a time constant of 12 days that holds it still in
 * .tran and .ac
 Vac    vac    0      dc 0 ac 1
 Ep     vinp   vcmi   vac sv 0.5

@@ -1,5 +1,7 @@
-{#- control lines: clocked transient, then the hold at its output common mode -#}
-* clocked transient from the held operating point; the CMFB settles on its own
+{#- ----------------------------------------------------------------------------
+    ota_hold.sp : clocked transient, then the CMFB hold at its common mode
+    ---------------------------------------------------------------------------- -#}
+* clocked transient from the held operating point, the CMFB settling on its own
 op
 tran {{ tstep }} {{ tstop }}
 meas tran ctrl_tran avg v(xdut.cmfb) from={{ tstop - period }} to={{ tstop }}

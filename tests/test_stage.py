@@ -84,7 +84,7 @@ def test_side_one_folds_vinp_into_voutn(ota):
     ({"cmfb_fingers": 13}, "cmfb_fingers"),
     ({"cmfb_fingers": 0}, "cmfb_fingers"),
     ({"switch": MosUnit(um(0.41), um(0.15))}, "switch.w"),
-    ({"refresh": um(0.4)}, "CMFB capacitor"),
+    ({"refresh": um(0.995)}, "refresh = 0.995u: below capm.1"),
 ])
 def test_ota_refuses_sizes_that_break_its_balance_or_rules(ota, change, field):
     with pytest.raises(UnitError, match=field):

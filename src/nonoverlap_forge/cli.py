@@ -14,7 +14,7 @@ from .measure import (MeasureError, headroom_figures, hold_figures, loop_figures
                       ota_dc_figures, read_raw)
 from .netlist import to_spice
 from .primitives import DiffPairCC, default_cells
-from .stage import Bias, Ota, circuit_cells
+from .stage import circuit_cells
 from .units import um
 from .views import build, write_circuits
 
@@ -33,13 +33,11 @@ def views(args: argparse.Namespace) -> int:
         print(f"  {name:<14} {width:>9.3f} {height:>10.3f}  {' '.join(ports)}")
     if not pdk.circuits:
         return 0
-    blocks = circuit_cells(pdk)
-    write_circuits(blocks, out)
-    for block in blocks:
+    bias, ota = circuit_cells(pdk)
+    write_circuits((bias, ota), out)
+    for block in (bias, ota):
         print(f"  {block.name:<14} {'schematic only':>20}  {' '.join(block.ports)}")
     if args.benches:
-        bias = next(block for block in blocks if isinstance(block, Bias))
-        ota = next(block for block in blocks if isinstance(block, Ota))
         written = render(pdk, ota, bias, Path(args.benches), out / "benches")
         print(f"  {len(written)} benches in {out / 'benches'}")
     return 0

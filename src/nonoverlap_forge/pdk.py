@@ -145,6 +145,7 @@ SKY130_RULES = _rules(
     ("met2.area",           "m2.6",       67600, "met2 area, nm2"),
     ("implant.diff",        "nsd.5a",     125,   "N+ and P+ implant enclosure of diffusion"),
     ("implant.width",       "nsd.1",      380,   "N+ and P+ implant width"),
+    ("mim.width",           "capm.1",     1000,  "MIM top plate width"),
 )
 
 sky130 = Pdk(

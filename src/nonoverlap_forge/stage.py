@@ -54,6 +54,25 @@ class AmplifyLoad:
         return self.closed_loop_ff + self.feedback_ff
 
 
+def stacked_devices(pdk: Pdk, subckt: Subckt, prefix: str = "",
+                    switches: tuple[str, ...] = ()) -> list[Stacked]:
+    """Every MOS device of subckt and its children but switches and shorted dummies,
+    by its ngspice path."""
+    found = []
+    for device in subckt.devices:
+        if device.model not in (pdk.nmos, pdk.pmos) or device.name.startswith(switches):
+            continue
+        if device.nets[0] == device.nets[2]:
+            continue
+        polarity = P if device.model == pdk.pmos else N
+        found.append(Stacked(f"{prefix}x{device.name.lower()}", polarity))
+    children = {child.name: child for child in subckt.children}
+    for instance in subckt.instances:
+        found += stacked_devices(pdk, children[instance.subckt],
+                                 f"{prefix}x{instance.name.lower()}.", switches)
+    return found
+
+
 # ============================================================================
 # bias
 # ============================================================================
@@ -125,13 +144,7 @@ class Bias:
         return subckt
 
     def stacked(self) -> list[Stacked]:
-        devices = [Stacked(name, N) for name in ("xmref", "xmpullp", "xmpullc", "xmncb")]
-        devices.append(Stacked("xmpcb", P))
-        for instance, polarity, count in (("xpm", P, 3), ("xnm", N, 1)):
-            for index in range(count):
-                devices += [Stacked(f"{instance}.xmb{index}", polarity),
-                            Stacked(f"{instance}.xmc{index}", polarity)]
-        return devices
+        return stacked_devices(self.pdk, self.circuit())
 
 
 # ============================================================================
@@ -144,14 +157,14 @@ class Ota:
 
     The NMOS pair folds into PMOS sources and PMOS cascodes, over NMOS cascodes
     and sinks. Part of each sink has its gate on the CMFB net and the rest on
-    VBN, which keeps the CMFB net light. Two sense capacitors hold it against
-    the outputs; two refresh capacitors sit between VCM and VBN during
-    P2 and across the sense capacitors during P1, which makes the output
-    common mode settle at VCM plus the sinks' offset from VBN. The CMFB reads
-    the outputs at SENSEP and SENSEN, which the stage joins to VOUTP and VOUTN
-    beside the load, so a bench can break both loops at the outputs.
-    Every device but the pair and the CMFB switches is a whole number of the
-    bias cell's fingers, so the currents follow its unit current.
+    VBN, which keeps the CMFB net light. Two sense capacitors join that net to
+    the outputs. Two refresh capacitors sit between VCM and VBN during P2 and
+    across the sense capacitors during P1, so the output common mode settles
+    at VCM plus the sinks' offset from VBN. The CMFB reads the outputs at
+    SENSEP and SENSEN, which the stage joins to VOUTP and VOUTN beside the
+    load, and a bench can then break both loops at the outputs. Every device
+    but the pair and the CMFB switches is a whole number of the bias cell's
+    fingers, so the currents follow its unit current.
     """
 
     pdk: Pdk
@@ -189,12 +202,10 @@ class Ota:
         if self.cascode_fingers != self.sink_fingers:
             raise UnitError(f"{owner}.cascode_fingers = {self.cascode_fingers}: must equal "
                             f"sink_fingers ({self.sink_fingers}), since both carry one current")
-        rule = self.pdk.rule("gate.width")
-        check_length(owner, "sense", self.sense, None, self.pdk.grid_nm)
-        check_length(owner, "refresh", self.refresh, None, self.pdk.grid_nm)
+        for key in ("sense", "refresh"):
+            check_length(owner, key, getattr(self, key), self.pdk.rule("mim.width"),
+                         self.pdk.grid_nm)
         self.switch.check(owner, "switch", self.pdk)
-        if self.sense.nm < rule.nm or self.refresh.nm < rule.nm:
-            raise UnitError(f"{owner}: CMFB capacitor side below {rule.name}")
 
     @property
     def tail_current(self) -> float:
@@ -248,16 +259,7 @@ class Ota:
         return subckt
 
     def stacked(self) -> list[Stacked]:
-        devices = [Stacked("xmtail", N), Stacked("xmtailc", N)]
-        for side in "12":
-            devices += [Stacked(f"xmsrc{side}", P), Stacked(f"xmpc{side}", P),
-                        Stacked(f"xmnc{side}", N), Stacked(f"xmsink{side}", N),
-                        Stacked(f"xmsinkc{side}", N)]
-        for device in self.pair.circuit().devices:
-            if device.nets[1] != "B":
-                devices.append(Stacked(f"xpair.x{device.name.lower()}", N))
-        return devices
-
+        return stacked_devices(self.pdk, self.circuit(), switches=("SA", "SB", "SC", "SD"))
 
     def signal(self) -> list[SignalDevice]:
         """Side 1 from VINP to VOUTN: pair finger, source, cascodes and both sinks."""
@@ -269,7 +271,7 @@ class Ota:
                 SignalDevice("sinkc", "xmsinkc1", N)]
 
 
-def circuit_cells(pdk: Pdk) -> list[Bias | Ota]:
+def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
     """The blocks whose circuits exist so far, at the sizes the stage uses."""
     bias = Bias(pdk)
-    return [bias, Ota(pdk, bias, DiffPairCC(pdk))]
+    return bias, Ota(pdk, bias, DiffPairCC(pdk))
