@@ -278,9 +278,9 @@ three corners too.
 The benches are jinja2 templates in ``benches/``, rendered per kit into
 ``build/KIT/benches/`` by ``make views``, and listed in
 ``signoff/stage-sky130.toml``. Each instantiates ``bias`` and ``ota``, feeds
-IBIAS from VDD, and clocks P1 and P2 at 25 MHz with 0.5 ns gaps, P2 first. The
-post command ``nonoverlap-forge post BENCH`` reads the deck's raw lines from
-``$SIGNOFF_DIR`` and prints the figures.
+IBIAS from VDD, and clocks P1 and P2 at 25 MHz, P2 first, with gaps of 0.5 ns
+and 0.7 ns. The post command ``nonoverlap-forge post BENCH`` reads the deck's
+raw lines from ``$SIGNOFF_DIR`` and prints the figures.
 
 4.1 Holding the CMFB net
 ------------------------

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_stage.py : bias, OTA and mirror circuits, and their benches
 # ----------------------------------------------------------------------------
-from collections import Counter
 from dataclasses import replace
 from pathlib import Path
 
@@ -28,15 +27,6 @@ def ota(bias):
     return Ota(sky130, bias, DiffPairCC(sky130))
 
 
-def net_uses(subckt):
-    uses = Counter(subckt.ports)
-    for device in subckt.devices:
-        uses.update(device.nets)
-    for instance in subckt.instances:
-        uses.update(instance.nets)
-    return uses
-
-
 # ============================================================================
 # Circuits
 # ============================================================================
@@ -44,14 +34,14 @@ def net_uses(subckt):
 @pytest.mark.parametrize("index", [0, 1])
 def test_every_net_joins_at_least_two_terminals(index):
     block = circuit_cells(sky130)[index]
-    lonely = [net for net, count in net_uses(block.circuit()).items() if count < 2]
+    lonely = [net for net, count in block.circuit().uses().items() if count < 2]
     assert not lonely
 
 
 def test_ota_ports_and_labelled_cmfb_net(ota):
     subckt = ota.circuit()
     assert subckt.ports == ota.ports
-    assert "CMFB" in net_uses(subckt)
+    assert "CMFB" in subckt.nets()
     assert subckt.ports[:6] == ("VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN")
 
 

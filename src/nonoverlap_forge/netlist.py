@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import hashlib
 import re
+from collections import Counter
 from dataclasses import dataclass, field, fields, is_dataclass
 from typing import Any
 
@@ -76,13 +77,17 @@ class Subckt:
             raise NetlistError(f"{self.name}: two devices named {device.name}")
         self.devices.append(device)
 
-    def nets(self) -> set[str]:
-        found = set(self.ports)
+    def uses(self) -> Counter[str]:
+        """Terminals on each net, the ports counted once each."""
+        found = Counter(self.ports)
         for device in self.devices:
             found.update(device.nets)
         for instance in self.instances:
             found.update(instance.nets)
         return found
+
+    def nets(self) -> set[str]:
+        return set(self.uses())
 
     def lines(self) -> list[str]:
         out = [f".subckt {self.name} {' '.join(self.ports)}"]
