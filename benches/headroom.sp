@@ -1,6 +1,6 @@
 * headroom : Vds - Vdsat of every stacked transistor of ota and bias, {{ kit }}
 * ----------------------------------------------------------------------------
-* headroom.sp : Vds - Vdsat of the stacked devices of ota and bias
+* headroom.sp : Vds - Vdsat of the stacked devices, and the hand gain
 * ----------------------------------------------------------------------------
 {% include "ota_setup.sp" %}
 
@@ -20,6 +20,11 @@ Cln    voutn  0      {{ load.open_loop_ff }}f
 
 .control
 {% include "ota_hold.sp" %}
+
+* signal-path devices at the held operating point, for the hand calculation
+{%- for device in signal %}
+echo "raw opdev {{ device.name }} {{ device.fingers }} {% for key in ('gm', 'gds', 'gmbs', 'cdd', 'css') %}$&{{ device.probe(key) }} {% endfor %}"
+{%- endfor %}
 
 * outputs at VCM and at VCM +/- Vref/2 per side
 foreach target 0 {{ vref }} {{ -vref }}

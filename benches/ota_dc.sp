@@ -28,11 +28,6 @@ echo "raw gain_floor {{ gain_floor }}"
 echo "raw vref {{ vref }}"
 {% include "ota_hold.sp" %}
 
-* signal-path devices at the held operating point, for the hand calculation
-{%- for device in signal %}
-echo "raw opdev {{ device.name }} {{ device.fingers }} {% for key in ('gm', 'gds', 'gmbs', 'cdd', 'css') %}$&{{ device.probe(key) }} {% endfor %}"
-{%- endfor %}
-
 * gain at the output common mode and unity-gain frequency
 ac dec 20 1 10g
 meas ac gain_vcm find vdb(dm) at=1

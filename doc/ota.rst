@@ -144,8 +144,9 @@ than the hand figure because the load items add to less than 0.85 pF.
 
 The sources and sinks are 1 um long and the cascodes 0.5 um, with cascode
 biases that leave each lower device about 100 mV above Vdsat. The hand
-calculation takes gm, gds and gmbs of side 1 from the held operating point of
-``ota_dc`` at tt and is listed in the following table.
+calculation takes gm, gds and gmbs of side 1 from the held operating point at
+tt, which ``headroom`` prints and which is the operating point of ``ota_dc``,
+and is listed in the following table.
 
 ===================================================  =============
 Quantity                                             tt
@@ -161,14 +162,14 @@ simulated ``dc_gain_db``                             70.28 dB
 ===================================================  =============
 
 The hand figure agrees with the simulation within 0.02 dB at every corner
-(``hand_gain_db`` in section 3). The target of 62 dB at tt is met with 8 dB to
+(``hand_gain_db`` of ``headroom`` against ``dc_gain_db``, section 3). The target of 62 dB at tt is met with 8 dB to
 spare, and the row's 55 dB with 13.7 dB at the worst corner.
 
 2.4 Folding-node pole
 ---------------------
 
 The folding-node pole is (gm + gmbs) of the PMOS cascode over the node's
-capacitance. The schematic carries no junction areas, so ``fold_pole_mhz``
+capacitance. The schematic carries no junction areas, so ``headroom``'s ``fold_pole_mhz``
 (1.08 to 1.17 GHz) counts only the devices' intrinsic and overlap capacitance,
 about 170 fF. The drawn junctions add about 120 fF at zero bias (26 source
 fingers of 8 um at 0.74 fF/um2 and 0.24 fF/um of gate edge, 13 cascode fingers
@@ -214,6 +215,7 @@ The open-loop figures are listed in the following table. ``end_gain_db`` is
 the gain with the outputs at VCM +/- Vref/2 per side, the worse of the two
 polarities. ``swing_v`` is the largest differential output, in steps of 0.1 V
 from Vref outward, at which the gain stays at or above 55 dB.
+``hand_gain_db`` comes from ``headroom`` at the same operating point.
 
 =========  ==========  ===========  ============  =========  ========  =======  =======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v    ugf_mhz   ocm_v    idd_ua
@@ -307,8 +309,8 @@ first steps from failing.
 ``ota_dc`` drives the inputs around VCMI and sets the output difference with a
 DC servo through 1 Mohm into 1 F, which stays still in the transient and from
 1 Hz up. It measures the gain at 1 Hz and the unity-gain frequency in ``.ac``,
-and the gain at the swing ends and beyond. It also prints gm, gds and gmbs of
-side 1 for the hand calculation of section 2.3.
+and the gain at the swing ends and beyond. It reads only node voltages, so it
+runs on an extracted netlist as it does on the schematic.
 
 ``loop`` breaks both outputs between the OTA and its load with Tian's probe, a
 series voltage source and a current source into the OTA side of each output,
@@ -318,8 +320,10 @@ of known return ratios (``tests/cases/tian_loop.sp``), whose margins it
 reproduces within 0.01 deg.
 
 ``headroom`` prints Vds and Vdsat of every stacked transistor at the three
-output levels. It is run with ``make headroom`` at ss_cold and ff_hot, and no
-row uses it, so ``signoff run`` does not run it.
+output levels, and gm, gds and gmbs of side 1 at VCM for the hand calculation
+of section 2.3. Device values need the schematic's device names, so it runs
+with ``--schematic``. It is run with ``make headroom`` at ss_cold and ff_hot,
+and no row uses it, so ``signoff run`` does not run it.
 
 5. Limits of this note
 ======================

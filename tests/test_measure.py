@@ -87,9 +87,10 @@ def test_ota_dc_figures_of_the_tt_run(cases):
 
 def test_dc_gain_agrees_with_the_hand_calculation(cases):
     """gm, gds and gmbs of the tt operating point against the simulated gain."""
-    raw = read_raw(text(cases, "ota_dc_raw.txt"))
-    hand_db, pole = hand_gain(signal_devices(raw))
-    assert abs(hand_db - ota_dc_figures(raw)["dc_gain_db"]) < 2.0
+    headroom = read_raw(text(cases, "headroom_raw.txt"))
+    hand_db, pole = hand_gain(signal_devices(headroom))
+    simulated = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))["dc_gain_db"]
+    assert abs(hand_db - simulated) < 2.0
     assert 100e6 < pole < 10e9
 
 
@@ -108,10 +109,10 @@ def test_hand_gain_of_ideal_cascodes():
 
 
 def test_missing_signal_device_fails(cases):
-    lines = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
+    lines = [line for line in text(cases, "headroom_raw.txt").splitlines()
              if not line.startswith("raw opdev sinkc")]
     with pytest.raises(MeasureError, match="no opdev line for sinkc"):
-        ota_dc_figures(read_raw("\n".join(lines)))
+        headroom_figures(read_raw("\n".join(lines)))
 
 
 def test_swing_stops_at_the_first_step_below_the_floor():
@@ -226,7 +227,8 @@ def test_garbled_or_missing_loop_data_fails(tmp_path, cases):
 # ============================================================================
 
 def margins(first, second):
-    lines = []
+    lines = [f"raw opdev {role} 1 1e-3 1e-5 0 0 1e-13"
+             for role in ("pair", "source", "pcascode", "ncascode", "sink", "sinkc")]
     for target in (0, 0.8, -0.8):
         lines.append(f"raw case {target} 0.9 0.9")
         lines.append(f"raw margin xdut.xma 0.300 {0.300 - first}")

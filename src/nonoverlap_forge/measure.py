@@ -151,10 +151,7 @@ def ota_dc_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
             raise MeasureError(f"no swing step at {sign * vref:+g} V")
         ends[sign] = side[0][1]
         reached.append(swing_reached(side, floor))
-    hand_db, pole = hand_gain(signal_devices(raw))
     figures.update({
-        "hand_gain_db": hand_db,
-        "fold_pole_mhz": pole / 1e6,
         "dc_gain_db": scalar(raw, "gain_vcm"),
         "end_gain_db": min(ends.values()),
         "ugf_mhz": scalar(raw, "ugf") / 1e6,
@@ -258,7 +255,8 @@ def headroom_figures(raw: dict[str, list[list[float | str]]],
     """Least Vds - Vdsat of the stacked devices in each case, and the worst devices.
 
     The deck prints a 'case' line with the output difference, then one
-    'margin' line per device. Every case must list the same devices.
+    'margin' line per device. Every case must list the same devices. The
+    'opdev' lines of the signal path give the hand calculation of the gain.
     """
     names = list(cases)
     blocks: list[list[list[float | str]]] = []
@@ -285,4 +283,6 @@ def headroom_figures(raw: dict[str, list[list[float | str]]],
         figures[f"margin_{name}_mv"] = 1e3 * least
         worst.append(f"{name}: {device} {1e3 * least:.0f} mV")
     figures["min_margin_mv"] = min(figures[f"margin_{name}_mv"] for name in names)
+    hand_db, pole = hand_gain(signal_devices(raw))
+    figures.update({"hand_gain_db": hand_db, "fold_pole_mhz": pole / 1e6})
     return figures, worst
