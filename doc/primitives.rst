@@ -110,7 +110,7 @@ The tail node then sits at 0.28 V at ss_cold, which the OTA's cascoded tail
 did not hold at ss_hot, so the OTA runs the pair at VCMI = 1.2 V (OTA
 datasheet, section 2.6). That raises the tail node by about 0.1 V. At tt the
 OTA's held operating point gives the pair a gm of 1.119 mS at 65 uA, a gm/Id
-of 17.2 against 17.1 here (``ota_dc``, 2026-12-23).
+of 17.2 against 17.1 here (``headroom``, 2026-12-23).
 
 =========  =========  ==========  =========  =======  ========
 Corner     Vgs (V)    Tail (V)    gm (mS)    gm/Id    Cg (fF)
