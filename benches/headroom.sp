@@ -23,7 +23,7 @@ Cln    voutn  0      {{ load.open_loop_ff }}f
 
 * signal-path devices at the held operating point, for the hand calculation
 {%- for device in signal %}
-echo "raw opdev {{ device.name }} {{ device.fingers }} {% for key in ('gm', 'gds', 'gmbs', 'cdd', 'css') %}$&{{ device.probe(key) }} {% endfor %}"
+echo "raw opdev {{ device.label }} {{ device.fingers }} {% for key in ('gm', 'gds', 'gmbs', 'cdd', 'css') %}$&{{ device.probe(key) }} {% endfor %}"
 {%- endfor %}
 
 * outputs at VCM and at VCM +/- Vref/2 per side
@@ -32,7 +32,7 @@ foreach target 0 {{ vref }} {{ -vref }}
   op
   echo "raw case $target $&v(voutp) $&v(voutn)"
 {%- for device in stacked %}
-  echo "raw margin {{ device.name }} $&{{ device.vds }} $&{{ device.vdsat }}"
+  echo "raw margin {{ device.label }} $&{{ device.probe('vds') }} $&{{ device.probe('vdsat') }}"
 {%- endfor %}
 end
 .endc

@@ -124,9 +124,9 @@ drains and wiring                   40          bench capacitor
 
 The items add to 724 fF. The architecture (section 3.3, item 4) states the
 total as about 0.85 pF, and the hand figures below use 0.85 pF, which
-overstates tau by about 15 %. ``ota_dc``
-loads each output with 674 fF (all items but the CMFB capacitor, which is in the
-cell). ``loop`` draws C1 and C2 and loads each output with 564 fF.
+overstates tau by about 15 %. ``ota_dc`` loads each output with 674 fF (all
+items but the CMFB capacitor, which is in the cell). ``loop`` draws C1 and C2
+and loads each output with 564 fF.
 
 2.2 Input pair and speed
 ------------------------
@@ -143,10 +143,11 @@ than the hand figure because the load items add to less than 0.85 pF.
 --------
 
 The sources and sinks are 1 um long and the cascodes 0.5 um, with cascode
-biases that leave each lower device about 100 mV above Vdsat. The hand
+biases that leave each lower device about 100 mV above Vdsat at tt
+(``headroom``, section 3). The hand
 calculation takes gm, gds and gmbs of side 1 from the held operating point at
-tt, which ``headroom`` prints and which is the operating point of ``ota_dc``,
-and is listed in the following table.
+tt, which ``headroom`` prints and which is the operating point of ``ota_dc``
+(the run of section 3), and is listed in the following table.
 
 ===================================================  =============
 Quantity                                             tt
@@ -162,8 +163,9 @@ simulated ``dc_gain_db``                             70.28 dB
 ===================================================  =============
 
 The hand figure agrees with the simulation within 0.02 dB at every corner
-(``hand_gain_db`` of ``headroom`` against ``dc_gain_db``, section 3). The target of 62 dB at tt is met with 8 dB to
-spare, and the row's 55 dB with 13.7 dB at the worst corner.
+(``hand_gain_db`` of ``headroom`` against ``dc_gain_db``, section 3). The
+target of 62 dB at tt is met with 8 dB to spare, and the row's 55 dB with
+13.7 dB at the worst corner.
 
 2.4 Folding-node pole
 ---------------------
@@ -181,8 +183,8 @@ differential loop crosses over at 80 to 111 MHz (beta GBW), so 3 beta GBW is
 ------------------
 
 The OTA draws 260 uA (tail 130 uA and two 65 uA output branches from the
-sources' 260 uA) and the bias 50 uA, 310 uA in all against the plan's 0.3 to
-0.5 mA for the OTA and 0.05 mA for the bias. The measured supply current is
+sources' 260 uA) and the bias 50 uA, 310 uA in all, against 0.3 to 0.5 mA for
+the OTA and 0.05 mA for the bias in the architecture (section 3.3, item 6). The measured supply current is
 304 to 316 uA (``idd_ua``, section 3).
 
 2.6 Headroom and VCMI

@@ -38,21 +38,13 @@ class BenchError(ValueError):
 
 
 @dataclass(frozen=True)
-class Probe:
-    """A stacked device's name in the bench and its operating-point vectors."""
+class DeviceProbe:
+    """A device as the deck labels it, its path in the bench, the count of devices it
+    stands for, and the ngspice names of its operating-point values."""
 
-    name: str
-    vds: str
-    vdsat: str
-
-
-@dataclass(frozen=True)
-class OpProbe:
-    """A signal-path device and the count of devices it stands for."""
-
-    name: str
-    fingers: int
+    label: str
     path: str
+    fingers: int
     model: str
     form: str
 
@@ -67,20 +59,20 @@ def limit(limits: dict[str, Any], row: str, key: str) -> float:
     raise BenchError(f"no {key} for row {row} in the limits")
 
 
-def probes(pdk: Pdk, ota: Ota, bias: Bias) -> list[Probe]:
-    found = []
-    for instance, block in (("xdut", ota), ("xbias", bias)):
-        for device in block.stacked():
-            path = f"{instance}.{device.path}"
-            model = pdk.nmos if device.polarity is Polarity.N else pdk.pmos
-            found.append(Probe(path, *(pdk.mos_probe.format(path=path, model=model, param=key)
-                                       for key in ("vds", "vdsat"))))
-    return found
+def _model(pdk: Pdk, polarity: Polarity) -> str:
+    return pdk.nmos if polarity is Polarity.N else pdk.pmos
 
 
-def signal(pdk: Pdk, ota: Ota) -> list[OpProbe]:
-    return [OpProbe(device.role, device.count, f"xdut.{device.path}",
-                    pdk.nmos if device.polarity is Polarity.N else pdk.pmos, pdk.mos_probe)
+def probes(pdk: Pdk, ota: Ota, bias: Bias) -> list[DeviceProbe]:
+    return [DeviceProbe(f"{instance}.{device.path}", f"{instance}.{device.path}", 1,
+                        _model(pdk, device.polarity), pdk.mos_probe)
+            for instance, block in (("xdut", ota), ("xbias", bias))
+            for device in block.stacked()]
+
+
+def signal(pdk: Pdk, ota: Ota) -> list[DeviceProbe]:
+    return [DeviceProbe(device.role, f"xdut.{device.path}", device.count,
+                        _model(pdk, device.polarity), pdk.mos_probe)
             for device in ota.signal()]
 
 

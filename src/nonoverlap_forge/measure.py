@@ -259,7 +259,6 @@ def headroom_figures(raw: dict[str, list[list[float | str]]],
     'opdev' lines of the signal path give the hand calculation of the gain.
     """
     names = list(cases)
-    blocks: list[list[list[float | str]]] = []
     case_lines = raw.get("case", [])
     margins = raw.get("margin", [])
     if len(case_lines) != len(names):
