@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv views test signoff table check sizing nfet-gmid headroom clean
+.PHONY: all venv views size-set size-sweep test signoff table check sizing nfet-gmid headroom clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -29,6 +29,17 @@ $(VENV)/.done: pyproject.toml
 # ============================================================================
 views: $(VENV)/.done
 	$(FORGE) views --pdk $(KIT) --out build/$(KIT) --benches benches
+
+# the [[cell]] entries of the drawn primitives' size set, included by the
+# kit's signoff configuration; signoff's rebuilt check compares them with the
+# copy that make views writes
+size-set: $(VENV)/.done
+	$(FORGE) size-set --pdk sky130 --out signoff/size-set-sky130.toml
+
+# DRC and LVS of a wider sweep of the drawn primitives, outside CI
+size-sweep: $(VENV)/.done
+	$(FORGE) sweep --pdk sky130 --out build/sweep/sky130
+	signoff run build/sweep/sky130/sweep.toml --only drc,lvs -j $(JOBS)
 
 # ============================================================================
 # Tests and sign-off

@@ -17,7 +17,9 @@ ten findings DR1 to DR10 are those of the design review of the architecture,
 and every fix is now part of the architecture with no requirement eased. One
 further case, R2-1, comes from a second review of the plan, in which the cases
 were found by reading the plan and the specification and nothing was
-simulated.
+simulated. Case R3-1 comes from a size sweep at the review of the foundation,
+which ran ``signoff`` on the two drawn primitives at other sizes than the
+stage's.
 
 1. Findings
 ===========
@@ -219,3 +221,29 @@ in the architecture, section 7.
      - Not built yet. The rows ``spec:cell:sky130/clockgen`` and
        ``spec:cell:sg13g2/clockgen`` stay pending until the clock generator
        and its bench exist (step 2 on SKY130, step 6 on SG13G2).
+   * - R3-1
+     - ``diffpair_cc`` at finger widths of 0.42 to 0.8 um failed DRC (ct.1_b,
+       ct.2, ct.4, li.1, li.3, li.6, li.c1, li.c2, mcon.2, m1.2) and LVS (D1
+       shorted to D2, and G1 to G2, S and B); at 1.0 and 1.2 um it failed DRC
+       (ct.2, ct.4, m1.2, mcon.2, met1.2). ``guard_ring`` of either polarity
+       failed DRC at 0.42 to 0.6 um (ct.4, li.3, li.c2, m1.2, met1.2). The
+       buses were placed around the centre of the diffusion whatever its
+       width, so on a narrow finger they ran over the gate straps and pads
+       and off the li stripes. The stage's switches, gates and cascodes need
+       such fingers.
+     - Serious
+     - The bus stack of a row is placed by one function for both
+       primitives: centred on the diffusion where its top bus keeps the met1
+       and mcon spacing to the gate pads, otherwise starting under the pads
+       and going on below the diffusion, each column's li reaching its own
+       bus. The pair's rows move apart as far as their lowest buses need,
+       and its gate wires start at the pad's enclosure. A single-finger gate
+       strap is centred on the grid, which a 0.155 um length needed. The
+       least finger width stays at the rule's 0.42 um.
+     - The size set of 49 cells (primitives datasheet, section 5) is signed
+       off in DRC, LVS, extraction and LEF in every ``signoff run
+       signoff/stage-sky130.toml`` (clean on 2026-12-23), and ``make
+       size-sweep`` ran DRC and LVS clean on 630 sizes outside CI
+       (2026-12-23). ``tests/test_primitives.py`` checks the bus heights
+       against a hand calculation, the refusal of a size one step past each
+       rule, and the pins of the least sizes.

@@ -6,13 +6,20 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from nonoverlap_forge.devices import Polarity
+from nonoverlap_forge.devices import MosRow, Polarity, bus_levels, strap_cut_offset
 from nonoverlap_forge.pdk import sky130
-from nonoverlap_forge.primitives import DiffPairCC, GuardRing, default_cells
-from nonoverlap_forge.units import um
+from nonoverlap_forge.primitives import (REVIEW_WIDTHS, DiffPairCC, GuardRing, contact_steps,
+                                         default_cells, size_set, size_widths, sweep_set)
+from nonoverlap_forge.units import UnitError, nm, um
+
+# the least size that each constructor accepts
+LEAST = [GuardRing(sky130, Polarity.N, nm(420), nm(150), 2, name="ring_n_least"),
+         GuardRing(sky130, Polarity.P, nm(420), nm(150), 2, name="ring_p_least"),
+         DiffPairCC(sky130, nm(420), nm(150), 8, 1, name="pair_least")]
 
 
-@pytest.fixture(scope="module", params=default_cells(sky130) + [GuardRing(sky130, Polarity.P)],
+@pytest.fixture(scope="module",
+                params=default_cells(sky130) + [GuardRing(sky130, Polarity.P)] + LEAST,
                 ids=lambda cell: f"{cell.name}-{getattr(cell, 'polarity').value}")
 def drawn(request):
     primitive = request.param
@@ -79,10 +86,92 @@ def test_pair_devices_have_equal_width():
     assert terminals["B"] == {frozenset(("S",))}
 
 
-@pytest.mark.parametrize("pair", [DiffPairCC(sky130), DiffPairCC(sky130, finger_w=um(2), fingers=16)],
-                         ids=["default", "16-fingers"])
+@pytest.mark.parametrize("pair", [DiffPairCC(sky130), DiffPairCC(sky130, finger_w=um(2), fingers=16),
+                                  LEAST[2]], ids=["default", "16-fingers", "least"])
 def test_pair_contacts_balance(pair):
     counts = nets_of(pair.layout())
     assert counts["D1"] == counts["D2"]
     assert counts["G1"] == counts["G2"]
     assert counts["D1"]["licon"] > 0 and counts["G1"]["licon"] > 0
+
+
+# ============================================================================
+# Sizes that the constructors refuse and accept
+# ============================================================================
+
+@pytest.mark.parametrize("kind, fields, message", [
+    (GuardRing, {"finger_w": nm(415)}, r"GuardRing.finger_w = 0.415u: below difftap.2"),
+    (GuardRing, {"finger_w": nm(419)}, r"GuardRing.finger_w = 0.419u: off the 5 nm grid"),
+    (GuardRing, {"l": nm(145)}, r"GuardRing.l = 0.145u: below poly.1a"),
+    (GuardRing, {"fingers": 1}, r"GuardRing.fingers = 1: fewer than 2"),
+    (GuardRing, {"fingers": 3}, r"GuardRing.fingers = 3: must be even"),
+    (DiffPairCC, {"finger_w": nm(415)}, r"DiffPairCC.finger_w = 0.415u: below difftap.2"),
+    (DiffPairCC, {"l": nm(145)}, r"DiffPairCC.l = 0.145u: below poly.1a"),
+    (DiffPairCC, {"fingers": 4}, r"DiffPairCC.fingers = 4: fewer than 8"),
+    (DiffPairCC, {"fingers": 12}, r"DiffPairCC.fingers = 12: must be a multiple of 8"),
+    (DiffPairCC, {"dummies": 0}, r"DiffPairCC.dummies = 0: fewer than 1"),
+    (DiffPairCC, {"polarity": Polarity.P}, r"DiffPairCC.polarity = P: only the NMOS pair"),
+], ids=lambda value: str(value) if not isinstance(value, type) else value.__name__)
+def test_size_past_a_rule_is_refused(kind, fields, message):
+    with pytest.raises(UnitError, match=message):
+        kind(sky130, **fields)
+
+
+@pytest.mark.parametrize("primitive", LEAST, ids=lambda cell: cell.name)
+def test_least_size_has_every_port_on_metal(primitive):
+    cell = primitive.layout()
+    layers = {pin.net: pin.layer for pin in cell.pins}
+    assert set(layers) == set(primitive.ports)
+    assert set(layers.values()) <= {"met1", "met2"}
+
+
+def test_bus_levels_against_hand_figures():
+    # 0.42 um NMOS finger: one licon from 125 to 295 nm, li to 375 nm, so the
+    # straps' licons start at max(420 + 190, 375 + 170) = 610 nm. The top bus
+    # lies 30 + 140 + 145 = 315 nm under them, at 295 nm, the others 430 nm
+    # apart, below the diffusion.
+    row = MosRow(Polarity.N, 420, 150, ("S", "D", "S"), ("G", "G"))
+    assert strap_cut_offset(sky130, row) == 610
+    assert bus_levels(sky130, row, 3) == [295, -135, -565]
+    # 3 um finger: 8 licons, li to 2855 nm, straps at 3190 nm; the stack is
+    # centred, 1500 + 430 = 1930 nm, under the 2875 nm that the pads allow
+    wide = MosRow(Polarity.N, 3000, 350, ("S", "D", "S"), ("G", "G"))
+    assert strap_cut_offset(sky130, wide) == 3190
+    assert bus_levels(sky130, wide, 3) == [1930, 1500, 1070]
+    # the P+ row keeps licon.9 (235 nm) from its straps
+    prow = MosRow(Polarity.P, 420, 150, ("S", "D", "S"), ("G", "G"))
+    assert strap_cut_offset(sky130, prow) == 655
+
+
+def test_contact_steps_against_hand_figures():
+    # n licons need 2 x 60 + n x 170 + (n - 1) x 170 nm of finger
+    assert contact_steps(sky130, 3) == [625, 630, 965, 970, 1305, 1310]
+
+
+def test_size_set_spreads_from_the_least_size():
+    widths = size_widths(sky130)
+    assert widths[0] == 420 and set(REVIEW_WIDTHS) <= set(widths)
+    cells = size_set(sky130)
+    names = [cell.name for cell in cells]
+    assert len(names) == len(set(names))
+    for cell in cells:
+        size = f"_w{cell.finger_w.nm}_l{cell.l.nm}_f{cell.fingers}"
+        assert size in cell.name, cell.name
+    rings = [cell for cell in cells if isinstance(cell, GuardRing)]
+    assert {cell.polarity for cell in rings} == {Polarity.N, Polarity.P}
+    for kind in (GuardRing, DiffPairCC):
+        of_kind = [cell for cell in cells if isinstance(cell, kind)]
+        assert {cell.finger_w.nm for cell in of_kind} == set(widths)
+        assert min(cell.l.nm for cell in of_kind) == 150
+        assert max(cell.l.nm for cell in of_kind) == 4000
+        assert len({cell.fingers for cell in of_kind}) == 2
+    assert {cell.dummies for cell in cells if isinstance(cell, DiffPairCC)} == {1, 2}
+
+
+def test_sweep_set_holds_the_size_set_widths_and_no_repeat():
+    cells = sweep_set(sky130)
+    names = [cell.name for cell in cells]
+    assert len(names) == len(set(names))
+    assert {cell.finger_w.nm for cell in cells} >= set(REVIEW_WIDTHS)
+    for cell in cells:
+        assert f"_w{cell.finger_w.nm}_l{cell.l.nm}_f{cell.fingers}" in cell.name

@@ -13,7 +13,7 @@ from .benches import BenchError, render
 from .measure import (MeasureError, headroom_figures, hold_figures, loop_figures,
                       ota_dc_figures, read_raw)
 from .netlist import to_spice
-from .primitives import DiffPairCC, default_cells
+from .primitives import DiffPairCC, default_cells, size_set, size_set_toml, sweep_set
 from .stage import circuit_cells
 from .units import um
 from .views import build, write_circuits
@@ -31,6 +31,9 @@ def views(args: argparse.Namespace) -> int:
     print(f"  {'cell':<14} {'width um':>9} {'height um':>10}  ports")
     for name, width, height, ports in summary:
         print(f"  {name:<14} {width:>9.3f} {height:>10.3f}  {' '.join(ports)}")
+    sizes = build(size_set(pdk), out)
+    (out / "size_set.toml").write_text(size_set_toml(pdk))
+    print(f"  {len(sizes)} cells of the size set, listed in {out / 'size_set.toml'}")
     if not pdk.circuits:
         return 0
     bias, ota = circuit_cells(pdk)
@@ -49,6 +52,38 @@ def pair_schematic(args: argparse.Namespace) -> int:
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(to_spice(pair.circuit(), f"diffpair_cc, {args.fingers} fingers "
                                        f"of {args.finger_w} um by {args.l} um per side"))
+    return 0
+
+
+def size_set_entries(args: argparse.Namespace) -> int:
+    pdk = pdks.get(args.pdk)
+    if not pdk.drawable:
+        raise pdks.PdkError(f"{pdk.name}: no cells drawn yet, so no size set")
+    text = size_set_toml(pdk)
+    if args.out:
+        Path(args.out).write_text(text)
+    else:
+        print(text, end="")
+    return 0
+
+
+def sweep(args: argparse.Namespace) -> int:
+    """Views of the wider sweep and a signoff configuration that lists them."""
+    pdk = pdks.get(args.pdk)
+    if not pdk.drawable:
+        raise pdks.PdkError(f"{pdk.name}: no cells drawn yet, so no sweep")
+    out = Path(args.out)
+    cells = sweep_set(pdk)
+    build(cells, out)
+    lines = [f"# Sweep of the drawn primitives on {pdk.name}, outside CI; written by",
+             f"# 'nonoverlap-forge sweep --pdk {pdk.name} --out {out}'.",
+             f'include = "signoff/stage-{pdk.name}.limits.toml"', "", "[library]",
+             "cells = []", f'layout = "{out}/gds/{{cell}}.gds"',
+             f'schematic = "{out}/spice/{{cell}}.spice"', f'lef = ["{out}/lef/{{cell}}.lef"]']
+    for cell in cells:
+        lines += ["", "[[cell]]", f'name = "{cell.name}"', f'ports = "{" ".join(cell.ports)}"']
+    (out / "sweep.toml").write_text("\n".join(lines) + "\n")
+    print(f"{pdk.name}: {len(cells)} cells of the sweep in {out}, listed in {out / 'sweep.toml'}")
     return 0
 
 
@@ -88,6 +123,14 @@ def main(argv: list[str] | None = None) -> int:
     pair.add_argument("--fingers", type=int, default=8, help="fingers per side")
     pair.add_argument("--out", required=True)
     pair.set_defaults(run=pair_schematic)
+    sizes = commands.add_parser("size-set", help="the [[cell]] entries of the size set")
+    sizes.add_argument("--pdk", required=True)
+    sizes.add_argument("--out", help="file to write, instead of standard output")
+    sizes.set_defaults(run=size_set_entries)
+    wide = commands.add_parser("sweep", help="views of the wider size sweep, outside CI")
+    wide.add_argument("--pdk", required=True)
+    wide.add_argument("--out", required=True, help="output folder, e.g. build/sweep/sky130")
+    wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
     figures.add_argument("bench", choices=("ota_dc", "loop", "headroom"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")

@@ -145,7 +145,8 @@ class DrawnRow:
     column_x: list[int]
     column_li: list[Box]
     gate_li: list[tuple[str, Box]]
-    strap_y: int
+    strap_y: int            # upper edge of the gate straps
+    strap_cut_y0: int       # lower edge of the gate straps' licons
 
 
 def column_widths(pdk: Pdk, count: int) -> list[int]:
@@ -158,6 +159,37 @@ def column_widths(pdk: Pdk, count: int) -> list[int]:
 
 def row_length(pdk: Pdk, row: MosRow) -> int:
     return sum(column_widths(pdk, len(row.columns))) + len(row.gates) * row.length
+
+
+def strap_cut_offset(pdk: Pdk, row: MosRow) -> int:
+    """Height of the gate straps' licons above the lower edge of the diffusion:
+    clear of the diffusion (licon.14 or licon.9) and of the column li (li.3)."""
+    cuts = licon_column(pdk, 0, 0, row.finger_w, pdk.nm("licon.diff.one"))
+    stripe_top = cuts[-1].y1 + pdk.nm("li.licon.one")
+    space = pdk.nm("licon.poly.diff" if row.polarity is Polarity.N else "licon.poly.pdiff")
+    offset = max(row.finger_w + space, stripe_top + pdk.nm("li.space"))
+    return -(-offset // pdk.grid_nm) * pdk.grid_nm
+
+
+def bus_levels(pdk: Pdk, row: MosRow, count: int) -> list[int]:
+    """Heights above the lower edge of the diffusion of count met1 buses, the
+    highest first, one bus pitch apart.
+
+    The stack is centred on the diffusion where it fits under the gate pads
+    (met1 and mcon spacing to a pad on the straps' licons); otherwise it starts
+    under the pads and goes on below the diffusion, where each column's li
+    reaches down to its bus (contact_bus). A narrow finger therefore takes its
+    buses in the field below the row rather than over its gates.
+    """
+    grid = pdk.grid_nm
+    half = bus_height(pdk) // 2
+    pitch = bus_height(pdk) + pdk.nm("met1.space")
+    strap = strap_cut_offset(pdk, row)
+    top = min(strap - pdk.nm("met1.mcon") - pdk.nm("met1.space") - half,
+              strap - pdk.nm("mcon.space") - pdk.nm("mcon.size") // 2,
+              row.finger_w // 2 + (count - 1) * pitch // 2)
+    top = snap(top, grid)
+    return [top - index * pitch for index in range(count)]
 
 
 # ============================================================================
@@ -240,12 +272,7 @@ def draw_row(pen: Pen, row: MosRow, x0: int, y0: int) -> DrawnRow:
 
     # gate straps, one per run of fingers with the same gate net
     size = pdk.nm("licon.size")
-    poly_licon_space = pdk.nm("licon.poly.diff" if row.polarity is Polarity.N
-                              else "licon.poly.pdiff")
-    strap_licon_y0 = diff.y1 + max(poly_licon_space,
-                                   max(box.y1 for box in column_li) - diff.y1
-                                   + pdk.nm("li.space"))
-    strap_licon_y0 = -(-strap_licon_y0 // pdk.grid_nm) * pdk.grid_nm
+    strap_licon_y0 = diff.y0 + strap_cut_offset(pdk, row)
     strap = Box(0, strap_licon_y0 - pdk.nm("licon.poly.one"),
                 0, strap_licon_y0 + size + pdk.nm("licon.poly.one"))
     if strap.y0 - diff.y1 < pdk.nm("poly.diff"):
@@ -262,7 +289,7 @@ def draw_row(pen: Pen, row: MosRow, x0: int, y0: int) -> DrawnRow:
             left = edges[2 * finger + 1]
             pen.rect("poly", Box(left, diff.y0 - endcap, left + length, strap.y0))
         if first == last:
-            centres = [(finger_left + finger_right) // 2]
+            centres = [snap((finger_left + finger_right) // 2, pdk.grid_nm)]
             half = max(length, size + 2 * pdk.nm("licon.poly")) // 2
             half = -(-half // pdk.grid_nm) * pdk.grid_nm
             strap_x0, strap_x1 = centres[0] - half, centres[0] + half
@@ -289,19 +316,25 @@ def draw_row(pen: Pen, row: MosRow, x0: int, y0: int) -> DrawnRow:
     pen.rect("npc", Box(npc_x0 - npc, strap_licon_y0 - npc, npc_x1 + npc,
                         strap_licon_y0 + size + npc))
 
-    return DrawnRow(diff, column_x, column_li, gate_li, strap.y1)
+    return DrawnRow(diff, column_x, column_li, gate_li, strap.y1, strap_licon_y0)
 
 
 def contact_bus(pen: Pen, drawn: DrawnRow, row: MosRow, net: str, y: int) -> tuple[int, int]:
-    """mcons at height y on every column of net; returns the x span a met1
-    bus needs to cover them."""
+    """mcons at height y on every column of net, each column's li stretched to
+    reach its mcon; returns the x span a met1 bus needs to cover them."""
     pdk = pen.pdk
     size = pdk.nm("mcon.size")
-    xs = [x for x, name in zip(drawn.column_x, row.columns) if name == net]
-    if not xs:
+    columns = [(x, li) for x, li, name in zip(drawn.column_x, drawn.column_li, row.columns)
+               if name == net]
+    if not columns:
         raise GeometryError(f"no diffusion column on net {net}")
-    for x in xs:
-        pen.rect("mcon", Box.centred(x, y, size, size))
+    xs = [x for x, _ in columns]
+    for x, li in columns:
+        cut = Box.centred(x, y, size, size)
+        pen.rect("mcon", cut)
+        if cut.y0 < li.y0 or cut.y1 > li.y1:
+            # the bus lies beyond the licons: the column's li reaches it (ct.4)
+            pen.rect("li", Box(li.x0, min(li.y0, cut.y0), li.x1, max(li.y1, cut.y1)))
     reach = size // 2 + pdk.nm("met1.mcon.one")
     return min(xs) - reach, max(xs) + reach
 

@@ -1,18 +1,19 @@
 # ----------------------------------------------------------------------------
-# primitives.py : guard_ring, diffpair_cc and mirror_cascode
+# primitives.py : guard_ring, diffpair_cc, mirror_cascode and the size set
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, contact_bus,
-                      draw_row, draw_tap_ring, mcon, mos, row_devices, row_length, snap, via1)
+from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
+                      contact_bus, draw_row, draw_tap_ring, mcon, mos, row_devices, row_length,
+                      snap, via1)
 from .geometry import Box, Cell
 from .netlist import Subckt
 from .pdk import Pdk
 from .route import wire
-from .units import Length, UnitError, check_count, check_fields, um
+from .units import Length, UnitError, check_count, check_fields, nm, um
 from .views import Drawable
 
 # Routing clearances in nm
@@ -76,12 +77,10 @@ class GuardRing:
         x0 = -snap(length // 2, pdk.grid_nm)
         drawn = draw_row(pen, row, x0, 0)
 
-        # source and drain buses inside the diffusion
+        # source and drain buses, on the diffusion where they fit
         bus_h = bus_height(pdk)
-        pitch = bus_h + pdk.nm("met1.space")
-        centre = drawn.diff.cy
-        bus_y = {"S": snap(centre + pitch // 2, pdk.grid_nm),
-                 "D": snap(centre - pitch // 2, pdk.grid_nm)}
+        levels = bus_levels(pdk, row, 2)
+        bus_y = {"S": drawn.diff.y0 + levels[0], "D": drawn.diff.y0 + levels[1]}
         for net, y in bus_y.items():
             left, right = contact_bus(pen, drawn, row, net, y)
             bus = Box(min(left, drawn.diff.x0), y - bus_h // 2, max(right, drawn.diff.x1),
@@ -201,6 +200,17 @@ class DiffPairCC:
 
     # ------------------------------------------------------------------------
 
+    def row_y0(self, levels: list[int]) -> int:
+        """Lower edge of the upper row's diffusion: ROW_GAP / 2, or more where
+        the lowest bus lies below the diffusion, so that its met1 (m1.2) and
+        li (li.3) keep their space from the turned row's."""
+        pdk = self.pdk
+        lowest = levels[-1]
+        need = max(self.ROW_GAP // 2,
+                   pdk.nm("met1.space") // 2 + bus_height(pdk) // 2 - lowest,
+                   pdk.nm("li.space") // 2 + pdk.nm("mcon.size") // 2 - lowest)
+        return -(-need // pdk.grid_nm) * pdk.grid_nm
+
     def _half(self, pen: Pen, nets: dict[str, str]) -> tuple[Box, DrawnRow]:
         """Upper row, its buses and the left connectors; returns its extent."""
         pdk = self.pdk
@@ -208,12 +218,12 @@ class DiffPairCC:
         row = self.row(nets)
         length = row_length(pdk, row)
         x0 = -snap(length // 2, grid)
-        drawn = draw_row(pen, row, x0, self.ROW_GAP // 2)
+        levels = bus_levels(pdk, row, 3)
+        drawn = draw_row(pen, row, x0, self.row_y0(levels))
 
         size = pdk.nm("mcon.size")
         via_pad = pdk.nm("via.size") + 2 * pdk.nm("met1.via.one")
         bus_h = bus_height(pdk)
-        pitch = bus_h + pdk.nm("met1.space")
         column_pitch = via_pad + ROUTE_SPACE
 
         # connector columns left of the row, right ones come from the other half
@@ -221,10 +231,9 @@ class DiffPairCC:
         x_source = x_drain - column_pitch
         x_gate = x_source - column_pitch
 
-        # source and drain buses inside the diffusion
-        centre = drawn.diff.cy
-        bus_y = {"S": snap(centre + pitch, grid), nets["DA"]: centre,
-                 nets["DB"]: snap(centre - pitch, grid)}
+        # source and drain buses, on the diffusion where they fit, else below it
+        bus_y = {net: drawn.diff.y0 + level
+                 for net, level in zip(("S", nets["DA"], nets["DB"]), levels)}
         via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
         for net, y in bus_y.items():
             left, right = contact_bus(pen, drawn, row, net, y)
@@ -256,8 +265,11 @@ class DiffPairCC:
             if net == "B":
                 continue
             x = li.cx
-            pen.rect("mcon", Box.centred(x, li.cy, size, size))
-            wire(pen, "met1", (x, li.cy), (x, gate_y[net]), via_pad)
+            cut = Box.centred(x, li.cy, size, size)
+            pen.rect("mcon", cut)
+            # from the mcon's enclosure up, so that the bus rule of bus_levels holds
+            pen.rect("met1", Box(x - via_pad // 2, cut.y0 - pdk.nm("met1.mcon"),
+                                 x - via_pad // 2 + via_pad, gate_y[net]))
             via1(pen, x, gate_y[net], met1_along_x=False)
             stubs[net].append(x)
         ga_box = Box(x_gate - via_reach, outer_y - bus2_h // 2, max(stubs[nets["GA"]]) + via_reach,
@@ -327,3 +339,110 @@ class MirrorCascode:
 def default_cells(pdk: Pdk) -> list[Drawable]:
     """The primitives at the sizes the stage uses."""
     return [GuardRing(pdk), DiffPairCC(pdk)]
+
+
+# ============================================================================
+# Size set
+# ============================================================================
+
+# Finger widths (nm) of the size sweep at review that found the narrow fingers
+# broken (repair of the drawn sizes)
+REVIEW_WIDTHS = (420, 500, 600, 800, 1000, 1200)
+LONG_LENGTH = 4000          # longest length of that sweep, nm
+
+
+def contact_steps(pdk: Pdk, steps: int) -> list[int]:
+    """The first `steps` finger widths (nm) at which a diffusion column takes one
+    more licon, each with the width one grid step narrower: the points at
+    which the drawing of the columns, and so of the buses on them, changes."""
+    size, space = pdk.nm("licon.size"), pdk.nm("licon.space")
+    margin = 2 * pdk.nm("licon.diff.one")
+    widths = []
+    for count in range(2, steps + 2):
+        width = margin + count * size + (count - 1) * space
+        width = -(-width // pdk.grid_nm) * pdk.grid_nm
+        widths += [width - pdk.grid_nm, width]
+    return widths
+
+
+def size_widths(pdk: Pdk) -> list[int]:
+    """Finger widths of the size set: the rule's least width, the review's
+    widths, and the first three licon steps, at which the pair's three buses
+    come to lie wholly on the diffusion."""
+    least = pdk.nm("gate.width")
+    return sorted({least, *REVIEW_WIDTHS, *contact_steps(pdk, 3)})
+
+
+def size_name(kind: str, w: int, l: int, fingers: int, extra: str = "") -> str:
+    return f"{kind}_w{w}_l{l}_f{fingers}{extra}"
+
+
+def size_set(pdk: Pdk) -> list[Drawable]:
+    """The spread of sizes that CI signs off beside the stage's own cells.
+
+    Every width of size_widths at the least length, finger and dummy counts;
+    then, at the least size, one field at a time: one grid step over the
+    least length (a length whose half is off the grid), 1 um and LONG_LENGTH,
+    the next finger count and the next dummy count. The guard ring is drawn
+    at every size in both polarities. Names carry the sizes in nm.
+    """
+    least_w, least_l = pdk.nm("gate.width"), pdk.nm("poly.width")
+    lengths = [least_l + pdk.grid_nm, 1000, LONG_LENGTH]
+    cells: list[Drawable] = []
+    for polarity in (Polarity.N, Polarity.P):
+        kind = f"guard_ring_{polarity.value}"
+        sizes = [(w, least_l, 2) for w in size_widths(pdk)]
+        sizes += [(least_w, l, 2) for l in lengths] + [(least_w, least_l, 4)]
+        for w, l, fingers in sizes:
+            cells.append(GuardRing(pdk, polarity, nm(w), nm(l), fingers,
+                                   name=size_name(kind, w, l, fingers)))
+    sizes4 = [(w, least_l, 8, 1) for w in size_widths(pdk)]
+    sizes4 += [(least_w, l, 8, 1) for l in lengths]
+    sizes4 += [(least_w, least_l, 16, 1), (least_w, least_l, 8, 2)]
+    for w, l, fingers, dummies in sizes4:
+        cells.append(DiffPairCC(pdk, nm(w), nm(l), fingers, dummies,
+                                name=size_name("diffpair_cc", w, l, fingers, f"_d{dummies}")))
+    return cells
+
+
+def sweep_set(pdk: Pdk) -> list[Drawable]:
+    """A wider spread for runs outside CI (make size-sweep): widths from the
+    rule's least in 25 nm steps to 1.5 um, those of size_widths, and wider
+    ones to 5 um, each at the
+    least length, one grid step over it and 0.35 um; then three widths by
+    three lengths with more fingers, dummies and ring fingers."""
+    least_l = pdk.nm("poly.width")
+    widths = sorted(set(range(pdk.nm("gate.width"), 1500, 25)) | set(size_widths(pdk))
+                    | {1555, 1790, 2000, 2345, 2500, 3000, 3005, 4000, 5000})
+    cells: list[Drawable] = []
+    for w in widths:
+        for l in (least_l, least_l + pdk.grid_nm, 350):
+            cells.append(DiffPairCC(pdk, nm(w), nm(l), name=size_name("diffpair_cc", w, l, 8, "_d1")))
+            for polarity in (Polarity.N, Polarity.P):
+                cells.append(GuardRing(pdk, polarity, nm(w), nm(l),
+                                       name=size_name(f"guard_ring_{polarity.value}", w, l, 2)))
+    for w in (pdk.nm("gate.width"), 1000, 3000):
+        for l in (least_l, 1000, LONG_LENGTH + pdk.grid_nm):
+            for fingers, dummies in ((16, 1), (8, 2), (24, 3)):
+                cells.append(DiffPairCC(pdk, nm(w), nm(l), fingers, dummies,
+                                        name=size_name("diffpair_cc", w, l, fingers,
+                                                       f"_d{dummies}")))
+            for fingers in (4, 6):
+                for polarity in (Polarity.N, Polarity.P):
+                    cells.append(GuardRing(pdk, polarity, nm(w), nm(l), fingers,
+                                           name=size_name(f"guard_ring_{polarity.value}", w, l,
+                                                          fingers)))
+    names = [cell.name for cell in cells]
+    return [cell for index, cell in enumerate(cells) if cell.name not in names[:index]]
+
+
+def size_set_toml(pdk: Pdk) -> str:
+    """The [[cell]] entries of the size set for the kit's signoff configuration."""
+    lines = [f"# Size set of the drawn primitives on {pdk.name}: every cell is signed off in DRC,",
+             "# LVS, extraction and LEF beside the stage's cells. Generated by",
+             f"# 'nonoverlap-forge size-set --pdk {pdk.name}' from primitives.size_set; do not edit.",
+             "# make views writes the same text to build/KIT/size_set.toml, and the rebuilt",
+             "# check of signoff compares the two."]
+    for cell in size_set(pdk):
+        lines += ["", "[[cell]]", f'name = "{cell.name}"', f'ports = "{" ".join(cell.ports)}"']
+    return "\n".join(lines) + "\n"

@@ -7,7 +7,8 @@ the cell's SPICE schematic, GDS and LEF. The transistors, taps and contacts are 
 no PCell or cell of a PDK is placed.
 
 Drawn so far on SKY130: `guard_ring` (one transistor in a closed tap ring) and `diffpair_cc` (the OTA's input
-pair in common centroid). The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
+pair in common centroid), at the stage's sizes and at the 49 sizes of a size set, from the rule's least finger
+width of 0.42 um up, that `signoff run` signs off beside them. The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
 its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
 Nothing is drawn or simulated on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
@@ -21,7 +22,10 @@ Nothing is drawn or simulated on SG13G2 yet. What is not yet built or met is lis
 `make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. `make headroom` runs the OTA's headroom bench at
 ss_cold and ff_hot, outside CI. The variable is KIT because the environment's
 `PDK` names the installed kit for the tools. `make sizing` runs the input pair's gm/Id deck at the five
-corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for another netlist such as the extracted one). `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for another netlist such as the extracted one).
+`make size-set` rewrites `signoff/size-set-sky130.toml`, the size set's entries, after a change to
+`primitives.size_set`; `signoff`'s rebuilt check fails while the committed file and the build differ.
+`make size-sweep` runs DRC and LVS on a wider sweep of 630 sizes, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
 ## Tools
 
@@ -37,7 +41,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 
 | Document | Contents |
 |---|---|
-| `doc/primitives.rst` | pins, drawing and the input pair's size with the runs behind it |
+| `doc/primitives.rst` | pins, drawing, the sizes each primitive draws and the input pair's size with the runs behind them |
 | `doc/ota.rst` | the OTA and bias: circuit, hand sizing, benches and results at five corners |
 | `doc/design_review.rst` | the review findings, their fixes and what covers each |
 | `doc/ci_budget.rst` | time of each CI step and the bench ledger |
