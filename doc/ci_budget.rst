@@ -16,21 +16,25 @@ within 60 minutes on two cores as well as eight, and the plan allows about
 ========
 
 The steps were timed one by one in a fresh clone on two cores
-(``taskset -c 0,1``, 2026-12-23), with an empty HOME, after ``.ci/run`` had
-created the Python environment, as listed in the following table.
+(``taskset -c 0,1``, 2026-12-23, after the size set was added), with an empty
+HOME, after ``.ci/run`` had created the Python environment, as listed in the
+following table.
 
 =================================  ==========  =========  ===========================
 Step                               Wall (s)    CPU (s)    Note
 =================================  ==========  =========  ===========================
-``make all`` (views, both kits)    0.6         0.7        two cells, two schematics, three benches
-``make test`` (pytest and mypy)    1.0         0.9        85 tests, mypy with its cache
-``make table`` (both kits)         1.1         1.2        no table bench yet, open
-``signoff run`` stage-sky130       35.2        66.4       DRC, LVS, extraction, LEF, ota_dc and loop at five corners
-``signoff run`` stage-sg13g2       0.7         0.8        nothing drawn
+``make all`` (views, both kits)    0.8         1.0        51 cells, two schematics, three benches
+``make test`` (pytest and mypy)    1.2         1.3        113 tests, mypy with its cache
+``make table`` (both kits)         1.0         1.2        no table bench yet, open
+``signoff run`` stage-sky130       43.3        83.9       DRC, LVS, extraction, LEF of 51 cells, ota_dc and loop at five corners
+``signoff run`` stage-sg13g2       0.5         0.6        nothing drawn
 =================================  ==========  =========  ===========================
 
-The whole ``.ci/run`` in a fresh clone took 62.0 s of wall time and 91.7 s of
-CPU time on two cores, and 32.0 s of wall time on eight (2026-12-23). The
+The 49 cells of the size set (primitives datasheet, section 5) add about 8 s of
+wall time and 18 s of CPU time to ``signoff run`` stage-sky130, against
+35.2 s and 66.4 s with the two stage cells alone (earlier the same day).
+The whole ``.ci/run`` in a fresh clone took 68.7 s of wall time and 112.6 s of
+CPU time on two cores, and 31.1 s of wall time on eight (2026-12-23). The
 step times of the first run (2026-12-22) put ``make venv`` at about 15 s and
 mypy without a cache at about 2 s.
 
@@ -50,6 +54,7 @@ Bench                          Cell         Runs      Measured
 ``loop``                       ota, bias    5         24.9 s, 5.0 s a run, in CI
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
+``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================
 
 ``signoff run`` runs ``ota_dc`` and ``loop`` on the schematic while the OTA has
