@@ -196,13 +196,14 @@ source and drain as interchangeable.
 ==============
 
 A size sweep at review found both primitives broken below a finger width of
-about 1.3 um (design review, R3-1): the three buses of the pair and the two of
+about 1.3 um (design review, R3-1). The three buses of the pair and the two of
 the ring were placed around the centre of the diffusion whatever its width, so
 on a narrow finger they ran over the gate straps and pads and off the li
-stripes. The buses are now placed as the head of this datasheet describes. The sizes that each
-constructor accepts are given in the following table. A size outside it is
-refused with a ``UnitError`` that names the field, the value and the rule,
-and ``tests/test_primitives.py`` holds a case one step past each limit.
+stripes. The buses are now placed as the head of this datasheet describes. The
+sizes that each constructor accepts are given in the following table. A size
+outside it is refused with a ``UnitError`` that names the field, the value and
+the rule, and ``tests/test_primitives.py`` holds a case one step past each
+limit.
 
 ===========  ==========================  ============================================
 Field        guard_ring                  diffpair_cc
