@@ -56,9 +56,11 @@ degrees with A and B exchanged. The two devices therefore see the same wiring,
 contact count, bus length and via count. The dummies share the source
 diffusion, with their gates in li to the ring.
 
-Each row carries three met1 buses (source, drain A, drain B), over its
-diffusion from a finger width of 1.31 um up and partly below it under that,
-and two met2 gate buses above its straps. The two rows lie 0.6 um apart, or
+Each row carries three met1 buses (source, drain A, drain B) and two met2
+gate buses above its straps. From a finger width of 1.31 um up the three lie
+on the licons of their columns. On narrower fingers the lower buses lie
+beyond the licons, below the diffusion on the narrowest, and the li of each
+column reaches its bus. The two rows lie 0.6 um apart, or
 further where the lowest buses lie below the diffusions, so that the buses of
 the two rows keep the met1 and li spacing. The drains and the source
 are joined between the rows by met2 connectors, and the gates by a met1

@@ -86,8 +86,9 @@ def test_pair_devices_have_equal_width():
     assert terminals["B"] == {frozenset(("S",))}
 
 
-@pytest.mark.parametrize("pair", [DiffPairCC(sky130), DiffPairCC(sky130, finger_w=um(2), fingers=16),
-                                  LEAST[2]], ids=["default", "16-fingers", "least"])
+@pytest.mark.parametrize("pair", [DiffPairCC(sky130),
+                                  DiffPairCC(sky130, finger_w=um(2), fingers=16), LEAST[2]],
+                         ids=["default", "16-fingers", "least"])
 def test_pair_contacts_balance(pair):
     counts = nets_of(pair.layout())
     assert counts["D1"] == counts["D2"]

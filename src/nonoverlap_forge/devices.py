@@ -146,7 +146,6 @@ class DrawnRow:
     column_li: list[Box]
     gate_li: list[tuple[str, Box]]
     strap_y: int            # upper edge of the gate straps
-    strap_cut_y0: int       # lower edge of the gate straps' licons
 
 
 def column_widths(pdk: Pdk, count: int) -> list[int]:
@@ -316,7 +315,7 @@ def draw_row(pen: Pen, row: MosRow, x0: int, y0: int) -> DrawnRow:
     pen.rect("npc", Box(npc_x0 - npc, strap_licon_y0 - npc, npc_x1 + npc,
                         strap_licon_y0 + size + npc))
 
-    return DrawnRow(diff, column_x, column_li, gate_li, strap.y1, strap_licon_y0)
+    return DrawnRow(diff, column_x, column_li, gate_li, strap.y1)
 
 
 def contact_bus(pen: Pen, drawn: DrawnRow, row: MosRow, net: str, y: int) -> tuple[int, int]:
