@@ -108,12 +108,20 @@ nfet-gmid: $(VENV)/.done
 		$(call render,nfet_gmid); \
 	done
 
-# Vds - Vdsat of the OTA and bias stacks at the corners that set the headroom
+# Vds - Vdsat of the OTA and bias stacks at the corners that set the headroom;
+# on SG13G2 also at VDD - 10 %, with the gain there from ota_dc
 headroom: $(VENV)/.done
 	$(MAKE) views KIT=sky130
+	$(MAKE) views KIT=sg13g2
 	@for corner in ss_cold ff_hot; do \
 		signoff sim signoff/stage-sky130.toml headroom --schematic --corner $$corner \
 			--out build/signoff/headroom-$$corner || exit 1; \
+	done
+	@for corner in ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/stage-sg13g2.toml headroom --schematic --corner $$corner \
+			--out build/signoff/headroom-sg13g2-$$corner || exit 1; \
+		signoff sim signoff/stage-sg13g2.toml headroom ota_dc --schematic --corner $$corner \
+			--at vdd=1.08 --out build/signoff/headroom-sg13g2-$$corner-1.08 || exit 1; \
 	done
 
 clean:

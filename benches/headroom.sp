@@ -19,6 +19,7 @@ Clp    voutp  0      {{ load.open_loop_ff }}f
 Cln    voutn  0      {{ load.open_loop_ff }}f
 
 .control
+{% set held = ["Lhold"] %}
 {% include "ota_hold.sp" %}
 
 * signal-path devices at the held operating point, for the hand calculation

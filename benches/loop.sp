@@ -26,6 +26,7 @@ Cln    ln     0      {{ load.closed_loop_ff }}f
 
 .control
 echo "raw load_ff {{ load.closed_loop_ff }}"
+{% set held = ["Lhold", "Lsp", "Lsn"] %}
 {% include "ota_hold.sp" %}
 
 * differential loop: voltage, then current injection

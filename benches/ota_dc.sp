@@ -18,15 +18,22 @@ Cserv  sv     0      1
 
 Xdut   vinp vinn voutp voutn voutp voutn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd 0 ota
 
-* amplify-phase load per side, the feedback network's share included
-Clp    voutp  0      {{ load.open_loop_ff }}f
-Cln    voutn  0      {{ load.open_loop_ff }}f
+* amplify-phase load per side of the settling budget
+Clp    voutp  0      {{ load.settling_ff }}f
+Cln    voutn  0      {{ load.settling_ff }}f
 
 .control
-echo "raw load_ff {{ load.open_loop_ff }}"
+echo "raw load_ff {{ load.settling_ff }}"
 echo "raw gain_floor {{ gain_floor }}"
 echo "raw vref {{ vref }}"
+echo "raw c1_ff {{ load.c1_ff }}"
+echo "raw c2_ff {{ load.c2_ff }}"
+echo "raw summing_ff {{ load.summing_ff }}"
+{% set held = ["Lhold"] %}
 {% include "ota_hold.sp" %}
+
+* gate capacitance of one side of the pair, for the feedback factor
+echo "raw cin {{ pair.fingers }} $&{{ pair.probe('cgg') }}"
 
 * gain at the output common mode and unity-gain frequency
 ac dec 20 1 10g

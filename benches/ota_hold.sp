@@ -1,9 +1,18 @@
 {#- ----------------------------------------------------------------------------
     ota_hold.sp : clocked transient, then the CMFB hold at its common mode
     ---------------------------------------------------------------------------- -#}
-* clocked transient from the held operating point, the CMFB settling on its own
+* clocked transient from the held operating point, the CMFB settling on its own.
+* The hold inductors are 1 H in .tran: at 1e12 H the first time steps fail with
+* SG13G2's PSP models, whose gate current flows in them. The CMFB hold's switch
+* opens its path either way.
 op
+{%- for name in held %}
+alter {{ name }} = 1
+{%- endfor %}
 tran {{ tstep }} {{ tstop }}
+{%- for name in held %}
+alter {{ name }} = 1e12
+{%- endfor %}
 meas tran ctrl_tran avg v(xdut.cmfb) from={{ tstop - period }} to={{ tstop }}
 meas tran ctrl_early avg v(xdut.cmfb) from={{ tstop - (drift_periods + 1) * period }} to={{ tstop - drift_periods * period }}
 meas tran ocm_tran avg v(ocm) from={{ tstop - period }} to={{ tstop }}

@@ -79,10 +79,27 @@ def test_missing_hold_value_fails():
 
 def test_ota_dc_figures_of_the_tt_run(cases):
     figures = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))
-    assert figures["dc_gain_db"] == pytest.approx(70.2747, abs=1e-3)
+    assert figures["dc_gain_db"] == pytest.approx(70.2752, abs=1e-3)
     assert figures["end_gain_db"] == pytest.approx(67.47, abs=0.01)
     assert figures["swing_v"] == pytest.approx(1.0)
-    assert figures["ugf_mhz"] == pytest.approx(216.15, abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(177.79, abs=0.01)
+
+
+def test_feedback_factor_and_time_constant_by_hand(cases):
+    """200 fF each for C1 and C2, 8 x 5.1609 fF of gate and 10 fF of wiring:
+    beta = 200 / 451.29 = 0.44317, and tau = 1 / (2 pi beta ugf) = 2.020 ns."""
+    figures = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))
+    assert figures["beta"] == pytest.approx(200 / (400 + 8 * 5.1609 + 10), rel=1e-4)
+    assert figures["tau_ns"] == pytest.approx(2.020, abs=1e-3)
+
+
+@pytest.mark.parametrize("cin", ["raw cin 8", "raw cin 0 5e-15", "raw cin 8 -5e-15",
+                                 "raw cin 8 5e-15\nraw cin 8 5e-15"])
+def test_garbled_gate_capacitance_fails(cases, cin):
+    lines = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
+             if not line.startswith("raw cin")]
+    with pytest.raises(MeasureError, match="cin|gate capacitance"):
+        ota_dc_figures(read_raw("\n".join(lines + cin.split("\\n"))))
 
 
 def test_dc_gain_agrees_with_the_hand_calculation(cases):
@@ -92,6 +109,38 @@ def test_dc_gain_agrees_with_the_hand_calculation(cases):
     simulated = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))["dc_gain_db"]
     assert abs(hand_db - simulated) < 2.0
     assert 100e6 < pole < 10e9
+
+
+def test_boosted_gain_agrees_with_the_sg13g2_run(cases):
+    """The SG13G2 OTA's boosted cascodes at tt: the hand gain against ota_dc."""
+    headroom = read_raw((cases / "ota_sg13g2_tt" / "headroom_raw.txt").read_text())
+    devices = signal_devices(headroom)
+    hand_db, _ = hand_gain(devices)
+    plain_db, _ = hand_gain({role: devices[role] for role in
+                             ("pair", "source", "pcascode", "ncascode", "sink", "sinkc")})
+    simulated = ota_dc_figures(read_raw((cases / "ota_sg13g2_tt" / "ota_dc_raw.txt")
+                                        .read_text()))["dc_gain_db"]
+    assert abs(hand_db - simulated) < 1.0
+    assert plain_db < simulated - 4.0
+
+
+def test_boost_roles_come_all_or_none(cases):
+    lines = [line for line in (cases / "ota_sg13g2_tt" / "headroom_raw.txt").read_text()
+             .splitlines() if not line.startswith("raw opdev load")]
+    with pytest.raises(MeasureError, match="no opdev line for load"):
+        signal_devices(read_raw("\n".join(lines)))
+
+
+def test_boost_gain_of_ideal_stages():
+    """An ideal diode (gds and gmbs zero, an ideal feed) lifts Y by exactly the
+    sink node's swing, and the stage then gains gm / (gds + gds)."""
+    from nonoverlap_forge.measure import boost_gain
+    zero = {"gm": 0.0, "gds": 0.0, "gmbs": 0.0, "cdd": 0.0, "css": 0.0}
+    devices = {"shifter": {**zero, "gm": 1e-4}, "feed": zero,
+               "amplifier": {**zero, "gm": 2e-4, "gds": 4e-6}, "load": {**zero, "gds": 6e-6}}
+    gain, shunt = boost_gain(devices)
+    assert gain == pytest.approx(20.0)
+    assert shunt == pytest.approx(0.0)
 
 
 def test_hand_gain_of_ideal_cascodes():
@@ -272,7 +321,7 @@ def test_headroom_with_a_case_or_device_missing_fails(cases):
 def test_post_prints_figures_and_fails_without_a_run(tmp_path, cases, capsys, monkeypatch):
     shutil.copy(cases / "ota_tt" / "ota_dc_raw.txt", tmp_path / "run.log")
     assert main(["post", "ota_dc", "--dir", str(tmp_path)]) == 0
-    assert "dc_gain_db = 70.27" in capsys.readouterr().out
+    assert "dc_gain_db = 70.2752" in capsys.readouterr().out
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "nowhere"))
     assert main(["post", "loop"]) == 1
     assert "no run.log" in capsys.readouterr().err

@@ -9,9 +9,9 @@ import pytest
 from nonoverlap_forge.benches import BENCHES, BenchError, render
 from nonoverlap_forge.devices import MosUnit, Polarity, mos
 from nonoverlap_forge.netlist import inner_name, to_spice
-from nonoverlap_forge.pdk import sky130
+from nonoverlap_forge.pdk import sg13g2, sky130
 from nonoverlap_forge.primitives import DiffPairCC, MirrorCascode
-from nonoverlap_forge.stage import Bias, Ota, circuit_cells
+from nonoverlap_forge.stage import Bias, Boost, Ota, circuit_cells
 from nonoverlap_forge.units import UnitError, um
 
 ROOT = Path(__file__).parent.parent
@@ -31,9 +31,10 @@ def ota(bias):
 # Circuits
 # ============================================================================
 
+@pytest.mark.parametrize("pdk", [sky130, sg13g2], ids=["sky130", "sg13g2"])
 @pytest.mark.parametrize("index", [0, 1])
-def test_every_net_joins_at_least_two_terminals(index):
-    block = circuit_cells(sky130)[index]
+def test_every_net_joins_at_least_two_terminals(pdk, index):
+    block = circuit_cells(pdk)[index]
     lonely = [net for net, count in block.circuit().uses().items() if count < 2]
     assert not lonely
 
@@ -110,6 +111,36 @@ def test_stacked_devices_exist_in_the_circuits(ota, bias):
             assert f"\n{device.path.split('.')[-1]} " in written, device
 
 
+def test_sg13g2_cells_come_from_the_same_classes():
+    bias, ota = circuit_cells(sg13g2)
+    assert type(bias) is Bias and type(ota) is Ota and ota.boost is not None
+    devices = {device.name: device for device in ota.circuit().devices}
+    # the boosted cascode's gate is the stage's output, its source the diode's
+    assert devices["MNC1"].nets[1] == "G1" and devices["MBA1"].nets[0] == "G1"
+    assert devices["MBD1"].nets == ("Y1", "Y1", "S1", "VSS")
+    assert devices["MBA1"].nets[1] == "Y1"
+    assert all(device.model.startswith("sg13_lv_") or device.model == "cap_cmim"
+               for device in devices.values())
+    assert [child.name for child in bias.circuit().children] == []
+    assert ota.tail_current / 2 + ota.branch_current == pytest.approx(
+        ota.source_fingers * bias.finger_current)
+
+
+def test_bias_with_plain_mirrors_keeps_its_ports_and_diodes(bias):
+    plain = replace(bias, cascode_mirrors=False).circuit()
+    assert plain.ports == bias.circuit().ports
+    diodes = {device.name for device in plain.devices if device.nets[0] == device.nets[1]}
+    assert {"MREF", "MPD", "MND", "MPCB", "MNCB"} <= diodes
+
+
+def test_boost_refuses_a_size_below_the_rule(ota):
+    small = Boost(MosUnit(um(8), um(0.5)), MosUnit(um(1), um(0.1)))
+    with pytest.raises(UnitError, match=r"boost.amplifier.l = 0.1u: below poly.1a"):
+        replace(ota, boost=small)
+    with pytest.raises(UnitError, match="boost.load_fingers = 0: fewer than 1"):
+        replace(ota, boost=replace(small, amplifier=MosUnit(um(1), um(1)), load_fingers=0))
+
+
 # ============================================================================
 # Benches
 # ============================================================================
@@ -123,6 +154,16 @@ def test_benches_render_with_the_locked_limit(tmp_path, ota, bias):
     headroom = (tmp_path / "headroom.sp").read_text()
     for device in ota.stacked():
         assert f"raw margin xdut.{device.path} " in headroom
+
+
+def test_sg13g2_benches_name_the_kits_probes(tmp_path):
+    bias, ota = circuit_cells(sg13g2)
+    render(sg13g2, ota, bias, ROOT / "benches", tmp_path)
+    headroom = (tmp_path / "headroom.sp").read_text()
+    assert "@n.xdut.xmnc1.nsg13_lv_nmos[vdss]" in headroom
+    assert "@n.xdut.xmba1.nsg13_lv_nmos[gmb]" in headroom
+    ota_dc = (tmp_path / "ota_dc.sp").read_text()
+    assert "Vcmi   vcmi   0      0.9" in ota_dc and "Clp    voutp  0      850.0f" in ota_dc
 
 
 def test_benches_without_limits_fail(tmp_path, ota, bias):

@@ -40,16 +40,16 @@ class BenchError(ValueError):
 @dataclass(frozen=True)
 class DeviceProbe:
     """A device as the deck labels it, its path in the bench, the count of devices it
-    stands for, and the ngspice names of its operating-point values."""
+    stands for, and the kit that names its operating-point values."""
 
     label: str
     path: str
     fingers: int
     model: str
-    form: str
+    pdk: Pdk
 
     def probe(self, param: str) -> str:
-        return self.form.format(path=self.path, model=self.model, param=param)
+        return self.pdk.probe(self.path, self.model, param)
 
 
 def limit(limits: dict[str, Any], row: str, key: str) -> float:
@@ -65,14 +65,14 @@ def _model(pdk: Pdk, polarity: Polarity) -> str:
 
 def probes(pdk: Pdk, ota: Ota, bias: Bias) -> list[DeviceProbe]:
     return [DeviceProbe(f"{instance}.{device.path}", f"{instance}.{device.path}", 1,
-                        _model(pdk, device.polarity), pdk.mos_probe)
+                        _model(pdk, device.polarity), pdk)
             for instance, block in (("xdut", ota), ("xbias", bias))
             for device in block.stacked()]
 
 
 def signal(pdk: Pdk, ota: Ota) -> list[DeviceProbe]:
     return [DeviceProbe(device.role, f"xdut.{device.path}", device.count,
-                        _model(pdk, device.polarity), pdk.mos_probe)
+                        _model(pdk, device.polarity), pdk)
             for device in ota.signal()]
 
 
@@ -86,6 +86,7 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "gain_floor": limit(limits, "ota_dc_gain", "min"),
         "swing_targets": [round(vref + step * SWING_STEP, 6) for step in range(SWING_STEPS)],
         "stacked": probes(pdk, ota, bias), "signal": signal(pdk, ota),
+        "pair": signal(pdk, ota)[0],
     }
 
 

@@ -23,17 +23,17 @@ def views(args: argparse.Namespace) -> int:
     pdk = pdks.get(args.pdk)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    if not pdk.drawable:
-        print(f"{pdk.name}: no cells drawn yet, {out} left empty")
-        return 0
-    summary = build(default_cells(pdk), out)
-    print(f"{pdk.name}: {len(summary)} cells in {out}")
-    print(f"  {'cell':<14} {'width um':>9} {'height um':>10}  ports")
-    for name, width, height, ports in summary:
-        print(f"  {name:<14} {width:>9.3f} {height:>10.3f}  {' '.join(ports)}")
-    sizes = build(size_set(pdk), out)
-    (out / "size_set.toml").write_text(size_set_toml(pdk))
-    print(f"  {len(sizes)} cells of the size set, listed in {out / 'size_set.toml'}")
+    if pdk.drawable:
+        summary = build(default_cells(pdk), out)
+        print(f"{pdk.name}: {len(summary)} cells in {out}")
+        print(f"  {'cell':<14} {'width um':>9} {'height um':>10}  ports")
+        for name, width, height, ports in summary:
+            print(f"  {name:<14} {width:>9.3f} {height:>10.3f}  {' '.join(ports)}")
+        sizes = build(size_set(pdk), out)
+        (out / "size_set.toml").write_text(size_set_toml(pdk))
+        print(f"  {len(sizes)} cells of the size set, listed in {out / 'size_set.toml'}")
+    else:
+        print(f"{pdk.name}: no cells drawn yet")
     if not pdk.circuits:
         return 0
     bias, ota = circuit_cells(pdk)

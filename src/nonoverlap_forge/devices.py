@@ -207,6 +207,11 @@ class MosUnit:
         check_length(owner, f"{field}.l", self.l, pdk.rule("poly.width"), pdk.grid_nm)
 
 
+def lengths(pdk: Pdk) -> tuple[tuple[str, str], ...]:
+    """Suffixes of the w and l of a device written in um."""
+    return (("w", pdk.um_suffix), ("l", pdk.um_suffix)) if pdk.um_suffix else ()
+
+
 def mos(pdk: Pdk, name: str, polarity: Polarity, nets: tuple[str, str, str, str],
         unit: MosUnit, count: int = 1) -> Device:
     """count fingers of unit in parallel, as one kit device with its multipliers."""
@@ -214,21 +219,23 @@ def mos(pdk: Pdk, name: str, polarity: Polarity, nets: tuple[str, str, str, str]
     params: list[tuple[str, float]] = [("w", unit.w.um), ("l", unit.l.um)]
     if count > 1:
         params += [(key, count) for key in pdk.multipliers]
-    return Device(name, model, nets, tuple(params))
+    return Device(name, model, nets, tuple(params), lengths(pdk))
 
 
 def mim(pdk: Pdk, name: str, top: str, bottom: str, side: Length) -> Device:
     """A square MIM capacitor, top plate first."""
-    return Device(name, pdk.mim, (top, bottom), (("w", side.um), ("l", side.um)))
+    return Device(name, pdk.mim, (top, bottom), (("w", side.um), ("l", side.um)), lengths(pdk))
 
 
-def row_devices(row: MosRow, model: str, body: str, prefix: str) -> list[Device]:
+def row_devices(pdk: Pdk, row: MosRow, body: str, prefix: str) -> list[Device]:
     """One device per finger, drain on the left column."""
+    model = pdk.nmos if row.polarity is Polarity.N else pdk.pmos
     devices = []
     for index, gate in enumerate(row.gates):
         drain, source = row.columns[index], row.columns[index + 1]
         devices.append(Device(f"{prefix}{index}", model, (drain, gate, source, body),
-                              (("w", row.finger_w / 1000), ("l", row.length / 1000))))
+                              (("w", row.finger_w / 1000), ("l", row.length / 1000)),
+                              lengths(pdk)))
     return devices
 
 

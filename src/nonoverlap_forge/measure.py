@@ -105,9 +105,28 @@ def signal_devices(raw: dict[str, list[list[float | str]]]) -> dict[str, dict[st
             raise MeasureError(f"two opdev lines for {role}")
         found[role] = {key: count * float(value) for key, value in zip(keys, line[2:])}
     missing = {"pair", "source", "pcascode", "ncascode", "sink", "sinkc"} - set(found)
+    boost = {"shifter", "feed", "amplifier", "load"}
+    if boost & set(found):
+        missing |= boost - set(found)
     if missing:
         raise MeasureError(f"no opdev line for {', '.join(sorted(missing))}")
     return found
+
+
+def boost_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
+    """Gain from the sink node to the boosted cascode gate, and the conductance
+    that the diode adds at the sink node.
+
+    The diode from Y onto the sink node and its feed set Y against the sink
+    node; the common-source stage then inverts Y onto the gate.
+    """
+    diode, feed = devices["shifter"], devices["feed"]
+    amplifier, load = devices["amplifier"], devices["load"]
+    conduct = diode["gm"] + diode["gds"]
+    lift = (conduct + diode["gmbs"]) / (conduct + feed["gds"])
+    gain = lift * amplifier["gm"] / (amplifier["gds"] + load["gds"])
+    into_sink = conduct * (lift - 1) - diode["gmbs"]
+    return gain, -into_sink
 
 
 def hand_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
@@ -116,16 +135,21 @@ def hand_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
     Each output sees the PMOS cascode over the folding node (source and pair in
     parallel) against the NMOS cascode over both sinks. The pair's current
     reaches the output in the share that the folding node leaves to the
-    cascode's source.
+    cascode's source. A boosted NMOS cascode's gm counts (1 + A) times, A
+    being the boost's gain from the sink node to the cascode gate.
     """
     pair, source, up = devices["pair"], devices["source"], devices["pcascode"]
     down, sink, sinkc = devices["ncascode"], devices["sink"], devices["sinkc"]
+    boost, below = 0.0, sink["gds"] + sinkc["gds"]
+    if "amplifier" in devices:
+        boost, shunt = boost_gain(devices)
+        below += shunt
     fold = 1 / (source["gds"] + pair["gds"])
     r_up_cascode = 1 / up["gds"]
     r_up = r_up_cascode + (1 + (up["gm"] + up["gmbs"]) * r_up_cascode) * fold
     r_down_cascode = 1 / down["gds"]
-    r_down = r_down_cascode + (1 + (down["gm"] + down["gmbs"]) * r_down_cascode) / (
-        sink["gds"] + sinkc["gds"])
+    r_down = r_down_cascode + (1 + (down["gm"] * (1 + boost) + down["gmbs"])
+                               * r_down_cascode) / below
     output = r_up * r_down / (r_up + r_down)
     into_cascode = r_up_cascode / (1 + (up["gm"] + up["gmbs"]) * r_up_cascode)
     share = fold / (fold + into_cascode)
@@ -151,13 +175,30 @@ def ota_dc_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
             raise MeasureError(f"no swing step at {sign * vref:+g} V")
         ends[sign] = side[0][1]
         reached.append(swing_reached(side, floor))
+    ugf = scalar(raw, "ugf")
+    beta = feedback_factor(raw)
     figures.update({
         "dc_gain_db": scalar(raw, "gain_vcm"),
         "end_gain_db": min(ends.values()),
-        "ugf_mhz": scalar(raw, "ugf") / 1e6,
+        "ugf_mhz": ugf / 1e6,
         "swing_v": min(reached),
+        "beta": beta,
+        "tau_ns": 1e9 / (2 * math.pi * beta * ugf),
     })
     return figures
+
+
+def feedback_factor(raw: dict[str, list[list[float | str]]]) -> float:
+    """C2 / (C1 + C2 + Cin + wiring), Cin being one side's gate capacitance."""
+    entries = raw.get("cin", [])
+    if len(entries) != 1 or len(entries[0]) != 2 or any(isinstance(value, str)
+                                                         for value in entries[0]):
+        raise MeasureError(f"raw value cin is not a count and a capacitance: {entries}")
+    count, cgg = float(entries[0][0]), float(entries[0][1])
+    if count < 1 or cgg <= 0:
+        raise MeasureError(f"gate capacitance {count:g} x {cgg:g} F is not positive")
+    c1, c2 = scalar(raw, "c1_ff") * 1e-15, scalar(raw, "c2_ff") * 1e-15
+    return c2 / (c1 + c2 + count * cgg + scalar(raw, "summing_ff") * 1e-15)
 
 
 # ============================================================================

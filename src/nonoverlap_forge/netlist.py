@@ -33,6 +33,7 @@ class Device:
     model: str
     nets: tuple[str, ...]
     params: tuple[tuple[str, float], ...] = ()
+    suffixes: tuple[tuple[str, str], ...] = ()      # scale of a parameter, such as w in u
 
     def __post_init__(self) -> None:
         _check_name("device", self.name)
@@ -40,7 +41,9 @@ class Device:
             _check_name("net", net)
 
     def line(self) -> str:
-        params = " ".join(f"{key}={_format(value)}" for key, value in self.params)
+        suffix = dict(self.suffixes)
+        params = " ".join(f"{key}={_format(value)}{suffix.get(key, '')}"
+                          for key, value in self.params)
         return " ".join(filter(None, [f"X{self.name}", *self.nets, self.model, params]))
 
 

@@ -34,6 +34,8 @@ class Pdk:
     circuits: bool = False                    # the library writes this kit's block circuits
     multipliers: tuple[str, ...] = ("m",)     # instance parameters that multiply a device
     mos_probe: str = "@m.{path}[{param}]"     # ngspice name of a MOS operating-point value
+    probe_names: dict[str, str] = field(default_factory=dict)   # the kit's name of a value
+    um_suffix: str = ""                       # what a length in um takes in the kit's netlists
     layers: dict[str, tuple[int, int]] = field(default_factory=dict)
     rules: dict[str, Rule] = field(default_factory=dict)
 
@@ -63,6 +65,12 @@ class Pdk:
 
     def nm(self, key: str) -> int:
         return self.rule(key).nm
+
+    def probe(self, path: str, model: str, param: str) -> str:
+        """ngspice name of an operating-point value (gm, gds, gmbs, cdd, css, cgg,
+        vds, vdsat) of the MOS device at path."""
+        return self.mos_probe.format(path=path, model=model,
+                                     param=self.probe_names.get(param, param))
 
 
 def _rules(*rows: tuple[str, str, int, str]) -> dict[str, Rule]:
@@ -170,7 +178,15 @@ sky130 = Pdk(
 # ============================================================================
 # SG13G2
 # ============================================================================
-# Electrical values only; the drawing rules come with the SG13G2 devices.
+# Electrical values and the device rules that the schematics need; the drawing
+# rules come with the SG13G2 layouts. Rule names from the IHP SG13G2 layout rules.
+
+SG13G2_RULES = _rules(
+    # key                   rule          nm     about
+    ("gate.width",          "Activ.a",    150,   "transistor width"),
+    ("poly.width",          "Gat.a",      130,   "gate length"),
+    ("mim.width",           "MIM.a",      1140,  "MIM width"),
+)
 
 sg13g2 = Pdk(
     name="sg13g2",
@@ -179,10 +195,16 @@ sg13g2 = Pdk(
     vdd=Volts(1.2),
     vref=Volts(0.5),
     vcm=Volts(0.55),
-    vcmi=Volts(0.8),
+    vcmi=Volts(0.9),
     nmos="sg13_lv_nmos",
     pmos="sg13_lv_pmos",
     mim="cap_cmim",
+    circuits=True,
+    # the kit's devices are subcircuits around a PSP 103 model named N<model>
+    mos_probe="@n.{path}.n{model}[{param}]",
+    probe_names={"gmbs": "gmb", "vdsat": "vdss"},
+    um_suffix="u",
+    rules=SG13G2_RULES,
 )
 
 PDKS = {pdk.name: pdk for pdk in (sky130, sg13g2)}

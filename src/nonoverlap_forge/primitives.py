@@ -23,10 +23,6 @@ ROUTE_SPACE    = 180        # between parallel wires, above m1.2 and m2.2
 STRAP_TO_BUS   = 400        # gate strap to the first gate bus
 
 
-def _model(pdk: Pdk, polarity: Polarity) -> str:
-    return pdk.nmos if polarity is Polarity.N else pdk.pmos
-
-
 # ============================================================================
 # guard_ring
 # ============================================================================
@@ -64,7 +60,7 @@ class GuardRing:
 
     def circuit(self) -> Subckt:
         subckt = Subckt(self.name, self.ports)
-        for device in row_devices(self.row(), _model(self.pdk, self.polarity), "B", "M"):
+        for device in row_devices(self.pdk, self.row(), "B", "M"):
             subckt.add(device)
         return subckt
 
@@ -161,9 +157,8 @@ class DiffPairCC:
 
     def circuit(self) -> Subckt:
         subckt = Subckt(self.name, self.ports)
-        model = _model(self.pdk, self.polarity)
         for index, nets in enumerate(self.halves()):
-            for device in row_devices(self.row(nets), model, "B", f"M{index}_"):
+            for device in row_devices(self.pdk, self.row(nets), "B", f"M{index}_"):
                 subckt.add(device)
         return subckt
 

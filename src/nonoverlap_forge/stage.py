@@ -44,6 +44,8 @@ class AmplifyLoad:
     c1_ff: float = 200.0
     c2_ff: float = 200.0
     feedback_ff: float = 110.0          # (1 - beta) C2, when C1 and C2 are not drawn
+    settling_ff: float = 850.0          # whole amplify-phase load of the settling budget
+    summing_ff: float = 10.0            # summing-node wiring
 
     @property
     def closed_loop_ff(self) -> float:
@@ -96,6 +98,7 @@ class Bias:
     p_cascode_bias: MosUnit = field(default_factory=lambda: MosUnit(um(2), um(1)))
     branch_fingers: int = 2
     current: Amperes = Amperes(10e-6)
+    cascode_mirrors: bool = True
     name: str = "bias"
 
     ports: ClassVar[tuple[str, ...]] = ("IBIAS", "VBN", "VBNC", "VBP", "VBPC", "VDD", "VSS")
@@ -131,15 +134,23 @@ class Bias:
         subckt.add(mos(pdk, "MPULLP", N, ("VBP", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
         subckt.add(mos(pdk, "MPULLC", N, ("VBPC", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
 
-        # PMOS cascode mirror and its cascode bias
+        # PMOS and NMOS mirrors: wide-swing cascode mirrors, or plain diodes and
+        # simple mirrors where a cascode's Vds does not fit under the diode's Vgs
         p_mirror, n_mirror = self.p_mirror(), self.n_mirror()
-        subckt.children += [p_mirror.circuit(), n_mirror.circuit()]
-        subckt.instances.append(Instance("PM", p_mirror.name,
-                                         ("VBP", "VBPC", "VBN", "VBNC", "VDD", "VDD")))
-        subckt.add(mos(pdk, "MPCB", P, ("VBPC", "VBPC", "VDD", "VDD"), self.p_cascode_bias))
+        if self.cascode_mirrors:
+            subckt.children += [p_mirror.circuit(), n_mirror.circuit()]
+            subckt.instances.append(Instance("PM", p_mirror.name,
+                                             ("VBP", "VBPC", "VBN", "VBNC", "VDD", "VDD")))
+            subckt.instances.append(Instance("NM", n_mirror.name,
+                                             ("VBN", "VBNC", "VSS", "VSS")))
+        else:
+            subckt.add(mos(pdk, "MPD", P, ("VBP", "VBP", "VDD", "VDD"), self.p_unit, fingers))
+            subckt.add(mos(pdk, "MPN", P, ("VBN", "VBP", "VDD", "VDD"), self.p_unit, fingers))
+            subckt.add(mos(pdk, "MPNC", P, ("VBNC", "VBP", "VDD", "VDD"), self.p_unit, fingers))
+            subckt.add(mos(pdk, "MND", N, ("VBN", "VBN", "VSS", "VSS"), self.n_unit, fingers))
 
-        # NMOS cascode mirror input and its cascode bias
-        subckt.instances.append(Instance("NM", n_mirror.name, ("VBN", "VBNC", "VSS", "VSS")))
+        # cascode biases
+        subckt.add(mos(pdk, "MPCB", P, ("VBPC", "VBPC", "VDD", "VDD"), self.p_cascode_bias))
         subckt.add(mos(pdk, "MNCB", N, ("VBNC", "VBNC", "VSS", "VSS"), self.n_cascode_bias))
         return subckt
 
@@ -150,6 +161,30 @@ class Bias:
 # ============================================================================
 # ota
 # ============================================================================
+
+@dataclass(frozen=True)
+class Boost:
+    """Gain boost of an NMOS cascode. A diode-connected NMOS on the sink node,
+    fed from VBP, lifts it to Y, the gate of an NMOS common-source stage that
+    drives the cascode gate. The sink node settles at the difference of the two
+    NMOS gate voltages, which rises with temperature as the sink's saturation
+    voltage does, and the cascode's output resistance rises by the stage's
+    gain. The feed and the stage's load are fingers of the bias cell's PMOS
+    unit."""
+
+    shifter: MosUnit
+    amplifier: MosUnit
+    shifter_count: int = 1
+    amplifier_count: int = 1
+    shifter_fingers: int = 2
+    load_fingers: int = 2
+
+    def check(self, owner: str, pdk: Pdk) -> None:
+        self.shifter.check(owner, "boost.shifter", pdk)
+        self.amplifier.check(owner, "boost.amplifier", pdk)
+        for key in ("shifter_count", "amplifier_count", "shifter_fingers", "load_fingers"):
+            check_count(owner, f"boost.{key}", getattr(self, key), 1)
+
 
 @dataclass(frozen=True)
 class Ota:
@@ -178,6 +213,7 @@ class Ota:
     sense: Length = field(default_factory=lambda: um(5))
     refresh: Length = field(default_factory=lambda: um(7))
     switch: MosUnit = field(default_factory=lambda: MosUnit(um(0.42), um(0.15)))
+    boost: Boost | None = None
     name: str = "ota"
 
     ports: ClassVar[tuple[str, ...]] = (
@@ -206,6 +242,8 @@ class Ota:
             check_length(owner, key, getattr(self, key), self.pdk.rule("mim.width"),
                          self.pdk.grid_nm)
         self.switch.check(owner, "switch", self.pdk)
+        if self.boost is not None:
+            self.boost.check(owner, self.pdk)
 
     @property
     def tail_current(self) -> float:
@@ -218,6 +256,20 @@ class Ota:
     def _switch(self, name: str, a: str, b: str, phase: str) -> list[Device]:
         return [mos(self.pdk, f"{name}N", N, (a, phase, b, "VSS"), self.switch),
                 mos(self.pdk, f"{name}P", P, (a, f"{phase}B", b, "VDD"), self.switch)]
+
+    def _boost(self, side: str, sink: str, gate: str) -> list[Device]:
+        """Diode from Y onto the sink node, common-source stage from Y to the gate."""
+        assert self.boost is not None
+        pdk, boost, unit = self.pdk, self.boost, self.bias.p_unit
+        lifted = f"Y{side}"
+        return [
+            mos(pdk, f"MBD{side}", N, (lifted, lifted, sink, "VSS"), boost.shifter,
+                boost.shifter_count),
+            mos(pdk, f"MBI{side}", P, (lifted, "VBP", "VDD", "VDD"), unit, boost.shifter_fingers),
+            mos(pdk, f"MBA{side}", N, (gate, lifted, "VSS", "VSS"), boost.amplifier,
+                boost.amplifier_count),
+            mos(pdk, f"MBL{side}", P, (gate, "VBP", "VDD", "VDD"), unit, boost.load_fingers),
+        ]
 
     def circuit(self) -> Subckt:
         pdk, bias = self.pdk, self.bias
@@ -239,8 +291,12 @@ class Ota:
                            self.source_fingers))
             subckt.add(mos(pdk, f"MPC{side}", P, (out, "VBPC", fold, "VDD"), bias.p_cascode,
                            self.cascode_fingers))
-            subckt.add(mos(pdk, f"MNC{side}", N, (out, "VBNC", sink, "VSS"), bias.n_cascode,
+            gate = "VBNC" if self.boost is None else f"G{side}"
+            subckt.add(mos(pdk, f"MNC{side}", N, (out, gate, sink, "VSS"), bias.n_cascode,
                            self.cascode_fingers))
+            if self.boost is not None:
+                for device in self._boost(side, sink, gate):
+                    subckt.add(device)
             subckt.add(mos(pdk, f"MSINK{side}", N, (sink, "VBN", "VSS", "VSS"), bias.n_unit,
                            self.sink_fingers - self.cmfb_fingers))
             subckt.add(mos(pdk, f"MSINKC{side}", N, (sink, "CMFB", "VSS", "VSS"), bias.n_unit,
@@ -265,13 +321,30 @@ class Ota:
         """Side 1 from VINP to VOUTN: pair finger, source, cascodes and both sinks."""
         fingers = [device for device in self.pair.circuit().devices
                    if device.nets[1] == "G1" and "D1" in (device.nets[0], device.nets[2])]
-        return [SignalDevice("pair", f"xpair.x{fingers[0].name.lower()}", N, len(fingers)),
-                SignalDevice("source", "xmsrc1", P), SignalDevice("pcascode", "xmpc1", P),
-                SignalDevice("ncascode", "xmnc1", N), SignalDevice("sink", "xmsink1", N),
-                SignalDevice("sinkc", "xmsinkc1", N)]
+        found = [SignalDevice("pair", f"xpair.x{fingers[0].name.lower()}", N, len(fingers)),
+                 SignalDevice("source", "xmsrc1", P), SignalDevice("pcascode", "xmpc1", P),
+                 SignalDevice("ncascode", "xmnc1", N), SignalDevice("sink", "xmsink1", N),
+                 SignalDevice("sinkc", "xmsinkc1", N)]
+        if self.boost is not None:
+            found += [SignalDevice("shifter", "xmbd1", N), SignalDevice("feed", "xmbi1", P),
+                      SignalDevice("amplifier", "xmba1", N), SignalDevice("load", "xmbl1", P)]
+        return found
 
 
 def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
-    """The blocks whose circuits exist so far, at the sizes the stage uses."""
-    bias = Bias(pdk)
-    return bias, Ota(pdk, bias, DiffPairCC(pdk))
+    """The blocks whose circuits exist so far, at the sizes the stage uses.
+
+    On SG13G2 the NMOS devices are longer and the cascodes gain-boosted,
+    because sg13_lv_nmos has a third of the PMOS's intrinsic gain, and the
+    bias uses plain diodes, because its weakly inverted devices leave no room
+    for a cascode's Vds under their Vgs. The tail carries 170 uA and the pair's
+    fingers are 5 um wide for the time constant at ss_hot.
+    """
+    if pdk.name != "sg13g2":
+        bias = Bias(pdk)
+        return bias, Ota(pdk, bias, DiffPairCC(pdk))
+    bias = Bias(pdk, n_unit=MosUnit(um(4), um(2)), n_cascode=MosUnit(um(4), um(1)),
+                cascode_mirrors=False)
+    boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)))
+    return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(5)), tail_fingers=34,
+                     source_fingers=30, switch=MosUnit(um(1), um(0.13)), boost=boost)
