@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. ota.rst : OTA and bias design note, SKY130 schematic
+.. ota.rst : OTA and bias design note, SKY130 and SG13G2 schematics
 .. ----------------------------------------------------------------------------
 
 ==============
@@ -13,8 +13,10 @@ an NMOS sink. A switched-capacitor CMFB, clocked by P1 and P2, holds the output
 common mode at VCM. The ``bias`` cell turns the reference current IBIAS into
 the four gate voltages of the OTA through wide-swing cascode mirrors. Every
 current of the OTA is a whole number of the bias cell's fingers, so the
-currents follow IBIAS and the folding nodes stay balanced at every corner. This
-note covers the SKY130 schematic. The cells have no layout yet.
+currents follow IBIAS and the folding nodes stay balanced at every corner.
+Sections 1 to 5 cover the SKY130 schematic, and section 6 the SG13G2 one, which
+comes from the same classes with other field values. The cells have no layout
+yet.
 
 1. Circuit
 ==========
@@ -124,9 +126,10 @@ drains and wiring                   40          bench capacitor
 
 The items add to 724 fF. The architecture (section 3.3, item 4) states the
 total as about 0.85 pF, and the hand figures below use 0.85 pF, which
-overstates tau by about 15 %. ``ota_dc`` loads each output with 674 fF (all
-items but the CMFB capacitor, which is in the cell). ``loop`` draws C1 and C2
-and loads each output with 564 fF.
+overstates tau by about 15 %. ``ota_dc`` loads each output with the 0.85 pF of
+the architecture, besides the CMFB capacitor in the cell, so its ``tau_ns`` is
+the conservative figure. ``loop`` draws C1 and C2 and loads each output with
+564 fF.
 
 2.2 Input pair and speed
 ------------------------
@@ -135,9 +138,15 @@ The pair is drawn with 8 fingers of 3 um by 0.35 um per side (primitives
 datasheet, section 3). At 65 uA per side its ss_hot gm/Id is 14.2, so gm is
 0.921 mS, and with its gate capacitance of 51 fF the feedback factor is
 beta = 200 / (400 + 51 + 10) = 0.434. The hand tau at ss_hot is then
-0.85 pF / (0.434 x 0.921 mS) = 2.13 ns. The loop bench measures the crossover
-of the differential loop gain, and 1 / (2 pi fc) is 1.98 ns at ss_hot, lower
-than the hand figure because the load items add to less than 0.85 pF.
+0.85 pF / (0.434 x 0.921 mS) = 2.13 ns. ``ota_dc`` divides 1 / (2 pi) by beta
+and its unity-gain frequency with 0.85 pF on each output, with beta from the
+pair's simulated gate capacitance, and gives 2.41 ns at ss_hot. Its
+unity-gain frequency of 148 MHz implies 0.99 pF on each output, the CMFB
+capacitor and the drains included. The loop bench measures the crossover of
+the differential loop gain with the load items of section 2.1, and
+1 / (2 pi fc) is 1.98 ns at ss_hot. The ``ota_dc`` figure is over the 2.3 ns
+that the SG13G2 OTA is held to at ss_hot and ff_hot (2.41 and 2.30 ns), and
+the stage's ``settling`` bench will judge the SKY130 OTA.
 
 2.3 Gain
 --------
@@ -205,10 +214,12 @@ transmission gates.
 3. Results
 ==========
 
-Every figure in this section comes from
-``signoff sim signoff/stage-sky130.toml ota_dc loop headroom --schematic -j 8``
-(2026-12-23, ngspice 45), which ran each bench at the five corners of the
-locked specification on the schematic.
+The figures of ``ota_dc`` and ``loop`` in this section come from
+``signoff run signoff/stage-sky130.toml`` and those of ``headroom`` from
+``signoff sim signoff/stage-sky130.toml headroom --schematic`` (both
+2026-12-23, ngspice 45, after the benches gained the 0.85 pF load and the
+IBIAS capacitor of section 4), at the five corners of the locked
+specification on the schematic.
 
 3.1 ota_dc
 ----------
@@ -217,17 +228,18 @@ The open-loop figures are listed in the following table. ``end_gain_db`` is
 the gain with the outputs at VCM +/- Vref/2 per side, the worse of the two
 polarities. ``swing_v`` is the largest differential output, in steps of 0.1 V
 from Vref outward, at which the gain stays at or above 55 dB.
-``hand_gain_db`` comes from ``headroom`` at the same operating point.
+``hand_gain_db`` comes from ``headroom`` at the same operating point, and
+``tau_ns`` is 1 / (2 pi beta ugf).
 
-=========  ==========  ===========  ============  =========  ========  =======  =======
-Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v    ugf_mhz   ocm_v    idd_ua
-=========  ==========  ===========  ============  =========  ========  =======  =======
-tt         70.28       67.47        70.29         1.0        216       0.901    310
-ss_cold    70.82       68.09        70.84         1.1        237       0.900    304
-ss_hot     69.45       63.22        69.46         0.9        180       0.901    314
-ff_cold    69.65       67.83        69.66         1.1        250       0.901    306
-ff_hot     68.68       63.23        68.70         0.9        190       0.901    316
-=========  ==========  ===========  ============  =========  ========  =======  =======
+=========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
+Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
+=========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
+tt         70.28       67.47        70.29         1.0      178      0.443   2.02    0.901  310
+ss_cold    70.82       68.09        70.84         1.1      196      0.441   1.84    0.900  304
+ss_hot     69.45       63.22        69.46         0.9      148      0.445   2.41    0.901  314
+ff_cold    69.65       67.83        69.66         1.1      206      0.442   1.75    0.902  306
+ff_hot     68.69       63.26        68.70         0.9      156      0.445   2.30    0.901  316
+=========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met on the schematic at every
 corner, and signoff's item ``ota_dc_gain/schematic`` passes. The row itself
@@ -302,17 +314,26 @@ transient agree within 0.03 mV at every corner.
 The switch is needed because the output common mode moves 1e4 times as much
 as the CMFB net. A servo that stayed on through the inductor in the transient
 kept pulling the net by microvolts, which set the common mode swinging slowly
-by millivolts. The 1 pF capacitor beside the switch keeps the transient's
-first steps from failing.
+by millivolts. The hold inductors are set to 1 H for the transient and back
+to 1e12 H after it, and IBIAS carries 1 pF for its pin and line. With SG13G2's
+PSP models, whose gate current flows in the inductors, the transient's first
+time steps failed otherwise ('timestep too small' on IBIAS or VBP). The switch
+opens the CMFB hold in either case, and a transient started with the servo
+aimed 100 mV below VCM ended at the same CMFB voltage (SG13G2, ss_cold,
+2026-12-23).
 
 4.2 ota_dc, loop and headroom
 -----------------------------
 
 ``ota_dc`` drives the inputs around VCMI and sets the output difference with a
 DC servo through 1 Mohm into 1 F, which stays still in the transient and from
-1 Hz up. It measures the gain at 1 Hz and the unity-gain frequency in ``.ac``,
-and the gain at the swing ends and beyond. It reads only node voltages, so it
-runs on an extracted netlist as it does on the schematic.
+1 Hz up. It measures the gain at 1 Hz and the unity-gain frequency in ``.ac``
+with 0.85 pF on each output, the gain at the swing ends and beyond, and the
+pair's gate capacitance (``cgg`` of one side) for the feedback factor
+C2 / (C1 + C2 + Cin + 10 fF) and the time constant. The time constant was
+checked by hand against the tt run (``tests/test_measure.py``). The gate capacitance is a device
+value, so the feedback factor needs the schematic's device names. The gains
+and the unity-gain frequency come from node voltages.
 
 ``loop`` breaks both outputs between the OTA and its load with Tian's probe, a
 series voltage source and a current source into the OTA side of each output,

@@ -70,7 +70,8 @@ def test_side_one_folds_vinp_into_voutn(ota):
 
 @pytest.mark.parametrize("change, field", [
     ({"source_fingers": 25}, "source_fingers"),
-    ({"cascode_fingers": 12}, "cascode_fingers"),
+    ({"cascode_fingers": 12}, "source_fingers"),
+    ({"sink_fingers": 12}, "sink_fingers = 12: must carry the cascode"),
     ({"tail_fingers": 25}, "tail_fingers"),
     ({"cmfb_fingers": 13}, "cmfb_fingers"),
     ({"cmfb_fingers": 0}, "cmfb_fingers"),
@@ -136,9 +137,12 @@ def test_bias_with_plain_mirrors_keeps_its_ports_and_diodes(bias):
 def test_boost_refuses_a_size_below_the_rule(ota):
     small = Boost(MosUnit(um(8), um(0.5)), MosUnit(um(1), um(0.1)))
     with pytest.raises(UnitError, match=r"boost.amplifier.l = 0.1u: below poly.1a"):
-        replace(ota, boost=small)
+        replace(ota, boost=small, sink_fingers=15)
     with pytest.raises(UnitError, match="boost.load_fingers = 0: fewer than 1"):
-        replace(ota, boost=replace(small, amplifier=MosUnit(um(1), um(1)), load_fingers=0))
+        replace(ota, boost=replace(small, amplifier=MosUnit(um(1), um(1)), load_fingers=0),
+                sink_fingers=15)
+    with pytest.raises(UnitError, match="must carry the cascode and the boost's diode"):
+        replace(ota, boost=replace(small, amplifier=MosUnit(um(1), um(1))))
 
 
 # ============================================================================

@@ -57,4 +57,4 @@ def test_pmos_pair_refused():
 
 def test_references_follow_the_common_mode():
     assert (sky130.vrefp, sky130.vrefn) == (1.3, 0.5)
-    assert (sg13g2.vrefp, sg13g2.vrefn) == (0.8, 0.3)
+    assert (sg13g2.vrefp, sg13g2.vrefn) == (0.85, 0.35)

@@ -231,13 +231,15 @@ class Ota:
         if self.tail_fingers % 2:
             raise UnitError(f"{owner}.tail_fingers = {self.tail_fingers}: must be even, "
                             "half to each side")
-        if self.source_fingers != self.tail_fingers // 2 + self.sink_fingers:
+        if self.source_fingers != self.tail_fingers // 2 + self.cascode_fingers:
             raise UnitError(f"{owner}.source_fingers = {self.source_fingers}: must carry half "
-                            f"the tail and the sink ({self.tail_fingers // 2} + "
-                            f"{self.sink_fingers})")
-        if self.cascode_fingers != self.sink_fingers:
-            raise UnitError(f"{owner}.cascode_fingers = {self.cascode_fingers}: must equal "
-                            f"sink_fingers ({self.sink_fingers}), since both carry one current")
+                            f"the tail and the cascode ({self.tail_fingers // 2} + "
+                            f"{self.cascode_fingers})")
+        # a boost's diode feeds the sink node, so the sink carries its current too
+        shifted = self.boost.shifter_fingers if self.boost is not None else 0
+        if self.sink_fingers != self.cascode_fingers + shifted:
+            raise UnitError(f"{owner}.sink_fingers = {self.sink_fingers}: must carry the "
+                            f"cascode and the boost's diode ({self.cascode_fingers} + {shifted})")
         for key in ("sense", "refresh"):
             check_length(owner, key, getattr(self, key), self.pdk.rule("mim.width"),
                          self.pdk.grid_nm)
@@ -251,7 +253,7 @@ class Ota:
 
     @property
     def branch_current(self) -> float:
-        return self.sink_fingers * self.bias.finger_current
+        return self.cascode_fingers * self.bias.finger_current
 
     def _switch(self, name: str, a: str, b: str, phase: str) -> list[Device]:
         return [mos(self.pdk, f"{name}N", N, (a, phase, b, "VSS"), self.switch),
@@ -347,4 +349,5 @@ def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
                 cascode_mirrors=False)
     boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)))
     return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(5)), tail_fingers=34,
-                     source_fingers=30, switch=MosUnit(um(1), um(0.13)), boost=boost)
+                     source_fingers=30, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
+                     boost=boost)
