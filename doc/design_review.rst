@@ -13,7 +13,8 @@ SG13G2. The stage and the layout library it is drawn with went through one
 design review before any design work began. The reviewers read only the
 requirements and the architecture, worked concrete cases (several with short
 ngspice runs on the kit models) and reported each failure they could show. The
-ten findings DR1 to DR10 are those of the design review of the architecture,
+findings DR1 to DR10, DR11, DR12 and DR14 are those of the design review of the
+architecture (DR13 concerns the order of work and has no row here),
 and every fix is now part of the architecture with no requirement eased. One
 further case, R2-1, comes from a second review of the plan, in which the cases
 were found by reading the plan and the specification and nothing was
@@ -205,6 +206,55 @@ in the architecture, section 7.
        budget (the architecture, section 6.6).
      - The CI budget holds the measured time of ``.ci/run`` per step. The
        benches are timed as they are written in step 2.
+   * - DR11
+     - At 1.08 V and 125 C, with VCM at 0.6 V, a +Vref output of 0.85 V left
+       the SG13G2 PMOS source and cascode 0.23 V against the 0.32 to 0.40 V
+       that they need, and at 1.2 V a -Vref output left the NMOS cascode
+       0.10 to 0.15 V against a Vdsat of 0.16 to 0.20 V. Four stacked devices
+       under 0.5 V of swing need 1.14 to 1.30 V.
+     - Serious
+     - VCM is set from all four swing ends together, each output-branch
+       device is sized for a low Vdsat with cascode biases that track
+       temperature, and the gain comes from the cascodes, boosted where
+       needed. A full-scale case that still misses stays listed with its
+       best figure.
+     - The SG13G2 OTA boosts its NMOS cascodes with a level shift that
+       tracks the sink's Vdsat, and VCM is 0.6 V from the four ends
+       (OTA datasheet, section 6). ``headroom`` at the five corners and, by
+       ``make headroom``, at ss_cold, ss_hot and ff_hot on 1.08 V
+       (2026-12-23) shows every transistor saturated at VCM. At the swing
+       ends a cascode leaves saturation by up to 174 mV at 1.2 V and 164 mV
+       at 1.08 V, and the end gain's error bound exceeds Vref/64 at ff_hot
+       (1.65 % at 1.2 V, 2.44 % at 1.08 V). That case stays open until the
+       ``table`` bench and the 1.08 V crossings measure it.
+   * - DR12
+     - The crossings run each block's shortest bench, which for the OTA
+       holds the output at VCM, so a +Vref residue with its PMOS cascode in
+       triode at ff_hot and 1.08 V passes unseen.
+     - Serious
+     - ``ota_dc`` also prints the gain at VCM +/- Vref/2 per side, the
+       levers are chosen by the worse of that and the gain at VCM, and the
+       crossings also run ``table`` and ``settling`` at +/- Vref at ss_hot
+       and ff_hot on 1.08 V.
+     - ``ota_dc`` prints ``end_gain_db`` on both kits, and on SG13G2 it was
+       run at 1.08 V by ``make headroom`` (2026-12-23). The SG13G2 sizing
+       was judged by both figures (OTA datasheet, sections 6.4 and 6.5).
+       The crossings with ``table`` and ``settling`` come with the stages,
+       and ``spec:crossings:KIT`` stays pending.
+   * - DR14
+     - At ss, -40 C and 1.2 V a 1 / 0.13 um transmission gate conducts
+       65 uS at 0.55 V and 30 uS at 0.6 V. The DAC's zero level sits in
+       series with C1 in code 01, so RC under 0.3 ns needs about 22 um per
+       device at 0.6 V.
+     - Minor
+     - VCM joins the nodes whose switches are PMOS or transmission gates,
+       sized at ss_cold at the chosen common mode, and their charge injection
+       is carried in the gain and threshold budgets.
+     - The SG13G2 OTA's CMFB switches to VCM are 1 / 0.13 um transmission
+       gates, whose 30 uS at 0.6 V charge the 73.5 fF refresh capacitor with
+       a time constant of 2.5 ns against a 20 ns phase (a hand figure, OTA
+       datasheet, section 6.2). The DAC's switches and the ``gain`` and
+       ``comparator`` benches at ss_cold come with the sub-ADC and the stage.
    * - R2-1
      - With two stages, the second on the inverted clock, one CLK edge ends
        the first stage's p2 and the second stage's p1e. If p2 falls 0.2 ns

@@ -356,3 +356,220 @@ unity-gain frequencies and tau are somewhat optimistic until the areas come
 with the clock generator and sampler work. Mismatch was not simulated, because
 no OTA row has samples. The settling of a full-scale step, with slewing, is
 measured by the stage's ``settling`` bench, which does not exist yet.
+
+6. SG13G2
+=========
+
+6.1 Circuit
+-----------
+
+The SG13G2 ``bias`` and ``ota`` come from the same classes as on SKY130, with
+other field values and two additions that are fields of those classes. The
+netlist writes ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim`` as the
+kit's ngspice library defines them, with lengths in um (``w=4u``) and parallel
+fingers as ``m``. The kit's model computes the junction areas of a schematic
+device itself, so the SG13G2 schematic runs include the drain and source
+junctions.
+
+- ``Ota.boost`` gain-boosts each NMOS cascode. A diode-connected NMOS (MBD),
+  fed with 10 uA from VBP (MBI), lifts the sink node S to Y, and an NMOS
+  common-source stage (MBA, loaded by 10 uA from VBP through MBL) drives the
+  cascode gate from Y. S settles at the difference of the two NMOS gate
+  voltages, which rises with temperature as the sink's Vdsat does. The sink
+  carries the cascode's 65 uA and the diode's 10 uA, so it has 15 fingers
+  against the cascode's 13.
+- ``Bias.cascode_mirrors = False`` replaces both wide-swing cascode mirrors of
+  the bias by plain diodes (MPD on VBP, MND on VBN) and simple PMOS mirrors
+  into VBN and VBNC. A wide-swing mirror's input stack needs the diode's Vgs
+  to exceed the bottom device's Vds plus the cascode's Vdsat. At 5 uA per
+  finger the SG13G2 devices work near weak inversion, where Vgs is less than
+  twice Vdsat, and the input cascodes of both mirrors were in triode at the
+  hot corners (section 6.3). The OTA's tail and sinks then run at a Vds below
+  the diode's, and the CMFB absorbs the small current error.
+
+The devices that differ from SKY130 are listed in the following table. The
+rest of the OTA and of the bias keeps the SKY130 finger sizes (PMOS 8 / 1 and
+8 / 0.5, cascode-bias diodes 2 / 1 and 0.8 / 1).
+
+====================  =====================  ======  ================  =========  ===========
+Devices               Function               Type    Finger W/L (um)   Fingers    Current
+====================  =====================  ======  ================  =========  ===========
+MTAIL                 tail                   nfet    4 / 2             34         170 uA
+MTAILC                tail cascode           nfet    4 / 1             34         170 uA
+diffpair_cc           input pair             nfet    5 / 0.35          8 a side   85 uA a side
+MSRC1, MSRC2          folding sources        pfet    8 / 1             30 each    150 uA each
+MNC1, MNC2            NMOS cascodes          nfet    4 / 1             13 each    65 uA each
+MSINK1, MSINK2        sinks on VBN           nfet    4 / 2             11 each    55 uA each
+MSINKC1, MSINKC2      sinks on CMFB          nfet    4 / 2             4 each     20 uA each
+MBD1, MBD2            boost level shift      nfet    8 / 0.5           1 each     10 uA each
+MBA1, MBA2            boost amplifier        nfet    1 / 1             1 each     10 uA each
+MBI, MBL (per side)   boost feeds            pfet    8 / 1             2 each     10 uA each
+CS1, CS2              CMFB sense             cmim    5 x 5             1 each     37.5 fF each
+CR1, CR2              CMFB refresh           cmim    7 x 7             1 each     73.5 fF each
+SA to SD              CMFB switches          n + p   1 / 0.13          16         transmission gates
+MREF, MPULL, MND      bias NMOS              nfet    4 / 2             2 each     10 uA each
+====================  =====================  ======  ================  =========  ===========
+
+6.2 Sizing and hand figures
+---------------------------
+
+The hand figures take gm, gds and gmbs of side 1 from ``headroom`` (section
+6.4). At tt the pair's gm is 1.69 mS at 85 uA (gm/Id 19.9), 1.33 mS at ss_hot
+(15.6). The intrinsic gain gm/gds is 17.4 for the pair, 25.2 for the NMOS
+cascode and 23.5 for the sink against 76.7 for the PMOS cascode and 46.8 for
+the source at tt, so without the boost the NMOS branch would limit the gain.
+The boost stage's gain, gm / (gds + gds of its load), is 83 uS / 3.6 uS =
+23 at tt, which raises the NMOS branch's resistance by that factor. The hand
+gain with the boost (``hand_gain_db``) agrees with ``dc_gain_db`` within
+0.07 dB at every corner. The same devices without the boost give more than
+4 dB less at tt in the hand formula (``tests/test_measure.py``).
+
+The time constant sets the pair's size. At ss_hot, gm of 1.33 mS and beta of
+200 / (400 + 48 + 10) = 0.437 give 0.85 pF / (0.437 x 1.33 mS) = 1.46 ns by
+hand, while ``ota_dc`` gives 2.20 ns. Its unity-gain frequency of 165 MHz
+implies 1.28 pF on each output, against 0.89 pF of load and sense capacitor.
+The source of the difference was not found in this work. With 3 um fingers
+``ota_dc`` gave 2.61 ns at a 150 uA tail and 2.37 ns at 180 uA, and with
+4 um fingers 2.30 ns at 170 uA, so the pair has 5 um fingers and the tail
+carries 170 uA.
+
+VCMI is 0.9 V on SG13G2 (``Pdk.vcmi``). At 0.8 V the tail cascode was 44 mV
+into triode at ss_hot (step 2 of section 6.3), because the pair's Vgs leaves
+the tail node too low. Switches to VCMI must be PMOS or transmission gates.
+
+VCM is 0.6 V (VREFP 0.85 V, VREFN 0.35 V). At 0.55 V the bottom of the swing
+was short by 232 mV at ss_hot and 450 mV at ff_hot, and the bottom end was the
+shorter one at every corner. At
+0.6 V the four ends are short by similar amounts (bottom at 1.2 V: 122 and
+174 mV at ss_hot and ff_hot, top at 1.08 V: 164 mV at ss_hot, bottom at
+1.08 V: 156 mV at ff_hot, section 6.4). Moving VCM further only moves the
+shortfall from one end to the other.
+
+The CMFB switches are transmission gates of 1 / 0.13 um. The design review
+gives 30 uS for such a gate at 0.6 V at ss and -40 C (DR14), so the 73.5 fF
+refresh capacitor charges with a time constant of 2.5 ns, against the 20 ns of
+each phase. This is a hand figure from the review's conductance and was not
+simulated here.
+
+6.3 Attempts
+------------
+
+The design was reached in the steps listed in the following table. Each step
+was run with ``signoff sim`` on variants of the circuit in a scratch folder
+(2026-12-23), and only the last is kept in the library.
+
+====  ==========================================================  ==============  ==============================================
+Step  Change                                                      dc_gain_db      What stopped it
+====  ==========================================================  ==============  ==============================================
+1     SKY130 sizes on SG13G2 devices                              50.3 (tt)       gain, bias NMOS cascode in triode
+2     NMOS sinks 4 / 2, cascodes 4 / 1                            51.7 to 55.0    gain at the hot corners, -147 mV at VCM
+3     NMOS 8 / 2 and 8 / 1, pair 3 / 0.5                          49.8 to 54.0    NMOS cascodes near triode, bias in triode
+4     boost by a PMOS follower and an NMOS stage                  33 to 62        S moved from 0.30 to 0.48 V cold to hot
+5     boost by an NMOS diode, as kept                             57.4 to 61.2    bias mirrors in triode, tau 2.45 ns at ss_hot
+6     plain bias mirrors, VCMI 0.9 V, 150 uA tail                 57.4 to 60.8    tau 2.61 ns in ``ota_dc`` at ss_hot
+7     5 um pair, 170 uA tail, sink counts the diode, VCM 0.6 V    58.1 to 61.2    none at VCM, see section 6.5
+====  ==========================================================  ==============  ==============================================
+
+6.4 Results
+-----------
+
+The figures of ``ota_dc`` and ``loop`` come from
+``signoff run signoff/stage-sg13g2.toml``, those of ``headroom`` from
+``signoff sim signoff/stage-sg13g2.toml headroom --schematic``, and those at
+1.08 V from ``make headroom`` (``signoff sim ... headroom ota_dc --at
+vdd=1.08``), all on 2026-12-23 with ngspice 45 on the schematic. The open-loop
+figures are listed in the following table.
+
+=========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
+Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
+=========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
+tt         60.11       57.77        60.11         0.5      213      0.436   1.72    0.602  436
+ss_cold    61.09       59.08        61.09         0.7      241      0.435   1.52    0.619  414
+ss_hot     58.13       45.31        58.18         0        165      0.437   2.20    0.589  431
+ff_cold    61.19       60.24        61.19         0.7      261      0.431   1.42    0.602  446
+ff_hot     58.97       42.94        59.04         0        179      0.433   2.06    0.560  457
+=========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
+
+The row ``ota_dc_gain`` (at least 55 dB) is met at every corner, and signoff's
+item ``ota_dc_gain/schematic`` passes. The time constant is 2.20 ns or less at
+every corner. The supply current of 414 to 457 uA lies within the
+architecture's 0.3 to 0.5 mA for the OTA with the bias's 50 uA.
+
+The loop gains of the amplify configuration are listed in the following
+table.
+
+=========  ==========  ==========  ==========  ==========  ========  =========
+Corner     pm_dm_deg   pm_cm_deg   fc_dm_mhz   fc_cm_mhz   tau_ns    t0_dm_db
+=========  ==========  ==========  ==========  ==========  ========  =========
+tt         75.8        89.0        101.4       6.7         1.57      48.4
+ss_cold    75.4        89.3        115.5       9.3         1.38      49.0
+ss_hot     77.2        89.2        78.7        5.3         2.02      47.0
+ff_cold    74.9        89.3        123.5       7.5         1.29      49.0
+ff_hot     77.0        89.7        84.1        4.2         1.89      47.7
+=========  ==========  ==========  ==========  ==========  ========  =========
+
+The differential loop gain at 1 kHz is 47.0 to 49.0 dB, 4 to 5 dB below the
+open-loop gain times beta (about 51 to 54 dB). On SKY130 the same difference
+is 2 dB (section 3.2). The wider SG13G2 pair has more gate-drain capacitance,
+which the folding node's gain multiplies. This is an estimate and was not
+separated in a run. A loop gain of 47 dB (224) leaves a gain error of about
+0.45 %, within the 0.5 % of ``residue_gain`` but with little room for the
+capacitor ratio. The stage's ``gain`` bench will judge it.
+
+The least Vds - Vdsat of all stacked devices of ``ota`` and ``bias`` is listed
+in the following table, with the outputs at VCM and at VCM +/- Vref/2 per side.
+
+=============  ==================  ==========================
+Corner, VDD    at VCM (mV)         at the swing ends (mV)
+=============  ==================  ==========================
+tt, 1.2        40, MSINKC1         -16, MPC (top end)
+ss_cold, 1.2   31, MSINKC1         19, MPC
+ss_hot, 1.2    54, MSINK1          -122, MNC (bottom end)
+ff_cold, 1.2   32, MSINKC1         32, MSINKC1
+ff_hot, 1.2    46, MSINK1          -174, MNC (bottom end)
+ss_cold, 1.08  28, MSINKC1         -87, MPC (top end)
+ss_hot, 1.08   52, MPC1            -164, MPC (top end)
+ff_hot, 1.08   44, MSINK1          -156, MNC (bottom end)
+=============  ==================  ==========================
+
+Every transistor is saturated at VCM at 1.2 V at the five corners, and at
+1.08 V at ss_cold, ss_hot and ff_hot.
+
+6.5 Swing ends
+--------------
+
+At the swing ends a cascode leaves saturation at tt and at the hot corners,
+and at every corner run at 1.08 V, as the architecture foresaw (section 8,
+risk 1, and DR11). The gain there and the residue error that it leaves are
+listed in the following table. The error is 1 / (end gain x beta) of Vref,
+the error of a residue at the end if the whole output had only the end's
+gain, which overstates the error of a real residue. The limit is the table's
+Vref/64 (1.5625 % of Vref).
+
+=============  ==============  ==========  ==================
+Corner, VDD    end_gain_db     beta        error (% of Vref)
+=============  ==============  ==========  ==================
+tt, 1.2        57.77           0.436       0.30
+ss_hot, 1.2    45.31           0.437       1.24
+ff_hot, 1.2    42.94           0.433       1.65
+ss_cold, 1.08  55.76           0.434       0.38
+ss_hot, 1.08   46.77           0.435       1.05
+ff_hot, 1.08   39.59           0.430       2.44
+=============  ==============  ==========  ==================
+
+At ff_hot the bound passes Vref/64, at 1.2 V and at 1.08 V. Whether the
+table's residues at +/- Vref meet it there is measured by the ``table`` bench
+and by the crossings at 1.08 V, which come with the SG13G2 stage. The change
+that would recover the ends is a lower Vdsat in the NMOS branch at 125 C: the
+boost's level shift tracks the sink's Vdsat, and the sink node sits at 0.26 V
+at ff_hot, so a wider sink (lower Vdsat) with a level shift set for it would
+lower the bottom end. That was not tried in this work.
+
+6.6 Limits of the SG13G2 note
+-----------------------------
+
+The bias and OTA have no layout. The boost loops were judged only through the
+phase margins of ``loop``, which include them. A doublet of the boost loops
+would appear in the settling of a step, which the ``settling`` bench of the
+stage measures. Mismatch was not simulated.
+

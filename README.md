@@ -10,7 +10,8 @@ Drawn so far on SKY130: `guard_ring` (one transistor in a closed tap ring) and `
 pair in common centroid), at the stage's sizes and at the 49 sizes of a size set, from the rule's least finger
 width of 0.42 um up, that `signoff run` signs off beside them. The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
 its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
-Nothing is drawn or simulated on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
+The SG13G2 `ota` and `bias` come from the same classes, with gain-boosted NMOS cascodes and plain bias mirrors,
+and run the same benches on the schematic. Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
 ## Use
 
@@ -20,7 +21,8 @@ Nothing is drawn or simulated on SG13G2 yet. What is not yet built or met is lis
 | `make check` | the test command: views of both kits, pytest, mypy, the schematic table step, `signoff run` on both configurations, and the pending list |
 
 `make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. `make headroom` runs the OTA's headroom bench at
-ss_cold and ff_hot, outside CI. The variable is KIT because the environment's
+ss_cold and ff_hot on SKY130, and on SG13G2 at ss_cold, ss_hot and ff_hot and again at 1.08 V with `ota_dc`,
+outside CI. The variable is KIT because the environment's
 `PDK` names the installed kit for the tools. `make sizing` runs the input pair's gm/Id deck at the five
 corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for another netlist such as the extracted one).
 `make size-set` rewrites `signoff/size-set-sky130.toml`, the size set's entries, after a change to
