@@ -424,14 +424,19 @@ gain with the boost (``hand_gain_db``) agrees with ``dc_gain_db`` within
 0.07 dB at every corner. The same devices without the boost give more than
 4 dB less at tt in the hand formula (``tests/test_measure.py``).
 
-The time constant sets the pair's size. At ss_hot, gm of 1.33 mS and beta of
-200 / (400 + 48 + 10) = 0.437 give 0.85 pF / (0.437 x 1.33 mS) = 1.46 ns by
-hand, while ``ota_dc`` gives 2.20 ns. Its unity-gain frequency of 165 MHz
-implies 1.28 pF on each output, against 0.89 pF of load and sense capacitor.
-The source of the difference was not found in this work. With 3 um fingers
-``ota_dc`` gave 2.61 ns at a 150 uA tail and 2.37 ns at 180 uA, and with
-4 um fingers 2.30 ns at 170 uA, so the pair has 5 um fingers and the tail
-carries 170 uA.
+The time constant sets the pair's size. At ss_hot the pair's gm is 1.33 mS,
+and beta is 200 / (400 + 48 + 10) = 0.437. An ``ota_dc`` run at tt with 1 fF
+instead of 0.85 pF on each output (2026-12-23) gave a unity-gain frequency of
+788 MHz against 213 MHz, so each output carries 0.31 pF of its own, against
+0.16 pF on SKY130 by the same two runs. It holds the CMFB sense capacitor
+(37.5 fF) and the drain junctions that the kit's model computes for the
+cascodes' 26 fingers on each output, which the SKY130 schematic leaves out.
+The folding node passes 0.89 of the pair's current to the cascode at ss_hot
+(``hand_gain`` of ``headroom``). The hand time constant is then
+(0.85 + 0.31) pF / (0.437 x 0.89 x 1.33 mS) = 2.24 ns, against 2.20 ns from
+``ota_dc`` (and 1.74 against 1.72 ns at tt). With 3 um fingers ``ota_dc``
+gave 2.61 ns at a 150 uA tail and 2.37 ns at 180 uA, and with 4 um fingers
+2.30 ns at 170 uA, so the pair has 5 um fingers and the tail carries 170 uA.
 
 VCMI is 0.9 V on SG13G2 (``Pdk.vcmi``). At 0.8 V the tail cascode was 44 mV
 into triode at ss_hot (step 2 of section 6.3), because the pair's Vgs leaves
