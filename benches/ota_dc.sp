@@ -8,7 +8,8 @@
 * through 1 Mohm into 1 F, a time constant of 12 days that holds it still in
 * .tran and .ac
 Vac    vac    0      dc 0 ac 1
-Ep     vinp   vcmi   vac sv 0.5
+Ep     vinpd  vcmi   vac sv 0.5
+Vinp   vinpd  vinp   0
 En     vinn   vcmi   vac sv -0.5
 Bdm    dm     0      v = v(voutp) - v(voutn)
 Vdmt   dmt    0      0
@@ -32,8 +33,12 @@ echo "raw summing_ff {{ load.summing_ff }}"
 {% set held = ["Lhold"] %}
 {% include "ota_hold.sp" %}
 
-* gate capacitance of one side of the pair, for the feedback factor
-echo "raw cin {{ pair.fingers }} $&{{ pair.probe('cgg') }}"
+* capacitance into one input under differential drive at 1 MHz, the folding
+* node's gain on the pair's gate-drain capacitance included, for the
+* feedback factor
+ac lin 1 1meg 1meg
+let cin = imag(i(vinp)) / (2 * 3.14159265 * 1e6 * 0.5)
+echo "raw cin $&cin"
 
 * gain at the output common mode and unity-gain frequency
 ac dec 20 1 10g

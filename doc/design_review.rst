@@ -223,9 +223,9 @@ in the architecture, section 7.
        (OTA datasheet, section 6). ``headroom`` at the five corners and, by
        ``make headroom``, at ss_cold, ss_hot and ff_hot on 1.08 V
        (2026-12-23) shows every transistor saturated at VCM. At the swing
-       ends a cascode leaves saturation by up to 174 mV at 1.2 V and 164 mV
+       ends a cascode leaves saturation by up to 211 mV at 1.2 V and 181 mV
        at 1.08 V, and the end gain's error bound exceeds Vref/64 at ff_hot
-       (1.65 % at 1.2 V, 2.44 % at 1.08 V). That case stays open until the
+       (1.71 % at 1.2 V, 3.39 % at 1.08 V). That case stays open until the
        ``table`` bench and the 1.08 V crossings measure it.
    * - DR12
      - The crossings run each block's shortest bench, which for the OTA

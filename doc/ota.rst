@@ -140,13 +140,15 @@ datasheet, section 3). At 65 uA per side its ss_hot gm/Id is 14.2, so gm is
 beta = 200 / (400 + 51 + 10) = 0.434. The hand tau at ss_hot is then
 0.85 pF / (0.434 x 0.921 mS) = 2.13 ns. ``ota_dc`` divides 1 / (2 pi) by beta
 and its unity-gain frequency with 0.85 pF on each output, with beta from the
-pair's simulated gate capacitance, and gives 2.41 ns at ss_hot. Its
-unity-gain frequency of 148 MHz implies 0.99 pF on each output, the CMFB
-capacitor and the drains included. The loop bench measures the crossover of
-the differential loop gain with the load items of section 2.1, and
-1 / (2 pi fc) is 1.98 ns at ss_hot. The ``ota_dc`` figure is over the 2.3 ns
-that the SG13G2 OTA is held to at ss_hot and ff_hot (2.41 and 2.30 ns), and
-the stage's ``settling`` bench will judge the SKY130 OTA.
+capacitance into one input under differential drive at 1 MHz (58.6 fF at tt,
+against 53 fF from the sizing deck of the primitives datasheet). It gives
+2.50 ns at ss_hot, with 0.99 pF on each output by its unity-gain frequency of
+148 MHz, the CMFB capacitor and the drains included. The loop bench measures
+the crossover of the differential loop gain with the load items of section
+2.1, and 1 / (2 pi fc) is 1.98 ns at ss_hot. The ``ota_dc`` figure is over the
+2.3 ns that the SG13G2 OTA is held to at ss_hot and ff_hot (2.50 and 2.39 ns).
+The SKY130 OTA was not resized for it in this work, and the stage's
+``settling`` bench will judge it.
 
 2.3 Gain
 --------
@@ -214,12 +216,12 @@ transmission gates.
 3. Results
 ==========
 
-The figures of ``ota_dc`` and ``loop`` in this section come from
-``signoff run signoff/stage-sky130.toml`` and those of ``headroom`` from
-``signoff sim signoff/stage-sky130.toml headroom --schematic`` (both
-2026-12-23, ngspice 45, after the benches gained the 0.85 pF load and the
-IBIAS capacitor of section 4), at the five corners of the locked
-specification on the schematic.
+The figures of ``loop`` in this section come from
+``signoff run signoff/stage-sky130.toml``, those of ``ota_dc`` and
+``headroom`` from ``signoff sim signoff/stage-sky130.toml ota_dc headroom
+--schematic`` (all 2026-12-23, ngspice 45, after the benches gained the
+0.85 pF load, the input capacitance and the IBIAS capacitor of section 4), at
+the five corners of the locked specification on the schematic.
 
 3.1 ota_dc
 ----------
@@ -234,11 +236,11 @@ from Vref outward, at which the gain stays at or above 55 dB.
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
-tt         70.28       67.47        70.29         1.0      178      0.443   2.02    0.901  310
-ss_cold    70.82       68.09        70.84         1.1      196      0.441   1.84    0.900  304
-ss_hot     69.45       63.22        69.46         0.9      148      0.445   2.41    0.901  314
-ff_cold    69.65       67.83        69.66         1.1      206      0.442   1.75    0.902  306
-ff_hot     68.69       63.26        68.70         0.9      156      0.445   2.30    0.901  316
+tt         70.28       67.47        70.29         1.0      178      0.427   2.10    0.901  310
+ss_cold    70.82       68.09        70.84         1.1      196      0.426   1.91    0.900  304
+ss_hot     69.45       63.22        69.46         0.9      148      0.429   2.50    0.901  314
+ff_cold    69.65       67.83        69.66         1.1      206      0.425   1.82    0.902  306
+ff_hot     68.69       63.26        68.70         0.9      156      0.428   2.39    0.901  316
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met on the schematic at every
@@ -328,12 +330,17 @@ aimed 100 mV below VCM ended at the same CMFB voltage (SG13G2, ss_cold,
 ``ota_dc`` drives the inputs around VCMI and sets the output difference with a
 DC servo through 1 Mohm into 1 F, which stays still in the transient and from
 1 Hz up. It measures the gain at 1 Hz and the unity-gain frequency in ``.ac``
-with 0.85 pF on each output, the gain at the swing ends and beyond, and the
-pair's gate capacitance (``cgg`` of one side) for the feedback factor
-C2 / (C1 + C2 + Cin + 10 fF) and the time constant. The time constant was
-checked by hand against the tt run (``tests/test_measure.py``). The gate capacitance is a device
-value, so the feedback factor needs the schematic's device names. The gains
-and the unity-gain frequency come from node voltages.
+with 0.85 pF on each output, and the gain at the swing ends and beyond. It
+also measures the capacitance into one input under differential drive at
+1 MHz, from the current through a 0 V source in series with VINP, for the
+feedback factor C2 / (C1 + C2 + Cin + 10 fF) and the time constant. That
+capacitance holds the pair's gate-drain capacitance multiplied by the folding
+node's gain, which the gate capacitance of the device alone leaves out (41 fF
+against 58.6 fF on SKY130 at tt, 49 fF against 137 fF on an earlier SG13G2
+sizing). On SG13G2 it moved by 8 % between 1 MHz and 100 MHz. The time
+constant was checked by hand against the tt run (``tests/test_measure.py``).
+The bench reads only node voltages and source currents, so it runs on an
+extracted netlist as it does on the schematic.
 
 ``loop`` breaks both outputs between the OTA and its load with Tian's probe, a
 series voltage source and a current source into the OTA side of each output,
@@ -394,10 +401,10 @@ rest of the OTA and of the bias keeps the SKY130 finger sizes (PMOS 8 / 1 and
 ====================  =====================  ======  ================  =========  ===========
 Devices               Function               Type    Finger W/L (um)   Fingers    Current
 ====================  =====================  ======  ================  =========  ===========
-MTAIL                 tail                   nfet    4 / 2             34         170 uA
-MTAILC                tail cascode           nfet    4 / 1             34         170 uA
-diffpair_cc           input pair             nfet    5 / 0.35          8 a side   85 uA a side
-MSRC1, MSRC2          folding sources        pfet    8 / 1             30 each    150 uA each
+MTAIL                 tail                   nfet    4 / 2             48         240 uA
+MTAILC                tail cascode           nfet    4 / 1             48         240 uA
+diffpair_cc           input pair             nfet    4 / 0.35          8 a side   120 uA a side
+MSRC1, MSRC2          folding sources        pfet    8 / 1             37 each    185 uA each
 MNC1, MNC2            NMOS cascodes          nfet    4 / 1             13 each    65 uA each
 MSINK1, MSINK2        sinks on VBN           nfet    4 / 2             11 each    55 uA each
 MSINKC1, MSINKC2      sinks on CMFB          nfet    4 / 2             4 each     20 uA each
@@ -414,29 +421,30 @@ MREF, MPULL, MND      bias NMOS              nfet    4 / 2             2 each   
 ---------------------------
 
 The hand figures take gm, gds and gmbs of side 1 from ``headroom`` (section
-6.4). At tt the pair's gm is 1.69 mS at 85 uA (gm/Id 19.9), 1.33 mS at ss_hot
-(15.6). The intrinsic gain gm/gds is 17.4 for the pair, 25.2 for the NMOS
-cascode and 23.5 for the sink against 76.7 for the PMOS cascode and 46.8 for
-the source at tt, so without the boost the NMOS branch would limit the gain.
-The boost stage's gain, gm / (gds + gds of its load), is 83 uS / 3.6 uS =
-23 at tt, which raises the NMOS branch's resistance by that factor. The hand
-gain with the boost (``hand_gain_db``) agrees with ``dc_gain_db`` within
-0.07 dB at every corner. The same devices without the boost give more than
-4 dB less at tt in the hand formula (``tests/test_measure.py``).
+6.4). The intrinsic gain gm/gds of the NMOS cascode (about 25 at tt) and of
+the sink (about 23) is a third of the PMOS cascode's, so without the boost the
+NMOS branch would limit the gain. The boost stage's gain, gm / (gds + gds of
+its load), is about 23 at tt, which raises the NMOS branch's resistance by
+that factor. The hand gain with the boost (``hand_gain_db``) agrees with
+``dc_gain_db`` within 0.07 dB at every corner. The same devices without the
+boost give more than 4 dB less at tt in the hand formula
+(``tests/test_measure.py``).
 
-The time constant sets the pair's size. At ss_hot the pair's gm is 1.33 mS,
-and beta is 200 / (400 + 48 + 10) = 0.437. An ``ota_dc`` run at tt with 1 fF
-instead of 0.85 pF on each output (2026-12-23) gave a unity-gain frequency of
-788 MHz against 213 MHz, so each output carries 0.31 pF of its own, against
-0.16 pF on SKY130 by the same two runs. It holds the CMFB sense capacitor
-(37.5 fF) and the drain junctions that the kit's model computes for the
-cascodes' 26 fingers on each output, which the SKY130 schematic leaves out.
-The folding node passes 0.89 of the pair's current to the cascode at ss_hot
-(``hand_gain`` of ``headroom``). The hand time constant is then
-(0.85 + 0.31) pF / (0.437 x 0.89 x 1.33 mS) = 2.24 ns, against 2.20 ns from
-``ota_dc`` (and 1.74 against 1.72 ns at tt). With 3 um fingers ``ota_dc``
-gave 2.61 ns at a 150 uA tail and 2.37 ns at 180 uA, and with 4 um fingers
-2.30 ns at 170 uA, so the pair has 5 um fingers and the tail carries 170 uA.
+The time constant sets the pair's current. On the sizing before the last (a
+5 um pair at 170 uA), an ``ota_dc`` run at tt with 1 fF instead of 0.85 pF on
+each output (2026-12-23) gave a unity-gain frequency of 788 MHz against
+213 MHz, so each output carries 0.31 pF of its own, against 0.16 pF on SKY130
+by the same two runs. It holds the CMFB sense capacitor (37.5 fF) and the
+drain junctions that the kit's model computes for the cascodes' 26 fingers on
+each output, which the SKY130 schematic leaves out. The folding node passed
+0.89 of the pair's current to the cascode at ss_hot, and the pair's gm was
+1.33 mS, so with the gate capacitance alone (beta = 0.437) the hand time
+constant was (0.85 + 0.31) pF / (0.437 x 0.89 x 1.33 mS) = 2.24 ns, against
+2.20 ns from ``ota_dc`` with the same beta. The capacitance into the input
+under drive is larger than the gate capacitance (section 4.2), which lowers
+beta to about 0.37 on SG13G2. With that beta the 5 um pair gave 2.60 ns at
+170 uA, 2.42 ns at 200 uA and 2.32 ns at 220 uA, and a 4 um pair 2.25 ns at
+240 uA. The pair therefore has 4 um fingers and the tail carries 240 uA.
 
 VCMI is 0.9 V on SG13G2 (``Pdk.vcmi``). At 0.8 V the tail cascode was 44 mV
 into triode at ss_hot (step 2 of section 6.3), because the pair's Vgs leaves
@@ -444,10 +452,10 @@ the tail node too low. Switches to VCMI must be PMOS or transmission gates.
 
 VCM is 0.6 V (VREFP 0.85 V, VREFN 0.35 V). At 0.55 V the bottom of the swing
 was short by 232 mV at ss_hot and 450 mV at ff_hot, and the bottom end was the
-shorter one at every corner. At
-0.6 V the four ends are short by similar amounts (bottom at 1.2 V: 122 and
-174 mV at ss_hot and ff_hot, top at 1.08 V: 164 mV at ss_hot, bottom at
-1.08 V: 156 mV at ff_hot, section 6.4). Moving VCM further only moves the
+shorter one at every corner (sizing step 7 before VCM moved). At
+0.6 V the four ends are short by similar amounts (bottom at 1.2 V: 127 and
+211 mV at ss_hot and ff_hot, top at 1.08 V: 162 mV at ss_hot, bottom at
+1.08 V: 181 mV at ff_hot, section 6.4). Moving VCM further only moves the
 shortfall from one end to the other.
 
 The CMFB switches are transmission gates of 1 / 0.13 um. The design review
@@ -472,7 +480,8 @@ Step  Change                                                      dc_gain_db    
 4     boost by a PMOS follower and an NMOS stage                  33 to 62        S moved from 0.30 to 0.48 V cold to hot
 5     boost by an NMOS diode, as kept                             57.4 to 61.2    bias mirrors in triode, tau 2.45 ns at ss_hot
 6     plain bias mirrors, VCMI 0.9 V, 150 uA tail                 57.4 to 60.8    tau 2.61 ns in ``ota_dc`` at ss_hot
-7     5 um pair, 170 uA tail, sink counts the diode, VCM 0.6 V    58.1 to 61.2    none at VCM, see section 6.5
+7     5 um pair, 170 uA tail, sink counts the diode, VCM 0.6 V    58.1 to 61.2    tau 2.60 ns with the input's own beta
+8     4 um pair, 240 uA tail                                      58.8 to 61.2    none at VCM, see section 6.5
 ====  ==========================================================  ==============  ==============================================
 
 6.4 Results
@@ -481,24 +490,26 @@ Step  Change                                                      dc_gain_db    
 The figures of ``ota_dc`` and ``loop`` come from
 ``signoff run signoff/stage-sg13g2.toml``, those of ``headroom`` from
 ``signoff sim signoff/stage-sg13g2.toml headroom --schematic``, and those at
-1.08 V from ``make headroom`` (``signoff sim ... headroom ota_dc --at
-vdd=1.08``), all on 2026-12-23 with ngspice 45 on the schematic. The open-loop
+1.08 V from the commands that ``make headroom`` runs (``signoff sim ...
+headroom ota_dc --at vdd=1.08``), all on 2026-12-23 with ngspice 45 on the
+schematic. The open-loop
 figures are listed in the following table.
 
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
-tt         60.11       57.77        60.11         0.5      213      0.436   1.72    0.602  436
-ss_cold    61.09       59.08        61.09         0.7      241      0.435   1.52    0.619  414
-ss_hot     58.13       45.31        58.18         0        165      0.437   2.20    0.589  431
-ff_cold    61.19       60.24        61.19         0.7      261      0.431   1.42    0.602  446
-ff_hot     58.97       42.94        59.04         0        179      0.433   2.06    0.560  457
+tt         60.34       58.26        60.34         0.6      239      0.375   1.78    0.602  513
+ss_cold    60.82       59.02        60.82         0.7      268      0.374   1.59    0.622  487
+ss_hot     58.76       46.27        58.81         0        187      0.380   2.25    0.586  508
+ff_cold    61.20       60.38        61.20         0.7      290      0.367   1.50    0.602  526
+ff_hot     59.92       43.89        59.98         0        202      0.375   2.10    0.550  539
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met at every corner, and signoff's
-item ``ota_dc_gain/schematic`` passes. The time constant is 2.20 ns or less at
-every corner. The supply current of 414 to 457 uA lies within the
-architecture's 0.3 to 0.5 mA for the OTA with the bias's 50 uA.
+item ``ota_dc_gain/schematic`` passes. The time constant is 2.25 ns or less at
+every corner. The supply current of 487 to 539 uA is near the top of the
+architecture's 0.3 to 0.5 mA for the OTA with the bias's 50 uA, and the stage
+keeps about 0.9 mA of its 1.5 mA row for the rest.
 
 The loop gains of the amplify configuration are listed in the following
 table.
@@ -506,20 +517,17 @@ table.
 =========  ==========  ==========  ==========  ==========  ========  =========
 Corner     pm_dm_deg   pm_cm_deg   fc_dm_mhz   fc_cm_mhz   tau_ns    t0_dm_db
 =========  ==========  ==========  ==========  ==========  ========  =========
-tt         75.8        89.0        101.4       6.7         1.57      48.4
-ss_cold    75.4        89.3        115.5       9.3         1.38      49.0
-ss_hot     77.2        89.2        78.7        5.3         2.02      47.0
-ff_cold    74.9        89.3        123.5       7.5         1.29      49.0
-ff_hot     77.0        89.7        84.1        4.2         1.89      47.7
+tt         72.7        91.3        119.4       6.6         1.33      49.3
+ss_cold    72.5        91.8        134.3       9.2         1.19      49.6
+ss_hot     74.1        92.5        93.1        5.2         1.71      48.2
+ff_cold    71.7        91.3        144.4       7.2         1.10      49.8
+ff_hot     73.8        92.1        99.7        4.0         1.60      49.2
 =========  ==========  ==========  ==========  ==========  ========  =========
 
-The differential loop gain at 1 kHz is 47.0 to 49.0 dB, 4 to 5 dB below the
-open-loop gain times beta (about 51 to 54 dB). On SKY130 the same difference
-is 2 dB (section 3.2). The wider SG13G2 pair has more gate-drain capacitance,
-which the folding node's gain multiplies. This is an estimate and was not
-separated in a run. A loop gain of 47 dB (224) leaves a gain error of about
-0.45 %, within the 0.5 % of ``residue_gain`` but with little room for the
-capacitor ratio. The stage's ``gain`` bench will judge it.
+The differential loop gain at 1 kHz is 48.2 to 49.8 dB, 2.2 to 2.7 dB below
+the open-loop gain times ``ota_dc``'s beta. A loop gain of 48 dB (251) leaves a
+gain error of about 0.4 %, within the 0.5 % of ``residue_gain`` but with little
+room for the capacitor ratio. The stage's ``gain`` bench will judge it.
 
 The least Vds - Vdsat of all stacked devices of ``ota`` and ``bias`` is listed
 in the following table, with the outputs at VCM and at VCM +/- Vref/2 per side.
@@ -527,14 +535,14 @@ in the following table, with the outputs at VCM and at VCM +/- Vref/2 per side.
 =============  ==================  ==========================
 Corner, VDD    at VCM (mV)         at the swing ends (mV)
 =============  ==================  ==========================
-tt, 1.2        40, MSINKC1         -16, MPC (top end)
-ss_cold, 1.2   31, MSINKC1         19, MPC
-ss_hot, 1.2    54, MSINK1          -122, MNC (bottom end)
-ff_cold, 1.2   32, MSINKC1         32, MSINKC1
-ff_hot, 1.2    46, MSINK1          -174, MNC (bottom end)
-ss_cold, 1.08  28, MSINKC1         -87, MPC (top end)
-ss_hot, 1.08   52, MPC1            -164, MPC (top end)
-ff_hot, 1.08   44, MSINK1          -156, MNC (bottom end)
+tt, 1.2        40, MSINKC1         -15, MPC (top end)
+ss_cold, 1.2   30, MSINKC1         16, MPC
+ss_hot, 1.2    20, MTAILC          -127, MNC (bottom end)
+ff_cold, 1.2   33, MSINKC1         32, MSINKC1
+ff_hot, 1.2    46, MSINK1          -211, MNC (bottom end)
+ss_cold, 1.08  26, MSINKC1         -90, MPC (top end)
+ss_hot, 1.08   21, MTAILC          -162, MPC (top end)
+ff_hot, 1.08   44, MSINK1          -181, MNC (bottom end)
 =============  ==================  ==========================
 
 Every transistor is saturated at VCM at 1.2 V at the five corners, and at
@@ -554,12 +562,12 @@ Vref/64 (1.5625 % of Vref).
 =============  ==============  ==========  ==================
 Corner, VDD    end_gain_db     beta        error (% of Vref)
 =============  ==============  ==========  ==================
-tt, 1.2        57.77           0.436       0.30
-ss_hot, 1.2    45.31           0.437       1.24
-ff_hot, 1.2    42.94           0.433       1.65
-ss_cold, 1.08  55.76           0.434       0.38
-ss_hot, 1.08   46.77           0.435       1.05
-ff_hot, 1.08   39.59           0.430       2.44
+tt, 1.2        58.26           0.375       0.33
+ss_hot, 1.2    46.27           0.380       1.28
+ff_hot, 1.2    43.89           0.375       1.71
+ss_cold, 1.08  56.04           0.363       0.43
+ss_hot, 1.08   47.65           0.366       1.13
+ff_hot, 1.08   38.13           0.366       3.39
 =============  ==============  ==========  ==================
 
 At ff_hot the bound passes Vref/64, at 1.2 V and at 1.08 V. Whether the

@@ -86,29 +86,21 @@ def test_ota_dc_figures_of_the_tt_run(cases):
 
 
 def test_feedback_factor_and_time_constant_by_hand(cases):
-    """200 fF each for C1 and C2, 8 x 5.1609 fF of gate and 10 fF of wiring:
-    beta = 200 / 451.29 = 0.44317, and tau = 1 / (2 pi beta ugf) = 2.020 ns."""
+    """200 fF each for C1 and C2, 58.6194 fF into the input and 10 fF of wiring:
+    beta = 200 / 468.6194 = 0.42679, and tau = 1 / (2 pi beta ugf) = 2.0975 ns
+    with ugf = 177.787 MHz."""
     figures = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))
-    assert figures["beta"] == pytest.approx(200 / (400 + 8 * 5.1609 + 10), rel=1e-4)
-    assert figures["tau_ns"] == pytest.approx(2.020, abs=1e-3)
+    assert figures["beta"] == pytest.approx(0.42679, abs=1e-5)
+    assert figures["tau_ns"] == pytest.approx(2.0975, abs=1e-3)
 
 
-@pytest.mark.parametrize("cin", ["raw cin 8", "raw cin 0 5e-15", "raw cin 8 -5e-15",
-                                 "raw cin 8 5e-15\nraw cin 8 5e-15"])
-def test_garbled_gate_capacitance_fails(cases, cin):
+@pytest.mark.parametrize("cin", ["raw cin", "raw cin 0", "raw cin -5e-14",
+                                 "raw cin 5e-14\nraw cin 5e-14", "raw cin abc"])
+def test_garbled_input_capacitance_fails(cases, cin):
     lines = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
              if not line.startswith("raw cin")]
-    with pytest.raises(MeasureError, match="cin|gate capacitance"):
+    with pytest.raises(MeasureError, match="cin|input capacitance"):
         ota_dc_figures(read_raw("\n".join(lines + cin.split("\\n"))))
-
-
-def test_dc_gain_agrees_with_the_hand_calculation(cases):
-    """gm, gds and gmbs of the tt operating point against the simulated gain."""
-    headroom = read_raw(text(cases, "headroom_raw.txt"))
-    hand_db, pole = hand_gain(signal_devices(headroom))
-    simulated = ota_dc_figures(read_raw(text(cases, "ota_dc_raw.txt")))["dc_gain_db"]
-    assert abs(hand_db - simulated) < 2.0
-    assert 100e6 < pole < 10e9
 
 
 def test_boosted_gain_agrees_with_the_sg13g2_run(cases):

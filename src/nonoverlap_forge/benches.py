@@ -86,7 +86,6 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "gain_floor": limit(limits, "ota_dc_gain", "min"),
         "swing_targets": [round(vref + step * SWING_STEP, 6) for step in range(SWING_STEPS)],
         "stacked": probes(pdk, ota, bias), "signal": signal(pdk, ota),
-        "pair": signal(pdk, ota)[0],
     }
 
 

@@ -189,16 +189,13 @@ def ota_dc_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
 
 
 def feedback_factor(raw: dict[str, list[list[float | str]]]) -> float:
-    """C2 / (C1 + C2 + Cin + wiring), Cin being one side's gate capacitance."""
-    entries = raw.get("cin", [])
-    if len(entries) != 1 or len(entries[0]) != 2 or any(isinstance(value, str)
-                                                         for value in entries[0]):
-        raise MeasureError(f"raw value cin is not a count and a capacitance: {entries}")
-    count, cgg = float(entries[0][0]), float(entries[0][1])
-    if count < 1 or cgg <= 0:
-        raise MeasureError(f"gate capacitance {count:g} x {cgg:g} F is not positive")
+    """C2 / (C1 + C2 + Cin + wiring), Cin being the capacitance into one input
+    under differential drive."""
+    cin = scalar(raw, "cin")
+    if cin <= 0:
+        raise MeasureError(f"input capacitance {cin:g} F is not positive")
     c1, c2 = scalar(raw, "c1_ff") * 1e-15, scalar(raw, "c2_ff") * 1e-15
-    return c2 / (c1 + c2 + count * cgg + scalar(raw, "summing_ff") * 1e-15)
+    return c2 / (c1 + c2 + cin + scalar(raw, "summing_ff") * 1e-15)
 
 
 # ============================================================================

@@ -339,8 +339,8 @@ def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
     On SG13G2 the NMOS devices are longer and the cascodes gain-boosted,
     because sg13_lv_nmos has a third of the PMOS's intrinsic gain, and the
     bias uses plain diodes, because its weakly inverted devices leave no room
-    for a cascode's Vds under their Vgs. The tail carries 170 uA and the pair's
-    fingers are 5 um wide for the time constant at ss_hot.
+    for a cascode's Vds under their Vgs. The tail carries 240 uA for the time
+    constant at ss_hot.
     """
     if pdk.name != "sg13g2":
         bias = Bias(pdk)
@@ -348,6 +348,6 @@ def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
     bias = Bias(pdk, n_unit=MosUnit(um(4), um(2)), n_cascode=MosUnit(um(4), um(1)),
                 cascode_mirrors=False)
     boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)))
-    return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(5)), tail_fingers=34,
-                     source_fingers=30, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
+    return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(4)), tail_fingers=48,
+                     source_fingers=37, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
                      boost=boost)
