@@ -26,21 +26,22 @@ Step                               Wall (s)    CPU (s)    Note
 ``make all`` (views, both kits)    0.8         1.0        51 cells, four schematics, six benches
 ``make test`` (pytest and mypy)    1.2         1.3        130 tests, mypy with its cache
 ``make table`` (both kits)         1.0         1.2        no table bench yet, open
-``signoff run`` stage-sky130       43.3        83.9       DRC, LVS, extraction, LEF of 51 cells, ota_dc and loop at five corners
-``signoff run`` stage-sg13g2       49.0        95.4       ota_dc and loop at five corners, nothing drawn
+``signoff run`` stage-sky130       37.5        71.6       DRC, LVS, extraction, LEF of 51 cells, ota_dc and loop at five corners
+``signoff run`` stage-sg13g2       48.4        93.4       ota_dc and loop at five corners, nothing drawn
 =================================  ==========  =========  ===========================
 
-The 49 cells of the size set (primitives datasheet, section 5) add about 8 s of
-wall time and 18 s of CPU time to ``signoff run`` stage-sky130, against
-35.2 s and 66.4 s with the two stage cells alone (earlier the same day).
+The two ``signoff run`` rows were timed last, after the SG13G2 OTA was sized.
+The 49 cells of the size set (primitives datasheet, section 5) added about 8 s
+of wall time and 18 s of CPU time to ``signoff run`` stage-sky130 when they came
+(43.3 s and 83.9 s, against 35.2 s and 66.4 s with the two stage cells alone,
+both earlier the same day).
+
 The whole ``.ci/run`` in a fresh clone took 68.7 s of wall time and 112.6 s of
 CPU time on two cores, and 31.1 s of wall time on eight (2026-12-23), before
-the SG13G2 OTA existed. With its benches it took 103.8 s of wall time and
-182.2 s of CPU time on two cores (2026-12-23). The rows of the two steps of
-``signoff run`` above were timed with the SKY130 size set and, for SG13G2,
-after its OTA was added. The
-step times of the first run (2026-12-22) put ``make venv`` at about 15 s and
-mypy without a cache at about 2 s.
+the SG13G2 OTA existed. With its benches, as sized last, it took 113.1 s of
+wall time and 197.4 s of CPU time on two cores, and 55.7 s of wall time on
+eight (2026-12-23). The step times of the first run (2026-12-22) put
+``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
 =============
@@ -49,19 +50,18 @@ Each bench is timed when it is written and entered in the following table.
 The OTA benches were timed with
 ``signoff sim signoff/stage-KIT.toml BENCH --schematic -j 1`` over the five
 corners (2026-12-23), one run after the other, against the plan's cap of 10 s
-for ``ota_dc`` and ``loop``. The SKY130 rows were timed before the benches
-gained the 0.85 pF load and the IBIAS capacitor, and were not timed again.
-The SG13G2 ``ota_dc`` takes 10.4 s a run, over the cap. Its time was not cut
-in this work, and it stays listed here as over the cap.
+for ``ota_dc`` and ``loop``. The SG13G2 ``ota_dc`` takes 13.9 s a run, over
+the cap. Its time was not cut in this work, and it stays listed here as over
+the cap.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
 =============================  ===========  ========  ==============================================
-``ota_dc``                     ota, bias    5         39.7 s, 7.9 s a run, in CI
-``loop``                       ota, bias    5         24.9 s, 5.0 s a run, in CI
+``ota_dc``                     ota, bias    5         31.7 s, 6.3 s a run, in CI
+``loop``                       ota, bias    5         26.9 s, 5.4 s a run, in CI
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
-``ota_dc`` (SG13G2)            ota, bias    5         51.9 s, 10.4 s a run, in CI, over the cap
-``loop`` (SG13G2)              ota, bias    5         43.1 s, 8.6 s a run, in CI
+``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
+``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================
