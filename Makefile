@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv views size-set size-sweep test signoff table check sizing nfet-gmid headroom clean
+.PHONY: all venv views size-set size-sweep cmfb-switch test signoff table check sizing nfet-gmid headroom clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -123,6 +123,14 @@ headroom: $(VENV)/.done
 		signoff sim signoff/stage-sg13g2.toml headroom ota_dc --schematic --corner $$corner \
 			--at vdd=1.08 --out build/signoff/headroom-sg13g2-$$corner-1.08 || exit 1; \
 	done
+
+# conductance of the SG13G2 CMFB switch at VCM, ss and -40 C
+cmfb-switch:
+	@mkdir -p build/sg13g2/sizing
+	cp benches/sizing/cmfb_switch_sg13g2.sp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit \
+		build/sg13g2/sizing/
+	cd build/sg13g2/sizing && PDK=ihp-sg13g2 ngspice -b cmfb_switch_sg13g2.sp 2>&1 | \
+		grep '^conductance_us' || exit 1
 
 clean:
 	rm -rf build

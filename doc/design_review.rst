@@ -251,9 +251,9 @@ in the architecture, section 7.
        sized at ss_cold at the chosen common mode, and their charge injection
        is carried in the gain and threshold budgets.
      - The SG13G2 OTA's CMFB switches to VCM are 1 / 0.13 um transmission
-       gates, whose 30 uS at 0.6 V charge the 73.5 fF refresh capacitor with
-       a time constant of 2.5 ns against a 20 ns phase (a hand figure, OTA
-       datasheet, section 6.2). The DAC's switches and the ``gain`` and
+       gates, whose 30.5 uS at 0.6 V, ss and -40 C (``make cmfb-switch``,
+       2026-12-23) charge the 73.5 fF refresh capacitor with a time constant
+       of 2.4 ns against a 20 ns phase (OTA datasheet, section 6.2). The DAC's switches and the ``gain`` and
        ``comparator`` benches at ss_cold come with the sub-ADC and the stage.
    * - R2-1
      - With two stages, the second on the inverted clock, one CLK edge ends

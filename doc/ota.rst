@@ -452,17 +452,17 @@ the tail node too low. Switches to VCMI must be PMOS or transmission gates.
 
 VCM is 0.6 V (VREFP 0.85 V, VREFN 0.35 V). At 0.55 V the bottom of the swing
 was short by 232 mV at ss_hot and 450 mV at ff_hot, and the bottom end was the
-shorter one at every corner (sizing step 7 before VCM moved). At
-0.6 V the four ends are short by similar amounts (bottom at 1.2 V: 127 and
+shorter one at every corner (sizing step 7 before VCM moved). At 0.6 V the
+four ends are short by similar amounts (bottom at 1.2 V: 127 and
 211 mV at ss_hot and ff_hot, top at 1.08 V: 162 mV at ss_hot, bottom at
 1.08 V: 181 mV at ff_hot, section 6.4). Moving VCM further only moves the
 shortfall from one end to the other.
 
-The CMFB switches are transmission gates of 1 / 0.13 um. The design review
-gives 30 uS for such a gate at 0.6 V at ss and -40 C (DR14), so the 73.5 fF
-refresh capacitor charges with a time constant of 2.5 ns, against the 20 ns of
-each phase. This is a hand figure from the review's conductance and was not
-simulated here.
+The CMFB switches are transmission gates of 1 / 0.13 um. Such a gate conducts
+30.5 uS at 0.6 V and 66 uS at 0.55 V at ss and -40 C (``make cmfb-switch``,
+2026-12-23), as the design review found (DR14). The 73.5 fF refresh capacitor
+therefore charges with a time constant of 2.4 ns at 0.6 V, against the 20 ns
+of each phase.
 
 6.3 Attempts
 ------------
@@ -492,8 +492,7 @@ The figures of ``ota_dc`` and ``loop`` come from
 ``signoff sim signoff/stage-sg13g2.toml headroom --schematic``, and those at
 1.08 V from the commands that ``make headroom`` runs (``signoff sim ...
 headroom ota_dc --at vdd=1.08``), all on 2026-12-23 with ngspice 45 on the
-schematic. The open-loop
-figures are listed in the following table.
+schematic. The open-loop figures are listed in the following table.
 
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua

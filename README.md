@@ -27,7 +27,8 @@ outside CI. The variable is KIT because the environment's
 corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for another netlist such as the extracted one).
 `make size-set` rewrites `signoff/size-set-sky130.toml`, the size set's entries, after a change to
 `primitives.size_set`; `signoff`'s rebuilt check fails while the committed file and the build differ.
-`make size-sweep` runs DRC and LVS on a wider sweep of 630 sizes, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+`make size-sweep` runs DRC and LVS on a wider sweep of 630 sizes, outside CI.
+`make cmfb-switch` simulates the SG13G2 OTA's CMFB switch at VCM, ss and -40 C, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
 ## Tools
 
