@@ -20,7 +20,8 @@ further case, R2-1, comes from a second review of the plan, in which the cases
 were found by reading the plan and the specification and nothing was
 simulated. Case R3-1 comes from a size sweep at the review of the foundation,
 which ran ``signoff`` on the two drawn primitives at other sizes than the
-stage's.
+stage's. Cases R4-1 to R4-6 come from a fresh review of the SG13G2 OTA
+(OTA datasheet, section 6.6), which worked cases with its own ngspice benches.
 
 1. Findings
 ===========
@@ -297,3 +298,57 @@ in the architecture, section 7.
        (2026-12-23). ``tests/test_primitives.py`` checks the bus heights
        against a hand calculation, the refusal of a size one step past each
        rule, and the pins of the least sizes.
+   * - R4-1
+     - A full-scale step of the SG13G2 OTA in closed loop left 0.32 % at
+       ss_hot and 0.45 % at ff_hot after 16 ns, against 0.25 %, while the
+       same steps with the cascode gates held left 0.05 % and 0.015 %. The
+       boost stage's 10 uA drove the cascode gates at 35 to 44 MHz, below
+       the main loop's 93 to 144 MHz.
+     - Serious
+     - The boost stage runs at 40 uA (amplifier four times as wide, load
+       eight feed fingers), for which the review bench gave 0.16 % and
+       0.29 %. The 0.29 % at ff_hot still misses and stays open.
+     - The stage's ``settling`` bench on SG13G2, which does not exist yet.
+       ``ota_dc``, ``loop`` and ``headroom`` after the change: OTA
+       datasheet, section 6.4 (2026-12-23).
+   * - R4-2
+     - With plain bias mirrors the SG13G2 output common mode lands at
+       0.550 V at ff_hot and has a sigma of 13 mV over 30 mismatch samples
+       at tt, and full-scale settling at ff_hot worsens as it falls.
+     - Serious
+     - None yet. A CMFB reference from a replica of the output branch, or
+       mirror diodes at the Vds of their outputs, would hold it.
+     - Open, with the ``settling`` and ``table`` benches of the SG13G2 stage.
+   * - R4-3
+     - The SG13G2 loop gain of 48 to 50 dB leaves a gain error of 0.34 to
+       0.40 %, against the 0.30 % of the gain budget (architecture, section
+       3.3, item 3), so a 3 sigma capacitor ratio takes the gain past 0.5 %.
+     - Serious
+     - None kept. A PMOS-boosted variant gave 67 to 69 dB of loop gain, but
+       a time constant of 2.87 ns at ss_hot (OTA datasheet, section 6.6).
+     - Open, with ``residue_gain`` and ``residue_gain_mc`` on SG13G2.
+   * - R4-4
+     - At 1.08 V the SG13G2 gain at VCM is 52.6 dB at ss_hot and 54.9 dB at
+       ff_hot, and a review bench found full-scale residue errors of 1.4 to
+       4.2 % of Vref at ss_cold, ss_hot and ff_hot, against Vref/64.
+     - Serious
+     - None yet. The OTA datasheet (section 6.5) no longer calls its
+       end-gain figure a bound.
+     - ``spec:crossings:sg13g2`` stays pending.
+   * - R4-5
+     - The kit's sg13_lv_pmos has fnto = 1.85, so a PMOS switch to VCMI at
+       0.9 V, onto 400 fF, gave a kT/C ratio of 0.73, under the 0.8 of
+       ``ktc_noise``. A transmission gate there gave 0.735 and an NMOS at
+       0.3 V 0.99.
+     - Serious
+     - The sampler's switch to VCMI must hold well under the input path's
+       resistance, so that its noise share stays small.
+     - The ``ktc`` bench of the sampler on SG13G2, which does not exist yet.
+   * - R4-6
+     - The SG13G2 common-mode loop crosses over at 4 to 10 MHz, a time
+       constant of 16 to 40 ns against a 19 ns phase, because the sense
+       capacitors (37.5 fF each) see about 0.4 pF of CMFB sink gates.
+     - Minor
+     - None yet. Larger sense capacitors or shorter CMFB sinks.
+     - ``loop`` prints ``fc_cm_mhz`` (OTA datasheet, section 6.4).
+

@@ -380,8 +380,10 @@ junctions.
 
 - ``Ota.boost`` gain-boosts each NMOS cascode. A diode-connected NMOS (MBD),
   fed with 10 uA from VBP (MBI), lifts the sink node S to Y, and an NMOS
-  common-source stage (MBA, loaded by 10 uA from VBP through MBL) drives the
-  cascode gate from Y. S settles at the difference of the two NMOS gate
+  common-source stage (MBA, loaded by 40 uA from VBP through MBL) drives the
+  cascode gate from Y. The stage's 40 uA sets its bandwidth into the cascode
+  gates above the main loop's crossover (section 6.6). S settles at the
+  difference of the two NMOS gate
   voltages, which rises with temperature as the sink's Vdsat does. The sink
   carries the cascode's 65 uA and the diode's 10 uA, so it has 15 fingers
   against the cascode's 13.
@@ -409,8 +411,9 @@ MNC1, MNC2            NMOS cascodes          nfet    4 / 1             13 each  
 MSINK1, MSINK2        sinks on VBN           nfet    4 / 2             11 each    55 uA each
 MSINKC1, MSINKC2      sinks on CMFB          nfet    4 / 2             4 each     20 uA each
 MBD1, MBD2            boost level shift      nfet    8 / 0.5           1 each     10 uA each
-MBA1, MBA2            boost amplifier        nfet    1 / 1             1 each     10 uA each
-MBI, MBL (per side)   boost feeds            pfet    8 / 1             2 each     10 uA each
+MBA1, MBA2            boost amplifier        nfet    1 / 1             4 each     40 uA each
+MBI1, MBI2            boost diode feeds      pfet    8 / 1             2 each     10 uA each
+MBL1, MBL2            boost amplifier loads  pfet    8 / 1             8 each     40 uA each
 CS1, CS2              CMFB sense             cmim    5 x 5             1 each     37.5 fF each
 CR1, CR2              CMFB refresh           cmim    7 x 7             1 each     73.5 fF each
 SA to SD              CMFB switches          n + p   1 / 0.13          16         transmission gates
@@ -424,7 +427,7 @@ The hand figures take gm, gds and gmbs of side 1 from ``headroom`` (section
 6.4). The intrinsic gain gm/gds of the NMOS cascode (about 25 at tt) and of
 the sink (about 23) is a third of the PMOS cascode's, so without the boost the
 NMOS branch would limit the gain. The boost stage's gain, gm / (gds + gds of
-its load), is about 23 at tt, which raises the NMOS branch's resistance by
+its load), was about 23 at tt with a 10 uA stage, which raises the NMOS branch's resistance by
 that factor. The hand gain with the boost (``hand_gain_db``) agrees with
 ``dc_gain_db`` within 0.07 dB at every corner. The same devices without the
 boost give more than 4 dB less at tt in the hand formula
@@ -481,7 +484,8 @@ Step  Change                                                      dc_gain_db    
 5     boost by an NMOS diode, as kept                             57.4 to 61.2    bias mirrors in triode, tau 2.45 ns at ss_hot
 6     plain bias mirrors, VCMI 0.9 V, 150 uA tail                 57.4 to 60.8    tau 2.61 ns in ``ota_dc`` at ss_hot
 7     5 um pair, 170 uA tail, sink counts the diode, VCM 0.6 V    58.1 to 61.2    tau 2.60 ns with the input's own beta
-8     4 um pair, 240 uA tail                                      58.8 to 61.2    none at VCM, see section 6.5
+8     4 um pair, 240 uA tail                                      58.8 to 61.2    boost bandwidth below the loop's (section 6.6)
+9     boost stage at 40 uA                                        58.8 to 61.2    none at VCM, see sections 6.5 and 6.6
 ====  ==========================================================  ==============  ==============================================
 
 6.4 Results
@@ -497,18 +501,18 @@ schematic. The open-loop figures are listed in the following table.
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
-tt         60.34       58.26        60.34         0.6      239      0.375   1.78    0.602  513
-ss_cold    60.82       59.02        60.82         0.7      268      0.374   1.59    0.622  487
-ss_hot     58.76       46.27        58.81         0        187      0.380   2.25    0.586  508
-ff_cold    61.20       60.38        61.20         0.7      290      0.367   1.50    0.602  526
-ff_hot     59.92       43.89        59.98         0        202      0.375   2.10    0.550  539
+tt         60.34       58.26        60.34         0.6      237      0.374   1.79    0.602  584
+ss_cold    60.82       59.02        60.82         0.7      267      0.373   1.60    0.622  554
+ss_hot     58.76       46.27        58.81         0        185      0.380   2.26    0.586  577
+ff_cold    61.20       60.38        61.20         0.7      289      0.367   1.50    0.602  599
+ff_hot     59.92       43.89        59.98         0        200      0.375   2.12    0.550  612
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met at every corner, and signoff's
-item ``ota_dc_gain/schematic`` passes. The time constant is 2.25 ns or less at
-every corner. The supply current of 487 to 539 uA is near the top of the
-architecture's 0.3 to 0.5 mA for the OTA with the bias's 50 uA, and the stage
-keeps about 0.9 mA of its 1.5 mA row for the rest.
+item ``ota_dc_gain/schematic`` passes. The time constant is 2.26 ns or less at
+every corner. The supply current of 554 to 612 uA is up to 62 uA over the
+architecture's budget of 0.3 to 0.5 mA for the OTA and 0.05 mA for the bias,
+and the stage keeps about 0.9 mA of its 1.5 mA row for the rest.
 
 The loop gains of the amplify configuration are listed in the following
 table.
@@ -516,11 +520,11 @@ table.
 =========  ==========  ==========  ==========  ==========  ========  =========
 Corner     pm_dm_deg   pm_cm_deg   fc_dm_mhz   fc_cm_mhz   tau_ns    t0_dm_db
 =========  ==========  ==========  ==========  ==========  ========  =========
-tt         72.7        91.3        119.4       6.6         1.33      49.3
-ss_cold    72.5        91.8        134.3       9.2         1.19      49.6
-ss_hot     74.1        92.5        93.1        5.2         1.71      48.2
-ff_cold    71.7        91.3        144.4       7.2         1.10      49.8
-ff_hot     73.8        92.1        99.7        4.0         1.60      49.2
+tt         71.6        93.0        121.0       6.8         1.32      49.3
+ss_cold    71.4        93.5        136.2       9.6         1.17      49.6
+ss_hot     72.9        94.1        94.3        5.5         1.69      48.2
+ff_cold    70.6        93.0        146.3       7.5         1.09      49.8
+ff_hot     72.6        93.6        100.6       4.1         1.58      49.2
 =========  ==========  ==========  ==========  ==========  ========  =========
 
 The differential loop gain at 1 kHz is 48.2 to 49.8 dB, 2.2 to 2.7 dB below
@@ -552,36 +556,79 @@ Every transistor is saturated at VCM at 1.2 V at the five corners, and at
 
 At the swing ends a cascode leaves saturation at tt and at the hot corners,
 and at every corner run at 1.08 V, as the architecture foresaw (section 8,
-risk 1, and DR11). The gain there and the residue error that it leaves are
-listed in the following table. The error is 1 / (end gain x beta) of Vref,
-the error of a residue at the end if the whole output had only the end's
-gain, which overstates the error of a real residue. The limit is the table's
-Vref/64 (1.5625 % of Vref).
+risk 1, and DR11). The incremental gain there, and the error of a residue at
+the end if the whole output had that gain, 1 / (end gain x beta) of Vref, are
+listed in the following table against the table's Vref/64 (1.5625 % of Vref).
 
 =============  ==============  ==========  ==================
 Corner, VDD    end_gain_db     beta        error (% of Vref)
 =============  ==============  ==========  ==================
-tt, 1.2        58.26           0.375       0.33
+tt, 1.2        58.26           0.374       0.33
 ss_hot, 1.2    46.27           0.380       1.28
 ff_hot, 1.2    43.89           0.375       1.71
 ss_cold, 1.08  56.04           0.363       0.43
-ss_hot, 1.08   47.65           0.366       1.13
-ff_hot, 1.08   38.13           0.366       3.39
+ss_hot, 1.08   47.65           0.365       1.13
+ff_hot, 1.08   38.15           0.365       3.39
 =============  ==============  ==========  ==================
 
-At ff_hot the bound passes Vref/64, at 1.2 V and at 1.08 V. Whether the
-table's residues at +/- Vref meet it there is measured by the ``table`` bench
-and by the crossings at 1.08 V, which come with the SG13G2 stage. The change
-that would recover the ends is a lower Vdsat in the NMOS branch at 125 C: the
-boost's level shift tracks the sink's Vdsat, and the sink node sits at 0.26 V
-at ff_hot, so a wider sink (lower Vdsat) with a level shift set for it would
-lower the bottom end. That was not tried in this work.
+This figure is not a bound. A review bench with a continuous-time CMFB, ideal
+C1 and C2 and a full-scale step (section 6.6) found closed-loop residue errors
+of 0.38 to 0.88 % at 1.2 V, but 3.4 to 4.2 % at ss_hot, 2.7 to 3.0 % at ff_hot
+and 1.4 to 1.6 % at ss_cold on 1.08 V, larger than the table above at ss_hot
+and ss_cold. The ``ota_dc`` end gain is taken with the CMFB net held by the
+servo at the transient's common mode, while the review bench let the common
+mode move, and the cause of the difference was not separated. At 1.08 V the gain at VCM is also below 55 dB at ss_hot and ff_hot
+(52.6 and 54.9 dB), although every device keeps at least 21 mV over Vdsat.
+The SG13G2 stage's ``table`` bench and the 1.08 V crossings will judge these
+cases, and ``spec:crossings:sg13g2`` stays pending. The change that would
+recover the bottom end is a lower Vdsat in the NMOS branch at 125 C, with the
+boost's level shift set for it. That was not tried in this work.
 
-6.6 Limits of the SG13G2 note
+6.6 Review
+----------
+
+A fresh review of this section against the architecture and the locked
+specification (2026-12-23) worked cases with its own ngspice benches, built
+from the written ``bias`` and ``ota`` netlists of sizing step 8, and reported
+the findings listed in the following table. The project's design review table
+keeps them as R4-1 to R4-6.
+
+=====  ========  ==================================================================  ==============================
+Case   Severity  Finding                                                             Status
+=====  ========  ==================================================================  ==============================
+R4-1   serious   Full-scale steps leave 0.32 % (ss_hot) and 0.45 % (ff_hot) at        boost stage at 40 uA (step 9),
+                 16 ns against 0.25 %, because the boost stage's 10 uA drives the     for which the review bench gave
+                 cascode gates at 35 to 44 MHz, below the main loop's crossover.      0.16 and 0.29 %; open
+R4-2   serious   The plain bias mirrors move the output common mode to 0.55 V at      open; the CMFB reference needs
+                 ff_hot, and its sigma over 30 mismatch samples at tt is 13 mV.      a replica of the output branch
+R4-3   serious   The loop gain of 48 to 50 dB leaves a gain error of 0.34 to         open; a PMOS boost raised the
+                 0.40 %, against the 0.30 % of the plan's gain budget.               loop gain to 67 to 69 dB but
+                                                                                     cost 23 % of the unity-gain
+                                                                                     frequency
+R4-4   serious   At 1.08 V the gain at VCM falls below 55 dB at the hot corners and  open until the 1.08 V crossings
+                 the full-scale error passes Vref/64 at ss_hot and ff_hot.
+R4-5   serious   A PMOS switch to VCMI at 0.9 V adds the kit's PMOS channel noise     for the sampler: size it well
+                 (fnto 1.85), and a path held mostly by it gives a kT/C ratio of      under the input path's
+                 0.73, under the 0.8 of ``ktc_noise``.                                resistance
+R4-6   minor     The common-mode loop crosses over at 4 to 10 MHz, a time constant   open; larger sense capacitors
+                 of 16 to 40 ns against a 19 ns phase.                               or shorter CMFB sinks
+=====  ========  ==================================================================  ==============================
+
+The review found no fault in the supply current, in the bootstrapped switch's
+resistance at VCM = 0.6 V, in the thresholds, in the kT/C magnitude, in the
+mismatch of the boost's sink node, in the CMFB refresh and in the DAC's switch
+to VREFN. R4-1 was mended in step 9, which leaves the gain, the time constant
+and the headroom as they were and adds 70 uA of supply current. The
+PMOS-boosted variant of R4-3 was run with ``signoff sim`` on a scratch copy
+(2026-12-23): 76.6 to 79.2 dB open loop and 67 to 69 dB of loop gain, but a
+time constant in ``ota_dc`` of 2.87 ns at ss_hot, with a unity-gain frequency
+about 23 % lower. The cause was not separated, and the PMOS cascode's gate,
+which the boost no longer holds at high frequency, is the likely one. It is
+not kept.
+
+6.7 Limits of the SG13G2 note
 -----------------------------
 
-The bias and OTA have no layout. The boost loops were judged only through the
-phase margins of ``loop``, which include them. A doublet of the boost loops
-would appear in the settling of a step, which the ``settling`` bench of the
-stage measures. Mismatch was not simulated.
-
+The bias and OTA have no layout. The boost loops were judged through the phase
+margins of ``loop`` and the review's step runs, which include them. Mismatch was
+simulated only by the review bench (R4-2).

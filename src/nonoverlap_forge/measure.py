@@ -105,23 +105,24 @@ def signal_devices(raw: dict[str, list[list[float | str]]]) -> dict[str, dict[st
             raise MeasureError(f"two opdev lines for {role}")
         found[role] = {key: count * float(value) for key, value in zip(keys, line[2:])}
     missing = {"pair", "source", "pcascode", "ncascode", "sink", "sinkc"} - set(found)
-    boost = {"shifter", "feed", "amplifier", "load"}
-    if boost & set(found):
-        missing |= boost - set(found)
+    for prefix in ("", "p"):
+        boost = {prefix + role for role in ("shifter", "feed", "amplifier", "load")}
+        if boost & set(found):
+            missing |= boost - set(found)
     if missing:
         raise MeasureError(f"no opdev line for {', '.join(sorted(missing))}")
     return found
 
 
-def boost_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
+def boost_gain(devices: dict[str, dict[str, float]], prefix: str = "") -> tuple[float, float]:
     """Gain from the sink node to the boosted cascode gate, and the conductance
     that the diode adds at the sink node.
 
     The diode from Y onto the sink node and its feed set Y against the sink
     node; the common-source stage then inverts Y onto the gate.
     """
-    diode, feed = devices["shifter"], devices["feed"]
-    amplifier, load = devices["amplifier"], devices["load"]
+    diode, feed = devices[prefix + "shifter"], devices[prefix + "feed"]
+    amplifier, load = devices[prefix + "amplifier"], devices[prefix + "load"]
     conduct = diode["gm"] + diode["gds"]
     lift = (conduct + diode["gmbs"]) / (conduct + feed["gds"])
     gain = lift * amplifier["gm"] / (amplifier["gds"] + load["gds"])
@@ -135,8 +136,8 @@ def hand_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
     Each output sees the PMOS cascode over the folding node (source and pair in
     parallel) against the NMOS cascode over both sinks. The pair's current
     reaches the output in the share that the folding node leaves to the
-    cascode's source. A boosted NMOS cascode's gm counts (1 + A) times, A
-    being the boost's gain from the sink node to the cascode gate.
+    cascode's source. A boosted cascode's gm counts (1 + A) times, A being
+    the boost's gain from the cascode's source node to its gate.
     """
     pair, source, up = devices["pair"], devices["source"], devices["pcascode"]
     down, sink, sinkc = devices["ncascode"], devices["sink"], devices["sinkc"]
@@ -144,14 +145,18 @@ def hand_gain(devices: dict[str, dict[str, float]]) -> tuple[float, float]:
     if "amplifier" in devices:
         boost, shunt = boost_gain(devices)
         below += shunt
-    fold = 1 / (source["gds"] + pair["gds"])
+    p_boost, at_fold = 0.0, source["gds"] + pair["gds"]
+    if "pamplifier" in devices:
+        p_boost, shunt = boost_gain(devices, "p")
+        at_fold += shunt
+    fold = 1 / at_fold
     r_up_cascode = 1 / up["gds"]
-    r_up = r_up_cascode + (1 + (up["gm"] + up["gmbs"]) * r_up_cascode) * fold
+    r_up = r_up_cascode + (1 + (up["gm"] * (1 + p_boost) + up["gmbs"]) * r_up_cascode) * fold
     r_down_cascode = 1 / down["gds"]
     r_down = r_down_cascode + (1 + (down["gm"] * (1 + boost) + down["gmbs"])
                                * r_down_cascode) / below
     output = r_up * r_down / (r_up + r_down)
-    into_cascode = r_up_cascode / (1 + (up["gm"] + up["gmbs"]) * r_up_cascode)
+    into_cascode = r_up_cascode / (1 + (up["gm"] * (1 + p_boost) + up["gmbs"]) * r_up_cascode)
     share = fold / (fold + into_cascode)
     gain = pair["gm"] * share * output
     fold_capacitance = pair["cdd"] + source["cdd"] + up["css"]

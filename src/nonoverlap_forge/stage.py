@@ -164,13 +164,13 @@ class Bias:
 
 @dataclass(frozen=True)
 class Boost:
-    """Gain boost of an NMOS cascode. A diode-connected NMOS on the sink node,
-    fed from VBP, lifts it to Y, the gate of an NMOS common-source stage that
-    drives the cascode gate. The sink node settles at the difference of the two
-    NMOS gate voltages, which rises with temperature as the sink's saturation
-    voltage does, and the cascode's output resistance rises by the stage's
-    gain. The feed and the stage's load are fingers of the bias cell's PMOS
-    unit."""
+    """Gain boost of a cascode. On the NMOS side a diode-connected NMOS on the
+    sink node, fed from VBP, lifts it to Y, the gate of an NMOS common-source
+    stage that drives the cascode gate. The sink node settles at the difference
+    of the two NMOS gate voltages, which rises with temperature as the sink's
+    saturation voltage does, and the cascode's output resistance rises by the
+    stage's gain. The PMOS side is the mirror image from the folding node, fed
+    from VBN. Feeds and loads are fingers of the bias cell's units."""
 
     shifter: MosUnit
     amplifier: MosUnit
@@ -214,6 +214,7 @@ class Ota:
     refresh: Length = field(default_factory=lambda: um(7))
     switch: MosUnit = field(default_factory=lambda: MosUnit(um(0.42), um(0.15)))
     boost: Boost | None = None
+    p_boost: Boost | None = None
     name: str = "ota"
 
     ports: ClassVar[tuple[str, ...]] = (
@@ -231,11 +232,12 @@ class Ota:
         if self.tail_fingers % 2:
             raise UnitError(f"{owner}.tail_fingers = {self.tail_fingers}: must be even, "
                             "half to each side")
-        if self.source_fingers != self.tail_fingers // 2 + self.cascode_fingers:
+        # a boost's diode draws from the folding node or feeds the sink node
+        drawn = self.p_boost.shifter_fingers if self.p_boost is not None else 0
+        if self.source_fingers != self.tail_fingers // 2 + self.cascode_fingers + drawn:
             raise UnitError(f"{owner}.source_fingers = {self.source_fingers}: must carry half "
-                            f"the tail and the cascode ({self.tail_fingers // 2} + "
-                            f"{self.cascode_fingers})")
-        # a boost's diode feeds the sink node, so the sink carries its current too
+                            f"the tail, the cascode and the boost's diode "
+                            f"({self.tail_fingers // 2} + {self.cascode_fingers} + {drawn})")
         shifted = self.boost.shifter_fingers if self.boost is not None else 0
         if self.sink_fingers != self.cascode_fingers + shifted:
             raise UnitError(f"{owner}.sink_fingers = {self.sink_fingers}: must carry the "
@@ -244,8 +246,9 @@ class Ota:
             check_length(owner, key, getattr(self, key), self.pdk.rule("mim.width"),
                          self.pdk.grid_nm)
         self.switch.check(owner, "switch", self.pdk)
-        if self.boost is not None:
-            self.boost.check(owner, self.pdk)
+        for boost in (self.boost, self.p_boost):
+            if boost is not None:
+                boost.check(owner, self.pdk)
 
     @property
     def tail_current(self) -> float:
@@ -273,6 +276,22 @@ class Ota:
             mos(pdk, f"MBL{side}", P, (gate, "VBP", "VDD", "VDD"), unit, boost.load_fingers),
         ]
 
+    def _p_boost(self, side: str, fold: str, gate: str) -> list[Device]:
+        """Diode from the folding node down to YP, common-source stage from YP to
+        the PMOS cascode's gate."""
+        assert self.p_boost is not None
+        pdk, boost, unit = self.pdk, self.p_boost, self.bias.n_unit
+        lowered = f"YP{side}"
+        return [
+            mos(pdk, f"MPBD{side}", P, (lowered, lowered, fold, "VDD"), boost.shifter,
+                boost.shifter_count),
+            mos(pdk, f"MPBI{side}", N, (lowered, "VBN", "VSS", "VSS"), unit,
+                boost.shifter_fingers),
+            mos(pdk, f"MPBA{side}", P, (gate, lowered, "VDD", "VDD"), boost.amplifier,
+                boost.amplifier_count),
+            mos(pdk, f"MPBL{side}", N, (gate, "VBN", "VSS", "VSS"), unit, boost.load_fingers),
+        ]
+
     def circuit(self) -> Subckt:
         pdk, bias = self.pdk, self.bias
         subckt = Subckt(self.name, self.ports)
@@ -291,8 +310,12 @@ class Ota:
             fold, sink = f"F{side}", f"S{side}"
             subckt.add(mos(pdk, f"MSRC{side}", P, (fold, "VBP", "VDD", "VDD"), bias.p_unit,
                            self.source_fingers))
-            subckt.add(mos(pdk, f"MPC{side}", P, (out, "VBPC", fold, "VDD"), bias.p_cascode,
+            p_gate = "VBPC" if self.p_boost is None else f"GP{side}"
+            subckt.add(mos(pdk, f"MPC{side}", P, (out, p_gate, fold, "VDD"), bias.p_cascode,
                            self.cascode_fingers))
+            if self.p_boost is not None:
+                for device in self._p_boost(side, fold, p_gate):
+                    subckt.add(device)
             gate = "VBNC" if self.boost is None else f"G{side}"
             subckt.add(mos(pdk, f"MNC{side}", N, (out, gate, sink, "VSS"), bias.n_cascode,
                            self.cascode_fingers))
@@ -330,6 +353,10 @@ class Ota:
         if self.boost is not None:
             found += [SignalDevice("shifter", "xmbd1", N), SignalDevice("feed", "xmbi1", P),
                       SignalDevice("amplifier", "xmba1", N), SignalDevice("load", "xmbl1", P)]
+        if self.p_boost is not None:
+            found += [SignalDevice("pshifter", "xmpbd1", P), SignalDevice("pfeed", "xmpbi1", N),
+                      SignalDevice("pamplifier", "xmpba1", P),
+                      SignalDevice("pload", "xmpbl1", N)]
         return found
 
 
@@ -347,7 +374,8 @@ def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
         return bias, Ota(pdk, bias, DiffPairCC(pdk))
     bias = Bias(pdk, n_unit=MosUnit(um(4), um(2)), n_cascode=MosUnit(um(4), um(1)),
                 cascode_mirrors=False)
-    boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)))
+    boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)),
+                  amplifier_count=4, load_fingers=8)
     return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(4)), tail_fingers=48,
                      source_fingers=37, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
                      boost=boost)
