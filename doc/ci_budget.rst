@@ -26,11 +26,14 @@ Step                               Wall (s)    CPU (s)    Note
 ``make all`` (views, both kits)    0.8         1.0        51 cells, four schematics, six benches
 ``make test`` (pytest and mypy)    1.2         1.3        130 tests, mypy with its cache
 ``make table`` (both kits)         1.0         1.2        no table bench yet, open
-``signoff run`` stage-sky130       37.5        71.6       DRC, LVS, extraction, LEF of 51 cells, ota_dc and loop at five corners
-``signoff run`` stage-sg13g2       48.4        93.4       ota_dc and loop at five corners, nothing drawn
+``signoff run`` stage-sky130       52.5        101.5      DRC, LVS, extraction, LEF of 51 cells, ota_dc and loop at five corners
+``signoff run`` stage-sg13g2       67.7        130.0      ota_dc and loop at five corners, nothing drawn
 =================================  ==========  =========  ===========================
 
 The two ``signoff run`` rows were timed last, after the SG13G2 OTA was sized.
+Times of one step varied by up to 40 % between runs on the same day (the SKY130
+step took 37.5 s an hour earlier with the same cells), so they are a guide
+rather than a measure.
 The 49 cells of the size set (primitives datasheet, section 5) added about 8 s
 of wall time and 18 s of CPU time to ``signoff run`` stage-sky130 when they came
 (43.3 s and 83.9 s, against 35.2 s and 66.4 s with the two stage cells alone,
@@ -38,9 +41,9 @@ both earlier the same day).
 
 The whole ``.ci/run`` in a fresh clone took 68.7 s of wall time and 112.6 s of
 CPU time on two cores, and 31.1 s of wall time on eight (2026-12-23), before
-the SG13G2 OTA existed. With its benches, as sized last, it took 113.1 s of
-wall time and 197.4 s of CPU time on two cores, and 55.7 s of wall time on
-eight (2026-12-23). The step times of the first run (2026-12-22) put
+the SG13G2 OTA existed. With its benches, as sized last, it took 144.4 s of
+wall time and 247.3 s of CPU time on two cores (2026-12-23), and with the
+sizing before the last 113.1 s on two cores and 55.7 s on eight. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
