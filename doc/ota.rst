@@ -371,7 +371,7 @@ measured by the stage's ``settling`` bench, which does not exist yet.
 -----------
 
 The SG13G2 ``bias`` and ``ota`` come from the same classes as on SKY130, with
-other field values and two additions that are fields of those classes. The
+other field values and additions that are fields of those classes. The
 netlist writes ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim`` as the
 kit's ngspice library defines them, with lengths in um (``w=4u``) and parallel
 fingers as ``m``. The kit's model computes the junction areas of a schematic
@@ -387,6 +387,10 @@ junctions.
   voltages, which rises with temperature as the sink's Vdsat does. The sink
   carries the cascode's 65 uA and the diode's 10 uA, so it has 15 fingers
   against the cascode's 13.
+- ``Ota.p_boost`` is the mirror image for the PMOS cascodes, a PMOS diode
+  from the folding node and a PMOS common-source stage fed from VBN, and the
+  sources then carry the diode's current too. The design of this section
+  leaves it unset, and section 6.6 gives the run with it.
 - ``Bias.cascode_mirrors = False`` replaces both wide-swing cascode mirrors of
   the bias by plain diodes (MPD on VBP, MND on VBN) and simple PMOS mirrors
   into VBN and VBNC. A wide-swing mirror's input stack needs the diode's Vgs

@@ -135,6 +135,26 @@ def test_boost_gain_of_ideal_stages():
     assert shunt == pytest.approx(0.0)
 
 
+def test_p_boost_multiplies_the_pmos_branch():
+    """An ideal PMOS boost of gain 20 multiplies the PMOS cascode's gm by 21 in
+    the hand formula, and a missing role of it fails."""
+    ro, gm = 100e3, 1e-3
+    device = {"gm": gm, "gds": 1 / ro, "gmbs": 0.0, "cdd": 0.0, "css": 100e-15}
+    half = {**device, "gds": 0.5 / ro}
+    zero = {"gm": 0.0, "gds": 0.0, "gmbs": 0.0, "cdd": 0.0, "css": 0.0}
+    plain = {"pair": half, "source": half, "pcascode": device, "ncascode": device,
+             "sink": half, "sinkc": half}
+    boosted = {**plain, "pshifter": {**zero, "gm": 1e-4}, "pfeed": zero,
+               "pamplifier": {**zero, "gm": 2e-4, "gds": 4e-6}, "pload": {**zero, "gds": 6e-6}}
+    by_hand = {**plain, "pcascode": {**device, "gm": 21 * gm}}
+    assert hand_gain(boosted)[0] == pytest.approx(hand_gain(by_hand)[0])
+    lines = [f"raw opdev {role} 1 1e-4 1e-6 0 0 1e-15"
+             for role in ("pair", "source", "pcascode", "ncascode", "sink", "sinkc",
+                          "pshifter", "pfeed", "pamplifier")]
+    with pytest.raises(MeasureError, match="no opdev line for pload"):
+        signal_devices(read_raw("\n".join(lines)))
+
+
 def test_hand_gain_of_ideal_cascodes():
     """gm ro = 100 in both cascodes, ro = 100 kohm below each: both branches by hand."""
     ro, gm = 100e3, 1e-3

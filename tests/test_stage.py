@@ -127,6 +127,20 @@ def test_sg13g2_cells_come_from_the_same_classes():
         ota.source_fingers * bias.finger_current)
 
 
+def test_p_boost_draws_from_the_folding_node():
+    bias, ota = circuit_cells(sg13g2)
+    unit = Boost(MosUnit(um(16), um(0.5)), MosUnit(um(2), um(1)))
+    with pytest.raises(UnitError, match="source_fingers = 37: must carry half the tail, "
+                                        "the cascode and the boost's diode"):
+        replace(ota, p_boost=unit)
+    boosted = replace(ota, p_boost=unit, source_fingers=39)
+    devices = {device.name: device for device in boosted.circuit().devices}
+    assert devices["MPC1"].nets[1] == "GP1" and devices["MPBA1"].nets[0] == "GP1"
+    assert devices["MPBD1"].nets == ("YP1", "YP1", "F1", "VDD")
+    assert devices["MPBI1"].nets[1] == "VBN" and devices["MPBL1"].nets[1] == "VBN"
+    assert {device.role for device in boosted.signal()} >= {"pshifter", "pamplifier"}
+
+
 def test_bias_with_plain_mirrors_keeps_its_ports_and_diodes(bias):
     plain = replace(bias, cascode_mirrors=False).circuit()
     assert plain.ports == bias.circuit().ports
