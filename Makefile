@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv views size-set size-sweep cmfb-switch test signoff table check sizing nfet-gmid headroom clean
+.PHONY: all venv constraints views size-set size-sweep cmfb-switch test signoff table check sizing nfet-gmid headroom clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -18,11 +18,25 @@ all: $(VENV)/.done
 # ============================================================================
 venv: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml
+# every package at the version of constraints.txt; PIP_CONSTRAINT reaches the
+# isolated build of the project too, which fetches setuptools
+PINNED := PIP_CONSTRAINT=$(CURDIR)/constraints.txt
+
+$(VENV)/.done: pyproject.toml constraints.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PINNED) $(PYTHON) -m pip install --quiet --upgrade pip
+	$(PINNED) $(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# renew constraints.txt from the newest releases that pyproject.toml allows
+constraints:
+	rm -rf build/constraints
+	python3 -m venv build/constraints
+	build/constraints/bin/python -m pip install --quiet --upgrade pip setuptools
+	build/constraints/bin/python -m pip install --quiet '.[test]'
+	{ sed -n '1,2p' constraints.txt; build/constraints/bin/python -m pip freeze --all | \
+		grep -v '^nonoverlap' | sort -f; } > constraints.new
+	mv constraints.new constraints.txt
 
 # ============================================================================
 # Views of one kit

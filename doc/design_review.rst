@@ -123,8 +123,9 @@ in the architecture, section 7.
        clean in DRC, LVS, extraction and LEF on SKY130. The OTA's benches
        load each output item by item (the items add to 724 fF, below the
        plan's 0.85 pF), and the differential loop's crossover gives
-       1 / (2 pi fc) = 1.98 ns at ss_hot, the worst corner, and 1.43 to
-       1.88 ns elsewhere (``loop``, 2026-12-23, OTA datasheet, section 3.2).
+       1 / (2 pi fc) = 2.03 ns at ss_hot, the worst corner, and 1.46 to
+       1.92 ns elsewhere (``loop``, with junction areas on the schematic
+       devices, 2026-12-23, OTA datasheet, section 3.2).
        The settling bench of the whole stage, with slewing, and the
        input_pair_quarter_w fault come with the stage.
    * - DR5

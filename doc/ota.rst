@@ -142,11 +142,11 @@ beta = 200 / (400 + 51 + 10) = 0.434. The hand tau at ss_hot is then
 and its unity-gain frequency with 0.85 pF on each output, with beta from the
 capacitance into one input under differential drive at 1 MHz (58.6 fF at tt,
 against 53 fF from the sizing deck of the primitives datasheet). It gives
-2.50 ns at ss_hot, with 0.99 pF on each output by its unity-gain frequency of
-148 MHz, the CMFB capacitor and the drains included. The loop bench measures
+2.57 ns at ss_hot, with 1.01 pF on each output by its unity-gain frequency of
+145 MHz, the CMFB capacitor and the drain junctions included. The loop bench measures
 the crossover of the differential loop gain with the load items of section
-2.1, and 1 / (2 pi fc) is 1.98 ns at ss_hot. The ``ota_dc`` figure is over the
-2.3 ns that the SG13G2 OTA is held to at ss_hot and ff_hot (2.50 and 2.39 ns).
+2.1, and 1 / (2 pi fc) is 2.03 ns at ss_hot. The ``ota_dc`` figure is over the
+2.3 ns that the SG13G2 OTA is held to at ss_hot and ff_hot (2.57 and 2.44 ns).
 The SKY130 OTA was not resized for it in this work, and the stage's
 ``settling`` bench will judge it.
 
@@ -182,7 +182,7 @@ target of 62 dB at tt is met with 8 dB to spare, and the row's 55 dB with
 ---------------------
 
 The folding-node pole is (gm + gmbs) of the PMOS cascode over the node's
-capacitance. The schematic carries no junction areas, so ``headroom``'s ``fold_pole_mhz``
+capacitance. The device values that ``headroom`` reads leave the junctions out, so ``headroom``'s ``fold_pole_mhz``
 (1.08 to 1.17 GHz) counts only the devices' intrinsic and overlap capacitance,
 about 170 fF. The drawn junctions add about 120 fF at zero bias (26 source
 fingers of 8 um at 0.74 fF/um2 and 0.24 fF/um of gate edge, 13 cascode fingers
@@ -216,12 +216,13 @@ transmission gates.
 3. Results
 ==========
 
-The figures of ``loop`` in this section come from
-``signoff run signoff/stage-sky130.toml``, those of ``ota_dc`` and
-``headroom`` from ``signoff sim signoff/stage-sky130.toml ota_dc headroom
---schematic`` (all 2026-12-23, ngspice 45, after the benches gained the
-0.85 pF load, the input capacitance and the IBIAS capacitor of section 4), at
-the five corners of the locked specification on the schematic.
+The figures of ``ota_dc`` and ``loop`` in this section come from
+``signoff run signoff/stage-sky130.toml`` and those of ``headroom`` from
+``signoff sim signoff/stage-sky130.toml headroom --schematic`` (both
+2026-12-23, ngspice 45, after the benches gained the 0.85 pF load, the input
+capacitance and the IBIAS capacitor of section 4, and the schematic devices
+their junction areas), at the five corners of the locked specification on the
+schematic.
 
 3.1 ota_dc
 ----------
@@ -236,11 +237,11 @@ from Vref outward, at which the gain stays at or above 55 dB.
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
-tt         70.28       67.47        70.29         1.0      178      0.427   2.10    0.901  310
-ss_cold    70.82       68.09        70.84         1.1      196      0.426   1.91    0.900  304
-ss_hot     69.45       63.22        69.46         0.9      148      0.429   2.50    0.901  314
-ff_cold    69.65       67.83        69.66         1.1      206      0.425   1.82    0.902  306
-ff_hot     68.69       63.26        68.70         0.9      156      0.428   2.39    0.901  316
+tt         70.28       67.47        70.29         1.0      174      0.427   2.14    0.901  310
+ss_cold    70.82       68.09        70.84         1.1      191      0.426   1.95    0.900  304
+ss_hot     69.45       63.23        69.46         0.9      145      0.429   2.57    0.901  314
+ff_cold    69.65       67.83        69.66         1.1      202      0.425   1.86    0.901  306
+ff_hot     68.69       63.26        68.70         0.9      153      0.428   2.44    0.901  316
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met on the schematic at every
@@ -257,11 +258,11 @@ differential loop gain at 1 kHz.
 =========  ==========  ==========  ==========  ==========  ========  =========
 Corner     pm_dm_deg   pm_cm_deg   fc_dm_mhz   fc_cm_mhz   tau_ns    t0_dm_db
 =========  ==========  ==========  ==========  ==========  ========  =========
-tt         79.4        87.7        96.5        21.7        1.65      61.0
-ss_cold    79.0        87.2        105.9       25.9        1.50      61.7
-ss_hot     80.3        89.3        80.4        20.9        1.98      60.1
-ff_cold    78.9        86.9        111.4       21.3        1.43      60.7
-ff_hot     80.2        87.9        84.6        17.2        1.88      59.5
+tt         78.7        87.9        94.4        21.3        1.69      61.0
+ss_cold    78.4        87.5        103.5       25.4        1.54      61.7
+ss_hot     79.5        89.5        78.5        20.4        2.03      60.1
+ff_cold    78.3        87.1        109.3       21.0        1.46      60.7
+ff_hot     79.5        88.1        82.9        16.9        1.92      59.5
 =========  ==========  ==========  ==========  ==========  ========  =========
 
 The stretch row ``phase_margin`` (at least 60 deg) is met on the schematic at
@@ -358,9 +359,9 @@ and no row uses it, so ``signoff run`` does not run it.
 5. Limits of this note
 ======================
 
-The schematic devices carry no junction areas, so the folding-node pole, the
-unity-gain frequencies and tau are somewhat optimistic until the areas come
-with the clock generator and sampler work. Mismatch was not simulated, because
+The schematic devices carry the junction areas (``ad``, ``as``, ``pd``,
+``ps``) of the library's rows, each parallel finger owning half of the inner
+columns beside it as in one drawn row. The wiring comes only with extraction. Mismatch was not simulated, because
 no OTA row has samples. The settling of a full-scale step, with slewing, is
 measured by the stage's ``settling`` bench, which does not exist yet.
 

@@ -188,9 +188,10 @@ G1 to S        0.900        G2 to S        0.900
 D1 to B        0.186        D2 to B        0.186
 =============  ===========  =============  ===========
 
-The schematic gives each finger its width and length only. Magic's netlist
-adds the junction areas (``ad``, ``as``, ``pd``, ``ps``), so the diffusion
-capacitance appears only after extraction. The schematic of each finger lists
+The schematic gives each finger its width, its length and the junction areas
+(``ad``, ``as``, ``pd``, ``ps``) of the columns that it owns, a column shared by
+two fingers split in half between them. Magic's extraction of ``guard_ring``
+gives the same four values (``signoff run``, 2026-12-23). The schematic of each finger lists
 its drain first, on the diffusion column to its left, and netgen treats the
 source and drain as interchangeable.
 

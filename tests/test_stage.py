@@ -56,9 +56,26 @@ def test_currents_follow_the_bias_unit(ota):
 def test_parallel_fingers_carry_m_and_mult():
     unit = MosUnit(um(4), um(1))
     many = mos(sky130, "M1", Polarity.N, ("D", "G", "S", "B"), unit, 13)
-    assert many.line().endswith("w=4 l=1 m=13 mult=13")
+    assert many.line().endswith("w=4 l=1 ad=0.56 as=0.56 pd=4.28 ps=4.28 m=13 mult=13")
     one = mos(sky130, "M2", Polarity.P, ("D", "G", "S", "B"), unit)
-    assert one.line() == "XM2 D G S B sky130_fd_pr__pfet_01v8 w=4 l=1"
+    assert one.line() == ("XM2 D G S B sky130_fd_pr__pfet_01v8 w=4 l=1 "
+                          "ad=1.14 as=1.14 pd=8.57 ps=8.57")
+
+
+def test_junctions_of_a_drawn_finger_by_hand():
+    """guard_ring's first finger, 1 um wide: drain on the end column,
+    60 + 170 + 55 = 285 nm wide, so ad = 0.285 um2 and pd = 2 x (1 + 0.285) =
+    2.57 um; source on the inner column of 55 + 170 + 55 = 280 nm, shared with
+    the other finger, so as = 0.28 / 2 = 0.14 um2 and ps = 2 x (1 + 0.28) / 2 =
+    1.28 um. Magic's extraction of the drawn cell gave the same four values
+    (signoff run, 2026-12-23). SG13G2's model computes its own."""
+    from nonoverlap_forge.primitives import GuardRing
+    device = GuardRing(sky130).circuit().devices[0]
+    params = dict(device.params)
+    assert (params["ad"], params["pd"]) == (0.285, 2.57)
+    assert (params["as"], params["ps"]) == (0.14, 1.28)
+    unit = MosUnit(um(4), um(1))
+    assert "ad" not in dict(mos(sg13g2, "M1", Polarity.N, ("D", "G", "S", "B"), unit).params)
 
 
 def test_side_one_folds_vinp_into_voutn(ota):

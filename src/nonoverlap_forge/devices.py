@@ -212,11 +212,38 @@ def lengths(pdk: Pdk) -> tuple[tuple[str, str], ...]:
     return (("w", pdk.um_suffix), ("l", pdk.um_suffix)) if pdk.um_suffix else ()
 
 
+def junctions(pdk: Pdk, finger_w: int, drain: tuple[int, bool],
+              source: tuple[int, bool]) -> list[tuple[str, float]]:
+    """ad, as, pd and ps in um2 and um of a finger, each of its diffusion
+    columns given as (width in nm, shared with the next finger). A shared
+    column's area and outline are split in half between its two fingers, as
+    Magic's extraction splits them. Empty where the library draws no rows for
+    the kit, whose model then computes its own."""
+    if not pdk.drawable:
+        return []
+    w = finger_w / 1000
+    values = []
+    for width, shared in (drain, source):
+        column = width / 1000
+        share = 0.5 if shared else 1.0
+        values.append((round(w * column * share, 6), round(2 * (w + column) * share, 6)))
+    (ad, pd), (as_, ps) = values
+    return [("ad", ad), ("as", as_), ("pd", pd), ("ps", ps)]
+
+
 def mos(pdk: Pdk, name: str, polarity: Polarity, nets: tuple[str, str, str, str],
         unit: MosUnit, count: int = 1) -> Device:
-    """count fingers of unit in parallel, as one kit device with its multipliers."""
+    """count fingers of unit in parallel, as one kit device with its multipliers.
+
+    A single finger owns both end columns of its row; parallel fingers are
+    taken as drawn in one row, each owning half of the inner columns beside it.
+    """
     model = pdk.nmos if polarity is Polarity.N else pdk.pmos
     params: list[tuple[str, float]] = [("w", unit.w.um), ("l", unit.l.um)]
+    if pdk.drawable:
+        ends, inner = column_widths(pdk, 3)[0], column_widths(pdk, 3)[1]
+        column = (ends, False) if count == 1 else (inner, True)
+        params += junctions(pdk, unit.w.nm, column, column)
     if count > 1:
         params += [(key, count) for key in pdk.multipliers]
     return Device(name, model, nets, tuple(params), lengths(pdk))
@@ -230,12 +257,20 @@ def mim(pdk: Pdk, name: str, top: str, bottom: str, side: Length) -> Device:
 def row_devices(pdk: Pdk, row: MosRow, body: str, prefix: str) -> list[Device]:
     """One device per finger, drain on the left column."""
     model = pdk.nmos if row.polarity is Polarity.N else pdk.pmos
+    widths = column_widths(pdk, len(row.columns)) if pdk.drawable else []
+    last = len(row.columns) - 1
+
+    def share(column: int) -> tuple[int, bool]:
+        return widths[column], column not in (0, last)
+
     devices = []
     for index, gate in enumerate(row.gates):
         drain, source = row.columns[index], row.columns[index + 1]
+        params = [("w", row.finger_w / 1000), ("l", row.length / 1000)]
+        if widths:
+            params += junctions(pdk, row.finger_w, share(index), share(index + 1))
         devices.append(Device(f"{prefix}{index}", model, (drain, gate, source, body),
-                              (("w", row.finger_w / 1000), ("l", row.length / 1000)),
-                              lengths(pdk)))
+                              tuple(params), lengths(pdk)))
     return devices
 
 

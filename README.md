@@ -33,7 +33,10 @@ corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for anothe
 ## Tools
 
 The Makefile creates a virtual environment in `.venv` for the Python packages (klayout, numpy, jinja2, pytest
-and mypy). The machine must provide Python 3.11, GNU make, ngspice 45, Magic 8.3, netgen, KLayout, the PDKs
+and mypy), each at the exact version of `constraints.txt`, so that a new release upstream cannot change a CI
+result. To renew the file, run `make constraints`, which installs the newest releases that `pyproject.toml`
+allows into a scratch environment and writes their versions, then run `.ci/run` and commit the file if it
+passes. The machine must provide Python 3.11, GNU make, ngspice 45, Magic 8.3, netgen, KLayout, the PDKs
 under `$PDK_ROOT` (sky130A and ihp-sg13g2), and `signoff`.
 
 `signoff` is the project's sign-off: `signoff run signoff/stage-sky130.toml` judges the lock, DRC, LVS,
