@@ -13,8 +13,7 @@ SG13G2. The stage and the layout library it is drawn with went through one
 design review before any design work began. The reviewers read only the
 requirements and the architecture, worked concrete cases (several with short
 ngspice runs on the kit models) and reported each failure they could show. The
-findings DR1 to DR10, DR11, DR12 and DR14 are those of the design review of the
-architecture (DR13 concerns the order of work and has no row here),
+findings DR1 to DR14 are those of the design review of the architecture,
 and every fix is now part of the architecture with no requirement eased. One
 further case, R2-1, comes from a second review of the plan, in which the cases
 were found by reading the plan and the specification and nothing was
@@ -243,6 +242,17 @@ in the architecture, section 7.
        was judged by both figures (OTA datasheet, sections 6.4 and 6.5).
        The crossings with ``table`` and ``settling`` come with the stages,
        and ``spec:crossings:KIT`` stays pending.
+   * - DR13
+     - After the order of work was changed, neither the SG13G2 schematic
+       step nor the SG13G2 layout step named its faults, so following the
+       order to its end left ``stage-sg13g2.toml`` with no ``[[fault]]``.
+     - Serious
+     - Step 3 of the order adds the three faults that the schematic rows
+       catch and the 1.08 V full-scale crossing, and step 6 adds the layout
+       faults on SG13G2.
+     - The ``faults`` check of ``signoff run signoff/stage-sg13g2.toml``,
+       once the SG13G2 stage exists. Every ``spec:fault:sg13g2/...`` row
+       stays pending until then.
    * - DR14
      - At ss, -40 C and 1.2 V a 1 / 0.13 um transmission gate conducts
        65 uS at 0.55 V and 30 uS at 0.6 V. The DAC's zero level sits in

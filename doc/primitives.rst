@@ -191,9 +191,9 @@ D1 to B        0.186        D2 to B        0.186
 The schematic gives each finger its width, its length and the junction areas
 (``ad``, ``as``, ``pd``, ``ps``) of the columns that it owns, a column shared by
 two fingers split in half between them. Magic's extraction of ``guard_ring``
-gives the same four values (``signoff run``, 2026-12-23). The schematic of each finger lists
-its drain first, on the diffusion column to its left, and netgen treats the
-source and drain as interchangeable.
+gives the same four values (``signoff run``, 2026-12-23). The schematic of
+each finger lists its drain first, on the diffusion column to its left, and
+netgen treats the source and drain as interchangeable.
 
 5. Sizes drawn
 ==============
