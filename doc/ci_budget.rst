@@ -65,6 +65,7 @@ Bench                          Cell         Runs      Measured
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
+``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================

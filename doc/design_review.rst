@@ -280,9 +280,15 @@ in the architecture, section 7.
        a stated margin at every corner, skew between stages included. Its
        description states which CLK level amplifies, and a ``clockgen``
        bench checks the rule.
-     - Not built yet. The rows ``spec:cell:sky130/clockgen`` and
-       ``spec:cell:sg13g2/clockgen`` stay pending until the clock generator
-       and its bench exist (step 2 on SKY130, step 6 on SG13G2).
+     - On SKY130 the ``clockgen`` bench runs a second generator on CLK
+       inverted by one library inverter and prints ``handover_ns``, the time
+       from that generator's P1E switch being fully open to this one's P2
+       switch starting to open. The project's row ``clock_handover`` asks
+       for 0.1 ns, and the schematic gives 0.31 to 0.46 ns at the five
+       corners (``signoff run``, 2026-12-23, clock generator datasheet,
+       section 3). The clock generator's datasheet states that CLK low
+       amplifies. The rows stay pending until it is laid out, and the
+       SG13G2 generator comes with the SG13G2 stage.
    * - R3-1
      - ``diffpair_cc`` at finger widths of 0.42 to 0.8 um failed DRC (ct.1_b,
        ct.2, ct.4, li.1, li.3, li.6, li.c1, li.c2, mcon.2, m1.2) and LVS (D1

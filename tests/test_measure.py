@@ -337,3 +337,80 @@ def test_post_prints_figures_and_fails_without_a_run(tmp_path, cases, capsys, mo
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "nowhere"))
     assert main(["post", "loop"]) == 1
     assert "no run.log" in capsys.readouterr().err
+
+
+# ============================================================================
+# clockgen
+# ============================================================================
+
+def trapezoid(time, rises, falls, edge=0.1e-9, vdd=1.8):
+    """0 V to vdd at each rise and back at each fall, with linear edges."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        level = np.maximum(level, up - down)
+    return vdd * level
+
+
+def clock_run(tmp_path, p2_rise=39.0, p2_fall=60.0, p2b_lead=0.0, q1e_fall=59.7, periods=4,
+              log_periods=None):
+    """P1E on 21 to 38 ns, P1 21.1 to 38.2 ns and P2 from p2_rise to p2_fall,
+    every 40 ns; the next stage's P1E falls at q1e_fall."""
+    ns = 1e-9
+    time = np.arange(0, periods * 40, 0.01) * ns
+    starts = range(-1, periods)
+    def phase(rise, fall):
+        return ([(40 * k + rise) * ns for k in starts], [(40 * k + fall) * ns for k in starts])
+    p1e = trapezoid(time, *phase(21.0, 38.0))
+    p1 = trapezoid(time, *phase(21.1, 38.2))
+    p2 = trapezoid(time, *phase(p2_rise, p2_fall))
+    p2b = 1.8 - trapezoid(time, *phase(p2_rise, p2_fall - p2b_lead))
+    q1e = trapezoid(time, *phase(1.0, q1e_fall - 40))
+    columns = [p1, 1.8 - p1, p1e, 1.8 - p1e, p2, p2b, q1e, 1.8 - q1e]
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(tmp_path / "clockgen.txt", data)
+    (tmp_path / "run.log").write_text(f"raw periods {log_periods or periods}\nraw vdd 1.8\n")
+    return tmp_path
+
+
+def test_clock_gaps_and_handover_of_known_waveforms(tmp_path):
+    from nonoverlap_forge.measure import clock_figures
+    figures = clock_figures(clock_run(tmp_path))
+    assert figures["gap_sample_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["gap_amplify_ns"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["gap_min_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["handover_ns"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_clock_least_gap_in_either_order(tmp_path):
+    from nonoverlap_forge.measure import clock_figures
+    figures = clock_figures(clock_run(tmp_path, p2_rise=39.5, p2_fall=60.4))
+    assert figures["gap_sample_ns"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["gap_amplify_ns"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["gap_min_ns"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_clock_overlap_and_early_complement_count_against(tmp_path):
+    from nonoverlap_forge.measure import clock_figures
+    figures = clock_figures(clock_run(tmp_path, p2_rise=38.0, p2b_lead=0.05))
+    assert figures["gap_sample_ns"] == pytest.approx(-0.2, abs=2e-3)
+    assert figures["handover_ns"] == pytest.approx(0.25, abs=2e-3)
+
+
+def test_clock_run_that_cannot_be_read_fails(tmp_path):
+    from nonoverlap_forge.measure import clock_figures
+    with pytest.raises(MeasureError, match="run.log|No such file"):
+        clock_figures(tmp_path)
+    clock_run(tmp_path, log_periods=10)
+    with pytest.raises(MeasureError, match="whole P1 windows in 10 periods"):
+        clock_figures(tmp_path)
+    clock_run(tmp_path)
+    data = np.loadtxt(tmp_path / "clockgen.txt")
+    np.savetxt(tmp_path / "clockgen.txt", data[:, :-2])
+    with pytest.raises(MeasureError, match="need 16 columns"):
+        clock_figures(tmp_path)
+    data[5, 1] = np.nan
+    np.savetxt(tmp_path / "clockgen.txt", data)
+    with pytest.raises(MeasureError, match="not finite"):
+        clock_figures(tmp_path)

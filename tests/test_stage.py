@@ -208,3 +208,32 @@ def test_benches_without_limits_fail(tmp_path, ota, bias):
         (benches / path.name).write_text(path.read_text())
     with pytest.raises(BenchError, match="stage-sky130.limits.toml"):
         render(sky130, ota, bias, benches, tmp_path / "out")
+
+
+
+# ============================================================================
+# Clock generator
+# ============================================================================
+
+def test_clockgen_nets_and_phases():
+    from nonoverlap_forge.clock import clock_cells
+    clock = clock_cells(sky130)
+    subckt = clock.circuit()
+    assert subckt.ports == clock.ports
+    lonely = [net for net, count in subckt.uses().items() if count < 2]
+    assert not lonely
+    # each phase and its complement come from the same kind of driver
+    drivers = {instance.nets[1]: instance.subckt for instance in subckt.instances}
+    for phase in ("P1", "P1B", "P1E", "P1EB", "P2", "P2B"):
+        assert drivers[phase] == clock.driver.name
+    # the cross-coupled NORs wait for the other phase's chain
+    nors = {instance.name: instance.nets for instance in subckt.instances
+            if instance.subckt == clock.nor.name}
+    assert nors["N1"][:2] == ("CLKB", "D2") and nors["N2"][:2] == ("CLK", "D1")
+
+
+@pytest.mark.parametrize("field", ["p1_stages", "p2_stages", "p2_slow"])
+def test_clockgen_refuses_an_inverting_chain(field):
+    from nonoverlap_forge.clock import clock_cells
+    with pytest.raises(UnitError, match=f"{field} = 3: must be even"):
+        replace(clock_cells(sky130), **{field: 3})

@@ -14,7 +14,7 @@ from .devices import Polarity
 from .pdk import Pdk
 from .stage import AmplifyLoad, Bias, Ota
 
-BENCHES = ("ota_dc", "loop", "headroom")
+BENCHES = ("ota_dc", "loop", "headroom", "clockgen")
 
 # Clock of the OTA benches, 25 MS/s, P2 first
 PERIOD     = 40e-9
@@ -27,6 +27,12 @@ P1_RISE    = 20e-9
 TSTEP          = 0.1e-9
 PERIODS        = 30
 DRIFT_PERIODS  = 5
+
+# Clock generator bench: CLK edges, time step, periods and the load on each phase
+CLOCK_EDGE     = 0.1e-9
+CLOCK_STEP     = 0.01e-9
+CLOCK_PERIODS  = 4
+CLOCK_LOAD_FF  = 100.0
 
 # Swing search beyond the full-scale ends, in differential volts
 SWING_STEP     = 0.1
@@ -86,6 +92,8 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "gain_floor": limit(limits, "ota_dc_gain", "min"),
         "swing_targets": [round(vref + step * SWING_STEP, 6) for step in range(SWING_STEPS)],
         "stacked": probes(pdk, ota, bias), "signal": signal(pdk, ota),
+        "clock_edge": CLOCK_EDGE, "clock_step": CLOCK_STEP, "clock_periods": CLOCK_PERIODS,
+        "clock_load_ff": CLOCK_LOAD_FF,
     }
 
 

@@ -10,8 +10,9 @@ from pathlib import Path
 
 from . import pdk as pdks
 from .benches import BenchError, render
-from .measure import (MeasureError, headroom_figures, hold_figures, loop_figures,
-                      ota_dc_figures, read_raw)
+from .clock import clock_cells
+from .measure import (MeasureError, clock_figures, headroom_figures, hold_figures,
+                      loop_figures, ota_dc_figures, read_raw)
 from .netlist import to_spice
 from .primitives import DiffPairCC, default_cells, size_set, size_set_toml, sweep_set
 from .stage import circuit_cells
@@ -37,8 +38,9 @@ def views(args: argparse.Namespace) -> int:
     if not pdk.circuits:
         return 0
     bias, ota = circuit_cells(pdk)
-    write_circuits((bias, ota), out)
-    for block in (bias, ota):
+    clock = clock_cells(pdk)
+    write_circuits((bias, ota, clock), out)
+    for block in (bias, ota, clock):
         print(f"  {block.name:<14} {'schematic only':>20}  {' '.join(block.ports)}")
     if args.benches:
         written = render(pdk, ota, bias, Path(args.benches), out / "benches")
@@ -95,6 +97,8 @@ def post(args: argparse.Namespace) -> int:
     notes: list[str] = []
     if args.bench == "ota_dc":
         figures = ota_dc_figures(raw)
+    elif args.bench == "clockgen":
+        figures = clock_figures(folder)
     elif args.bench == "loop":
         figures = loop_figures(folder)
         figures.update(hold_figures(raw))
@@ -132,7 +136,7 @@ def main(argv: list[str] | None = None) -> int:
     wide.add_argument("--out", required=True, help="output folder, e.g. build/sweep/sky130")
     wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
-    figures.add_argument("bench", choices=("ota_dc", "loop", "headroom"))
+    figures.add_argument("bench", choices=("ota_dc", "loop", "headroom", "clockgen"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
     figures.set_defaults(run=post)
     args = parser.parse_args(argv)

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 from collections.abc import Iterable
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -328,3 +329,110 @@ def headroom_figures(raw: dict[str, list[list[float | str]]],
     hand_db, pole = hand_gain(signal_devices(raw))
     figures.update({"hand_gain_db": hand_db, "fold_pole_mhz": pole / 1e6})
     return figures, worst
+
+
+# ============================================================================
+# clockgen
+# ============================================================================
+
+CLOCK_SIGNALS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "q1e", "q1eb")
+
+
+def read_transient(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]:
+    """Time and real vectors of an ngspice wrdata file of a .tran run."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
+        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                           f"need {2 * vectors} columns for {vectors} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return time, [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def crossings(time: np.ndarray, signal: np.ndarray, threshold: float,
+              rising: bool) -> np.ndarray:
+    """Interpolated times at which signal crosses threshold in one sense."""
+    above = signal > threshold
+    edges = np.nonzero(np.diff(above.astype(int)) == (1 if rising else -1))[0]
+    a, b = signal[edges] - threshold, signal[edges + 1] - threshold
+    found: np.ndarray = time[edges] + (time[edges + 1] - time[edges]) * a / (a - b)
+    return found
+
+
+@dataclass(frozen=True)
+class Window:
+    """A transmission gate's on-window: first half on, last half off, and the
+    time at which its first half turns off."""
+
+    on: float
+    off: float
+    opening: float
+
+
+def on_windows(time: np.ndarray, high: np.ndarray, low: np.ndarray,
+               threshold: float) -> list[Window]:
+    """On-windows of a transmission gate with its NMOS gate on high and its
+    PMOS gate on low, each edge of one paired with the nearest of the other.
+    A window cut by the start or the end of the run is left out."""
+    def paired(first: np.ndarray, second: np.ndarray) -> list[tuple[float, float]]:
+        if len(first) != len(second):
+            raise MeasureError(f"{len(first)} edges of a phase against {len(second)} "
+                               "of its complement")
+        return [(min(a, b), max(a, b)) for a, b in
+                zip(first, [second[np.argmin(np.abs(second - a))] for a in first])]
+    ons = paired(crossings(time, high, threshold, True), crossings(time, low, threshold, False))
+    offs = paired(crossings(time, high, threshold, False), crossings(time, low, threshold, True))
+    windows = []
+    for on, _ in ons:
+        later = [edge for edge in offs if edge[1] > on]
+        if later:
+            opening, off = later[0]
+            windows.append(Window(on, off, opening))
+    return windows
+
+
+def clock_figures(folder: Path) -> dict[str, float]:
+    """Least gap between the on-windows of P1 or P1E and those of P2, and the
+    time by which this stage's P2 switch starts to open after the next stage's
+    P1E switch has opened on the same CLK edge."""
+    if not (folder / "run.log").is_file():
+        raise MeasureError(f"no run.log in {folder}")
+    raw = read_raw((folder / "run.log").read_text(errors="replace"))
+    vdd, periods = scalar(raw, "vdd"), scalar(raw, "periods")
+    time, columns = read_transient(folder / "clockgen.txt", len(CLOCK_SIGNALS))
+    signals = dict(zip(CLOCK_SIGNALS, columns))
+    threshold = vdd / 2
+    sample = on_windows(time, signals["p1"], signals["p1b"], threshold)
+    early = on_windows(time, signals["p1e"], signals["p1eb"], threshold)
+    amplify = on_windows(time, signals["p2"], signals["p2b"], threshold)
+    following = on_windows(time, signals["q1e"], signals["q1eb"], threshold)
+    need = int(periods) - 1
+    for name, windows in (("P1", sample), ("P1E", early), ("P2", amplify),
+                          ("next stage's P1E", following)):
+        if len(windows) < need:
+            raise MeasureError(f"{len(windows)} whole {name} windows in {periods:g} periods, "
+                               f"need {need}")
+    # the distance between two windows, negative where they overlap, after
+    # sampling (P1 or P1E, then P2) and after amplifying (P2, then P1 or P1E)
+    after_sample: list[float] = []
+    after_amplify: list[float] = []
+    for first in sample + early:
+        for second in amplify:
+            gap = max(first.on, second.on) - min(first.off, second.off)
+            (after_sample if second.on >= first.on else after_amplify).append(gap)
+    if not after_sample or not after_amplify:
+        raise MeasureError("no pair of sample and amplify windows in both orders")
+    handovers = []
+    for window in amplify:
+        other = min(following, key=lambda closing: abs(closing.off - window.off))
+        handovers.append(window.opening - other.off)
+    return {"gap_min_ns": 1e9 * min(after_sample + after_amplify),
+            "gap_sample_ns": 1e9 * min(after_sample),
+            "gap_amplify_ns": 1e9 * min(after_amplify),
+            "handover_ns": 1e9 * min(handovers), "windows": float(len(amplify))}

@@ -1,0 +1,30 @@
+* clockgen : phases and the hand-over to a stage on inverted CLK, {{ kit }}
+* ----------------------------------------------------------------------------
+* clockgen.sp : gaps between the phases' on-windows and the hand-over
+* ----------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Vclk   clk    0      pulse(0 {vdd} {{ period / 4 }} {{ clock_edge }} {{ clock_edge }} {{ period / 2 - clock_edge }} {{ period }})
+
+Xdut   clk p1 p1b p1e p1eb p2 p2b vdd 0 clockgen
+
+* the next stage's generator, on CLK inverted by one library gate
+Xflip  clk clkn vdd 0 inv
+Xnext  clkn q1 q1b q1e q1eb q2 q2b vdd 0 clockgen
+
+* switch gates on every phase of both generators
+{%- for node in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "q1", "q1b", "q1e", "q1eb", "q2", "q2b") %}
+C{{ node }}   {{ node }}  0      {{ clock_load_ff }}f
+{%- endfor %}
+
+.control
+echo "raw periods {{ clock_periods }}"
+tran {{ clock_step }} {{ clock_periods * period }}
+let supply = v(vdd)[0]
+echo "raw vdd $&supply"
+
+* second reading of one gap after sampling: P1 falling to P2B falling
+let half = supply / 2
+meas tran check_gap trig v(p1) val=half fall=2 targ v(p2b) val=half fall=2
+wrdata clockgen.txt v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(q1e) v(q1eb)
+.endc
+.end
