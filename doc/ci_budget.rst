@@ -55,7 +55,9 @@ The OTA benches were timed with
 corners (2026-12-23), one run after the other, against the plan's cap of 10 s
 for ``ota_dc`` and ``loop``. The SG13G2 ``ota_dc`` takes 13.9 s a run, over
 the cap. Its time was not cut in this work, and it stays listed here as over
-the cap.
+the cap. ``sampler`` and ``ktc`` were timed the same way the same day; the
+first version of ``sampler``, with a 0.02 ns time step, took 80 s a run, and
+0.1 ns gave the same SFDR within 0.2 dB at tt in 20.5 s.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -66,6 +68,8 @@ Bench                          Cell         Runs      Measured
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
 ``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
+``sampler``                    sampler      5         132.6 s, 26.5 s a run, in CI, cap 40 s
+``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================

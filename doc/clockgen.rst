@@ -110,6 +110,9 @@ carries the hand-over delay, and so P2 starts up to 1.5 ns after P1 ends.
 6. Limits of this note
 ======================
 
-The 100 fF per phase stands in for the switch gates until the sampler
-exists. The supply current of the generator was not measured. The comparator
+The 100 fF per phase stands in for the switch gates. By hand the sampler's
+gates are within it: about 56 fF on P1EB (the summing switches' PMOS, 16 um
+a side), 14 fF on each of P1, P1B, P2 and P2B and 7 fF on P1E (sampler
+datasheet, section 3). The OTA's CMFB switches and the comparators add to
+these, and the stage bench will carry the real loads. The supply current of the generator was not measured. The comparator
 timing (a decision before P2 rises) is checked with the sub-ADC.

@@ -59,10 +59,16 @@ in the architecture, section 7.
        At five corners the two agree within 0.03 mV (``signoff sim ... ota_dc
        loop headroom --schematic``, 2026-12-23, OTA datasheet, section 4.1).
        ``tests/test_measure.py`` holds a case 0.1 mV past the limit on each
-       side, which fails. The ``ktc`` bench (bootstrapped gate) comes with
-       the sampler and ``capgain`` in step 7. The rows
-       ``stage-KIT:spec:ota_dc_gain`` stay pending until the OTA is laid out,
-       and ``stage-KIT:spec:ktc_noise`` until the sampler exists.
+       side, which fails. On SKY130 the ``ktc`` bench holds the four
+       bootstrapped gates (the labelled net GATE of ``bootstrap_switch``)
+       through 1e12 H at their values 1 ns before the end of a tracking
+       phase of a clocked transient, and its post fails beyond 5 mV
+       (sampler datasheet, section 4; ``signoff run``, 2026-12-23, at five
+       corners). The held gates are forced by the hold, so that check shows
+       the right nodes and values were taken. ``capgain`` comes with the
+       layout. The rows ``stage-KIT:spec:ota_dc_gain`` stay pending until the
+       OTA is laid out, and ``stage-KIT:spec:ktc_noise`` until the sampler
+       is laid out (SKY130) or simulated (SG13G2).
    * - DR2
      - A 10/0.15 um nfet_01v8 switch onto 400 fF, with ``.noise`` from 1 Hz
        to 1 THz, gives a ratio sqrt(kT/C)/onoise of 1.12 at tt and 1.50 at
@@ -77,10 +83,16 @@ in the architecture, section 7.
        temperature (at most 13 % in rms) lies inside that range, so
        ``measure.ktc`` is tested against a hand calculation at 27 C and
        125 C (the architecture, sections 2.3 and 6.3).
-     - Not built yet. ``measure.ktc`` with its tests (a resistor-only
-       network at a ratio of 1.00, and a doubled capacitance, which must
-       fail) and the ``ktc`` bench at five corners come in step 2. The rows
-       ``stage-KIT:spec:ktc_noise`` are pending.
+     - On SKY130 the ``ktc`` bench runs ``.noise`` of the whole held
+       sampling path with the 50 ohm sources and gives a ratio of 1.002 to
+       1.191 at the five corners, least margin at ss_cold, where the summing
+       switch's PMOS gives most of the noise (``signoff run``, 2026-12-23,
+       sampler datasheet, section 5). ``measure.ktc`` is tested against kT/C
+       by hand at 27 C and 125 C, a doubled capacitance and a wrong
+       temperature fail, and the bench's held charge on a network of
+       resistors only gives 1.00 at 27 C and 125 C in ngspice (tests of the
+       measurements). ``stage-sky130:spec:ktc_noise`` stays pending until the
+       sampler is laid out, and the SG13G2 row until its sampler is run.
    * - DR3
      - On SKY130 an nfet_01v8 input device at 55 uA needs a Vgs of 0.757 V
        at ss_cold, so at a 0.9 V input common mode the tail node sits at
@@ -100,8 +112,12 @@ in the architecture, section 7.
        cascode was 22 mV into triode at ss_hot, so VCMI on SKY130 is now
        1.2 V, and every stacked device keeps at least 95 mV at ss_cold,
        74 mV at ff_hot and 58 mV at ss_hot (2026-12-23, OTA datasheet,
-       section 3.3). VCMI on SG13G2 stays 0.8 V until its OTA is sized. The
-       rows ``spec:cell:KIT/ota`` stay pending until the OTA is laid out.
+       section 3.3). VCMI on SG13G2 is 0.9 V since its OTA was sized. The
+       SKY130 sampler's switch from the summing node to VCMI is a
+       transmission gate whose PMOS, four 4/0.15 um fingers, carries it at
+       ss_cold, where the NMOS is nearly off (743 Mohm); a single finger gave
+       30.1 dB of SFDR at ss_cold (sampler datasheet, section 3). The rows
+       ``spec:cell:KIT/ota`` stay pending until the OTA is laid out.
    * - DR4
      - The amplify-phase load is about 0.85 pF per side, not 0.7 pF, and at
        ss_hot gm/Id falls to 12.75 on SKY130 and 12.3 on SG13G2 (15.5 and
@@ -265,8 +281,12 @@ in the architecture, section 7.
      - The SG13G2 OTA's CMFB switches to VCM are 1 / 0.13 um transmission
        gates, whose 30.5 uS at 0.6 V, ss and -40 C (``make cmfb-switch``,
        2026-12-23) charge the 73.5 fF refresh capacitor with a time constant
-       of 2.4 ns against a 20 ns phase (OTA datasheet, section 6.2). The DAC's switches and the ``gain`` and
-       ``comparator`` benches at ss_cold come with the sub-ADC and the stage.
+       of 2.4 ns against a 20 ns phase (OTA datasheet, section 6.2). The
+       SKY130 sampler's switches to VCM, VREFP and VREFN are transmission
+       gates (2/0.15 um NMOS, 4/0.15 um PMOS), not yet sized against the
+       settling in code 01 (sampler datasheet, section 3). The DAC's
+       controls and the ``gain``, ``settling`` and ``comparator`` benches at
+       ss_cold come with the sub-ADC and the stage.
    * - R2-1
      - With two stages, the second on the inverted clock, one CLK edge ends
        the first stage's p2 and the second stage's p1e. If p2 falls 0.2 ns

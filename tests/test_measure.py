@@ -414,3 +414,222 @@ def test_clock_run_that_cannot_be_read_fails(tmp_path):
     np.savetxt(tmp_path / "clockgen.txt", data)
     with pytest.raises(MeasureError, match="not finite"):
         clock_figures(tmp_path)
+
+
+# ============================================================================
+# sampler: measure.fft
+# ============================================================================
+
+def tone(carrier=31, spur_bin=3, spur_db=-70.0, count=64, phase=0.3):
+    """A full-scale tone in bin `carrier` and a spur spur_db below it."""
+    n = np.arange(count)
+    return (np.sin(2 * np.pi * carrier * n / count + phase)
+            + 10 ** (spur_db / 20) * np.sin(2 * np.pi * spur_bin * n / count + 1.1))
+
+
+@pytest.mark.parametrize("spur_db", [-60.0, -75.5, -90.0])
+def test_fft_reads_a_known_spur_within_a_tenth_of_a_db(spur_db):
+    from nonoverlap_forge.measure import fft
+    assert fft(tone(spur_db=spur_db), 31) == pytest.approx(-spur_db, abs=0.1)
+
+
+def test_fft_takes_the_largest_of_two_spurs_in_either_order():
+    from nonoverlap_forge.measure import fft
+    n = np.arange(64)
+    low = 10 ** (-80 / 20) * np.sin(2 * np.pi * 5 * n / 64)
+    for first, second in ((-70.0, -80.0), (-80.0, -70.0)):
+        samples = tone(spur_bin=3, spur_db=first) + 10 ** (second / 20) * np.sin(
+            2 * np.pi * 9 * n / 64)
+        assert fft(samples + low, 31) == pytest.approx(70.0, abs=0.1)
+
+
+def test_fft_leaves_dc_out():
+    from nonoverlap_forge.measure import fft
+    assert fft(tone(spur_db=-80.0) + 0.9, 31) == pytest.approx(80.0, abs=0.1)
+
+
+def test_fft_fails_on_a_tone_in_the_wrong_bin():
+    from nonoverlap_forge.measure import fft
+    with pytest.raises(MeasureError, match="largest bin is 29, not the carrier's 31"):
+        fft(tone(carrier=29), 31)
+    with pytest.raises(MeasureError, match="outside 1 to 32"):
+        fft(tone(), 33)
+
+
+def test_fft_fails_on_too_few_or_garbled_samples():
+    from nonoverlap_forge.measure import MIN_SAMPLES, fft
+    with pytest.raises(MeasureError, match="too few"):
+        fft(tone(carrier=3, count=MIN_SAMPLES - 1, spur_bin=1), 3)
+    assert fft(tone(carrier=3, count=MIN_SAMPLES, spur_bin=1), 3) > 60
+    samples = tone()
+    samples[7] = np.nan
+    with pytest.raises(MeasureError, match="not a finite number"):
+        fft(samples, 31)
+
+
+def sampler_run(tmp_path, count=64, period_ns=40.0, first_ns=128.0, spur_db=-72.0):
+    """A held staircase: each period's value from tone() from first_ns - 20 ns on,
+    a ramp between, as wrdata writes it, and the log that the deck prints."""
+    values = tone(spur_db=spur_db, count=count)
+    rows = []
+    for index, value in enumerate(values):
+        start = (first_ns - 20 + index * period_ns) * 1e-9
+        for offset, level in ((0.0, 0.0), (2e-9, value), (period_ns * 1e-9 - 2e-9, value)):
+            rows.append((start + offset, level))
+    end = rows[-1][0] + period_ns * 1e-9
+    rows.append((end, 0.0))
+    np.savetxt(tmp_path / "sampler.txt", np.array(rows))
+    (tmp_path / "run.log").write_text(
+        f"raw period_ns {period_ns}\nraw first_ns {first_ns}\nraw samples {count}\n"
+        f"raw carrier_bin 31\n")
+    return tmp_path
+
+
+def test_sampler_figures_of_a_known_staircase(tmp_path):
+    from nonoverlap_forge.measure import sampler_figures
+    figures = sampler_figures(sampler_run(tmp_path))
+    assert figures["sfdr_db"] == pytest.approx(72.0, abs=0.1)
+    assert figures["samples_read"] == 64
+    assert figures["carrier_bin"] == 31
+
+
+def test_sampler_run_that_cannot_be_read_fails(tmp_path):
+    from nonoverlap_forge.measure import sampler_figures
+    with pytest.raises(MeasureError, match="no run.log"):
+        sampler_figures(tmp_path)
+    sampler_run(tmp_path)
+    (tmp_path / "run.log").write_text("raw period_ns 40\nraw samples 64\nraw carrier_bin 31\n")
+    with pytest.raises(MeasureError, match="no raw value first_ns"):
+        sampler_figures(tmp_path)
+    sampler_run(tmp_path)
+    (tmp_path / "run.log").write_text("raw period_ns 40\nraw first_ns 200\nraw samples 64\n"
+                                      "raw carrier_bin 31\n")
+    with pytest.raises(MeasureError, match="before the last sample"):
+        sampler_figures(tmp_path)
+    sampler_run(tmp_path)
+    (tmp_path / "sampler.txt").write_text("0 0\n1e-9 garbled\n")
+    with pytest.raises(MeasureError, match="sampler.txt"):
+        sampler_figures(tmp_path)
+    (tmp_path / "sampler.txt").unlink()
+    with pytest.raises(MeasureError, match="sampler.txt"):
+        sampler_figures(tmp_path)
+
+
+def test_transient_rows_at_one_printed_time_keep_the_last_and_falling_time_fails(tmp_path):
+    from nonoverlap_forge.measure import read_transient
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [(0.0, 1.0), (1e-9, 2.0), (1e-9, 3.0), (2e-9, 4.0)])
+    time, (value,) = read_transient(path, 1)
+    assert list(time) == [0.0, 1e-9, 2e-9] and list(value) == [1.0, 3.0, 4.0]
+    np.savetxt(path, [(0.0, 1.0), (2e-9, 2.0), (1e-9, 3.0)])
+    with pytest.raises(MeasureError, match="time falls"):
+        read_transient(path, 1)
+
+
+# ============================================================================
+# kT/C: measure.ktc
+# ============================================================================
+
+def test_ktc_by_hand_at_27_and_125_c():
+    from nonoverlap_forge.measure import ktc
+    # k T / C on 1 pF: 1.380649e-23 * 300.15 / 1e-12 = 4.14402e-9 V^2, 64.374 uV;
+    # at 398.15 K 5.49705e-9 V^2, 74.142 uV
+    assert ktc(27, 1000) == pytest.approx(64.374e-6, rel=1e-4)
+    assert ktc(125, 1000) == pytest.approx(74.142e-6, rel=1e-4)
+    with pytest.raises(MeasureError, match="no meaning"):
+        ktc(27, 0)
+
+
+def ktc_raw(cases, **changes):
+    raw = read_raw((cases / "ktc_tt" / "run.log").read_text())
+    for key, value in changes.items():
+        raw[key] = value
+    return raw
+
+
+def test_ktc_figures_of_the_tt_run(cases):
+    from nonoverlap_forge.measure import ktc_figures
+    figures = ktc_figures(ktc_raw(cases))
+    # sqrt(2) * 98.8197 uV over 127.975 uV
+    assert figures["ratio"] == pytest.approx(1.0920, abs=1e-3)
+    assert figures["held_sb1p_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert set(name for name in figures if name.startswith("held_")) == {
+        "held_sb1p_mv", "held_sb2p_mv", "held_sb1n_mv", "held_sb2n_mv"}
+
+
+def test_ktc_doubled_capacitance_fails(cases):
+    from nonoverlap_forge.measure import ktc_figures
+    with pytest.raises(MeasureError, match="kT/C of 848.7 fF"):
+        ktc_figures(ktc_raw(cases, side_ff=[[2 * 424.36]]))
+    with pytest.raises(MeasureError, match="kT/C source"):
+        ktc_figures(ktc_raw(cases, temp_c=[[125.0]]))
+
+
+@pytest.mark.parametrize("offset, fails", [(4.9e-3, False), (5.1e-3, True),
+                                           (-4.9e-3, False), (-5.1e-3, True)])
+def test_ktc_held_gate_just_inside_and_past_five_mv(cases, offset, fails):
+    from nonoverlap_forge.measure import ktc_figures
+    raw = ktc_raw(cases)
+    raw["gate_hold"] = [[name, value + offset] if name == "xdut.xsb2n.gate" else [name, value]
+                        for name, value in raw["gate_hold"]]
+    if fails:
+        with pytest.raises(MeasureError, match="held gate xdut.xsb2n.gate"):
+            ktc_figures(raw)
+    else:
+        assert ktc_figures(raw)["held_sb2n_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+
+
+def test_ktc_missing_or_garbled_hold_fails(cases):
+    from nonoverlap_forge.measure import ktc_figures
+    raw = ktc_raw(cases)
+    raw["gate_hold"] = raw["gate_hold"][:3]
+    with pytest.raises(MeasureError, match="do not match"):
+        ktc_figures(raw)
+    raw = ktc_raw(cases)
+    raw["gate_hold"] = raw["gate_hold"][:3] + [raw["gate_hold"][0]]
+    with pytest.raises(MeasureError, match="twice"):
+        ktc_figures(raw)
+    raw = ktc_raw(cases)
+    raw["gate_tran"] = [["xdut.xsb1p.gate"]] + raw["gate_tran"][1:]
+    with pytest.raises(MeasureError, match="not a name and a number"):
+        ktc_figures(raw)
+    with pytest.raises(MeasureError, match="no raw value noise_rms_v"):
+        ktc_figures(ktc_raw(cases, noise_rms_v=[]))
+
+
+def test_boost_share_against_the_hand_figure(cases):
+    """The gate rises by VDD C / (C + Cp). By hand on SKY130, C is 2 fF/um2 on
+    10.15 um squared, 206 fF, and Cp the switch's gate (17.4 fF: 8.33 fF/um2 on
+    10 by 0.15 um and 0.245 fF/um of overlap on each side of 10 um) and about
+    6 fF of the small devices' gates and junctions on GATE and B, 23.4 fF: C / Cp
+    about 8.8. The tt run must agree within a factor of 1.5, and be 3 or more."""
+    from nonoverlap_forge.measure import ktc_figures
+    from nonoverlap_forge.pdk import sky130
+    from nonoverlap_forge.sampler import sampler_cells
+    switch = sampler_cells(sky130).input_switch
+    hand = switch.boost_ff() / (switch.switch_gate_ff() + 6.0)
+    simulated = ktc_figures(ktc_raw(cases))["boost_over_load"]
+    assert hand == pytest.approx(8.81, abs=0.05)
+    assert hand / 1.5 < simulated < hand * 1.5
+    assert simulated >= 3
+
+
+def test_ktc_boost_outside_the_supply_fails(cases):
+    from nonoverlap_forge.measure import ktc_figures
+    with pytest.raises(MeasureError, match="outside 0 to 1"):
+        ktc_figures(ktc_raw(cases, vin=[[2.6]]))
+
+
+def test_ktc_ratio_of_resistors_only_is_one(tmp_path, cases):
+    """A second simulation: the ktc bench's held charge on resistors, whose
+    4kTR noise gives exactly kT/C, at 27 C and at 125 C."""
+    from nonoverlap_forge.measure import ktc_figures
+    for temp in (27, 125):
+        deck = (cases / "ktc_resistors.sp").read_text().replace(".temp 27", f".temp {temp}")
+        (tmp_path / "run.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=60)
+        assert run.returncode == 0, run.stdout + run.stderr
+        figures = ktc_figures(read_raw(run.stdout))
+        assert figures["temp_c"] == temp
+        assert figures["ratio"] == pytest.approx(1.0, abs=0.01)

@@ -9,12 +9,14 @@ from pathlib import Path
 from typing import Any
 
 import jinja2
+import numpy as np
 
 from .devices import Polarity
 from .pdk import Pdk
+from .sampler import sampler_cells
 from .stage import AmplifyLoad, Bias, Ota
 
-BENCHES = ("ota_dc", "loop", "headroom", "clockgen")
+BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc")
 
 # Clock of the OTA benches, 25 MS/s, P2 first
 PERIOD     = 40e-9
@@ -33,6 +35,31 @@ CLOCK_EDGE     = 0.1e-9
 CLOCK_STEP     = 0.01e-9
 CLOCK_PERIODS  = 4
 CLOCK_LOAD_FF  = 100.0
+
+# Sampler bench: 64 held samples of a -1 dBFS tone at 31/64 fs after a few periods
+SAMPLES        = 64
+CARRIER_BIN    = 31
+SAMPLE_SKIP    = 2
+SAMPLE_STEP    = 0.1e-9
+TONE_DBFS      = -1.0
+
+# kT/C source of the transient benches: unit Gaussian values from a fixed seed
+# per side, a new one every quarter period, so that the fall of P1E, a few
+# hundred ps after the quarter, takes a fresh one. ngspice 45's trnoise gave
+# other values on every run whatever seed was set, so the values are written
+# into the deck as a piecewise-linear source, as trnoise would interpolate.
+NOISE_STEP     = PERIOD / 4
+NOISE_SEEDS    = (1, 2)
+NOISE_SPAN     = 70 * PERIOD
+# The sampler's clock leads the noise source's grid by this much: a clock edge
+# at the instant of a new noise value stops ngspice's transient (time step too
+# small), and P1E then falls close to a grid point
+CLOCK_LEAD     = 0.3e-9
+
+# ktc bench: tracking periods before the held case, and the .noise span
+KTC_PERIODS    = 3
+KTC_FSTART     = 1.0
+KTC_FSTOP      = 1e12
 
 # Swing search beyond the full-scale ends, in differential volts
 SWING_STEP     = 0.1
@@ -82,8 +109,22 @@ def signal(pdk: Pdk, ota: Ota) -> list[DeviceProbe]:
             for device in ota.signal()]
 
 
+def noise_points(seed: int, step: float = NOISE_STEP, span: float = NOISE_SPAN) -> str:
+    """PWL pairs of unit Gaussian values every step over span, from seed."""
+    count = int(round(span / step)) + 1
+    values = np.random.default_rng(seed).standard_normal(count)
+    pairs = [f"{index * step:.6g} {value:.6f}" for index, value in enumerate(values)]
+    return "\n".join("+ " + " ".join(pairs[start:start + 6])
+                      for start in range(0, len(pairs), 6))
+
+
 def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str, Any]:
     vref = float(pdk.vref)
+    sampler = sampler_cells(pdk)
+    sampler_stop = (SAMPLE_SKIP + SAMPLES + 1.5) * PERIOD
+    if sampler_stop > NOISE_SPAN:
+        raise BenchError(f"the sampler bench runs {sampler_stop * 1e9:g} ns, beyond the "
+                         f"{NOISE_SPAN * 1e9:g} ns of its noise source")
     return {
         "kit": pdk.name, "vcm": float(pdk.vcm), "vcmi": float(pdk.vcmi), "vref": vref,
         "ibias": bias.current, "period": PERIOD, "edge": EDGE, "width": WIDTH,
@@ -94,6 +135,15 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "stacked": probes(pdk, ota, bias), "signal": signal(pdk, ota),
         "clock_edge": CLOCK_EDGE, "clock_step": CLOCK_STEP, "clock_periods": CLOCK_PERIODS,
         "clock_load_ff": CLOCK_LOAD_FF,
+        "vrefp": float(pdk.vrefp), "vrefn": float(pdk.vrefn),
+        "samples": SAMPLES, "carrier_bin": CARRIER_BIN, "sample_skip": SAMPLE_SKIP,
+        "sample_step": SAMPLE_STEP, "tone_hz": CARRIER_BIN / SAMPLES / PERIOD,
+        "tone_amplitude": vref * 10 ** (TONE_DBFS / 20),
+        "noise_step": NOISE_STEP, "clock_lead": CLOCK_LEAD, "sampler_stop": sampler_stop,
+        "noise_p": noise_points(NOISE_SEEDS[0]), "noise_n": noise_points(NOISE_SEEDS[1]),
+        "noise_span": NOISE_SPAN, "side_ff": round(sampler.side_ff(), 6),
+        "held_gates": [f"xdut.x{name.lower()}.gate" for name in sampler.switches()],
+        "ktc_periods": KTC_PERIODS, "ktc_fstart": KTC_FSTART, "ktc_fstop": KTC_FSTOP,
     }
 
 

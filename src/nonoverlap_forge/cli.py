@@ -11,8 +11,10 @@ from pathlib import Path
 from . import pdk as pdks
 from .benches import BenchError, render
 from .clock import clock_cells
+from .sampler import sampler_cells
 from .measure import (MeasureError, clock_figures, headroom_figures, hold_figures,
-                      loop_figures, ota_dc_figures, read_raw)
+                      ktc_figures, loop_figures, ota_dc_figures, read_raw,
+                      sampler_figures)
 from .netlist import to_spice
 from .primitives import DiffPairCC, default_cells, size_set, size_set_toml, sweep_set
 from .stage import circuit_cells
@@ -38,10 +40,11 @@ def views(args: argparse.Namespace) -> int:
     if not pdk.circuits:
         return 0
     bias, ota = circuit_cells(pdk)
-    clock = clock_cells(pdk)
-    write_circuits((bias, ota, clock), out)
-    for block in (bias, ota, clock):
-        print(f"  {block.name:<14} {'schematic only':>20}  {' '.join(block.ports)}")
+    clock, sampler = clock_cells(pdk), sampler_cells(pdk)
+    blocks = (bias, ota, clock, sampler.input_switch, sampler)
+    write_circuits(blocks, out)
+    for block in blocks:
+        print(f"  {block.name:<16} {'schematic only':>18}  {' '.join(block.ports)}")
     if args.benches:
         written = render(pdk, ota, bias, Path(args.benches), out / "benches")
         print(f"  {len(written)} benches in {out / 'benches'}")
@@ -99,6 +102,10 @@ def post(args: argparse.Namespace) -> int:
         figures = ota_dc_figures(raw)
     elif args.bench == "clockgen":
         figures = clock_figures(folder)
+    elif args.bench == "sampler":
+        figures = sampler_figures(folder)
+    elif args.bench == "ktc":
+        figures = ktc_figures(raw)
     elif args.bench == "loop":
         figures = loop_figures(folder)
         figures.update(hold_figures(raw))
@@ -136,7 +143,8 @@ def main(argv: list[str] | None = None) -> int:
     wide.add_argument("--out", required=True, help="output folder, e.g. build/sweep/sky130")
     wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
-    figures.add_argument("bench", choices=("ota_dc", "loop", "headroom", "clockgen"))
+    figures.add_argument("bench", choices=("ota_dc", "loop", "headroom", "clockgen",
+                                           "sampler", "ktc"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
     figures.set_defaults(run=post)
     args = parser.parse_args(argv)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from .geometry import Box, Cell, GeometryError
 from .netlist import Device
-from .pdk import Pdk
+from .pdk import Pdk, PdkError
 from .units import Length, check_length
 
 
@@ -252,6 +252,23 @@ def mos(pdk: Pdk, name: str, polarity: Polarity, nets: tuple[str, str, str, str]
 def mim(pdk: Pdk, name: str, top: str, bottom: str, side: Length) -> Device:
     """A square MIM capacitor, top plate first."""
     return Device(name, pdk.mim, (top, bottom), (("w", side.um), ("l", side.um)), lengths(pdk))
+
+
+def mim_ff(pdk: Pdk, side: Length) -> float:
+    """Nominal capacitance in fF of a square MIM capacitor of the given side."""
+    if not pdk.mim_ff_um2:
+        raise PdkError(f"{pdk.name}: no MIM density")
+    electrical = side.um + pdk.mim_grow_um
+    return pdk.mim_ff_um2 * electrical ** 2 + pdk.mim_ff_um * 4 * electrical
+
+
+def gate_ff(pdk: Pdk, unit: MosUnit, fingers: int = 1) -> float:
+    """Gate capacitance in fF of a device in its linear region: the channel's
+    oxide and both overlaps."""
+    if not pdk.cox_ff_um2:
+        raise PdkError(f"{pdk.name}: no gate oxide capacitance")
+    w, l = unit.w.um * fingers, unit.l.um
+    return pdk.cox_ff_um2 * w * l + 2 * pdk.overlap_ff_um * w
 
 
 def row_devices(pdk: Pdk, row: MosRow, body: str, prefix: str) -> list[Device]:

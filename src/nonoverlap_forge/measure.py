@@ -349,10 +349,15 @@ def read_transient(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarra
                            f"need {2 * vectors} columns for {vectors} vectors")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return time, [data[:, 2 * index + 1] for index in range(vectors)]
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time falls")
+    # ngspice's steps at a breakpoint can be shorter than the file's printed
+    # precision; of the rows at one printed time the last is kept
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(vectors)]
 
 
 def crossings(time: np.ndarray, signal: np.ndarray, threshold: float,
@@ -436,3 +441,123 @@ def clock_figures(folder: Path) -> dict[str, float]:
             "gap_sample_ns": 1e9 * min(after_sample),
             "gap_amplify_ns": 1e9 * min(after_amplify),
             "handover_ns": 1e9 * min(handovers), "windows": float(len(amplify))}
+
+
+# ============================================================================
+# sampler
+# ============================================================================
+
+MIN_SAMPLES = 16
+
+
+def fft(samples: np.ndarray, carrier: int) -> float:
+    """SFDR in dB: the carrier over the largest other bin, DC left out, with a
+    rectangular window. The carrier must be the largest bin, or the tone is not
+    where it was put."""
+    if len(samples) < MIN_SAMPLES:
+        raise MeasureError(f"{len(samples)} samples, too few for a spectrum "
+                           f"(at least {MIN_SAMPLES})")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample is not a finite number")
+    spectrum = np.abs(np.fft.rfft(samples))
+    if not 0 < carrier < len(spectrum):
+        raise MeasureError(f"carrier bin {carrier} outside 1 to {len(spectrum) - 1}")
+    largest = int(np.argmax(spectrum[1:])) + 1
+    if largest != carrier:
+        raise MeasureError(f"the largest bin is {largest}, not the carrier's {carrier}")
+    others = np.delete(spectrum[1:], carrier - 1)
+    return float(20 * np.log10(spectrum[carrier] / np.max(others)))
+
+
+def sampler_figures(folder: Path) -> dict[str, float]:
+    """SFDR of the held samples, read once a period from the first held instant."""
+    if not (folder / "run.log").is_file():
+        raise MeasureError(f"no run.log in {folder}")
+    raw = read_raw((folder / "run.log").read_text(errors="replace"))
+    period, first = scalar(raw, "period_ns") * 1e-9, scalar(raw, "first_ns") * 1e-9
+    count, carrier = int(scalar(raw, "samples")), int(scalar(raw, "carrier_bin"))
+    time, (held,) = read_transient(folder / "sampler.txt", 1)
+    instants = first + period * np.arange(count)
+    if instants[-1] > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the last "
+                           f"sample at {instants[-1] * 1e9:.1f} ns")
+    samples = np.interp(instants, time, held)
+    return {"sfdr_db": fft(samples, carrier), "carrier_bin": float(carrier),
+            "samples_read": float(len(samples))}
+
+
+# ============================================================================
+# kT/C
+# ============================================================================
+
+BOLTZMANN = 1.380649e-23
+KTC_AGREE = 0.01          # the deck's trnoise size against ktc(), relative
+KTC_HOLD_LIMIT = 5e-3     # a held gate against its transient value, V
+
+
+def ktc(temp_c: float, cap_ff: float) -> float:
+    """rms of kT/C in volts at a temperature in C on a capacitance in fF."""
+    if cap_ff <= 0 or temp_c <= -273.15:
+        raise MeasureError(f"kT/C of {cap_ff} fF at {temp_c} C has no meaning")
+    return float(np.sqrt(BOLTZMANN * (temp_c + 273.15) / (cap_ff * 1e-15)))
+
+
+def ktc_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """ratio: the differential trnoise of the transient benches, sqrt(2) times
+    one side's source, over the rms differential noise of the held case.
+    boost_share is the least boosted gate's rise above the input over VDD, the
+    boost capacitor's share C / (C + Cp), and boost_over_load is C / Cp.
+
+    The deck's source size must agree with ktc() at the run's temperature and
+    the sampler's capacitance, and each held gate with its transient value
+    within 5 mV, or the run fails.
+    """
+    temp_c, side_ff = scalar(raw, "temp_c"), scalar(raw, "side_ff")
+    source, noise = scalar(raw, "ktc_rms_v"), scalar(raw, "noise_rms_v")
+    expected = ktc(temp_c, side_ff)
+    if abs(source / expected - 1) > KTC_AGREE:
+        raise MeasureError(f"the deck's kT/C source is {source * 1e6:.2f} uV rms, "
+                           f"kT/C of {side_ff:.1f} fF at {temp_c:g} C is "
+                           f"{expected * 1e6:.2f} uV")
+    if noise <= 0:
+        raise MeasureError(f"integrated noise {noise} V rms is not positive")
+    transient = _named(raw, "gate_tran")
+    held = _named(raw, "gate_hold")
+    if not transient or set(transient) != set(held):
+        raise MeasureError(f"held gates {sorted(held)} do not match the transient's "
+                           f"{sorted(transient)}")
+    vin, vdd = scalar(raw, "vin"), scalar(raw, "vdd")
+    share = (min(transient.values()) - vin) / vdd
+    if not 0 < share < 1:
+        raise MeasureError(f"a boosted gate rides {share:.3f} of VDD above the input, "
+                           f"outside 0 to 1")
+    figures = {"ratio": float(np.sqrt(2) * source / noise),
+               "ktc_uv": 1e6 * float(np.sqrt(2) * source), "noise_uv": 1e6 * noise,
+               "temp_c": temp_c, "side_ff": side_ff,
+               "boost_share": share, "boost_over_load": share / (1 - share)}
+    for name in sorted(transient):
+        difference = held[name] - transient[name]
+        if abs(difference) > KTC_HOLD_LIMIT:
+            raise MeasureError(f"held gate {name} at {held[name]:.4f} V differs from the "
+                               f"transient's {transient[name]:.4f} V by more than "
+                               f"{KTC_HOLD_LIMIT * 1e3:g} mV")
+        figures[f"held_{_short(name)}_mv"] = 1e3 * difference
+    return figures
+
+
+def _named(raw: dict[str, list[list[float | str]]], key: str) -> dict[str, float]:
+    """Rows 'raw KEY NAME VALUE' as a mapping; a name twice or a word as value fails."""
+    found: dict[str, float] = {}
+    for row in raw.get(key, []):
+        if len(row) != 2 or not isinstance(row[0], str) or isinstance(row[1], str):
+            raise MeasureError(f"raw {key} row is not a name and a number: {row}")
+        if row[0] in found:
+            raise MeasureError(f"raw {key} names {row[0]} twice")
+        found[row[0]] = float(row[1])
+    return found
+
+
+def _short(path: str) -> str:
+    """xdut.xsb1p.gate -> sb1p: the switch instance, without its prefix."""
+    parts = path.split(".")
+    return parts[-2].removeprefix("x") if len(parts) >= 2 else path

@@ -36,6 +36,14 @@ class Pdk:
     mos_probe: str = "@m.{path}[{param}]"     # ngspice name of a MOS operating-point value
     probe_names: dict[str, str] = field(default_factory=dict)   # the kit's name of a value
     um_suffix: str = ""                       # what a length in um takes in the kit's netlists
+    # the MIM model's nominal capacitance: area density, the growth of each
+    # side from drawn to electrical, and the density along the perimeter
+    mim_ff_um2: float = 0.0
+    mim_grow_um: float = 0.0
+    mim_ff_um: float = 0.0
+    # thin-oxide gate capacitance per area and gate overlap per width and side
+    cox_ff_um2: float = 0.0
+    overlap_ff_um: float = 0.0
     layers: dict[str, tuple[int, int]] = field(default_factory=dict)
     rules: dict[str, Rule] = field(default_factory=dict)
 
@@ -168,6 +176,12 @@ sky130 = Pdk(
     pmos="sky130_fd_pr__pfet_01v8",
     mim="sky130_fd_pr__cap_mim_m3_1",
     circuits=True,
+    # sw_cap_mim_ca and sw_cap_mim_dw of the kit's nominal capacitor parameters
+    mim_ff_um2=2.0,
+    mim_grow_um=0.15,
+    # nfet_01v8: epsrox 3.9 over toxe 4.148 nm, cgso and cgdo 0.245 fF/um
+    cox_ff_um2=8.33,
+    overlap_ff_um=0.245,
     # m multiplies the device, mult scales the kit's mismatch term by 1/sqrt(mult)
     multipliers=("m", "mult"),
     mos_probe="@m.{path}.m{model}[{param}]",
@@ -200,6 +214,13 @@ sg13g2 = Pdk(
     pmos="sg13_lv_pmos",
     mim="cap_cmim",
     circuits=True,
+    # CJ (cap_carea) and CJSW of the kit's cmim_core model at the typical corner
+    mim_ff_um2=1.5,
+    mim_ff_um=0.04,
+    # sg13_lv_nmos: epsroxo 3.9 over toxo 2.24 nm, and lov 29.4 nm of overlap
+    # under toxovo 2 nm
+    cox_ff_um2=15.4,
+    overlap_ff_um=0.51,
     # the kit's devices are subcircuits around a PSP 103 model named N<model>
     mos_probe="@n.{path}.n{model}[{param}]",
     probe_names={"gmbs": "gmb", "vdsat": "vdss"},

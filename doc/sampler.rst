@@ -1,0 +1,212 @@
+.. ----------------------------------------------------------------------------
+.. sampler.rst : bootstrapped switch and sampler design note, SKY130 schematic
+.. ----------------------------------------------------------------------------
+
+=================================
+Bootstrapped bottom-plate sampler
+=================================
+
+``sampler`` holds both sides' sampling capacitors C1 and C2 with the switches
+around them, and ``bootstrap_switch`` is its input switch. In P1 each
+capacitor's bottom plate follows its side's input through a bootstrapped
+NMOS, while the summing node on the top plates sits at VCMI. P1E falls
+first and opens the summing node's switch, which sets the sampling instant
+and leaves the charge independent of the input switches' later opening. In
+P2 C2's bottom plate goes to the OTA output of the other polarity (the flip)
+and C1's to VREFP, VCM or VREFN, as the DAC controls UP, MID and DN choose.
+This note covers the SKY130 schematic. Neither cell has a layout yet.
+
+1. Pins
+=======
+
+The pins of ``bootstrap_switch`` are listed in the following table.
+
+============  =========  ================================================
+Pin           Direction  Function
+============  =========  ================================================
+VIN           in         the input, which the switch passes to VOUT
+VOUT          out        the bottom plate that follows VIN while CK is high
+CK, CKB       in         on while CK is high (P1 and P1B in the sampler)
+VDD, VSS      supply
+============  =========  ================================================
+
+The boosted gate is the net GATE inside the cell, labelled so that a bench
+can hold it (design review DR1).
+
+The pins of ``sampler`` are listed in the following table.
+
+=================  =========  ============================================
+Pin                Direction  Function
+=================  =========  ============================================
+VINP, VINN         in         the stage input, each side through its switches
+SUMP, SUMN         inout      summing nodes, the top plates of each side
+OUTP, OUTN         in         OTA outputs; side P flips onto OUTN in P2
+VCMI               in         summing-node level in P1
+VCM, VREFP, VREFN  in         the DAC levels for C1 in P2
+P1, P1B            in         sample phase and complement
+P1E, P1EB          in         early sample phase, opens the summing node
+P2, P2B            in         amplify phase, closes the flip switches
+UP, UPB            in         C1 of side P to VREFP and of side N to VREFN
+MID, MIDB          in         C1 of both sides to VCM
+DN, DNB            in         C1 of side P to VREFN and of side N to VREFP
+VDD, VSS           supply
+=================  =========  ============================================
+
+The DAC controls are bench inputs until the ``dac`` cell exists. The
+``sampler`` and ``ktc`` benches hold MID on P2 and UP and DN off, so the
+bottom plates go to VCM in P2.
+
+2. Bootstrapped switch
+======================
+
+With CK low, MNA grounds the boost capacitor's bottom plate A, MPB charges
+its top plate B to VDD (its gate is GATE, then low), MPX holds X at VDD so
+that MPG stays off, and MNGC in series with MNG pulls GATE to ground. MNGC,
+whose gate is VDD, keeps MNG within VDD when GATE rides above it. With CK
+high, MNX pulls X towards A, MPG joins B to GATE, MNXG (gate on GATE) holds X
+at A, and MNIN joins A to the input, so GATE settles at the input plus
+VDD C / (C + Cp), where Cp is everything else on GATE and B. No device but
+the switch's own channel sees more than VDD between two terminals. The sizes
+are listed in the following table.
+
+=============  ========================================  ====================
+Device         Use                                       W/L (um)
+=============  ========================================  ====================
+MS             the switch, two fingers                   5/0.15 each
+CB             boost capacitor, cap_mim_m3_1             10 by 10
+all others     the ten devices around CB                 1/0.15
+=============  ========================================  ====================
+
+Hand figures, with the kit's model values, which the sampler's tests
+repeat:
+
+- CB is 2 fF/um² on 10.15 um squared (the model grows each side by 0.15 um),
+  206.0 fF.
+- The switch's gate in its linear region is 8.33 fF/um² on 10 by 0.15 um plus
+  0.245 fF/um of overlap on both sides of 10 um, 17.4 fF. CB is 11.8 times
+  that, and the class refuses a boost capacitor below three times it.
+- With about 6 fF more of small gates and junctions on GATE and B, Cp is
+  about 23.4 fF and C / Cp about 8.8, so GATE rises by 0.90 VDD.
+
+The ``ktc`` bench reads the boosted gates in the tracking state. Their rise
+above the input is 0.879 to 0.910 of VDD over the five corners, which makes
+C / Cp 7.3 to 10.1 (``boost_over_load``), against the 8.8 by hand. The on
+resistance of MS, from the operating point of the same deck, is 73 ohm at
+ss_cold, 82 ohm at tt and 126 ohm at ff_hot. It is highest at ff_hot because
+the boost is least there (Cp grows) and the channel's mobility falls with
+heat.
+
+3. Capacitors and switches
+==========================
+
+C1 and C2 are four cap_mim_m3_1 units of 5 um each. A unit is 53.0 fF by the
+model (2 fF/um² on 5.15 um squared), 6 % above the 50 fF of the
+architecture (section 3.3, item 2) because of that growth. One side's
+sampling capacitance is 424.4 fF. The switches are listed in the following
+table.
+
+==============  =====================================  =======================
+Switch          Between                                NMOS, PMOS W/L (um)
+==============  =====================================  =======================
+summing (SS)    SUM and VCMI, on P1E                   2/0.15, 4 x 4/0.15
+flip (SF)       C2's bottom plate and OUT, on P2       4/0.15, 4/0.15
+level (SU, SM,  C1's bottom plate and VREFP, VCM or    2/0.15, 4/0.15
+SD)             VREFN, on UP, MID or DN
+==============  =====================================  =======================
+
+Every switch to VCMI, VCM or VREFP is a transmission gate (design review
+DR3 and DR14). The summing switch was sized at ss_cold. At VCMI = 1.2 V its
+NMOS has 0.6 V of gate drive and is nearly off at ss_cold (743 Mohm in the
+operating point of the ``ktc`` deck), so the PMOS carries it. Its on
+resistance is 1.12 kohm at ss_cold, 537 ohm at tt and 344 ohm at ff_hot. The
+tone's slope at its zero crossings, 2 pi 12.1 MHz times 0.356 V per side, is
+27 V/us, which drives 11.5 uA through 424 fF, so the summing node lags VCMI by
+13 mV at ss_cold, a lag that is linear in the input while the PMOS's gate
+drive stays fixed. With a single 4/0.15 PMOS the ``sampler`` bench gave
+30.1 dB of SFDR at ss_cold and 71.5 dB at ff_cold (2026-12-23, the first run
+of the bench, with ngspice's trnoise source, section 4), because the summing
+node then swung by tens of mV. Four
+fingers gave the figures of section 5.
+
+The flip and level switches set part of the amplify phase's time constant,
+and are checked by the ``settling`` bench when the stage exists.
+
+4. Benches
+==========
+
+``sampler`` drives a -1 dBFS differential tone at 31/64 fs (12.109 MHz)
+from ideal sources through 50 ohm per side, and the clock generator makes the
+phases from a 25 MHz CLK. The kT/C noise of one side's sampling capacitance
+is a source in series with each side's source: unit Gaussian values from a
+fixed seed per side, a new one every 10 ns, linear between, scaled to
+sqrt(kT/C) at the corner's temperature by a B source that reads ``temper``.
+That is what ngspice's trnoise source gives, but trnoise gave other values
+on every run of the same deck with ngspice 45 here, whatever seed was set
+(``.option seed``, ``setseed`` and ``set rndseed`` in a ``.spiceinit`` were
+tried, 2026-12-23), and two runs of the first version of this bench gave
+80.1 and 80.7 dB at tt. The library therefore draws the values itself
+(NumPy's default generator, seeds 1 and 2) and writes them into the deck as
+a piecewise-linear source. The CLK edges lead the 10 ns grid by 0.3 ns,
+because an edge on a grid point stopped the transient (time step too small),
+and P1E then falls close to a grid point. The deck writes the differential
+summing node, and the post command reads 64 held values, one per period, 8
+ns into P2 from the third period on, and gives ``sfdr_db`` by
+``measure.fft``: the carrier over the largest other bin, DC left out,
+rectangular window. A tone outside its bin, fewer than 16 samples, a run
+that ends early or a value that is not a number fails.
+
+``ktc`` runs a clocked transient of three periods that ends 1 ns before the
+end of a tracking phase, reads the four boosted gates, holds them through
+1e12 H at those values and runs ``.noise`` from 1 Hz to 1 THz of the held
+charge: per side the mean of C1's and C2's bottom plates less the summing
+node, differential. During the transient each hold's far end follows its
+gate through a B source, so the hold carries nothing; an inductor opened by
+a switch instead stopped the transient, because the switch's off resistance
+in series with the inductor made a time constant of 1 ps. ``ratio`` is the
+differential noise source of the transient benches, sqrt(2) times one side's
+sqrt(kT/C), over the rms of ``.noise``. The post command checks the deck's source against ``measure.ktc``
+at the run's temperature within 1 % (a doubled capacitance fails) and each
+held gate against its transient value within 5 mV. The held gates are forced
+by the hold, so their difference, 0.01 mV or less, shows that the hold took
+the right nodes and values rather than that a free node agreed.
+
+5. Results
+==========
+
+The figures come from ``signoff sim signoff/stage-sky130.toml sampler
+--schematic -j 5`` and ``signoff sim signoff/stage-sky130.toml ktc
+--schematic -j 5`` (2026-12-23, ngspice 45), and were the same in
+``signoff run signoff/stage-sky130.toml`` the same day. They are listed in
+the following table.
+
+=========  ========  =======  =========  ==========  ============  =================
+Corner     sfdr_db   ratio    ktc_uv     noise_uv    boost_share   boost_over_load
+=========  ========  =======  =========  ==========  ============  =================
+tt         80.6      1.092    139.8      128.0       0.895         8.49
+ss_cold    82.4      1.191    123.2      103.4       0.910         10.11
+ss_hot     79.1      1.166    161.0      138.1       0.907         9.75
+ff_cold    81.7      1.020    123.2      120.8       0.880         7.36
+ff_hot     76.0      1.002    161.0      160.7       0.879         7.28
+=========  ========  =======  =========  ==========  ============  =================
+
+``sampler_sfdr`` (at least 60 dB) is met at every corner with 16 dB to spare,
+above the 70 dB aimed at so that extraction has room. ``ktc_noise`` (0.8 to
+1.25) is met at every corner. Its margin is least at ss_cold, 1.191 against
+1.25: the summing PMOS gives most of the noise there (70 uV of 103 uV per
+side in a breakdown of the ss_cold ``.noise`` by device, 2026-12-23), and
+the kit's channel noise in the linear region is below 4kT gds, more so at
+the slow corners. A larger summing PMOS would bring the ratio towards 1 by
+giving the 50 ohm sources a larger share, at the cost of more capacitance on
+the summing node. Both rows stay on the pending list until the sampler is
+laid out.
+
+6. Limits of this note
+======================
+
+The clock generator's 100 fF stand-in loads were not replaced by the
+sampler's gates. The summing switch's PMOS alone puts about 28 fF on P1EB
+per side by hand. The flip and level switches' on resistance enters the
+settling time constant, which is not checked until the stage exists. The
+SG13G2 sampler is written from the same classes at SKY130's sizes, and is
+not simulated. The capacitors are nominal: the kit's corner files shift the
+MIM density, which the noise source's size does not follow.

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_sampler.py : bootstrapped switch and bottom-plate sampler
+# ----------------------------------------------------------------------------
+import pytest
+
+from nonoverlap_forge.devices import gate_ff, mim_ff
+from nonoverlap_forge.pdk import sg13g2, sky130
+from nonoverlap_forge.sampler import BootstrapSwitch, Sampler, gates, sampler_cells
+from nonoverlap_forge.units import UnitError, um
+
+
+def test_mim_capacitance_by_hand():
+    # SKY130: 2 fF/um2 on the side grown by 0.15 um, 2 * 5.15^2
+    assert mim_ff(sky130, um(5)) == pytest.approx(53.045)
+    # SG13G2: 1.5 fF/um2 on 7 um squared and 0.04 fF/um on its 28 um outline
+    assert mim_ff(sg13g2, um(7)) == pytest.approx(73.5 + 1.12)
+
+
+def test_switch_gate_capacitance_by_hand():
+    # 8.33 fF/um2 on 10 um by 0.15 um, 0.245 fF/um on both sides of 10 um
+    switch = BootstrapSwitch(sky130)
+    assert switch.switch_gate_ff() == pytest.approx(12.495 + 4.9)
+    assert gate_ff(sky130, switch.switch, 1) == pytest.approx((12.495 + 4.9) / 2)
+
+
+def test_boost_capacitor_just_below_three_gates_is_refused():
+    # three gates are 52.185 fF: a 4.96 um side gives 2 * 5.11^2 = 52.22 fF
+    assert BootstrapSwitch(sky130, boost=um(4.96)).boost_ff() == pytest.approx(52.2242)
+    with pytest.raises(UnitError, match="BootstrapSwitch.boost: 4.955 um gives 52.1 fF"):
+        BootstrapSwitch(sky130, boost=um(4.955))
+
+
+def test_stage_boost_capacitor_against_its_switch():
+    switch = sampler_cells(sky130).input_switch
+    assert switch.boost_ff() >= 3 * switch.switch_gate_ff()
+
+
+def test_boosted_gate_is_a_labelled_net_on_the_switch():
+    circuit = BootstrapSwitch(sky130).circuit()
+    switch = next(device for device in circuit.devices if device.name == "MS")
+    assert switch.nets[1] == "GATE"
+    boost = next(device for device in circuit.devices if device.model == sky130.mim)
+    assert set(boost.nets) == {"A", "B"}
+    assert "GATE" in circuit.nets() and "GATE" not in circuit.ports
+
+
+def test_sampler_units_and_switches():
+    sampler = sampler_cells(sky130)
+    circuit = sampler.circuit()
+    caps = [device for device in circuit.devices if device.model == sky130.mim]
+    for bottom in ("B1P", "B2P", "B1N", "B2N"):
+        assert sum(1 for cap in caps if cap.nets[1] == bottom) == 4
+    assert {cap.nets[0] for cap in caps} == {"SUMP", "SUMN"}
+    assert sampler.side_ff() == pytest.approx(8 * 53.045)
+    assert [instance.name for instance in circuit.instances] == [
+        "SB1P", "SB2P", "SB1N", "SB2N"]
+    assert tuple(instance.name for instance in circuit.instances) == sampler.switches()
+    # every switch to VCMI, VCM or VREFP has a PMOS (DR14)
+    for level in ("VCMI", "VCM", "VREFP"):
+        models = {device.model for device in circuit.devices
+                  if level in device.nets[::2] and device.model != sky130.mim}
+        assert sky130.pmos in models and sky130.nmos in models, level
+    # the summing switch opens on P1E; side N takes VREFN on UP
+    summing = [device for device in circuit.devices if device.name.startswith("SSP")]
+    assert {device.nets[1] for device in summing} == {"P1E", "P1EB"}
+    up_n = next(device for device in circuit.devices if device.name == "SUNN")
+    assert "VREFN" in up_n.nets
+
+
+def test_sampler_sizes_below_the_rules_are_refused():
+    switch = BootstrapSwitch(sky130)
+    with pytest.raises(UnitError, match="unit"):
+        Sampler(sky130, switch, unit=um(0.995))
+    with pytest.raises(UnitError, match="units"):
+        Sampler(sky130, switch, units=0)
+    with pytest.raises(UnitError, match="summing.p.w"):
+        Sampler(sky130, switch, summing=gates(2, 0.4))
+    with pytest.raises(UnitError, match="summing.p_fingers"):
+        Sampler(sky130, switch, summing=gates(2, 4, 1, 0))
+    with pytest.raises(UnitError, match="switch.l"):
+        BootstrapSwitch(sky130, switch=gates(5, 5, l_um=0.145).n)

@@ -10,7 +10,9 @@ Drawn so far on SKY130: `guard_ring` (one transistor in a closed tap ring) and `
 pair in common centroid), at the stage's sizes and at the 49 sizes of a size set, from the rule's least finger
 width of 0.42 um up, that `signoff run` signs off beside them. The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
 its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
-The SKY130 clock generator `clockgen` exists as a schematic with its bench `clockgen`.
+The SKY130 clock generator `clockgen` exists as a schematic with its bench `clockgen`, and the
+bootstrapped input switch `bootstrap_switch` and the bottom-plate `sampler` with theirs, `sampler` (SFDR) and
+`ktc` (the kT/C noise source against `.noise`).
 The SG13G2 `ota` and `bias` come from the same classes, with gain-boosted NMOS cascodes and plain bias mirrors,
 and run the same benches on the schematic. Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
@@ -51,5 +53,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 | `doc/primitives.rst` | pins, drawing, the sizes each primitive draws and the input pair's size with the runs behind them |
 | `doc/ota.rst` | the OTA and bias: circuit, hand sizing, benches and results at five corners |
 | `doc/clockgen.rst` | the clock generator: phases, hand-over, hand figures and results at five corners |
+| `doc/sampler.rst` | the bootstrapped switch and sampler: circuit, switch sizes, hand figures, benches and results at five corners |
 | `doc/design_review.rst` | the review findings, their fixes and what covers each |
 | `doc/ci_budget.rst` | time of each CI step and the bench ledger |
