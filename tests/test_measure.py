@@ -541,7 +541,7 @@ def test_ktc_by_hand_at_27_and_125_c():
 
 
 def ktc_raw(cases, **changes):
-    raw = read_raw((cases / "ktc_tt" / "run.log").read_text())
+    raw = read_raw((cases / "ktc_tt" / "ktc_raw.txt").read_text())
     for key, value in changes.items():
         raw[key] = value
     return raw
