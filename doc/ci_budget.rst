@@ -58,7 +58,14 @@ for ``ota_dc`` and ``loop``. The SG13G2 ``ota_dc`` takes 13.9 s a run, over
 the cap. Its time was not cut in this work, and it stays listed here as over
 the cap. ``sampler`` and ``ktc`` were timed the same way the same day; the
 first version of ``sampler``, with a 0.02 ns time step, took 80 s a run, and
-0.1 ns gave the same SFDR within 0.2 dB at tt in 20.5 s.
+0.1 ns gave the same SFDR within 0.2 dB at tt in 20.5 s. ``comparator``,
+``kickback`` and ``dac`` were timed one corner or five at a time with
+``-j 1`` the same day. The comparator's search takes 24 conversions a run
+and 15.3 s at ss_cold, over the plan's 12 s. A 0.5 ns time step and a read
+2 ns after CLK falls cut it from about 14.6 s a run over five corners; the
+thresholds moved by 0.6 mV at most. ``kickback`` at a 0.01 ns step took
+about 25 s a run, and three input levels at 0.02 ns 9.9 s, with the tt kick
+within 0.1 mV.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -71,6 +78,10 @@ Bench                          Cell         Runs      Measured
 ``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
 ``sampler``                    sampler      5         132.6 s, 26.5 s a run, in CI, cap 40 s
 ``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
+``comparator``                 subadc       5 + 30    9.0 s at tt, 15.3 s at ss_cold, in CI, cap 12 s, over it when cold
+``kickback``                   subadc       5         9.9 s a run at tt, in CI, cap 12 s
+``dac``                        dac          5         32.9 s, 6.6 s a run beside a signoff run, in CI
+``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================

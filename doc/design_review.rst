@@ -154,9 +154,15 @@ in the architecture, section 7.
        (about 62 fF), which leaves a 3 mV mean within Vref/16 on SG13G2.
        The 2 x 4C of the next sub-ADC is counted in the settling load (the
        architecture, section 3.3).
-     - Not built yet. The rows threshold_hi_mc and threshold_lo_mc, from the
-       comparator bench on ``subadc`` with 30 samples at tt, come in step 2
-       on SKY130 and step 6 on SG13G2. They are pending on both kits.
+     - On SKY130 the ``subadc`` cell refuses a unit capacitor whose 4C is
+       below 5.7 times the comparator's input by hand (12.0 fF), and takes
+       the least that reaches it, 2.8 um, 4C = 69.6 fF (sub-ADC datasheet,
+       section 3; tests of the sub-ADC). The comparator bench at 30 samples
+       at tt gives mean +/- 3 sigma of -12.1 to 28.5 mV (HI) and -35.7 to
+       16.3 mV (LO) against +/-50 mV (``signoff run``, 2026-12-23). The
+       2 x 4C of the next sub-ADC enters the settling load with the stage.
+       The rows stay pending until the sub-ADC is laid out, and on SG13G2
+       until its sub-ADC is run.
    * - DR6
      - Code 01 at Vi = +/-0.2 Vref holds only while the threshold error is
        below Vref/20. On SG13G2 at ss_cold an error of -28 mV passes
@@ -166,10 +172,17 @@ in the architecture, section 7.
      - The systematic threshold error, kickback and charge injection
        included, is budgeted at Vref/32 at every corner and crossing, and the
        datasheet prints its margin (the architecture, section 3.3).
-     - Not built yet. table_codes at five corners comes in step 2 on the
-       schematic and in step 4 after extraction. The crossing runs are made
-       before the corners count as closed, and the rows
-       ``spec:crossings:KIT`` are pending.
+     - On SKY130 the systematic threshold error on the schematic is 3.4 to
+       16.7 mV at the five corners, kickback and switch charge included,
+       within Vref/32 = 25 mV by 8.3 mV at ss_cold (``signoff run``,
+       2026-12-23, sub-ADC datasheet, section 6, which prints the margin).
+       On the way there the comparator's tail kick on the floating
+       charge-sharing nodes moved the thresholds by up to 66 mV at ss_cold,
+       which the tail's turn-on with tracking removed (same datasheet,
+       section 3). table_codes at five corners comes with the stage on the
+       schematic and after extraction. The crossing runs are made before
+       the corners count as closed, and the rows ``spec:crossings:KIT`` are
+       pending.
    * - DR7
      - Coupling Cf from a summing node to its own output gives a gain of
        (C1 + C2)/(C2 + Cf), and 1 fF on 200 fF gives 1.990, the whole

@@ -164,11 +164,12 @@ gate through a B source, so the hold carries nothing; an inductor opened by
 a switch instead stopped the transient, because the switch's off resistance
 in series with the inductor made a time constant of 1 ps. ``ratio`` is the
 differential noise source of the transient benches, sqrt(2) times one side's
-sqrt(kT/C), over the rms of ``.noise``. The post command checks the deck's source against ``measure.ktc``
-at the run's temperature within 1 % (a doubled capacitance fails) and each
-held gate against its transient value within 5 mV. The held gates are forced
-by the hold, so their difference, 0.01 mV or less, shows that the hold took
-the right nodes and values rather than that a free node agreed.
+sqrt(kT/C), over the rms of ``.noise``. The post command checks the deck's
+source against ``measure.ktc`` at the run's temperature within 1 % (a
+doubled capacitance fails) and each held gate against its transient value
+within 5 mV. The held gates are forced by the hold, so their difference,
+0.01 mV or less, shows that the hold took the right nodes and values rather
+than that a free node agreed.
 
 5. Results
 ==========

@@ -16,7 +16,8 @@ from .pdk import Pdk
 from .sampler import sampler_cells
 from .stage import AmplifyLoad, Bias, Ota
 
-BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc")
+BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc", "comparator", "dac",
+           "kickback")
 
 # Clock of the OTA benches, 25 MS/s, P2 first
 PERIOD     = 40e-9
@@ -60,6 +61,42 @@ CLOCK_LEAD     = 0.3e-9
 KTC_PERIODS    = 3
 KTC_FSTART     = 1.0
 KTC_FSTOP      = 1e12
+
+# Threshold search: from the ideal threshold +/- Vref/8, halved 10 times, each
+# step one conversion read 2 ns after CLK falls, in P2
+SEARCH_STEPS   = 10
+SEARCH_STEP    = 0.5e-9
+SEARCH_P2      = 2e-9
+DECIDE_NS      = 2.0
+
+# DAC bench: decision pairs (HI, LO), one a period, the last a pair that no
+# input gives; loads of the level switches' gates and of the code outputs
+DAC_PAIRS      = ((1, 1), (0, 1), (0, 0), (1, 0), (1, 1))
+DAC_SETTLE     = 0.5e-9
+DAC_LOAD_FF    = 20.0
+DAC_CODE_FF    = 10.0
+DAC_STEP       = 0.05e-9
+
+
+def dac_cases(pairs: tuple[tuple[int, int], ...] = DAC_PAIRS) -> list[dict[str, Any]]:
+    """Each pair's name, change time and read times: in the middle of the P2
+    after the change, and of the P1 after that, with CLK as the benches drive it."""
+    fall = PERIOD * 3 / 4 - CLOCK_LEAD                 # CLK's first fall
+    cases = []
+    for index, (hi, lo) in enumerate(pairs):
+        change = round(fall + index * PERIOD + DAC_SETTLE, 12)
+        cases.append({"name": f"c{index}_{hi}{lo}", "hi": bool(hi), "lo": bool(lo),
+                      "change": change,
+                      "p2_at": round(fall + index * PERIOD + PERIOD / 4, 12),
+                      "p1_at": round(fall + index * PERIOD + PERIOD * 3 / 4, 12)})
+    return cases
+
+
+# Kickback bench: differential inputs in Vref, one a period, and the window
+# after each edge
+KICK_LEVELS    = (0.375, -0.375, 0.125)
+KICK_WINDOW    = 2e-9
+KICK_STEP      = 0.02e-9
 
 # Swing search beyond the full-scale ends, in differential volts
 SWING_STEP     = 0.1
@@ -143,6 +180,15 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "noise_p": noise_points(NOISE_SEEDS[0]), "noise_n": noise_points(NOISE_SEEDS[1]),
         "noise_span": NOISE_SPAN, "side_ff": round(sampler.side_ff(), 6),
         "held_gates": [f"xdut.x{name.lower()}.gate" for name in sampler.switches()],
+        "search_steps": SEARCH_STEPS, "search_step": SEARCH_STEP, "window": vref / 8,
+        "decide_ns": DECIDE_NS,
+        "search_p2": SEARCH_P2, "vdd_half": float(pdk.vdd) / 2,
+        "decide_at": round(SEARCH_P2 + PERIOD / 2 + DECIDE_NS * 1e-9, 12),
+        "dac_cases": dac_cases(), "dac_settle": DAC_SETTLE, "dac_load_ff": DAC_LOAD_FF,
+        "dac_code_ff": DAC_CODE_FF, "dac_step": DAC_STEP,
+        "dac_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + len(DAC_PAIRS) * PERIOD, 12),
+        "kick_levels": KICK_LEVELS, "kick_window": KICK_WINDOW, "kick_step": KICK_STEP, "vdd_nominal": float(pdk.vdd),
+        "kick_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (len(KICK_LEVELS) - 0.25) * PERIOD, 12),
         "ktc_periods": KTC_PERIODS, "ktc_fstart": KTC_FSTART, "ktc_fstop": KTC_FSTOP,
     }
 

@@ -12,8 +12,9 @@ from . import pdk as pdks
 from .benches import BenchError, render
 from .clock import clock_cells
 from .sampler import sampler_cells
-from .measure import (MeasureError, clock_figures, headroom_figures, hold_figures,
-                      ktc_figures, loop_figures, ota_dc_figures, read_raw,
+from .subadc import subadc_cells
+from .measure import (MeasureError, clock_figures, comparator_figures, headroom_figures, hold_figures,
+                      dac_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures, read_raw,
                       sampler_figures)
 from .netlist import to_spice
 from .primitives import DiffPairCC, default_cells, size_set, size_set_toml, sweep_set
@@ -41,7 +42,8 @@ def views(args: argparse.Namespace) -> int:
         return 0
     bias, ota = circuit_cells(pdk)
     clock, sampler = clock_cells(pdk), sampler_cells(pdk)
-    blocks = (bias, ota, clock, sampler.input_switch, sampler)
+    subadc, dac = subadc_cells(pdk)
+    blocks = (bias, ota, clock, sampler.input_switch, sampler, subadc.comparator, subadc, dac)
     write_circuits(blocks, out)
     for block in blocks:
         print(f"  {block.name:<16} {'schematic only':>18}  {' '.join(block.ports)}")
@@ -106,6 +108,12 @@ def post(args: argparse.Namespace) -> int:
         figures = sampler_figures(folder)
     elif args.bench == "ktc":
         figures = ktc_figures(raw)
+    elif args.bench == "comparator":
+        figures = comparator_figures(raw)
+    elif args.bench == "dac":
+        figures = dac_figures(raw)
+    elif args.bench == "kickback":
+        figures = kickback_figures(folder)
     elif args.bench == "loop":
         figures = loop_figures(folder)
         figures.update(hold_figures(raw))
@@ -144,7 +152,8 @@ def main(argv: list[str] | None = None) -> int:
     wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
     figures.add_argument("bench", choices=("ota_dc", "loop", "headroom", "clockgen",
-                                           "sampler", "ktc"))
+                                           "sampler", "ktc", "comparator", "kickback",
+                                           "dac"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
     figures.set_defaults(run=post)
     args = parser.parse_args(argv)

@@ -561,3 +561,135 @@ def _short(path: str) -> str:
     """xdut.xsb1p.gate -> sb1p: the switch instance, without its prefix."""
     parts = path.split(".")
     return parts[-2].removeprefix("x") if len(parts) >= 2 else path
+
+
+# ============================================================================
+# comparator thresholds
+# ============================================================================
+
+SEARCH_RESOLUTION_MV = 0.25
+
+
+def comparator_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """Each comparator's flip point from the count-limited search, less its
+    ideal threshold of +Vref/4 (hi) or -Vref/4 (lo), in mV.
+
+    The search's two ends must decide apart (low below, high above), and the
+    final interval must be 0.25 mV or narrower, or the run fails.
+    """
+    vref = scalar(raw, "vref")
+    figures: dict[str, float] = {}
+    for out, ideal in (("hi", vref / 4), ("lo", -vref / 4)):
+        ends = {}
+        for row in raw.get(f"{out}_end", []):
+            if len(row) != 3 or not isinstance(row[0], str) or any(
+                    isinstance(value, str) for value in row[1:]):
+                raise MeasureError(f"raw {out}_end row is not an end, a level and VDD: {row}")
+            ends[row[0]] = (float(row[1]), float(row[2]))
+        if set(ends) != {"below", "above"}:
+            raise MeasureError(f"the {out} search has ends {sorted(ends)}, not below and above")
+        below_level, vdd = ends["below"]
+        above_level, _ = ends["above"]
+        if not below_level < vdd / 2 < above_level:
+            raise MeasureError(f"the {out} comparator decides {below_level:.3f} V below and "
+                               f"{above_level:.3f} V above its window, not low and high: "
+                               f"its threshold is outside the window")
+        below, above = scalar(raw, f"{out}_below"), scalar(raw, f"{out}_above")
+        width = 1e3 * (above - below)
+        if not 0 < width <= SEARCH_RESOLUTION_MV:
+            raise MeasureError(f"the {out} search ends {width:.4f} mV wide, not within "
+                               f"0 to {SEARCH_RESOLUTION_MV} mV")
+        figures[f"err_{out}_mv"] = 1e3 * ((below + above) / 2 - ideal)
+        figures[f"steps_{out}"] = scalar(raw, f"{out}_steps")
+        figures["resolution_mv"] = max(width, figures.get("resolution_mv", 0.0))
+    return figures
+
+
+# ============================================================================
+# dac
+# ============================================================================
+
+DAC_NETS = ("up", "upb", "mid", "midb", "dn", "dnb", "d1", "d0")
+LOGIC_MARGIN = 0.1        # a level counts within 10 % of VDD of its rail
+
+
+def dac_expected(hi: bool, lo: bool, phase: str) -> dict[str, bool]:
+    """Each DAC output for a decision pair, in P2 or P1 (first reference,
+    section 4, table 1): UP on HI, MID on LO without HI, DN on neither, all
+    three only in P2; D1 = HI and D0 = LO without HI in both phases."""
+    amplify = phase == "p2"
+    up, mid, down = hi, lo and not hi, not lo and not hi
+    levels = {"up": amplify and up, "mid": amplify and mid, "dn": amplify and down}
+    levels.update({f"{name}b": not value for name, value in list(levels.items())})
+    levels.update({"d1": hi, "d0": lo and not hi})
+    return levels
+
+
+def dac_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """level_errors: the outputs, over every case and phase, that are not within
+    10 % of VDD of the rail that dac_expected gives. A case is named
+    c<index>_<HI><LO>; every case needs all eight outputs in both phases."""
+    vdd = scalar(raw, "vdd")
+    seen: dict[tuple[str, str], dict[str, float]] = {}
+    for row in raw.get("level", []):
+        if len(row) != 4 or any(isinstance(value, float) for value in row[:3]) or \
+                isinstance(row[3], str):
+            raise MeasureError(f"raw level row is not a case, a phase, a net and a level: {row}")
+        case, phase, net, level = str(row[0]), str(row[1]), str(row[2]), float(row[3])
+        if phase not in ("p1", "p2") or net not in DAC_NETS:
+            raise MeasureError(f"raw level row names phase {phase} and net {net}")
+        seen.setdefault((case, phase), {})[net] = level
+    if not seen:
+        raise MeasureError("no raw level rows")
+    errors = 0
+    for (case, phase), levels in sorted(seen.items()):
+        pair = case.rpartition("_")[2]
+        if len(pair) != 2 or set(pair) - {"0", "1"}:
+            raise MeasureError(f"case {case} does not end in its decision pair")
+        missing = set(DAC_NETS) - set(levels)
+        if missing or (case, "p1" if phase == "p2" else "p2") not in seen:
+            raise MeasureError(f"case {case} lacks {sorted(missing) or 'a phase'}")
+        expected = dac_expected(pair[0] == "1", pair[1] == "1", phase)
+        for net, high in expected.items():
+            right = levels[net] > (1 - LOGIC_MARGIN) * vdd if high else \
+                levels[net] < LOGIC_MARGIN * vdd
+            errors += not right
+    return {"level_errors": float(errors), "cases": float(len(seen) // 2),
+            "levels_read": float(sum(len(levels) for levels in seen.values()))}
+
+
+# ============================================================================
+# kickback
+# ============================================================================
+
+def kick(time: np.ndarray, nodes: list[np.ndarray], edges: np.ndarray,
+         window: float) -> float:
+    """The largest move of any node from its value at an edge, within window
+    after the edge, in volts."""
+    if not len(edges):
+        raise MeasureError("no edge to measure a kick after")
+    worst = 0.0
+    for edge in edges:
+        if edge + window > time[-1]:
+            raise MeasureError(f"the run ends at {time[-1] * 1e9:.2f} ns, inside the window "
+                               f"after the edge at {edge * 1e9:.2f} ns")
+        inside = (time >= edge) & (time <= edge + window)
+        for node in nodes:
+            start = float(np.interp(edge, time, node))
+            worst = max(worst, float(np.max(np.abs(node[inside] - start))))
+    return worst
+
+
+def kickback_figures(folder: Path) -> dict[str, float]:
+    """kick_mv after the latch edges (P1EB rising), and kick_en_mv after the
+    comparators' tails turn on (TRK rising), at either input node."""
+    if not (folder / "run.log").is_file():
+        raise MeasureError(f"no run.log in {folder}")
+    raw = read_raw((folder / "run.log").read_text(errors="replace"))
+    vdd, window = scalar(raw, "vdd"), scalar(raw, "window_ns") * 1e-9
+    time, (vinp, vinn, latch, enable) = read_transient(folder / "kickback.txt", 4)
+    latches = crossings(time, latch, vdd / 2, True)
+    enables = crossings(time, enable, vdd / 2, True)
+    return {"kick_mv": 1e3 * kick(time, [vinp, vinn], latches, window),
+            "kick_en_mv": 1e3 * kick(time, [vinp, vinn], enables, window),
+            "latch_edges": float(len(latches))}

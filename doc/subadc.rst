@@ -1,0 +1,188 @@
+.. ----------------------------------------------------------------------------
+.. subadc.rst : comparator, sub-ADC and DAC design note, SKY130 schematic
+.. ----------------------------------------------------------------------------
+
+=========================
+Comparators, sub-ADC, DAC
+=========================
+
+``subadc`` decides the stage's code from its input: two clocked comparators,
+each behind C onto 3C networks that shift its inputs so that it flips at
++Vref/4 (HI) or -Vref/4 (LO) (first reference, section 3, equations 4 to 8).
+``dac`` turns the two decisions and P2 into the controls of the sampler's
+level switches and the code D1 D0 (first reference, section 4, table 1).
+``comparator`` is the StrongARM latch with its output latch. This note covers
+the SKY130 schematic. None of the three has a layout yet.
+
+1. Pins
+=======
+
+The pins of ``comparator`` are listed in the following table.
+
+=========  =========  ====================================================
+Pin        Direction  Function
+=========  =========  ====================================================
+INP, INN   in         inputs; OUTP goes high when INP is higher
+CK         in         low resets the latch, the rise decides (P1EB)
+EN         in         the tail, on before CK rises (TRK of the sub-ADC)
+OUTP       out        the decision, held from the rise of CK to the next
+OUTN       out        its complement
+VDD, VSS   supply
+=========  =========  ====================================================
+
+The pins of ``subadc`` are VINP, VINN (the stage input), VREFP, VREFN, VCM,
+P1EB and P2 (from the clock generator), HI, HIB, LO and LOB (the decisions
+and complements), VDD and VSS. The pins of ``dac`` are HI, HIB, LO, LOB and
+P2B in, UP, UPB, MID, MIDB, DN and DNB (the sampler's level controls), D1
+and D0 out, and VDD and VSS.
+
+2. Thresholds
+=============
+
+While P2 is high, after two slow inverters (REF), each side's C has its
+bottom plate on a reference, its 3C on VCM, and the comparator input X on
+VCM. Otherwise (TRK) both bottom plates follow the side's input, so X
+follows VIN - (VREF - VCM) / 4. The comparator of HI takes VREFP on side P
+and VREFN on side N and sees the differential input less Vref/4; that of LO
+takes them the other way round and sees the input plus Vref/4. The
+comparator's input capacitance Cp at X divides the signal and the shift by
+4C / (4C + Cp) alike, so the threshold stays Vref/4 = 200 mV by hand, and
+Cp only scales the comparator's own offset by (4C + Cp) / 4C (design review
+DR5).
+
+The input switches stay on until P2 rises, not only through P1: P1 falls
+about 0.1 ns after the decision starts, and its switches' charge reached X
+while the comparators regenerated. REF closes after the input switches have
+opened and opens before they close again, because TRK is the NOR of P2 and
+REF after two more inverters.
+
+3. Comparator
+=============
+
+While CK is low, PMOS resets hold the latch outputs ON and OP and the input
+pair's drains at VDD. EN turns the tail on some 20 ns before CK rises, so the
+pair carries its current through the resets and has its channels when the
+latch is released. When CK rises, the drain of the side with the higher
+input falls first, the cross-coupled inverters regenerate, and ON (INP
+higher) or OP falls. Each drives one inverter into a NOR set-reset latch,
+which holds the decision through P2 and the next reset. The sizes are listed
+in the following table.
+
+=================  ===========================  ==================
+Device             Use                          W/L (um)
+=================  ===========================  ==================
+M1, M2             input pair, two fingers      2/0.3 each
+MT                 tail, on EN                  2/0.15
+M3, M4 and M5, M6  cross-coupled NMOS and PMOS  1/0.15, two fingers
+MR                 resets of ON, OP and drains  0.84/0.15
+latch              inverters and NOR2           as the clock's gates
+=================  ===========================  ==================
+
+Three versions came before this one, each run with
+``signoff sim signoff/stage-sky130.toml comparator --schematic`` on
+2026-12-23:
+
+- A NAND set-reset latch on ON and OP, and a tail of two 2/0.15 um fingers
+  on CK: the thresholds came out at +39.7 and -29 mV from ideal at tt. The
+  charge-sharing nodes X float, tied to the input only through the input
+  switches; the tail turning on with CK kicked both X nodes down by about
+  180 mV, the input whose device formed its channel first by more. A NAND
+  on ON and OP loads them by the state it holds, which made the two errors
+  differ.
+- With a NOR latch behind inverters and a 0.5 um tail, the errors were
+  +/-10 mV at tt but +/-59 mV at ss_cold: the input switches, near both
+  thresholds at mid-rail when cold, have a few kohm that differ between the
+  two sides' levels, and turn the common kick into a differential one. The
+  same search with ideal 100 ohm switches gave +/-2 mV at ss_cold, and input
+  switches of 16/0.15 and 48/0.15 um still gave 19.6 mV.
+- With the tail on EN, the kick comes with the start of tracking and settles
+  long before the decision. That is this version.
+
+The tail on EN draws current through the resets during tracking, about half
+of each period. The stage's supply bench will count it.
+
+By hand the input device's gate in its linear region is 8.33 fF/um² on 4 by
+0.3 um and 0.245 fF/um of overlap on both sides of 4 um, 12.0 fF. 4C must
+be at least 5.7 times that, 68.2 fF, so the unit is the least side that
+reaches it in steps of 0.1 um, 2.8 um: 17.4 fF by the model, 4C = 69.6 fF.
+
+4. DAC
+======
+
+HI gives code 10 and UP (C1 of side P to VREFP), HI low with LO code 01 and
+MID (VCM), and neither code 00 and DN. UP, MID and DN are each a NOR of P2B
+with the inverted decision, so they are on only in P2, and each drives a
+pair of 1/0.15 and 2/0.15 um inverters for its control and complement. DN
+also needs HI low, so that the pair that no input gives (HI without LO)
+turns on UP alone and never two levels at once. D1 follows HI and D0 the
+middle decision, and both are valid through P2.
+
+5. Benches
+==========
+
+``comparator`` converts a DC differential input through 50 ohm per side from
+the operating point: 2 ns of P2, P1 and its gap, the decision, read 2 ns
+after CLK falls, in P2, with a time step of at most 0.5 ns. For each
+comparator a search starts Vref/8 either side of its ideal threshold, checks
+that the two ends decide apart, and halves the interval ten times, to 0.195
+mV. It prints ``err_hi_mv`` and ``err_lo_mv``, the midpoint less +Vref/4 or
+-Vref/4, and the steps. The post fails when the ends do not decide apart,
+when the last interval is wider than 0.25 mV, or when a line is missing or
+garbled. The ``_mc`` rows run it at 30 samples.
+
+``dac`` steps the decision pairs (HI, LO) 11, 01, 00, 10 and 11 once a
+period, 0.5 ns after CLK falls, as the comparators decide, with 20 fF on
+every level control and 10 fF on D1 and D0, reads every output in the
+middle of the next P2 and P1, and prints ``level_errors``: the outputs not
+within 10 % of VDD of the rail that the table gives.
+
+``kickback`` steps a DC differential input of 0.375, -0.375 and 0.125 Vref
+through 50 ohm per side once a period and prints ``kick_mv``, the largest
+move of either input node within 2 ns after a latch edge (P1EB rising), and
+``kick_en_mv``, the same after the tails turn on (TRK rising). The 2 ns
+after a latch edge include the input switches' opening at P2.
+
+6. Results
+==========
+
+The figures come from ``signoff run signoff/stage-sky130.toml`` (2026-12-23,
+ngspice 45) on the schematic, and are listed in the following table.
+
+=========  ==========  ==========  ============  ===========  ==============
+Corner     err_hi_mv   err_lo_mv   level_errors  kick_mv      kick_en_mv
+=========  ==========  ==========  ============  ===========  ==============
+tt         6.7         -6.7        0             2.17         2.52
+ss_cold    16.7        -16.7       0             1.84         1.84
+ss_hot     3.4         -3.0        0             2.03         2.28
+ff_cold    13.2        -13.2       0             3.22         2.92
+ff_hot     4.2         -4.2        0             3.38         4.09
+=========  ==========  ==========  ============  ===========  ==============
+
+``threshold_hi`` and ``threshold_lo`` (+/-50 mV, Vref/16) are met at every
+corner, and the systematic error, kickback and switch charge included, stays
+within the Vref/32 (25 mV) of the architecture's budget (DR6), least margin
+at ss_cold (8.3 mV). The errors are symmetric and outward, as the residual
+of the kick in section 3. Over 30 mismatch samples at tt the mean +/- 3
+sigma is -12.1 to 28.5 mV for HI and -35.7 to 16.3 mV for LO, within +/-50
+mV by 14 mV or more (``threshold_hi_mc``, ``threshold_lo_mc``). Their means,
+208.2 mV and -209.7 mV as thresholds, lie 8 to 10 mV outside the 200 mV by
+hand, against the 67 mV that 2C for 3C would add and the 400 mV of a swapped
+sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
+most 12.5 mV, a stretch row) is met. The rows stay on the pending list until
+the sub-ADC and the DAC are laid out.
+
+The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
+fewer than its field says. signoff's fault check caught it on
+``threshold_hi/schematic`` with 71.4 to 83.5 mV (``signoff run
+signoff/stage-sky130.toml --only faults``, 2026-12-23), against Vref/12 =
+66.7 mV by hand.
+
+7. Limits of this note
+======================
+
+The comparators' supply current was not measured. The decision time against
+the rise of P2 was read once, at tt for a version before the last, and not
+at every corner; the search's conversions decided at every corner, as the
+ends of each search show. The SG13G2 cells are written from the same classes at
+SKY130's device sizes, with the unit capacitor from the same rule (4.64 um),
+and are not simulated.

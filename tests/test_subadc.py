@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# test_subadc.py : comparator, sub-ADC and DAC, and their benches' figures
+# ----------------------------------------------------------------------------
+# tests/cases/subadc_tt holds the raw lines of the comparator and dac benches'
+# tt runs on the SKY130 schematic (signoff sim, 2026-12-23).
+import numpy as np
+import pytest
+
+from nonoverlap_forge.measure import (MeasureError, comparator_figures, dac_expected,
+                                      dac_figures, kick, read_raw)
+from nonoverlap_forge.pdk import sky130
+from nonoverlap_forge.subadc import Comparator, SubAdc, subadc_cells
+from nonoverlap_forge.units import UnitError, um
+
+
+def raw_of(cases, name):
+    return read_raw((cases / "subadc_tt" / name).read_text())
+
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+def test_four_c_just_below_its_share_of_cp_is_refused():
+    subadc, _ = subadc_cells(sky130)
+    cp = subadc.comparator.input_ff()
+    # 8.33 fF/um2 on 4 um by 0.3 um and 0.245 fF/um on both sides of 4 um
+    assert cp == pytest.approx(9.996 + 1.96)
+    assert subadc.four_c_ff() >= 5.7 * cp
+    # 5.7 Cp is 68.15 fF, four units of 2.77 um are 4 * 2 * 2.92^2 = 68.21 fF
+    fields = dict(comparator=subadc.comparator, gate=subadc.gate, slow=subadc.slow,
+                  nor=subadc.nor)
+    assert SubAdc(sky130, unit=um(2.77), **fields).four_c_ff() == pytest.approx(68.2112)
+    with pytest.raises(UnitError, match="SubAdc.unit: 2.765 um gives 4C of 68.0 fF"):
+        SubAdc(sky130, unit=um(2.765), **fields)
+
+
+def test_threshold_by_hand_against_the_tt_run(cases):
+    """C onto 3C shifts each input by (VREF - VCM) / 4; Cp attenuates signal and
+    shift alike, so the threshold is Vref/4 = 200 mV by hand. The tt run must lie
+    within Vref/32 of it, which 2C for 3C (Vref/3, 267 mV) or a swapped sign
+    would not."""
+    subadc, _ = subadc_cells(sky130)
+    hand = subadc.threshold_share() * float(sky130.vref) * 1e3
+    assert hand == pytest.approx(200.0)
+    figures = comparator_figures(raw_of(cases, "comparator_raw.txt"))
+    assert abs(200.0 + figures["err_hi_mv"] - hand) < 25
+    assert abs(-200.0 + figures["err_lo_mv"] + hand) < 25
+    two_c = 1 / (1 + 2) * float(sky130.vref) * 1e3
+    assert abs(200.0 + figures["err_hi_mv"] - two_c) > 25
+
+
+def test_references_and_comparator_wiring():
+    subadc, _ = subadc_cells(sky130)
+    circuit = subadc.circuit()
+    devices = {device.name: device for device in circuit.devices}
+    # C of HI takes VREFP on side P and VREFN on side N, LO the reverse
+    assert "VREFP" in devices["SRCHPN"].nets and "VREFN" in devices["SRCHNN"].nets
+    assert "VREFN" in devices["SRCLPN"].nets and "VREFP" in devices["SRCLNN"].nets
+    caps = [device for device in circuit.devices if device.model == sky130.mim]
+    assert sum(1 for cap in caps if cap.nets == ("XHP", "B3HP")) == 3
+    assert sum(1 for cap in caps if cap.nets == ("XHP", "BCHP")) == 1
+    comparators = {instance.name: instance.nets for instance in circuit.instances
+                   if instance.subckt == "comparator"}
+    assert comparators["KH"][:5] == ("XHP", "XHN", "P1EB", "TRK", "HI")
+    assert comparators["KL"][:5] == ("XLP", "XLN", "P1EB", "TRK", "LO")
+
+
+def test_comparator_sizes_below_the_rules_are_refused():
+    with pytest.raises(UnitError, match="pair.w"):
+        Comparator(sky130, pair=Comparator(sky130).pair.__class__(um(0.4), um(0.3)))
+    with pytest.raises(UnitError, match="tail_fingers"):
+        Comparator(sky130, tail_fingers=0)
+
+
+# ============================================================================
+# Comparator figures
+# ============================================================================
+
+def test_comparator_figures_of_the_tt_run(cases):
+    figures = comparator_figures(raw_of(cases, "comparator_raw.txt"))
+    assert figures["err_hi_mv"] == pytest.approx(6.7385, abs=1e-3)
+    assert figures["err_lo_mv"] == pytest.approx(-6.7385, abs=1e-3)
+    assert figures["steps_hi"] == figures["steps_lo"] == 10
+    assert figures["resolution_mv"] <= 0.25
+
+
+def test_comparator_search_just_past_its_resolution_fails(cases):
+    raw = raw_of(cases, "comparator_raw.txt")
+    below = float(raw["hi_below"][0][0])
+    raw["hi_above"] = [[below + 0.2499e-3]]
+    assert comparator_figures(raw)["resolution_mv"] == pytest.approx(0.2499)
+    raw["hi_above"] = [[below + 0.2501e-3]]
+    with pytest.raises(MeasureError, match="0.2501 mV wide"):
+        comparator_figures(raw)
+    raw["hi_above"] = [[below - 0.1e-3]]
+    with pytest.raises(MeasureError, match="wide"):
+        comparator_figures(raw)
+
+
+@pytest.mark.parametrize("below, above", [(1.8, 1.8), (0.0, 0.0), (1.8, 0.0)])
+def test_comparator_ends_that_do_not_decide_apart_fail(cases, below, above):
+    raw = raw_of(cases, "comparator_raw.txt")
+    raw["lo_end"] = [["below", below, 1.8], ["above", above, 1.8]]
+    with pytest.raises(MeasureError, match="outside the window"):
+        comparator_figures(raw)
+
+
+def test_comparator_missing_or_garbled_search_fails(cases):
+    raw = raw_of(cases, "comparator_raw.txt")
+    raw["hi_end"] = raw["hi_end"][:1]
+    with pytest.raises(MeasureError, match="not below and above"):
+        comparator_figures(raw)
+    raw = raw_of(cases, "comparator_raw.txt")
+    raw["hi_end"] = [["below", "garbled", 1.8], raw["hi_end"][1]]
+    with pytest.raises(MeasureError, match="not an end"):
+        comparator_figures(raw)
+    raw = raw_of(cases, "comparator_raw.txt")
+    del raw["lo_below"]
+    with pytest.raises(MeasureError, match="no raw value lo_below"):
+        comparator_figures(raw)
+
+
+# ============================================================================
+# DAC figures
+# ============================================================================
+
+def test_dac_table_by_hand():
+    # first reference, section 4, table 1: code 10 takes VREFP, 01 VCM, 00 VREFN
+    assert dac_expected(True, True, "p2") == {
+        "up": True, "mid": False, "dn": False, "upb": False, "midb": True, "dnb": True,
+        "d1": True, "d0": False}
+    assert dac_expected(False, True, "p2")["mid"] and dac_expected(False, True, "p2")["d0"]
+    assert dac_expected(False, False, "p2")["dn"]
+    assert not any(dac_expected(True, False, "p2")[key] for key in ("mid", "dn"))
+    p1 = dac_expected(False, False, "p1")
+    assert not any(p1[key] for key in ("up", "mid", "dn")) and not p1["d1"]
+
+
+def test_dac_figures_of_the_tt_run(cases):
+    figures = dac_figures(raw_of(cases, "dac_raw.txt"))
+    assert figures == {"level_errors": 0.0, "cases": 5.0, "levels_read": 80.0}
+
+
+@pytest.mark.parametrize("level, errors", [(0.17, 0.0), (0.19, 1.0), (1.63, 0.0),
+                                           (1.61, 1.0)])
+def test_dac_level_just_inside_and_past_its_margin(cases, level, errors):
+    raw = raw_of(cases, "dac_raw.txt")
+    high = level > 0.9
+    # c1_01 in P2: MID is on (high) and UP off (low)
+    net = "mid" if high else "up"
+    raw["level"] = [row[:3] + [level] if row[:3] == ["c1_01", "p2", net] else row
+                    for row in raw["level"]]
+    assert dac_figures(raw)["level_errors"] == errors
+
+
+def test_dac_two_wrong_levels_in_either_phase_count_two(cases):
+    raw = raw_of(cases, "dac_raw.txt")
+    raw["level"] = [row[:3] + [1.8 - row[3]] if row[:3] in (["c2_00", "p2", "dn"],
+                                                          ["c3_10", "p1", "d1"]) else row
+                    for row in raw["level"]]
+    assert dac_figures(raw)["level_errors"] == 2
+
+
+def test_dac_missing_or_garbled_levels_fail(cases):
+    raw = raw_of(cases, "dac_raw.txt")
+    raw["level"] = [row for row in raw["level"] if row[:3] != ["c4_11", "p1", "d0"]]
+    with pytest.raises(MeasureError, match="c4_11 lacks"):
+        dac_figures(raw)
+    raw = raw_of(cases, "dac_raw.txt")
+    raw["level"] = [row for row in raw["level"] if row[:2] != ["c4_11", "p1"]]
+    with pytest.raises(MeasureError, match="c4_11 lacks a phase"):
+        dac_figures(raw)
+    raw = raw_of(cases, "dac_raw.txt")
+    raw["level"][0] = ["c0_11", "p2", "up"]
+    with pytest.raises(MeasureError, match="not a case"):
+        dac_figures(raw)
+    with pytest.raises(MeasureError, match="no raw level"):
+        dac_figures({"vdd": [[1.8]]})
+
+
+# ============================================================================
+# Kickback
+# ============================================================================
+
+def test_kick_is_the_largest_move_after_any_edge_in_either_order():
+    time = np.linspace(0, 10e-9, 1001)
+    quiet = np.full_like(time, 0.9)
+    first, second = quiet.copy(), quiet.copy()
+    first[(time > 2e-9) & (time < 2.5e-9)] += 3e-3
+    second[(time > 6e-9) & (time < 6.2e-9)] -= 5e-3
+    edges = np.array([1.9e-9, 5.9e-9])
+    assert kick(time, [first, second], edges, 2e-9) == pytest.approx(5e-3)
+    assert kick(time, [second, first], edges[::-1], 2e-9) == pytest.approx(5e-3)
+    # a move outside every window is not counted
+    assert kick(time, [second], np.array([1.9e-9]), 2e-9) == pytest.approx(0.0)
+
+
+def test_kick_without_edges_or_past_the_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError, match="no edge"):
+        kick(time, [time], np.array([]), 2e-9)
+    with pytest.raises(MeasureError, match="inside the window"):
+        kick(time, [time], np.array([9e-9]), 2e-9)

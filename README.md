@@ -12,7 +12,9 @@ width of 0.42 um up, that `signoff run` signs off beside them. The SKY130 `ota` 
 its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
 The SKY130 clock generator `clockgen` exists as a schematic with its bench `clockgen`, and the
 bootstrapped input switch `bootstrap_switch` and the bottom-plate `sampler` with theirs, `sampler` (SFDR) and
-`ktc` (the kT/C noise source against `.noise`).
+`ktc` (the kT/C noise source against `.noise`). The SKY130 `comparator`, `subadc` (two comparators behind
+C onto 3C threshold networks) and `dac` exist as schematics with their benches `comparator`, `kickback` and
+`dac`, and the planted fault `threshold_cap_2c` is caught.
 The SG13G2 `ota` and `bias` come from the same classes, with gain-boosted NMOS cascodes and plain bias mirrors,
 and run the same benches on the schematic. Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
@@ -54,5 +56,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 | `doc/ota.rst` | the OTA and bias: circuit, hand sizing, benches and results at five corners |
 | `doc/clockgen.rst` | the clock generator: phases, hand-over, hand figures and results at five corners |
 | `doc/sampler.rst` | the bootstrapped switch and sampler: circuit, switch sizes, hand figures, benches and results at five corners |
+| `doc/subadc.rst` | the comparators, sub-ADC and DAC: thresholds, the comparator's versions, benches and results at five corners and 30 samples |
 | `doc/design_review.rst` | the review findings, their fixes and what covers each |
 | `doc/ci_budget.rst` | time of each CI step and the bench ledger |
