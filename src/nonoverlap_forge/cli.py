@@ -6,6 +6,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
+from collections.abc import Callable
 from pathlib import Path
 
 from . import pdk as pdks
@@ -94,26 +95,25 @@ def sweep(args: argparse.Namespace) -> int:
     return 0
 
 
+# the post command's benches whose figures come from the run log's raw lines
+# alone, and those that read the run folder's files
+FROM_RAW: dict[str, Callable[[dict[str, list[list[float | str]]]], dict[str, float]]] = {
+    "ota_dc": ota_dc_figures, "ktc": ktc_figures, "comparator": comparator_figures,
+    "dac": dac_figures}
+FROM_FOLDER: dict[str, Callable[[Path], dict[str, float]]] = {
+    "clockgen": clock_figures, "sampler": sampler_figures, "kickback": kickback_figures}
+
+
 def post(args: argparse.Namespace) -> int:
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not (folder / "run.log").is_file():
         raise MeasureError(f"no run.log in '{folder}' (set SIGNOFF_DIR or --dir)")
     raw = read_raw((folder / "run.log").read_text(errors="replace"))
     notes: list[str] = []
-    if args.bench == "ota_dc":
-        figures = ota_dc_figures(raw)
-    elif args.bench == "clockgen":
-        figures = clock_figures(folder)
-    elif args.bench == "sampler":
-        figures = sampler_figures(folder)
-    elif args.bench == "ktc":
-        figures = ktc_figures(raw)
-    elif args.bench == "comparator":
-        figures = comparator_figures(raw)
-    elif args.bench == "dac":
-        figures = dac_figures(raw)
-    elif args.bench == "kickback":
-        figures = kickback_figures(folder)
+    if args.bench in FROM_RAW:
+        figures = FROM_RAW[args.bench](raw)
+    elif args.bench in FROM_FOLDER:
+        figures = FROM_FOLDER[args.bench](folder)
     elif args.bench == "loop":
         figures = loop_figures(folder)
         figures.update(hold_figures(raw))
@@ -151,9 +151,7 @@ def main(argv: list[str] | None = None) -> int:
     wide.add_argument("--out", required=True, help="output folder, e.g. build/sweep/sky130")
     wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
-    figures.add_argument("bench", choices=("ota_dc", "loop", "headroom", "clockgen",
-                                           "sampler", "ktc", "comparator", "kickback",
-                                           "dac"))
+    figures.add_argument("bench", choices=(*FROM_RAW, *FROM_FOLDER, "loop", "headroom"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
     figures.set_defaults(run=post)
     args = parser.parse_args(argv)
