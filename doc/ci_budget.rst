@@ -44,7 +44,10 @@ CPU time on two cores, and 31.1 s of wall time on eight (2026-12-23), before
 the SG13G2 OTA existed. With its benches, as sized last, it took 144.4 s of
 wall time and 247.3 s of CPU time on two cores (2026-12-23), and with the
 sizing before the last 113.1 s on two cores and 55.7 s on eight. With the clock generator, the sampler and the ``ktc`` bench it took 305.1 s
-of wall time and 513.5 s of CPU time on two cores (2026-12-23). The step times of the first run (2026-12-22) put
+of wall time and 513.5 s of CPU time on two cores (2026-12-23). With the
+comparator, ``kickback`` and ``dac`` benches and the fault ``threshold_cap_2c``
+it took 473.2 s of wall time and 861.3 s of CPU time on two cores
+(2026-12-23). The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger

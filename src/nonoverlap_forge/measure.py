@@ -208,17 +208,24 @@ def feedback_factor(raw: dict[str, list[list[float | str]]]) -> float:
 # loop: Tian's probe
 # ============================================================================
 
-def read_wrdata(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]:
-    """Frequency and complex vectors of an ngspice wrdata file of an .ac run."""
+def load_wrdata(path: Path, vectors: int, per_vector: int) -> np.ndarray:
+    """The rows of an ngspice wrdata file, per_vector columns for each vector
+    (the scale, then the real part, and for .ac the imaginary part)."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 3 * vectors or data.shape[0] < 2:
+    if data.shape[1] != per_vector * vectors or data.shape[0] < 2:
         raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
-                           f"need {3 * vectors} columns for {vectors} vectors")
+                           f"need {per_vector * vectors} columns for {vectors} vectors")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    return data
+
+
+def read_wrdata(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]:
+    """Frequency and complex vectors of an ngspice wrdata file of an .ac run."""
+    data = load_wrdata(path, vectors, 3)
     frequency = data[:, 0]
     columns = [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
     return frequency, columns
@@ -340,15 +347,7 @@ CLOCK_SIGNALS = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "q1e", "q1eb")
 
 def read_transient(path: Path, vectors: int) -> tuple[np.ndarray, list[np.ndarray]]:
     """Time and real vectors of an ngspice wrdata file of a .tran run."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
-        raise MeasureError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
-                           f"need {2 * vectors} columns for {vectors} vectors")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
+    data = load_wrdata(path, vectors, 2)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time falls")
     # ngspice's steps at a breakpoint can be shorter than the file's printed
