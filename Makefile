@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv constraints views size-set size-sweep cmfb-switch test signoff table check sizing nfet-gmid headroom clean
+.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table check sizing nfet-gmid headroom clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -145,6 +145,21 @@ cmfb-switch:
 		build/sg13g2/sizing/
 	cd build/sg13g2/sizing && PDK=ihp-sg13g2 ngspice -b cmfb_switch_sg13g2.sp 2>&1 | \
 		grep '^conductance_us' || exit 1
+
+# every bench at the crossing corners of SKY130, on the schematic, outside CI
+CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc
+crossings: $(VENV)/.done
+	$(MAKE) views KIT=sky130
+	signoff sim signoff/crossings-sky130.toml ota_dc loop clockgen sampler ktc comparator kickback \
+		dac gain settling supply table --schematic --samples 0 --corner $(CROSSINGS) -j $(JOBS) \
+		--out build/signoff/crossings-sky130
+
+# conductance of the SKY130 switch devices per um at ss and -40 C, over
+# the levels that the sampler's switches pass
+switches:
+	@mkdir -p $(SIZING)
+	sed -e "s|@LIB@|$(SKY130_LIB)|" benches/sizing/switch_sky130.sp > $(SIZING)/switch_sky130.sp
+	ngspice -b $(SIZING)/switch_sky130.sp 2>&1 | grep '^conductance_us_per_um' || exit 1
 
 clean:
 	rm -rf build

@@ -5,8 +5,8 @@
 * The decisions change {{ dac_settle * 1e9 }} ns after CLK falls, as the comparators' do, one
 * pair a period: {{ dac_cases | map(attribute='name') | join(', ') }}. The level controls are read in the
 * middle of the P2 that follows and must then be off in the middle of the next
-* P1; D1 and D0 are read at both. Each control carries {{ dac_load_ff }} fF for the switch
-* gates, and each code output {{ dac_code_ff }} fF.
+* P1; D1 and D0 are read at both. Each control carries the gates of the
+* sampler's level switches, and each code output {{ dac_code_ff }} fF.
 Vdd    vdd    0      {vdd}
 Vclk   clk    0      pulse(0 {vdd} {{ period / 4 - clock_lead }} {{ clock_edge }} {{ clock_edge }} {{ period / 2 - clock_edge }} {{ period }})
 Xclk   clk p1 p1b p1e p1eb p2 p2b vdd 0 clockgen
@@ -23,7 +23,7 @@ V{{ net }}{{ "b" if invert else "" }}  {{ net }}{{ "b" if invert else "" }}  0  
 
 Xdut   hi hib lo lob p2b up upb mid midb dn dnb d1 d0 vdd 0 dac
 {%- for net in ("up", "upb", "mid", "midb", "dn", "dnb") %}
-C{{ net }}  {{ net }}  0  {{ dac_load_ff }}f
+C{{ net }}  {{ net }}  0  {{ dac_loads[net] }}f
 {%- endfor %}
 Cd1    d1     0      {{ dac_code_ff }}f
 Cd0    d0     0      {{ dac_code_ff }}f

@@ -24,9 +24,10 @@ R{{ side }}     s{{ side }}     vin{{ side }}   50
 Xdut   vinp vinn vrefp vrefn vcm p1eb p2 hi hib lo lob vdd 0 subadc
 
 .control
-echo "raw vdd {{ vdd_nominal }}"
 echo "raw window_ns {{ kick_window * 1e9 }}"
 tran {{ kick_step }} {{ kick_stop }}
+meas tran supply find v(vdd) at=1n
+echo "raw vdd $&supply"
 wrdata kickback.txt v(vinp) v(vinn) v(p1eb) v(xdut.trk)
 .endc
 .end

@@ -21,6 +21,8 @@ simulated. Case R3-1 comes from a size sweep at the review of the foundation,
 which ran ``signoff`` on the two drawn primitives at other sizes than the
 stage's. Cases R4-1 to R4-6 come from a fresh review of the SG13G2 OTA
 (OTA datasheet, section 6.6), which worked cases with its own ngspice benches.
+Cases R5-1 to R5-3 come from the runs of the whole SKY130 stage and its
+crossing corners, whose mends changed the plan's switch types.
 
 1. Findings
 ===========
@@ -141,8 +143,14 @@ in the architecture, section 7.
        1 / (2 pi fc) = 2.03 ns at ss_hot, the worst corner, and 1.46 to
        1.92 ns elsewhere (``loop``, with junction areas on the schematic
        devices, 2026-12-23, OTA datasheet, section 3.2).
-       The settling bench of the whole stage, with slewing, and the
-       input_pair_quarter_w fault come with the stage.
+       The ``settling`` bench of the whole stage, with slewing and the next
+       stage's 563.6 fF per side, gives 0.011 to 0.035 % at the five corners,
+       with tau of 1.54 to 1.88 ns, and 0.017 to 0.115 % at the crossing
+       corners (stage datasheet, section 4; crossings report). The fault
+       input_pair_quarter_w is caught at one of the five corners, 0.582 % at
+       ss_hot (``signoff run``, 2026-12-23, stage datasheet, section 6). The
+       design's tau lies below the 2 to 2.3 ns target, and it was not
+       slowed to widen that catch.
    * - DR5
      - The comparator's input capacitance Cp loads the C onto 3C node, so
        its offset is referred to the input as sigma (4C + Cp)/4C. On SG13G2,
@@ -193,9 +201,12 @@ in the architecture, section 7.
        0.25 fF per side, the top-plate nets are shielded to a quiet supply,
        and ``measure.capgain`` includes the coupling capacitances (the
        architecture, sections 3.3 and 6.3).
-     - Not built yet. residue_gain after extraction comes in step 4 on
-       SKY130 and step 6 on SG13G2, and the capgain row with
-       ``measure.capgain`` in step 7.
+     - ``measure.capgain`` exists with the coupling term and is tested
+       against the charge equations solved apart and against 1 fF on 200 fF
+       by hand (tests of the stage benches). On the SKY130 schematic its
+       arithmetic gives 1.99858 at tt against the simulated 1.99831 (stage
+       datasheet, section 5). residue_gain after extraction comes with the
+       layout, and the capgain row then reads extracted capacitances.
    * - DR8
      - On SG13G2 at VDD = 1.08 V and 125 C, with VCM at 0.6 V, a +Vref
        residue puts an output at 0.85 V. That leaves 0.23 V for a PMOS
@@ -234,8 +245,11 @@ in the architecture, section 7.
        ``subadc``). CI runs the schematic table at tt only, and every bench
        is timed when it is written and entered in the ledger of the CI
        budget (the architecture, section 6.6).
-     - The CI budget holds the measured time of ``.ci/run`` per step. The
-       benches are timed as they are written in step 2.
+     - The CI budget holds the measured time of ``.ci/run`` per step and a
+       ledger of every bench's time a run, the stage benches included, each
+       on the smallest cell that defines its figure. The whole ``.ci/run``
+       was timed on two cores and on eight with the stage (CI budget,
+       section 1).
    * - DR11
      - At 1.08 V and 125 C, with VCM at 0.6 V, a +Vref output of 0.85 V left
        the SG13G2 PMOS source and cascode 0.23 V against the 0.32 to 0.40 V
@@ -268,9 +282,13 @@ in the architecture, section 7.
        and ff_hot on 1.08 V.
      - ``ota_dc`` prints ``end_gain_db`` on both kits, and on SG13G2 it was
        run at 1.08 V by ``make headroom`` (2026-12-23). The SG13G2 sizing
-       was judged by both figures (OTA datasheet, sections 6.4 and 6.5).
-       The crossings with ``table`` and ``settling`` come with the stages,
-       and ``spec:crossings:KIT`` stays pending.
+       was judged by both figures (OTA datasheet, sections 6.4 and 6.5). On
+       SKY130 ``make crossings`` ran every bench, ``table`` and ``settling``
+       at +/- Vref included, at ss_hot and ff_hot on 1.62 V, where the OTA's
+       end gain falls to 41.5 and 44.2 dB. The table's worst residue error
+       there is 0.59 and 0.62 % of Vref against 1.5625 %, and the settling
+       error 0.092 and 0.066 % (crossings report). The SG13G2 crossings come
+       with its stage, and ``spec:crossings:sg13g2`` stays pending.
    * - DR13
      - After the order of work was changed, neither the SG13G2 schematic
        step nor the SG13G2 layout step named its faults, so following the
@@ -294,12 +312,13 @@ in the architecture, section 7.
      - The SG13G2 OTA's CMFB switches to VCM are 1 / 0.13 um transmission
        gates, whose 30.5 uS at 0.6 V, ss and -40 C (``make cmfb-switch``,
        2026-12-23) charge the 73.5 fF refresh capacitor with a time constant
-       of 2.4 ns against a 20 ns phase (OTA datasheet, section 6.2). The
-       SKY130 sampler's switches to VCM, VREFP and VREFN are transmission
-       gates (2/0.15 um NMOS, 4/0.15 um PMOS), not yet sized against the
-       settling in code 01 (sampler datasheet, section 3). The DAC's
-       controls and the ``gain``, ``settling`` and ``comparator`` benches at
-       ss_cold come with the sub-ADC and the stage.
+       of 2.4 ns against a 20 ns phase (OTA datasheet, section 6.2). On
+       SKY130 the switches to VREFP and VREFN are transmission gates
+       (2/0.15 um NMOS, 6/0.15 um PMOS) sized at ss_cold, and the switch to
+       VCM and the flip switch are bootstrapped NMOS, because no
+       transmission gate near VCM carries them at ss_cold (R5-1, R5-2). The
+       ``gain`` and ``comparator`` benches at ss_cold give 1.99844 and
+       16.7 mV (``signoff run``, 2026-12-23).
    * - R2-1
      - With two stages, the second on the inverted clock, one CLK edge ends
        the first stage's p2 and the second stage's p1e. If p2 falls 0.2 ns
@@ -401,4 +420,41 @@ in the architecture, section 7.
      - Minor
      - None yet. Larger sense capacitors or shorter CMFB sinks.
      - ``loop`` prints ``fc_cm_mhz`` (OTA datasheet, section 6.4).
+   * - R5-1
+     - With transmission gates for the flip (4/0.15 um each), the three DAC
+       levels (2/0.15 um NMOS, 4/0.15 um PMOS) and the output reset
+       (1/0.15 and 2/0.15 um), the SKY130 stage gave a residue gain of 2.085
+       at ss_cold against 1.998 to 2.000 elsewhere, and 0.76 % of Vref in the
+       table. At ss, -40 C and 1.8 V a transmission gate conducts about
+       6 uS per um of each device at 1.0 V, so at the end of P2 C2's bottom
+       plate lay 12 mV from its output and C1's 3.7 mV from VCM.
+     - Serious
+     - The flip switch is the input's bootstrapped switch (73 to 126 ohm),
+       UP and DN are transmission gates of 2/0.15 and 6/0.15 um, and the
+       reset 4/0.15 um each (sampler datasheet, section 3).
+     - ``gain``, ``settling`` and ``table`` at five corners: 1.9974 to
+       1.9984, 0.011 to 0.035 %, 0.105 to 0.160 % (``signoff run``,
+       2026-12-23).
+   * - R5-2
+     - At the crossing ss, -40 C and 1.62 V the middle level's
+       transmission gate of 24 um NMOS and 12 um PMOS at VCM gave a residue
+       gain of 1.610 and 52.6 dB of SFDR, since neither device had the gate
+       drive there.
+     - Serious
+     - The middle level is bootstrapped as well, with VCM on the switch's
+       input side.
+     - ``make crossings``: 1.99811 and 81.7 dB at that corner (crossings
+       report).
+   * - R5-3
+     - The first ``sampler`` bench held the sample on floating summing
+       nodes in P2, which rose to about 1.53 V. At ff, 125 C and 1.62 V the
+       summing switch's PMOS, its gate at VDD, then leaked, the held value
+       drooped through P2, and the SFDR fell to 59.6 dB, a state that the
+       stage's OTA never lets the summing nodes reach.
+     - Minor
+     - The bench flips C2 onto an ideal amplifier per side that holds the
+       summing node at VCMI, as the OTA does (sampler datasheet,
+       section 4).
+     - ``sampler``: 80.3 to 83.0 dB at the five corners (``signoff run``)
+       and 78.7 to 82.9 dB at the crossings (``make crossings``), 2026-12-23.
 

@@ -12,9 +12,12 @@ capacitor's bottom plate follows its side's input through a bootstrapped
 NMOS, while the summing node on the top plates sits at VCMI. P1E falls
 first and opens the summing node's switch, which sets the sampling instant
 and leaves the charge independent of the input switches' later opening. In
-P2 C2's bottom plate goes to the OTA output of the other polarity (the flip)
-and C1's to VREFP, VCM or VREFN, as the DAC controls UP, MID and DN choose.
-This note covers the SKY130 schematic. Neither cell has a layout yet.
+P2 C2's bottom plate goes to its own side's output through a second
+bootstrapped switch (the flip), and C1's to VREFP, VCM or VREFN, as the DAC
+controls UP, MID and DN choose, VCM through a third bootstrapped switch. The OTA drives each side's output from the
+other summing node's input, so the feedback is negative. During P1 a reset
+switch joins the two outputs. This note covers the SKY130 schematic.
+Neither cell has a layout yet.
 
 1. Pins
 =======
@@ -40,11 +43,11 @@ Pin                Direction  Function
 =================  =========  ============================================
 VINP, VINN         in         the stage input, each side through its switches
 SUMP, SUMN         inout      summing nodes, the top plates of each side
-OUTP, OUTN         in         OTA outputs; side P flips onto OUTN in P2
+OUTP, OUTN         inout      OTA outputs; side P flips onto OUTP in P2
 VCMI               in         summing-node level in P1
 VCM, VREFP, VREFN  in         the DAC levels for C1 in P2
-P1, P1B            in         sample phase and complement
 P1E, P1EB          in         early sample phase, opens the summing node
+P1, P1B            in         sample phase, joins OUTP and OUTN
 P2, P2B            in         amplify phase, closes the flip switches
 UP, UPB            in         C1 of side P to VREFP and of side N to VREFN
 MID, MIDB          in         C1 of both sides to VCM
@@ -52,9 +55,8 @@ DN, DNB            in         C1 of side P to VREFN and of side N to VREFP
 VDD, VSS           supply
 =================  =========  ============================================
 
-The DAC controls are bench inputs until the ``dac`` cell exists. The
-``sampler`` and ``ktc`` benches hold MID on P2 and UP and DN off, so the
-bottom plates go to VCM in P2.
+The ``sampler`` and ``ktc`` benches hold MID on P2 and UP and DN off. In
+the stage the ``dac`` cell drives the controls.
 
 2. Bootstrapped switch
 ======================
@@ -89,8 +91,8 @@ repeat:
   about 23.4 fF and C / Cp about 8.8, so GATE rises by 0.90 VDD.
 
 The ``ktc`` bench reads the boosted gates in the tracking state. Their rise
-above the input is 0.879 to 0.910 of VDD over the five corners, which makes
-C / Cp 7.3 to 10.1 (``boost_over_load``), against the 8.8 by hand. The on
+above the input is 0.881 to 0.910 of VDD over the five corners, which makes
+C / Cp 7.4 to 10.1 (``boost_over_load``), against the 8.8 by hand. The on
 resistance of MS, from the operating point of the same deck, is 73 ohm at
 ss_cold, 82 ohm at tt and 126 ohm at ff_hot. It is highest at ff_hot because
 the boost is least there (Cp grows) and the channel's mobility falls with
@@ -109,9 +111,11 @@ table.
 Switch          Between                                NMOS, PMOS W/L (um)
 ==============  =====================================  =======================
 summing (SS)    SUM and VCMI, on P1E                   2/0.15, 4 x 4/0.15
-flip (SF)       C2's bottom plate and OUT, on P2       4/0.15, 4/0.15
-level (SU, SM,  C1's bottom plate and VREFP, VCM or    2/0.15, 4/0.15
-SD)             VREFN, on UP, MID or DN
+flip (SF)       OUT and C2's bottom plate, on P2       ``bootstrap_switch``
+level (SU, SD)  C1's bottom plate and VREFP or VREFN,  2/0.15, 6/0.15
+                on UP or DN
+middle (SM)     VCM and C1's bottom plate, on MID      ``bootstrap_switch``
+reset (SR)      OUTP and OUTN, on P1                   4/0.15, 4/0.15
 ==============  =====================================  =======================
 
 Every switch to VCMI, VCM or VREFP is a transmission gate (design review
@@ -128,8 +132,41 @@ of the bench, with ngspice's trnoise source, section 4), because the summing
 node then swung by tens of mV. Four
 fingers gave the figures of section 5.
 
-The flip and level switches set part of the amplify phase's time constant,
-and are checked by the ``settling`` bench when the stage exists.
+The flip, level and reset switches were sized at ss_cold too, from the
+conductance of 1/0.15 um devices at ss, -40 C and 1.8 V (``make switches``,
+2026-12-23), listed in the following table in uS per um of width.
+
+========  ======  ======  ======  ======  ======  ======  ======  ======
+Level V   0.5     0.7     0.8     0.9     1.0     1.1     1.2     1.3
+========  ======  ======  ======  ======  ======  ======  ======  ======
+NMOS      695     309     116     18.2    1.24    0.03    0       0
+PMOS      0       0.01    0.07    0.59    4.66    23.7    58.7    96.6
+========  ======  ======  ======  ======  ======  ======  ======  ======
+
+A transmission gate conducts least near 1.0 V, about 6 uS per um of each
+device, and the output and C2's bottom plate cross that level in every
+full-scale conversion. The first stage runs had transmission gates of
+4/0.15 um for the flip, 2/0.15 and 4/0.15 um for all three levels and
+1/0.15 and 2/0.15 um for the reset. They gave a residue gain of 2.085 at
+ss_cold against 1.998 to 2.000 at the other corners (``signoff sim
+signoff/stage-sky130.toml gain settling supply table --schematic``,
+2026-12-23): at the end of P2 C2's bottom plate still lay 12 mV below its
+output, C1's 3.7 mV from VCM, and the outputs were not joined by the end of
+P1. A flip gate inside the feedback needs its time constant with C2 well
+below the loop's, about 3 kohm or less, which a transmission gate at 1.0 V
+reaches only at about 53 um per device. The flip switch is therefore the
+bootstrapped switch of the inputs, whose on resistance is 73 to 126 ohm and
+flat over the swing (section 2). The middle level needs R C1 of about 0.5 ns
+at VCM = 0.9 V, 0.42 mS, which 24 um of NMOS gives at 1.8 V (0.44 mS). On
+1.62 V at ss and -40 C neither device of such a gate has the drive, and the
+crossing runs gave a residue gain of 1.61 and 52.6 dB of SFDR there
+(``signoff sim signoff/crossings-sky130.toml``, 2026-12-23), so the middle
+level is bootstrapped too, with VCM on the switch's input side. UP and DN pass
+1.3 V on side P and 0.5 V on side N or the reverse, where a 6 um PMOS (0.58
+mS) or a 2 um NMOS (1.4 mS) carries them. The reset needs only to bring the
+outputs together within P1 and is 4/0.15 um each. The charge of the flip and
+level switches reaches bottom plates that are driven, and does not change
+the summing node's charge.
 
 4. Benches
 ==========
@@ -148,8 +185,16 @@ tried, 2026-12-23), and two runs of the first version of this bench gave
 (NumPy's default generator, seeds 1 and 2) and writes them into the deck as
 a piecewise-linear source. The CLK edges lead the 10 ns grid by 0.3 ns,
 because an edge on a grid point stopped the transient (time step too small),
-and P1E then falls close to a grid point. The deck writes the differential
-summing node, and the post command reads 64 held values, one per period, 8
+and P1E then falls close to a grid point. In P2 C1 goes to VCM and C2
+flips onto an ideal amplifier per side (5 mS limited to 1 mA, into 1 pF,
+with the outputs' common mode held at VCM), which holds its summing node at
+VCMI as the OTA does in the stage, so each output holds twice the sampled
+input. The first version of the bench put both bottom plates on VCM in P2
+and let the summing nodes hold the sample instead. They then rose to about
+1.53 V, where the summing switch's PMOS, its gate at VDD, leaked at ff,
+125 C and 1.62 V, and the held value drooped through P2 (59.6 dB at that
+crossing, 2026-12-23), a state that the stage never reaches. The deck writes the differential
+output, and the post command reads 64 held values, one per period, 8
 ns into P2 from the third period on, and gives ``sfdr_db`` by
 ``measure.fft``: the carrier over the largest other bin, DC left out,
 rectangular window. A tone outside its bin, fewer than 16 samples, a run
@@ -174,23 +219,23 @@ than that a free node agreed.
 5. Results
 ==========
 
-The figures come from ``signoff sim signoff/stage-sky130.toml sampler
---schematic -j 5`` and ``signoff sim signoff/stage-sky130.toml ktc
---schematic -j 5`` (2026-12-23, ngspice 45), and were the same in
-``signoff run signoff/stage-sky130.toml`` the same day. They are listed in
-the following table.
+The figures come from ``signoff run signoff/stage-sky130.toml`` (2026-12-23,
+ngspice 45) with the bootstrapped flip and middle-level switches and the
+bench of section 4, and are listed in the following table. The first
+version, with transmission gates for those switches and the sample held on
+the summing nodes, gave 76.0 to 82.4 dB and 1.002 to 1.191.
 
 =========  ========  =======  =========  ==========  ============  =================
 Corner     sfdr_db   ratio    ktc_uv     noise_uv    boost_share   boost_over_load
 =========  ========  =======  =========  ==========  ============  =================
-tt         80.6      1.092    139.8      128.0       0.895         8.49
-ss_cold    82.4      1.191    123.2      103.4       0.910         10.11
-ss_hot     79.1      1.166    161.0      138.1       0.907         9.75
-ff_cold    81.7      1.020    123.2      120.8       0.880         7.36
-ff_hot     76.0      1.002    161.0      160.7       0.879         7.28
+tt         81.6      1.092    139.8      127.9       0.896         8.66
+ss_cold    83.0      1.191    123.2      103.4       0.910         10.09
+ss_hot     80.4      1.166    161.0      138.1       0.908         9.85
+ff_cold    82.7      1.020    123.2      120.7       0.885         7.66
+ff_hot     80.3      1.002    161.0      160.6       0.881         7.44
 =========  ========  =======  =========  ==========  ============  =================
 
-``sampler_sfdr`` (at least 60 dB) is met at every corner with 16 dB to spare,
+``sampler_sfdr`` (at least 60 dB) is met at every corner with 20 dB to spare,
 above the 70 dB aimed at so that extraction has room. ``ktc_noise`` (0.8 to
 1.25) is met at every corner. Its margin is least at ss_cold, 1.191 against
 1.25: the summing PMOS gives most of the noise there (70 uV of 103 uV per
@@ -206,8 +251,8 @@ laid out.
 
 The clock generator's 100 fF stand-in loads were not replaced by the
 sampler's gates. The summing switch's PMOS alone puts about 28 fF on P1EB
-per side by hand. The flip and level switches' on resistance enters the
-settling time constant, which is not checked until the stage exists. The
+per side by hand. In the stage the clock generator drives the real gates,
+and the stage benches (stage datasheet) cover them. The
 SG13G2 sampler is written from the same classes at SKY130's sizes, and is
 not simulated. The capacitors are nominal: the kit's corner files shift the
 MIM density, which the noise source's size does not follow.

@@ -112,7 +112,7 @@ reaches it in steps of 0.1 um, 2.8 um: 17.4 fF by the model, 4C = 69.6 fF.
 HI gives code 10 and UP (C1 of side P to VREFP), HI low with LO code 01 and
 MID (VCM), and neither code 00 and DN. UP, MID and DN are each a NOR of P2B
 with the inverted decision, so they are on only in P2, and each drives a
-pair of 1/0.15 and 2/0.15 um inverters for its control and complement. DN
+pair of 2/0.15 and 4/0.15 um inverters for its control and complement. DN
 also needs HI low, so that the pair that no input gives (HI without LO)
 turns on UP alone and never two levels at once. D1 follows HI and D0 the
 middle decision, and both are valid through P2.
@@ -131,8 +131,9 @@ when the last interval is wider than 0.25 mV, or when a line is missing or
 garbled. The ``_mc`` rows run it at 30 samples.
 
 ``dac`` steps the decision pairs (HI, LO) 11, 01, 00, 10 and 11 once a
-period, 0.5 ns after CLK falls, as the comparators decide, with 20 fF on
-every level control and 10 fF on D1 and D0, reads every output in the
+period, 0.5 ns after CLK falls, as the comparators decide, with the gates
+of the sampler's level switches on every level control (7.0 to 83.5 fF, by
+hand from both sides' devices) and 10 fF on D1 and D0, reads every output in the
 middle of the next P2 and P1, and prints ``level_errors``: the outputs not
 within 10 % of VDD of the rail that the table gives.
 

@@ -18,13 +18,13 @@ def test_views_of_both_kits(tmp_path, capsys):
         assert names == drawn
     names = sorted(path.stem for path in (tmp_path / "sky130" / "spice").glob("*.spice"))
     assert names == sorted(drawn + ["bias", "ota", "clockgen", "bootstrap_switch", "sampler",
-                                    "comparator", "subadc", "dac"])
+                                    "comparator", "subadc", "dac", "stage"])
     assert (tmp_path / "sky130" / "size_set.toml").read_text() == size_set_toml(sky130)
     assert main(["views", "--pdk", "sg13g2", "--out", str(tmp_path / "sg13g2")]) == 0
     assert sorted(path.name for path in (tmp_path / "sg13g2").iterdir()) == ["spice"]
     names = sorted(path.stem for path in (tmp_path / "sg13g2" / "spice").glob("*.spice"))
     assert names == ["bias", "bootstrap_switch", "clockgen", "comparator", "dac", "ota",
-                     "sampler", "subadc"]
+                     "sampler", "stage", "subadc"]
     printed = capsys.readouterr().out
     assert "diffpair_cc" in printed and "D1 D2 G1 G2 S B" in printed
 

@@ -53,18 +53,43 @@ def test_sampler_units_and_switches():
     assert {cap.nets[0] for cap in caps} == {"SUMP", "SUMN"}
     assert sampler.side_ff() == pytest.approx(8 * 53.045)
     assert [instance.name for instance in circuit.instances] == [
-        "SB1P", "SB2P", "SB1N", "SB2N"]
-    assert tuple(instance.name for instance in circuit.instances) == sampler.switches()
-    # every switch to VCMI, VCM or VREFP has a PMOS (DR14)
-    for level in ("VCMI", "VCM", "VREFP"):
+        "SB1P", "SB2P", "SFP", "SMP", "SB1N", "SB2N", "SFN", "SMN"]
+    assert sampler.switches() == ("SB1P", "SB2P", "SB1N", "SB2N")
+    # each side's C2 flips onto its own side's output through a bootstrapped switch
+    flips = {instance.name: instance for instance in circuit.instances
+             if instance.name.startswith("SF")}
+    assert flips["SFP"].nets[:4] == ("OUTP", "B2P", "P2", "P2B")
+    assert flips["SFN"].nets[:4] == ("OUTN", "B2N", "P2", "P2B")
+    assert flips["SFP"].subckt == sampler.input_switch.name
+    # the outputs are joined in P1
+    reset = {device.name: device for device in circuit.devices if device.name.startswith("SR")}
+    assert {device.nets[1] for device in reset.values()} == {"P1", "P1B"}
+    assert all(set(device.nets[::2]) == {"OUTP", "OUTN"} for device in reset.values())
+    # every switch to VCMI or VREFP is a transmission gate (DR14), and VCM is
+    # reached through a bootstrapped switch on MID
+    for level in ("VCMI", "VREFP"):
         models = {device.model for device in circuit.devices
                   if level in device.nets[::2] and device.model != sky130.mim}
         assert sky130.pmos in models and sky130.nmos in models, level
+    assert not any("VCM" in device.nets for device in circuit.devices)
+    middle = {instance.name: instance.nets for instance in circuit.instances}
+    assert middle["SMP"][:4] == ("VCM", "B1P", "MID", "MIDB")
+    assert middle["SMN"][:4] == ("VCM", "B1N", "MID", "MIDB")
     # the summing switch opens on P1E; side N takes VREFN on UP
     summing = [device for device in circuit.devices if device.name.startswith("SSP")]
     assert {device.nets[1] for device in summing} == {"P1E", "P1EB"}
     up_n = next(device for device in circuit.devices if device.name == "SUNN")
     assert "VREFN" in up_n.nets
+
+
+def test_control_loads_are_both_sides_gates():
+    sampler = sampler_cells(sky130)
+    loads = sampler.control_loads_ff()
+    # UPB: two PMOS of 6 um by 0.15 um, 8.33 fF/um2 and 0.245 fF/um per overlap;
+    # MID: two bootstrapped switches' CK, two 1/0.15 um gates each
+    assert loads["UPB"] == pytest.approx(2 * (6 * 0.15 * 8.33 + 2 * 0.245 * 6))
+    assert loads["MID"] == pytest.approx(4 * (0.15 * 8.33 + 2 * 0.245))
+    assert set(loads) == {"UP", "UPB", "MID", "MIDB", "DN", "DNB"}
 
 
 def test_sampler_sizes_below_the_rules_are_refused():

@@ -237,3 +237,38 @@ def test_clockgen_refuses_an_inverting_chain(field):
     from nonoverlap_forge.clock import clock_cells
     with pytest.raises(UnitError, match=f"{field} = 3: must be even"):
         replace(clock_cells(sky130), **{field: 3})
+
+
+# ============================================================================
+# stage
+# ============================================================================
+
+def test_stage_pins_in_the_order_of_the_plan():
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(sky130)
+    assert stage.ports == ("VINP", "VINN", "VOUTP", "VOUTN", "D1", "D0", "CLK", "IBIAS",
+                           "VREFP", "VREFN", "VCM", "VCMI", "VDD", "VSS")
+    circuit = stage.circuit()
+    assert not circuit.devices
+    assert {child.name for child in circuit.children} == {
+        "bias", "ota", "clockgen", "sampler", "subadc", "dac"}
+
+
+def test_stage_feedback_is_negative_on_each_side():
+    # the OTA inverts from VINN to VOUTP, so SUMP must reach its VINN while
+    # side P's C2 flips onto VOUTP
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(sky130)
+    instances = {instance.name: instance for instance in stage.circuit().instances}
+    ota = dict(zip(stage.ota.ports, instances["OTA"].nets))
+    sampler = dict(zip(stage.sampler.ports, instances["SMP"].nets))
+    assert ota["VINN"] == sampler["SUMP"] and ota["VOUTP"] == sampler["OUTP"] == "VOUTP"
+    assert ota["VINP"] == sampler["SUMN"] and ota["VOUTN"] == sampler["OUTN"] == "VOUTN"
+    assert ota["SENSEP"] == "VOUTP" and ota["SENSEN"] == "VOUTN"
+
+
+def test_stage_load_of_the_next_stage():
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(sky130)
+    # 8 units of 5 um (53.045 fF) and two 4C networks of 2.8 um units (17.405 fF)
+    assert stage.next_stage_ff() == pytest.approx(8 * 53.045 + 2 * 4 * 17.405)

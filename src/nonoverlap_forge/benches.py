@@ -12,12 +12,12 @@ import jinja2
 import numpy as np
 
 from .devices import Polarity
+from .measure import TABLE
 from .pdk import Pdk
-from .sampler import sampler_cells
-from .stage import AmplifyLoad, Bias, Ota
+from .stage import AmplifyLoad, Bias, Ota, stage_cells
 
 BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc", "comparator", "dac",
-           "kickback")
+           "kickback", "gain", "settling", "supply", "table")
 
 # Clock of the OTA benches, 25 MS/s, P2 first
 PERIOD     = 40e-9
@@ -70,10 +70,10 @@ SEARCH_P2      = 2e-9
 DECIDE_NS      = 2.0
 
 # DAC bench: decision pairs (HI, LO), one a period, the last a pair that no
-# input gives; loads of the level switches' gates and of the code outputs
+# input gives; the load of the code outputs (the level controls carry the
+# sampler's switch gates)
 DAC_PAIRS      = ((1, 1), (0, 1), (0, 0), (1, 0), (1, 1))
 DAC_SETTLE     = 0.5e-9
-DAC_LOAD_FF    = 20.0
 DAC_CODE_FF    = 10.0
 DAC_STEP       = 0.05e-9
 
@@ -97,6 +97,43 @@ def dac_cases(pairs: tuple[tuple[int, int], ...] = DAC_PAIRS) -> list[dict[str, 
 KICK_LEVELS    = (0.375, -0.375, 0.125)
 KICK_WINDOW    = 2e-9
 KICK_STEP      = 0.02e-9
+
+# Stage benches: CLK as in the sampler bench, the operating point's holds
+# open early in P2, inputs step after each sampling edge, residues read just
+# before the CLK rise that ends their P2
+RELEASE        = 1e-9
+STEP_AFTER     = 5e-9
+READ_LEAD      = 0.2e-9
+STAGE_STEP     = 0.1e-9
+# largest internal step of the table and supply benches, which read settled
+# residues and a mean current (0.1 ns gave the same within 0.01 mV and 0.1 %)
+STAGE_TMAX     = 1e-9
+GAIN_LEVELS    = (-0.125, -0.125, 0.125)
+
+# Supply bench: full scale in turn, the first conversion not counted
+SUPPLY_LEVELS  = (1.0, -1.0, 1.0, -1.0, 1.0)
+
+# Table bench: the first reference's table 2, after one conversion that
+# settles the stage
+TABLE_LEVELS   = (TABLE[0][0], *(level for level, _, _ in TABLE))
+
+# Settling bench: one P1, then P2 held; reads after ta in ns, the last the
+# value that the held phase settles to. A largest step of 1 ns moved the
+# figure by 0.04 % at ss_cold against 0.1 ns, and 0.3 ns by 0.001 %.
+SETTLE_READS   = (4, 8, 12, 16)
+SETTLE_FINAL   = 216
+SETTLE_TMAX    = 0.3e-9
+
+
+def conversions(levels: tuple[float, ...]) -> list[dict[str, float]]:
+    """Each conversion's input level in Vref, the time its input steps to it
+    (after the previous sampling edge) and the time its residue is read."""
+    sample = PERIOD * 3 / 4 - CLOCK_LEAD              # CLK's first fall
+    return [{"level": level,
+             "change": round(sample + (index - 1) * PERIOD + STEP_AFTER, 12),
+             "read": round(sample + index * PERIOD + PERIOD / 2 - READ_LEAD, 12)}
+            for index, level in enumerate(levels)]
+
 
 # Swing search beyond the full-scale ends, in differential volts
 SWING_STEP     = 0.1
@@ -157,7 +194,15 @@ def noise_points(seed: int, step: float = NOISE_STEP, span: float = NOISE_SPAN) 
 
 def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str, Any]:
     vref = float(pdk.vref)
-    sampler = sampler_cells(pdk)
+    stage = stage_cells(pdk)
+    sampler = stage.sampler
+    gain_conversions = conversions(GAIN_LEVELS)
+    supply_conversions = conversions(SUPPLY_LEVELS)
+    table_conversions = conversions(TABLE_LEVELS)
+    table_stop = round(table_conversions[-1]["read"] + 1e-9, 12)
+    if table_stop > NOISE_SPAN:
+        raise BenchError(f"the table bench runs {table_stop * 1e9:g} ns, beyond the "
+                         f"{NOISE_SPAN * 1e9:g} ns of its noise source")
     sampler_stop = (SAMPLE_SKIP + SAMPLES + 1.5) * PERIOD
     if sampler_stop > NOISE_SPAN:
         raise BenchError(f"the sampler bench runs {sampler_stop * 1e9:g} ns, beyond the "
@@ -184,12 +229,27 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "decide_ns": DECIDE_NS,
         "search_p2": SEARCH_P2, "vdd_half": float(pdk.vdd) / 2,
         "decide_at": round(SEARCH_P2 + PERIOD / 2 + DECIDE_NS * 1e-9, 12),
-        "dac_cases": dac_cases(), "dac_settle": DAC_SETTLE, "dac_load_ff": DAC_LOAD_FF,
+        "dac_cases": dac_cases(), "dac_settle": DAC_SETTLE,
+        "dac_loads": {net.lower(): round(load, 3)
+                      for net, load in sampler.control_loads_ff().items()},
         "dac_code_ff": DAC_CODE_FF, "dac_step": DAC_STEP,
         "dac_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + len(DAC_PAIRS) * PERIOD, 12),
-        "kick_levels": KICK_LEVELS, "kick_window": KICK_WINDOW, "kick_step": KICK_STEP, "vdd_nominal": float(pdk.vdd),
+        "kick_levels": KICK_LEVELS, "kick_window": KICK_WINDOW, "kick_step": KICK_STEP,
         "kick_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (len(KICK_LEVELS) - 0.25) * PERIOD, 12),
         "ktc_periods": KTC_PERIODS, "ktc_fstart": KTC_FSTART, "ktc_fstop": KTC_FSTOP,
+        "next_ff": round(stage.next_stage_ff(), 6), "release": RELEASE, "step_after": STEP_AFTER,
+        "read_lead": READ_LEAD, "stage_step": STAGE_STEP, "stage_tmax": STAGE_TMAX, "gain_levels": GAIN_LEVELS,
+        "gain_conversions": gain_conversions,
+        "gain_stop": round(gain_conversions[-1]["read"] + 1e-9, 12),
+        "supply_levels": SUPPLY_LEVELS, "supply_conversions": supply_conversions,
+        "supply_from": round(PERIOD / 4 - CLOCK_LEAD + PERIOD, 12),
+        "supply_stop": round(PERIOD / 4 - CLOCK_LEAD + len(SUPPLY_LEVELS) * PERIOD, 12),
+        "table_levels": TABLE_LEVELS, "table_conversions": table_conversions,
+        "table_stop": table_stop,
+        "settle_reads": list(SETTLE_READS), "settle_final": SETTLE_FINAL,
+        "settle_rise": round(PERIOD / 4 - CLOCK_LEAD, 12),
+        "settle_fall": round(PERIOD * 3 / 4 - CLOCK_LEAD, 12), "settle_tmax": SETTLE_TMAX,
+        "settle_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (SETTLE_FINAL + 4) * 1e-9, 12),
     }
 
 

@@ -11,15 +11,13 @@ from pathlib import Path
 
 from . import pdk as pdks
 from .benches import BenchError, render
-from .clock import clock_cells
-from .sampler import sampler_cells
-from .subadc import subadc_cells
-from .measure import (MeasureError, clock_figures, comparator_figures, headroom_figures, hold_figures,
-                      dac_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures, read_raw,
-                      sampler_figures)
+from .measure import (MeasureError, clock_figures, comparator_figures, dac_figures, gain_figures,
+                      headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
+                      ota_dc_figures, read_raw, sampler_figures, settling_figures, supply_figures,
+                      table_figures)
 from .netlist import to_spice
 from .primitives import DiffPairCC, default_cells, size_set, size_set_toml, sweep_set
-from .stage import circuit_cells
+from .stage import stage_cells
 from .units import um
 from .views import build, write_circuits
 
@@ -41,10 +39,10 @@ def views(args: argparse.Namespace) -> int:
         print(f"{pdk.name}: no cells drawn yet")
     if not pdk.circuits:
         return 0
-    bias, ota = circuit_cells(pdk)
-    clock, sampler = clock_cells(pdk), sampler_cells(pdk)
-    subadc, dac = subadc_cells(pdk)
-    blocks = (bias, ota, clock, sampler.input_switch, sampler, subadc.comparator, subadc, dac)
+    stage = stage_cells(pdk)
+    bias, ota, clock, sampler, subadc, dac = stage.blocks()
+    blocks = (bias, ota, clock, sampler.input_switch, sampler, subadc.comparator, subadc, dac,
+              stage)
     write_circuits(blocks, out)
     for block in blocks:
         print(f"  {block.name:<16} {'schematic only':>18}  {' '.join(block.ports)}")
@@ -99,7 +97,8 @@ def sweep(args: argparse.Namespace) -> int:
 # alone, and those that read the run folder's files
 FROM_RAW: dict[str, Callable[[dict[str, list[list[float | str]]]], dict[str, float]]] = {
     "ota_dc": ota_dc_figures, "ktc": ktc_figures, "comparator": comparator_figures,
-    "dac": dac_figures}
+    "dac": dac_figures, "gain": gain_figures, "settling": settling_figures,
+    "supply": supply_figures, "table": table_figures}
 FROM_FOLDER: dict[str, Callable[[Path], dict[str, float]]] = {
     "clockgen": clock_figures, "sampler": sampler_figures, "kickback": kickback_figures}
 

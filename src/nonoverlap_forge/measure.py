@@ -692,3 +692,136 @@ def kickback_figures(folder: Path) -> dict[str, float]:
     return {"kick_mv": 1e3 * kick(time, [vinp, vinn], latches, window),
             "kick_en_mv": 1e3 * kick(time, [vinp, vinn], enables, window),
             "latch_edges": float(len(latches))}
+
+
+# ============================================================================
+# stage: gain, settling, supply and the acceptance table
+# ============================================================================
+
+# inputs of the acceptance table in Vref, with their codes (D1, D0) and
+# residues in Vref (first reference, section 5, table 2)
+TABLE = ((1.0, (1, 0), 1.0), (0.8, (1, 0), 0.6), (0.6, (1, 0), 0.2), (0.2, (0, 1), 0.4),
+         (-0.2, (0, 1), -0.4), (-0.6, (0, 0), -0.2), (-1.0, (0, 0), -1.0))
+SETTLE_AT_NS = 16.0
+
+
+def _numbers(raw: dict[str, list[list[float | str]]], key: str, count: int) -> list[list[float]]:
+    rows = raw.get(key, [])
+    if not rows:
+        raise MeasureError(f"no raw {key} rows")
+    for row in rows:
+        if len(row) != count or any(isinstance(value, str) for value in row):
+            raise MeasureError(f"raw {key} row is not {count} numbers: {row}")
+    return [[float(value) for value in row] for row in rows]
+
+
+def _conversions(raw: dict[str, list[list[float | str]]], key: str,
+                 count: int) -> list[list[float]]:
+    """The bench's conversions but the first, which settles the stage after
+    the operating point."""
+    rows = _numbers(raw, key, count)
+    if len(rows) < 2:
+        raise MeasureError(f"raw {key}: {len(rows)} conversion, need one to settle and more")
+    return rows[1:]
+
+
+def gain_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """gain: the slope of the residue between the two conversions after the
+    first, at two input levels in Vref; offset_mv: the residue midway."""
+    vref = scalar(raw, "vref")
+    rows = _conversions(raw, "residue", 2)
+    if len(rows) != 2:
+        raise MeasureError(f"{len(rows)} conversions after the first, need two")
+    (low, r_low), (high, r_high) = rows
+    if high == low:
+        raise MeasureError(f"both conversions at {low:g} Vref, no slope")
+    return {"gain": (r_high - r_low) / ((high - low) * vref),
+            "offset_mv": 1e3 * (r_high + r_low) / 2,
+            "next_ff": scalar(raw, "next_ff")}
+
+
+def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """error_pct: |v(ta + 16 ns) - vfinal| / |vfinal - v(ta)| x 100, the worse
+    of the two full-scale signs, vfinal at the last read; tau_ns from the
+    errors at 8 and 12 ns, the larger of the two signs."""
+    reads: dict[float, dict[float, float]] = {}
+    for sign, at, value in _numbers(raw, "settle", 3):
+        if at in reads.setdefault(sign, {}):
+            raise MeasureError(f"two reads at {at:g} ns for sign {sign:+g}")
+        reads[sign][at] = value
+    if set(reads) != {1.0, -1.0}:
+        raise MeasureError(f"settling reads for signs {sorted(reads)}, not +1 and -1")
+    worst, tau = 0.0, 0.0
+    for sign, values in reads.items():
+        final_at = max(values)
+        for at in (0.0, 8.0, 12.0, SETTLE_AT_NS):
+            if at not in values:
+                raise MeasureError(f"no read at {at:g} ns for sign {sign:+g}")
+        if final_at <= SETTLE_AT_NS:
+            raise MeasureError(f"last read at {final_at:g} ns, not after {SETTLE_AT_NS:g} ns")
+        final, start = values[final_at], values[0.0]
+        if sign * (final - start) <= 0:
+            raise MeasureError(f"the residue moves from {start:.4f} to {final:.4f} V, against "
+                               f"the sign {sign:+g} of the input")
+        step = abs(final - start)
+        worst = max(worst, 100 * abs(values[SETTLE_AT_NS] - final) / step)
+        early, late = abs(values[8.0] - final), abs(values[12.0] - final)
+        if late > 0 and early > late:
+            tau = max(tau, 4.0 / math.log(early / late))
+    return {"error_pct": worst, "tau_ns": tau}
+
+
+def supply_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """idd_ma: the mean current that VDD gives; every conversion after the
+    first must leave a residue of at least half of Vref, of its input's sign,
+    so that the current is that of full-scale conversions."""
+    vref = scalar(raw, "vref")
+    current = scalar(raw, "vdd_current")
+    if current >= 0:
+        raise MeasureError(f"VDD takes {current:g} A rather than giving it")
+    for level, residue in _conversions(raw, "residue", 2):
+        if abs(level) < 1 or residue * level < vref / 2:
+            raise MeasureError(f"the conversion at {level:g} Vref left {residue:.4f} V, "
+                               "not a full-scale residue")
+    return {"idd_ma": -1e3 * current, "periods": scalar(raw, "periods")}
+
+
+def table_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """code_errors: conversions whose D1 D0 differ from the table's;
+    residue_err_pct: the worst |residue - the table's residue| in % of Vref.
+    The conversions after the first must be the table's inputs in order."""
+    vref, vdd = scalar(raw, "vref"), scalar(raw, "vdd")
+    rows = _conversions(raw, "conversion", 4)
+    levels = [row[0] for row in rows]
+    if levels != [level for level, _, _ in TABLE]:
+        raise MeasureError(f"conversions at {levels} Vref, not the table's inputs")
+    errors, worst = 0, 0.0
+    for (level, residue, d1, d0), (_, code, expected) in zip(rows, TABLE):
+        for value in (d1, d0):
+            if LOGIC_MARGIN * vdd <= value <= (1 - LOGIC_MARGIN) * vdd:
+                raise MeasureError(f"a code bit at {level:g} Vref is {value:.3f} V, "
+                                   "between the rails")
+        errors += (int(d1 > vdd / 2), int(d0 > vdd / 2)) != code
+        worst = max(worst, 100 * abs(residue / vref - expected))
+    return {"code_errors": float(errors), "residue_err_pct": worst}
+
+
+def capgain(c1_ff: float, c2_ff: float, cp_ff: float, coupling_ff: float,
+            gain_db: float) -> float:
+    """Residue gain from the capacitances of one side and the OTA's DC gain.
+
+    C1 and C2 hold the sample; in the amplify phase C2 and the summing node's
+    coupling to its own output are the feedback, and Cp joins the summing
+    node to ground: G = (C1 + C2) / (C2 + Cf) / (1 + 1 / (A beta)), with
+    beta = (C2 + Cf) / (C1 + C2 + Cf + Cp).
+    """
+    for name, value in (("C1", c1_ff), ("C2", c2_ff)):
+        if not value > 0:
+            raise MeasureError(f"{name} is {value} fF, not positive")
+    for name, value in (("Cp", cp_ff), ("the coupling", coupling_ff)):
+        if value < 0:
+            raise MeasureError(f"{name} is {value} fF, negative")
+    feedback = c2_ff + coupling_ff
+    beta = feedback / (c1_ff + feedback + cp_ff)
+    loop = 10 ** (gain_db / 20) * beta
+    return (c1_ff + c2_ff) / feedback / (1 + 1 / loop)

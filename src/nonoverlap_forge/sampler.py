@@ -126,10 +126,21 @@ class Sampler:
     In P1 each capacitor's bottom plate follows its side's input through a
     bootstrapped switch, and the summing node, on the top plates, sits at
     VCMI. P1E opens the summing node's switch first, which sets the sampling
-    instant. In P2, C2's bottom plate goes to the OTA output of the other
-    polarity (the flip) and C1's to VREFP, VCM or VREFN, as the DAC controls
-    UP, MID and DN choose; side N takes VREFN on UP and VREFP on DN. C1 and C2
-    are four unit capacitors each.
+    instant. In P2, C2's bottom plate goes to its own side's output (the
+    flip), which the OTA drives from the other summing node's input, and C1's
+    to VREFP, VCM or VREFN, as the DAC controls UP, MID and DN choose; side N
+    takes VREFN on UP and VREFP on DN. C1 and C2 are four unit capacitors each.
+
+    The flip and middle-level switches are bootstrapped like the input
+    switches. The output crosses the middle of the supply, where a
+    transmission gate at ss and -40 C conducts about 6 uS per um of each
+    device (1.0 V), and the flip switch sits inside the amplifier's
+    feedback. At VCM both devices of a gate have less than 0.9 V of drive,
+    and none at all on a 1.62 V supply.
+
+    The outputs are joined through the reset switch during P1. The OTA is
+    then in open loop with both inputs on VCMI, and its offset alone would
+    drive the outputs apart to the rails, from which P2 would start.
     """
 
     pdk: Pdk
@@ -137,8 +148,8 @@ class Sampler:
     unit: Length = field(default_factory=lambda: um(5))
     units: int = 4
     summing: GateSizes = field(default_factory=lambda: gates(2, 4, 1, 4))
-    flip: GateSizes = field(default_factory=lambda: gates(4, 4))
-    level: GateSizes = field(default_factory=lambda: gates(2, 4))
+    level: GateSizes = field(default_factory=lambda: gates(2, 6))
+    reset: GateSizes = field(default_factory=lambda: gates(4, 4))
     name: str = "sampler"
 
     ports: ClassVar[tuple[str, ...]] = (
@@ -150,24 +161,35 @@ class Sampler:
         owner = type(self).__name__
         check_length(owner, "unit", self.unit, self.pdk.rule("mim.width"), self.pdk.grid_nm)
         check_count(owner, "units", self.units, 1)
-        for key in ("summing", "flip", "level"):
+        for key in ("summing", "level", "reset"):
             getattr(self, key).check(owner, key, self.pdk)
 
     def side_ff(self) -> float:
         """Nominal sampling capacitance of one side, C1 and C2, in fF."""
         return 2 * self.units * mim_ff(self.pdk, self.unit)
 
+    def control_loads_ff(self) -> dict[str, float]:
+        """Gate capacitance on each DAC control, both sides, by hand, in fF."""
+        loads = {}
+        for control in ("UP", "DN"):
+            loads[control] = 2 * gate_ff(self.pdk, self.level.n, self.level.n_fingers)
+            loads[f"{control}B"] = 2 * gate_ff(self.pdk, self.level.p, self.level.p_fingers)
+        # a bootstrapped switch's CK and CKB each take two of its small devices
+        loads["MID"] = loads["MIDB"] = 2 * 2 * gate_ff(self.pdk, self.input_switch.device)
+        return loads
+
     def switches(self) -> tuple[str, ...]:
-        """Instance names of the bootstrapped input switches, C1 and C2 of each side."""
+        """Instance names of the bootstrapped input switches, C1 and C2 of each side.
+        The flip switches follow them in the netlist."""
         return tuple(f"S{cap}{side}" for side in "PN" for cap in ("B1", "B2"))
 
     def circuit(self) -> Subckt:
         pdk = self.pdk
         subckt = Subckt(self.name, self.ports)
         subckt.children.append(self.input_switch.circuit())
-        # side P samples VINP onto SUMP and flips onto OUTN in P2, side N the reverse
-        sides = (("P", "VINP", "SUMP", "OUTN", "VREFP", "VREFN"),
-                 ("N", "VINN", "SUMN", "OUTP", "VREFN", "VREFP"))
+        # side P samples VINP onto SUMP and flips onto OUTP in P2, side N the reverse
+        sides = (("P", "VINP", "SUMP", "OUTP", "VREFP", "VREFN"),
+                 ("N", "VINN", "SUMN", "OUTN", "VREFN", "VREFP"))
         for side, vin, summing, out, up, down in sides:
             c1, c2 = f"B1{side}", f"B2{side}"
             for cap in (c1, c2):
@@ -175,13 +197,17 @@ class Sampler:
                                                  (vin, cap, "P1", "P1B", "VDD", "VSS")))
                 for index in range(self.units):
                     subckt.add(mim(pdk, f"C{cap}_{index}", summing, cap, self.unit))
+            subckt.instances.append(Instance(f"SF{side}", self.input_switch.name,
+                                             (out, c2, "P2", "P2B", "VDD", "VSS")))
+            subckt.instances.append(Instance(f"SM{side}", self.input_switch.name,
+                                             ("VCM", c1, "MID", "MIDB", "VDD", "VSS")))
             for device in (gate_pair(pdk, f"SS{side}", summing, "VCMI", "P1E", "P1EB",
                                      self.summing)
-                           + gate_pair(pdk, f"SF{side}", c2, out, "P2", "P2B", self.flip)
                            + gate_pair(pdk, f"SU{side}", c1, up, "UP", "UPB", self.level)
-                           + gate_pair(pdk, f"SM{side}", c1, "VCM", "MID", "MIDB", self.level)
                            + gate_pair(pdk, f"SD{side}", c1, down, "DN", "DNB", self.level)):
                 subckt.add(device)
+        for device in gate_pair(pdk, "SR", "OUTP", "OUTN", "P1", "P1B", self.reset):
+            subckt.add(device)
         return subckt
 
 

@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
-# stage.py : bias and OTA blocks of the residue stage
+# stage.py : bias, OTA and the whole residue stage
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field, replace
 from typing import ClassVar
 
+from .clock import Clockgen, clock_cells
 from .devices import MosUnit, Polarity, mim, mos
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
 from .primitives import DiffPairCC, MirrorCascode
+from .sampler import Sampler, sampler_cells
+from .subadc import Dac, SubAdc, subadc_cells
 from .units import Amperes, Length, UnitError, check_count, check_length, um
 
 N, P = Polarity.N, Polarity.P
@@ -379,3 +382,72 @@ def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
     return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(4)), tail_fingers=48,
                      source_fingers=37, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
                      boost=boost)
+
+
+# ============================================================================
+# stage
+# ============================================================================
+
+@dataclass(frozen=True)
+class Stage:
+    """The whole residue stage: clocks, bias, sampler, OTA, sub-ADC and DAC.
+
+    The OTA takes SUMN on its VINP and SUMP on its VINN, so that each
+    side's C2 flips onto the output that the other summing node drives, and
+    VOUTP follows VINP. The OTA's CMFB senses the outputs where the sampler's
+    flip switches join them.
+    """
+
+    pdk: Pdk
+    bias: Bias
+    ota: Ota
+    clock: Clockgen
+    sampler: Sampler
+    subadc: SubAdc
+    dac: Dac
+    name: str = "stage"
+
+    ports: ClassVar[tuple[str, ...]] = (
+        "VINP", "VINN", "VOUTP", "VOUTN", "D1", "D0", "CLK", "IBIAS", "VREFP", "VREFN", "VCM",
+        "VCMI", "VDD", "VSS")
+
+    def blocks(self) -> tuple[Bias, Ota, Clockgen, Sampler, SubAdc, Dac]:
+        return self.bias, self.ota, self.clock, self.sampler, self.subadc, self.dac
+
+    def next_stage_ff(self) -> float:
+        """Load of each output that the next stage gives: its sampling capacitance
+        and its sub-ADC's two networks, nominal, in fF."""
+        return self.sampler.side_ff() + 2 * self.subadc.four_c_ff()
+
+    def circuit(self) -> Subckt:
+        subckt = Subckt(self.name, self.ports)
+        subckt.children += [block.circuit() for block in self.blocks()]
+        supply = ("VDD", "VSS")
+        phases = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B")
+        levels = ("UP", "UPB", "MID", "MIDB", "DN", "DNB")
+        decisions = ("HI", "HIB", "LO", "LOB")
+        rows: list[tuple[str, Bias | Ota | Clockgen | Sampler | SubAdc | Dac,
+                         tuple[str, ...]]] = [
+            ("CLK", self.clock, ("CLK", *phases, *supply)),
+            ("BIAS", self.bias, ("IBIAS", "VBN", "VBNC", "VBP", "VBPC", *supply)),
+            ("SMP", self.sampler, ("VINP", "VINN", "SUMP", "SUMN", "VOUTP", "VOUTN", "VCMI",
+                                   "VCM", "VREFP", "VREFN", *phases, *levels, *supply)),
+            ("OTA", self.ota, ("SUMN", "SUMP", "VOUTP", "VOUTN", "VOUTP", "VOUTN", "VCM", "VBN",
+                               "VBNC", "VBP", "VBPC", "P1", "P1B", "P2", "P2B", *supply)),
+            ("ADC", self.subadc, ("VINP", "VINN", "VREFP", "VREFN", "VCM", "P1EB", "P2",
+                                  *decisions, *supply)),
+            ("DAC", self.dac, (*decisions, "P2B", *levels, "D1", "D0", *supply)),
+        ]
+        for name, block, pins in rows:
+            if len(pins) != len(block.ports):
+                raise UnitError(f"{self.name}: {len(pins)} nets for the "
+                                f"{len(block.ports)} ports of {block.name}")
+            subckt.instances.append(Instance(name, block.name, pins))
+        return subckt
+
+
+def stage_cells(pdk: Pdk) -> Stage:
+    """The stage from the cells at the sizes it uses."""
+    bias, ota = circuit_cells(pdk)
+    subadc, dac = subadc_cells(pdk)
+    return Stage(pdk, bias, ota, clock_cells(pdk), sampler_cells(pdk), subadc, dac)

@@ -290,7 +290,7 @@ def subadc_cells(pdk: Pdk) -> tuple[SubAdc, Dac]:
     generator's gates. The unit capacitor is the least that keeps 4C at
     FOUR_C_OVER_CP times the comparator's input (2.8 um on SKY130)."""
     clock = clock_cells(pdk)
-    driver = Inverter(pdk, MosUnit(um(1), um(0.15)), MosUnit(um(2), um(0.15)), name="inv_dac")
+    driver = Inverter(pdk, MosUnit(um(2), um(0.15)), MosUnit(um(4), um(0.15)), name="inv_dac")
     comparator = Comparator(pdk, buffer=clock.gate, hold=clock.nor)
     return (SubAdc(pdk, comparator, clock.gate, clock.slow, clock.nor,
                    unit=least_unit(pdk, comparator)),

@@ -1,0 +1,95 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst : crossing-corner report of the residue stage
+.. ----------------------------------------------------------------------------
+
+================
+Crossing corners
+================
+
+The five corners of the specification pair slow transistors with slow
+passives and fast with fast, all at the nominal supply. Before the corners
+count as closed, every bench is also run at the crossings that the ranges
+allow: slow and cold, and fast and hot, at VDD - 10 %, slow and hot at
+VDD - 10 % for the table and settling at full scale (design review DR12),
+and slow transistors against fast passives and the reverse. VREFP, VREFN,
+VCM and VCMI stay at their nominal values, as a reference buffer would hold
+them. The runs are made once, outside CI, with ``make crossings``, which
+calls ``signoff sim signoff/crossings-sky130.toml`` on the schematic with
+no mismatch samples. The SG13G2 crossings come with its stage.
+
+1. Corners
+==========
+
+The crossing corners of SKY130 are listed in the following table. The
+configuration includes the stage's own, so every row and limit is the same.
+
+=============  ==========  ========  ======  ==============
+Corner         Process     VDD (V)   T (C)   Res and cap
+=============  ==========  ========  ======  ==============
+ss_cold_low    ss          1.62      -40     high
+ss_hot_low     ss          1.62      125     high
+ff_hot_low     ff          1.62      125     low
+ss_fast_rc     ss          1.8       -40     low
+ff_slow_rc     ff          1.8       125     high
+=============  ==========  ========  ======  ==============
+
+2. Results
+==========
+
+The figures come from ``make crossings`` (2026-12-23, ngspice 45), after the
+mends of section 3, and are listed in the following table. Every bench ran
+at every crossing corner, so each block's shortest bench is among them.
+
+===================  ===========  ==========  ==========  ==========  ==========
+Figure               ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
+===================  ===========  ==========  ==========  ==========  ==========
+ota_dc.dc_gain_db    69.79        67.92       67.23       70.82       68.69
+ota_dc.end_gain_db   57.97        41.46       44.17       68.09       63.27
+loop.pm_deg          78.4         79.5        79.5        78.2        79.7
+clockgen.gap_min_ns  1.31         1.34        1.01        0.99        0.85
+clockgen.handover_ns 0.56         0.56        0.43        0.39        0.35
+sampler.sfdr_db      82.9         80.4        78.7        82.9        80.4
+ktc.ratio            1.187        1.164       1.002       1.028       1.162
+comparator.err_hi_mv 0.9          -2.4        0.3         17.7        3.4
+comparator.err_lo_mv -0.9         2.2         -0.3        -17.7       -3.4
+kickback.kick_mv     0.80         0.84        3.06        1.86        3.39
+dac.level_errors     0            0           0           0           0
+gain.gain            1.99811      1.99761     1.99696     1.99829     1.99755
+settling.error_pct   0.039        0.115       0.060       0.017       0.022
+supply.idd_ma        0.455        0.496       0.558       0.523       0.613
+table.code_errors    0            0           0           0           0
+table.residue_err    0.147        0.591       0.620       0.109       0.153
+===================  ===========  ==========  ==========  ==========  ==========
+
+Every row of the specification holds at every crossing corner. The least
+margins are those of the full-scale cases of DR12. On 1.62 V at 125 C the
+OTA's gain with its outputs at VCM +/- Vref/2 falls to 41.5 dB (ss) and
+44.2 dB (ff), because the output branch runs out of headroom at 1.3 V, so
+the table's residues at +/- Vref carry 0.59 and 0.62 % of Vref of error
+against the Vref/64 (1.5625 %) of ``table_residue``. Settling at +/- Vref
+stays at 0.115 % or below. The comparator's systematic error reaches 17.7 mV
+at ss_fast_rc, within the Vref/32 (25 mV) of the architecture's budget
+(DR6).
+
+3. Cases that missed and their mends
+====================================
+
+The first crossing runs (``signoff sim signoff/crossings-sky130.toml``,
+2026-12-23) missed two rows. At ss_cold_low the residue gain was 1.610 and
+the SFDR 52.6 dB, because the middle DAC level's transmission gate at VCM
+had no gate drive on 1.62 V at -40 C. That switch is now bootstrapped like
+the input and flip switches, which gave the figures above (sampler
+datasheet, section 3; design review R5-2). At ff_hot_low the SFDR was
+59.6 dB, from the droop of a sample held on floating summing nodes in the
+first version of the ``sampler`` bench, a state that the stage never
+reaches. The bench now holds the summing nodes at VCMI with an ideal
+amplifier (sampler datasheet, section 4; design review R5-3). The same
+first runs found that the ``table`` and ``kickback`` benches printed the
+nominal supply rather than the run's, which refused the code bits on 1.62 V
+as lying between the rails. Both now read VDD in the run.
+
+4. Limits of this report
+========================
+
+The crossings are of the schematic without mismatch. They are to be
+repeated on the extracted netlists once the stage is laid out.

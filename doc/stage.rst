@@ -1,0 +1,180 @@
+.. ----------------------------------------------------------------------------
+.. stage.rst : residue stage datasheet, SKY130 schematic
+.. ----------------------------------------------------------------------------
+
+=============
+Residue stage
+=============
+
+``stage`` is the 1.5-bit x2 residue stage: the clock generator, the bias,
+the bootstrapped bottom-plate sampler, the folded-cascode OTA, the sub-ADC
+and the DAC in one circuit. The OTA takes SUMN on its VINP and SUMP on its
+VINN, and each side's C2 flips onto the output that follows its own input,
+so VOUTP - VOUTN = 2 Vi - d Vref with d = +1, 0 or -1 for the codes 10, 01
+and 00 (first reference, section 5). The OTA's CMFB senses the outputs
+where the flip switches join them. The cell holds no ideal element. This
+datasheet covers the SKY130 schematic. The stage has no layout yet.
+
+1. Pins
+=======
+
+The pins are listed in their netlist order in the following table.
+
+=============  =========  ===================================================
+Pin            Direction  Function
+=============  =========  ===================================================
+VINP, VINN     in         differential input
+VOUTP, VOUTN   out        differential residue, valid at the end of P2
+D1, D0         out        stage code, valid during P2
+CLK            in         25 MHz clock, 50 % duty; high samples, low amplifies
+IBIAS          in         bias reference current, 10 uA into the pin
+VREFP, VREFN   in         references, 1.3 V and 0.5 V
+VCM            in         signal common mode, 0.9 V
+VCMI           in         OTA input common mode, 1.2 V
+VDD, VSS       supply     1.8 V
+=============  =========  ===================================================
+
+2. Operation
+============
+
+While CLK is high (P1) the bottom plates of C1 and C2 follow the input, the
+summing nodes sit at VCMI, the outputs are joined and the sub-ADC's networks
+track the input. P1E falls 0.25 to 0.31 ns after CLK (tt, ss_cold and
+ff_hot in the ``gain`` deck) and sets the sampling instant, and the
+comparators decide on the same edge. P2 rises 1.25 to 1.93 ns after CLK
+falls (the five corners of the ``settling`` bench),
+and then C2 flips onto the output, the DAC puts C1 on its level and the OTA
+settles the residue until CLK rises again. The residue is read 0.2 ns
+before that rise, 18.3 ns after P2 rose. A next stage on inverted CLK
+samples it there. The sampler, sub-ADC, DAC and clock generator have design
+notes of their own, and the OTA and bias theirs.
+
+3. Benches
+==========
+
+The four stage benches share their setup. The input comes from ideal sources
+through 50 ohm per side, and each output carries the next stage: its
+sampling capacitance and its sub-ADC's two networks, 563.6 fF per side by
+the model (424.4 fF and 2 x 69.6 fF), a value that each bench prints. D1 and
+D0 carry 10 fF each. The operating point is taken in P2, because there the
+bootstrap capacitors are charged, but the summing nodes and the CMFB net are
+then held only by charge. Ideal switches hold the summing nodes at VCMI and
+the CMFB net where the output common mode is VCM, and open 1 ns into the
+transient, before the first P1. The first conversion of each run settles the
+stage after the operating point and is not counted. The transient steps at
+0.1 ns and at most 1 ns (0.1 ns for ``gain``).
+
+- ``gain`` converts -Vref/8 twice and +Vref/8 once, the input stepping 5 ns
+  after each sampling edge, and prints ``gain``, the slope between the last
+  two residues, and ``offset_mv``, the residue midway.
+- ``settling`` lets CLK rise and fall once and then holds it low, so that
+  the conversion's P2 goes on. It reads the residue at ta, the rise of P2
+  inside the stage, at ta + 4, 8, 12 and 16 ns and at ta + 216 ns (vfinal),
+  for +Vref and -Vref in two transients. ``error_pct`` is |v(ta + 16 ns) -
+  vfinal| / |vfinal - v(ta)| x 100, the worse sign, and ``tau_ns`` the time
+  constant from the errors at 8 and 12 ns.
+- ``supply`` converts +Vref and -Vref in turn and prints ``idd_ma``, the mean
+  current from VDD over the four periods after the first conversion, the 10
+  uA of IBIAS included. VREFP, VREFN, VCM and VCMI are fed apart and not
+  counted. Every counted conversion must leave a residue of at least Vref/2
+  of its input's sign.
+- ``table`` converts 1.0, 0.8, 0.6, 0.2, -0.2, -0.6 and -1.0 times Vref in one
+  transient, with the sampler's kT/C noise source in series with the input
+  (seeds 1 and 2, as in the ``sampler`` bench), and prints ``code_errors``
+  against 10 10 10 01 01 00 00 and ``residue_err_pct``, the worst error
+  against 1.0 0.6 0.2 0.4 -0.4 -0.2 -1.0 times Vref (first reference,
+  section 5, table 2).
+
+The post command fails on a missing or garbled line, on inputs other than
+the table's, on a code bit between the rails and on a residue against its
+input's sign.
+
+4. Results
+==========
+
+The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
+(2026-12-23, ngspice 45) on the schematic, and are listed in the following
+table.
+
+=========  ========  ==========  =======  ========  ===========  ================
+Corner     gain      error_pct   tau_ns   idd_ma    code_errors  residue_err_pct
+=========  ========  ==========  =======  ========  ===========  ================
+tt         1.99831   0.011       1.54     0.568     0            0.106
+ss_cold    1.99844   0.024       1.72     0.525     0            0.105
+ss_hot     1.99811   0.035       1.88     0.537     0            0.127
+ff_cold    1.99815   0.015       1.55     0.602     0            0.112
+ff_hot     1.99739   0.018       1.69     0.606     0            0.160
+=========  ========  ==========  =======  ========  ===========  ================
+
+Every row is met at every corner: ``residue_gain`` (1.99 to 2.01),
+``settling`` (at most 0.25 %), ``supply_current`` (at most 1.5 mA),
+``table_codes`` (0) and ``table_residue`` (at most 1.5625 %, Vref/64). Over
+30 mismatch samples at tt the gain is 1.99748 to 1.99926 (mean 1.99831,
+sigma 0.00047), within ``residue_gain_mc``. By hand, four units of 0.091 %
+each against four give a ratio sigma of 0.065 %, half of which reaches the
+gain, 0.00065. The residue's offset over the same samples is -13.2 to
+7.2 mV (sigma 4.8 mV). The supply current is 0.53
+to 0.61 mA, near the architecture's 0.6 mA budget. The rows stay on the
+pending list until the stage is laid out.
+
+5. Hand checks
+==============
+
+The gain follows from C1, C2, the summing node's capacitance Cp and the OTA's
+gain A as G = (C1 + C2) / C2 / (1 + 1 / (A beta)), beta = C2 / (C1 + C2 +
+Cp), the arithmetic of ``measure.capgain``. At tt C1 = C2 = 212.2 fF (four
+units of 53.0 fF), Cp is 58.6 fF into the OTA input (the ``ota_dc`` bench's
+``cin``) and about 10 fF of the summing switch's junctions, and A is 70.28
+dB (3263, ``ota_dc`` at tt in the same run). That gives beta = 0.430 and G =
+1.99858, an error of 0.071 %, against 1.99831 and 0.085 % simulated. A
+factor of two in A or in Cp moves the error by 0.036 % or 0.011 %; in C1 or
+C2, the gain to 3 or 1.5. The fault ``c2_one_unit_short`` (below) checks the
+ratio's sense.
+
+The settling time constant is tau = C / (beta gm), with C the load on each
+output in the amplify phase: 563.6 fF of the next stage, C2 in series with
+C1 and Cp (120.9 fF), the CMFB sense capacitor (53.0 fF, whose far end, the
+CMFB net, does not move with a differential signal) and about 15 fF of
+drains, 752 fF in all. The input
+pair's gm at tt is 0.929 mS, from the ``ota_dc`` run's ``tau_ns`` of 2.143 ns
+at 850 fF and beta 0.427. Then tau = 752 fF / (0.430 x 0.929 mS) = 1.88 ns,
+against 1.54 ns simulated. The hand figure is 22 % above, within a factor
+of two either way.
+
+6. Faults
+=========
+
+Two faults of the architecture (section 6.5) are planted as patches in
+``faults/``, applied by signoff's fault check to a copy. Both were caught
+(``signoff run signoff/stage-sky130.toml -j 8``, 2026-12-23), as listed in
+the following table.
+
+======================  =============================  ==============================
+Fault                   Change                         Caught by
+======================  =============================  ==============================
+input_pair_quarter_w    OTA pair fingers 3 to 0.75 um  settling, 0.038 to 0.582 %, one
+                                                       corner outside 0.25 %
+c2_one_unit_short       C2 of three units for four     residue_gain, 2.3294 to 2.3311
+======================  =============================  ==============================
+
+The quarter-width pair misses at one corner of five, ss_hot, with the
+design's tau of 1.54 to 1.88 ns, below the architecture's target of 2 to
+2.3 ns at the worst corner, so the margin that hides the fault elsewhere is
+the design's. A gain of 7/3 (2.333) is expected by hand for C2 of three
+units.
+
+7. Limits of this datasheet
+===========================
+
+The figures are of the schematic, with the next stage's capacitance but no
+wiring. The residue's offset over mismatch (sigma 4.8 mV) is not a row: the
+table is judged at the five corners without mismatch, as the specification
+defines it. The largest offset of the 30 samples, 13.2 mV, is above
+Vref/64 (12.5 mV), so a table run with mismatch could miss
+``table_residue`` in some samples, although in a pipeline that offset is a
+constant of the whole converter rather than an error of its steps. The output common mode at the end of P2 lies within 8 mV
+of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the ``gain`` deck).
+The clock
+generator drives the sampler's real gates here, and the ``clockgen`` bench
+still uses 100 fF stand-ins. The SG13G2 stage is written from the same
+classes and is not simulated yet.

@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# test_stage_benches.py : figures of the gain, settling, supply and table benches
+# ----------------------------------------------------------------------------
+import math
+
+import pytest
+
+from nonoverlap_forge.measure import (TABLE, MeasureError, gain_figures, read_raw,
+                                      settling_figures, supply_figures, table_figures)
+
+
+def raw(text: str):
+    return read_raw(text)
+
+
+# ============================================================================
+# gain
+# ============================================================================
+
+GAIN = """raw vref 0.8
+raw next_ff 563.6
+raw residue -0.125 -0.19
+raw residue -0.125 -0.20
+raw residue 0.125 0.198
+"""
+
+
+def test_gain_is_the_slope_after_the_first_conversion():
+    figures = gain_figures(raw(GAIN))
+    assert figures["gain"] == pytest.approx(0.398 / 0.2)
+    assert figures["offset_mv"] == pytest.approx(-1.0)
+
+
+def test_gain_in_either_order_of_the_levels():
+    text = """raw vref 0.8
+raw next_ff 563.6
+raw residue 0.125 0.19
+raw residue 0.125 0.198
+raw residue -0.125 -0.20
+"""
+    assert gain_figures(raw(text))["gain"] == pytest.approx(0.398 / 0.2)
+
+
+@pytest.mark.parametrize("text", [
+    GAIN.replace("raw residue 0.125 0.198\n", ""),
+    GAIN.replace("0.125 0.198", "-0.125 0.198"),
+    GAIN + "raw residue 0.125 0.199\n",
+    GAIN.replace("0.125 0.198", "0.125 high"),
+    GAIN.replace("raw vref 0.8\n", ""),
+])
+def test_gain_refuses_missing_or_garbled_runs(text):
+    with pytest.raises(MeasureError):
+        gain_figures(raw(text))
+
+
+# ============================================================================
+# settling
+# ============================================================================
+
+def settling_text(plus_16: float, minus_16: float, plus_12: float = 0.7999) -> str:
+    """+Vref settles from 0 to 0.8, -Vref from 0 to -0.8, reads in ns."""
+    lines = []
+    for sign, at_16, at_12 in ((1, plus_16, plus_12), (-1, minus_16, -0.7999)):
+        reads = {0: 0.0, 4: 0.7 * sign, 8: sign * (0.8 - 1e-3), 12: at_12,
+                 16: at_16, 216: 0.8 * sign}
+        lines += [f"raw settle {sign} {at} {value}" for at, value in reads.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_settling_error_at_16_ns_in_percent_of_the_step():
+    figures = settling_figures(raw(settling_text(0.798, -0.7996)))
+    assert figures["error_pct"] == pytest.approx(0.25)
+
+
+def test_settling_takes_the_worse_sign_in_both_orders():
+    first = settling_figures(raw(settling_text(0.7984, -0.7996)))["error_pct"]
+    second = settling_figures(raw(settling_text(0.7996, -0.7984)))["error_pct"]
+    assert first == pytest.approx(0.2) and second == pytest.approx(0.2)
+
+
+def test_settling_just_past_the_limit():
+    assert settling_figures(raw(settling_text(0.79798, -0.8)))["error_pct"] > 0.25
+
+
+def test_settling_time_constant_from_8_and_12_ns():
+    # errors of 1 mV at 8 ns and 1/e mV at 12 ns give 4 ns
+    text = settling_text(0.8, -0.8, plus_12=0.8 - 1e-3 / math.e)
+    assert settling_figures(raw(text))["tau_ns"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text", [
+    settling_text(0.8, -0.8).replace("raw settle 1 16 0.8\n", ""),
+    settling_text(0.8, -0.8).replace("raw settle -1 216", "raw settle -1 14"),
+    settling_text(0.8, -0.8).replace("raw settle 1 216 0.8", "raw settle 1 216 -0.8"),
+    settling_text(0.8, -0.8) + "raw settle 1 16 0.8\n",
+    "\n".join(line for line in settling_text(0.8, -0.8).splitlines()
+              if not line.startswith("raw settle -1")),
+    settling_text(0.8, -0.8).replace("raw settle 1 12 0.7999", "raw settle 1 12 nan"),
+])
+def test_settling_refuses_missing_or_garbled_reads(text):
+    with pytest.raises(MeasureError):
+        settling_figures(raw(text))
+
+
+# ============================================================================
+# supply
+# ============================================================================
+
+SUPPLY = """raw vref 0.8
+raw periods 4
+raw vdd_current -0.000563
+raw residue 1.0 0.79
+raw residue -1.0 -0.79
+raw residue 1.0 0.41
+"""
+
+
+def test_supply_current_in_ma():
+    assert supply_figures(raw(SUPPLY))["idd_ma"] == pytest.approx(0.563)
+
+
+@pytest.mark.parametrize("text", [
+    SUPPLY.replace("-0.000563", "0.000563"),
+    SUPPLY.replace("1.0 0.41", "1.0 0.39"),
+    SUPPLY.replace("-1.0 -0.79", "-1.0 0.79"),
+    SUPPLY.replace("raw residue -1.0 -0.79", "raw residue -0.5 -0.79"),
+    SUPPLY.replace("raw vdd_current -0.000563\n", ""),
+])
+def test_supply_refuses_a_run_that_is_not_full_scale_or_lacks_its_current(text):
+    with pytest.raises(MeasureError):
+        supply_figures(raw(text))
+
+
+# ============================================================================
+# table
+# ============================================================================
+
+def table_text(residues: dict[int, float] | None = None,
+               codes: dict[int, tuple[float, float]] | None = None) -> str:
+    lines = ["raw vref 0.8", "raw vdd 1.8", "raw conversion 1.0 0.8 1.8 0"]
+    for index, (level, code, residue) in enumerate(TABLE):
+        value = (residues or {}).get(index, residue * 0.8)
+        d1, d0 = (codes or {}).get(index, (1.8 * code[0], 1.8 * code[1]))
+        lines.append(f"raw conversion {level} {value} {d1} {d0}")
+    return "\n".join(lines) + "\n"
+
+
+def test_table_of_the_reference_has_no_error():
+    figures = table_figures(raw(table_text()))
+    assert figures == {"code_errors": 0.0, "residue_err_pct": pytest.approx(0.0)}
+
+
+def test_table_counts_wrong_codes():
+    # +0.2 Vref read as code 10, -0.6 Vref as 01
+    figures = table_figures(raw(table_text(codes={3: (1.8, 0.0), 5: (0.0, 1.8)})))
+    assert figures["code_errors"] == 2
+
+
+def test_table_takes_the_worst_residue_in_both_orders():
+    one = table_figures(raw(table_text({0: 0.8 - 0.010, 6: -0.8 + 0.004})))
+    two = table_figures(raw(table_text({0: 0.8 - 0.004, 6: -0.8 + 0.010})))
+    assert one["residue_err_pct"] == pytest.approx(1.25)
+    assert two["residue_err_pct"] == pytest.approx(1.25)
+
+
+def test_table_residue_just_past_the_limit():
+    # Vref/64 is 12.5 mV on 0.8 V
+    assert table_figures(raw(table_text({2: 0.16 + 0.0126})))["residue_err_pct"] > 1.5625
+    assert table_figures(raw(table_text({2: 0.16 + 0.0124})))["residue_err_pct"] < 1.5625
+
+
+@pytest.mark.parametrize("text", [
+    table_text().replace("raw conversion -1.0", "raw conversion -0.8"),
+    "\n".join(table_text().splitlines()[:-1]) + "\n",
+    table_text(codes={1: (0.9, 0.0)}),
+    table_text().replace("raw vdd 1.8\n", ""),
+    "raw vref 0.8\nraw vdd 1.8\n",
+])
+def test_table_refuses_missing_or_garbled_conversions(text):
+    with pytest.raises(MeasureError):
+        table_figures(raw(text))
+
+
+# ============================================================================
+# gain from capacitances
+# ============================================================================
+
+def charge_solution(c1, c2, cp, cf, a, vin=0.1):
+    """The summing node's charge before and after the flip, solved for the
+    output with the OTA as -A from the summing node (the summing node and
+    the output reset to 0 in the sampling phase)."""
+    import numpy as np
+    sampled = (c1 + c2) * (0 - vin)
+    # unknowns vs, vout: charge at the summing node, and vout = -a vs
+    matrix = np.array([[c1 + c2 + cf + cp, -(c2 + cf)], [a, 1.0]])
+    vs, vout = np.linalg.solve(matrix, np.array([sampled, 0.0]))
+    return vout / vin
+
+
+@pytest.mark.parametrize("c1, c2, cp, cf, gain_db", [
+    (200, 200, 0, 0, 200), (212.18, 212.18, 68.6, 0, 70.28), (200, 200, 30, 1, 60),
+    (150, 250, 10, 0.5, 55)])
+def test_capgain_against_the_charge_equations(c1, c2, cp, cf, gain_db):
+    from nonoverlap_forge.measure import capgain
+    expected = charge_solution(c1, c2, cp, cf, 10 ** (gain_db / 20))
+    assert capgain(c1, c2, cp, cf, gain_db) == pytest.approx(expected, rel=1e-9)
+
+
+def test_capgain_by_hand():
+    from nonoverlap_forge.measure import capgain
+    # 1 fF of coupling on 200 fF moves an ideal gain to 400 / 201
+    assert capgain(200, 200, 0, 1, 400) == pytest.approx(400 / 201)
+    # 60 dB with beta = 0.5 leaves 2 / (1 + 1 / 500)
+    assert capgain(200, 200, 0, 0, 60) == pytest.approx(2 / 1.002)
+
+
+@pytest.mark.parametrize("args", [(0, 200, 0, 0, 60), (200, -1, 0, 0, 60),
+                                  (200, 200, -1, 0, 60), (200, 200, 0, -0.1, 60)])
+def test_capgain_refuses_impossible_capacitances(args):
+    from nonoverlap_forge.measure import capgain
+    with pytest.raises(MeasureError):
+        capgain(*args)

@@ -14,7 +14,10 @@ The SKY130 clock generator `clockgen` exists as a schematic with its bench `cloc
 bootstrapped input switch `bootstrap_switch` and the bottom-plate `sampler` with theirs, `sampler` (SFDR) and
 `ktc` (the kT/C noise source against `.noise`). The SKY130 `comparator`, `subadc` (two comparators behind
 C onto 3C threshold networks) and `dac` exist as schematics with their benches `comparator`, `kickback` and
-`dac`, and the planted fault `threshold_cap_2c` is caught.
+`dac`, and the planted fault `threshold_cap_2c` is caught. The whole SKY130 `stage` exists as a schematic with
+its benches `gain`, `settling`, `supply` and `table` (the acceptance table), and the planted faults
+`input_pair_quarter_w` and `c2_one_unit_short` are caught. `signoff/crossings-sky130.toml` adds the crossing
+corners, which are run once outside CI.
 The SG13G2 `ota` and `bias` come from the same classes, with gain-boosted NMOS cascodes and plain bias mirrors,
 and run the same benches on the schematic. Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
@@ -33,7 +36,9 @@ corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for anothe
 `make size-set` rewrites `signoff/size-set-sky130.toml`, the size set's entries, after a change to
 `primitives.size_set`; `signoff`'s rebuilt check fails while the committed file and the build differ.
 `make size-sweep` runs DRC and LVS on a wider sweep of 630 sizes, outside CI.
-`make cmfb-switch` simulates the SG13G2 OTA's CMFB switch at VCM, ss and -40 C, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+`make cmfb-switch` simulates the SG13G2 OTA's CMFB switch at VCM, ss and -40 C, and `make switches` the SKY130
+switch devices' conductance over the signal levels at ss and -40 C, outside CI. `make crossings` runs every bench
+at the SKY130 crossing corners, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
 ## Tools
 
@@ -57,5 +62,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 | `doc/clockgen.rst` | the clock generator: phases, hand-over, hand figures and results at five corners |
 | `doc/sampler.rst` | the bootstrapped switch and sampler: circuit, switch sizes, hand figures, benches and results at five corners |
 | `doc/subadc.rst` | the comparators, sub-ADC and DAC: thresholds, the comparator's versions, benches and results at five corners and 30 samples |
+| `doc/stage.rst` | the whole stage: pins, operation, the gain, settling, supply and table benches, results, hand checks and faults |
+| `doc/crossings.rst` | the crossing corners and every bench's figures there |
 | `doc/design_review.rst` | the review findings, their fixes and what covers each |
 | `doc/ci_budget.rst` | time of each CI step and the bench ledger |
