@@ -25,7 +25,7 @@ Step                               Wall (s)    CPU (s)    Note
 =================================  ==========  =========  ===========================
 ``make all`` (views, both kits)    0.8         1.0        51 cells, four schematics, six benches
 ``make test`` (pytest and mypy)    1.2         1.3        130 tests, mypy with its cache
-``make table`` (both kits)         1.0         1.2        no table bench yet, open
+``make table`` (both kits)         1.0         1.2        no table bench yet, open (SKY130's came later)
 ``signoff run`` stage-sky130       52.5        101.5      DRC, LVS, extraction, LEF of 51 cells, ota_dc and loop at five corners
 ``signoff run`` stage-sg13g2       67.7        130.0      ota_dc and loop at five corners, nothing drawn
 =================================  ==========  =========  ===========================
@@ -47,7 +47,11 @@ sizing before the last 113.1 s on two cores and 55.7 s on eight. With the clock 
 of wall time and 513.5 s of CPU time on two cores (2026-12-23). With the
 comparator, ``kickback`` and ``dac`` benches and the fault ``threshold_cap_2c``
 it took 473.2 s of wall time and 861.3 s of CPU time on two cores
-(2026-12-23). The step times of the first run (2026-12-22) put
+(2026-12-23). With the whole SKY130 stage, its four benches, the faults
+``input_pair_quarter_w`` and ``c2_one_unit_short`` and the schematic table
+step it took 812.0 s of wall time and 1491.8 s of CPU time on two cores
+(2026-12-23), while single-core bench timings used two other cores, and
+260.1 s of wall time and 1218.1 s of CPU time on eight cores the same day. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
@@ -68,7 +72,13 @@ and 15.3 s at ss_cold, over the plan's 12 s. A 0.5 ns time step and a read
 2 ns after CLK falls cut it from about 14.6 s a run over five corners; the
 thresholds moved by 0.6 mV at most. ``kickback`` at a 0.01 ns step took
 about 25 s a run, and three input levels at 0.02 ns 9.9 s, with the tt kick
-within 0.1 mV.
+within 0.1 mV. The stage benches and the changed ``sampler``, ``dac`` and
+``kickback`` were timed last, five corners each with ``-j 1`` on one core
+(``taskset``), while a clean-clone ``.ci/run`` used two other cores, so
+their times are high rather than low. ``settling`` takes the five corners'
+two transients at a largest step of 0.3 ns, and ``gain`` at 0.1 ns.
+``sampler`` rose from 26.5 s to 38.7 s a run with the bootstrapped flip and
+middle-level switches and the ideal amplifier of its P2, close to its cap.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -79,11 +89,17 @@ Bench                          Cell         Runs      Measured
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
 ``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
-``sampler``                    sampler      5         132.6 s, 26.5 s a run, in CI, cap 40 s
+``sampler``                    sampler      5         193.4 s, 38.7 s a run, in CI, cap 40 s
 ``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
 ``comparator``                 subadc       5 + 30    9.0 s at tt, 15.3 s at ss_cold, in CI, cap 12 s, over it when cold
-``kickback``                   subadc       5         9.9 s a run at tt, in CI, cap 12 s
-``dac``                        dac          5         32.9 s, 6.6 s a run beside a signoff run, in CI
+``kickback``                   subadc       5         63.6 s, 12.7 s a run, in CI, cap 12 s, over it
+``gain``                       stage        5 + 30    68.4 s, 13.7 s a run, in CI, cap 15 s
+``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
+``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
+``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
+``input_pair_quarter_w``       stage        5         settling at five corners, in CI
+``c2_one_unit_short``          stage        5         gain at five corners, in CI
+``dac``                        dac          5         28.5 s, 5.7 s a run, in CI
 ``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
@@ -92,6 +108,10 @@ Bench                          Cell         Runs      Measured
 ``signoff run`` runs ``ota_dc`` and ``loop`` on the schematic while the OTA has
 no layout, and no row uses ``headroom``, so it is run only by ``make
 headroom``. The sizing decks run only through ``make sizing`` and
-``make nfet-gmid`` (2026-12-22) and are not part of CI. The plan's estimate of
-about 38 CPU-minutes of simulation per kit is still an estimate, since most
-benches do not exist yet.
+``make nfet-gmid`` (2026-12-22) and are not part of CI. With every SKY130 bench in
+place, the checks of ``signoff run signoff/stage-sky130.toml -j 6`` took
+307 s of wall time together (2026-12-23), the spec check 219 s and the
+faults 48 s of that. The
+plan's estimate of about 38 CPU-minutes of simulation per kit holds for
+SKY130 within the ledger above; SG13G2's benches beyond the OTA do not run
+yet.
