@@ -8,6 +8,7 @@
 * input node within {{ kick_window * 1e9 }} ns of the edge.
 Vdd    vdd    0      {vdd}
 Vcm    vcm    0      {{ vcm }}
+Vcmi   vcmi   0      {{ vcmi }}
 Vrefp  vrefp  0      {{ vrefp }}
 Vrefn  vrefn  0      {{ vrefn }}
 Vclk   clk    0      pulse(0 {vdd} {{ period / 4 - clock_lead }} {{ clock_edge }} {{ clock_edge }} {{ period / 2 - clock_edge }} {{ period }})
@@ -21,7 +22,7 @@ Vin{{ side }}   s{{ side }}     0      pwl(0 {{ vcm + sign * kick_levels[0] * vr
 R{{ side }}     s{{ side }}     vin{{ side }}   50
 {%- endfor %}
 
-Xdut   vinp vinn vrefp vrefn vcm p1eb p2 hi hib lo lob vdd 0 subadc
+Xdut   vinp vinn vrefp vrefn vcmi p1eb p2 hi hib lo lob vdd 0 subadc
 
 .control
 echo "raw window_ns {{ kick_window * 1e9 }}"

@@ -37,7 +37,8 @@ ff_slow_rc     ff          1.8       125     high
 ==========
 
 The figures come from ``make crossings`` (2026-12-23, ngspice 45), after the
-mends of section 3, and are listed in the following table. Every bench ran
+mends of section 3 and those of the fresh review of the switch changes
+(design review R6-1 to R6-3), and are listed in the following table. Every bench ran
 at every crossing corner, so each block's shortest bench is among them.
 
 ===================  ===========  ==========  ==========  ==========  ==========
@@ -50,26 +51,28 @@ clockgen.gap_min_ns  1.31         1.34        1.01        0.99        0.85
 clockgen.handover_ns 0.56         0.56        0.43        0.39        0.35
 sampler.sfdr_db      82.9         80.4        78.7        82.9        80.4
 ktc.ratio            1.187        1.164       1.002       1.028       1.162
-comparator.err_hi_mv 0.9          -2.4        0.3         17.7        3.4
-comparator.err_lo_mv -0.9         2.2         -0.3        -17.7       -3.4
-kickback.kick_mv     0.80         0.84        3.06        1.86        3.39
+comparator.err_hi_mv 3.2          -0.7        0.9         2.8         1.5
+comparator.err_lo_mv -3.0         0.7         -0.9        -2.8        -1.5
+kickback.kick_mv     0.87         1.08        2.67        1.87        2.90
 dac.level_errors     0            0           0           0           0
-gain.gain            1.99811      1.99761     1.99696     1.99829     1.99755
-settling.error_pct   0.039        0.115       0.060       0.017       0.022
-supply.idd_ma        0.455        0.496       0.558       0.523       0.613
+gain.gain            1.99811      1.99763     1.99698     1.99830     1.99757
+settling.error_pct   0.042        0.118       0.060       0.017       0.022
+supply.idd_ma        0.462        0.512       0.583       0.537       0.637
 table.code_errors    0            0           0           0           0
-table.residue_err    0.147        0.591       0.620       0.109       0.153
+table.residue_err    0.150        0.588       0.611       0.111       0.149
 ===================  ===========  ==========  ==========  ==========  ==========
 
 Every row of the specification holds at every crossing corner. The least
 margins are those of the full-scale cases of DR12. On 1.62 V at 125 C the
 OTA's gain with its outputs at VCM +/- Vref/2 falls to 41.5 dB (ss) and
 44.2 dB (ff), because the output branch runs out of headroom at 1.3 V, so
-the table's residues at +/- Vref carry 0.59 and 0.62 % of Vref of error
+the table's residues at +/- Vref carry 0.59 and 0.61 % of Vref of error
 against the Vref/64 (1.5625 %) of ``table_residue``. Settling at +/- Vref
-stays at 0.115 % or below. The comparator's systematic error reaches 17.7 mV
-at ss_fast_rc, within the Vref/32 (25 mV) of the architecture's budget
-(DR6).
+stays at 0.118 % or below. The comparator's systematic error is 3.2 mV at
+most, with a previous conversion beyond the threshold before each level
+tested, within the Vref/32 (25 mV) of the architecture's budget (DR6).
+Before the sub-ADC's resets moved to VCMI it reached 17.7 mV at ss_fast_rc
+in a search without a previous conversion.
 
 3. Cases that missed and their mends
 ====================================

@@ -22,7 +22,11 @@ which ran ``signoff`` on the two drawn primitives at other sizes than the
 stage's. Cases R4-1 to R4-6 come from a fresh review of the SG13G2 OTA
 (OTA datasheet, section 6.6), which worked cases with its own ngspice benches.
 Cases R5-1 to R5-3 come from the runs of the whole SKY130 stage and its
-crossing corners, whose mends changed the plan's switch types.
+crossing corners, whose mends changed the plan's switch types. Cases R6-1 to
+R6-8 come from a fresh review of those switch changes and of the sub-ADC's
+timing (the sub-ADC datasheet, section 2), which read the requirements, the
+plan and the changes and worked cases with its own ngspice benches on the
+generated schematics.
 
 1. Findings
 ===========
@@ -144,10 +148,10 @@ in the architecture, section 7.
        1.92 ns elsewhere (``loop``, with junction areas on the schematic
        devices, 2026-12-23, OTA datasheet, section 3.2).
        The ``settling`` bench of the whole stage, with slewing and the next
-       stage's 563.6 fF per side, gives 0.011 to 0.035 % at the five corners,
-       with tau of 1.54 to 1.88 ns, and 0.017 to 0.115 % at the crossing
+       stage's 563.6 fF per side, gives 0.010 to 0.033 % at the five corners,
+       with tau of 1.54 to 1.87 ns, and 0.017 to 0.115 % at the crossing
        corners (stage datasheet, section 4; crossings report). The fault
-       input_pair_quarter_w is caught at one of the five corners, 0.582 % at
+       input_pair_quarter_w is caught at one of the five corners, 0.549 % at
        ss_hot (``signoff run``, 2026-12-23, stage datasheet, section 6). The
        design's tau lies below the 2 to 2.3 ns target, and it was not
        slowed to widen that catch.
@@ -166,8 +170,8 @@ in the architecture, section 7.
        below 5.7 times the comparator's input by hand (12.0 fF), and takes
        the least that reaches it, 2.8 um, 4C = 69.6 fF (sub-ADC datasheet,
        section 3; tests of the sub-ADC). The comparator bench at 30 samples
-       at tt gives mean +/- 3 sigma of -12.1 to 28.5 mV (HI) and -35.7 to
-       16.3 mV (LO) against +/-50 mV (``signoff run``, 2026-12-23). The
+       at tt gives mean +/- 3 sigma of -29.9 to 26.9 mV (HI) and -28.0 to
+       23.6 mV (LO) against +/-50 mV (``signoff run``, 2026-12-23). The
        2 x 4C of the next sub-ADC enters the settling load with the stage.
        The rows stay pending until the sub-ADC is laid out, and on SG13G2
        until its sub-ADC is run.
@@ -180,17 +184,19 @@ in the architecture, section 7.
      - The systematic threshold error, kickback and charge injection
        included, is budgeted at Vref/32 at every corner and crossing, and the
        datasheet prints its margin (the architecture, section 3.3).
-     - On SKY130 the systematic threshold error on the schematic is 3.4 to
-       16.7 mV at the five corners, kickback and switch charge included,
-       within Vref/32 = 25 mV by 8.3 mV at ss_cold (``signoff run``,
-       2026-12-23, sub-ADC datasheet, section 6, which prints the margin).
-       On the way there the comparator's tail kick on the floating
-       charge-sharing nodes moved the thresholds by up to 66 mV at ss_cold,
-       which the tail's turn-on with tracking removed (same datasheet,
-       section 3). table_codes at five corners comes with the stage on the
-       schematic and after extraction. The crossing runs are made before
-       the corners count as closed, and the rows ``spec:crossings:KIT`` are
-       pending.
+     - On SKY130 the systematic threshold error on the schematic is 0.7 to
+       3.6 mV at the five corners and 3.2 mV at most at the crossings, with
+       a previous conversion beyond the threshold before each level tested,
+       kickback and switch charge included, within Vref/32 = 25 mV by 21 mV
+       or more (``signoff run`` and ``make crossings``, 2026-12-23, sub-ADC
+       datasheet, section 6, which prints the margin). On the way there the
+       comparator's tail kick on the floating charge-sharing nodes moved the
+       thresholds by up to 66 mV at ss_cold, which the tail's turn-on with
+       tracking removed (same datasheet, section 3), and the resets to VCM
+       left a memory of the previous input at 1.62 V (R6-1).
+       ``table_codes`` is 0 at the five corners and at the crossings. Both
+       are to be repeated after extraction, and ``spec:crossings:sg13g2``
+       is pending.
    * - DR7
      - Coupling Cf from a summing node to its own output gives a gain of
        (C1 + C2)/(C2 + Cf), and 1 fF on 200 fF gives 1.990, the whole
@@ -204,7 +210,7 @@ in the architecture, section 7.
      - ``measure.capgain`` exists with the coupling term and is tested
        against the charge equations solved apart and against 1 fF on 200 fF
        by hand (tests of the stage benches). On the SKY130 schematic its
-       arithmetic gives 1.99858 at tt against the simulated 1.99831 (stage
+       arithmetic gives 1.99858 at tt against the simulated 1.99829 (stage
        datasheet, section 5). residue_gain after extraction comes with the
        layout, and the capgain row then reads extracted capacitances.
    * - DR8
@@ -318,7 +324,7 @@ in the architecture, section 7.
        VCM and the flip switch are bootstrapped NMOS, because no
        transmission gate near VCM carries them at ss_cold (R5-1, R5-2). The
        ``gain`` and ``comparator`` benches at ss_cold give 1.99844 and
-       16.7 mV (``signoff run``, 2026-12-23).
+       3.0 mV (``signoff run``, 2026-12-23).
    * - R2-1
      - With two stages, the second on the inverted clock, one CLK edge ends
        the first stage's p2 and the second stage's p1e. If p2 falls 0.2 ns
@@ -433,7 +439,7 @@ in the architecture, section 7.
        UP and DN are transmission gates of 2/0.15 and 6/0.15 um, and the
        reset 4/0.15 um each (sampler datasheet, section 3).
      - ``gain``, ``settling`` and ``table`` at five corners: 1.9974 to
-       1.9984, 0.011 to 0.035 %, 0.105 to 0.160 % (``signoff run``,
+       1.9984, 0.010 to 0.033 %, 0.107 to 0.154 % (``signoff run``,
        2026-12-23).
    * - R5-2
      - At the crossing ss, -40 C and 1.62 V the middle level's
@@ -457,4 +463,87 @@ in the architecture, section 7.
        section 4).
      - ``sampler``: 80.3 to 83.0 dB at the five corners (``signoff run``)
        and 78.7 to 82.9 dB at the crossings (``make crossings``), 2026-12-23.
-
+   * - R6-1
+     - At ss, -40 C and 1.62 V the sub-ADC's thresholds depended on the input
+       of the conversion before: HI at +0.32 to +0.34 V after +0.25 V, LO at
+       -0.30 to -0.40 V after -0.25 or -0.8 V, against +/-0.2 V. The resets
+       of X and 3C to VCM (1/0.15 and 2/0.15 um gates) barely conducted at
+       0.9 V and left the top plates 16 to 30 mV from VCM. The project's
+       ``comparator`` bench searched from the operating point and could not
+       see it.
+     - Serious
+     - X and 3C are reset to VCMI, where the gates' PMOS has 1.2 V of drive
+       whatever the supply. The ``comparator`` bench converts a previous
+       input 50 mV beyond the threshold, away from zero, before every level
+       it tests.
+     - ``comparator`` at five corners: 0.7 to 3.6 mV (``signoff run``,
+       2026-12-23); at ss_cold_low 3.2 mV, and 3.0 and -3.2 mV with the
+       previous input at -0.8 and +0.8 V instead (a hand run of the same
+       deck); the crossings report.
+   * - R6-2
+     - With the tail on through tracking, the comparator's resets did not
+       hold ON and OP: the lower fell to 0.45 V at tt and 0.2 V at ss,
+       -40 C and 1.62 V, below the inverters' threshold, so HI, LO, D1 and
+       D0 toggled one to five times in six conversions during P1. The
+       sub-ADC drew 0.27 to 0.47 mA while tracking, 0.12 to 0.25 mA on
+       average, against the plan's 0.1 mA for comparators and clocks.
+       Clocking the tail with the latch instead moved the HI threshold to
+       0.25 to 0.30 V at ss_cold.
+     - Serious
+     - The set inputs of the output latch are NOR gates of ON or OP with
+       the clock inverted, so the decisions change only while the latch
+       clock is high. The tracking current is not changed.
+     - Tests of the sub-ADC (the gating). ``supply`` counts the current:
+       0.54 to 0.64 mA at the five corners (``signoff run``, 2026-12-23).
+       The current against the plan's budget stays open.
+   * - R6-3
+     - P1EB's rise both opens the sampler's summing switch and latched the
+       comparators, so the latch kick (1.0 to 1.4 mV differential 50 ps
+       after the edge, 7.6 to 11.1 mV at its peak) reached the input while
+       the sample was being taken.
+     - Minor
+     - The comparators latch two inverters after P1EB.
+     - Tests of the sub-ADC; ``kickback`` at five corners, 1.66 to 3.02 mV
+       (``signoff run``, 2026-12-23).
+   * - R6-4
+     - The output reset's transmission gate conducts little near the output
+       common mode at ss, -40 C: it leaves 20 to 30 mV of the previous
+       residue at 1.8 V and 190 mV at 1.62 V.
+     - Minor
+     - None. Settling stays at 0.02 to 0.06 % in those cases, and a 5 mV
+       input offset did not rail the outputs in P1.
+     - ``settling`` at five corners and the crossings.
+   * - R6-5
+     - At turn-off the bootstrapped switches' MPB sees 2.04 to 2.15 V
+       between gate and source for 7 to 42 ps a period, node A goes to
+       -0.30 to -0.35 V and node B dips 0.37 to 0.40 V below VDD, which
+       forward-biases MPB's drain junction. The flip switch's gate reaches
+       2.99 V at ss_cold; the pass devices stay within 1.65 V of their
+       lower terminal.
+     - Minor
+     - None yet. Ordering the turn-off so that MPG opens before GATE is
+       pulled down would remove the overshoot.
+     - Open; the input switches of the first sampler had the same.
+   * - R6-6
+     - At the rise of P2 the output common mode dips 25 to 41 mV (36 to
+       57 mV in code 01), and the middle level's bootstrapped switches draw
+       34 to 39 fC from VCM in each code-01 conversion, 1 to 8 fC otherwise.
+     - Minor
+     - None. A VCM buffer must settle that load within the reference phase.
+     - Open; the benches hold VCM ideal.
+   * - R6-7
+     - At ss, -40 C the output common mode drifts from 0.953 to 0.914 V over
+       22 conversions (0.968 to 0.883 V at 1.62 V), so benches of 4 to 8
+       conversions from the held start see it 40 to 55 mV high. The CMFB's
+       switches are 0.42/0.15 um transmission gates.
+     - Minor
+     - None yet. Larger CMFB switches, or a hold of the refresh capacitors
+       at their settled charge in the operating point.
+     - Open.
+   * - R6-8
+     - The gap from P1's fall to P2's rise is 1.11 ns at tt and up to
+       1.63 ns at ss, -40 C and 1.62 V, against the plan's 0.5 to 1 ns.
+     - Minor
+     - None. The rows clock_gap and settling hold; the time comes out of
+       the amplify phase.
+     - ``clockgen`` and ``settling``.

@@ -99,22 +99,24 @@ table.
 =========  ========  ==========  =======  ========  ===========  ================
 Corner     gain      error_pct   tau_ns   idd_ma    code_errors  residue_err_pct
 =========  ========  ==========  =======  ========  ===========  ================
-tt         1.99831   0.011       1.54     0.568     0            0.106
-ss_cold    1.99844   0.024       1.72     0.525     0            0.105
-ss_hot     1.99811   0.035       1.88     0.537     0            0.127
-ff_cold    1.99815   0.015       1.55     0.602     0            0.112
-ff_hot     1.99739   0.018       1.69     0.606     0            0.160
+tt         1.99829   0.010       1.54     0.598     0            0.107
+ss_cold    1.99844   0.025       1.73     0.538     0            0.107
+ss_hot     1.99813   0.033       1.87     0.562     0            0.124
+ff_cold    1.99812   0.010       1.69     0.620     0            0.118
+ff_hot     1.99743   0.017       1.69     0.637     0            0.154
 =========  ========  ==========  =======  ========  ===========  ================
 
 Every row is met at every corner: ``residue_gain`` (1.99 to 2.01),
 ``settling`` (at most 0.25 %), ``supply_current`` (at most 1.5 mA),
 ``table_codes`` (0) and ``table_residue`` (at most 1.5625 %, Vref/64). Over
-30 mismatch samples at tt the gain is 1.99748 to 1.99926 (mean 1.99831,
-sigma 0.00047), within ``residue_gain_mc``. By hand, four units of 0.091 %
+30 mismatch samples at tt the gain is 1.9975 to 1.9992 (mean 1.9983,
+sigma 0.00048), within ``residue_gain_mc``. By hand, four units of 0.091 %
 each against four give a ratio sigma of 0.065 %, half of which reaches the
 gain, 0.00065. The residue's offset over the same samples is -13.2 to
-7.2 mV (sigma 4.8 mV). The supply current is 0.53
-to 0.61 mA, near the architecture's 0.6 mA budget. The rows stay on the
+7.2 mV (sigma 4.8 mV). The supply current is 0.54
+to 0.64 mA, near the architecture's 0.6 mA budget. Of that the sub-ADC's
+comparators draw 0.12 to 0.25 mA on average, because their tails are on
+through tracking (sub-ADC datasheet, section 3). The rows stay on the
 pending list until the stage is laid out.
 
 5. Hand checks
@@ -126,7 +128,7 @@ Cp), the arithmetic of ``measure.capgain``. At tt C1 = C2 = 212.2 fF (four
 units of 53.0 fF), Cp is 58.6 fF into the OTA input (the ``ota_dc`` bench's
 ``cin``) and about 10 fF of the summing switch's junctions, and A is 70.28
 dB (3263, ``ota_dc`` at tt in the same run). That gives beta = 0.430 and G =
-1.99858, an error of 0.071 %, against 1.99831 and 0.085 % simulated. A
+1.99858, an error of 0.071 %, against 1.99829 and 0.086 % simulated. A
 factor of two in A or in Cp moves the error by 0.036 % or 0.011 %; in C1 or
 C2, the gain to 3 or 1.5. The fault ``c2_one_unit_short`` (below) checks the
 ratio's sense.
@@ -152,13 +154,13 @@ the following table.
 ======================  =============================  ==============================
 Fault                   Change                         Caught by
 ======================  =============================  ==============================
-input_pair_quarter_w    OTA pair fingers 3 to 0.75 um  settling, 0.038 to 0.582 %, one
+input_pair_quarter_w    OTA pair fingers 3 to 0.75 um  settling, 0.039 to 0.549 %, one
                                                        corner outside 0.25 %
-c2_one_unit_short       C2 of three units for four     residue_gain, 2.3294 to 2.3311
+c2_one_unit_short       C2 of three units for four     residue_gain, 2.3295 to 2.3311
 ======================  =============================  ==============================
 
 The quarter-width pair misses at one corner of five, ss_hot, with the
-design's tau of 1.54 to 1.88 ns, below the architecture's target of 2 to
+design's tau of 1.54 to 1.87 ns, below the architecture's target of 2 to
 2.3 ns at the worst corner, so the margin that hides the fault elsewhere is
 the design's. A gain of 7/3 (2.333) is expected by hand for C2 of three
 units.

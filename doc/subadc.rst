@@ -30,7 +30,7 @@ OUTN       out        its complement
 VDD, VSS   supply
 =========  =========  ====================================================
 
-The pins of ``subadc`` are VINP, VINN (the stage input), VREFP, VREFN, VCM,
+The pins of ``subadc`` are VINP, VINN (the stage input), VREFP, VREFN, VCMI,
 P1EB and P2 (from the clock generator), HI, HIB, LO and LOB (the decisions
 and complements), VDD and VSS. The pins of ``dac`` are HI, HIB, LO, LOB and
 P2B in, UP, UPB, MID, MIDB, DN and DNB (the sampler's level controls), D1
@@ -40,9 +40,11 @@ and D0 out, and VDD and VSS.
 =============
 
 While P2 is high, after two slow inverters (REF), each side's C has its
-bottom plate on a reference, its 3C on VCM, and the comparator input X on
-VCM. Otherwise (TRK) both bottom plates follow the side's input, so X
-follows VIN - (VREF - VCM) / 4. The comparator of HI takes VREFP on side P
+bottom plate on a reference, its 3C on VCMI, and the comparator input X on
+VCMI. Otherwise (TRK) both bottom plates follow the side's input, so X
+follows VIN - (VREF + 3 VCMI) / 4 + VCMI, about 0.98 V in common mode. VCMI
+is common to both sides and leaves the difference as with VCM. The
+comparator of HI takes VREFP on side P
 and VREFN on side N and sees the differential input less Vref/4; that of LO
 takes them the other way round and sees the input plus Vref/4. The
 comparator's input capacitance Cp at X divides the signal and the shift by
@@ -56,6 +58,16 @@ while the comparators regenerated. REF closes after the input switches have
 opened and opens before they close again, because TRK is the NOR of P2 and
 REF after two more inverters.
 
+X and 3C were first reset to VCM. At ss, -40 C and 1.62 V neither device of
+those 1/0.15 and 2/0.15 um gates conducts at 0.9 V, the reset was left 16
+to 30 mV short, and a threshold moved by 100 to 200 mV with the input of the
+conversion before (a fresh review of the stage's switch changes, design
+review R6-1). At VCMI = 1.2 V the PMOS has 1.2 V of drive whatever the
+supply. The ``comparator`` bench now converts a previous input beyond the
+threshold before every level it tests. The comparators latch two inverters
+after P1EB rises, so that their kick reaches the stage input after the
+sampler's summing switch has opened (R6-3).
+
 3. Comparator
 =============
 
@@ -64,9 +76,13 @@ pair's drains at VDD. EN turns the tail on some 20 ns before CK rises, so the
 pair carries its current through the resets and has its channels when the
 latch is released. When CK rises, the drain of the side with the higher
 input falls first, the cross-coupled inverters regenerate, and ON (INP
-higher) or OP falls. Each drives one inverter into a NOR set-reset latch,
-which holds the decision through P2 and the next reset. The sizes are listed
-in the following table.
+higher) or OP falls. Each drives a NOR gate with CK inverted into a NOR
+set-reset latch, which holds the decision through P2 and the next reset.
+The resets cannot hold ON and OP at VDD against the tail during tracking,
+and the lower of the two fell to 0.2 to 0.45 V, below the gates' threshold,
+so that with plain inverters there the decisions and the code toggled in P1
+(R6-2). The gate takes them only while CK is high. The sizes are listed in
+the following table.
 
 =================  ===========================  ==================
 Device             Use                          W/L (um)
@@ -75,7 +91,7 @@ M1, M2             input pair, two fingers      2/0.3 each
 MT                 tail, on EN                  2/0.15
 M3, M4 and M5, M6  cross-coupled NMOS and PMOS  1/0.15, two fingers
 MR                 resets of ON, OP and drains  0.84/0.15
-latch              inverters and NOR2           as the clock's gates
+latch              inverter and NOR2            as the clock's gates
 =================  ===========================  ==================
 
 Three versions came before this one, each run with
@@ -99,7 +115,8 @@ Three versions came before this one, each run with
   long before the decision. That is this version.
 
 The tail on EN draws current through the resets during tracking, about half
-of each period. The stage's supply bench will count it.
+of each period: 0.27 to 0.47 mA for the sub-ADC while tracking and 0.12 to
+0.25 mA on average (R6-2), which the ``supply`` bench of the stage counts.
 
 By hand the input device's gate in its linear region is 8.33 fF/um² on 4 by
 0.3 um and 0.245 fF/um of overlap on both sides of 4 um, 12.0 fF. 4C must
@@ -139,7 +156,7 @@ within 10 % of VDD of the rail that the table gives.
 
 ``kickback`` steps a DC differential input of 0.375, -0.375 and 0.125 Vref
 through 50 ohm per side once a period and prints ``kick_mv``, the largest
-move of either input node within 2 ns after a latch edge (P1EB rising), and
+move of either input node within 2 ns after P1EB rises (the latch follows two inverters later), and
 ``kick_en_mv``, the same after the tails turn on (TRK rising). The 2 ns
 after a latch edge include the input switches' opening at P2.
 
@@ -152,36 +169,40 @@ ngspice 45) on the schematic, and are listed in the following table.
 =========  ==========  ==========  ============  ===========  ==============
 Corner     err_hi_mv   err_lo_mv   level_errors  kick_mv      kick_en_mv
 =========  ==========  ==========  ============  ===========  ==============
-tt         6.7         -6.7        0             2.17         2.52
-ss_cold    16.7        -16.7       0             1.84         1.84
-ss_hot     3.4         -3.0        0             2.03         2.28
-ff_cold    13.2        -13.2       0             3.22         2.92
-ff_hot     4.2         -4.2        0             3.38         4.09
+tt         1.5         -1.5        0             2.27         3.95
+ss_cold    3.0         -3.0        0             1.86         2.47
+ss_hot     0.7         -0.7        0             1.66         3.61
+ff_cold    3.6         -2.6        0             3.02         4.68
+ff_hot     1.5         -1.5        0             2.91         4.99
 =========  ==========  ==========  ============  ===========  ==============
+
+The version before the resets to VCMI, the gated set inputs and the later
+latch, with a search from the operating point and no previous conversion,
+gave 3.0 to 16.7 mV (``signoff run``, 2026-12-23).
 
 ``threshold_hi`` and ``threshold_lo`` (+/-50 mV, Vref/16) are met at every
 corner, and the systematic error, kickback and switch charge included, stays
-within the Vref/32 (25 mV) of the architecture's budget (DR6), least margin
-at ss_cold (8.3 mV). The errors are symmetric and outward, as the residual
-of the kick in section 3. Over 30 mismatch samples at tt the mean +/- 3
-sigma is -12.1 to 28.5 mV for HI and -35.7 to 16.3 mV for LO, within +/-50
-mV by 14 mV or more (``threshold_hi_mc``, ``threshold_lo_mc``). Their means,
-208.2 mV and -209.7 mV as thresholds, lie 8 to 10 mV outside the 200 mV by
-hand, against the 67 mV that 2C for 3C would add and the 400 mV of a swapped
-sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
+within the Vref/32 (25 mV) of the architecture's budget (DR6) by 21 mV or
+more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -29.9 to
+26.9 mV for HI and -28.0 to 23.6 mV for LO, within +/-50 mV by 20 mV or more
+(``threshold_hi_mc``, ``threshold_lo_mc``). Their means, 198.5 mV and
+-202.2 mV as thresholds, lie within 2.2 mV of the 200 mV by hand, against the
+67 mV that 2C for 3C would add and the 400 mV of a swapped sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
 most 12.5 mV, a stretch row) is met. The rows stay on the pending list until
 the sub-ADC and the DAC are laid out.
 
 The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
 fewer than its field says. signoff's fault check caught it on
-``threshold_hi/schematic`` with 71.4 to 83.5 mV (``signoff run
-signoff/stage-sky130.toml --only faults``, 2026-12-23), against Vref/12 =
-66.7 mV by hand.
+``threshold_hi/schematic`` with 69.4 to 70.2 mV (``signoff run
+signoff/stage-sky130.toml``, 2026-12-23), against Vref/12 = 66.7 mV by
+hand.
 
 7. Limits of this note
 ======================
 
-The comparators' supply current was not measured. The decision time against
+The comparators' current alone was read by the fresh review (R6-2), not by a
+bench of the project's, and the stage's ``supply`` bench counts it. The
+decision time against
 the rise of P2 was read once, at tt for a version before the last, and not
 at every corner; the search's conversions decided at every corner, as the
 ends of each search show. The SG13G2 cells are written from the same classes at

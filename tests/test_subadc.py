@@ -62,8 +62,24 @@ def test_references_and_comparator_wiring():
     assert sum(1 for cap in caps if cap.nets == ("XHP", "BCHP")) == 1
     comparators = {instance.name: instance.nets for instance in circuit.instances
                    if instance.subckt == "comparator"}
-    assert comparators["KH"][:5] == ("XHP", "XHN", "P1EB", "TRK", "HI")
-    assert comparators["KL"][:5] == ("XLP", "XLN", "P1EB", "TRK", "LO")
+    assert comparators["KH"][:5] == ("XHP", "XHN", "LAT", "TRK", "HI")
+    assert comparators["KL"][:5] == ("XLP", "XLN", "LAT", "TRK", "LO")
+    # the latch clock is P1EB after two inverters
+    inverters = {instance.nets[1]: instance.nets[0] for instance in circuit.instances
+                 if instance.name.startswith("IL")}
+    assert inverters["LAT"] == "LATB" and inverters["LATB"] == "P1EB"
+    # X and 3C are reset to VCMI, and nothing in the sub-ADC reaches VCM
+    assert "VCMI" in devices["SXHPN"].nets and "VCMI" in devices["SR3HPP"].nets
+    assert "VCM" not in circuit.nets()
+
+
+def test_comparator_sets_its_latch_only_while_the_clock_is_high():
+    circuit = subadc_cells(sky130)[0].comparator.circuit()
+    instances = {instance.name: instance for instance in circuit.instances}
+    assert instances["IC"].nets[:2] == ("CK", "CKB")
+    assert instances["BN"].subckt == instances["BP"].subckt == "nor2"
+    assert instances["BN"].nets[:3] == ("ON", "CKB", "SP")
+    assert instances["BP"].nets[:3] == ("OP", "CKB", "SN")
 
 
 def test_comparator_sizes_below_the_rules_are_refused():

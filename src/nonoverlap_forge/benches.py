@@ -63,7 +63,8 @@ KTC_FSTART     = 1.0
 KTC_FSTOP      = 1e12
 
 # Threshold search: from the ideal threshold +/- Vref/8, halved 10 times, each
-# step one conversion read 2 ns after CLK falls, in P2
+# step a conversion of a previous input and one of the level under test, read
+# 2 ns after CLK falls, in P2
 SEARCH_STEPS   = 10
 SEARCH_STEP    = 0.5e-9
 SEARCH_P2      = 2e-9
@@ -228,7 +229,8 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "search_steps": SEARCH_STEPS, "search_step": SEARCH_STEP, "window": vref / 8,
         "decide_ns": DECIDE_NS,
         "search_p2": SEARCH_P2, "vdd_half": float(pdk.vdd) / 2,
-        "decide_at": round(SEARCH_P2 + PERIOD / 2 + DECIDE_NS * 1e-9, 12),
+        "decide_at": round(SEARCH_P2 + PERIOD * 3 / 2 + DECIDE_NS * 1e-9, 12),
+        "search_switch": round(SEARCH_P2 + PERIOD / 2 + STEP_AFTER, 12),
         "dac_cases": dac_cases(), "dac_settle": DAC_SETTLE,
         "dac_loads": {net.lower(): round(load, 3)
                       for net, load in sampler.control_loads_ff().items()},

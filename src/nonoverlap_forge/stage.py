@@ -434,7 +434,7 @@ class Stage:
                                    "VCM", "VREFP", "VREFN", *phases, *levels, *supply)),
             ("OTA", self.ota, ("SUMN", "SUMP", "VOUTP", "VOUTN", "VOUTP", "VOUTN", "VCM", "VBN",
                                "VBNC", "VBP", "VBPC", "P1", "P1B", "P2", "P2B", *supply)),
-            ("ADC", self.subadc, ("VINP", "VINN", "VREFP", "VREFN", "VCM", "P1EB", "P2",
+            ("ADC", self.subadc, ("VINP", "VINN", "VREFP", "VREFN", "VCMI", "P1EB", "P2",
                                   *decisions, *supply)),
             ("DAC", self.dac, (*decisions, "P2B", *levels, "D1", "D0", *supply)),
         ]

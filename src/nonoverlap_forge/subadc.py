@@ -44,8 +44,14 @@ class Comparator:
     into a differential one: the thresholds moved outward by 39 mV at tt and
     66 mV at ss_cold. With the channels formed tens of ns earlier, on EN, the
     kick settles through the switches before the decision. ON and OP each
-    drive one inverter, so that their loads do not depend on the state that
+    drive one NOR gate, so that their loads do not depend on the state that
     the set-reset latch holds.
+
+    The resets cannot hold ON and OP at VDD against the tail's current, and
+    the lower of the two fell to 0.2 to 0.45 V during tracking, below the
+    gates' threshold, so the set inputs are taken only while CK is high
+    (NOR with CK inverted); otherwise the decisions and the code toggled in
+    P1.
     """
 
     pdk: Pdk
@@ -87,6 +93,7 @@ class Comparator:
         pdk = self.pdk
         subckt = Subckt(self.name, self.ports)
         subckt.children += [self.inverter.circuit(), self.nor.circuit()]
+        subckt.instances.append(Instance("IC", self.inverter.name, ("CK", "CKB", "VDD", "VSS")))
         subckt.add(mos(pdk, "MT", N, ("T", "EN", "VSS", "VSS"), self.tail, self.tail_fingers))
         subckt.add(mos(pdk, "M1", N, ("XP", "INP", "T", "VSS"), self.pair, self.pair_fingers))
         subckt.add(mos(pdk, "M2", N, ("XN", "INN", "T", "VSS"), self.pair, self.pair_fingers))
@@ -101,11 +108,11 @@ class Comparator:
                        self.latch_fingers))
         for node in ("ON", "OP", "XP", "XN"):
             subckt.add(mos(pdk, f"MR{node}", P, (node, "CK", "VDD", "VDD"), self.reset))
-        # set-reset latch of NOR gates behind an inverter on each latch output:
-        # a falling ON sets OUTP, a falling OP sets OUTN
+        # set-reset latch of NOR gates, set while CK is high: a falling ON
+        # sets OUTP, a falling OP sets OUTN
         supply = ("VDD", "VSS")
-        subckt.instances.append(Instance("BN", self.inverter.name, ("ON", "SP", *supply)))
-        subckt.instances.append(Instance("BP", self.inverter.name, ("OP", "SN", *supply)))
+        subckt.instances.append(Instance("BN", self.nor.name, ("ON", "CKB", "SP", *supply)))
+        subckt.instances.append(Instance("BP", self.nor.name, ("OP", "CKB", "SN", *supply)))
         subckt.instances.append(Instance("LP", self.nor.name, ("SN", "OUTN", "OUTP", *supply)))
         subckt.instances.append(Instance("LN", self.nor.name, ("SP", "OUTP", "OUTN", *supply)))
         return subckt
@@ -121,13 +128,20 @@ class SubAdc:
     and -Vref/4 (LO).
 
     While P2 is high, after a delay, each side's C has its bottom plate on a
-    reference, its 3C on VCM, and the comparator input X between them on VCM.
-    Otherwise both bottom plates follow the side's input, so X = VIN - (VREF -
-    VCM) / 4, and the comparator sees the differential input less (VREFP -
-    VREFN) / 4 for HI, whose side P takes VREFP, and plus it for LO, whose side
-    P takes VREFN. The comparators' tails turn on with tracking, they decide
-    when P1EB rises, as P1E falls, and their set-reset latches hold the
-    decision through P2.
+    reference, its 3C on VCMI, and the comparator input X between them on
+    VCMI. Otherwise both bottom plates follow the side's input, so X = VIN -
+    (VREF + 3 VCMI) / 4 + VCMI, and the comparator sees the differential input
+    less (VREFP - VREFN) / 4 for HI, whose side P takes VREFP, and plus it for
+    LO, whose side P takes VREFN. The comparators' tails turn on with
+    tracking, they decide two gates after P1EB rises, as P1E falls, and their
+    set-reset latches hold the decision through P2.
+
+    X and 3C are reset to VCMI rather than VCM, through gates whose PMOS has
+    VCMI of drive whatever the supply. At VCM neither device of a gate
+    conducted at ss, -40 C and 1.62 V, the reset was left incomplete, and a
+    threshold moved by 100 to 200 mV with the input of the conversion before.
+    The latch waits two gates after P1EB, so that its kick reaches the input
+    after the summing node's switch has opened.
 
     The bottom plates follow the input until P2 rises, not only through P1:
     P1 falls about 0.1 ns after P1EB rises, and its switches' charge would
@@ -151,7 +165,7 @@ class SubAdc:
     name: str = "subadc"
 
     ports: ClassVar[tuple[str, ...]] = (
-        "VINP", "VINN", "VREFP", "VREFN", "VCM", "P1EB", "P2", "HI", "HIB", "LO", "LOB",
+        "VINP", "VINN", "VREFP", "VREFN", "VCMI", "P1EB", "P2", "HI", "HIB", "LO", "LOB",
         "VDD", "VSS")
 
     def __post_init__(self) -> None:
@@ -197,6 +211,8 @@ class SubAdc:
         inverter("IR4", self.gate, "REFD", "REFDD")
         subckt.instances.append(Instance("NT", self.nor.name, ("P2", "REFDD", "TRK", *supply)))
         inverter("IT", self.gate, "TRK", "TRKB")
+        inverter("IL1", self.gate, "P1EB", "LATB")
+        inverter("IL2", self.gate, "LATB", "LAT")
         # comparator, its outputs, and the reference on C of side P and side N
         for key, out, outb, ref_p, ref_n in (("H", "HI", "HIB", "VREFP", "VREFN"),
                                              ("L", "LO", "LOB", "VREFN", "VREFP")):
@@ -209,11 +225,11 @@ class SubAdc:
                         gate_pair(pdk, f"SIC{key}{side}", vin, bc, "TRK", "TRKB", self.track)
                         + gate_pair(pdk, f"SI3{key}{side}", vin, b3, "TRK", "TRKB", self.track)
                         + gate_pair(pdk, f"SRC{key}{side}", bc, ref, "REF", "REFB", self.switch)
-                        + gate_pair(pdk, f"SR3{key}{side}", b3, "VCM", "REF", "REFB", self.switch)
-                        + gate_pair(pdk, f"SX{key}{side}", x, "VCM", "REF", "REFB", self.switch)):
+                        + gate_pair(pdk, f"SR3{key}{side}", b3, "VCMI", "REF", "REFB", self.switch)
+                        + gate_pair(pdk, f"SX{key}{side}", x, "VCMI", "REF", "REFB", self.switch)):
                     subckt.add(device)
             subckt.instances.append(Instance(
-                f"K{key}", self.comparator.name, (f"X{key}P", f"X{key}N", "P1EB", "TRK", out,
+                f"K{key}", self.comparator.name, (f"X{key}P", f"X{key}N", "LAT", "TRK", out,
                                                   outb, *supply)))
         return subckt
 
