@@ -51,7 +51,9 @@ it took 473.2 s of wall time and 861.3 s of CPU time on two cores
 ``input_pair_quarter_w`` and ``c2_one_unit_short`` and the schematic table
 step it took 812.0 s of wall time and 1491.8 s of CPU time on two cores
 (2026-12-23), while single-core bench timings used two other cores, and
-260.1 s of wall time and 1218.1 s of CPU time on eight cores the same day. The step times of the first run (2026-12-22) put
+260.1 s of wall time and 1218.1 s of CPU time on eight cores the same day. After the fresh review's
+sub-ADC changes, with the comparator's longer search, it took 778.7 s of
+wall time and 1484.9 s of CPU time on two cores (2026-12-23). The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
@@ -79,6 +81,10 @@ their times are high rather than low. ``settling`` takes the five corners'
 two transients at a largest step of 0.3 ns, and ``gain`` at 0.1 ns.
 ``sampler`` rose from 26.5 s to 38.7 s a run with the bootstrapped flip and
 middle-level switches and the ideal amplifier of its P2, close to its cap.
+``comparator`` converts a previous input before every level that it tests
+since the fresh review of the stage (design review R6-1), 48 conversions a
+run, and rose from 9.0 s at tt and 15.3 s at ss_cold to 18.8 s a run over
+the five corners, timed the same way; its time was not cut.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -91,7 +97,7 @@ Bench                          Cell         Runs      Measured
 ``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
 ``sampler``                    sampler      5         193.4 s, 38.7 s a run, in CI, cap 40 s
 ``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
-``comparator``                 subadc       5 + 30    9.0 s at tt, 15.3 s at ss_cold, in CI, cap 12 s, over it when cold
+``comparator``                 subadc       5 + 30    94.2 s, 18.8 s a run, in CI, cap 12 s, over it
 ``kickback``                   subadc       5         63.6 s, 12.7 s a run, in CI, cap 12 s, over it
 ``gain``                       stage        5 + 30    68.4 s, 13.7 s a run, in CI, cap 15 s
 ``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
