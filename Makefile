@@ -146,13 +146,15 @@ cmfb-switch:
 	cd build/sg13g2/sizing && PDK=ihp-sg13g2 ngspice -b cmfb_switch_sg13g2.sp 2>&1 | \
 		grep '^conductance_us' || exit 1
 
-# every bench at the crossing corners of SKY130, on the schematic, outside CI
+# every bench at the crossing corners of both kits, on the schematic, outside CI
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc
 crossings: $(VENV)/.done
-	$(MAKE) views KIT=sky130
-	signoff sim signoff/crossings-sky130.toml ota_dc loop clockgen sampler ktc comparator kickback \
-		dac gain settling supply table --schematic --samples 0 --corner $(CROSSINGS) -j $(JOBS) \
-		--out build/signoff/crossings-sky130
+	@for kit in $(KITS); do \
+		$(MAKE) views KIT=$$kit || exit 1; \
+		signoff sim signoff/crossings-$$kit.toml ota_dc loop clockgen sampler ktc comparator \
+			kickback dac gain settling supply table --schematic --samples 0 \
+			--corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings-$$kit || exit 1; \
+	done
 
 # conductance of the SKY130 switch devices per um at ss and -40 C, over
 # the levels that the sampler's switches pass

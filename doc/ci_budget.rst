@@ -103,6 +103,16 @@ Bench                          Cell         Runs      Measured
 ``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
 ``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
 ``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
+``clockgen`` (SG13G2)           clockgen     5         17.8 s a run, in CI
+``sampler`` (SG13G2)            sampler      5         62.2 s a run, in CI, cap 40 s, over it
+``ktc`` (SG13G2)                sampler      5         5.8 s a run, in CI
+``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, in CI, cap 12 s, over it
+``kickback`` (SG13G2)           subadc       5         15.8 s a run, in CI, cap 12 s, over it
+``dac`` (SG13G2)                dac          5         5.6 s a run, in CI
+``gain`` (SG13G2)               stage        5 + 30    12.8 s a run, in CI
+``settling`` (SG13G2)           stage        5         15.6 s a run, in CI
+``supply`` (SG13G2)             stage        5         10.6 s a run, in CI
+``table`` (SG13G2)              stage        5 + 1     16.8 s a run, in CI
 ``input_pair_quarter_w``       stage        5         settling at five corners, in CI
 ``c2_one_unit_short``          stage        5         gain at five corners, in CI
 ``dac``                        dac          5         28.5 s, 5.7 s a run, in CI
@@ -119,5 +129,13 @@ place, the checks of ``signoff run signoff/stage-sky130.toml -j 6`` took
 307 s of wall time together (2026-12-23), the spec check 219 s and the
 faults 48 s of that. The
 plan's estimate of about 38 CPU-minutes of simulation per kit holds for
-SKY130 within the ledger above; SG13G2's benches beyond the OTA do not run
-yet.
+SKY130 within the ledger above. The SG13G2 times were read from the run
+folders of ``signoff run signoff/stage-sg13g2.toml -j 8`` (2026-12-23),
+eight runs at a time, so they are high. That run took 590.9 s of wall time
+and 63.6 CPU-minutes, 36 of them in the comparator's 35 runs, whose search
+converts a previous input before every level (48 conversions a run on
+SKY130, 44 on SG13G2, where nine halvings reach the resolution). The
+SG13G2 comparator and sampler benches are over their caps by 1.5 to 5
+times; they were not cut further, because the PSP models' operating point
+at each of the search's transients takes most of the time (five operating
+points alone took 11.4 s at tt).

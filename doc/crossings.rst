@@ -15,7 +15,7 @@ and slow transistors against fast passives and the reverse. VREFP, VREFN,
 VCM and VCMI stay at their nominal values, as a reference buffer would hold
 them. The runs are made once, outside CI, with ``make crossings``, which
 calls ``signoff sim signoff/crossings-sky130.toml`` on the schematic with
-no mismatch samples. The SG13G2 crossings come with its stage.
+no mismatch samples. The SG13G2 crossings are in section 4.
 
 1. Corners
 ==========
@@ -91,7 +91,49 @@ first runs found that the ``table`` and ``kickback`` benches printed the
 nominal supply rather than the run's, which refused the code bits on 1.62 V
 as lying between the rails. Both now read VDD in the run.
 
-4. Limits of this report
+4. SG13G2
+=========
+
+The SG13G2 crossing corners are those of section 1 at 1.08 V (VDD - 10 %)
+and 1.2 V, with the kit's wcs and bcs passives in place of high and low.
+The figures come from ``signoff sim signoff/crossings-sg13g2.toml`` with
+every bench (2026-12-23, ngspice 45) on the schematic, and are listed in
+the following table.
+
+===================  ===========  ==========  ==========  ==========  ==========
+Figure               ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
+===================  ===========  ==========  ==========  ==========  ==========
+ota_dc.dc_gain_db    56.77        52.61       54.92       60.81       59.91
+ota_dc.end_gain_db   57.19        47.84       38.21       59.81       43.89
+loop.pm_deg          71.9         73.4        73.2        71.2        72.6
+clockgen.gap_min_ns  1.08         1.36        1.03        0.87        0.90
+clockgen.handover_ns 0.33         0.57        0.50        0.30        0.45
+sampler.sfdr_db      78.5         76.0        75.9        78.2        75.9
+ktc.ratio            1.041        1.036       0.941       0.947       1.038
+comparator.err_hi_mv -1.3         -0.1        1.6         0.6         2.1
+kickback.kick_mv     2.03         1.45        4.17        2.60        3.39
+dac.level_errors     0            0           0           0           0
+gain.gain            1.98998      1.98218     1.98498     1.99291     1.99253
+settling.error_pct   0.384        0.103       0.362       0.009       0.187
+supply.idd_ma        0.802        0.823       0.958       0.904       1.036
+table.code_errors    0            0           0           0           0
+table.residue_err    1.172        3.202       2.992       0.446       0.815
+===================  ===========  ==========  ==========  ==========  ==========
+
+At 1.2 V, with slow transistors against fast passives and the reverse,
+every row holds. At 1.08 V four rows miss: ``ota_dc_gain`` (52.6 and
+54.9 dB at ss_hot_low and ff_hot_low against 55 dB), ``residue_gain``
+(1.9822 to 1.9900 at the three low-supply corners against 1.99),
+``settling`` (0.384 % at ss_cold_low and 0.362 % at ff_hot_low against
+0.25 %) and ``table_residue`` (3.20 % and 2.99 % of Vref at the hot
+low-supply corners against 1.5625 %). The codes and every other row hold.
+These are the cases of design review DR11, DR12 and R4-4: four stacked
+devices in the OTA's output branch under Vref/2 of swing need more than
+1.08 V at 125 C, and the end gain falls to 38 to 48 dB there. They are
+not mended in this work and stand on the pending list with these figures
+(``spec:crossings:sg13g2``).
+
+5. Limits of this report
 ========================
 
 The crossings are of the schematic without mismatch. They are to be

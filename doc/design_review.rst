@@ -221,9 +221,11 @@ in the architecture, section 7.
      - VCM on SG13G2 is 0.55 V (VREFP 0.8 V, VREFN 0.3 V). The references
        stay at nominal in the crossing runs, and the headroom check includes
        VDD - 10 % (the architecture, sections 2.1 and 6.6).
-     - The SG13G2 VCM of 0.55 V is in the library's PDK data. Nothing on
-       SG13G2 is drawn yet. The crossing runs of each block's shortest bench
-       come in step 6, and the row ``spec:crossings:sg13g2`` is pending.
+     - The SG13G2 VCM is 0.6 V in the library's PDK data (OTA datasheet,
+       section 6). Every bench ran at the SG13G2 crossings on 1.08 V with the
+       references at nominal: ``ota_dc_gain``, ``residue_gain``,
+       ``settling`` and ``table_residue`` miss there (crossings report,
+       section 4), and ``spec:crossings:sg13g2`` stands with those figures.
    * - DR9
      - At step 1 no ``table`` bench exists, so ``signoff sim --schematic``
        exits non-zero and the ring check has no capacitor array to check.
@@ -275,8 +277,10 @@ in the architecture, section 7.
        (2026-12-23) shows every transistor saturated at VCM. At the swing
        ends a cascode leaves saturation by up to 211 mV at 1.2 V and 181 mV
        at 1.08 V, and the end gain's error bound exceeds Vref/64 at ff_hot
-       (1.71 % at 1.2 V, 3.39 % at 1.08 V). That case stays open until the
-       ``table`` bench and the 1.08 V crossings measure it.
+       (1.71 % at 1.2 V, 3.39 % at 1.08 V). The SG13G2 ``table`` gives 0.41
+       to 0.91 % of Vref at the five corners and 2.99 to 3.20 % at the hot
+       corners on 1.08 V (SG13G2 design note; crossings report, section 4),
+       which stays listed.
    * - DR12
      - The crossings run each block's shortest bench, which for the OTA
        holds the output at VCM, so a +Vref residue with its PMOS cascode in
@@ -294,7 +298,10 @@ in the architecture, section 7.
        end gain falls to 41.5 and 44.2 dB. The table's worst residue error
        there is 0.59 and 0.62 % of Vref against 1.5625 %, and the settling
        error 0.092 and 0.066 % (crossings report). The SG13G2 crossings come
-       with its stage, and ``spec:crossings:sg13g2`` stays pending.
+       with its stage, and ``spec:crossings:sg13g2`` stays pending. On
+       SG13G2 ``make crossings`` ran ``table`` and ``settling`` at ss_hot
+       and ff_hot on 1.08 V: 3.20 and 2.99 % of Vref, 0.103 and 0.362 %
+       (crossings report, section 4), listed with those figures.
    * - DR13
      - After the order of work was changed, neither the SG13G2 schematic
        step nor the SG13G2 layout step named its faults, so following the
@@ -303,9 +310,10 @@ in the architecture, section 7.
      - Step 3 of the order adds the three faults that the schematic rows
        catch and the 1.08 V full-scale crossing, and step 6 adds the layout
        faults on SG13G2.
-     - The ``faults`` check of ``signoff run signoff/stage-sg13g2.toml``,
-       once the SG13G2 stage exists. Every ``spec:fault:sg13g2/...`` row
-       stays pending until then.
+     - The ``faults`` check of ``signoff run signoff/stage-sg13g2.toml``
+       catches input_pair_quarter_w, c2_one_unit_short and threshold_cap_2c
+       on the SG13G2 schematic (2026-12-23, SG13G2 design note, section 4).
+       The layout faults' rows stay pending until SG13G2 is drawn.
    * - DR14
      - At ss, -40 C and 1.2 V a 1 / 0.13 um transmission gate conducts
        65 uS at 0.55 V and 30 uS at 0.6 V. The DAC's zero level sits in
@@ -383,9 +391,9 @@ in the architecture, section 7.
      - The boost stage runs at 40 uA (amplifier four times as wide, load
        eight feed fingers), for which the review bench gave 0.16 % and
        0.29 %. The 0.29 % at ff_hot still misses and stays open.
-     - The stage's ``settling`` bench on SG13G2, which does not exist yet.
-       ``ota_dc``, ``loop`` and ``headroom`` after the change: OTA
-       datasheet, section 6.4 (2026-12-23).
+     - The stage's ``settling`` bench on SG13G2 gave 0.252 % at ff_hot with
+       the 40 uA boost, and 0.207 % with 80 uA, which is kept (SG13G2 design
+       note, section 1; ``signoff run``, 2026-12-23).
    * - R4-2
      - With plain bias mirrors the SG13G2 output common mode lands at
        0.550 V at ff_hot and has a sigma of 13 mV over 30 mismatch samples
@@ -401,7 +409,10 @@ in the architecture, section 7.
      - Serious
      - None kept. A PMOS-boosted variant gave 67 to 69 dB of loop gain, but
        a time constant of 2.87 ns at ss_hot (OTA datasheet, section 6.6).
-     - Open, with ``residue_gain`` and ``residue_gain_mc`` on SG13G2.
+     - ``residue_gain`` is 1.9920 to 1.9936 at the five corners and
+       ``residue_gain_mc`` 1.9914 to 1.9949 on the SG13G2 schematic
+       (``signoff run``, 2026-12-23), met with 0.0014 of margin; on 1.08 V
+       it misses (crossings report, section 4).
    * - R4-4
      - At 1.08 V the SG13G2 gain at VCM is 52.6 dB at ss_hot and 54.9 dB at
        ff_hot, and a review bench found full-scale residue errors of 1.4 to
@@ -409,7 +420,9 @@ in the architecture, section 7.
      - Serious
      - None yet. The OTA datasheet (section 6.5) no longer calls its
        end-gain figure a bound.
-     - ``spec:crossings:sg13g2`` stays pending.
+     - Confirmed by the SG13G2 crossings: 2.99 to 3.20 % of Vref at the hot
+       corners on 1.08 V (crossings report, section 4).
+       ``spec:crossings:sg13g2`` stays pending with those figures.
    * - R4-5
      - The kit's sg13_lv_pmos has fnto = 1.85, so a PMOS switch to VCMI at
        0.9 V, onto 400 fF, gave a kT/C ratio of 0.73, under the 0.8 of
@@ -418,7 +431,9 @@ in the architecture, section 7.
      - Serious
      - The sampler's switch to VCMI must hold well under the input path's
        resistance, so that its noise share stays small.
-     - The ``ktc`` bench of the sampler on SG13G2, which does not exist yet.
+     - With the SKY130 gate at VCMI the SG13G2 ``ktc`` ratio was 0.797 at
+       tt. The SG13G2 summing switch is now bootstrapped, and ``ktc`` gives
+       0.942 to 1.043 at the five corners (SG13G2 design note, section 1).
    * - R4-6
      - The SG13G2 common-mode loop crosses over at 4 to 10 MHz, a time
        constant of 16 to 40 ns against a 19 ns phase, because the sense

@@ -381,9 +381,12 @@ junctions.
 
 - ``Ota.boost`` gain-boosts each NMOS cascode. A diode-connected NMOS (MBD),
   fed with 10 uA from VBP (MBI), lifts the sink node S to Y, and an NMOS
-  common-source stage (MBA, loaded by 40 uA from VBP through MBL) drives the
-  cascode gate from Y. The stage's 40 uA sets its bandwidth into the cascode
-  gates above the main loop's crossover (section 6.6). S settles at the
+  common-source stage (MBA, loaded by 80 uA from VBP through MBL) drives the
+  cascode gate from Y. The stage's current sets its bandwidth into the cascode
+  gates above the main loop's crossover (section 6.6); it was raised from
+  40 uA when the whole stage's settling missed at ff_hot (SG13G2 design
+  note, section 1). The tables and figures of sections 6.2 to 6.6 are of
+  the 40 uA version. S settles at the
   difference of the two NMOS gate
   voltages, which rises with temperature as the sink's Vdsat does. The sink
   carries the cascode's 65 uA and the diode's 10 uA, so it has 15 fingers
@@ -491,6 +494,7 @@ Step  Change                                                      dc_gain_db    
 7     5 um pair, 170 uA tail, sink counts the diode, VCM 0.6 V    58.1 to 61.2    tau 2.60 ns with the input's own beta
 8     4 um pair, 240 uA tail                                      58.8 to 61.2    boost bandwidth below the loop's (section 6.6)
 9     boost stage at 40 uA                                        58.8 to 61.2    none at VCM, see sections 6.5 and 6.6
+10    boost stage at 80 uA (eight MBA, sixteen MBL fingers)       58.8 to 61.2    stage settling at ff_hot (SG13G2 design note)
 ====  ==========================================================  ==============  ==============================================
 
 6.4 Results

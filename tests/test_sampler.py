@@ -104,3 +104,24 @@ def test_sampler_sizes_below_the_rules_are_refused():
         Sampler(sky130, switch, summing=gates(2, 4, 1, 0))
     with pytest.raises(UnitError, match="switch.l"):
         BootstrapSwitch(sky130, switch=gates(5, 5, l_um=0.145).n)
+
+
+def test_sg13g2_sampler_bootstraps_its_summing_switch():
+    from nonoverlap_forge.pdk import sg13g2
+    sampler = sampler_cells(sg13g2)
+    assert sampler.boosted_summing and sampler.unit == um(5.8)
+    # 5.8 um of cap_cmim: 1.5 fF/um2 and 0.04 fF/um of edge, about 51.4 fF
+    assert sampler.side_ff() == pytest.approx(8 * (1.5 * 5.8 ** 2 + 0.04 * 4 * 5.8))
+    instances = {instance.name: instance.nets for instance in sampler.circuit().instances}
+    assert instances["SSP"][:4] == ("VCMI", "SUMP", "P1E", "P1EB")
+    assert "SSP" in sampler.switches() and "SSN" in sampler.switches()
+    assert not any(device.name.startswith("SS") for device in sampler.circuit().devices)
+    # the boost capacitor is at least three times the switch's gate
+    switch = sampler.input_switch
+    assert switch.boost_ff() > 3 * switch.switch_gate_ff()
+
+
+def test_sky130_sampler_keeps_its_summing_gate():
+    sampler = sampler_cells(sky130)
+    assert not sampler.boosted_summing
+    assert "SSP" not in sampler.switches()

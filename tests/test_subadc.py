@@ -218,3 +218,14 @@ def test_kick_without_edges_or_past_the_run_fails():
         kick(time, [time], np.array([]), 2e-9)
     with pytest.raises(MeasureError, match="inside the window"):
         kick(time, [time], np.array([9e-9]), 2e-9)
+
+
+def test_search_steps_reach_the_resolution():
+    from nonoverlap_forge.benches import search_steps
+    # SKY130: 200 mV in 10 halvings is 0.195 mV, 9 would leave 0.39 mV
+    assert search_steps(0.1) == 10
+    # SG13G2: 125 mV in 9 halvings is 0.244 mV
+    assert search_steps(0.0625) == 9
+    # 256 mV is exactly 0.25 mV after 10, and a little more needs 11
+    assert search_steps(0.128) == 10
+    assert search_steps(0.1281) == 11

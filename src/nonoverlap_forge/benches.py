@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +13,7 @@ import jinja2
 import numpy as np
 
 from .devices import Polarity
-from .measure import TABLE
+from .measure import SEARCH_RESOLUTION_MV, TABLE
 from .pdk import Pdk
 from .stage import AmplifyLoad, Bias, Ota, stage_cells
 
@@ -62,10 +63,9 @@ KTC_PERIODS    = 3
 KTC_FSTART     = 1.0
 KTC_FSTOP      = 1e12
 
-# Threshold search: from the ideal threshold +/- Vref/8, halved 10 times, each
-# step a conversion of a previous input and one of the level under test, read
-# 2 ns after CLK falls, in P2
-SEARCH_STEPS   = 10
+# Threshold search: from the ideal threshold +/- Vref/8, halved until the
+# interval is within the resolution, each step a conversion of a previous
+# input and one of the level under test, read 2 ns after CLK falls, in P2
 SEARCH_STEP    = 0.5e-9
 SEARCH_P2      = 2e-9
 DECIDE_NS      = 2.0
@@ -77,6 +77,12 @@ DAC_PAIRS      = ((1, 1), (0, 1), (0, 0), (1, 0), (1, 1))
 DAC_SETTLE     = 0.5e-9
 DAC_CODE_FF    = 10.0
 DAC_STEP       = 0.05e-9
+
+
+def search_steps(window: float) -> int:
+    """Halvings of a search from window either side of a threshold down to
+    the measurement's resolution."""
+    return math.ceil(math.log2(2 * window / (SEARCH_RESOLUTION_MV * 1e-3)))
 
 
 def dac_cases(pairs: tuple[tuple[int, int], ...] = DAC_PAIRS) -> list[dict[str, Any]]:
@@ -226,7 +232,7 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "noise_p": noise_points(NOISE_SEEDS[0]), "noise_n": noise_points(NOISE_SEEDS[1]),
         "noise_span": NOISE_SPAN, "side_ff": round(sampler.side_ff(), 6),
         "held_gates": [f"xdut.x{name.lower()}.gate" for name in sampler.switches()],
-        "search_steps": SEARCH_STEPS, "search_step": SEARCH_STEP, "window": vref / 8,
+        "search_steps": search_steps(vref / 8), "search_step": SEARCH_STEP, "window": vref / 8,
         "decide_ns": DECIDE_NS,
         "search_p2": SEARCH_P2, "vdd_half": float(pdk.vdd) / 2,
         "decide_at": round(SEARCH_P2 + PERIOD * 3 / 2 + DECIDE_NS * 1e-9, 12),

@@ -141,6 +141,10 @@ class Sampler:
     The outputs are joined through the reset switch during P1. The OTA is
     then in open loop with both inputs on VCMI, and its offset alone would
     drive the outputs apart to the rails, from which P2 would start.
+
+    With boosted_summing the summing node's switch is the bootstrapped switch
+    too, with VCMI on its input side, where a transmission gate's PMOS
+    would give most of the sampled noise at more than 4kT gds.
     """
 
     pdk: Pdk
@@ -150,6 +154,7 @@ class Sampler:
     summing: GateSizes = field(default_factory=lambda: gates(2, 4, 1, 4))
     level: GateSizes = field(default_factory=lambda: gates(2, 6))
     reset: GateSizes = field(default_factory=lambda: gates(4, 4))
+    boosted_summing: bool = False
     name: str = "sampler"
 
     ports: ClassVar[tuple[str, ...]] = (
@@ -179,9 +184,11 @@ class Sampler:
         return loads
 
     def switches(self) -> tuple[str, ...]:
-        """Instance names of the bootstrapped input switches, C1 and C2 of each side.
-        The flip switches follow them in the netlist."""
-        return tuple(f"S{cap}{side}" for side in "PN" for cap in ("B1", "B2"))
+        """Instance names of the bootstrapped switches that are on while the
+        sample is taken: the input switches of C1 and C2 of each side, and
+        the summing switches when they are bootstrapped."""
+        caps = ("B1", "B2", "S") if self.boosted_summing else ("B1", "B2")
+        return tuple(f"S{cap}{side}" for side in "PN" for cap in caps)
 
     def circuit(self) -> Subckt:
         pdk = self.pdk
@@ -201,9 +208,14 @@ class Sampler:
                                              (out, c2, "P2", "P2B", "VDD", "VSS")))
             subckt.instances.append(Instance(f"SM{side}", self.input_switch.name,
                                              ("VCM", c1, "MID", "MIDB", "VDD", "VSS")))
-            for device in (gate_pair(pdk, f"SS{side}", summing, "VCMI", "P1E", "P1EB",
-                                     self.summing)
-                           + gate_pair(pdk, f"SU{side}", c1, up, "UP", "UPB", self.level)
+            if self.boosted_summing:
+                subckt.instances.append(Instance(f"SS{side}", self.input_switch.name,
+                                                 ("VCMI", summing, "P1E", "P1EB", "VDD", "VSS")))
+            else:
+                for device in gate_pair(pdk, f"SS{side}", summing, "VCMI", "P1E", "P1EB",
+                                        self.summing):
+                    subckt.add(device)
+            for device in (gate_pair(pdk, f"SU{side}", c1, up, "UP", "UPB", self.level)
                            + gate_pair(pdk, f"SD{side}", c1, down, "DN", "DNB", self.level)):
                 subckt.add(device)
         for device in gate_pair(pdk, "SR", "OUTP", "OUTN", "P1", "P1B", self.reset):
@@ -212,5 +224,14 @@ class Sampler:
 
 
 def sampler_cells(pdk: Pdk) -> Sampler:
-    """The sampler at the sizes the stage uses."""
-    return Sampler(pdk, BootstrapSwitch(pdk))
+    """The sampler at the sizes the stage uses.
+
+    On SG13G2 the unit is 5.8 um for about 50 fF of cap_cmim, the switches
+    take the kit's 0.13 um length, the boost capacitor is larger for the
+    thicker gate oxide's load, and the summing switch is bootstrapped.
+    """
+    if pdk.name != "sg13g2":
+        return Sampler(pdk, BootstrapSwitch(pdk))
+    switch = BootstrapSwitch(pdk, switch=MosUnit(um(5), um(0.13)),
+                             device=MosUnit(um(1), um(0.13)), boost=um(14))
+    return Sampler(pdk, switch, unit=um(5.8), boosted_summing=True)

@@ -378,7 +378,7 @@ def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
     bias = Bias(pdk, n_unit=MosUnit(um(4), um(2)), n_cascode=MosUnit(um(4), um(1)),
                 cascode_mirrors=False)
     boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)),
-                  amplifier_count=4, load_fingers=8)
+                  amplifier_count=8, load_fingers=16)
     return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(4)), tail_fingers=48,
                      source_fingers=37, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
                      boost=boost)

@@ -19,7 +19,8 @@ its benches `gain`, `settling`, `supply` and `table` (the acceptance table), and
 `input_pair_quarter_w` and `c2_one_unit_short` are caught. `signoff/crossings-sky130.toml` adds the crossing
 corners, which are run once outside CI.
 The SG13G2 `ota` and `bias` come from the same classes, with gain-boosted NMOS cascodes and plain bias mirrors,
-and run the same benches on the schematic. Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
+and the rest of the SG13G2 stage comes from the same classes as well, with its own sizes; it runs every bench
+on the schematic, with the three faults of the schematic rows. Nothing is drawn on SG13G2 yet. What is not yet built or met is listed in `signoff/pending`.
 
 ## Use
 
@@ -38,7 +39,7 @@ corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for anothe
 `make size-sweep` runs DRC and LVS on a wider sweep of 630 sizes, outside CI.
 `make cmfb-switch` simulates the SG13G2 OTA's CMFB switch at VCM, ss and -40 C, and `make switches` the SKY130
 switch devices' conductance over the signal levels at ss and -40 C, outside CI. `make crossings` runs every bench
-at the SKY130 crossing corners, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+at the crossing corners of both kits, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
 ## Tools
 
@@ -64,5 +65,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 | `doc/subadc.rst` | the comparators, sub-ADC and DAC: thresholds, the comparator's versions, benches and results at five corners and 30 samples |
 | `doc/stage.rst` | the whole stage: pins, operation, the gain, settling, supply and table benches, results, hand checks and faults |
 | `doc/crossings.rst` | the crossing corners and every bench's figures there |
+| `doc/sg13g2.rst` | the SG13G2 stage: its sizes with their hand figures, results, hand checks and faults |
 | `doc/design_review.rst` | the review findings, their fixes and what covers each |
 | `doc/ci_budget.rst` | time of each CI step and the bench ledger |
