@@ -53,7 +53,12 @@ step it took 812.0 s of wall time and 1491.8 s of CPU time on two cores
 (2026-12-23), while single-core bench timings used two other cores, and
 260.1 s of wall time and 1218.1 s of CPU time on eight cores the same day. After the fresh review's
 sub-ADC changes, with the comparator's longer search, it took 778.7 s of
-wall time and 1484.9 s of CPU time on two cores (2026-12-23). The step times of the first run (2026-12-22) put
+wall time and 1484.9 s of CPU time on two cores (2026-12-23). With the whole SG13G2 stage, its benches and three faults it took
+2522.3 s (42 min) of wall time and 4706.0 s of CPU time on two cores, and
+979.5 s of wall time and 4943.6 s of CPU time on the other six cores at the
+same time (2026-12-23, ``taskset -c 2-7``, ``make check`` at ``-j 8``).
+The two-core run leaves 18 minutes of the 60; SG13G2's ``comparator``
+(35 runs) and its faults take most of it. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
