@@ -148,13 +148,17 @@ cmfb-switch:
 
 # every bench at the crossing corners of both kits, on the schematic, outside CI
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc
+# A kit whose crossings miss a row does not stop the other kit's runs, and
+# the target fails at the end.
 crossings: $(VENV)/.done
-	@for kit in $(KITS); do \
+	@missed=""; for kit in $(KITS); do \
 		$(MAKE) views KIT=$$kit || exit 1; \
 		signoff sim signoff/crossings-$$kit.toml ota_dc loop clockgen sampler ktc comparator \
 			kickback dac gain settling supply table --schematic --samples 0 \
-			--corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings-$$kit || exit 1; \
-	done
+			--corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings-$$kit || \
+			missed="$$missed $$kit"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings missed on:$$missed"; exit 1; fi
 
 # conductance of the SKY130 switch devices per um at ss and -40 C, over
 # the levels that the sampler's switches pass

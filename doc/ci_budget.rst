@@ -143,4 +143,4 @@ SKY130, 44 on SG13G2, where nine halvings reach the resolution). The
 SG13G2 comparator and sampler benches are over their caps by 1.5 to 5
 times; they were not cut further, because the PSP models' operating point
 at each of the search's transients takes most of the time (five operating
-points alone took 11.4 s at tt).
+points alone took 11.4 s at tt in a hand run of the deck, 2026-12-23).

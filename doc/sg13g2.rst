@@ -66,7 +66,9 @@ Amplifiers, loads      Boost current  ss_hot (%)    ff_hot (%)
 
 The last is kept. The tail is not the boost loop alone: the output common
 mode drifts by about 10 mV over the 200 ns of the held phase at ff_hot
-(0.571 to 0.561 V), and the differential gain at the low swing end
+(0.571 to 0.561 V, a hand run of the ff_hot ``settling`` deck with the
+80 uA boost and the common mode written out, 2026-12-23), and the
+differential gain at the low swing end
 (``end_gain_db`` 43.9 dB at ff_hot) follows it (design review R4-2 and
 R4-6).
 

@@ -40,7 +40,7 @@ VDD, VSS       supply     1.8 V
 While CLK is high (P1) the bottom plates of C1 and C2 follow the input, the
 summing nodes sit at VCMI, the outputs are joined and the sub-ADC's networks
 track the input. P1E falls 0.25 to 0.31 ns after CLK (tt, ss_cold and
-ff_hot in the ``gain`` deck) and sets the sampling instant, and the
+ff_hot, hand runs of the ``gain`` deck with probes added, 2026-12-23) and sets the sampling instant, and the
 comparators decide on the same edge. P2 rises 1.25 to 1.93 ns after CLK
 falls (the five corners of the ``settling`` bench),
 and then C2 flips onto the output, the DAC puts C1 on its level and the OTA
@@ -92,7 +92,7 @@ input's sign.
 4. Results
 ==========
 
-The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
+The figures come from ``signoff run signoff/stage-sky130.toml -j 7``
 (2026-12-23, ngspice 45) on the schematic, and are listed in the following
 table.
 
@@ -148,7 +148,7 @@ of two either way.
 
 Two faults of the architecture (section 6.5) are planted as patches in
 ``faults/``, applied by signoff's fault check to a copy. Both were caught
-(``signoff run signoff/stage-sky130.toml -j 8``, 2026-12-23), as listed in
+(``signoff run signoff/stage-sky130.toml -j 7``, 2026-12-23), as listed in
 the following table.
 
 ======================  =============================  ==============================
@@ -175,7 +175,7 @@ defines it. The largest offset of the 30 samples, 13.2 mV, is above
 Vref/64 (12.5 mV), so a table run with mismatch could miss
 ``table_residue`` in some samples, although in a pipeline that offset is a
 constant of the whole converter rather than an error of its steps. The output common mode at the end of P2 lies within 8 mV
-of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the ``gain`` deck).
+of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the same hand runs).
 The clock
 generator drives the sampler's real gates here, and the ``clockgen`` bench
 still uses 100 fF stand-ins. The SG13G2 stage is written from the same

@@ -42,7 +42,7 @@ and D0 out, and VDD and VSS.
 While P2 is high, after two slow inverters (REF), each side's C has its
 bottom plate on a reference, its 3C on VCMI, and the comparator input X on
 VCMI. Otherwise (TRK) both bottom plates follow the side's input, so X
-follows VIN - (VREF + 3 VCMI) / 4 + VCMI, about 0.98 V in common mode. VCMI
+follows VIN - (VREF + 3 VCMI) / 4 + VCMI, about 0.98 V in common mode by hand. VCMI
 is common to both sides and leaves the difference as with VCM. The
 comparator of HI takes VREFP on side P
 and VREFN on side N and sees the differential input less Vref/4; that of LO
