@@ -16,8 +16,8 @@ from .measure import (MeasureError, clock_figures, comparator_figures, dac_figur
                       ota_dc_figures, read_raw, sampler_figures, settling_figures, supply_figures,
                       table_figures)
 from .netlist import to_spice
-from .primitives import DiffPairCC, default_cells, size_set, size_set_toml, sweep_set
-from .stage import stage_cells
+from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
+from .stage import drawn_cells, stage_cells
 from .units import um
 from .views import build, write_circuits
 
@@ -26,8 +26,11 @@ def views(args: argparse.Namespace) -> int:
     pdk = pdks.get(args.pdk)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    drawn: set[str] = set()
     if pdk.drawable:
-        summary = build(default_cells(pdk), out)
+        cells = drawn_cells(pdk)
+        drawn = {cell.name for cell in cells}
+        summary = build(cells, out)
         print(f"{pdk.name}: {len(summary)} cells in {out}")
         print(f"  {'cell':<14} {'width um':>9} {'height um':>10}  ports")
         for name, width, height, ports in summary:
@@ -41,8 +44,9 @@ def views(args: argparse.Namespace) -> int:
         return 0
     stage = stage_cells(pdk)
     bias, ota, clock, sampler, subadc, dac = stage.blocks()
-    blocks = (bias, ota, clock, sampler.input_switch, sampler, subadc.comparator, subadc, dac,
-              stage)
+    blocks = [block for block in (bias, ota, clock, sampler.input_switch, sampler,
+                                  subadc.comparator, subadc, dac, stage)
+              if block.name not in drawn]
     write_circuits(blocks, out)
     for block in blocks:
         print(f"  {block.name:<16} {'schematic only':>18}  {' '.join(block.ports)}")

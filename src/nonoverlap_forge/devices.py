@@ -32,17 +32,33 @@ def snap(value: int, grid: int) -> int:
 
 @dataclass
 class Pen:
-    """Draws into a cell, optionally turned 180 degrees about the origin."""
+    """Draws into a cell, optionally turned 180 degrees about the origin or
+    mirrored about the x axis, and then shifted by (dx, dy)."""
 
     cell: Cell
     turned: bool = False
+    mirrored: bool = False
+    dx: int = 0
+    dy: int = 0
 
     @property
     def pdk(self) -> Pdk:
         return self.cell.pdk
 
     def place(self, box: Box) -> Box:
-        return box.rotated() if self.turned else box
+        if self.turned:
+            box = box.rotated()
+        if self.mirrored:
+            box = box.mirrored()
+        return box.shifted(self.dx, self.dy)
+
+    def shifted(self, dx: int, dy: int) -> Pen:
+        """A pen that draws the same way, shifted by (dx, dy) in the drawing's
+        own coordinates."""
+        sign_x = -1 if self.turned else 1
+        sign_y = (-1 if self.turned else 1) * (-1 if self.mirrored else 1)
+        return Pen(self.cell, self.turned, self.mirrored, self.dx + sign_x * dx,
+                   self.dy + sign_y * dy)
 
     def rect(self, layer: str, box: Box) -> Box:
         return self.cell.rect(layer, self.place(box))
@@ -83,6 +99,28 @@ def via1(pen: Pen, x: int, y: int, met1_along_x: bool = True,
     one, all_sides = pdk.nm("met2.via.one"), pdk.nm("met2.via")
     return pen.rect("met2", cut.grow(one, all_sides) if met2_along_x
                     else cut.grow(all_sides, one))
+
+
+def via2(pen: Pen, x: int, y: int, met2_along_x: bool = True) -> Box:
+    """via2 at (x, y) with a met2 pad, long along x or y, and a square met3
+    pad; returns the met3 pad."""
+    pdk = pen.pdk
+    size = pdk.nm("via2.size")
+    cut = Box.centred(x, y, size, size)
+    pen.rect("via2", cut)
+    one, all_sides = pdk.nm("met2.via2.one"), pdk.nm("met2.via2")
+    pen.rect("met2", cut.grow(one, all_sides) if met2_along_x else cut.grow(all_sides, one))
+    return pen.rect("met3", cut.grow(pdk.nm("met3.via3.one")))
+
+
+def via3(pen: Pen, x: int, y: int) -> Box:
+    """via3 at (x, y) with square met3 and met4 pads; returns the met4 pad."""
+    pdk = pen.pdk
+    size = pdk.nm("via3.size")
+    cut = Box.centred(x, y, size, size)
+    pen.rect("via3", cut)
+    pen.rect("met3", cut.grow(pdk.nm("met3.via3.one")))
+    return pen.rect("met4", cut.grow(pdk.nm("met4.via3")))
 
 
 def fill_line(start: int, stop: int, size: int, space: int, grid: int) -> list[int]:

@@ -58,6 +58,13 @@ class Box:
         """The box turned 180 degrees about the origin."""
         return Box(-self.x1, -self.y1, -self.x0, -self.y0)
 
+    def mirrored(self) -> Box:
+        """The box mirrored about the x axis."""
+        return Box(self.x0, -self.y1, self.x1, -self.y0)
+
+    def shifted(self, dx: int, dy: int) -> Box:
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
     def kdb(self) -> kdb.Box:
         return kdb.Box(self.x0, self.y0, self.x1, self.y1)
 
@@ -102,6 +109,26 @@ class Cell:
         label = kdb.Text(net, kdb.Trans(box.cx, box.cy))
         self.cell.shapes(self._layer(f"{layer}.label")).insert(label)
         self.pins.append(Pin(net, layer, box))
+
+    def place(self, child: Cell, dx: int, dy: int, turned: bool = False,
+              mirrored: bool = False) -> list[Pin]:
+        """An instance of child, mirrored about the x axis and then turned 180
+        degrees as asked, with its origin at (dx, dy); returns the child's
+        pins where they land. The child's cells are copied into this layout
+        once, by name."""
+        if child.layout.dbu != self.layout.dbu:
+            raise GeometryError(f"{self.name}: {child.name} is drawn on another database unit")
+        target = self.layout.cell(child.name)
+        if target is None:
+            target = self.layout.create_cell(child.name)
+            target.copy_tree(child.cell)
+        trans = kdb.Trans(2 if turned else 0, mirrored, dx, dy)
+        self.cell.insert(kdb.CellInstArray(target.cell_index(), trans))
+        placed = []
+        for pin in child.pins:
+            box = pin.box.kdb().transformed(trans)
+            placed.append(Pin(pin.net, pin.layer, Box(box.left, box.bottom, box.right, box.top)))
+        return placed
 
     def region(self, layer: str) -> kdb.Region:
         return kdb.Region(self.cell.begin_shapes_rec(self._layer(layer)))

@@ -10,10 +10,11 @@ from .clock import Clockgen, clock_cells
 from .devices import MosUnit, Polarity, mim, mos
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
-from .primitives import DiffPairCC, MirrorCascode
+from .primitives import DiffPairCC, MirrorCascode, default_cells
 from .sampler import Sampler, sampler_cells
 from .subadc import Dac, SubAdc, subadc_cells
 from .units import Amperes, Length, UnitError, check_count, check_length, um
+from .views import Drawable
 
 N, P = Polarity.N, Polarity.P
 
@@ -451,3 +452,8 @@ def stage_cells(pdk: Pdk) -> Stage:
     bias, ota = circuit_cells(pdk)
     subadc, dac = subadc_cells(pdk)
     return Stage(pdk, bias, ota, clock_cells(pdk), sampler_cells(pdk), subadc, dac)
+
+
+def drawn_cells(pdk: Pdk) -> list[Drawable]:
+    """Every cell that the library draws for the kit, at the sizes the stage uses."""
+    return default_cells(pdk)

@@ -15,7 +15,8 @@ from .netlist import Subckt, to_spice
 from .pdk import Pdk
 
 # LEF layer names of the routing layers, with the GDS names that carry them
-LEF_LAYERS = {"sky130": {"li": "li1", "met1": "met1", "met2": "met2"}}
+LEF_LAYERS = {"sky130": {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3",
+                         "met4": "met4"}}
 
 
 class LefError(ValueError):
