@@ -110,6 +110,13 @@ class Cell:
         self.cell.shapes(self._layer(f"{layer}.label")).insert(label)
         self.pins.append(Pin(net, layer, box))
 
+    def label(self, net: str, layer: str, box: Box) -> None:
+        """Metal of an inner net with its name on the label layer, so that
+        benches can probe it by name; no pin shape, so it is no port."""
+        self.rect(layer, box)
+        label = kdb.Text(net, kdb.Trans(box.cx, box.cy))
+        self.cell.shapes(self._layer(f"{layer}.label")).insert(label)
+
     def place(self, child: Cell, dx: int, dy: int, turned: bool = False,
               mirrored: bool = False) -> list[Pin]:
         """An instance of child, mirrored about the x axis and then turned 180
