@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table check sizing nfet-gmid headroom clean
+.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -78,7 +78,15 @@ table:
 	$(call gated,spec:table:sky130/schematic,signoff sim signoff/stage-sky130.toml table --schematic --corner tt)
 	$(call gated,spec:table:sg13g2/schematic,signoff sim signoff/stage-sg13g2.toml table --schematic --corner tt)
 
-check: all test table signoff
+# guard rings of every drawn cell and the dummy rings of the arrays, on the
+# layouts that make views wrote
+rings: $(VENV)/.done
+	$(FORGE) rings --pdk sky130 --gds build/sky130/gds
+
+ring-step:
+	$(call gated,spec:check:rings,$(MAKE) --no-print-directory rings)
+
+check: all test ring-step table signoff
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 

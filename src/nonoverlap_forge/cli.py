@@ -11,12 +11,15 @@ from pathlib import Path
 
 from . import pdk as pdks
 from .benches import BenchError, render
-from .measure import (MeasureError, clock_figures, comparator_figures, dac_figures, gain_figures,
+from .checks import RingError, check_cell
+from .devices import mim_wl_ff
+from .measure import (MeasureError, caparray_figures, clock_figures, comparator_figures, dac_figures, gain_figures,
                       headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
-                      ota_dc_figures, read_raw, sampler_figures, settling_figures, supply_figures,
+                      ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures, supply_figures,
                       table_figures)
 from .netlist import to_spice
 from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
+from .sampler import CapArray
 from .stage import drawn_cells, stage_cells
 from .units import um
 from .views import build, write_circuits
@@ -130,6 +133,51 @@ def post(args: argparse.Namespace) -> int:
     return 0
 
 
+def caps(args: argparse.Namespace) -> int:
+    """Figures of a drawn cell's capacitors from its extracted netlist."""
+    pdk = pdks.get(args.pdk)
+    source = args.netlist if args.netlist is not None else os.environ.get("SIGNOFF_NETLIST")
+    if not source:
+        raise MeasureError("no extracted netlist (set SIGNOFF_NETLIST or --netlist)")
+    path = Path(source)
+    if not path.is_file():
+        raise MeasureError(f"no extracted netlist at '{path}'")
+    cells = {cell.name: cell for cell in drawn_cells(pdk)}
+    cell = cells.get(args.cell)
+    extracted = read_extracted(path.read_text(errors="replace"), pdk.mim)
+
+    def model(w: float, l: float) -> float:
+        return mim_wl_ff(pdk, w, l)
+
+    if isinstance(cell, CapArray):
+        hand = cell.units * cell.unit.um ** 2 * pdk.mim_ff_um2
+        figures = caparray_figures(extracted, model, hand, drawn_ratio=1.0)
+    else:
+        raise MeasureError(f"no capacitor figures for cell '{args.cell}'")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def rings(args: argparse.Namespace) -> int:
+    """Guard rings of every drawn cell and the dummy rings of the arrays."""
+    pdk = pdks.get(args.pdk)
+    cells = drawn_cells(pdk)
+    if not cells:
+        raise RingError(f"{pdk.name}: no cells drawn, so no ring to check")
+    broken = 0
+    for cell in cells:
+        report = check_cell(Path(args.gds) / f"{cell.name}.gds", pdk,
+                            bool(getattr(cell, "dummy_ring", False)))
+        for note in report.notes:
+            print(f"{report.cell}: {note}")
+        for problem in report.problems:
+            print(f"{report.cell}: {problem}")
+        broken += not report.passed
+    print(f"rings: {len(cells) - broken} of {len(cells)} cells passed")
+    return 1 if broken else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="nonoverlap-forge")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -157,10 +205,20 @@ def main(argv: list[str] | None = None) -> int:
     figures.add_argument("bench", choices=(*FROM_RAW, *FROM_FOLDER, "loop", "headroom"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
     figures.set_defaults(run=post)
+    capacitors = commands.add_parser("caps", help="capacitor figures of a drawn cell's "
+                                     "extracted netlist")
+    capacitors.add_argument("cell", help="caparray")
+    capacitors.add_argument("--pdk", required=True)
+    capacitors.add_argument("--netlist", help="extracted netlist, instead of $SIGNOFF_NETLIST")
+    capacitors.set_defaults(run=caps)
+    ring = commands.add_parser("rings", help="guard rings and dummy rings of the drawn cells")
+    ring.add_argument("--pdk", required=True)
+    ring.add_argument("--gds", required=True, help="folder of the layouts, e.g. build/sky130/gds")
+    ring.set_defaults(run=rings)
     args = parser.parse_args(argv)
     try:
         return int(args.run(args))
-    except (pdks.PdkError, BenchError, MeasureError, ValueError) as error:
+    except (pdks.PdkError, BenchError, MeasureError, RingError, ValueError) as error:
         print(f"nonoverlap-forge: {error}", file=sys.stderr)
         return 1
 

@@ -294,10 +294,16 @@ def mim(pdk: Pdk, name: str, top: str, bottom: str, side: Length) -> Device:
 
 def mim_ff(pdk: Pdk, side: Length) -> float:
     """Nominal capacitance in fF of a square MIM capacitor of the given side."""
+    return mim_wl_ff(pdk, side.um, side.um)
+
+
+def mim_wl_ff(pdk: Pdk, w_um: float, l_um: float) -> float:
+    """Nominal capacitance in fF of a MIM capacitor of w by l um, as the kit's
+    model computes it."""
     if not pdk.mim_ff_um2:
         raise PdkError(f"{pdk.name}: no MIM density")
-    electrical = side.um + pdk.mim_grow_um
-    return pdk.mim_ff_um2 * electrical ** 2 + pdk.mim_ff_um * 4 * electrical
+    w, l = w_um + pdk.mim_grow_um, l_um + pdk.mim_grow_um
+    return pdk.mim_ff_um2 * w * l + pdk.mim_ff_um * 2 * (w + l)
 
 
 def gate_ff(pdk: Pdk, unit: MosUnit, fingers: int = 1) -> float:

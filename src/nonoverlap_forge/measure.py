@@ -4,7 +4,7 @@
 from __future__ import annotations
 
 import math
-from collections.abc import Iterable
+from collections.abc import Callable, Iterable
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -825,3 +825,145 @@ def capgain(c1_ff: float, c2_ff: float, cp_ff: float, coupling_ff: float,
     beta = feedback / (c1_ff + feedback + cp_ff)
     loop = 10 ** (gain_db / 20) * beta
     return (c1_ff + c2_ff) / feedback / (1 + 1 / loop)
+
+
+# ============================================================================
+# Extracted capacitances
+# ============================================================================
+
+@dataclass(frozen=True)
+class Extracted:
+    """The capacitors of an extracted netlist: MIM devices (top, bottom, w and l
+    in um) and wiring capacitance between net pairs in fF."""
+
+    mims: tuple[tuple[str, str, float, float], ...]
+    wiring: dict[frozenset[str], float]
+
+    def nets(self) -> set[str]:
+        found = {net for top, bottom, _, _ in self.mims for net in (top, bottom)}
+        for pair in self.wiring:
+            found |= pair
+        return found
+
+
+def _parameters(words: list[str], number: int) -> dict[str, float]:
+    values = {}
+    for word in words:
+        key, equals, text = word.partition("=")
+        if not equals:
+            raise MeasureError(f"line {number}: {word!r} is no parameter")
+        values[key.lower()] = _number(text, number)
+    return values
+
+
+def _number(text: str, number: int) -> float:
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    body, scale = text, 1.0
+    if text and text[-1].lower() in scales and not text[-1].isdigit():
+        body, scale = text[:-1], scales[text[-1].lower()]
+    try:
+        value = float(body) * scale
+    except ValueError:
+        raise MeasureError(f"line {number}: unreadable number {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"line {number}: {text!r} is not finite")
+    return value
+
+
+def read_extracted(text: str, mim_model: str) -> Extracted:
+    """MIM devices and C lines of the one subcircuit of an extracted netlist.
+
+    Transistors and other devices are passed over. A C line or MIM line that
+    does not parse, a subcircuit that never ends and a netlist with neither
+    kind of capacitor are refused.
+    """
+    mims: list[tuple[str, str, float, float]] = []
+    wiring: dict[frozenset[str], float] = {}
+    inside = ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside or ended:
+                raise MeasureError(f"line {number}: more than one subcircuit")
+            inside = True
+            continue
+        if head == ".ends":
+            ended, inside = True, False
+            continue
+        if not inside:
+            continue
+        if head.startswith("c"):
+            if len(words) != 4:
+                raise MeasureError(f"line {number}: capacitor without two nets and a value: "
+                                   f"{line!r}")
+            a, b = words[1], words[2]
+            value = _number(words[3], number) * 1e15
+            if a != b:
+                pair = frozenset((a, b))
+                wiring[pair] = wiring.get(pair, 0.0) + value
+        elif head.startswith("x") and mim_model in words:
+            at = words.index(mim_model)
+            if at != 3:
+                raise MeasureError(f"line {number}: MIM device without two nets: {line!r}")
+            params = _parameters(words[4:], number)
+            if "w" not in params or "l" not in params:
+                raise MeasureError(f"line {number}: MIM device without w and l: {line!r}")
+            mims.append((words[1], words[2], params["w"], params["l"]))
+    if not ended:
+        raise MeasureError("no complete subcircuit in the extracted netlist")
+    if not mims and not wiring:
+        raise MeasureError("no capacitor in the extracted netlist")
+    return Extracted(tuple(mims), wiring)
+
+
+def coupling_ff(extracted: Extracted, a: str, b: str,
+                mim_ff: Callable[[float, float], float]) -> float:
+    """Capacitance between nets a and b: MIM devices either way round and wiring."""
+    total = extracted.wiring.get(frozenset((a, b)), 0.0)
+    for top, bottom, w, l in extracted.mims:
+        if {top, bottom} == {a, b}:
+            total += mim_ff(w, l)
+    return total
+
+
+def net_ff(extracted: Extracted, net: str, mim_ff: Callable[[float, float], float]) -> float:
+    """Every capacitance of a net to the others."""
+    if net not in extracted.nets():
+        raise MeasureError(f"no net {net} in the extracted netlist")
+    return sum(coupling_ff(extracted, net, other, mim_ff)
+               for other in extracted.nets() - {net})
+
+
+def caparray_figures(extracted: Extracted, mim_ff: Callable[[float, float], float],
+                     hand_ff: float, drawn_ratio: float) -> dict[str, float]:
+    """C1 and C2 of each side, their ratio against the drawn one, the summing
+    nodes' totals and the worst difference from the hand figure of one capacitor."""
+    if not hand_ff > 0 or not drawn_ratio > 0:
+        raise MeasureError("the hand figure and the drawn ratio must be positive")
+    figures: dict[str, float] = {}
+    ratio_errors, hand_errors = [], []
+    for side in "PN":
+        summing = f"SUM{side}"
+        caps = []
+        for cap in "12":
+            bottom = f"B{cap}{side}"
+            if bottom not in extracted.nets():
+                raise MeasureError(f"no net {bottom} in the extracted netlist")
+            value = coupling_ff(extracted, summing, bottom, mim_ff)
+            if not value > 0:
+                raise MeasureError(f"no capacitance between {summing} and {bottom}")
+            figures[f"c{cap}{side.lower()}_ff"] = value
+            hand_errors.append(100 * (value - hand_ff) / hand_ff)
+            caps.append(value)
+        ratio = caps[1] / caps[0]
+        figures[f"ratio_{side.lower()}"] = ratio
+        ratio_errors.append(100 * (ratio / drawn_ratio - 1))
+        figures[f"sum{side.lower()}_ff"] = net_ff(extracted, summing, mim_ff)
+    figures["ratio_error_pct"] = max(ratio_errors, key=abs)
+    figures["sum_mismatch_ff"] = abs(figures["sump_ff"] - figures["sumn_ff"])
+    figures["hand_ff"] = hand_ff
+    figures["hand_error_pct"] = max(hand_errors, key=abs)
+    return figures

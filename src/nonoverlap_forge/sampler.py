@@ -6,7 +6,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import MosUnit, Polarity, gate_ff, mim, mim_ff, mos
+from .devices import (MosUnit, Pen, Polarity, draw_tap_ring, gate_ff, mim, mim_ff, mos,
+                      tap_ring_width, via1, via2, via3)
+from .geometry import Box, Cell
 from .netlist import Device, Instance, Subckt
 from .pdk import Pdk
 from .units import Length, UnitError, check_count, check_length, um
@@ -235,3 +237,241 @@ def sampler_cells(pdk: Pdk) -> Sampler:
     switch = BootstrapSwitch(pdk, switch=MosUnit(um(5), um(0.13)),
                              device=MosUnit(um(1), um(0.13)), boost=um(14))
     return Sampler(pdk, switch, unit=um(5.8), boosted_summing=True)
+
+
+# ============================================================================
+# caparray
+# ============================================================================
+
+@dataclass(frozen=True)
+class CapArray:
+    """C1 and C2 of both sides, each half in common centroid, inside a ring of
+    dummy units.
+
+    Side P lies above the axis and side N is its mirror image. Each half has
+    two rows of active units, C1 and C2 alternating as ABBA in the outer row
+    and BAAB in the inner one, so that C1 and C2 share their centroid. Every
+    unit's top plate is the summing node's: a met4 patch over the capm with a
+    stub to a met4 spine between the two rows, which leaves at the right edge.
+    Every bottom plate has a met3 tab on the row's outer side, with a via2 down
+    to a met1 track under the row's own plates, so that the bottom-plate wiring
+    lies under metal of its own kind and never beside a top plate. The tracks
+    leave at the left edge to met3 risers, one per net and side.
+
+    The dummy units have their plates joined and tied to VSS through met4
+    shields, which fill every gap that holds tabs and so lie between the top
+    plates and any bottom-plate wiring. The shields join a met4 comb at the
+    left, which is stacked down to the P+ ring at the top and bottom.
+    """
+
+    pdk: Pdk
+    unit: Length = field(default_factory=lambda: um(5))
+    units: int = 4                    # per capacitor and side
+    name: str = "caparray"
+
+    ports: ClassVar[tuple[str, ...]] = ("SUMP", "SUMN", "B1P", "B2P", "B1N", "B2N", "VSS")
+    dummy_ring: ClassVar[bool] = True
+
+    # gaps between top plates in nm: beside a row, between the rows of a half,
+    # and across a gap that holds tabs (the tab's reach and capm.11)
+    COLUMN_GAP: ClassVar[int] = 1500
+    SPINE_GAP: ClassVar[int] = 1500
+    TAB_GAP: ClassVar[int] = 1800
+    TAB_WIDTH: ClassVar[int] = 900
+    TAB_REACH: ClassVar[int] = 450    # beyond the top plate
+    VIA_DEPTH: ClassVar[int] = 250    # tab's via centre beyond the top plate
+    PATCH_INSET: ClassVar[int] = 450     # met4.5b from the shields
+    STUB_WIDTH: ClassVar[int] = 1500
+    SPINE_WIDTH: ClassVar[int] = 600
+    TRACK_WIDTH: ClassVar[int] = 260
+    TRACK_DEPTHS: ClassVar[tuple[int, int]] = (250, 700)   # near, far, under the row
+    VIA3_PITCH: ClassVar[int] = 1000
+    COMB_WIDTH: ClassVar[int] = 600
+    RISER_PITCH: ClassVar[int] = 800
+
+    def __post_init__(self) -> None:
+        owner = type(self).__name__
+        check_length(owner, "unit", self.unit, self.pdk.rule("mim.width"), self.pdk.grid_nm)
+        check_count(owner, "units", self.units, 2)
+        if self.units % 2:
+            raise UnitError(f"{owner}.units = {self.units}: must be even, so that each row "
+                            "holds as many C1 as C2 units")
+        reach = self.VIA_DEPTH + self.pdk.nm("via3.size") // 2 + self.pdk.nm("met3.via3.one")
+        if self.TAB_GAP < self.TAB_REACH + self.pdk.nm("capm.met3.space") or reach > self.TAB_REACH:
+            raise UnitError(f"{owner}: tab gap too small for capm.11")
+
+    def directions(self) -> dict[str, str]:
+        return {}
+
+    def uses(self) -> dict[str, str]:
+        return {"VSS": "GROUND"}
+
+    @property
+    def pitch(self) -> int:
+        return self.unit.nm + self.COLUMN_GAP
+
+    def pattern(self, row: int) -> list[str]:
+        """Capacitor of each active column: "1" or "2", ABBA in the outer row
+        (1) and the complement in the inner row (0)."""
+        outer = ["1" if column % 4 in (0, 3) else "2" for column in range(self.units)]
+        if row == 1:
+            return outer
+        return ["2" if cap == "1" else "1" for cap in outer]
+
+    def circuit(self) -> Subckt:
+        pdk = self.pdk
+        subckt = Subckt(self.name, self.ports)
+        for side in "PN":
+            for cap in "12":
+                for index in range(self.units):
+                    subckt.add(mim(pdk, f"C{cap}{side}_{index}", f"SUM{side}", f"B{cap}{side}",
+                                   self.unit))
+        for index in range(self.dummy_count()):
+            subckt.add(mim(pdk, f"CD_{index}", "VSS", "VSS", self.unit))
+        return subckt
+
+    def dummy_count(self) -> int:
+        """Three rows of units + 2 per half, two of them with units active ones."""
+        return 2 * (3 * (self.units + 2) - 2 * self.units)
+
+    # ------------------------------------------------------------------------
+
+    def rows(self) -> list[tuple[int, int]]:
+        """Bottom edge and tab direction of the top plates of each row of side
+        P, from the axis out: inner row, outer row, dummy row."""
+        size = self.unit.nm
+        inner = self.TAB_GAP // 2
+        outer = inner + size + self.SPINE_GAP
+        dummy = outer + size + self.TAB_GAP
+        return [(inner, -1), (outer, 1), (dummy, 1)]
+
+    def column_x(self, column: int) -> int:
+        """Left edge of the top plate of a column, -1 and units being dummies."""
+        return (2 * column - (self.units - 1)) * self.pitch // 2 - self.unit.nm // 2
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        cell = Cell(pdk, self.name)
+        size = self.unit.nm
+        left = self.column_x(-1)
+        right = self.column_x(self.units) + size
+        comb_x = left - self.COLUMN_GAP - self.COMB_WIDTH // 2
+        top = self.rows()[2][0] + size
+
+        # VSS stacks on the ring keep capm.11 from the dummy row
+        stack_y = top + pdk.nm("capm.met3.space") + 300
+        ring_width = tap_ring_width(pdk)
+        inner = Box(comb_x - self.COMB_WIDTH, -(stack_y - ring_width // 2),
+                    right + self.COLUMN_GAP, stack_y - ring_width // 2)
+        risers = [inner.x0 - ring_width - 400 - self.RISER_PITCH,
+                  inner.x0 - ring_width - 400]
+
+        for side, mirrored in (("P", False), ("N", True)):
+            pen = Pen(cell, mirrored=mirrored)
+            self._half(pen, side, comb_x, risers, inner, stack_y)
+
+        sides = draw_tap_ring(Pen(cell), inner, Polarity.N)
+        cell.pin("VSS", "met1", sides[1])
+        cell.place_origin()
+        return cell
+
+    def _half(self, pen: Pen, side: str, comb_x: int, risers: list[int], inner: Box,
+              stack_y: int) -> None:
+        pdk = self.pdk
+        size = self.unit.nm
+        right = self.column_x(self.units) + size
+        tracks: dict[str, list[int]] = {"1": [], "2": []}
+        spine_y = self.rows()[0][0] + size + self.SPINE_GAP // 2
+
+        for row, (y0, direction) in enumerate(self.rows()):
+            edge = y0 + size if direction > 0 else y0
+            caps = self.pattern(row) if row < 2 else []
+            if row < 2:
+                # each net has one near and one far track per half
+                near = "1" if row == 1 else "2"
+                far = "2" if near == "1" else "1"
+                depth = {near: self.TRACK_DEPTHS[0], far: self.TRACK_DEPTHS[1]}
+                for cap in "12":
+                    tracks[cap].append(edge - direction * depth[cap])
+            for column in range(-1, self.units + 1):
+                x0 = self.column_x(column)
+                plate = Box(x0, y0, x0 + size, y0 + size)
+                cx = plate.cx
+                active = row < 2 and 0 <= column < self.units
+                self._unit(pen, plate, direction)
+                via_y = edge + direction * self.VIA_DEPTH
+                if active:
+                    cap = caps[column]
+                    via2(pen, cx, via_y, met2_along_x=False)
+                    track_y = edge - direction * depth[cap]
+                    via1(pen, cx, track_y)
+                    half = (pdk.nm("via2.size") + 2 * pdk.nm("met2.via2")) // 2
+                    pen.rect("met2", Box(cx - half, min(via_y, track_y), cx + half,
+                                         max(via_y, track_y)))
+                    # stub to the spine, away from the tab
+                    patch_edge = (y0 + self.PATCH_INSET if direction > 0
+                                  else y0 + size - self.PATCH_INSET)
+                    pen.rect("met4", Box(cx - self.STUB_WIDTH // 2, min(patch_edge, spine_y),
+                                         cx + self.STUB_WIDTH // 2, max(patch_edge, spine_y)))
+                else:
+                    via3(pen, cx, via_y)
+                    patch_edge = (y0 + size - self.PATCH_INSET if direction > 0
+                                  else y0 + self.PATCH_INSET)
+                    pen.rect("met4", Box(cx - self.STUB_WIDTH // 2, min(patch_edge, edge),
+                                         cx + self.STUB_WIDTH // 2, max(patch_edge, edge)))
+
+        # shields over the gaps that hold tabs, and the comb that joins them
+        rows = self.rows()
+        comb_left = comb_x - self.COMB_WIDTH // 2
+        shield_gaps = [(0, rows[0][0]), (rows[1][0] + size, rows[2][0]),
+                       (rows[2][0] + size, stack_y + tap_ring_width(pdk) // 2)]
+        for y0, y1 in shield_gaps:
+            pen.rect("met4", Box(comb_left, y0, right, y1))
+        pen.rect("met4", Box(comb_left, 0, comb_left + self.COMB_WIDTH, stack_y))
+        for column in range(-1, self.units + 1):
+            x = self.column_x(column) + size // 2
+            via3(pen, x, stack_y)
+            via2(pen, x, stack_y)
+            via1(pen, x, stack_y)
+            pen.rect("met3", Box.centred(x, stack_y, 600, 600))
+
+        # spine of the top plates, out over the ring at the right
+        first = self.column_x(0) + size // 2 - self.STUB_WIDTH // 2
+        outer_right = inner.x1 + tap_ring_width(pdk)
+        spine = Box(first, spine_y - self.SPINE_WIDTH // 2, outer_right,
+                    spine_y + self.SPINE_WIDTH // 2)
+        pen.rect("met4", spine)
+        pen.pin(f"SUM{side}", "met4", Box(outer_right - 1000, spine.y0, outer_right, spine.y1))
+
+        # bottom-plate tracks, down to met2 under the comb, out over the ring to
+        # a met3 riser per net
+        last = self.column_x(self.units - 1) + size // 2
+        width = self.TRACK_WIDTH
+        for cap, riser in zip("12", risers):
+            for y in tracks[cap]:
+                pen.rect("met1", Box(comb_x, y - width // 2, last, y - width // 2 + width))
+                via1(pen, comb_x, y)
+                pen.rect("met2", Box(riser, y - width // 2, comb_x, y - width // 2 + width))
+                via2(pen, riser, y)
+            low, high = min(tracks[cap]), max(tracks[cap])
+            half = pdk.nm("met3.width") // 2 + 5
+            pen.pin(f"B{cap}{side}", "met3", Box(riser - half, low - half, riser + half,
+                                                 high + half))
+
+    def _unit(self, pen: Pen, plate: Box, direction: int) -> None:
+        """Top plate, bottom plate with its tab, via3 grid and met4 patch."""
+        pdk = self.pdk
+        pen.rect("capm", plate)
+        pen.rect("met3", plate.grow(pdk.nm("capm.met3")))
+        edge = plate.y1 if direction > 0 else plate.y0
+        tab = Box(plate.cx - self.TAB_WIDTH // 2, min(edge, edge + direction * self.TAB_REACH),
+                  plate.cx + self.TAB_WIDTH // 2, max(edge, edge + direction * self.TAB_REACH))
+        pen.rect("met3", tab)
+        count = (plate.width - 2 * pdk.nm("capm.via3")) // self.VIA3_PITCH
+        size = pdk.nm("via3.size")
+        for i in range(count):
+            for j in range(count):
+                x = plate.cx + (2 * i - (count - 1)) * self.VIA3_PITCH // 2
+                y = plate.cy + (2 * j - (count - 1)) * self.VIA3_PITCH // 2
+                pen.rect("via3", Box.centred(x, y, size, size))
+        pen.rect("met4", plate.grow(-self.PATCH_INSET))

@@ -11,7 +11,7 @@ from .devices import MosUnit, Polarity, mim, mos
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
 from .primitives import DiffPairCC, MirrorCascode, default_cells
-from .sampler import Sampler, sampler_cells
+from .sampler import CapArray, Sampler, sampler_cells
 from .subadc import Dac, SubAdc, subadc_cells
 from .units import Amperes, Length, UnitError, check_count, check_length, um
 from .views import Drawable
@@ -456,4 +456,5 @@ def stage_cells(pdk: Pdk) -> Stage:
 
 def drawn_cells(pdk: Pdk) -> list[Drawable]:
     """Every cell that the library draws for the kit, at the sizes the stage uses."""
-    return default_cells(pdk)
+    sampler = sampler_cells(pdk)
+    return [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units)]
