@@ -142,3 +142,30 @@ def test_layout_without_devices_fails(tmp_path):
     layout.write(str(tmp_path / "empty.gds"))
     with pytest.raises(RingError, match="no diffusion or MIM"):
         check_cell(tmp_path / "empty.gds", sky130)
+
+
+@pytest.mark.parametrize("gap, passed", [(1990, True), (2010, False)])
+def test_licon_gap_just_inside_and_just_past_the_reach(tmp_path, gap, passed):
+    """A 10 um tap frame with licons along its centre line every 340 nm, but
+    for one gap of the given width between licon edges on its lower side."""
+    layout = kdb.Layout()
+    top = layout.create_cell("frame")
+    tap = layout.layer(*sky130.layer("tap"))
+    licon = layout.layer(*sky130.layer("licon"))
+    diff = layout.layer(*sky130.layer("diff"))
+    frame = kdb.Region(kdb.Box(0, 0, 10000, 10000)) - kdb.Region(kdb.Box(400, 400, 9600, 9600))
+    top.shapes(tap).insert(frame)
+    top.shapes(diff).insert(kdb.Box(4000, 4000, 6000, 6000))
+    lower = list(range(115, 3000, 340))
+    lower += list(range(lower[-1] + 170 + gap, 9716, 340))
+    for x in lower:
+        top.shapes(licon).insert(kdb.Box(x, 115, x + 170, 285))
+    for x in range(115, 9800, 340):
+        top.shapes(licon).insert(kdb.Box(x, 9715, x + 170, 9885))
+    for y in range(455, 9600, 340):
+        for x in (115, 9715):
+            top.shapes(licon).insert(kdb.Box(x, y, x + 170, y + 170))
+    assert max(right - (left + 170) for left, right in zip(lower, lower[1:])) == gap
+    path = tmp_path / "frame.gds"
+    layout.write(str(path))
+    assert check_cell(path, sky130).passed is passed

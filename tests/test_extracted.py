@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from nonoverlap_forge.devices import mim_wl_ff
-from nonoverlap_forge.measure import (Extracted, MeasureError, caparray_figures, coupling_ff,
+from nonoverlap_forge.measure import (Extracted, MeasureError, boost_figures, caparray_figures,
+                                      coupling_ff,
                                       net_ff, read_extracted)
 from nonoverlap_forge.pdk import sky130
 
@@ -143,3 +144,34 @@ def test_array_without_a_bottom_plate_or_hand_figure_fails():
     with pytest.raises(MeasureError, match="positive"):
         caparray_figures(extracted, model, 0.0, 1.0)
     assert math.isfinite(caparray_figures(extracted, model, 50.0, 1.0)["ratio_p"])
+
+
+# ============================================================================
+# boost capacitor
+# ============================================================================
+
+def switch(extra=()):
+    mims = (("B", "A", 10.0, 10.0), *extra)
+    wiring = {frozenset(("B", "A")): 1.0, frozenset(("B", "VDD")): 2.0,
+              frozenset(("GATE", "VSS")): 3.0, frozenset(("GATE", "B")): 0.5}
+    return Extracted(mims, wiring)
+
+
+def test_boost_capacitor_by_hand():
+    figures = boost_figures(switch(), model, 200.0, 10.0)
+    boost = 2.0 * 10.15 ** 2 + 1.0
+    assert figures["boost_ff"] == pytest.approx(boost)
+    assert figures["hand_error_pct"] == pytest.approx(100 * (boost - 200) / 200)
+    assert figures["top_wiring_ff"] == pytest.approx(2.5)
+    assert figures["gate_wiring_ff"] == pytest.approx(3.5)
+    assert figures["boost_over_gate"] == pytest.approx(boost / 13.5)
+
+
+def test_boost_without_one_capacitor_or_its_gate_fails():
+    with pytest.raises(MeasureError, match="2 MIM devices"):
+        boost_figures(switch((("C", "D", 1.0, 1.0),)), model, 200.0, 10.0)
+    lost = Extracted(switch().mims, {frozenset(("B", "A")): 1.0})
+    with pytest.raises(MeasureError, match="no net GATE"):
+        boost_figures(lost, model, 200.0, 10.0)
+    with pytest.raises(MeasureError, match="positive"):
+        boost_figures(switch(), model, 200.0, 0.0)

@@ -13,13 +13,13 @@ from . import pdk as pdks
 from .benches import BenchError, render
 from .checks import RingError, check_cell
 from .devices import mim_wl_ff
-from .measure import (MeasureError, caparray_figures, clock_figures, comparator_figures, dac_figures, gain_figures,
+from .measure import (MeasureError, boost_figures, caparray_figures, clock_figures, comparator_figures, dac_figures, gain_figures,
                       headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
                       ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures, supply_figures,
                       table_figures)
 from .netlist import to_spice
 from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
-from .sampler import CapArray
+from .sampler import BootstrapSwitch, CapArray
 from .stage import drawn_cells, stage_cells
 from .units import um
 from .views import build, write_circuits
@@ -152,6 +152,9 @@ def caps(args: argparse.Namespace) -> int:
     if isinstance(cell, CapArray):
         hand = cell.units * cell.unit.um ** 2 * pdk.mim_ff_um2
         figures = caparray_figures(extracted, model, hand, drawn_ratio=1.0)
+    elif isinstance(cell, BootstrapSwitch):
+        hand = cell.boost.um ** 2 * pdk.mim_ff_um2
+        figures = boost_figures(extracted, model, hand, cell.switch_gate_ff())
     else:
         raise MeasureError(f"no capacitor figures for cell '{args.cell}'")
     for name, value in figures.items():
@@ -207,7 +210,7 @@ def main(argv: list[str] | None = None) -> int:
     figures.set_defaults(run=post)
     capacitors = commands.add_parser("caps", help="capacitor figures of a drawn cell's "
                                      "extracted netlist")
-    capacitors.add_argument("cell", help="caparray")
+    capacitors.add_argument("cell", help="caparray or bootstrap_switch")
     capacitors.add_argument("--pdk", required=True)
     capacitors.add_argument("--netlist", help="extracted netlist, instead of $SIGNOFF_NETLIST")
     capacitors.set_defaults(run=caps)

@@ -967,3 +967,24 @@ def caparray_figures(extracted: Extracted, mim_ff: Callable[[float, float], floa
     figures["hand_ff"] = hand_ff
     figures["hand_error_pct"] = max(hand_errors, key=abs)
     return figures
+
+
+def boost_figures(extracted: Extracted, mim_ff: Callable[[float, float], float],
+                  hand_ff: float, gate_ff: float, gate: str = "GATE") -> dict[str, float]:
+    """The boost capacitor of a bootstrapped switch against its hand figure,
+    the wiring on its top plate and on the boosted gate, and the ratio of the
+    capacitor to the gate's load (the switch's gate by hand and its wiring)."""
+    if len(extracted.mims) != 1:
+        raise MeasureError(f"{len(extracted.mims)} MIM devices, the switch has one")
+    if not hand_ff > 0 or not gate_ff > 0:
+        raise MeasureError("the hand figures must be positive")
+    top, bottom, _, _ = extracted.mims[0]
+    boost = coupling_ff(extracted, top, bottom, mim_ff)
+    gate_wiring = net_ff(extracted, gate, mim_ff)
+    if top == gate or bottom == gate:
+        raise MeasureError(f"the boost capacitor sits on {gate}")
+    return {"boost_ff": boost, "hand_ff": hand_ff,
+            "hand_error_pct": 100 * (boost - hand_ff) / hand_ff,
+            "top_wiring_ff": net_ff(extracted, top, mim_ff) - boost,
+            "gate_wiring_ff": gate_wiring,
+            "boost_over_gate": boost / (gate_ff + gate_wiring)}
