@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_views_of_both_kits(tmp_path, capsys):
     assert main(["views", "--pdk", "sky130", "--out", str(tmp_path / "sky130")]) == 0
-    drawn = sorted(["diffpair_cc", "guard_ring"] + [cell.name for cell in size_set(sky130)])
+    drawn = sorted(["diffpair_cc", "guard_ring", "mirror_cascode"]
+                   + [cell.name for cell in size_set(sky130)])
     for folder, suffix in (("gds", "gds"), ("lef", "lef")):
         names = sorted(path.stem for path in (tmp_path / "sky130" / folder).glob(f"*.{suffix}"))
         assert names == drawn

@@ -1,25 +1,37 @@
 # ----------------------------------------------------------------------------
-# test_primitives.py : pins, ports and the pair's balance
+# test_primitives.py : pins, ports, the pair's and the mirror's balance
 # ----------------------------------------------------------------------------
 from collections import Counter
+from dataclasses import replace
 
 import klayout.db as kdb
 import pytest
 
-from nonoverlap_forge.devices import MosRow, Polarity, bus_levels, strap_cut_offset
+from nonoverlap_forge.devices import MosRow, MosUnit, Polarity, bus_levels, strap_cut_offset
 from nonoverlap_forge.pdk import sky130
-from nonoverlap_forge.primitives import (REVIEW_WIDTHS, DiffPairCC, GuardRing, contact_steps,
-                                         default_cells, size_set, size_widths, sweep_set)
+from nonoverlap_forge.primitives import (REVIEW_WIDTHS, DiffPairCC, GuardRing, MirrorCascode,
+                                         contact_steps, default_cells, size_set, size_widths,
+                                         sweep_set)
+from nonoverlap_forge.stage import Bias
 from nonoverlap_forge.units import UnitError, nm, um
 
 # the least size that each constructor accepts
 LEAST = [GuardRing(sky130, Polarity.N, nm(420), nm(150), 2, name="ring_n_least"),
          GuardRing(sky130, Polarity.P, nm(420), nm(150), 2, name="ring_p_least"),
-         DiffPairCC(sky130, nm(420), nm(150), 8, 1, name="pair_least")]
+         DiffPairCC(sky130, nm(420), nm(150), 8, 1, name="pair_least"),
+         MirrorCascode(sky130, Polarity.N, MosUnit(nm(420), nm(150)), MosUnit(nm(420), nm(150)),
+                       1, (1,), name="mirror_least")]
+
+# the bias cell's NMOS mirror, and mirrors whose rows split or end in two dummies
+MIRRORS = [replace(Bias(sky130).n_mirror(), name="mirror_n"),
+           MirrorCascode(sky130, Polarity.P, input_fingers=3, output_fingers=(1, 2, 5),
+                         name="mirror_odd"),
+           MirrorCascode(sky130, Polarity.N, MosUnit(um(1), nm(150)), MosUnit(um(2), um(1)),
+                         1, (3, 3), name="mirror_long_cascode")]
 
 
 @pytest.fixture(scope="module",
-                params=default_cells(sky130) + [GuardRing(sky130, Polarity.P)] + LEAST,
+                params=default_cells(sky130) + [GuardRing(sky130, Polarity.P)] + LEAST + MIRRORS,
                 ids=lambda cell: f"{cell.name}-{getattr(cell, 'polarity').value}")
 def drawn(request):
     primitive = request.param
@@ -94,6 +106,58 @@ def test_pair_contacts_balance(pair):
     assert counts["D1"] == counts["D2"]
     assert counts["G1"] == counts["G2"]
     assert counts["D1"]["licon"] > 0 and counts["G1"]["licon"] > 0
+
+
+# ============================================================================
+# mirror_cascode
+# ============================================================================
+
+def test_mirror_cell_is_the_bias_pmos_mirror():
+    mirror = next(cell for cell in default_cells(sky130) if cell.name == "mirror_cascode")
+    assert mirror == replace(Bias(sky130).p_mirror(), name="mirror_cascode")
+
+
+def test_mirror_stacks_in_order_and_dummies_shorted():
+    mirror = MirrorCascode(sky130, Polarity.P, output_fingers=(2, 2, 3))
+    assert [stack.index for stack in mirror.stacks()] == [3, 1, 0, 2]
+    devices = mirror.circuit().devices
+    dummies = [device for device in devices if device.name.startswith("MD")]
+    assert len(dummies) == 4
+    assert all(device.nets[0] == device.nets[2] and device.nets[1] == "B" for device in dummies)
+    assert [device.name for device in devices if not device.name.startswith("MD")] == \
+        ["MB0", "MC0", "MB1", "MC1", "MB2", "MC2", "MB3", "MC3"]
+
+
+@pytest.mark.parametrize("polarity", [Polarity.P, Polarity.N], ids=["p", "n"])
+def test_mirror_ring_and_wells(polarity):
+    mirror = replace(default_cells(sky130)[2], polarity=polarity)
+    cell = mirror.layout()
+    tap, diff = cell.region("tap").merged(), cell.region("diff")
+    rings = list(tap.each())
+    assert len(rings) == 1 and rings[0].holes() == 1
+    hole = kdb.Region(tap.bbox()) - tap
+    assert (diff - hole).is_empty() and (cell.region("poly") - hole).is_empty()
+    nwell = cell.region("nwell")
+    if polarity is Polarity.P:
+        assert (tap - nwell).is_empty() and (diff - nwell).is_empty()
+    else:
+        assert nwell.is_empty()
+
+
+@pytest.mark.parametrize("mirror", [default_cells(sky130)[2], MIRRORS[2]],
+                         ids=["mirror_cascode", "long-cascode"])
+def test_mirror_outputs_balance(mirror):
+    counts = nets_of(mirror.layout())
+    assert counts["OUT1"] == counts["OUT2"]
+    assert counts["X1"] == counts["X2"]
+    assert counts["OUT1"]["licon"] > 0 and counts["X1"]["mcon"] > 0
+
+
+def test_mirror_x_nodes_stay_in_metal1():
+    counts = nets_of(default_cells(sky130)[2].layout())
+    for index in range(3):
+        assert counts[f"X{index}"]["via"] == 0
+        assert counts[f"X{index}"]["mcon"] == 2
 
 
 # ============================================================================

@@ -498,3 +498,55 @@ def draw_tap_ring(pen: Pen, inner: Box, polarity: Polarity) -> list[Box]:
     if polarity is Polarity.P:
         pen.rect("nwell", outer.grow(pdk.nm("nwell.ntap")))
     return met1
+
+
+# ============================================================================
+# Gate contacts and dummies
+# ============================================================================
+
+def gate_contacts(drawn: DrawnRow, row: MosRow, net: str) -> list[tuple[int, int]]:
+    """Centres of the poly licons on the straps of net, left to right, in the
+    row's own coordinates."""
+    centres: list[tuple[int, int]] = []
+    for (name, first, last), (_, li) in zip(row.groups(), drawn.gate_li):
+        if name != net:
+            continue
+        if first == last:
+            centres.append((li.cx, li.cy))
+        else:
+            centres += [(x, li.cy) for x in drawn.column_x[first + 1:last + 1]]
+    return centres
+
+
+def mos_dummy(pdk: Pdk, name: str, polarity: Polarity, net: str, unit: MosUnit) -> Device:
+    """A dummy finger at a row's end, shorted on net, with its gate on B; its
+    outer column is its own, its inner one shared with the row's first finger."""
+    model = pdk.nmos if polarity is Polarity.N else pdk.pmos
+    params: list[tuple[str, float]] = [("w", unit.w.um), ("l", unit.l.um)]
+    if pdk.drawable:
+        ends, inner = column_widths(pdk, 3)[:2]
+        params += junctions(pdk, unit.w.nm, (ends, False), (inner, True))
+    return Device(name, model, (net, "B", net, "B"), tuple(params), lengths(pdk))
+
+
+def gate_bus_half(pdk: Pdk) -> int:
+    """Half height of a met1 bus on gate licons, which also takes a via's pad."""
+    return max(pdk.nm("mcon.size") // 2 + pdk.nm("met1.mcon"),
+               pdk.nm("via.size") // 2 + pdk.nm("met1.via"))
+
+
+def gate_bus(pen: Pen, contacts: list[tuple[int, int]], y: int, reach_x: int | None = None) -> Box:
+    """mcons on the given gate licons and one met1 bus along them at height y,
+    long enough for the area rule and to reach reach_x."""
+    pdk = pen.pdk
+    size = pdk.nm("mcon.size")
+    for x, _ in contacts:
+        pen.rect("mcon", Box.centred(x, y, size, size))
+    xs = [x for x, _ in contacts] + ([] if reach_x is None else [reach_x])
+    end = size // 2 + pdk.nm("met1.mcon.one")
+    half = gate_bus_half(pdk)
+    left, right = min(xs) - end, max(xs) + end
+    need = -(-pdk.nm("met1.area") // (2 * half))
+    extra = max(0, need - (right - left))
+    grow = -(-extra // (2 * pdk.grid_nm)) * pdk.grid_nm
+    return pen.rect("met1", Box(left - grow, y - half, right + grow, y + half))

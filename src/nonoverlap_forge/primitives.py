@@ -7,8 +7,9 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 
 from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
-                      contact_bus, draw_row, draw_tap_ring, mcon, mos, row_devices, row_length,
-                      snap, via1)
+                      column_widths, contact_bus, draw_row, draw_tap_ring, gate_bus,
+                      gate_bus_half, gate_contacts, licon_column, mcon, mos, mos_dummy,
+                      row_devices, row_length, snap, strap_cut_offset, via1)
 from .geometry import Box, Cell
 from .netlist import Subckt
 from .pdk import Pdk
@@ -294,7 +295,13 @@ class MirrorCascode:
     The input stack's cascode takes the reference current at IN, which is also
     the gate of every bottom device, so the bottom devices sit at the Vds that
     CASC leaves them. Output k gives (output fingers / input fingers) of the
-    input current at OUTk. Only the circuit is written so far.
+    input current at OUTk.
+
+    The bottom devices lie in one row that shares the source S between stacks,
+    the cascodes in a row above it with a diffusion of their own per stack.
+    The input stack sits in the middle, OUT1 left of it, OUT2 right, and so
+    on outwards, each cascode over its own bottom device. The rows' dummy
+    fingers are written in the circuit too, shorted, with their gates on B.
     """
 
     pdk: Pdk
@@ -328,12 +335,269 @@ class MirrorCascode:
                            self.unit, count))
             subckt.add(mos(self.pdk, f"MC{index}", self.polarity, (drain, "CASC", middle, "B"),
                            self.cascode, count))
+        for index, (unit, net) in enumerate(self.dummies()):
+            subckt.add(mos_dummy(self.pdk, f"MD{index}", self.polarity, net, unit))
         return subckt
+
+    def dummies(self) -> list[tuple[MosUnit, str]]:
+        """The dummy fingers of the drawn rows, each with the net it is shorted on;
+        none on a kit that the library does not draw."""
+        found: list[tuple[MosUnit, str]] = []
+        if not self.pdk.drawable:
+            return found
+        bottom, top = self.rows()
+        for unit, rows in ((self.unit, bottom), (self.cascode, top)):
+            for row, _, _ in rows:
+                found += [(unit, row.columns[index]) for index, gate in enumerate(row.gates)
+                          if gate == "B"]
+        return found
+
+    def directions(self) -> dict[str, str]:
+        outputs = {port: "OUTPUT" for port in self.ports if port.startswith("OUT")}
+        return {"IN": "INPUT", "CASC": "INPUT", **outputs}
+
+    def uses(self) -> dict[str, str]:
+        supply = "GROUND" if self.polarity is Polarity.N else "POWER"
+        return {"S": supply, "B": supply}
+
+    def stacks(self) -> list[MirrorStack]:
+        """Stacks left to right: odd outputs left of the input, even ones right."""
+        counts = (self.input_fingers, *self.output_fingers)
+        left = [index for index in range(1, len(counts)) if index % 2 == 1]
+        right = [index for index in range(1, len(counts)) if index % 2 == 0]
+        order = [(index, True) for index in reversed(left)] + [(0, False)]
+        order += [(index, False) for index in right]
+        stacks = []
+        for index, flipped in order:
+            drain = "IN" if index == 0 else f"OUT{index}"
+            middle = f"X{index}"
+            bottom = ["S" if column % 2 == 0 else middle for column in range(counts[index] + 1)]
+            if flipped:
+                bottom.reverse()
+            top = [drain if net == "S" else net for net in bottom]
+            stacks.append(MirrorStack(index, counts[index], drain, tuple(bottom), tuple(top)))
+        return stacks
+
+    def levels(self, row: MosRow) -> tuple[int, int, int]:
+        """Heights above a row's diffusion of its outer bus (S or the drain), its
+        X bus and its gate licons. The X bus takes the lowest licons, next to
+        the other row, or lies below the diffusion where the finger is narrow."""
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        pitch = bus_height(pdk) + pdk.nm("met1.space")
+        gate_y = strap_cut_offset(pdk, row) + pdk.nm("licon.size") // 2
+        outer = min(bus_levels(pdk, row, 2)[0],
+                    gate_y - gate_bus_half(pdk) - pdk.nm("met1.space") - bus_height(pdk) // 2)
+        outer = snap(outer, grid)
+        lowest = licon_column(pdk, 0, 0, row.finger_w, pdk.nm("licon.diff.one"))[0]
+        return outer, snap(min(outer - pitch, lowest.cy), grid), gate_y
+
+    def row_gap(self, rows: list[MosRow]) -> int:
+        """Space between the two rows' diffusions: diffusion and poly endcap
+        spacing, and room for X buses that lie below a narrow finger."""
+        pdk = self.pdk
+        half = bus_height(pdk) // 2
+        metal, local = [], []
+        for row in rows:
+            _, x_level, _ = self.levels(row)
+            lowest = licon_column(pdk, 0, 0, row.finger_w, pdk.nm("licon.diff.one"))[0]
+            li_bottom = min(lowest.y0 - pdk.nm("li.licon.one"), x_level - pdk.nm("mcon.size") // 2)
+            metal.append(max(0, half - x_level))
+            local.append(max(0, -li_bottom))
+        gap = max(pdk.nm("diff.space"), 2 * pdk.nm("poly.endcap") + pdk.nm("poly.space"),
+                  sum(metal) + pdk.nm("met1.space"), sum(local) + pdk.nm("li.space"))
+        step = 2 * pdk.grid_nm
+        return -(-gap // step) * step
+
+    def placement(self) -> list[tuple[MirrorStack, int, int, bool]]:
+        """Each stack with the x of its first bottom column and first cascode
+        column, and whether it shares its first bottom column with the stack
+        on its left; the input stack is centred on x = 0."""
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        widths = column_widths(pdk, 3)
+        reach = widths[0] - pdk.nm("licon.gate") - pdk.nm("licon.size") // 2
+        bottom_pitch, cascode_pitch = widths[1] + self.unit.l.nm, widths[1] + self.cascode.l.nm
+        apart = 2 * reach + pdk.nm("diff.space") + grid
+        stacks = self.stacks()
+        firsts = [0]
+        joins = [False]
+        for previous, stack in zip(stacks, stacks[1:]):
+            end = firsts[-1] + previous.fingers * bottom_pitch
+            # twice the shift of the cascodes' spacing against the bottom row's
+            shift = (previous.fingers + stack.fingers) * (bottom_pitch - cascode_pitch)
+            if previous.bottom[-1] == "S" and stack.bottom[0] == "S" and shift >= 2 * apart:
+                firsts.append(end)
+                joins.append(True)
+                continue
+            gap = max(apart, -(-(2 * apart - shift) // 2))
+            firsts.append(end + -(-gap // grid) * grid)
+            joins.append(False)
+        middle = next(position for position, stack in enumerate(stacks) if stack.index == 0)
+        centre = snap(firsts[middle] + stacks[middle].fingers * bottom_pitch // 2, grid)
+        placed = []
+        for stack, first, join in zip(stacks, firsts, joins):
+            cascode = first + snap(stack.fingers * (bottom_pitch - cascode_pitch) // 2, grid)
+            placed.append((stack, first - centre, cascode - centre, join))
+        return placed
+
+    def rows(self) -> tuple[list[MirrorRow], list[MirrorRow]]:
+        """The bottom row, split where two stacks cannot share a source column,
+        and the cascode row, one diffusion per stack, each piece with the x of
+        its diffusion's left edge and its stacks. Each row ends in dummies,
+        two where the end stack's single finger has a strap wider than its gate,
+        so that the straps keep poly.2."""
+        pdk = self.pdk
+        widths = column_widths(pdk, 3)
+        reach = widths[0] - pdk.nm("licon.gate") - pdk.nm("licon.size") // 2
+        pad = pdk.nm("licon.size") + 2 * pdk.nm("licon.poly")
+        placed = self.placement()
+
+        def pieces(unit: MosUnit, groups: list[tuple[list[MirrorStack], list[str], int]],
+                   gate: str) -> list[MirrorRow]:
+            pitch = widths[1] + unit.l.nm
+            rows = []
+            for number, (members, columns, first) in enumerate(groups):
+                gates = [gate] * (len(columns) - 1)
+                single = len(gates) == 1 and unit.l.nm < pad
+                count = 2 if single else 1
+                if number == 0:
+                    columns = [columns[0]] * count + columns
+                    gates = ["B"] * count + gates
+                    first -= count * pitch
+                if number == len(groups) - 1:
+                    columns = columns + [columns[-1]] * count
+                    gates = gates + ["B"] * count
+                row = MosRow(self.polarity, unit.w.nm, unit.l.nm, tuple(columns), tuple(gates))
+                rows.append((row, first - reach, members))
+            return rows
+
+        segments: list[tuple[list[MirrorStack], list[str], int]] = []
+        for stack, first, _, join in placed:
+            if join:
+                segments[-1][0].append(stack)
+                segments[-1][1].extend(stack.bottom[1:])
+            else:
+                segments.append(([stack], list(stack.bottom), first))
+        cascodes = [([stack], list(stack.top), first) for stack, _, first, _ in placed]
+        return pieces(self.unit, segments, "IN"), pieces(self.cascode, cascodes, "CASC")
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        cell = Cell(pdk, self.name)
+        bottom_pen, top_pen = Pen(cell, mirrored=True), Pen(cell)
+        bottom_rows, top_rows = self.rows()
+
+        # both rows facing each other across the gap, straps outside
+        gap = self.row_gap([bottom_rows[0][0], top_rows[0][0]])
+        y0 = gap // 2
+        drawn_bottom = [(row, draw_row(bottom_pen, row, x0, y0), members)
+                        for row, x0, members in bottom_rows]
+        drawn_top = [(row, draw_row(top_pen, row, x0, y0), members)
+                     for row, x0, members in top_rows]
+        diffs = [bottom_pen.place(drawn.diff) for _, drawn, _ in drawn_bottom]
+        diffs += [top_pen.place(drawn.diff) for _, drawn, _ in drawn_top]
+        # one implant over both rows, so that no gap narrower than nsd.2 opens
+        implant = diffs[0]
+        for diff in diffs[1:]:
+            implant = implant.union(diff)
+        cell.rect(self.polarity.implant, implant.grow(pdk.nm("implant.diff")))
+
+        outer_bottom, x_bottom, gate_bottom = (y0 + level
+                                               for level in self.levels(bottom_rows[0][0]))
+        outer_top, x_top, gate_top = (y0 + level for level in self.levels(top_rows[0][0]))
+        bus_h = bus_height(pdk)
+
+        def band(left: int, right: int, y: int) -> Box:
+            return Box(left, y - bus_h // 2, right, y - bus_h // 2 + bus_h)
+
+        # source bus over the whole bottom row
+        spans = [contact_bus(bottom_pen, drawn, row, "S", outer_bottom)
+                 for row, drawn, _ in drawn_bottom]
+        bottom_pen.pin("S", "met1", band(min(left for left, _ in spans),
+                                         max(right for _, right in spans), outer_bottom))
+
+        # drain buses of the cascodes
+        input_span = (0, 0)
+        for row, drawn, (stack,) in drawn_top:
+            left, right = contact_bus(top_pen, drawn, row, stack.drain, outer_top)
+            if stack.index == 0:
+                top_pen.rect("met1", band(left, right, outer_top))
+                input_span = (left, right)
+            else:
+                top_pen.pin(stack.drain, "met1", band(left, right, outer_top))
+
+        # X nodes, a bus on each row at the gap and a link across it
+        for bottom_row, lower_drawn, members in drawn_bottom:
+            for stack in members:
+                middle = f"X{stack.index}"
+                top_row, upper_drawn, _ = next(item for item in drawn_top if item[2][0] is stack)
+                lower = contact_bus(bottom_pen, lower_drawn, bottom_row, middle, x_bottom)
+                upper = contact_bus(top_pen, upper_drawn, top_row, middle, x_top)
+                left, right = min(lower[0], upper[0]), max(lower[1], upper[1])
+                bottom_pen.rect("met1", band(left, right, x_bottom))
+                top_pen.rect("met1", band(left, right, x_top))
+                x = snap((left + right) // 2, pdk.grid_nm)
+                cell.label(middle, "met1",
+                           Box(x - bus_h // 2, -x_bottom, x - bus_h // 2 + bus_h, x_top))
+
+        # gate buses on the straps, the input's reaching the IN connector
+        x_in = snap((input_span[0] + input_span[1]) // 2, pdk.grid_nm)
+        contacts = [point for row, drawn, _ in drawn_bottom
+                    for point in gate_contacts(drawn, row, "IN")]
+        gate_bus(bottom_pen, contacts, gate_bottom, x_in)
+        contacts = [point for row, drawn, _ in drawn_top
+                    for point in gate_contacts(drawn, row, "CASC")]
+        top_pen.pin("CASC", "met1", gate_bus(top_pen, contacts, gate_top))
+
+        # IN connector in met2, from the input cascode's drain to the gate bus
+        via_pad = pdk.nm("via.size") + 2 * pdk.nm("met2.via")
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met2.via.one")
+        via1(bottom_pen, x_in, gate_bottom, met2_along_x=False)
+        via1(top_pen, x_in, outer_top, met2_along_x=False)
+        cell.pin("IN", "met2", Box(x_in - via_pad // 2, -gate_bottom - via_reach,
+                                   x_in - via_pad // 2 + via_pad, outer_top + via_reach))
+
+        inner = cell.bbox().grow(RING_CLEARANCE)
+        sides = draw_tap_ring(Pen(cell), inner, self.polarity)
+
+        # dummy gates reach the ring in li
+        overlap = 100
+        for pen, rows in ((bottom_pen, drawn_bottom), (top_pen, drawn_top)):
+            for row, drawn, _ in rows:
+                for net, li in drawn.gate_li:
+                    if net != "B":
+                        continue
+                    if li.cx < 0:
+                        pen.rect("li", Box(inner.x0 - overlap, li.y0, li.x1, li.y1))
+                    else:
+                        pen.rect("li", Box(li.x0, li.y0, inner.x1 + overlap, li.y1))
+        cell.pin("B", "met1", sides[1])
+        cell.place_origin()
+        return cell
+
+
+@dataclass(frozen=True)
+class MirrorStack:
+    """One stack of a mirror: its bottom row's columns and its cascode's."""
+
+    index: int
+    fingers: int
+    drain: str
+    bottom: tuple[str, ...]
+    top: tuple[str, ...]
+
+
+# one piece of a mirror's row: the row, the x of its diffusion and its stacks
+MirrorRow = tuple[MosRow, int, list["MirrorStack"]]
 
 
 def default_cells(pdk: Pdk) -> list[Drawable]:
-    """The primitives at the sizes the stage uses."""
-    return [GuardRing(pdk), DiffPairCC(pdk)]
+    """The primitives at the sizes the stage uses; mirror_cascode is the bias
+    cell's PMOS mirror."""
+    p_mirror = MirrorCascode(pdk, Polarity.P, MosUnit(um(8), um(1)), MosUnit(um(8), um(0.5)),
+                             2, (2, 2))
+    return [GuardRing(pdk), DiffPairCC(pdk), p_mirror]
 
 
 # ============================================================================
