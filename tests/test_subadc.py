@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------------
 # tests/cases/subadc_tt holds the raw lines of the comparator and dac benches'
 # tt runs on the SKY130 schematic (signoff sim, 2026-12-23).
+import klayout.db as kdb
 import numpy as np
 import pytest
+from test_primitives import nets_of
 
+from nonoverlap_forge.clock import Inverter, Nor2
 from nonoverlap_forge.measure import (MeasureError, comparator_figures, dac_expected,
                                       dac_figures, kick, read_raw)
 from nonoverlap_forge.pdk import sky130
@@ -87,6 +90,61 @@ def test_comparator_sizes_below_the_rules_are_refused():
         Comparator(sky130, pair=Comparator(sky130).pair.__class__(um(0.4), um(0.3)))
     with pytest.raises(UnitError, match="tail_fingers"):
         Comparator(sky130, tail_fingers=0)
+
+
+# ============================================================================
+# Comparator and gate layouts
+# ============================================================================
+
+@pytest.fixture(scope="module", params=["comparator", "inv", "nor2"])
+def drawn(request):
+    comparator = subadc_cells(sky130)[0].comparator
+    block = {"comparator": comparator, "inv": comparator.inverter,
+             "nor2": comparator.nor}[request.param]
+    return block, block.layout()
+
+
+def test_pins_lie_on_their_metal(drawn):
+    block, cell = drawn
+    for pin in cell.pins:
+        assert (kdb.Region(pin.box.kdb()) - cell.region(pin.layer)).is_empty(), pin
+
+
+def test_pins_match_subcircuit_ports(drawn):
+    block, cell = drawn
+    assert {pin.net for pin in cell.pins} == set(block.circuit().ports)
+
+
+def test_gates_abut_on_common_rails():
+    rails = []
+    for gate in (Inverter(sky130), Nor2(sky130)):
+        pins = {pin.net: pin.box for pin in gate.layout().pins}
+        rails.append((pins["VSS"].y0, pins["VSS"].y1, pins["VDD"].y0, pins["VDD"].y1))
+    assert rails[0] == rails[1]
+
+
+def test_comparator_places_its_gates_as_instances():
+    cell = subadc_cells(sky130)[0].comparator.layout()
+    children = sorted(cell.layout.cell(instance.cell_index).name
+                      for instance in cell.cell.each_inst())
+    assert children == ["inv", "nor2", "nor2", "nor2", "nor2"]
+
+
+def test_comparator_pair_contacts_balance():
+    counts = nets_of(subadc_cells(sky130)[0].comparator.layout())
+    assert counts["INP"] == counts["INN"]
+    assert counts["XP"] == counts["XN"]
+    assert counts["ON"] == counts["OP"]
+    assert counts["INP"]["licon"] == 2 and counts["XP"]["licon"] > 0
+
+
+def test_comparator_pair_devices_match():
+    circuit = subadc_cells(sky130)[0].comparator.circuit()
+    devices = {device.name: device for device in circuit.devices}
+    for first, second in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("MDP", "MDN")):
+        assert devices[first].params == devices[second].params
+    # the dummies are off and shorted on the pair's drains
+    assert devices["MDP"].nets == ("XP", "VSS", "XP", "VSS")
 
 
 # ============================================================================

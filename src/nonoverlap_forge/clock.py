@@ -6,17 +6,176 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import MosUnit, Polarity, mos
+from .devices import MosUnit, Polarity, column_widths, fill_line, licon_column, licon_row, mos
+from .geometry import Box, Cell, GeometryError
 from .netlist import Instance, Subckt
 from .pdk import Pdk
 from .units import UnitError, check_count, um
 
 N, P = Polarity.N, Polarity.P
 
+# Gate drawing, in nm
+RAIL_HEIGHT   = 480     # met1 supply rails, shared by abutting gates
+SIDE          = 180     # diffusion to the cell side, the nwell's enclosure of P+
+RAIL_TO_N     = 150     # VSS rail to the N diffusion
+TAP_GAP       = 300     # P diffusion to the N+ tap under VDD
+NOR_MIDDLE    = 560     # NOR's middle column, room for the output between the two gate pads
+PAD_TO_OUTPUT = 410     # single gate pad to the output column, centre to centre
+PIN_LONG      = 370     # met1 pin pads, long side: 230 nm short side meets m1.6 at this length
+N_ROOM        = 420     # row heights that every gate keeps, so that gates abut on their rails
+P_ROOM        = 1680
+
 
 # ============================================================================
 # Gates
 # ============================================================================
+
+@dataclass(frozen=True)
+class GateDrawing:
+    """One logic gate as drawn: an N row over the VSS rail, a P row under the
+    VDD rail with its N+ tap, and the poly fingers running through both.
+    Column nets are listed left to right, one more than the gates."""
+
+    n_w: int
+    p_w: int
+    l: int
+    n_columns: tuple[str, ...]
+    p_columns: tuple[str, ...]
+    gates: tuple[str, ...]
+    middle: int                 # width of the inner columns
+    output: str = "Y"
+
+
+def draw_gate(pdk: Pdk, name: str, plan: GateDrawing) -> Cell:
+    """A gate with its rails: VSS along y = 0, VDD on top, pins on met1.
+
+    The gate pads sit between the rows; the output joins its N and P columns
+    in li one level above the pads, where its pin lies.
+    """
+    cell = Cell(pdk, name)
+    grid = pdk.grid_nm
+    size = pdk.nm("licon.size")
+    half = size // 2
+    li_one = pdk.nm("li.licon.one")
+    mcon = pdk.nm("mcon.size")
+    implant = pdk.nm("implant.diff")
+    end = column_widths(pdk, 3)[0]
+    widths = [end] + [plan.middle] * (len(plan.gates) - 1) + [end]
+
+    # columns and fingers along x
+    edges = [SIDE]
+    for index, width in enumerate(widths):
+        edges.append(edges[-1] + width)
+        if index < len(plan.gates):
+            edges.append(edges[-1] + plan.l)
+    width = edges[-1] + SIDE
+    last = len(widths) - 1
+    column_x = []
+    for index in range(len(widths)):
+        left, right = edges[2 * index], edges[2 * index + 1]
+        if index == 0:
+            column_x.append(right - pdk.nm("licon.gate") - half)
+        elif index == last:
+            column_x.append(left + pdk.nm("licon.gate") + half)
+        else:
+            column_x.append(snap_centre(left, right, grid))
+    finger_x = [edges[2 * index + 1] for index in range(len(plan.gates))]
+
+    # heights
+    rail_cy = RAIL_HEIGHT // 2
+    n1 = RAIL_HEIGHT + RAIL_TO_N + max(plan.n_w, N_ROOM)
+    n0 = n1 - plan.n_w
+    pad_y0 = n1 + li_one + pdk.nm("li.space") + li_one - pdk.nm("licon.diff.one")
+    pad_y0 = max(pad_y0, n1 + pdk.nm("licon.poly.diff"))
+    pad_cy = pad_y0 + half
+    pad_li = Box(0, pad_y0 - li_one, 0, pad_y0 + size + li_one)
+    jog = Box(0, pad_li.y1 + pdk.nm("li.space"), 0, pad_li.y1 + pdk.nm("li.space") + size)
+    p0 = jog.y1 + pdk.nm("li.space") + li_one - pdk.nm("licon.diff.one")
+    p0 = max(p0, pad_y0 + size + pdk.nm("licon.poly.pdiff"), n1 + pdk.nm("nwell.ndiff")
+             + pdk.nm("nwell.pdiff"))
+    p1 = p0 + plan.p_w
+    top = p0 + max(plan.p_w, P_ROOM)
+    tap = Box(SIDE, top + TAP_GAP, width - SIDE, top + TAP_GAP + size + 2 * pdk.nm("licon.tap.one"))
+    vdd_rail = Box(0, tap.cy - RAIL_HEIGHT // 2, width, tap.cy - RAIL_HEIGHT // 2 + RAIL_HEIGHT)
+    vss_rail = Box(0, 0, width, RAIL_HEIGHT)
+
+    # rows
+    column_li: dict[tuple[str, int], Box] = {}
+    for row, y0, y1, nets, polarity in (("n", n0, n1, plan.n_columns, N),
+                                        ("p", p0, p1, plan.p_columns, P)):
+        cell.rect("diff", Box(edges[0], y0, edges[-1], y1))
+        cell.rect(polarity.implant, Box(0, y0 - implant, width, y1 + implant))
+        for index, x in enumerate(column_x):
+            cuts = licon_column(pdk, x, y0, y1, pdk.nm("licon.diff.one"))
+            for cut in cuts:
+                cell.rect("licon", cut)
+            column_li[(row, index)] = cell.rect(
+                "li", Box(x - half, cuts[0].y0 - li_one, x + half, cuts[-1].y1 + li_one))
+    endcap = pdk.nm("poly.endcap")
+    for x in finger_x:
+        cell.rect("poly", Box(x, n0 - endcap, x + plan.l, p1 + endcap))
+
+    # N+ tap and nwell
+    cell.rect("tap", tap)
+    cell.rect("nsdm", Box(0, tap.y0 - implant, width, tap.y1 + implant))
+    for cut in licon_row(pdk, tap.cy, tap.x0, tap.x1, pdk.nm("licon.tap.one")):
+        cell.rect("licon", cut)
+    cell.rect("li", tap)
+    cell.rect("nwell", Box(0, p0 - pdk.nm("nwell.pdiff"), width,
+                           tap.y1 + pdk.nm("nwell.ntap")))
+
+    # rails, with the supply columns reaching them in li
+    for x in fill_line(0, width, mcon, pdk.nm("mcon.space"), grid):
+        if tap.x0 + half <= x <= tap.x1 - half:
+            cell.rect("mcon", Box.centred(x, tap.cy, mcon, mcon))
+    for index, net in enumerate(plan.n_columns):
+        if net == "VSS":
+            x, stripe = column_x[index], column_li[("n", index)]
+            cell.rect("li", Box(x - half, rail_cy - half, x + half, stripe.y0))
+            cell.rect("mcon", Box.centred(x, rail_cy, mcon, mcon))
+    for index, net in enumerate(plan.p_columns):
+        if net == "VDD":
+            stripe = column_li[("p", index)]
+            cell.rect("li", Box(stripe.x0, stripe.y1, stripe.x1, tap.y0 + size))
+    cell.pin("VSS", "met1", vss_rail)
+    cell.pin("VDD", "met1", vdd_rail)
+
+    # output: its columns joined in li at the jog, the pin on the N column
+    outputs = [("n", index) for index, net in enumerate(plan.n_columns) if net == plan.output]
+    outputs += [("p", index) for index, net in enumerate(plan.p_columns) if net == plan.output]
+    xs = [column_x[index] for _, index in outputs]
+    cell.rect("li", Box(min(xs) - half, jog.y0, max(xs) + half, jog.y1))
+    for row, index in outputs:
+        stripe = column_li[(row, index)]
+        if row == "n":
+            cell.rect("li", Box(stripe.x0, stripe.y1, stripe.x1, jog.y1))
+        else:
+            cell.rect("li", Box(stripe.x0, jog.y0, stripe.x1, stripe.y0))
+    pin_x = column_x[outputs[0][1]]
+    cell.rect("mcon", Box.centred(pin_x, jog.cy, mcon, mcon))
+    cell.pin(plan.output, "met1", Box.centred(pin_x, jog.cy, PIN_LONG, mcon + 2 * pdk.nm("met1.mcon")))
+
+    # gate pads between the rows, drawn left of a single finger to clear the output
+    output_x = column_x[outputs[-1][1]]
+    for net, x in zip(plan.gates, finger_x):
+        centre = x + plan.l // 2
+        if len(plan.gates) == 1:
+            centre = min(centre, output_x - PAD_TO_OUTPUT)
+            centre = max(centre, x - half - pdk.nm("licon.poly") + grid)
+        centre = (centre // grid) * grid
+        cut = Box.centred(centre, pad_cy, size, size)
+        cell.rect("licon", cut)
+        cell.rect("poly", cut.grow(pdk.nm("licon.poly"), pdk.nm("licon.poly.one")))
+        cell.rect("npc", cut.grow(pdk.nm("npc.licon")))
+        cell.rect("li", cut.grow(0, li_one))
+        cell.rect("mcon", Box.centred(centre, pad_cy, mcon, mcon))
+        cell.pin(net, "met1", Box.centred(centre, pad_cy, PIN_LONG, mcon + 2 * pdk.nm("met1.mcon")))
+    return cell
+
+
+def snap_centre(left: int, right: int, grid: int) -> int:
+    return ((left + right) // 2 // grid) * grid
+
 
 @dataclass(frozen=True)
 class Inverter:
@@ -31,11 +190,24 @@ class Inverter:
         self.n.check(type(self).__name__, "n", self.pdk)
         self.p.check(type(self).__name__, "p", self.pdk)
 
+    def directions(self) -> dict[str, str]:
+        return {"A": "INPUT", "Y": "OUTPUT"}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
     def circuit(self) -> Subckt:
         subckt = Subckt(self.name, self.ports)
         subckt.add(mos(self.pdk, "MN", N, ("Y", "A", "VSS", "VSS"), self.n))
         subckt.add(mos(self.pdk, "MP", P, ("Y", "A", "VDD", "VDD"), self.p))
         return subckt
+
+    def layout(self) -> Cell:
+        if self.n.l != self.p.l:
+            raise GeometryError(f"{self.name}: N and P of one length only are drawn")
+        end = column_widths(self.pdk, 3)[0]
+        return draw_gate(self.pdk, self.name, GateDrawing(
+            self.n.w.nm, self.p.w.nm, self.n.l.nm, ("VSS", "Y"), ("VDD", "Y"), ("A",), end))
 
 
 @dataclass(frozen=True)
@@ -58,6 +230,19 @@ class Nor2:
         subckt.add(mos(self.pdk, "MPA", P, ("X", "A", "VDD", "VDD"), self.p))
         subckt.add(mos(self.pdk, "MPB", P, ("Y", "B", "X", "VDD"), self.p))
         return subckt
+
+    def directions(self) -> dict[str, str]:
+        return {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    def layout(self) -> Cell:
+        if self.n.l != self.p.l:
+            raise GeometryError(f"{self.name}: N and P of one length only are drawn")
+        return draw_gate(self.pdk, self.name, GateDrawing(
+            self.n.w.nm, self.p.w.nm, self.n.l.nm, ("VSS", "Y", "VSS"), ("VDD", "X", "Y"),
+            ("A", "B"), NOR_MIDDLE))
 
 
 # ============================================================================

@@ -456,4 +456,6 @@ def stage_cells(pdk: Pdk) -> Stage:
 
 def drawn_cells(pdk: Pdk) -> list[Drawable]:
     """Every cell that the library draws for the kit, at the sizes the stage uses."""
-    return default_cells(pdk)
+    cells = default_cells(pdk)
+    cells.append(subadc_cells(pdk)[0].comparator)
+    return cells

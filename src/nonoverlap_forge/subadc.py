@@ -7,13 +7,31 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 
 from .clock import Inverter, Nor2, clock_cells
-from .devices import MosUnit, Polarity, gate_ff, mim, mim_ff, mos
+from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
+                      column_widths, contact_bus, draw_row, draw_tap_ring, fill_line, gate_ff,
+                      licon_row, mim, mim_ff, mos, row_length, snap, strap_cut_offset,
+                      tap_ring_width, via1, via2)
+from .geometry import Box, Cell, GeometryError, Pin
 from .netlist import Instance, Subckt
 from .pdk import Pdk
+from .primitives import CONNECTOR_GAP, RING_CLEARANCE, ROUTE_SPACE, STRAP_TO_BUS
+from .route import wire
 from .sampler import GateSizes, gate_pair, gates
 from .units import Length, UnitError, check_count, check_length, um
 
 N, P = Polarity.N, Polarity.P
+
+# Comparator drawing, in nm
+PAIR_GAP     = 480      # tail diffusion to each input pair row, their poly ends poly.2 apart
+LATCH_X      = 720      # latch and reset drain columns, either side of the axis
+ARM_X        = 250      # cross-coupling vias, either side of the axis
+CROSS_PITCH  = 400      # between the two met2 crossings of the latch
+TAP_GAP      = 300      # P diffusion to the N+ tap
+SUPPLY_X     = 2300     # met1 joining the core's tap to the gates' VDD rail
+TRACK_PITCH  = 680      # met3 tracks over the gates
+PIN_DROP     = 250      # via of a gate output below its pin, clear of the input pins' vias
+RING_GAP     = 300      # gates' VSS rail to the ring, bridged in met1
+RING_SIDE    = 520      # gates' P+ implant to the ring's, nsd.1 apart
 
 # 4C against the comparator's input capacitance Cp, at least (architecture,
 # section 3.3, item 7: the offset is attenuated by 4C / (4C + Cp))
@@ -97,6 +115,9 @@ class Comparator:
         subckt.add(mos(pdk, "MT", N, ("T", "EN", "VSS", "VSS"), self.tail, self.tail_fingers))
         subckt.add(mos(pdk, "M1", N, ("XP", "INP", "T", "VSS"), self.pair, self.pair_fingers))
         subckt.add(mos(pdk, "M2", N, ("XN", "INN", "T", "VSS"), self.pair, self.pair_fingers))
+        # dummy fingers at the ends of the pair's rows, off, on the drains
+        subckt.add(mos(pdk, "MDP", N, ("XP", "VSS", "XP", "VSS"), self.pair, self.pair_fingers))
+        subckt.add(mos(pdk, "MDN", N, ("XN", "VSS", "XN", "VSS"), self.pair, self.pair_fingers))
         # cross-coupled inverters: ON above the INP side, OP above the INN side
         subckt.add(mos(pdk, "M3", N, ("ON", "OP", "XP", "VSS"), self.latch_n,
                        self.latch_fingers))
@@ -116,6 +137,404 @@ class Comparator:
         subckt.instances.append(Instance("LP", self.nor.name, ("SN", "OUTN", "OUTP", *supply)))
         subckt.instances.append(Instance("LN", self.nor.name, ("SP", "OUTP", "OUTN", *supply)))
         return subckt
+
+    def directions(self) -> dict[str, str]:
+        return {"INP": "INPUT", "INN": "INPUT", "CK": "INPUT", "EN": "INPUT",
+                "OUTP": "OUTPUT", "OUTN": "OUTPUT"}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+
+    def layout(self) -> Cell:
+        """Tail between the two rows of the input pair, the latch and resets
+        above, and the set-reset gates on top, all in one P+ ring.
+
+        The pair rows hold XP, M1, M2, XN between dummies, the lower row turned
+        so that each device has one finger in each row (common centroid). The
+        rest of the core is drawn on its left and mirrored onto the right with
+        the P and N nets exchanged.
+        """
+        if (self.pair_fingers, self.tail_fingers, self.latch_fingers) != (2, 1, 2):
+            raise GeometryError(f"{self.name}: drawn with 2 pair, 1 tail and 2 latch fingers only")
+        pdk = self.pdk
+        cell = Cell(pdk, self.name)
+        via_pad = pdk.nm("via.size") + 2 * pdk.nm("met1.via.one")
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        bus_h = bus_height(pdk)
+        bus2_h = pdk.nm("via.size") + 2 * pdk.nm("met2.via")
+        via2_reach = pdk.nm("via2.size") // 2 + pdk.nm("met2.via2.one")
+        track_h = pdk.nm("via2.size") + 2 * pdk.nm("met3.via3.one")
+
+        # tail, its T column on the axis
+        tail_row = MosRow(N, self.tail.w.nm, self.tail.l.nm, ("VSS", "T"), ("EN",))
+        end = column_widths(pdk, 3)[0]
+        tail_x0 = -(end + tail_row.length + pdk.nm("licon.gate") + pdk.nm("licon.size") // 2)
+        tail_top = (strap_cut_offset(pdk, tail_row) + pdk.nm("licon.size")
+                    + pdk.nm("licon.poly.one"))
+        tail_y0 = -snap(tail_top // 2, pdk.grid_nm)
+        tail = draw_row(Pen(cell), tail_row, tail_x0, tail_y0)
+        contact_bus(Pen(cell), tail, tail_row, "T", 0)
+        cell.rect("met1", Box.centred(0, 0, via_pad, bus_h))
+        via1(Pen(cell), 0, 0, met2_along_x=False)
+
+        # input pair: upper row, then the lower one turned with its bus levels exchanged
+        pair_y0 = tail_y0 + tail_top + PAIR_GAP
+        upper = self._pair_half(Pen(cell), pair_y0, {"XP": 1, "XN": 2}, {"INP": 0, "INN": 1})
+        lower = self._pair_half(Pen(cell, turned=True), pair_y0, {"XP": 2, "XN": 1},
+                                {"INP": 1, "INN": 0})
+        x_drain, x_gate = upper.x_drain, upper.x_gate
+        cell.rect("nsdm", Box(-upper.row.diff.x1, -upper.row.diff.y1, upper.row.diff.x1,
+                              upper.row.diff.y1).grow(pdk.nm("implant.diff")))
+
+        # tail and pair sources on the axis
+        cell.rect("met2", Box(-via_pad // 2 + 30, -upper.t_y - via_reach, via_pad // 2 - 30,
+                              upper.t_y + via_reach))
+
+        # gate connectors, the pins of the inputs, both over the full height of the buses
+        reach = max(upper.gate_y.values()) + via_reach
+        for net, x, top, bottom in (("INP", -x_gate, upper.gate_y["INP"], lower.gate_y["INP"]),
+                                    ("INN", x_gate, upper.gate_y["INN"], lower.gate_y["INN"])):
+            via1(Pen(cell), x, top, met1_along_x=False)
+            via1(Pen(cell), x, -bottom, met1_along_x=False)
+            cell.pin(net, "met1", Box(x - via_pad // 2, -reach, x + via_pad // 2, reach))
+
+        # VSS shields in met2 beyond both rows' gate buses, so that the outer bus of each
+        # row sees the same neighbour: without them INP's outer bus faces the ring and
+        # INN's faces M4
+        shield_y = upper.top + pdk.nm("met2.space") + bus2_h // 2
+        for y in (-shield_y, shield_y):
+            cell.rect("met2", Box(-x_gate - via_reach, y - bus2_h // 2, x_gate + via_reach, y + bus2_h // 2))
+
+        # latch NMOS, M3 on the left under M5
+        latch_n = MosRow(N, self.latch_n.w.nm, self.latch_n.l.nm, ("XP", "ON", "XP"),
+                         ("OP", "OP"))
+        latch_x0 = -LATCH_X - (end + latch_n.length + column_widths(pdk, 3)[1] // 2)
+        n_y0 = shield_y + bus2_h // 2 + 200
+        n_levels = bus_levels(pdk, latch_n, 2)
+        n_strap = n_y0 + strap_cut_offset(pdk, latch_n)
+        arm_y0 = n_strap
+        cross_low = arm_y0 + pdk.nm("licon.size") // 2
+        cross_high = cross_low + CROSS_PITCH
+        arm_y1 = cross_high + pdk.nm("licon.size") // 2
+        latch_p = MosRow(P, self.latch_p.w.nm, self.latch_p.l.nm, ("VDD", "ON", "VDD"),
+                         ("OP", "OP"))
+        p_top = arm_y1 + pdk.nm("li.space") + pdk.nm("li.licon.one") - pdk.nm("licon.diff.one")
+        p_top += latch_p.finger_w
+        p_top = max(p_top, n_y0 + latch_n.finger_w + pdk.nm("nwell.ndiff")
+                    + pdk.nm("nwell.pdiff") + latch_p.finger_w)
+        p_top = -(-p_top // pdk.grid_nm) * pdk.grid_nm
+        tap = Box(-SUPPLY_X - 200, p_top + TAP_GAP, SUPPLY_X + 200,
+                  p_top + TAP_GAP + pdk.nm("licon.size") + 2 * pdk.nm("licon.tap.one"))
+        reset = MosRow(P, self.reset.w.nm, self.reset.l.nm, ("XP", "VDD", "ON"), ("CK", "CK"))
+        reset_x0 = -LATCH_X - (end + column_widths(pdk, 3)[1] + 2 * reset.length
+                               + pdk.nm("licon.gate") + pdk.nm("licon.size") // 2)
+        reset_y0 = tap.y1 + TAP_GAP
+        ck_y = reset_y0 + strap_cut_offset(pdk, reset) + pdk.nm("licon.size") // 2
+        track_y = ck_y + bus2_h // 2 + pdk.nm("met2.space") + via2_reach + 50
+
+        mirror = {"XP": "XN", "ON": "OP", "OP": "ON"}
+        latch_rows = []
+        for side, pen in enumerate((Pen(cell), Pen(cell, turned=True, mirrored=True))):
+            def swap(net: str, side: int = side) -> str:
+                return mirror.get(net, net) if side else net
+
+            n_row = MosRow(N, latch_n.finger_w, latch_n.length,
+                           tuple(swap(net) for net in latch_n.columns),
+                           tuple(swap(net) for net in latch_n.gates))
+            p_row = MosRow(P, latch_p.finger_w, latch_p.length,
+                           tuple(swap(net) for net in latch_p.columns),
+                           tuple(swap(net) for net in latch_p.gates))
+            r_row = MosRow(P, reset.finger_w, reset.length,
+                           tuple(swap(net) for net in reset.columns), reset.gates)
+            drain, out, gate = swap("XP"), swap("ON"), swap("OP")
+            down = Pen(cell, mirrored=True, dy=p_top) if side == 0 else \
+                Pen(cell, turned=True, dy=p_top)
+            n_drawn = draw_row(pen, n_row, latch_x0, n_y0)
+            p_drawn = draw_row(down, p_row, latch_x0, 0)
+            r_drawn = draw_row(pen, r_row, reset_x0, reset_y0)
+            latch_rows.append((n_drawn, p_drawn, r_drawn))
+
+            # drain buses of M3 and the reset, reaching the pair's drain connector
+            contact_bus(pen, n_drawn, n_row, out, n_y0 + n_levels[0])
+            left, right = contact_bus(pen, n_drawn, n_row, drain, n_y0 + n_levels[1])
+            pen.rect("met1", Box(-x_drain - via_reach, n_y0 + n_levels[1] - bus_h // 2, right,
+                                 n_y0 + n_levels[1] - bus_h // 2 + bus_h))
+            r_levels = bus_levels(pdk, r_row, 2)
+            left, right = contact_bus(pen, r_drawn, r_row, drain, reset_y0 + r_levels[1])
+            pen.rect("met1", Box(-x_drain - via_reach, reset_y0 + r_levels[1] - bus_h // 2, right,
+                                 reset_y0 + r_levels[1] - bus_h // 2 + bus_h))
+            contact_bus(pen, r_drawn, r_row, out, reset_y0 + r_levels[0])
+            contact_bus(down, p_drawn, p_row, out, latch_p.finger_w // 2)
+
+            # pair drain up to the reset
+            bottom = -(pair_y0 + max(upper.levels[1], upper.levels[2])) - bus_h // 2
+            connector = pen.place(Box(-x_drain - via_pad // 2, bottom, -x_drain + via_pad // 2,
+                                      reset_y0 + r_levels[1] + bus_h // 2))
+            cell.label(drain, "met1", connector)
+
+            # latch output from M3 to the gates, over M5 and the reset
+            output = pen.place(Box(-LATCH_X - bus_h // 2, n_y0 + n_levels[0] - bus_h // 2,
+                                   -LATCH_X + bus_h // 2, track_y + via_reach))
+            cell.label(out, "met1", output)
+            via1(pen, -LATCH_X, track_y)
+            via2(pen, -LATCH_X, track_y)
+
+            # latch gates joined in li, an arm towards the axis for the crossing
+            _, n_gate = n_drawn.gate_li[0]
+            p_gate = Pen(cell, mirrored=True, dy=p_top).place(p_drawn.gate_li[0][1])
+            pen.rect("li", Box(n_gate.x0, n_gate.y0, n_gate.x1, p_gate.y1))
+            pen.rect("li", Box(n_gate.x0, arm_y0, -ARM_X + pdk.nm("licon.size") // 2, arm_y1))
+            strap = Pen(cell, mirrored=True, dy=p_top).place(
+                Box(latch_x0, 0, latch_x0 + 1, p_drawn.strap_y))
+            pen.rect("poly", Box(n_drawn.column_x[0] + pdk.nm("licon.gate") + pdk.nm("licon.size") // 2,
+                                 n_drawn.strap_y,
+                                 n_drawn.column_x[-1] - pdk.nm("licon.gate") - pdk.nm("licon.size") // 2,
+                                 strap.y0))
+
+            # supply columns of M5 and the reset into the tap's li
+            for x, li, net in zip(p_drawn.column_x, p_drawn.column_li, p_row.columns):
+                if net == "VDD":
+                    pen.rect("li", Box(x - pdk.nm("licon.size") // 2, p_top,
+                                       x + pdk.nm("licon.size") // 2, tap.y0 + 100))
+            for x, li, net in zip(r_drawn.column_x, r_drawn.column_li, r_row.columns):
+                if net == "VDD":
+                    pen.rect("li", Box(x - pdk.nm("licon.size") // 2, tap.y1 - 100,
+                                       x + pdk.nm("licon.size") // 2, li.y0 + 10))
+
+            # reset gate contact
+            _, ck_li = r_drawn.gate_li[0]
+            size = pdk.nm("mcon.size")
+            pen.rect("mcon", Box.centred(ck_li.cx, ck_y, size, size))
+            pen.rect("met1", Box.centred(ck_li.cx, ck_y, via_pad - 60, via_pad))
+            via1(pen, ck_li.cx, ck_y, met1_along_x=False)
+
+        # latch crossing in met2, OP low and ON high
+        size = pdk.nm("mcon.size")
+        for net, x, y in (("OP", -ARM_X, cross_low), ("ON", ARM_X, cross_high)):
+            cell.rect("mcon", Box.centred(x, y, size, size))
+            cell.rect("met1", Box.centred(x, y, via_pad, bus_h))
+            via1(Pen(cell), x, y)
+            target = LATCH_X if x < 0 else -LATCH_X
+            via1(Pen(cell), target, y)
+            cell.rect("met2", Box(min(x, target) - via_reach, y - bus2_h // 2,
+                                  max(x, target) + via_reach, y + bus2_h // 2))
+
+        # implants over the mirrored latch rows, which lie closer than nsd.1
+        n_diff, p_diff = latch_rows[0][0].diff, latch_rows[0][1].diff
+        cell.rect("nsdm", Box(n_diff.x0, n_diff.y0, -n_diff.x0, n_diff.y1)
+                  .grow(pdk.nm("implant.diff")))
+        p_real = Pen(cell, mirrored=True, dy=p_top).place(p_diff)
+        cell.rect("psdm", Box(p_real.x0, p_real.y0, -p_real.x0, p_real.y1)
+                  .grow(pdk.nm("implant.diff")))
+
+        # N+ tap between M5 and the resets, met1 on it between the crossing wires
+        cell.rect("tap", tap)
+        cell.rect("nsdm", tap.grow(pdk.nm("implant.diff")))
+        cell.rect("li", tap)
+        for cut in licon_row(pdk, tap.cy, tap.x0, tap.x1, pdk.nm("licon.tap.one")):
+            cell.rect("licon", cut)
+        crossings = sorted([-x_drain, -LATCH_X, LATCH_X, x_drain])
+        halves = {x: (via_pad if abs(x) == x_drain else bus_h) // 2 for x in crossings}
+        edges = [tap.x0 + 100]
+        for x in crossings:
+            edges += [x - halves[x] - pdk.nm("met1.space"), x + halves[x] + pdk.nm("met1.space")]
+        edges.append(tap.x1 - 100)
+        rail_h = pdk.nm("mcon.size") + 2 * pdk.nm("met1.mcon.one")
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            if x1 - x0 < pdk.nm("mcon.size") + 2 * pdk.nm("met1.mcon"):
+                continue
+            cell.rect("met1", Box(x0, tap.cy - rail_h // 2, x1, tap.cy - rail_h // 2 + rail_h))
+            for x in fill_line(x0 + 30, x1 - 30, size, pdk.nm("mcon.space"), pdk.grid_nm):
+                cell.rect("mcon", Box.centred(x, tap.cy, size, size))
+
+        # clock of the resets
+        ck_x = abs(latch_rows[0][2].gate_li[0][1].cx)
+        ck_bus = Box(-ck_x - via_reach, ck_y - bus2_h // 2, ck_x + via_reach, ck_y + bus2_h // 2)
+        cell.pin("CK", "met2", ck_bus)
+
+        # gates, flipped so that their VDD rail faces the core
+        inverter, nor = self.inverter.layout(), self.nor.layout()
+        inv_w, nor_w = inverter.bbox().width, nor.bbox().width
+        vdd_local = next(pin.box for pin in nor.pins if pin.net == "VDD")
+        y_local = next(pin.box for pin in nor.pins if pin.net == "Y")
+        gate_y = (track_y + 4 * TRACK_PITCH + y_local.cy + PIN_DROP + via_reach + via2_reach
+                  + pdk.nm("met2.space"))
+        gate_y = max(gate_y, track_y + via_pad // 2 + pdk.nm("met1.space") + vdd_local.y1)
+        x0 = -(2 * nor_w + inv_w // 2)
+        placed: dict[str, list[Pin]] = {}
+        # the right-hand NORs are turned, which also mirrors them about the axis
+        for name, child, dx, left in (("BN", nor, x0, True), ("LN", nor, x0 + nor_w, True),
+                                      ("IC", inverter, -inv_w // 2, True),
+                                      ("LP", nor, -x0 - nor_w, False),
+                                      ("BP", nor, -x0, False)):
+            placed[name] = cell.place(child, dx, gate_y, turned=not left, mirrored=left)
+
+        def pin_of(name: str, net: str) -> Box:
+            return next(pin.box for pin in placed[name] if pin.net == net)
+
+        # routes over the gates: met2 drops to met3 tracks
+        tracks = {"ON": 0, "OP": 0, "CKB": 1, "OUTP": 2, "OUTN": 3, "SP": 4, "SN": 4}
+        routes = {"ON": [("BN", "A")], "OP": [("BP", "A")],
+                  "CKB": [("IC", "Y"), ("BN", "B"), ("BP", "B")],
+                  "OUTP": [("LP", "Y"), ("LN", "B")], "OUTN": [("LN", "Y"), ("LP", "B")],
+                  "SP": [("BN", "Y"), ("LN", "A")], "SN": [("BP", "Y"), ("LP", "A")]}
+        spans: dict[str, list[int]] = {"ON": [-LATCH_X], "OP": [LATCH_X]}
+        pen = Pen(cell)
+        drop = pdk.nm("met2.width")
+        for net, pins in routes.items():
+            y = track_y + tracks[net] * TRACK_PITCH
+            for name, port in pins:
+                box = pin_of(name, port)
+                x, top = box.cx, box.cy
+                if port == "Y":
+                    top -= PIN_DROP
+                    cell.rect("met1", Box(x - via_pad // 2 + 30, top - via_reach, x + via_pad // 2 - 30,
+                                          box.cy))
+                via1(pen, x, top, met1_along_x=False, met2_along_x=False)
+                cell.rect("met2", Box(x - drop // 2, y, x + drop // 2, top))
+                via2(pen, x, y, met2_along_x=False)
+                spans.setdefault(net, []).append(x)
+        half = track_h // 2
+        for net, xs in spans.items():
+            y = track_y + tracks[net] * TRACK_PITCH
+            x_low, x_high = min(xs) - half, max(xs) + half
+            if net == "OUTP":
+                cell.pin(net, "met3", Box(x_low, y - half, -x0, y + half))
+            elif net == "OUTN":
+                cell.pin(net, "met3", Box(x0, y - half, x_high, y + half))
+            else:
+                cell.rect("met3", Box(x_low, y - half, x_high, y + half))
+
+        # clock to the inverter
+        ck_in = pin_of("IC", "A")
+        via1(pen, ck_in.cx, ck_in.cy, met1_along_x=False, met2_along_x=False)
+        cell.rect("met2", Box(ck_in.cx - drop // 2, ck_y, ck_in.cx + drop // 2, ck_in.cy))
+
+        # supply: the core's tap up to the gates' VDD rail
+        rail = pin_of("IC", "VDD")
+        for x in (-SUPPLY_X, SUPPLY_X):
+            cell.rect("met1", Box(x - bus_h // 2, tap.cy - rail_h // 2, x + bus_h // 2, rail.y1))
+        cell.pin("VDD", "met1", Box(x0, rail.y0, -x0, rail.y1))
+
+        # enable pins outside both input connectors, reached in li under the pair's wiring
+        en_x = x_gate + via_pad // 2 + pdk.nm("met1.space") + 200
+        _, en_li = tail.gate_li[0]
+        cell.rect("li", Box(-en_x - pdk.nm("licon.size") // 2, en_li.y0,
+                            en_x + pdk.nm("licon.size") // 2, en_li.y1))
+        for x in (-en_x, en_x):
+            cell.rect("mcon", Box.centred(x, en_li.cy, size, size))
+            cell.pin("EN", "met1", Box.centred(x, en_li.cy, 230, 370))
+
+        # nwell over M5, the resets and the tap up to the gates' own
+        nwell_y0 = n_y0 + latch_n.finger_w + pdk.nm("nwell.ndiff")
+        well_top = gate_y - vdd_local.y1 - 100
+        cell.rect("nwell", Box(tap.x0 - pdk.nm("nwell.ntap"), nwell_y0,
+                               tap.x1 + pdk.nm("nwell.ntap"), well_top))
+
+        # guard ring, met1 from its upper side over the gates' VSS rail
+        extent = cell.bbox()
+        inner = Box(extent.x0 - RING_SIDE, extent.y0 - RING_CLEARANCE,
+                    extent.x1 + RING_SIDE, gate_y + RING_GAP)
+        sides = draw_tap_ring(Pen(cell), inner, N)
+        cell.rect("met1", Box(x0, gate_y - 200, -x0, inner.y1 + 100))
+        ring_x = inner.x1 + tap_ring_width(pdk) // 2
+        for y in (-shield_y, shield_y):
+            cell.rect("met2", Box(-ring_x - via_reach, y - bus2_h // 2, ring_x + via_reach,
+                                  y + bus2_h // 2))
+            for x in (-ring_x, ring_x):
+                via1(Pen(cell), x, y)
+
+        # tail source and dummy gates reach the ring in li
+        overlap = 100
+        # with its mirror image on the right, so that the pair's connectors see the same
+        vss_li = tail.column_li[0]
+        cell.rect("li", Box(inner.x0 - overlap, vss_li.y0 + 100, vss_li.x1, vss_li.y1 - 100))
+        cell.rect("li", Box(-vss_li.x1, vss_li.y0 + 100, inner.x1 + overlap, vss_li.y1 - 100))
+        for half_drawn in (upper, lower):
+            pen = Pen(cell, turned=half_drawn is lower)
+            for net, li in half_drawn.row.gate_li:
+                if net != "VSS":
+                    continue
+                li = pen.place(li)
+                if li.cx < 0:
+                    cell.rect("li", Box(inner.x0 - overlap, li.y0, li.x1, li.y1))
+                else:
+                    cell.rect("li", Box(li.x0, li.y0, inner.x1 + overlap, li.y1))
+        cell.pin("VSS", "met1", sides[0])
+        cell.place_origin()
+        return cell
+
+    def _pair_half(self, pen: Pen, y0: int, drains: dict[str, int],
+                   gates: dict[str, int]) -> PairHalf:
+        """One row of the input pair with its buses: drains on the given bus
+        levels out to their connectors (XP left, XN right in the drawing's own
+        coordinates of the upper row), gates on the given met2 levels."""
+        pdk = self.pdk
+        row = MosRow(N, self.pair.w.nm, self.pair.l.nm, ("XP", "XP", "T", "XN", "XN"),
+                     ("VSS", "INP", "INN", "VSS"))
+        length = row_length(pdk, row)
+        x0 = -snap(length // 2, pdk.grid_nm)
+        levels = bus_levels(pdk, row, 3)
+        drawn = draw_row(pen, row, x0, y0)
+        via_pad = pdk.nm("via.size") + 2 * pdk.nm("met1.via.one")
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        bus_h = bus_height(pdk)
+        x_drain = -x0 + CONNECTOR_GAP
+        x_gate = x_drain + via_pad + ROUTE_SPACE
+        turned = pen.turned
+
+        # source pad on the axis, drains out to their connectors
+        t_y = y0 + levels[0]
+        contact_bus(pen, drawn, row, "T", t_y)
+        pen.rect("met1", Box.centred(0, t_y, via_pad, bus_h))
+        via1(pen, 0, t_y, met2_along_x=False)
+        for net, level in drains.items():
+            y = y0 + levels[level]
+            left, right = contact_bus(pen, drawn, row, net, y)
+            if (net == "XP") != turned:
+                left = -x_drain - via_reach
+            else:
+                right = x_drain + via_reach
+            pen.rect("met1", Box(left, y - bus_h // 2, right, y - bus_h // 2 + bus_h))
+
+        # gate stubs up to their met2 buses, out to the connectors
+        bus2_h = pdk.nm("via.size") + 2 * pdk.nm("met2.via")
+        inner_y = snap(drawn.strap_y + STRAP_TO_BUS + bus2_h // 2, pdk.grid_nm)
+        heights = [inner_y, inner_y + bus2_h + ROUTE_SPACE]
+        gate_y = {net: heights[level] for net, level in gates.items()}
+        size = pdk.nm("mcon.size")
+        for net, li in drawn.gate_li:
+            if net == "VSS":
+                continue
+            x, y = li.cx, gate_y[net]
+            cut = Box.centred(x, li.cy, size, size)
+            pen.rect("mcon", cut)
+            pen.rect("met1", Box(x - via_pad // 2, cut.y0 - pdk.nm("met1.mcon"),
+                                 x - via_pad // 2 + via_pad, y))
+            via1(pen, x, y, met1_along_x=False)
+            if (net == "INP") != turned:
+                box = Box(-x_gate - via_reach, y - bus2_h // 2, x + via_reach, y + bus2_h // 2)
+            else:
+                box = Box(x - via_reach, y - bus2_h // 2, x_gate + via_reach, y + bus2_h // 2)
+            pen.rect("met2", box)
+        return PairHalf(drawn, levels, t_y, gate_y, heights[1] + bus2_h // 2, x_drain, x_gate)
+
+
+@dataclass(frozen=True)
+class PairHalf:
+    """One drawn row of the comparator's input pair, in its pen's coordinates."""
+
+    row: DrawnRow
+    levels: list[int]
+    t_y: int
+    gate_y: dict[str, int]
+    top: int
+    x_drain: int
+    x_gate: int
 
 
 # ============================================================================
