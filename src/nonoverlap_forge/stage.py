@@ -457,4 +457,5 @@ def stage_cells(pdk: Pdk) -> Stage:
 def drawn_cells(pdk: Pdk) -> list[Drawable]:
     """Every cell that the library draws for the kit, at the sizes the stage uses."""
     sampler = sampler_cells(pdk)
-    return [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units)]
+    return [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units),
+            subadc_cells(pdk)[0].comparator]
