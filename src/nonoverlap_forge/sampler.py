@@ -251,12 +251,13 @@ class CapArray:
     Side P lies above the axis and side N is its mirror image. Each half has
     two rows of active units, C1 and C2 alternating as ABBA in the outer row
     and BAAB in the inner one, so that C1 and C2 share their centroid. Every
-    unit's top plate is the summing node's: a met4 patch over the capm with a
+    unit's top plate is the summing node's: a met4 strap over the capm with a
     stub to a met4 spine between the two rows, which leaves at the right edge.
     Every bottom plate has a met3 tab on the row's outer side, with a via2 down
     to a met1 track under the row's own plates, so that the bottom-plate wiring
     lies under metal of its own kind and never beside a top plate. The tracks
-    leave at the left edge to met3 risers, one per net and side.
+    leave at the left edge to met3 risers, one per net and side, for the input
+    switches, and at the right edge on met2, for the flip and level switches.
 
     The dummy units have their plates joined and tied to VSS through met4
     shields, which fill every gap that holds tabs and so lie between the top
@@ -280,12 +281,14 @@ class CapArray:
     TAB_WIDTH: ClassVar[int] = 900
     TAB_REACH: ClassVar[int] = 450    # beyond the top plate
     VIA_DEPTH: ClassVar[int] = 250    # tab's via centre beyond the top plate
-    PATCH_INSET: ClassVar[int] = 450     # met4.5b from the shields
+    PATCH_INSET: ClassVar[int] = 450
+    STRAP_WIDTH: ClassVar[int] = 1000
     STUB_WIDTH: ClassVar[int] = 1500
     SPINE_WIDTH: ClassVar[int] = 600
     TRACK_WIDTH: ClassVar[int] = 260
     TRACK_DEPTHS: ClassVar[tuple[int, int]] = (250, 700)   # near, far, under the row
     VIA3_PITCH: ClassVar[int] = 1000
+    VIA3_COLUMNS: ClassVar[tuple[int, int]] = (-250, 250)
     COMB_WIDTH: ClassVar[int] = 600
     RISER_PITCH: ClassVar[int] = 800
 
@@ -362,7 +365,7 @@ class CapArray:
         stack_y = top + pdk.nm("capm.met3.space") + 300
         ring_width = tap_ring_width(pdk)
         inner = Box(comb_x - self.COMB_WIDTH, -(stack_y - ring_width // 2),
-                    right + self.COLUMN_GAP, stack_y - ring_width // 2)
+                    right + self.COLUMN_GAP + self.COMB_WIDTH, stack_y - ring_width // 2)
         risers = [inner.x0 - ring_width - 400 - self.RISER_PITCH,
                   inner.x0 - ring_width - 400]
 
@@ -443,23 +446,30 @@ class CapArray:
         pen.rect("met4", spine)
         pen.pin(f"SUM{side}", "met4", Box(outer_right - 1000, spine.y0, outer_right, spine.y1))
 
-        # bottom-plate tracks, down to met2 under the comb, out over the ring to
-        # a met3 riser per net
-        last = self.column_x(self.units - 1) + size // 2
+        # bottom-plate tracks, down to met2 at both ends, out over the ring to a
+        # met3 riser per net at the left and to a met2 pin per track at the right
+        hop = right + self.COLUMN_GAP
         width = self.TRACK_WIDTH
         for cap, riser in zip("12", risers):
             for y in tracks[cap]:
-                pen.rect("met1", Box(comb_x, y - width // 2, last, y - width // 2 + width))
+                pen.rect("met1", Box(comb_x, y - width // 2, hop, y - width // 2 + width))
                 via1(pen, comb_x, y)
                 pen.rect("met2", Box(riser, y - width // 2, comb_x, y - width // 2 + width))
                 via2(pen, riser, y)
+                via1(pen, hop, y)
+                pen.rect("met2", Box(hop, y - width // 2, outer_right, y - width // 2 + width))
+                pen.pin(f"B{cap}{side}", "met2", Box(outer_right - 1000, y - width // 2,
+                                                     outer_right, y - width // 2 + width))
             low, high = min(tracks[cap]), max(tracks[cap])
             half = pdk.nm("met3.width") // 2 + 5
             pen.pin(f"B{cap}{side}", "met3", Box(riser - half, low - half, riser + half,
                                                  high + half))
 
     def _unit(self, pen: Pen, plate: Box, direction: int) -> None:
-        """Top plate, bottom plate with its tab, via3 grid and met4 patch."""
+        """Top plate, bottom plate with its tab, and a met4 strap on two columns
+        of via3. The strap is kept narrow because Magic counts met4 over the
+        top plate as coupling to the bottom plate, which the top plate screens
+        in silicon."""
         pdk = self.pdk
         pen.rect("capm", plate)
         pen.rect("met3", plate.grow(pdk.nm("capm.met3")))
@@ -467,11 +477,11 @@ class CapArray:
         tab = Box(plate.cx - self.TAB_WIDTH // 2, min(edge, edge + direction * self.TAB_REACH),
                   plate.cx + self.TAB_WIDTH // 2, max(edge, edge + direction * self.TAB_REACH))
         pen.rect("met3", tab)
-        count = (plate.width - 2 * pdk.nm("capm.via3")) // self.VIA3_PITCH
+        count = (plate.height - 2 * pdk.nm("capm.via3")) // self.VIA3_PITCH
         size = pdk.nm("via3.size")
-        for i in range(count):
+        for offset in self.VIA3_COLUMNS:
             for j in range(count):
-                x = plate.cx + (2 * i - (count - 1)) * self.VIA3_PITCH // 2
                 y = plate.cy + (2 * j - (count - 1)) * self.VIA3_PITCH // 2
-                pen.rect("via3", Box.centred(x, y, size, size))
-        pen.rect("met4", plate.grow(-self.PATCH_INSET))
+                pen.rect("via3", Box.centred(plate.cx + offset, y, size, size))
+        pen.rect("met4", Box(plate.cx - self.STRAP_WIDTH // 2, plate.y0 + self.PATCH_INSET,
+                             plate.cx + self.STRAP_WIDTH // 2, plate.y1 - self.PATCH_INSET))
