@@ -6,19 +6,20 @@ from pathlib import Path
 from nonoverlap_forge.cli import main
 from nonoverlap_forge.pdk import sky130
 from nonoverlap_forge.primitives import size_set, size_set_toml
+from nonoverlap_forge.stage import drawn_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_views_of_both_kits(tmp_path, capsys):
     assert main(["views", "--pdk", "sky130", "--out", str(tmp_path / "sky130")]) == 0
-    drawn = sorted(["diffpair_cc", "guard_ring"] + [cell.name for cell in size_set(sky130)])
+    drawn = sorted([cell.name for cell in drawn_cells(sky130) + size_set(sky130)])
     for folder, suffix in (("gds", "gds"), ("lef", "lef")):
         names = sorted(path.stem for path in (tmp_path / "sky130" / folder).glob(f"*.{suffix}"))
         assert names == drawn
     names = sorted(path.stem for path in (tmp_path / "sky130" / "spice").glob("*.spice"))
-    assert names == sorted(drawn + ["bias", "ota", "clockgen", "bootstrap_switch", "sampler",
-                                    "comparator", "subadc", "dac", "stage"])
+    assert names == sorted(set(drawn) | {"bias", "ota", "clockgen", "bootstrap_switch", "sampler",
+                                         "comparator", "subadc", "dac", "stage"})
     assert (tmp_path / "sky130" / "size_set.toml").read_text() == size_set_toml(sky130)
     assert main(["views", "--pdk", "sg13g2", "--out", str(tmp_path / "sg13g2")]) == 0
     assert sorted(path.name for path in (tmp_path / "sg13g2").iterdir()) == ["spice"]

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_sampler.py : bootstrapped switch and bottom-plate sampler
 # ----------------------------------------------------------------------------
+import klayout.db as kdb
 import pytest
 
 from nonoverlap_forge.devices import gate_ff, mim_ff
@@ -125,3 +126,116 @@ def test_sky130_sampler_keeps_its_summing_gate():
     sampler = sampler_cells(sky130)
     assert not sampler.boosted_summing
     assert "SSP" not in sampler.switches()
+
+
+# ============================================================================
+# bootstrap_switch layout
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def drawn_switch():
+    switch = sampler_cells(sky130).input_switch
+    return switch, switch.layout()
+
+
+def shapes(cell, layer):
+    return cell.region(layer).merged()
+
+
+def test_switch_pins_lie_on_their_metal(drawn_switch):
+    _, cell = drawn_switch
+    for pin in cell.pins:
+        assert (kdb.Region(pin.box.kdb()) - cell.region(pin.layer)).is_empty(), pin
+
+
+def test_switch_pins_match_subcircuit_ports(drawn_switch):
+    switch, cell = drawn_switch
+    assert sorted(pin.net for pin in cell.pins) == sorted(switch.circuit().ports)
+
+
+def test_boosted_gate_is_a_label_and_no_pin(drawn_switch):
+    _, cell = drawn_switch
+    texts = [shape.text.string for shape in cell.cell.shapes(
+        cell.layout.layer(*sky130.layer("met1.label"))).each() if shape.is_text()]
+    assert "GATE" in texts
+    assert "GATE" not in {pin.net for pin in cell.pins}
+
+
+def test_input_and_output_pins_on_opposite_sides_of_the_switch(drawn_switch):
+    switch, cell = drawn_switch
+    diff = shapes(cell, "diff")
+    tall = [poly.bbox() for poly in diff.each() if poly.bbox().height() == switch.switch.w.nm]
+    assert len(tall) == 1
+    body, edge = tall[0], cell.bbox()
+    pins = {pin.net: pin.box for pin in cell.pins}
+    assert pins["VIN"].x0 == edge.x0 and pins["VIN"].x1 <= body.left
+    assert pins["VOUT"].x1 == edge.x1 and pins["VOUT"].x0 >= body.right
+    for net in ("VIN", "VOUT"):
+        assert body.bottom <= pins[net].y0 and pins[net].y1 <= body.top
+    # the switch is the lowest device, at the bottom edge
+    assert body.bottom == diff.bbox().bottom
+
+
+def test_devices_and_capacitor_lie_inside_the_ring(drawn_switch):
+    _, cell = drawn_switch
+    rings = [poly for poly in shapes(cell, "tap").each() if poly.holes() == 1]
+    assert len(rings) == 1
+    hole = kdb.Region(kdb.Polygon(list(rings[0].each_point_hole(0))))
+    for layer in ("diff", "poly", "capm", "nwell"):
+        assert (cell.region(layer) - hole).is_empty(), layer
+
+
+def test_b_well_keeps_apart_from_the_vdd_well(drawn_switch):
+    _, cell = drawn_switch
+    wells = shapes(cell, "nwell")
+    assert wells.count() == 2
+    assert wells.space_check(sky130.nm("nwell.space")).is_empty()
+    taps = shapes(cell, "tap")
+    for well in wells.each():
+        assert not (kdb.Region(well) & taps).is_empty()
+
+
+def test_capacitor_keeps_via2_and_other_met3_away(drawn_switch):
+    switch, cell = drawn_switch
+    capm = shapes(cell, "capm")
+    assert capm.count() == 1
+    assert capm.bbox().width() == capm.bbox().height() == switch.boost.nm
+    near = capm.sized(sky130.nm("capm.via2.space"))
+    assert (cell.region("via2") & near).is_empty()
+    others = shapes(cell, "met3").not_interacting(capm)
+    assert others.count() == 1
+    assert others.separation_check(capm, sky130.nm("capm.met3.space")).is_empty()
+
+
+def trace(cell):
+    """Nets of the cell from poly to met4, named by their met1 and met2 labels."""
+    layout, top = cell.layout, cell.cell
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    chain = ["poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3",
+             "met4"]
+    layers = {name: extractor.make_layer(layout.layer(*sky130.layer(name)), name)
+              for name in chain}
+    for name in chain:
+        extractor.connect(layers[name])
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for metal in ("met1", "met2"):
+        text = extractor.make_text_layer(layout.layer(*sky130.layer(f"{metal}.label")),
+                                         metal + "t")
+        extractor.connect(layers[metal], text)
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+def test_labelled_gate_reaches_the_switch_and_the_pmos_gate(drawn_switch):
+    switch, cell = drawn_switch
+    extractor, layers = trace(cell)
+    circuit = extractor.netlist().circuit_by_name(cell.cell.name)
+    gate = circuit.net_by_name("GATE")
+    assert gate is not None
+    poly = extractor.shapes_of_net(gate, layers["poly"], True)
+    diff = shapes(cell, "diff")
+    gated = diff.interacting(poly)
+    # the switch, the logic row (MNIN, MNXG) and MPB
+    assert gated.count() == 3
+    assert any(box.bbox().height() == switch.switch.w.nm for box in gated.each())

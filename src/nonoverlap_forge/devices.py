@@ -498,3 +498,39 @@ def draw_tap_ring(pen: Pen, inner: Box, polarity: Polarity) -> list[Box]:
     if polarity is Polarity.P:
         pen.rect("nwell", outer.grow(pdk.nm("nwell.ntap")))
     return met1
+
+
+# ============================================================================
+# Well taps
+# ============================================================================
+
+def draw_tap(pen: Pen, box: Box, polarity: Polarity) -> Box:
+    """A tap for the body of `polarity` transistors over box, with licons in a
+    line along its longer side under li. Returns the li. The well around an N+
+    tap is the caller's, because it usually holds the devices too."""
+    pdk = pen.pdk
+    pen.rect("tap", box)
+    pen.rect(polarity.tap_implant, box.grow(pdk.nm("implant.diff")))
+    margin = pdk.nm("licon.tap.one")
+    li_one = pdk.nm("li.licon.one")
+    if box.height >= box.width:
+        cuts = licon_column(pdk, box.cx, box.y0, box.y1, margin)
+        li = Box(cuts[0].x0, cuts[0].y0 - li_one, cuts[-1].x1, cuts[-1].y1 + li_one)
+    else:
+        cuts = licon_row(pdk, box.cy, box.x0, box.x1, margin)
+        li = Box(cuts[0].x0 - li_one, cuts[0].y0, cuts[-1].x1 + li_one, cuts[-1].y1)
+    for cut in cuts:
+        pen.rect("licon", cut)
+    return pen.rect("li", li)
+
+
+def via1_column(pen: Pen, x: int, y0: int, y1: int) -> list[int]:
+    """As many vias centred on x as fit between y0 and y1, with the long met1
+    and met2 enclosures along y. Returns their centres. The metal around them
+    is the caller's."""
+    pdk = pen.pdk
+    size, one = pdk.nm("via.size"), pdk.nm("met1.via.one")
+    centres = fill_line(y0 + one, y1 - one, size, pdk.nm("via.space"), pdk.grid_nm)
+    for y in centres:
+        pen.rect("via", Box.centred(x, y, size, size))
+    return centres

@@ -3,18 +3,27 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import MosUnit, Polarity, gate_ff, mim, mim_ff, mos
+from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
+                      column_widths, draw_row, draw_tap, draw_tap_ring, fill_line, gate_ff, mcon,
+                      mim, mim_ff, mos, row_length, snap, strap_cut_offset, via1, via1_column,
+                      via2, via3)
+from .geometry import Box, Cell
 from .netlist import Device, Instance, Subckt
 from .pdk import Pdk
+from .primitives import RING_CLEARANCE
 from .units import Length, UnitError, check_count, check_length, um
 
 N, P = Polarity.N, Polarity.P
 
 # the least ratio of the boost capacitor to the switch's gate capacitance
 BOOST_OVER_GATE = 3
+
+# width of the VOUT wire from the switch to its pin, nm
+VOUT_RUN = 800
 
 
 @dataclass(frozen=True)
@@ -113,6 +122,270 @@ class BootstrapSwitch:
         subckt.add(mos(pdk, "MPG", P, ("GATE", "X", "B", "B"), unit))
         subckt.add(mos(pdk, "MNIN", N, ("VIN", "GATE", "A", "VSS"), unit))
         return subckt
+
+    def directions(self) -> dict[str, str]:
+        return {"CK": "INPUT", "CKB": "INPUT"}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+    # The switch lies along the bottom edge, with VIN to the left and VOUT to
+    # the right. The six small NMOS share one row above it, turned so that
+    # their gates face the switch's strap, and MNIN and MNXG take GATE from
+    # that strap in li. MPB and MPG sit above in a well of their own on B with
+    # its tap between them, and MPX to their right in a VDD well. The boost
+    # capacitor covers the devices, which are wired in li, met1 and met2 only,
+    # and B reaches its top plate through a met3 island above the capacitor.
+
+    LOGIC_COLUMNS: ClassVar[tuple[str, ...]] = ("VIN", "A", "X", "A", "VSS", "GC", "GATE")
+    LOGIC_GATES: ClassVar[tuple[str, ...]] = ("GATE", "GATE", "CK", "CKB", "CKB", "VDD")
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        grid = pdk.grid_nm
+        w, length = self.device.w.nm, self.device.l.nm
+        size = pdk.nm("mcon.size")
+        reach = size // 2 + pdk.nm("met1.mcon.one")
+        track_pitch = bus_height(pdk) + pdk.nm("met1.space")
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        via_side = pdk.nm("via.size") // 2 + pdk.nm("met1.via")
+
+        # switch and its buses
+        fingers = self.switch_fingers
+        columns = tuple("VOUT" if index % 2 else "VIN" for index in range(fingers + 1))
+        switch_row = MosRow(N, self.switch.w.nm, self.switch.l.nm, columns, ("GATE",) * fingers)
+        switch = draw_row(pen, switch_row, 0, 0)
+        strips = [self._contact_strip(pen, x, li)
+                  for x, li in zip(switch.column_x, switch.column_li)]
+        middle = snap((strips[0].y0 + strips[0].y1) // 2, grid)
+        half_space = pdk.nm("met2.space") // 2
+        vin_bus = pen.rect("met2", Box(strips[0].x0, middle + half_space, switch.diff.x1,
+                                       strips[0].y1))
+        vout_bus = pen.rect("met2", Box(strips[1].x0, strips[0].y0, switch.diff.x1,
+                                        middle - half_space))
+        for net, x in zip(columns, switch.column_x):
+            bus = vin_bus if net == "VIN" else vout_bus
+            via1_column(pen, x, bus.y0, bus.y1)
+
+        # logic row, turned, its gates towards the switch
+        logic_row = MosRow(N, w, length, self.LOGIC_COLUMNS[::-1], self.LOGIC_GATES[::-1])
+        strap_top = strap_cut_offset(pdk, logic_row) + size + pdk.nm("licon.poly.one")
+        logic_y = switch.strap_y + pdk.nm("poly.space") + strap_top - w
+        logic_pen = Pen(cell, turned=True, dx=switch.diff.x0 + row_length(pdk, logic_row),
+                        dy=logic_y + w)
+        logic = self._placed(logic_pen, draw_row(logic_pen, logic_row, 0, 0))
+        at: dict[str, list[tuple[int, Box]]] = {}
+        for net, x, li in sorted(zip(logic_row.columns, logic.column_x, logic.column_li),
+                                 key=lambda item: item[1]):
+            at.setdefault(net, []).append((x, li))
+        logic_gates = dict(logic.gate_li)
+
+        # GATE and VIN joined to the switch in li
+        gate_li = logic_gates["GATE"]
+        switch_gate = switch.gate_li[0][1]
+        jumper = pen.rect("li", Box(switch_gate.cx - size // 2, switch_gate.y0,
+                                    switch_gate.cx - size // 2 + size, gate_li.y1))
+        vin_li = at["VIN"][0][1]
+        pen.rect("li", Box(vin_li.x0, switch.column_li[0].y1, vin_li.x1, vin_li.y0))
+        npc = pdk.nm("npc.licon")
+        pen.rect("npc", Box(jumper.x0 - npc, switch_gate.y1, jumper.x1 + npc, gate_li.y0))
+
+        # tracks, X and A over the logic diffusion, VSS and GATE above it
+        near, far = (logic.diff.y1 - level for level in bus_levels(pdk, logic_row, 2))
+        vss_y = far + track_pitch
+        gate_y = vss_y + track_pitch
+
+        # PMOS on B, MPB turned with its gate on the GATE track, MPG upright
+        # with its GATE column over the logic one, and the well's tap between
+        mpb_row = MosRow(P, w, length, ("B", "VDD"), ("GATE",))
+        mpg_row = MosRow(P, w, length, ("B", "GATE"), ("X",))
+        end_column = column_widths(pdk, 2)[0]
+        well_y = gate_y + strap_cut_offset(pdk, mpb_row) + size // 2 - w
+        gate_x = at["GATE"][0][0]
+        mpg_x0 = gate_x - (end_column + length + pdk.nm("licon.gate") + size // 2)
+        tap_w = size + 2 * pdk.nm("licon.tap.one")
+        b_tap = Box(mpg_x0 - pdk.nm("diff.space") - tap_w, well_y,
+                    mpg_x0 - pdk.nm("diff.space"), well_y + w)
+        mpb_pen = Pen(cell, turned=True, dx=b_tap.x0 - pdk.nm("diff.space"), dy=well_y + w)
+        mpb = self._placed(mpb_pen, draw_row(mpb_pen, mpb_row, 0, 0))
+        mpg = draw_row(pen, mpg_row, mpg_x0, well_y)
+        b_li = draw_tap(pen, b_tap, P)
+        bar_y = well_y + w // 2
+        for li in (mpb.column_li[0], mpg.column_li[0]):
+            pen.rect("li", Box(min(li.x0, b_li.x0), bar_y - size // 2, max(li.x1, b_li.x1),
+                               bar_y - size // 2 + size))
+        b_well = mpb.diff.union(mpg.diff).grow(pdk.nm("nwell.pdiff"))
+        pen.rect("nwell", b_well)
+
+        # MPX in a VDD well
+        mpx_x0 = b_well.x1 + pdk.nm("nwell.space") + pdk.nm("nwell.pdiff")
+        mpx_pen = Pen(cell, turned=True, dx=mpx_x0 + 2 * end_column + length, dy=well_y + w)
+        mpx = self._placed(mpx_pen, draw_row(mpx_pen, MosRow(P, w, length, ("VDD", "X"),
+                                                             ("CK",)), 0, 0))
+        vdd_tap = Box(mpx.diff.x1 + pdk.nm("diff.space"), well_y,
+                      mpx.diff.x1 + pdk.nm("diff.space") + tap_w, well_y + w)
+        vdd_li = draw_tap(pen, vdd_tap, P)
+        mpx_vdd = mpx.column_li[0]
+        pen.rect("li", Box(mpx_vdd.x0, bar_y - size // 2, vdd_li.x1, bar_y - size // 2 + size))
+        pen.rect("nwell", mpx.diff.union(vdd_tap).grow(pdk.nm("nwell.ntap")))
+
+        # A to the bottom plate's tab
+        capm_x0 = switch.diff.x0
+        tab_x = capm_x0 - pdk.nm("capm.via2.space") - pdk.nm("via2.size") // 2 \
+            - pdk.nm("met2.via2")
+        for x, _ in at["A"]:
+            pen.rect("mcon", Box.centred(x, far, size, size))
+        pen.rect("met1", Box(tab_x - via_reach, far - reach, at["A"][-1][0] + reach, far + reach))
+        via1(pen, tab_x, far)
+        tab = via2(pen, tab_x, far)
+
+        # X riser to MPG's gate and MPX
+        x_column = at["X"][0][0]
+        riser_x = snap((b_well.x1 + mpx.diff.x0) // 2, grid)
+        pen.rect("mcon", Box.centred(x_column, near, size, size))
+        pen.rect("met1", Box(x_column - reach, near - reach, riser_x + via_reach, near + reach))
+        via1(pen, riser_x, near, met2_along_x=False)
+        x_gate = mpg.gate_li[0][1]
+        x_y = x_gate.cy
+        x_pad = mcon(pen, x_gate.cx, x_y)
+        mpx_x = mpx.column_li[1]
+        pen.rect("li", Box(mpx_x.x0, mpx_x.y1, mpx_x.x1, x_y + size // 2))
+        pen.rect("mcon", Box.centred(mpx_x.cx, x_y, size, size))
+        pen.rect("met1", Box(x_pad.x0, x_y - reach, mpx_x.cx + reach, x_y + reach))
+        via1(pen, riser_x, x_y)
+        pen.rect("met2", Box(riser_x - via_side, near, riser_x + via_side, x_y))
+
+        # VSS column up to its track
+        vss_x, vss_li = at["VSS"][0]
+        pen.rect("li", Box(vss_li.x0, vss_li.y1, vss_li.x1, vss_y + size // 2))
+        pen.rect("mcon", Box.centred(vss_x, vss_y, size, size))
+
+        # GATE spine from the li jumper to its track, which meets MPB's gate
+        # and the logic and MPG GATE columns
+        spine_y = (switch_gate.y1 + gate_li.y0) // 2
+        mcon(pen, jumper.cx, spine_y)
+        via1(pen, jumper.cx, spine_y, met2_along_x=False)
+        via1(pen, jumper.cx, gate_y)
+        pen.rect("met2", Box(jumper.cx - via_side, spine_y, jumper.cx + via_side, gate_y))
+        column_li = at["GATE"][0][1]
+        pen.rect("li", Box(column_li.x0, column_li.y1, column_li.x1, mpg.column_li[1].y0))
+        mpb_gate = mpb.gate_li[0][1]
+        for x in (mpb_gate.cx, gate_x):
+            pen.rect("mcon", Box.centred(x, gate_y, size, size))
+        gate_track = Box(jumper.cx - via_reach, gate_y - reach, gate_x + reach, gate_y + reach)
+        cell.label("GATE", "met1", gate_track)
+
+        # VDD rail over the PMOS, MNGC's gate up to it
+        vdd_y = x_y + reach + pdk.nm("met1.space") + via_side
+        vdd_y = -(-vdd_y // grid) * grid
+        vdd_gate = logic_gates["VDD"]
+        mcon(pen, vdd_gate.cx, vdd_gate.cy)
+        via1(pen, vdd_gate.cx, vdd_gate.cy, met2_along_x=False)
+        via1(pen, vdd_gate.cx, vdd_y)
+        pen.rect("met2", Box(vdd_gate.cx - via_side, vdd_gate.cy, vdd_gate.cx + via_side, vdd_y))
+        rail_x = []
+        for li in (mpb.column_li[1], mpx.column_li[0]):
+            pen.rect("li", Box(li.x0, li.y1, li.x1, vdd_y + size // 2))
+            mcon(pen, li.cx, vdd_y)
+            via1(pen, li.cx, vdd_y)
+            rail_x.append(li.cx)
+        vdd_rail = pen.rect("met2", Box(rail_x[0] - via_reach, vdd_y - via_side,
+                                        rail_x[1] + via_reach, vdd_y + via_side))
+
+        # CK and CKB down side by side to their pins, CK to MPX in met2
+        ck_gate, ckb_gate = logic_gates["CK"], logic_gates["CKB"]
+        ck_pad = mcon(pen, ck_gate.cx, ck_gate.cy)
+        ckb_pad = mcon(pen, ckb_gate.cx, ckb_gate.cy)
+        ck_run = min(ck_pad.y0 - pdk.nm("met1.space") - reach,
+                     vdd_gate.cy - via_reach - pdk.nm("met2.space") - via_side)
+        ck_x = ckb_gate.cx + track_pitch
+        pin_y = snap(strips[0].y0 - pdk.nm("met2.space") - via_reach, grid)
+        pen.rect("met1", Box(ck_pad.x0, ck_run - via_side, ck_pad.x1, ck_pad.y1))
+        via1(pen, ck_gate.cx, ck_run)
+        via1(pen, ck_x, ck_run, met1_along_x=False)
+        pen.rect("met1", Box(ck_x - reach, pin_y, ck_x + reach, ck_run))
+        pen.rect("met1", Box(ckb_gate.cx - reach, pin_y, ckb_gate.cx + reach, ckb_pad.y1))
+        mpx_gate = mpx.gate_li[0][1]
+        mcon(pen, mpx_gate.cx, mpx_gate.cy)
+        via1(pen, mpx_gate.cx, mpx_gate.cy, met2_along_x=False)
+        pen.rect("met2", Box(ck_gate.cx, ck_run - via_side, mpx_gate.cx + via_side,
+                             ck_run + via_side))
+        pen.rect("met2", Box(mpx_gate.cx - via_side, ck_run, mpx_gate.cx + via_side,
+                             mpx_gate.cy))
+        for x in (ck_x, ckb_gate.cx):
+            via1(pen, x, pin_y, met1_along_x=False, met2_along_x=False)
+
+        # B from the well's tap to the island
+        b_x = b_li.cx
+        b_mcon_y = b_li.y1 - pdk.nm("li.licon.one") - size // 2
+        island_y = vdd_rail.y1 + pdk.nm("met2.space") + pdk.nm("via2.size") // 2 \
+            + pdk.nm("met2.via2")
+        island_y = -(-island_y // grid) * grid
+        mcon(pen, b_x, b_mcon_y)
+        pen.rect("met1", Box(b_x - reach, b_mcon_y, b_x + reach, island_y + via_reach))
+        via1(pen, b_x, island_y)
+        via2(pen, b_x, island_y)
+        via3(pen, b_x, island_y)
+        island_side = math.isqrt(pdk.nm("met3.area") - 1) + 1
+        island_side = -(-island_side // grid) * grid
+        island = pen.rect("met3", Box.centred(b_x, island_y, island_side, island_side))
+
+        # boost capacitor
+        # The top plate is taken up by one row of via3 along the edge that
+        # faces the island, not by a met4 plate. Magic counts met4 over capm as
+        # coupling to the bottom plate and the substrate (8.6 fF and 1.3 fF
+        # under a full plate), which capm shields in silicon.
+        side = self.boost.nm
+        capm_y1 = island.y0 - pdk.nm("capm.met3.space")
+        capm = pen.rect("capm", Box(capm_x0, capm_y1 - side, capm_x0 + side, capm_y1))
+        pen.rect("met3", capm.grow(pdk.nm("capm.met3")).union(tab))
+        cut = pdk.nm("via3.size")
+        row_y = capm.y1 - pdk.nm("capm.via3") - cut // 2
+        xs = fill_line(capm.x0 + pdk.nm("capm.via3"), capm.x1 - pdk.nm("capm.via3"), cut,
+                       pdk.nm("via3.space"), grid)
+        for x in xs:
+            pen.rect("via3", Box.centred(x, row_y, cut, cut))
+        strap = cut // 2 + pdk.nm("met4.via3")
+        pen.rect("met4", Box(xs[0] - strap, row_y - strap, xs[-1] + strap, row_y + strap))
+        pen.rect("met4", Box(b_x - strap, row_y - strap, b_x + strap, island_y + strap))
+
+        # guard ring and pins
+        inner = cell.bbox().grow(RING_CLEARANCE)
+        sides = draw_tap_ring(pen, inner, N)
+        pen.rect("met1", Box(inner.x0, vss_y - reach, vss_x + reach, vss_y + reach))
+        outer = cell.bbox()
+        cell.pin("VSS", "met1", sides[0])
+        cell.pin("VIN", "met2", Box(outer.x0, vin_bus.y0, vin_bus.x0, vin_bus.y1))
+        run_y0 = snap(vout_bus.cy - VOUT_RUN // 2, grid)
+        cell.pin("VOUT", "met2", Box(vout_bus.x1, run_y0, outer.x1, run_y0 + VOUT_RUN))
+        for net, x in (("CK", ck_x), ("CKB", ckb_gate.cx)):
+            cell.pin(net, "met2", Box(x - via_side, outer.y0, x + via_side, pin_y))
+        cell.pin("VDD", "met2", Box(rail_x[0] - via_side, vdd_y, rail_x[0] + via_side,
+                                    outer.y1))
+        cell.place_origin()
+        return cell
+
+    def _placed(self, pen: Pen, drawn: DrawnRow) -> DrawnRow:
+        """A row drawn by pen, with its boxes and columns where they land."""
+        columns = [pen.place(Box(x, 0, x, 0)).x0 for x in drawn.column_x]
+        return DrawnRow(pen.place(drawn.diff), columns,
+                        [pen.place(li) for li in drawn.column_li],
+                        [(net, pen.place(li)) for net, li in drawn.gate_li], drawn.strap_y)
+
+    def _contact_strip(self, pen: Pen, x: int, li: Box) -> Box:
+        """mcons up a column's li and the met1 strip over them."""
+        pdk = self.pdk
+        size = pdk.nm("mcon.size")
+        centres = fill_line(li.y0, li.y1, size, pdk.nm("mcon.space"), pdk.grid_nm)
+        for y in centres:
+            pen.rect("mcon", Box.centred(x, y, size, size))
+        reach = size // 2 + pdk.nm("met1.mcon.one")
+        return pen.rect("met1", Box(x - reach, centres[0] - reach, x + reach, centres[-1] + reach))
 
 
 # ============================================================================

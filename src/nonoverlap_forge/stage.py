@@ -456,4 +456,4 @@ def stage_cells(pdk: Pdk) -> Stage:
 
 def drawn_cells(pdk: Pdk) -> list[Drawable]:
     """Every cell that the library draws for the kit, at the sizes the stage uses."""
-    return default_cells(pdk)
+    return default_cells(pdk) + [sampler_cells(pdk).input_switch]
