@@ -136,9 +136,11 @@ class BootstrapSwitch:
     # the right. The six small NMOS share one row above it, turned so that
     # their gates face the switch's strap, and MNIN and MNXG take GATE from
     # that strap in li. MPB and MPG sit above in a well of their own on B with
-    # its tap between them, and MPX to their right in a VDD well. The boost
-    # capacitor covers the devices, which are wired in li, met1 and met2 only,
-    # and B reaches its top plate through a met3 island above the capacitor.
+    # its tap between them, MPB turned so that its gate meets the GATE track
+    # below and MPG upright over the logic row's GATE column. MPX lies to their
+    # right in a VDD well. The boost capacitor covers the devices, which are
+    # wired in li, met1 and met2 only, and B reaches its top plate through a
+    # met3 island above the capacitor.
 
     LOGIC_COLUMNS: ClassVar[tuple[str, ...]] = ("VIN", "A", "X", "A", "VSS", "GC", "GATE")
     LOGIC_GATES: ClassVar[tuple[str, ...]] = ("GATE", "GATE", "CK", "CKB", "CKB", "VDD")
@@ -172,7 +174,7 @@ class BootstrapSwitch:
             bus = vin_bus if net == "VIN" else vout_bus
             via1_column(pen, x, bus.y0, bus.y1)
 
-        # logic row, turned, its gates towards the switch
+        # logic row, gates towards the switch
         logic_row = MosRow(N, w, length, self.LOGIC_COLUMNS[::-1], self.LOGIC_GATES[::-1])
         strap_top = strap_cut_offset(pdk, logic_row) + size + pdk.nm("licon.poly.one")
         logic_y = switch.strap_y + pdk.nm("poly.space") + strap_top - w
@@ -195,13 +197,12 @@ class BootstrapSwitch:
         npc = pdk.nm("npc.licon")
         pen.rect("npc", Box(jumper.x0 - npc, switch_gate.y1, jumper.x1 + npc, gate_li.y0))
 
-        # tracks, X and A over the logic diffusion, VSS and GATE above it
+        # tracks over and above the logic row
         near, far = (logic.diff.y1 - level for level in bus_levels(pdk, logic_row, 2))
         vss_y = far + track_pitch
         gate_y = vss_y + track_pitch
 
-        # PMOS on B, MPB turned with its gate on the GATE track, MPG upright
-        # with its GATE column over the logic one, and the well's tap between
+        # PMOS on B and their tap
         mpb_row = MosRow(P, w, length, ("B", "VDD"), ("GATE",))
         mpg_row = MosRow(P, w, length, ("B", "GATE"), ("X",))
         end_column = column_widths(pdk, 2)[0]
@@ -265,8 +266,7 @@ class BootstrapSwitch:
         pen.rect("li", Box(vss_li.x0, vss_li.y1, vss_li.x1, vss_y + size // 2))
         pen.rect("mcon", Box.centred(vss_x, vss_y, size, size))
 
-        # GATE spine from the li jumper to its track, which meets MPB's gate
-        # and the logic and MPG GATE columns
+        # GATE spine and track
         spine_y = (switch_gate.y1 + gate_li.y0) // 2
         mcon(pen, jumper.cx, spine_y)
         via1(pen, jumper.cx, spine_y, met2_along_x=False)
@@ -280,7 +280,7 @@ class BootstrapSwitch:
         gate_track = Box(jumper.cx - via_reach, gate_y - reach, gate_x + reach, gate_y + reach)
         cell.label("GATE", "met1", gate_track)
 
-        # VDD rail over the PMOS, MNGC's gate up to it
+        # VDD rail and MNGC's gate
         vdd_y = x_y + reach + pdk.nm("met1.space") + via_side
         vdd_y = -(-vdd_y // grid) * grid
         vdd_gate = logic_gates["VDD"]
@@ -297,7 +297,7 @@ class BootstrapSwitch:
         vdd_rail = pen.rect("met2", Box(rail_x[0] - via_reach, vdd_y - via_side,
                                         rail_x[1] + via_reach, vdd_y + via_side))
 
-        # CK and CKB down side by side to their pins, CK to MPX in met2
+        # CK and CKB to their pins
         ck_gate, ckb_gate = logic_gates["CK"], logic_gates["CKB"]
         ck_pad = mcon(pen, ck_gate.cx, ck_gate.cy)
         ckb_pad = mcon(pen, ckb_gate.cx, ckb_gate.cy)
