@@ -26,7 +26,12 @@ crossing corners, whose mends changed the plan's switch types. Cases R6-1 to
 R6-8 come from a fresh review of those switch changes and of the sub-ADC's
 timing (the sub-ADC datasheet, section 2), which read the requirements, the
 plan and the changes and worked cases with its own ngspice benches on the
-generated schematics.
+generated schematics. Cases R7-1 to R7-3 come from a fresh review of the
+capacitor array's layout, which holds both halves in one cell mirrored about
+the stage's axis where the plan's floorplan had one array per half. The
+reviewer read the requirements, the plan and a description of the drawn
+array with its extracted figures, extracted shapes of its own with Magic and
+ran an ideal flip-around stage in ngspice.
 
 1. Findings
 ===========
@@ -562,3 +567,46 @@ in the architecture, section 7.
      - None. The rows clock_gap and settling hold; the time comes out of
        the amplify phase.
      - ``clockgen`` and ``settling``.
+   * - R7-1
+     - The array's bottom-plate nets left it only at the left edge, towards
+       the input switches, while the flip and level switches sit between the
+       array and the OTA. A route from the left edge to them crosses or runs
+       beside the summing node: one met5 crossing of the spine adds 0.525 fF
+       from SUMP to B2P (the output in the amplify phase), twice the
+       0.25 fF budget, and a route along the array 1.28 to 2.26 fF, which
+       takes the gain of an ideal stage with A = 57.5 dB to 1.9886 and
+       1.9843.
+     - Serious
+     - Every bottom-plate track also leaves the array at the right edge on
+       met2, beside the summing node's spine but 5 um from it, so the flip
+       and level switches connect on the OTA side. The short stretch
+       between the array's edge and those switches is the sampler's to
+       shield and to count in its coupling table.
+     - ``signoff run`` of ``caparray`` (primitives datasheet, section 7);
+       the sampler's coupling table after extraction, open.
+   * - R7-2
+     - Magic counts met4 over a MIM's top plate as coupling to the bottom
+       plate, which the top plate screens in silicon. With a full met4
+       patch on every unit the extraction gave 9.12 fF from each summing
+       node to each bottom net besides the devices, equal for C1 and C2, so
+       the gain holds, but a coupling table would read it as 36 times the
+       0.25 fF budget from a summing node to its own output, and a gain
+       computed with it as feedback would be off by 4 %.
+     - Medium
+     - The top plates are joined by narrow met4 straps (1 um on 5 um
+       units), which leaves 5.21 fF, most of it the spine's real fringe to
+       the plates. The summing-node coupling budget is to be read as the
+       difference between its coupling to C2's and to C1's bottom net plus
+       its coupling to the output wiring; ``capgain`` counts the coupling to
+       each bottom net with its own capacitor.
+     - ``caparray`` bench (``ratio_p``, ``ratio_n``); the budget's reading
+       and ``capgain`` are open with the stage's layout.
+   * - R7-3
+     - The plan's floorplan speaks of one input switch per half, but C1 and
+       C2 of one half must keep separate bottom nets, because in the
+       amplify phase code 10 puts VREFP on C1 while C2 carries the output.
+     - Minor
+     - None in the design. The sampler already has one bootstrapped input
+       switch per capacitor and side, and the array has a bottom net and
+       riser for each.
+     - The sampler's schematic and the array's LVS.

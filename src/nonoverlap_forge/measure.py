@@ -873,8 +873,9 @@ def _number(text: str, number: int) -> float:
 def read_extracted(text: str, mim_model: str) -> Extracted:
     """MIM devices and C lines of the one subcircuit of an extracted netlist.
 
-    Transistors and other devices are passed over. A C line or MIM line that
-    does not parse, a subcircuit that never ends and a netlist with neither
+    Net names are taken in upper case, as SPICE ignores case and Magic writes
+    inner nets in lower case. Transistors and other devices are passed over.
+    A C line or MIM line that does not parse, a subcircuit that never ends and a netlist with neither
     kind of capacitor are refused.
     """
     mims: list[tuple[str, str, float, float]] = []
@@ -899,7 +900,7 @@ def read_extracted(text: str, mim_model: str) -> Extracted:
             if len(words) != 4:
                 raise MeasureError(f"line {number}: capacitor without two nets and a value: "
                                    f"{line!r}")
-            a, b = words[1], words[2]
+            a, b = words[1].upper(), words[2].upper()
             value = _number(words[3], number) * 1e15
             if a != b:
                 pair = frozenset((a, b))
@@ -911,7 +912,7 @@ def read_extracted(text: str, mim_model: str) -> Extracted:
             params = _parameters(words[4:], number)
             if "w" not in params or "l" not in params:
                 raise MeasureError(f"line {number}: MIM device without w and l: {line!r}")
-            mims.append((words[1], words[2], params["w"], params["l"]))
+            mims.append((words[1].upper(), words[2].upper(), params["w"], params["l"]))
     if not ended:
         raise MeasureError("no complete subcircuit in the extracted netlist")
     if not mims and not wiring:

@@ -458,4 +458,4 @@ def drawn_cells(pdk: Pdk) -> list[Drawable]:
     """Every cell that the library draws for the kit, at the sizes the stage uses."""
     sampler = sampler_cells(pdk)
     return [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units),
-            subadc_cells(pdk)[0].comparator]
+            sampler.input_switch, subadc_cells(pdk)[0].comparator]
