@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. primitives.rst : guard_ring and diffpair_cc datasheet
+.. primitives.rst : datasheet of the six primitives
 .. ----------------------------------------------------------------------------
 
 ==========
@@ -155,22 +155,25 @@ where Cgs is less than 2/3 W L Cox.
 4. Sign-off
 ===========
 
-The stage's two cells and the 49 cells of the size set (section 5) are clean
-in DRC (KLayout's deck and Magic's full rules), LVS, extraction and LEF in
-``signoff run signoff/stage-sky130.toml -j 2`` on two cores (2026-12-23),
-which ends SIGNOFF OPEN on the rows of the benches not yet built. The figures
-of that run for the stage's cells and the least size of each primitive are
-given in the following table.
+The six primitives and the 49 cells of the size set (section 5) are clean in
+DRC (KLayout's deck and Magic's full rules), LVS, extraction and LEF in
+``signoff run signoff/stage-sky130.toml --only drc,lvs,pex,lef -v -j 8``
+(2026-12-23). The figures of that run for the stage's cells and the least
+size of each of the first two primitives are given in the following table.
 
-===========================  ==============  ============  ============
-Cell                         Size (um)       Area (um2)    Wiring (fF)
-===========================  ==============  ============  ============
-guard_ring                   3.27 x 3.46     11.3          1.03
-guard_ring_n_w420_l150_f2    3.27 x 3.03     9.91          0.87
-guard_ring_p_w420_l150_f2    3.38 x 3.14     10.6          3.02
-diffpair_cc                  11.58 x 11.61   134.4         19.0
-diffpair_cc_w420_l150_f8_d1  9.58 x 7.41     71.0          10.8
-===========================  ==============  ============  ============
+===========================  ==============  ============  ============  ===========
+Cell                         Size (um)       Area (um2)    Wiring (fF)   LVS devices
+===========================  ==============  ============  ============  ===========
+guard_ring                   3.27 x 3.46     11.3          1.03          2
+guard_ring_n_w420_l150_f2    3.27 x 3.03     9.91          0.87          2
+guard_ring_p_w420_l150_f2    3.38 x 3.14     10.6          3.02          2
+diffpair_cc                  11.58 x 11.61   134.4         19.0          20
+diffpair_cc_w420_l150_f8_d1  9.58 x 7.41     71.0          10.8          20
+mirror_cascode               12.76 x 19.46   248.3         55.2          10
+caparray                     44.34 x 42.34   1877.1        102.3         36
+bootstrap_switch             12.44 x 13.84   172.2         25.4          11
+comparator                   10.35 x 24.16   250.0         37.7          31
+===========================  ==============  ============  ============  ===========
 
 The wiring capacitance of ``diffpair_cc`` in the same run's extracted netlist
 is given in the following table. Every coupling of one side has an equal
@@ -239,3 +242,241 @@ three widths by three lengths up to 4.005 um with 16 and 24 pair fingers, two
 and three dummies, and 4 and 6 ring fingers) and runs ``signoff``'s DRC and
 LVS on them. All 630 were clean in both (2026-12-23); extraction and LEF were
 not run on that sweep.
+
+6. mirror_cascode
+=================
+
+``mirror_cascode`` is the bias cell's PMOS wide-swing cascode mirror, an
+input stack and two output stacks, each a bottom device of 2 fingers of 8 um
+by 1 um under a cascode of 2 fingers of 8 um by 0.5 um. The bottom devices lie
+in one row in the order OUT1, IN, OUT2 and share their source columns, with
+one dummy finger at each end shorted on S. Each cascode has a diffusion of its
+own over its bottom device, because its source is its own stack's node X, and
+the cascode row ends in one dummy at each side. The input stack is in the
+middle, so a linear gradient moves the two outputs by equal and opposite
+amounts. The two rows face each other across 0.47 um with their gate straps
+outside, and each X node is a met1 bus on the lowest licons of each row
+joined by one met1 link of about 1 um. The cell sits in an N+ ring in nwell
+that ties B. The NMOS mirror of the bias (input stack only) is drawn by the
+same code in a P+ ring.
+
+The dummies are written in the schematic as well, shorted on their column's
+net with their gates on B, because signoff's LVS keeps a shorted dummy whose
+gate is on another net. The schematic of the bias, and so of the stage, gains
+them as off devices. The pins are listed in the following table.
+
+======  =========  ======  ================================================
+Pin     Direction  Layer   Function
+======  =========  ======  ================================================
+IN      input      met2    reference current, input cascode's drain and the
+                           bottom gates
+CASC    input      met1    cascode gate bus
+OUT1    output     met1    drain bus of the output left of the input
+OUT2    output     met1    drain bus of the output right of the input
+S       inout      met1    common source bus of the bottom row
+B       inout      met1    ring, body and dummy gates
+======  =========  ======  ================================================
+
+In the run of section 4 the two outputs and the two X nodes of the outputs
+have equal extracted capacitances. 33.7 fF of the cell's 55.2 fF of wiring is
+the nwell to the substrate, which the PMOS cell does not tie, so the extracted
+netlist ends it on an untied substrate node that the bias cell's ring will
+tie.
+
+7. caparray
+===========
+
+``caparray`` holds C1 and C2 of both sides of the stage, each four units of
+5 um by 5 um of sky130_fd_pr__cap_mim_m3_1, inside a full ring of dummy
+units. Side P lies above the cell's horizontal axis and side N is its mirror
+image, so the cell sits on the stage's axis with the input switches on its
+left and the OTA on its right. Each half holds two rows of four active units
+in common centroid, C1 C2 C2 C1 in the outer row and C2 C1 C1 C2 in the inner
+one, so linear gradients in both directions leave each half's ratio alone.
+The 16 active units are surrounded by 20 dummies, six by six units on a
+pitch of 6.5 um in x.
+
+The top plates are the summing nodes. Each unit's capm is joined by two
+columns of four via3 to a met4 strap 1 um wide, and a stub joins the strap to
+a met4 spine between the two rows of its half, which leaves the cell at the
+right edge. The straps are narrow because Magic counts met4 over a top plate
+as coupling to the bottom plate, which the top plate screens in silicon
+(design review, R7-2). Each bottom plate has a met3 tab on its row's outer
+side, with a via2 to a met1 track under the row's own plates. Each row has a
+track for C1 and one for C2, the nearer one for C1 in the outer row and for
+C2 in the inner row. The tracks leave at the left edge to one met3 riser per
+net and side, for the input switches, and at the right edge on met2, for the
+flip and level switches (design review, R7-1). No bottom-plate wire lies
+beside a top plate.
+
+A dummy's top plate is joined to its own bottom plate through met4 and a via3
+on its tab. Its met4 belongs to VSS shields that fill every gap holding tabs,
+the gap on the axis between the halves included, and that join a met4 comb at
+the left, which is stacked down to the P+ ring at the top and the bottom. No
+met5 is drawn, and no wire of the stage may cross the array (architecture,
+section 3.4, item 1). The gaps between top plates are 1.5 um in a row and
+between the rows of a half, where capm.2b asks 1.2 um between bottom plates
+and Magic 1.34 um from a top plate to other met3, and 1.8 um across a gap
+that holds tabs. The pins are listed in the following table.
+
+======  =========  ==========  ==============================================
+Pin     Direction  Layer       Function
+======  =========  ==========  ==============================================
+SUMP    inout      met4        summing node of side P, right edge
+SUMN    inout      met4        summing node of side N, right edge
+B1P     inout      met3, met2  bottom plates of C1 of side P, riser at the
+                               left, one met2 end per track at the right
+B2P     inout      met3, met2  bottom plates of C2 of side P, as B1P
+B1N     inout      met3, met2  bottom plates of C1 of side N, as B1P
+B2N     inout      met3, met2  bottom plates of C2 of side N, as B1P
+VSS     inout      met1        ring, dummies and shields
+======  =========  ==========  ==============================================
+
+The capacitances of the extracted netlist are read by
+``nonoverlap-forge caps caparray``, which signoff runs as the bench
+``caparray``, and are given in the following table from the run of section 4
+(the bench's figures from ``signoff run signoff/stage-sky130.toml -j 8``,
+2026-12-23, are the same). A MIM device counts with the kit model's value,
+2 fF/um2 on each side grown by 0.15 um, and the wiring with Magic's
+capacitors. The project's row ``summing_balance`` holds the difference
+between the two summing nodes' totals to 0.05 fF, the symmetry budget of the
+architecture, section 3.4, item 2.
+
+==================================  ===========  ===========
+Capacitance                         Side P (fF)  Side N (fF)
+==================================  ===========  ===========
+C1, summing node to B1              217.387      217.387
+C2, summing node to B2              217.387      217.387
+of each, wiring                     5.207        5.207
+summing node to VSS                 3.573        3.573
+summing node, total                 438.348      438.348
+B1 to B2                            13.092       13.092
+==================================  ===========  ===========
+
+C2/C1 is 1.0000 on both sides against the drawn 4/4, and no coupling between
+SUMP and SUMN or between a summing node and the other side's bottom nets
+is reported. Between the halves' bottom nets, B2P to B2N is 1.362 fF and B1P
+to B1N 0.486 fF, which the design review found harmless (R7-1 to R7-3).
+
+By hand, four units of 25 um2 at the kit's 2 fF/um2 give 200 fF. The model's
+growth of each side to 5.15 um gives 212.2 fF, and the extracted wiring
+brings it to 217.4 fF, 8.7 % above the hand figure, so a factor of two in the
+drawn area or in the reading would show. The reading itself is checked in
+``tests/test_extracted.py`` against ngspice's AC current between two nets of
+a hand-written netlist on the kit's MIM model, which agree within 0.2 %.
+
+8. bootstrap_switch
+===================
+
+``bootstrap_switch`` is the sampler's bootstrapped NMOS input switch with its
+boost capacitor, inside one P+ guard ring. The switch MS, two fingers of 5 um
+by 0.15 um, lies along the bottom edge, with met1 strips and a full column of
+mcons on each of its columns. The VIN and VOUT buses in met2 take the upper
+and lower halves of the strips and run to the left and right edges, so the
+switch can be placed between the sampler's input and its array. The six small
+NMOS share one row above the switch, turned so that their gates face its
+strap, and the gates of MNIN and MNXG join the switch's gate in li. MPB and
+MPG, whose body is the boosted node B, sit in an nwell of their own with an N+
+tap between them, 1.27 um from the VDD nwell of MPX. The boost capacitor, a
+capm of 10 um by 10 um on a met3 bottom plate, covers the devices, which are
+wired in li, met1 and met2 under it. Its top plate is taken up by one row of
+24 via3 along an edge, for the reason given in section 7, and reaches the
+PMOS through a met3 island 1.34 um from the capacitor. GATE is a labelled
+inner net on the met1 track that joins the gates of MS, MNIN, MNXG and MPB with
+the drains of MPG and MNGC. The extracted netlist names it ``gate``, as it
+names every inner net in lower case, and SPICE does not tell the two apart.
+
+The pins are listed in the following table.
+
+======  =========  ======  ==============================================
+Pin     Direction  Layer   Function
+======  =========  ======  ==============================================
+VIN     inout      met2    switch input, at the left edge
+VOUT    inout      met2    switch output, at the right edge
+CK      input      met2    clock, the switch conducts while it is high
+CKB     input      met2    complement of CK, beside it at the bottom edge
+VDD     inout      met2    supply, at the top edge
+VSS     inout      met1    ring, body of the NMOS
+======  =========  ======  ==============================================
+
+``nonoverlap-forge caps bootstrap_switch``, which signoff runs as the bench
+``boost``, reads the boost capacitor from the extracted netlist. In the run
+of section 4 it is 207.2 fF, the model's 206.0 fF and 1.2 fF of wiring between
+B and A. By hand, 100 um2 at 2 fF/um2 give 200 fF, 3.6 % less. The wiring on B
+to other nets is 2.0 fF and on GATE 2.7 fF. Against the switch's gate by hand
+(17.4 fF in its linear region) and that wiring, the capacitor is 10.3 times
+the load, which the project's row ``boost_over_gate`` holds to at least 3
+(architecture, section 3.3, item 9).
+
+9. comparator
+=============
+
+``comparator`` is the StrongARM latch with its set-reset latch, inside one P+
+guard ring that ties VSS. The input pair lies in two rows around the tail,
+each row holding XP, one finger of M1, the shared source T, one finger of M2
+and XN between two dummy fingers. The lower row is the upper one turned 180
+degrees, so each device has one finger in each row, and the two rows
+exchange their bus levels, so both sides see the same contact, via and bus
+counts. The tail is one finger between the rows with its T column on the
+axis. The latch NMOS, the latch PMOS and the four resets are drawn on the
+left of the axis and mirrored onto the right with the P and N nets exchanged,
+and the PMOS lie in one nwell with an N+ tap to VDD. Met2 VSS shields lie
+beyond both rows' gate buses, so that INP and INN face the same nets.
+
+The four ``nor2`` gates and the ``inv`` are cells of their own, drawn by
+``Nor2`` and ``Inverter`` and placed as instances in one row above the core,
+turned so that their VDD rails face it and their nwells merge. They share
+rails, each has its own N+ tap under VDD, and they are joined on met3 tracks
+with met2 drops. The clock generator and the DAC will place the same cells.
+signoff flattens the layout before extraction and netgen matches it against
+the hierarchical schematic. The pair's dummies are written in the
+comparator's schematic as off devices on XP and XN, for the reason given in
+section 6, on the kits that the library draws.
+
+The pins are listed in the following table.
+
+======  =========  ======  ==========================================
+Pin     Direction  Layer   Function
+======  =========  ======  ==========================================
+INP     input      met1    gate connector of M1, left of the pair
+INN     input      met1    gate connector of M2, right of the pair
+CK      input      met2    clock of the resets and of the inverter
+EN      input      met1    tail enable, a pad at each side
+OUTP    output     met3    set-reset latch output, high when INP wins
+OUTN    output     met3    set-reset latch output, high when INN wins
+VDD     inout      met1    gates' VDD rail, joined to the core's tap
+VSS     inout      met1    guard ring, body and dummy gates
+======  =========  ======  ==========================================
+
+In the run of section 4 the inputs' couplings are close but not equal:
+INP to VSS 1.802 fF against INN to VSS 1.710 fF, and INP to XP 1.048 fF
+against INN to XN 1.071 fF. On the sub-ADC's C onto 3C node of 69.6 fF the
+0.09 fF difference moves the attenuation by 0.13 %, far below the
+threshold budget. The gate row is wider than the core (8.24 um), so the cell
+has empty space beside the core.
+
+10. Ring check
+==============
+
+``nonoverlap-forge rings`` (``make rings``, a step of ``make check``) reads
+the GDS of every drawn cell of a kit and checks its guard ring. The cell must
+hold one tap polygon with a hole that contains every diffusion and MIM shape
+of the cell, and every point of that ring must lie within 1 um of one of its
+licons. For the capacitor array it also checks the dummy ring. A MIM unit is a
+dummy when a met4 piece on a via3 of its top plate also lands, through a via3
+beside the top plate, on its own bottom plate, and every active unit must have
+a unit of its own size on each of its eight sides, counted on the array's
+rows and columns. The check prints ``guard ring broken`` or ``dummy ring
+broken`` with the cell and the place, and fails on a missing or unreadable
+layout and on a cell with no device.
+
+``tests/test_checks.py`` runs it on every drawn cell, on copies of the rings
+and the array with one side of the ring, the licons of one side, a corner,
+edge or inner-row dummy or the whole dummy column removed, on a licon gap
+just inside and just past the 1 um reach, and on missing and garbled layouts.
+The planted faults ``guard_ring_removed`` (the input pair's ring loses its
+tap) and ``dummy_ring_removed`` (one dummy left out of each half) run
+``make rings`` on a patched copy, and ``caparray_spacing_cut`` (the right dummy
+column 0.7 um closer) is caught by DRC, all three in the run of the stage's
+configuration (``signoff run signoff/stage-sky130.toml -j 8``, 2026-12-23).
+

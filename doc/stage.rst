@@ -92,28 +92,30 @@ input's sign.
 4. Results
 ==========
 
-The figures come from ``signoff run signoff/stage-sky130.toml -j 7``
-(2026-12-23, ngspice 45) on the schematic, and are listed in the following
-table.
+The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
+(2026-12-23, ngspice 45) on the schematic, after the dummy fingers of the
+cascode mirrors and of the comparators' input pairs joined the schematics as
+off devices (primitives datasheet, sections 6 and 9), and are listed in the
+following table.
 
 =========  ========  ==========  =======  ========  ===========  ================
 Corner     gain      error_pct   tau_ns   idd_ma    code_errors  residue_err_pct
 =========  ========  ==========  =======  ========  ===========  ================
-tt         1.99829   0.010       1.54     0.598     0            0.107
-ss_cold    1.99844   0.025       1.73     0.538     0            0.107
-ss_hot     1.99813   0.033       1.87     0.562     0            0.124
-ff_cold    1.99812   0.010       1.69     0.620     0            0.118
-ff_hot     1.99743   0.017       1.69     0.637     0            0.154
+tt         1.99829   0.010       1.54     0.597     0            0.108
+ss_cold    1.99844   0.024       1.74     0.537     0            0.107
+ss_hot     1.99813   0.033       1.88     0.561     0            0.125
+ff_cold    1.99812   0.007       1.73     0.619     0            0.118
+ff_hot     1.99743   0.015       1.69     0.636     0            0.154
 =========  ========  ==========  =======  ========  ===========  ================
 
 Every row is met at every corner: ``residue_gain`` (1.99 to 2.01),
 ``settling`` (at most 0.25 %), ``supply_current`` (at most 1.5 mA),
 ``table_codes`` (0) and ``table_residue`` (at most 1.5625 %, Vref/64). Over
-30 mismatch samples at tt the gain is 1.9975 to 1.9992 (mean 1.9983,
-sigma 0.00048), within ``residue_gain_mc``. By hand, four units of 0.091 %
+30 mismatch samples at tt the gain is 1.9974 to 1.9991 (mean 1.9983,
+sigma 0.00045), within ``residue_gain_mc``. By hand, four units of 0.091 %
 each against four give a ratio sigma of 0.065 %, half of which reaches the
-gain, 0.00065. The residue's offset over the same samples is -13.2 to
-7.2 mV (sigma 4.8 mV). The supply current is 0.54
+gain, 0.00065. The residue's offset over the same samples is -8.6 to
+11.8 mV (sigma 5.2 mV). The supply current is 0.54
 to 0.64 mA, near the architecture's 0.6 mA budget. Of that the sub-ADC's
 comparators draw 0.12 to 0.25 mA on average, because their tails are on
 through tracking (sub-ADC datasheet, section 3). The rows stay on the

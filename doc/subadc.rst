@@ -163,17 +163,19 @@ after a latch edge include the input switches' opening at P2.
 6. Results
 ==========
 
-The figures come from ``signoff run signoff/stage-sky130.toml`` (2026-12-23,
-ngspice 45) on the schematic, and are listed in the following table.
+The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
+(2026-12-23, ngspice 45) on the schematic, with the dummy fingers of the
+comparator's input pair in its schematic (primitives datasheet, section 9),
+and are listed in the following table.
 
 =========  ==========  ==========  ============  ===========  ==============
 Corner     err_hi_mv   err_lo_mv   level_errors  kick_mv      kick_en_mv
 =========  ==========  ==========  ============  ===========  ==============
-tt         1.5         -1.5        0             2.27         3.95
-ss_cold    3.0         -3.0        0             1.86         2.47
-ss_hot     0.7         -0.7        0             1.66         3.61
-ff_cold    3.6         -2.6        0             3.02         4.68
-ff_hot     1.5         -1.5        0             2.91         4.99
+tt         1.1         -1.1        0             2.31         3.86
+ss_cold    2.1         -2.1        0             1.87         2.41
+ss_hot     0.9         -0.9        0             1.66         3.58
+ff_cold    2.6         -2.2        0             3.05         4.60
+ff_hot     1.3         -1.5        0             2.90         4.98
 =========  ==========  ==========  ============  ===========  ==============
 
 The version before the resets to VCMI, the gated set inputs and the later
@@ -182,11 +184,11 @@ gave 3.0 to 16.7 mV (``signoff run``, 2026-12-23).
 
 ``threshold_hi`` and ``threshold_lo`` (+/-50 mV, Vref/16) are met at every
 corner, and the systematic error, kickback and switch charge included, stays
-within the Vref/32 (25 mV) of the architecture's budget (DR6) by 21 mV or
-more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -29.9 to
-26.9 mV for HI and -28.0 to 23.6 mV for LO, within +/-50 mV by 20 mV or more
-(``threshold_hi_mc``, ``threshold_lo_mc``). Their means, 198.5 mV and
--202.2 mV as thresholds, lie within 2.2 mV of the 200 mV by hand, against the
+within the Vref/32 (25 mV) of the architecture's budget (DR6) by 22 mV or
+more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -30.7 to
+29.7 mV for HI and -21.8 to 19.3 mV for LO, within +/-50 mV by 19 mV or more
+(``threshold_hi_mc``, ``threshold_lo_mc``). Their means, 199.5 mV and
+-201.3 mV as thresholds, lie within 1.3 mV of the 200 mV by hand, against the
 67 mV that 2C for 3C would add and the 400 mV of a swapped sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
 most 12.5 mV, a stretch row) is met. The rows stay on the pending list until
 the sub-ADC and the DAC are laid out.

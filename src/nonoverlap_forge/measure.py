@@ -964,7 +964,9 @@ def caparray_figures(extracted: Extracted, mim_ff: Callable[[float, float], floa
         ratio_errors.append(100 * (ratio / drawn_ratio - 1))
         figures[f"sum{side.lower()}_ff"] = net_ff(extracted, summing, mim_ff)
     figures["ratio_error_pct"] = max(ratio_errors, key=abs)
-    figures["sum_mismatch_ff"] = abs(figures["sump_ff"] - figures["sumn_ff"])
+    # the two totals add the same values in another order, so their difference
+    # is rounded to well below the digits that Magic prints
+    figures["sum_mismatch_ff"] = round(abs(figures["sump_ff"] - figures["sumn_ff"]), 6)
     figures["hand_ff"] = hand_ff
     figures["hand_error_pct"] = max(hand_errors, key=abs)
     return figures

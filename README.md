@@ -6,14 +6,19 @@ SKY130 and IHP SG13G2. Every primitive is a frozen dataclass whose fields carry 
 the cell's SPICE schematic, GDS and LEF. The transistors, taps and contacts are the library's own drawing, and
 no PCell or cell of a PDK is placed.
 
-Drawn so far on SKY130: `guard_ring` (one transistor in a closed tap ring) and `diffpair_cc` (the OTA's input
-pair in common centroid), at the stage's sizes and at the 49 sizes of a size set, from the rule's least finger
-width of 0.42 um up, that `signoff run` signs off beside them. The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
+The six primitives are drawn on SKY130 at the stage's sizes: `guard_ring` (one transistor in a closed tap
+ring), `diffpair_cc` (the OTA's input pair in common centroid), `mirror_cascode` (the bias cell's PMOS cascode
+mirror), `caparray` (C1 and C2 of both sides in common centroid inside a ring of dummy units),
+`bootstrap_switch` (the sampler's input switch with its boost capacitor) and `comparator` (the StrongARM
+latch with its set-reset latch, whose gates `inv` and `nor2` are cells of their own). `guard_ring` and
+`diffpair_cc` are also drawn at the 49 sizes of a size set, from the rule's least finger width of 0.42 um up,
+that `signoff run` signs off beside them. `make rings` checks that every drawn cell sits in a closed tap ring
+and that every active unit of the array has a dummy beside it, and the planted faults `guard_ring_removed`,
+`dummy_ring_removed` and `caparray_spacing_cut` are caught. The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
 its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
 The SKY130 clock generator `clockgen` exists as a schematic with its bench `clockgen`, and the
-bootstrapped input switch `bootstrap_switch` and the bottom-plate `sampler` with theirs, `sampler` (SFDR) and
-`ktc` (the kT/C noise source against `.noise`). The SKY130 `comparator`, `subadc` (two comparators behind
-C onto 3C threshold networks) and `dac` exist as schematics with their benches `comparator`, `kickback` and
+bottom-plate `sampler` with its benches `sampler` (SFDR) and `ktc` (the kT/C noise source against `.noise`).
+The SKY130 `subadc` (two comparators behind C onto 3C threshold networks) and `dac` exist as schematics with their benches `comparator`, `kickback` and
 `dac`, and the planted fault `threshold_cap_2c` is caught. The whole SKY130 `stage` exists as a schematic with
 its benches `gain`, `settling`, `supply` and `table` (the acceptance table), and the planted faults
 `input_pair_quarter_w` and `c2_one_unit_short` are caught. `signoff/crossings-sky130.toml` adds the crossing
@@ -27,7 +32,7 @@ on the schematic, with the three faults of the schematic rows. Nothing is drawn 
 | Command | What it does |
 |---|---|
 | `make` | builds the views of both kits into `build/KIT/{gds,spice,lef}`, renders the benches into `build/KIT/benches`, and prints each cell with its size and ports |
-| `make check` | the test command: views of both kits, pytest, mypy, the schematic table step, `signoff run` on both configurations, and the pending list |
+| `make check` | the test command: views of both kits, pytest, mypy, the ring check, the schematic table step, `signoff run` on both configurations, and the pending list |
 
 `make views KIT=sky130` (or `KIT=sg13g2`) builds one kit. `make headroom` runs the OTA's headroom bench at
 ss_cold and ff_hot on SKY130, and on SG13G2 at ss_cold, ss_hot and ff_hot and again at 1.08 V with `ota_dc`,
