@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .geometry import GeometryError, read_top
 from .pdk import Pdk
 
 # every point of a guard ring lies this close to one of its licons, nm
@@ -39,17 +40,10 @@ class RingReport:
 
 
 def _layout(gds: Path) -> tuple[kdb.Layout, kdb.Cell]:
-    if not gds.is_file():
-        raise RingError(f"{gds}: no such layout")
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RingError(f"{gds}: unreadable layout ({error})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise RingError(f"{gds}: {len(tops)} top cells, need exactly one")
-    return layout, tops[0]
+        return read_top(gds)
+    except GeometryError as error:
+        raise RingError(str(error)) from None
 
 
 def _region(layout: kdb.Layout, top: kdb.Cell, pdk: Pdk, name: str) -> kdb.Region:

@@ -453,6 +453,20 @@ def tap_ring_width(pdk: Pdk) -> int:
     return pdk.nm("licon.size") + 2 * pdk.nm("licon.tap.one")
 
 
+def gates_to_ring(cell: Cell, pen: Pen, drawn: DrawnRow, net: str, inner: Box,
+                  overlap: int = 100) -> None:
+    """The li of every gate strap of net stretched to the ring on its own side
+    of the y axis, inner being the ring's inside in the cell's coordinates."""
+    for name, li in drawn.gate_li:
+        if name != net:
+            continue
+        placed = pen.place(li)
+        if placed.cx < 0:
+            cell.rect("li", Box(inner.x0 - overlap, placed.y0, placed.x1, placed.y1))
+        else:
+            cell.rect("li", Box(placed.x0, placed.y0, inner.x1 + overlap, placed.y1))
+
+
 def draw_tap_ring(pen: Pen, inner: Box, polarity: Polarity) -> list[Box]:
     """Closed tap ring outside `inner`, contacted to li and met1 all round.
 

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -155,3 +156,17 @@ class Cell:
     def write_gds(self, path: str) -> None:
         self.layout.write(path)
 
+
+def read_top(gds: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    """A GDS file's layout and its one top cell."""
+    if not gds.is_file():
+        raise GeometryError(f"{gds}: no such layout")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise GeometryError(f"{gds}: unreadable layout ({error})") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise GeometryError(f"{gds}: {len(tops)} top cells, need exactly one")
+    return layout, tops[0]

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from typing import ClassVar
 
 from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
-                      column_widths, contact_bus, draw_row, draw_tap_ring, gate_bus,
+                      column_widths, contact_bus, draw_row, draw_tap_ring, gate_bus, gates_to_ring,
                       gate_bus_half, gate_contacts, licon_column, mcon, mos, mos_dummy,
                       row_devices, row_length, snap, strap_cut_offset, via1)
 from .geometry import Box, Cell
@@ -180,16 +180,8 @@ class DiffPairCC:
         sides = draw_tap_ring(Pen(cell), inner, self.polarity)
 
         # dummy gates reach the ring in li
-        overlap = 100
         for index, drawn in enumerate(drawn_rows):
-            pen = Pen(cell, turned=index == 1)
-            for net, li in drawn.gate_li:
-                if net != "B":
-                    continue
-                if li.cx < 0:
-                    pen.rect("li", Box(inner.x0 - overlap, li.y0, li.x1, li.y1))
-                else:
-                    pen.rect("li", Box(li.x0, li.y0, inner.x1 + overlap, li.y1))
+            gates_to_ring(cell, Pen(cell, turned=index == 1), drawn, "B", inner)
         cell.pin("B", "met1", sides[1])
         cell.place_origin()
         return cell
@@ -562,16 +554,9 @@ class MirrorCascode:
         sides = draw_tap_ring(Pen(cell), inner, self.polarity)
 
         # dummy gates reach the ring in li
-        overlap = 100
         for pen, rows in ((bottom_pen, drawn_bottom), (top_pen, drawn_top)):
             for row, drawn, _ in rows:
-                for net, li in drawn.gate_li:
-                    if net != "B":
-                        continue
-                    if li.cx < 0:
-                        pen.rect("li", Box(inner.x0 - overlap, li.y0, li.x1, li.y1))
-                    else:
-                        pen.rect("li", Box(li.x0, li.y0, inner.x1 + overlap, li.y1))
+                gates_to_ring(cell, pen, drawn, "B", inner)
         cell.pin("B", "met1", sides[1])
         cell.place_origin()
         return cell

@@ -9,6 +9,7 @@ from typing import ClassVar
 from .clock import Inverter, Nor2, clock_cells
 from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
                       column_widths, contact_bus, draw_row, draw_tap_ring, fill_line, gate_ff,
+                      gates_to_ring,
                       licon_row, mim, mim_ff, mos, row_length, snap, strap_cut_offset,
                       tap_ring_width, via1, via2)
 from .geometry import Box, Cell, GeometryError, Pin
@@ -457,15 +458,8 @@ class Comparator:
         cell.rect("li", Box(inner.x0 - overlap, vss_li.y0 + 100, vss_li.x1, vss_li.y1 - 100))
         cell.rect("li", Box(-vss_li.x1, vss_li.y0 + 100, inner.x1 + overlap, vss_li.y1 - 100))
         for half_drawn in (upper, lower):
-            pen = Pen(cell, turned=half_drawn is lower)
-            for net, li in half_drawn.row.gate_li:
-                if net != "VSS":
-                    continue
-                li = pen.place(li)
-                if li.cx < 0:
-                    cell.rect("li", Box(inner.x0 - overlap, li.y0, li.x1, li.y1))
-                else:
-                    cell.rect("li", Box(li.x0, li.y0, inner.x1 + overlap, li.y1))
+            gates_to_ring(cell, Pen(cell, turned=half_drawn is lower), half_drawn.row, "VSS",
+                          inner, overlap)
         cell.pin("VSS", "met1", sides[0])
         cell.place_origin()
         return cell

@@ -10,7 +10,7 @@ from typing import Protocol
 
 import klayout.db as kdb
 
-from .geometry import Cell
+from .geometry import Cell, GeometryError, read_top
 from .netlist import Subckt, to_spice
 from .pdk import Pdk
 
@@ -44,22 +44,11 @@ class LefPin:
     boxes: tuple[kdb.Box, ...]
 
 
-def _read(gds: Path) -> kdb.Layout:
-    if not gds.is_file():
-        raise LefError(f"{gds}: no such layout")
-    layout = kdb.Layout()
+def _read(gds: Path) -> tuple[kdb.Layout, kdb.Cell]:
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: unreadable layout ({error})") from None
-    return layout
-
-
-def _top(layout: kdb.Layout, gds: Path) -> kdb.Cell:
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise LefError(f"{gds}: {len(tops)} top cells, need exactly one")
-    return tops[0]
+        return read_top(gds)
+    except GeometryError as error:
+        raise LefError(str(error)) from None
 
 
 def read_pins(layout: kdb.Layout, top: kdb.Cell, pdk: Pdk, gds: Path) -> list[LefPin]:
@@ -104,8 +93,7 @@ def _rect(box: kdb.Box) -> str:
 def write_lef(gds: Path, pdk: Pdk, directions: dict[str, str] | None = None,
               uses: dict[str, str] | None = None) -> str:
     """LEF 5.8 abstract of the one top cell in gds: SIZE, PIN and OBS."""
-    layout = _read(gds)
-    top = _top(layout, gds)
+    layout, top = _read(gds)
     name = top.name
     bbox = top.bbox()
     if bbox.empty():
