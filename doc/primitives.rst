@@ -170,8 +170,8 @@ guard_ring_p_w420_l150_f2    3.38 x 3.14     10.6          3.02          2
 diffpair_cc                  11.58 x 11.61   134.4         19.0          20
 diffpair_cc_w420_l150_f8_d1  9.58 x 7.41     71.0          10.8          20
 mirror_cascode               12.76 x 19.46   248.3         55.2          10
-caparray                     44.34 x 42.34   1877.1        102.3         36
-bootstrap_switch             12.44 x 13.84   172.2         25.4          11
+caparray                     44.33 x 42.34   1876.9        102.2         36
+bootstrap_switch             12.44 x 13.84   172.1         25.4          11
 comparator                   10.35 x 24.16   250.0         37.7          31
 ===========================  ==============  ============  ============  ===========
 
@@ -350,13 +350,13 @@ C2, summing node to B2              217.387      217.387
 of each, wiring                     5.207        5.207
 summing node to VSS                 3.573        3.573
 summing node, total                 438.348      438.348
-B1 to B2                            13.092       13.092
+B1 to B2                            13.084       13.084
 ==================================  ===========  ===========
 
 C2/C1 is 1.0000 on both sides against the drawn 4/4, and no coupling between
 SUMP and SUMN or between a summing node and the other side's bottom nets
-is reported. Between the halves' bottom nets, B2P to B2N is 1.362 fF and B1P
-to B1N 0.486 fF, which the design review found harmless (R7-1 to R7-3).
+is reported. Between the halves' bottom nets, B2P to B2N is 1.360 fF and B1P
+to B1N 0.485 fF, which the design review found harmless (R7-1 to R7-3).
 
 By hand, four units of 25 um2 at the kit's 2 fF/um2 give 200 fF. The model's
 growth of each side to 5.15 um gives 212.2 fF, and the extracted wiring

@@ -110,7 +110,7 @@ def via2(pen: Pen, x: int, y: int, met2_along_x: bool = True) -> Box:
     pen.rect("via2", cut)
     one, all_sides = pdk.nm("met2.via2.one"), pdk.nm("met2.via2")
     pen.rect("met2", cut.grow(one, all_sides) if met2_along_x else cut.grow(all_sides, one))
-    return pen.rect("met3", cut.grow(pdk.nm("met3.via3.one")))
+    return pen.rect("met3", cut.grow(pdk.nm("met3.via2")))
 
 
 def via3(pen: Pen, x: int, y: int) -> Box:
