@@ -58,7 +58,13 @@ wall time and 1484.9 s of CPU time on two cores (2026-12-23). With the whole SG1
 979.5 s of wall time and 4943.6 s of CPU time on the other six cores at the
 same time (2026-12-23, ``taskset -c 2-7``, ``make check`` at ``-j 8``).
 The two-core run leaves 18 minutes of the 60; SG13G2's ``comparator``
-(35 runs) and its faults take most of it. The step times of the first run (2026-12-22) put
+(35 runs) and its faults take most of it. With the four new primitives laid
+out, the ring check step, the ``caparray`` and ``boost`` benches and the
+faults ``guard_ring_removed``, ``dummy_ring_removed`` and
+``caparray_spacing_cut`` it took 2680.4 s (45 min) of wall time and 4985.8 s
+of CPU time on two cores, and 1027.6 s of wall time and 4921.3 s of CPU time
+on the other six cores at the same time (2026-12-23, commit 8e35d64). A later
+commit of the same cells took 1016.3 s of wall time on six cores. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
