@@ -8,7 +8,8 @@ CI budget
 
 ``.ci/run`` installs what is missing, creates the Python environment and runs
 ``make check``, which builds the views of both kits, runs pytest and mypy, the
-schematic table step and ``signoff run`` on both configurations. CI must end
+ring check, the schematic table step and ``signoff run`` on both
+configurations. CI must end
 within 60 minutes on two cores as well as eight, and the plan allows about
 100 CPU-minutes for both kits once every bench exists.
 
