@@ -562,6 +562,9 @@ class CapArray:
     VIA3_COLUMNS: ClassVar[tuple[int, int]] = (-250, 250)
     COMB_WIDTH: ClassVar[int] = 600
     RISER_PITCH: ClassVar[int] = 800
+    RISER_GAP: ClassVar[int] = 400    # from the ring to the inner riser
+    STACK_PAD: ClassVar[int] = 600    # met3 of a VSS stack, for met3.6
+    STACK_MARGIN: ClassVar[int] = 300
 
     def __post_init__(self) -> None:
         owner = type(self).__name__
@@ -570,9 +573,11 @@ class CapArray:
         if self.units % 2:
             raise UnitError(f"{owner}.units = {self.units}: must be even, so that each row "
                             "holds as many C1 as C2 units")
+        if self.TAB_GAP < self.TAB_REACH + self.pdk.nm("capm.met3.space"):
+            raise UnitError(f"{owner}: a tab leaves less than capm.11 to the next row")
         reach = self.VIA_DEPTH + self.pdk.nm("via3.size") // 2 + self.pdk.nm("met3.via3.one")
-        if self.TAB_GAP < self.TAB_REACH + self.pdk.nm("capm.met3.space") or reach > self.TAB_REACH:
-            raise UnitError(f"{owner}: tab gap too small for capm.11")
+        if reach > self.TAB_REACH:
+            raise UnitError(f"{owner}: a tab does not enclose its via3 by via3.5")
 
     def directions(self) -> dict[str, str]:
         return {}
@@ -605,7 +610,7 @@ class CapArray:
         return subckt
 
     def dummy_count(self) -> int:
-        """Three rows of units + 2 per half, two of them with units active ones."""
+        """Each half has three rows of units + 2, of which 2 x units are active."""
         return 2 * (3 * (self.units + 2) - 2 * self.units)
 
     # ------------------------------------------------------------------------
@@ -633,12 +638,12 @@ class CapArray:
         top = self.rows()[2][0] + size
 
         # VSS stacks on the ring keep capm.11 from the dummy row
-        stack_y = top + pdk.nm("capm.met3.space") + 300
+        stack_y = top + pdk.nm("capm.met3.space") + self.STACK_MARGIN
         ring_width = tap_ring_width(pdk)
         inner = Box(comb_x - self.COMB_WIDTH, -(stack_y - ring_width // 2),
                     right + self.COLUMN_GAP + self.COMB_WIDTH, stack_y - ring_width // 2)
-        risers = [inner.x0 - ring_width - 400 - self.RISER_PITCH,
-                  inner.x0 - ring_width - 400]
+        risers = [inner.x0 - ring_width - self.RISER_GAP - self.RISER_PITCH,
+                  inner.x0 - ring_width - self.RISER_GAP]
 
         for side, mirrored in (("P", False), ("N", True)):
             pen = Pen(cell, mirrored=mirrored)
@@ -707,7 +712,7 @@ class CapArray:
             via3(pen, x, stack_y)
             via2(pen, x, stack_y)
             via1(pen, x, stack_y)
-            pen.rect("met3", Box.centred(x, stack_y, 600, 600))
+            pen.rect("met3", Box.centred(x, stack_y, self.STACK_PAD, self.STACK_PAD))
 
         # spine of the top plates, out over the ring at the right
         first = self.column_x(0) + size // 2 - self.STUB_WIDTH // 2
