@@ -197,6 +197,14 @@ def test_swing_is_the_smaller_of_the_two_sides(cases):
         assert figures["swing_v"] == pytest.approx(0.9)
 
 
+@pytest.mark.parametrize("plus, minus", [(67.4, 66.1), (66.1, 67.4)])
+def test_end_gain_is_the_smaller_end_in_either_order(cases, plus, minus):
+    lines = text(cases, "ota_dc_raw.txt").replace(
+        "raw swing 0.800 67.4727", f"raw swing 0.800 {plus}").replace(
+        "raw swing -0.800 67.4727", f"raw swing -0.800 {minus}")
+    assert ota_dc_figures(read_raw(lines))["end_gain_db"] == pytest.approx(66.1)
+
+
 def test_missing_swing_end_fails(cases):
     lines = [line for line in text(cases, "ota_dc_raw.txt").splitlines()
              if not line.startswith("raw swing -")]
@@ -245,11 +253,20 @@ def test_positive_feedback_open_or_unending_loop_fails():
         tian(np.ones(3), np.zeros(3), np.ones(3), 1.0)
 
 
-def test_tian_probe_against_known_loops(tmp_path, cases):
-    """A second simulation: ngspice on a loop whose DM and CM return ratios are known."""
-    shutil.copy(cases / "tian_loop.sp", tmp_path)
-    run = subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=60)
+def run_ngspice(folder, deck: str) -> subprocess.CompletedProcess:
+    """ngspice in batch on one thread, as signoff runs the benches."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                          text=True, timeout=60)
+
+
+@pytest.mark.parametrize("gm_cm, smaller", [(0.2e-3, "dm"), (5e-3, "cm")])
+def test_tian_probe_against_known_loops(tmp_path, cases, gm_cm, smaller):
+    """A second simulation: ngspice on a loop whose DM and CM return ratios are
+    known, with either margin the smaller one."""
+    deck = (cases / "tian_loop.sp").read_text()
+    (tmp_path / "tian_loop.sp").write_text(deck.replace("0.2m *", f"{gm_cm * 1e3:g}m *"))
+    run = run_ngspice(tmp_path, "tian_loop.sp")
     assert run.returncode == 0, run.stdout + run.stderr
     figures = loop_figures(tmp_path)
     frequency = np.logspace(3, 10, 141)
@@ -257,11 +274,12 @@ def test_tian_probe_against_known_loops(tmp_path, cases):
     feedback = 1 / (10e3 + 1 / (s * 0.1e-12))
     node = 1 / (2 / 100e3 + 2 * s * 1e-12 + feedback)
     rc = feedback / (s * 0.1e-12)
-    for mode, gm in (("dm", 1e-3), ("cm", 0.2e-3)):
+    for mode, gm in (("dm", 1e-3), ("cm", gm_cm)):
         margin, crossing = phase_margin(frequency, gm * rc * node)
         assert figures[f"pm_{mode}_deg"] == pytest.approx(margin, abs=0.01)
         assert figures[f"fc_{mode}_mhz"] == pytest.approx(crossing / 1e6, rel=1e-4)
-    assert figures["pm_deg"] == figures["pm_dm_deg"] < figures["pm_cm_deg"]
+    larger = "cm" if smaller == "dm" else "dm"
+    assert figures["pm_deg"] == figures[f"pm_{smaller}_deg"] < figures[f"pm_{larger}_deg"]
 
 
 def test_loop_figures_of_the_tt_run(cases):
@@ -337,6 +355,21 @@ def test_post_prints_figures_and_fails_without_a_run(tmp_path, cases, capsys, mo
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "nowhere"))
     assert main(["post", "loop"]) == 1
     assert "no run.log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_post_without_a_folder_fails_beside_a_run_log(tmp_path, cases, capsys, monkeypatch,
+                                                      value):
+    # a run.log in the current folder must not stand in for the missing one
+    shutil.copy(cases / "ota_tt" / "ota_dc_raw.txt", tmp_path / "run.log")
+    monkeypatch.chdir(tmp_path)
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", value)
+    assert main(["post", "ota_dc"]) == 1
+    captured = capsys.readouterr()
+    assert "no run folder" in captured.err and "dc_gain_db" not in captured.out
 
 
 # ============================================================================
@@ -627,9 +660,47 @@ def test_ktc_ratio_of_resistors_only_is_one(tmp_path, cases):
     for temp in (27, 125):
         deck = (cases / "ktc_resistors.sp").read_text().replace(".temp 27", f".temp {temp}")
         (tmp_path / "run.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                             text=True, timeout=60)
+        run = run_ngspice(tmp_path, "run.sp")
         assert run.returncode == 0, run.stdout + run.stderr
         figures = ktc_figures(read_raw(run.stdout))
         assert figures["temp_c"] == temp
         assert figures["ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.009, False), (1.011, True),
+                                          (0.991, False), (0.989, True)])
+def test_ktc_source_just_inside_and_past_one_percent(cases, scale, fails):
+    from nonoverlap_forge.measure import ktc, ktc_figures
+    source = scale * ktc(27, 424.36000000000007)
+    raw = ktc_raw(cases, ktc_rms_v=[[source]])
+    if fails:
+        with pytest.raises(MeasureError, match="kT/C source"):
+            ktc_figures(raw)
+    else:
+        assert ktc_figures(raw)["ktc_uv"] == pytest.approx(1e6 * math.sqrt(2) * source)
+
+
+def gates_at(values):
+    names = ("xdut.xsb1p.gate", "xdut.xsb2p.gate", "xdut.xsb1n.gate", "xdut.xsb2n.gate")
+    return [[name, value] for name, value in zip(names, values)]
+
+
+@pytest.mark.parametrize("share, fails", [(0.999, False), (1.001, True),
+                                          (0.001, False), (-0.001, True)])
+def test_ktc_boost_share_at_its_bounds(cases, share, fails):
+    from nonoverlap_forge.measure import ktc_figures
+    gates = gates_at([0.9 + share * 1.8] * 4)
+    raw = ktc_raw(cases, gate_tran=gates, gate_hold=gates)
+    if fails:
+        with pytest.raises(MeasureError, match="outside 0 to 1"):
+            ktc_figures(raw)
+    else:
+        assert ktc_figures(raw)["boost_share"] == pytest.approx(share)
+
+
+@pytest.mark.parametrize("values", [(2.5, 2.45, 2.51, 2.52), (2.52, 2.51, 2.5, 2.45)])
+def test_ktc_boost_share_is_the_least_gate_in_either_order(cases, values):
+    from nonoverlap_forge.measure import ktc_figures
+    gates = gates_at(values)
+    figures = ktc_figures(ktc_raw(cases, gate_tran=gates, gate_hold=gates))
+    assert figures["boost_share"] == pytest.approx((2.45 - 0.9) / 1.8)

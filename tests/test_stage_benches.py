@@ -57,11 +57,14 @@ def test_gain_refuses_missing_or_garbled_runs(text):
 # settling
 # ============================================================================
 
-def settling_text(plus_16: float, minus_16: float, plus_12: float = 0.7999) -> str:
+def settling_text(plus_16: float, minus_16: float, plus_12: float = 0.7999,
+                  minus_12: float = -0.7999, plus_4: float = 0.7,
+                  minus_4: float = -0.7) -> str:
     """+Vref settles from 0 to 0.8, -Vref from 0 to -0.8, reads in ns."""
     lines = []
-    for sign, at_16, at_12 in ((1, plus_16, plus_12), (-1, minus_16, -0.7999)):
-        reads = {0: 0.0, 4: 0.7 * sign, 8: sign * (0.8 - 1e-3), 12: at_12,
+    for sign, at_4, at_12, at_16 in ((1, plus_4, plus_12, plus_16),
+                                     (-1, minus_4, minus_12, minus_16)):
+        reads = {0: 0.0, 4: at_4, 8: sign * (0.8 - 1e-3), 12: at_12,
                  16: at_16, 216: 0.8 * sign}
         lines += [f"raw settle {sign} {at} {value}" for at, value in reads.items()]
     return "\n".join(lines) + "\n"
@@ -82,14 +85,54 @@ def test_settling_just_past_the_limit():
     assert settling_figures(raw(settling_text(0.79798, -0.8)))["error_pct"] > 0.25
 
 
-def test_settling_time_constant_from_8_and_12_ns():
-    # errors of 1 mV at 8 ns and 1/e mV at 12 ns give 4 ns
-    text = settling_text(0.8, -0.8, plus_12=0.8 - 1e-3 / math.e)
+def exponential(tau: float) -> dict[str, float]:
+    """Reads at 4 and 12 ns of 0.8 - 1 mV exp(-(t - 8 ns) / tau), 1 mV short at 8 ns."""
+    return {"at_4": 0.8 - 1e-3 * math.exp(4 / tau), "at_12": 0.8 - 1e-3 * math.exp(-4 / tau)}
+
+
+def test_settling_time_constant_from_4_8_and_12_ns():
+    # 1 mV short at 8 ns, e mV at 4 ns and 1/e mV at 12 ns: 4 ns by hand
+    reads = exponential(4.0)
+    text = settling_text(0.8, -0.8, plus_4=reads["at_4"], plus_12=reads["at_12"],
+                         minus_4=-reads["at_4"], minus_12=-reads["at_12"])
     assert settling_figures(raw(text))["tau_ns"] == pytest.approx(4.0)
+
+
+def test_settling_time_constant_leaves_the_final_value_out():
+    # the same decay, with the last read 0.05 mV further on after a slow drift
+    reads = exponential(4.0)
+    text = settling_text(0.8, -0.8, plus_4=reads["at_4"], plus_12=reads["at_12"],
+                         minus_4=-reads["at_4"], minus_12=-reads["at_12"])
+    text = text.replace("raw settle 1 216 0.8", "raw settle 1 216 0.80005")
+    assert settling_figures(raw(text))["tau_ns"] == pytest.approx(4.0)
+
+
+def test_settling_time_constant_is_the_larger_in_both_orders():
+    slow, fast = exponential(8.0), exponential(4.0)
+    plus_slow = settling_text(0.8, -0.8, plus_4=slow["at_4"], plus_12=slow["at_12"],
+                              minus_4=-fast["at_4"], minus_12=-fast["at_12"])
+    minus_slow = settling_text(0.8, -0.8, plus_4=fast["at_4"], plus_12=fast["at_12"],
+                               minus_4=-slow["at_4"], minus_12=-slow["at_12"])
+    assert settling_figures(raw(plus_slow))["tau_ns"] == pytest.approx(8.0)
+    assert settling_figures(raw(minus_slow))["tau_ns"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("changes", [
+    {"plus_12": 0.799},                      # +Vref does not move from 8 to 12 ns
+    {"minus_12": -0.799},                    # nor -Vref
+    {"plus_12": 0.7985},                     # +Vref falls back from 8 to 12 ns
+    {"minus_12": -0.7985},                   # -Vref rises back
+    {"plus_12": 0.9},                        # +Vref moves 101 mV from 8 to 12 ns, 99 before
+    {"minus_4": -0.8},                       # -Vref moves against its sense from 4 to 8 ns
+])
+def test_settling_without_a_decay_from_4_to_12_ns_fails(changes):
+    with pytest.raises(MeasureError, match="no time constant"):
+        settling_figures(raw(settling_text(0.8, -0.8, **changes)))
 
 
 @pytest.mark.parametrize("text", [
     settling_text(0.8, -0.8).replace("raw settle 1 16 0.8\n", ""),
+    settling_text(0.8, -0.8).replace("raw settle -1 4 -0.7\n", ""),
     settling_text(0.8, -0.8).replace("raw settle -1 216", "raw settle -1 14"),
     settling_text(0.8, -0.8).replace("raw settle 1 216 0.8", "raw settle 1 216 -0.8"),
     settling_text(0.8, -0.8) + "raw settle 1 16 0.8\n",

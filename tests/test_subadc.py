@@ -172,6 +172,14 @@ def test_comparator_search_just_past_its_resolution_fails(cases):
         comparator_figures(raw)
 
 
+@pytest.mark.parametrize("hi_mv, lo_mv", [(0.2, 0.1), (0.1, 0.2)])
+def test_comparator_resolution_is_the_wider_search_in_either_order(cases, hi_mv, lo_mv):
+    raw = raw_of(cases, "comparator_raw.txt")
+    raw["hi_above"] = [[float(raw["hi_below"][0][0]) + hi_mv * 1e-3]]
+    raw["lo_above"] = [[float(raw["lo_below"][0][0]) + lo_mv * 1e-3]]
+    assert comparator_figures(raw)["resolution_mv"] == pytest.approx(0.2)
+
+
 @pytest.mark.parametrize("below, above", [(1.8, 1.8), (0.0, 0.0), (1.8, 0.0)])
 def test_comparator_ends_that_do_not_decide_apart_fail(cases, below, above):
     raw = raw_of(cases, "comparator_raw.txt")
@@ -276,6 +284,49 @@ def test_kick_without_edges_or_past_the_run_fails():
         kick(time, [time], np.array([]), 2e-9)
     with pytest.raises(MeasureError, match="inside the window"):
         kick(time, [time], np.array([9e-9]), 2e-9)
+
+
+def kickback_folder(folder, window="raw window_ns 1\n", latch_edge=True):
+    """A run folder of the kickback bench: VINP moves 4 mV 0.2 ns after the
+    latch edge at 3 ns, VINN 2 mV after the tail edge at 6 ns, 1.8 V supply."""
+    time = np.linspace(0, 10e-9, 1001)
+    vinp, vinn = np.full_like(time, 0.9), np.full_like(time, 0.9)
+    vinp[(time > 3.2e-9) & (time < 3.5e-9)] += 4e-3
+    vinn[(time > 6.2e-9) & (time < 6.5e-9)] -= 2e-3
+    latch = np.where(time > 3e-9, 1.8, 0.0) if latch_edge else np.zeros_like(time)
+    enable = np.where(time > 6e-9, 1.8, 0.0)
+    columns = [time, vinp, time, vinn, time, latch, time, enable]
+    np.savetxt(folder / "kickback.txt", np.column_stack(columns))
+    (folder / "run.log").write_text(window + "raw vdd 1.8\n")
+    return folder
+
+
+def test_kickback_figures_of_a_known_run(tmp_path):
+    from nonoverlap_forge.measure import kickback_figures
+    figures = kickback_figures(kickback_folder(tmp_path))
+    assert figures["kick_mv"] == pytest.approx(4.0)
+    assert figures["kick_en_mv"] == pytest.approx(2.0)
+    assert figures["latch_edges"] == 1
+
+
+def test_kickback_run_that_cannot_be_read_fails(tmp_path):
+    from nonoverlap_forge.measure import kickback_figures
+    folders = {name: tmp_path / name for name in
+               ("log", "wave", "garbled", "columns", "window", "edge")}
+    for folder in folders.values():
+        folder.mkdir()
+    (kickback_folder(folders["log"]) / "run.log").unlink()
+    (kickback_folder(folders["wave"]) / "kickback.txt").unlink()
+    (kickback_folder(folders["garbled"]) / "kickback.txt").write_text("0 0.9 0 x\n1e-9 1\n")
+    data = np.loadtxt(kickback_folder(folders["columns"]) / "kickback.txt")
+    np.savetxt(folders["columns"] / "kickback.txt", data[:, :6])
+    kickback_folder(folders["window"], window="")
+    kickback_folder(folders["edge"], latch_edge=False)
+    expected = {"log": "no run.log", "wave": "kickback.txt", "garbled": "kickback.txt",
+                "columns": "columns", "window": "window_ns", "edge": "no edge"}
+    for name, folder in folders.items():
+        with pytest.raises(MeasureError, match=expected[name]):
+            kickback_figures(folder)
 
 
 def test_search_steps_reach_the_resolution():

@@ -111,8 +111,12 @@ FROM_FOLDER: dict[str, Callable[[Path], dict[str, float]]] = {
 
 
 def post(args: argparse.Namespace) -> int:
-    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not (folder / "run.log").is_file():
+    # the raw value, before Path("") becomes the current folder
+    given = args.dir or os.environ.get("SIGNOFF_DIR", "")
+    if not given:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or --dir")
+    folder = Path(given)
+    if not (folder / "run.log").is_file():
         raise MeasureError(f"no run.log in '{folder}' (set SIGNOFF_DIR or --dir)")
     raw = read_raw((folder / "run.log").read_text(errors="replace"))
     notes: list[str] = []

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py : figures of the OTA benches from what the decks wrote
+# measure.py : bench figures from run logs, and extracted capacitances
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -742,8 +742,15 @@ def gain_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
 
 def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
     """error_pct: |v(ta + 16 ns) - vfinal| / |vfinal - v(ta)| x 100, the worse
-    of the two full-scale signs, vfinal at the last read; tau_ns from the
-    errors at 8 and 12 ns, the larger of the two signs."""
+    of the two full-scale signs, vfinal at the last read.
+
+    tau_ns: the time constant of the decay from the reads at 4, 8 and 12 ns,
+    4 ns / ln(d1 / d2) with d1 = v(8) - v(4) and d2 = v(12) - v(8) in the
+    sense of the step, the larger of the two signs. It leaves vfinal out,
+    which the held phase's slow drift moves by tens of uV after the residue
+    has settled. A difference against the step's sense, or a second one not
+    smaller than the first, gives no time constant, and the run fails.
+    """
     reads: dict[float, dict[float, float]] = {}
     for sign, at, value in _numbers(raw, "settle", 3):
         if at in reads.setdefault(sign, {}):
@@ -754,7 +761,7 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
     worst, tau = 0.0, 0.0
     for sign, values in reads.items():
         final_at = max(values)
-        for at in (0.0, 8.0, 12.0, SETTLE_AT_NS):
+        for at in (0.0, 4.0, 8.0, 12.0, SETTLE_AT_NS):
             if at not in values:
                 raise MeasureError(f"no read at {at:g} ns for sign {sign:+g}")
         if final_at <= SETTLE_AT_NS:
@@ -765,9 +772,13 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
                                f"the sign {sign:+g} of the input")
         step = abs(final - start)
         worst = max(worst, 100 * abs(values[SETTLE_AT_NS] - final) / step)
-        early, late = abs(values[8.0] - final), abs(values[12.0] - final)
-        if late > 0 and early > late:
-            tau = max(tau, 4.0 / math.log(early / late))
+        first = sign * (values[8.0] - values[4.0])
+        second = sign * (values[12.0] - values[8.0])
+        if not 0 < second < first:
+            raise MeasureError(f"the sign {sign:+g} residue moves {1e3 * first:.4f} mV from 4 "
+                               f"to 8 ns and {1e3 * second:.4f} mV from 8 to 12 ns: it does "
+                               f"not decay, so it gives no time constant")
+        tau = max(tau, 4.0 / math.log(first / second))
     return {"error_pct": worst, "tau_ns": tau}
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# subadc.py : clocked comparator, the sub-ADC with its C onto 3C networks, DAC
+# subadc.py : comparator, sub-ADC with C onto 3C networks, and DAC
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
