@@ -1,6 +1,6 @@
 * dac : levels and code of the DAC for every decision pair, {{ kit }}
 * ----------------------------------------------------------------------------
-* dac.sp : the decisions stepped once a period, levels read in P2 and P1
+* dac.sp : decisions stepped each period; levels read in both phases
 * ----------------------------------------------------------------------------
 * The decisions change {{ dac_settle * 1e9 }} ns after CLK falls, as the comparators' do, one
 * pair a period: {{ dac_cases | map(attribute='name') | join(', ') }}. The level controls are read in the

@@ -1,6 +1,6 @@
 * gain : residue gain of the stage between -Vref/8 and +Vref/8, {{ kit }}
 * ----------------------------------------------------------------------------
-* gain.sp : two conversions in code 01 on the stage's own clocks
+* gain.sp : two code-01 conversions on the stage's own clocks
 * ----------------------------------------------------------------------------
 * The differential input is {{ gain_levels | join(', ') }} times Vref for one conversion each,
 * through 50 ohm per side, and steps {{ '%g' % (step_after * 1e9) }} ns after each sampling edge. The first

@@ -1,6 +1,6 @@
 * headroom : Vds - Vdsat of every stacked transistor of ota and bias, {{ kit }}
 * ----------------------------------------------------------------------------
-* headroom.sp : Vds - Vdsat of the stacked devices, and the hand gain
+* headroom.sp : stacked devices' Vds - Vdsat, and the hand gain
 * ----------------------------------------------------------------------------
 {% include "ota_setup.sp" %}
 

@@ -1,6 +1,6 @@
 * loop : loop gain of the amplify phase by Tian's probe at the OTA outputs, {{ kit }}
 * ----------------------------------------------------------------------------
-* loop.sp : loop-gain phase margin of the amplify phase by Tian's probe
+* loop.sp : amplify-phase loop gain and margin by Tian's probe
 * ----------------------------------------------------------------------------
 {% include "ota_setup.sp" %}
 

@@ -1,6 +1,6 @@
 * sampler : SFDR of the bootstrapped bottom-plate sampler, {{ kit }}
 * ----------------------------------------------------------------------------
-* sampler.sp : a -1 dBFS tone at 31/64 fs, 64 held samples on the summing nodes
+* sampler.sp : -1 dBFS tone at 31/64 fs, 64 held samples
 * ----------------------------------------------------------------------------
 * In P2 C1 goes to VCM (the DAC's middle level) and C2 flips onto an ideal
 * amplifier that holds its summing node at VCMI, as the OTA does in the

@@ -1,6 +1,6 @@
 * settling : residue error 16 ns into the amplify phase at full scale, {{ kit }}
 * ----------------------------------------------------------------------------
-* settling.sp : one conversion at +Vref and one at -Vref, the clock stopped
+* settling.sp : conversions at +Vref and -Vref, the clock then stopped
 * ----------------------------------------------------------------------------
 * CLK rises once and falls once, then stays low, so the conversion's P2 goes
 * on. ta is the rise of P2 inside the stage; the residue is read at ta and

@@ -1,6 +1,6 @@
 * supply : mean supply current of the stage at full scale, {{ kit }}
 * ----------------------------------------------------------------------------
-* supply.sp : conversions at +Vref and -Vref in turn, VDD's mean current
+* supply.sp : VDD's mean current over alternating +Vref and -Vref conversions
 * ----------------------------------------------------------------------------
 * The differential input is {{ supply_levels | join(', ') }} times Vref for one conversion each,
 * through 50 ohm per side. The mean current from VDD, the bias input's

@@ -1,6 +1,6 @@
 * one nfet_01v8 side of the pair, diode-connected at 65 uA
 * ----------------------------------------------------------------------------
-* nfet_gmid.sp : gm/Id of the pair's side as one device, no body effect
+* nfet_gmid.sp : gm/Id of one pair side as one device
 * ----------------------------------------------------------------------------
 .lib @LIB@ @PROCESS@
 .temp @TEMP@

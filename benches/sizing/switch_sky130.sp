@@ -1,6 +1,6 @@
 * SKY130 switch conductance per um of width at ss and -40 C on 1.8 V
 * ----------------------------------------------------------------------------
-* switch_sky130.sp : nfet_01v8 and pfet_01v8 of 1 / 0.15 um, on, 1 mV across
+* switch_sky130.sp : on-resistance of 1 / 0.15 um nfet_01v8 and pfet_01v8
 * ----------------------------------------------------------------------------
 * @LIB@ is the kit's combined library, written in by make switches.
 .lib @LIB@ ss
