@@ -142,9 +142,13 @@ headroom: $(VENV)/.done
 	@for corner in ss_cold ss_hot ff_hot; do \
 		signoff sim signoff/stage-sg13g2.toml headroom --schematic --corner $$corner \
 			--out build/signoff/headroom-sg13g2-$$corner || exit 1; \
-		signoff sim signoff/stage-sg13g2.toml headroom ota_dc --schematic --corner $$corner \
-			--at vdd=1.08 --out build/signoff/headroom-sg13g2-$$corner-1.08 || exit 1; \
 	done
+	@# ota_dc_gain misses at 1.08 V (spec:crossings:sg13g2): every corner is
+	@# run and printed, and the target fails at the end if any run failed
+	@failed=0; for corner in ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/stage-sg13g2.toml headroom ota_dc --schematic --corner $$corner \
+			--at vdd=1.08 --out build/signoff/headroom-sg13g2-$$corner-1.08 || failed=1; \
+	done; exit $$failed
 
 # conductance of the SG13G2 CMFB switch at VCM, ss and -40 C
 cmfb-switch:

@@ -9,29 +9,31 @@ Design review
 The residue stage samples a differential input through bootstrapped switches
 onto C1 and C2, resolves it against +Vref/4 and -Vref/4, and amplifies it by 2
 with C2 flipped around a folded-cascode OTA, at 25 MS/s on SKY130 and IHP
-SG13G2. The stage and the layout library it is drawn with went through one
-design review before any design work began. The reviewers read only the
-requirements and the architecture, worked concrete cases (several with short
-ngspice runs on the kit models) and reported each failure they could show. The
-findings DR1 to DR14 are those of the design review of the architecture,
-and every fix is now part of the architecture with no requirement eased. One
-further case, R2-1, comes from a second review of the plan, in which the cases
-were found by reading the plan and the specification and nothing was
-simulated. Case R3-1 comes from a size sweep at the review of the foundation,
-which ran ``signoff`` on the two drawn primitives at other sizes than the
-stage's. Cases R4-1 to R4-6 come from a fresh review of the SG13G2 OTA
-(OTA datasheet, section 6.6), which worked cases with its own ngspice benches.
-Cases R5-1 to R5-3 come from the runs of the whole SKY130 stage and its
-crossing corners, whose mends changed the plan's switch types. Cases R6-1 to
-R6-8 come from a fresh review of those switch changes and of the sub-ADC's
-timing (the sub-ADC datasheet, section 2), which read the requirements, the
-plan and the changes and worked cases with its own ngspice benches on the
-generated schematics. Cases R7-1 to R7-3 come from a fresh review of the
-capacitor array's layout, which holds both halves in one cell mirrored about
-the stage's axis where the plan's floorplan had one array per half. The
-reviewer read the requirements, the plan and a description of the drawn
-array with its extracted figures, extracted shapes of its own with Magic and
-ran an ideal flip-around stage in ngspice.
+SG13G2. Each row of the table below says what it was found from:
+
+- DR1 to DR14: the design review of the architecture, held before any design
+  work began, from the requirements and the architecture alone, with
+  concrete cases worked by hand and several with short ngspice runs on the
+  kit models. Every fix is now part of the architecture, with no requirement
+  eased.
+- R2-1: a second review of the plan, from the plan and the specification,
+  with nothing simulated.
+- R3-1: a size sweep at the review of the foundation, which ran
+  ``signoff`` on the two drawn primitives at other sizes than the stage's.
+- R4-1 to R4-6: a fresh review of the SG13G2 OTA (OTA datasheet, section
+  6.6), from cases worked with ngspice benches of the review's own.
+- R5-1 to R5-3: the runs of the whole SKY130 stage and its crossing corners,
+  whose mends changed the plan's switch types.
+- R6-1 to R6-8: a fresh review of those switch changes and of the sub-ADC's
+  timing (the sub-ADC datasheet, section 2), from the requirements, the
+  plan and the changes, with cases worked in ngspice benches of the
+  review's own on the generated schematics.
+- R7-1 to R7-3: a fresh review of the capacitor array's layout, which holds
+  both halves in one cell mirrored about the stage's axis where the plan's
+  floorplan had one array per half. They were found from the requirements,
+  the plan and a description of the drawn array with its extracted figures,
+  with Magic extractions of shapes drawn for the review and an ideal
+  flip-around stage in ngspice.
 
 1. Findings
 ===========
@@ -469,7 +471,7 @@ in the architecture, section 7.
      - Serious
      - The middle level is bootstrapped as well, with VCM on the switch's
        input side.
-     - ``make crossings``: 1.99811 and 81.7 dB at that corner (crossings
+     - ``make crossings``: 1.99811 and 82.9 dB at that corner (crossings
        report).
    * - R5-3
      - The first ``sampler`` bench held the sample on floating summing

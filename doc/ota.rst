@@ -363,7 +363,8 @@ The schematic devices carry the junction areas (``ad``, ``as``, ``pd``,
 ``ps``) of the library's rows, each parallel finger owning half of the inner
 columns beside it as in one drawn row. The wiring comes only with extraction. Mismatch was not simulated, because
 no OTA row has samples. The settling of a full-scale step, with slewing, is
-measured by the stage's ``settling`` bench, which does not exist yet.
+measured by the stage's ``settling`` bench (stage datasheet, section 4, and
+for SG13G2 the SG13G2 design note, section 2).
 
 6. SG13G2
 =========
@@ -500,9 +501,9 @@ Step  Change                                                      dc_gain_db    
 6.4 Results
 -----------
 
-The figures of ``ota_dc`` and ``loop`` come from
-``signoff run signoff/stage-sg13g2.toml``, those of ``headroom`` from
-``signoff sim signoff/stage-sg13g2.toml headroom --schematic``, and those at
+The figures of ``ota_dc``, ``loop`` and ``headroom`` come from
+``signoff sim CONFIG BENCH --schematic`` at the five corners, CONFIG an
+unchanged copy of ``signoff/stage-sg13g2.toml``, and those at
 1.08 V from the commands that ``make headroom`` runs (``signoff sim ...
 headroom ota_dc --at vdd=1.08``), all on 2026-12-23 with ngspice 45 on the
 schematic. The open-loop figures are listed in the following table.
@@ -510,18 +511,19 @@ schematic. The open-loop figures are listed in the following table.
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 Corner     dc_gain_db  end_gain_db  hand_gain_db  swing_v  ugf_mhz  beta    tau_ns  ocm_v  idd_ua
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
-tt         60.34       58.26        60.34         0.6      237      0.374   1.79    0.602  584
-ss_cold    60.82       59.02        60.82         0.7      267      0.373   1.60    0.622  554
-ss_hot     58.76       46.27        58.81         0        185      0.380   2.26    0.586  577
-ff_cold    61.20       60.38        61.20         0.7      289      0.367   1.50    0.602  599
-ff_hot     59.92       43.89        59.98         0        200      0.375   2.12    0.550  612
+tt         60.34       58.56        60.34         0.6      238      0.374   1.79    0.602  677
+ss_cold    60.81       59.70        60.81         0.7      268      0.373   1.59    0.622  644
+ss_hot     58.76       46.41        58.81         0        186      0.380   2.26    0.586  668
+ff_cold    61.20       60.48        61.20         0.7      290      0.366   1.50    0.602  697
+ff_hot     59.92       43.89        59.98         0        200      0.375   2.12    0.550  709
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met at every corner, and signoff's
 item ``ota_dc_gain/schematic`` passes. The time constant is 2.26 ns or less at
-every corner. The supply current of 554 to 612 uA is up to 62 uA over the
-architecture's budget of 0.3 to 0.5 mA for the OTA and 0.05 mA for the bias,
-and the stage keeps about 0.9 mA of its 1.5 mA row for the rest.
+every corner. The supply current of 644 to 709 uA, the boost stages
+included, is up to 159 uA over the architecture's budget of 0.3 to 0.5 mA
+for the OTA and 0.05 mA for the bias, and the stage keeps about 0.8 mA of
+its 1.5 mA row for the rest.
 
 The loop gains of the amplify configuration are listed in the following
 table.
@@ -529,14 +531,14 @@ table.
 =========  ==========  ==========  ==========  ==========  ========  =========
 Corner     pm_dm_deg   pm_cm_deg   fc_dm_mhz   fc_cm_mhz   tau_ns    t0_dm_db
 =========  ==========  ==========  ==========  ==========  ========  =========
-tt         71.6        93.0        121.0       6.8         1.32      49.3
-ss_cold    71.4        93.5        136.2       9.6         1.17      49.6
-ss_hot     72.9        94.1        94.3        5.5         1.69      48.2
-ff_cold    70.6        93.0        146.3       7.5         1.09      49.8
-ff_hot     72.6        93.6        100.6       4.1         1.58      49.2
+tt         71.4        93.9        121.5       7.0         1.31      49.1
+ss_cold    71.4        94.4        136.8       9.9         1.16      49.4
+ss_hot     72.7        95.0        94.7        5.6         1.68      48.0
+ff_cold    70.5        94.0        146.9       7.6         1.08      49.5
+ff_hot     72.4        94.5        101.1       4.2         1.57      48.8
 =========  ==========  ==========  ==========  ==========  ========  =========
 
-The differential loop gain at 1 kHz is 48.2 to 49.8 dB, 2.2 to 2.7 dB below
+The differential loop gain at 1 kHz is 48.0 to 49.5 dB, 2.4 to 3.0 dB below
 the open-loop gain times ``ota_dc``'s beta. A loop gain of 48 dB (251) leaves a
 gain error of about 0.4 %, within the 0.5 % of ``residue_gain`` but with little
 room for the capacitor ratio. The stage's ``gain`` bench will judge it.
@@ -572,12 +574,12 @@ listed in the following table against the table's Vref/64 (1.5625 % of Vref).
 =============  ==============  ==========  ==================
 Corner, VDD    end_gain_db     beta        error (% of Vref)
 =============  ==============  ==========  ==================
-tt, 1.2        58.26           0.374       0.33
-ss_hot, 1.2    46.27           0.380       1.28
+tt, 1.2        58.56           0.374       0.32
+ss_hot, 1.2    46.41           0.380       1.26
 ff_hot, 1.2    43.89           0.375       1.71
-ss_cold, 1.08  56.04           0.363       0.43
-ss_hot, 1.08   47.65           0.365       1.13
-ff_hot, 1.08   38.15           0.365       3.39
+ss_cold, 1.08  57.19           0.362       0.38
+ss_hot, 1.08   47.84           0.365       1.11
+ff_hot, 1.08   38.21           0.365       3.37
 =============  ==============  ==========  ==================
 
 This figure is not a bound. A review bench with a continuous-time CMFB, ideal

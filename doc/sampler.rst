@@ -253,6 +253,7 @@ The clock generator's 100 fF stand-in loads were not replaced by the
 sampler's gates. The summing switch's PMOS alone puts about 28 fF on P1EB
 per side by hand. In the stage the clock generator drives the real gates,
 and the stage benches (stage datasheet) cover them. The
-SG13G2 sampler is written from the same classes at SKY130's sizes, and is
-not simulated. The capacitors are nominal: the kit's corner files shift the
+SG13G2 sampler is written from the same classes at SKY130's sizes; its
+``sampler`` and ``ktc`` figures at the five corners are in the SG13G2 design
+note, section 2. The capacitors are nominal: the kit's corner files shift the
 MIM density, which the noise source's size does not follow.

@@ -78,6 +78,42 @@ sub-ADC at ss_cold (gmin and source stepping both failed), so
 1e10 ohm from each node to ground. It leaks 0.1 nA per volt, 5 uV on a
 summing node over a 20 ns phase.
 
+The option was weighed at tt (2026-12-23, ngspice 45). ``signoff sim CONFIG
+BENCH --schematic --corner tt`` ran ``gain``, ``settling``, ``sampler`` and
+``comparator`` on copies of ``stage-sg13g2.toml`` with the option as it is,
+with ``rshunt=1e12``, ``1e14`` and ``1e16``, and without it. ``sampler``
+and ``comparator`` converge without it, but the stage's benches (``gain``
+and ``settling``) do not converge at tt either without it or with 1e14 ohm
+or more: gmin and source stepping fail, as at ss_cold. Without the option
+the stage's operating point was reached by hand: the tt run decks of the
+option's own runs were run once more with their operating point written
+out (``tran 1e-12 2e-12`` and ``write`` in ASCII), and every node voltage
+of it became a ``.nodeset`` line of a copy of the deck without
+``rshunt``, one deck per sign for ``settling``, run with ``ngspice -b``.
+Each of those runs converged. The figures are listed in the following
+table, with a tenth of each row's margin at tt.
+
+========================  ============  ===========  ===========  ===========
+Figure at tt              rshunt=1e10   rshunt=1e12  none         tenth of
+                                                                  margin
+========================  ============  ===========  ===========  ===========
+gain                      1.99282       1.99283      1.99283      0.00028
+settling error_pct        0.0027        0.0073       0.0071       0.025
+sampler sfdr_db           77.141        not run      77.141       1.7
+comparator err_hi_mv      0.366         not run      0.366        3.1
+threshold_hi_mc (3sigma)  27.007        not run      26.974       0.42
+threshold_lo_mc (3sigma)  -21.338       not run      -21.231      0.99
+========================  ============  ===========  ===========  ===========
+
+The ``none`` figures of ``gain`` and ``settling`` are those of the
+``.nodeset`` runs, and those of ``sampler`` and ``comparator`` come from
+``signoff sim`` without the option. The largest move is that of
+``settling``, 0.0044 % against a tenth of its margin of 0.025 %: without
+the leak the residue's last read, 216 ns into the held phase, lies 0.08 mV
+further out, and the error at 16 ns is taken against it. No figure moves
+by a tenth of its margin, so the option stays. Without it, 11 of the 30
+mismatch samples of ``residue_gain_mc`` found no operating point.
+
 2. Results
 ==========
 
@@ -123,8 +159,17 @@ simulated error is 1.41 times the hand figure. The settling time constant by
 hand is C / (beta gm) with 862 fF on each output (675.4 fF of the next
 stage, 128.1 fF of C2 in series with C1 and Cp, 38.3 fF of the CMFB sense
 capacitor and about 20 fF of drains) and the pair's gm of 1.27 mS (from
-``ota_dc``'s 1.787 ns at 850 fF and beta 0.374): 1.80 ns, against 1.43 ns
-simulated at tt.
+``ota_dc``'s 1.787 ns at 850 fF and beta 0.374): 1.80 ns. The ``loop``
+bench gives a crossing of 121.5 MHz at tt, 1 / (2 pi fc) = 1.31 ns, and a
+margin of 71.4 deg, which puts the loop's second pole at fc / tan(18.6
+deg), 2.97 fc. For a loop of one integrator and that pole the closed-loop
+poles are a complex pair, since the pole lies below four times the loop's
+gain (1.055 fc), and the error's envelope decays at half the pole, 1.49 x
+2 pi fc, a time constant of 0.88 ns. The ``settling`` bench gives 0.89 ns
+at tt (``signoff sim`` of ``settling`` at the five corners, 2026-12-23,
+0.81 to 1.73 ns), the time constant of its reads at 4, 8 and 12 ns (stage
+datasheet, section 3). The first-order figure of 1.80 ns stands against
+the loop's 1.31 ns, 37 % above.
 
 4. Faults
 =========

@@ -39,15 +39,21 @@ VDD, VSS       supply     1.8 V
 
 While CLK is high (P1) the bottom plates of C1 and C2 follow the input, the
 summing nodes sit at VCMI, the outputs are joined and the sub-ADC's networks
-track the input. P1E falls 0.25 to 0.31 ns after CLK (tt, ss_cold and
-ff_hot, hand runs of the ``gain`` deck with probes added, 2026-12-23) and sets the sampling instant, and the
-comparators decide on the same edge. P2 rises 1.25 to 1.93 ns after CLK
-falls (the five corners of the ``settling`` bench),
-and then C2 flips onto the output, the DAC puts C1 on its level and the OTA
-settles the residue until CLK rises again. The residue is read 0.2 ns
-before that rise, 18.3 ns after P2 rose. A next stage on inverted CLK
+track the input. P1E falls 0.21 to 0.33 ns after CLK falls through VDD/2
+and sets the sampling instant, and the comparators decide on the same edge.
+P2 rises 1.23 to 1.89 ns after that fall, and then C2 flips onto the
+output, the DAC puts C1 on its level and the OTA settles the residue until
+CLK rises again. The residue is read 0.2 ns before that rise, 17.9 to
+18.6 ns after P2 rose. A next stage on inverted CLK
 samples it there. The sampler, sub-ADC, DAC and clock generator have design
 notes of their own, and the OTA and bias theirs.
+
+The two delays come from hand runs at the five corners (2026-12-23,
+ngspice 45): the run decks that ``signoff sim signoff/stage-sky130.toml
+settling --schematic`` wrote, each with lines that measure the CLK fall, the
+P1E fall and the P2 rise added after both transients, run again with
+``ngspice -b run.sp`` in a copy of each run folder. The earliest figures are
+at ff_cold and the latest at ss_hot.
 
 3. Benches
 ==========
@@ -71,8 +77,14 @@ stage after the operating point and is not counted. The transient steps at
   the conversion's P2 goes on. It reads the residue at ta, the rise of P2
   inside the stage, at ta + 4, 8, 12 and 16 ns and at ta + 216 ns (vfinal),
   for +Vref and -Vref in two transients. ``error_pct`` is |v(ta + 16 ns) -
-  vfinal| / |vfinal - v(ta)| x 100, the worse sign, and ``tau_ns`` the time
-  constant from the errors at 8 and 12 ns.
+  vfinal| / |vfinal - v(ta)| x 100, the worse sign. ``tau_ns`` is the time
+  constant 4 ns / ln(d1 / d2) of the moves d1 from 4 to 8 ns and d2 from 8
+  to 12 ns, the larger of the two signs. It leaves vfinal out, which the
+  held phase's slow drift moves after the residue has settled (on SG13G2 at
+  ss_cold the residue is within 0.04 mV of its 12 ns value from 8 ns on,
+  and drifts back past it over the next 200 ns). A move against the step's
+  sense, or a second move not smaller than the first, gives no time
+  constant, and the run fails.
 - ``supply`` converts +Vref and -Vref in turn and prints ``idd_ma``, the mean
   current from VDD over the four periods after the first conversion, the 10
   uA of IBIAS included. VREFP, VREFN, VCM and VCMI are fed apart and not
@@ -96,16 +108,18 @@ The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
 (2026-12-23, ngspice 45) on the schematic, after the dummy fingers of the
 cascode mirrors and of the comparators' input pairs joined the schematics as
 off devices (primitives datasheet, sections 6 and 9), and are listed in the
-following table.
+following table. The ``tau_ns`` column comes from ``signoff sim
+signoff/stage-sky130.toml settling --schematic`` (2026-12-23) with the
+time constant of section 3, whose ``error_pct`` equals the column beside it.
 
 =========  ========  ==========  =======  ========  ===========  ================
 Corner     gain      error_pct   tau_ns   idd_ma    code_errors  residue_err_pct
 =========  ========  ==========  =======  ========  ===========  ================
-tt         1.99829   0.010       1.54     0.597     0            0.108
-ss_cold    1.99844   0.024       1.74     0.537     0            0.107
-ss_hot     1.99813   0.033       1.88     0.561     0            0.125
-ff_cold    1.99812   0.007       1.73     0.619     0            0.118
-ff_hot     1.99743   0.015       1.69     0.636     0            0.154
+tt         1.99829   0.010       1.43     0.597     0            0.108
+ss_cold    1.99844   0.024       1.34     0.537     0            0.107
+ss_hot     1.99813   0.033       1.81     0.561     0            0.125
+ff_cold    1.99812   0.007       1.22     0.619     0            0.118
+ff_hot     1.99743   0.015       1.63     0.636     0            0.154
 =========  ========  ==========  =======  ========  ===========  ================
 
 Every row is met at every corner: ``residue_gain`` (1.99 to 2.01),
@@ -131,7 +145,7 @@ units of 53.0 fF), Cp is 58.6 fF into the OTA input (the ``ota_dc`` bench's
 ``cin``) and about 10 fF of the summing switch's junctions, and A is 70.28
 dB (3263, ``ota_dc`` at tt in the same run). That gives beta = 0.430 and G =
 1.99858, an error of 0.071 %, against 1.99829 and 0.086 % simulated. A
-factor of two in A or in Cp moves the error by 0.036 % or 0.011 %; in C1 or
+factor of two in A or in Cp moves the error by 0.036 % or 0.010 %; in C1 or
 C2, the gain to 3 or 1.5. The fault ``c2_one_unit_short`` (below) checks the
 ratio's sense.
 
@@ -142,7 +156,7 @@ CMFB net, does not move with a differential signal) and about 15 fF of
 drains, 752 fF in all. The input
 pair's gm at tt is 0.929 mS, from the ``ota_dc`` run's ``tau_ns`` of 2.143 ns
 at 850 fF and beta 0.427. Then tau = 752 fF / (0.430 x 0.929 mS) = 1.88 ns,
-against 1.54 ns simulated. The hand figure is 22 % above, within a factor
+against 1.43 ns simulated. The hand figure is 31 % above, within a factor
 of two either way.
 
 6. Faults
@@ -181,4 +195,5 @@ of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the same hand runs).
 The clock
 generator drives the sampler's real gates here, and the ``clockgen`` bench
 still uses 100 fF stand-ins. The SG13G2 stage is written from the same
-classes and is not simulated yet.
+classes; its figures at the five corners and over mismatch are in the SG13G2
+design note, section 2.

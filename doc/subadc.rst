@@ -208,5 +208,6 @@ decision time against
 the rise of P2 was read once, at tt for a version before the last, and not
 at every corner; the search's conversions decided at every corner, as the
 ends of each search show. The SG13G2 cells are written from the same classes at
-SKY130's device sizes, with the unit capacitor from the same rule (4.64 um),
-and are not simulated.
+SKY130's device sizes, with the unit capacitor from the same rule (4.64 um);
+their threshold, kickback and DAC figures at the five corners and the
+thresholds over mismatch are in the SG13G2 design note, section 2.
