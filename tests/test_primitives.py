@@ -12,7 +12,7 @@ from nonoverlap_forge.pdk import sky130
 from nonoverlap_forge.primitives import (REVIEW_WIDTHS, DiffPairCC, GuardRing, MirrorCascode,
                                          contact_steps, default_cells, size_set, size_widths,
                                          sweep_set)
-from nonoverlap_forge.stage import Bias
+from nonoverlap_forge.ota import Bias
 from nonoverlap_forge.units import UnitError, nm, um
 
 # the least size that each constructor accepts

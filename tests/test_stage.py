@@ -11,7 +11,7 @@ from nonoverlap_forge.devices import MosUnit, Polarity, mos
 from nonoverlap_forge.netlist import inner_name, to_spice
 from nonoverlap_forge.pdk import sg13g2, sky130
 from nonoverlap_forge.primitives import DiffPairCC, MirrorCascode
-from nonoverlap_forge.stage import Bias, Boost, Ota, circuit_cells
+from nonoverlap_forge.ota import Bias, Boost, Ota, circuit_cells
 from nonoverlap_forge.units import UnitError, um
 
 ROOT = Path(__file__).parent.parent

@@ -15,7 +15,8 @@ import numpy as np
 from .devices import Polarity
 from .measure import SEARCH_RESOLUTION_MV, TABLE
 from .pdk import Pdk
-from .stage import AmplifyLoad, Bias, Ota, stage_cells
+from .ota import AmplifyLoad, Bias, Ota
+from .stage import stage_cells
 
 BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc", "comparator", "dac",
            "kickback", "gain", "settling", "supply", "table")

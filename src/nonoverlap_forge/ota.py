@@ -1,0 +1,381 @@
+# ----------------------------------------------------------------------------
+# ota.py : bias and OTA, their circuits and drawings
+# ----------------------------------------------------------------------------
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+from typing import ClassVar
+
+from .devices import MosUnit, Polarity, mim, mos
+from .netlist import Device, Instance, Subckt, inner_name
+from .pdk import Pdk
+from .primitives import DiffPairCC, MirrorCascode
+from .units import Amperes, Length, UnitError, check_count, check_length, um
+
+N, P = Polarity.N, Polarity.P
+
+
+@dataclass(frozen=True)
+class Stacked:
+    """A device that must stay saturated: its path below the block and its polarity."""
+
+    path: str
+    polarity: Polarity
+
+
+@dataclass(frozen=True)
+class SignalDevice:
+    """A device of one side's signal path: its role, path, polarity and the count of
+    identical devices that its operating point stands for."""
+
+    role: str
+    path: str
+    polarity: Polarity
+    count: int = 1
+
+
+@dataclass(frozen=True)
+class AmplifyLoad:
+    """Load on each OTA output in the amplify phase, item by item, in fF."""
+
+    next_sampling_ff: float = 400.0     # next stage's C1 + C2
+    next_subadc_ff: float = 124.0       # next sub-ADC's 2 x 4C
+    wiring_ff: float = 40.0             # drains and wiring
+    c1_ff: float = 200.0
+    c2_ff: float = 200.0
+    feedback_ff: float = 110.0          # (1 - beta) C2, when C1 and C2 are not drawn
+    settling_ff: float = 850.0          # whole amplify-phase load of the settling budget
+    summing_ff: float = 10.0            # summing-node wiring
+
+    @property
+    def closed_loop_ff(self) -> float:
+        return self.next_sampling_ff + self.next_subadc_ff + self.wiring_ff
+
+    @property
+    def open_loop_ff(self) -> float:
+        return self.closed_loop_ff + self.feedback_ff
+
+
+def stacked_devices(pdk: Pdk, subckt: Subckt, prefix: str = "",
+                    switches: tuple[str, ...] = ()) -> list[Stacked]:
+    """Every MOS device of subckt and its children but switches and shorted dummies,
+    by its ngspice path."""
+    found = []
+    for device in subckt.devices:
+        if device.model not in (pdk.nmos, pdk.pmos) or device.name.startswith(switches):
+            continue
+        if device.nets[0] == device.nets[2]:
+            continue
+        polarity = P if device.model == pdk.pmos else N
+        found.append(Stacked(f"{prefix}x{device.name.lower()}", polarity))
+    children = {child.name: child for child in subckt.children}
+    for instance in subckt.instances:
+        found += stacked_devices(pdk, children[instance.subckt],
+                                 f"{prefix}x{instance.name.lower()}.", switches)
+    return found
+
+
+# ============================================================================
+# bias
+# ============================================================================
+
+@dataclass(frozen=True)
+class Bias:
+    """IBIAS to the OTA's gate voltages VBN, VBNC, VBP and VBPC.
+
+    IBIAS sets the unit current in a plain diode, whose simple mirrors pull it
+    from the PMOS mirror's input stack and from the VBPC diode. The PMOS
+    cascode mirror pushes it into the NMOS mirror's input stack and the VBNC
+    diode. The chain has no loop, so it has no zero-current state.
+    """
+
+    pdk: Pdk
+    n_unit: MosUnit = field(default_factory=lambda: MosUnit(um(4), um(1)))
+    n_cascode: MosUnit = field(default_factory=lambda: MosUnit(um(4), um(0.5)))
+    p_unit: MosUnit = field(default_factory=lambda: MosUnit(um(8), um(1)))
+    p_cascode: MosUnit = field(default_factory=lambda: MosUnit(um(8), um(0.5)))
+    n_cascode_bias: MosUnit = field(default_factory=lambda: MosUnit(um(0.8), um(1)))
+    p_cascode_bias: MosUnit = field(default_factory=lambda: MosUnit(um(2), um(1)))
+    branch_fingers: int = 2
+    current: Amperes = Amperes(10e-6)
+    cascode_mirrors: bool = True
+    name: str = "bias"
+
+    ports: ClassVar[tuple[str, ...]] = ("IBIAS", "VBN", "VBNC", "VBP", "VBPC", "VDD", "VSS")
+
+    def __post_init__(self) -> None:
+        owner = type(self).__name__
+        for key in ("n_unit", "n_cascode", "p_unit", "p_cascode", "n_cascode_bias",
+                    "p_cascode_bias"):
+            getattr(self, key).check(owner, key, self.pdk)
+        check_count(owner, "branch_fingers", self.branch_fingers, 1)
+        if not 0 < self.current < 1e-3:
+            raise UnitError(f"{owner}.current = {self.current}: outside 0 to 1 mA")
+
+    @property
+    def finger_current(self) -> float:
+        return self.current / self.branch_fingers
+
+    def p_mirror(self) -> MirrorCascode:
+        mirror = MirrorCascode(self.pdk, P, self.p_unit, self.p_cascode, self.branch_fingers,
+                               (self.branch_fingers, self.branch_fingers))
+        return replace(mirror, name=inner_name(mirror.name, mirror))
+
+    def n_mirror(self) -> MirrorCascode:
+        mirror = MirrorCascode(self.pdk, N, self.n_unit, self.n_cascode, self.branch_fingers)
+        return replace(mirror, name=inner_name(mirror.name, mirror))
+
+    def circuit(self) -> Subckt:
+        pdk, fingers = self.pdk, self.branch_fingers
+        subckt = Subckt(self.name, self.ports)
+
+        # reference diode and its simple mirrors
+        subckt.add(mos(pdk, "MREF", N, ("IBIAS", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
+        subckt.add(mos(pdk, "MPULLP", N, ("VBP", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
+        subckt.add(mos(pdk, "MPULLC", N, ("VBPC", "IBIAS", "VSS", "VSS"), self.n_unit, fingers))
+
+        # PMOS and NMOS mirrors: wide-swing cascode mirrors, or plain diodes and
+        # simple mirrors where a cascode's Vds does not fit under the diode's Vgs
+        p_mirror, n_mirror = self.p_mirror(), self.n_mirror()
+        if self.cascode_mirrors:
+            subckt.children += [p_mirror.circuit(), n_mirror.circuit()]
+            subckt.instances.append(Instance("PM", p_mirror.name,
+                                             ("VBP", "VBPC", "VBN", "VBNC", "VDD", "VDD")))
+            subckt.instances.append(Instance("NM", n_mirror.name,
+                                             ("VBN", "VBNC", "VSS", "VSS")))
+        else:
+            subckt.add(mos(pdk, "MPD", P, ("VBP", "VBP", "VDD", "VDD"), self.p_unit, fingers))
+            subckt.add(mos(pdk, "MPN", P, ("VBN", "VBP", "VDD", "VDD"), self.p_unit, fingers))
+            subckt.add(mos(pdk, "MPNC", P, ("VBNC", "VBP", "VDD", "VDD"), self.p_unit, fingers))
+            subckt.add(mos(pdk, "MND", N, ("VBN", "VBN", "VSS", "VSS"), self.n_unit, fingers))
+
+        # cascode biases
+        subckt.add(mos(pdk, "MPCB", P, ("VBPC", "VBPC", "VDD", "VDD"), self.p_cascode_bias))
+        subckt.add(mos(pdk, "MNCB", N, ("VBNC", "VBNC", "VSS", "VSS"), self.n_cascode_bias))
+        return subckt
+
+    def stacked(self) -> list[Stacked]:
+        return stacked_devices(self.pdk, self.circuit())
+
+
+# ============================================================================
+# ota
+# ============================================================================
+
+@dataclass(frozen=True)
+class Boost:
+    """Gain boost of a cascode. On the NMOS side a diode-connected NMOS on the
+    sink node, fed from VBP, lifts it to Y, the gate of an NMOS common-source
+    stage that drives the cascode gate. The sink node settles at the difference
+    of the two NMOS gate voltages, which rises with temperature as the sink's
+    saturation voltage does, and the cascode's output resistance rises by the
+    stage's gain. The PMOS side is the mirror image from the folding node, fed
+    from VBN. Feeds and loads are fingers of the bias cell's units."""
+
+    shifter: MosUnit
+    amplifier: MosUnit
+    shifter_count: int = 1
+    amplifier_count: int = 1
+    shifter_fingers: int = 2
+    load_fingers: int = 2
+
+    def check(self, owner: str, pdk: Pdk) -> None:
+        self.shifter.check(owner, "boost.shifter", pdk)
+        self.amplifier.check(owner, "boost.amplifier", pdk)
+        for key in ("shifter_count", "amplifier_count", "shifter_fingers", "load_fingers"):
+            check_count(owner, f"boost.{key}", getattr(self, key), 1)
+
+
+@dataclass(frozen=True)
+class Ota:
+    """Fully differential folded cascode with cascoded tail and switched-capacitor CMFB.
+
+    The NMOS pair folds into PMOS sources and PMOS cascodes, over NMOS cascodes
+    and sinks. Part of each sink has its gate on the CMFB net and the rest on
+    VBN, which keeps the CMFB net light. Two sense capacitors join that net to
+    the outputs. Two refresh capacitors sit between VCM and VBN during P2 and
+    across the sense capacitors during P1, so the output common mode settles
+    at VCM plus the sinks' offset from VBN. The CMFB reads the outputs at
+    SENSEP and SENSEN, which the stage joins to VOUTP and VOUTN beside the
+    load, and a bench can then break both loops at the outputs. Every device
+    but the pair and the CMFB switches is a whole number of the bias cell's
+    fingers, so the currents follow its unit current.
+    """
+
+    pdk: Pdk
+    bias: Bias
+    pair: DiffPairCC
+    tail_fingers: int = 26
+    source_fingers: int = 26
+    cascode_fingers: int = 13
+    sink_fingers: int = 13
+    cmfb_fingers: int = 4
+    sense: Length = field(default_factory=lambda: um(5))
+    refresh: Length = field(default_factory=lambda: um(7))
+    switch: MosUnit = field(default_factory=lambda: MosUnit(um(0.42), um(0.15)))
+    boost: Boost | None = None
+    p_boost: Boost | None = None
+    name: str = "ota"
+
+    ports: ClassVar[tuple[str, ...]] = (
+        "VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN", "VCM", "VBN", "VBNC", "VBP",
+        "VBPC", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
+
+    def __post_init__(self) -> None:
+        owner = type(self).__name__
+        for key in ("tail_fingers", "source_fingers", "cascode_fingers", "sink_fingers",
+                    "cmfb_fingers"):
+            check_count(owner, key, getattr(self, key), 1)
+        if self.cmfb_fingers >= self.sink_fingers:
+            raise UnitError(f"{owner}.cmfb_fingers = {self.cmfb_fingers}: must be fewer than "
+                            f"sink_fingers ({self.sink_fingers}), the rest sit on VBN")
+        if self.tail_fingers % 2:
+            raise UnitError(f"{owner}.tail_fingers = {self.tail_fingers}: must be even, "
+                            "half to each side")
+        # a boost's diode draws from the folding node or feeds the sink node
+        drawn = self.p_boost.shifter_fingers if self.p_boost is not None else 0
+        if self.source_fingers != self.tail_fingers // 2 + self.cascode_fingers + drawn:
+            raise UnitError(f"{owner}.source_fingers = {self.source_fingers}: must carry half "
+                            f"the tail, the cascode and the boost's diode "
+                            f"({self.tail_fingers // 2} + {self.cascode_fingers} + {drawn})")
+        shifted = self.boost.shifter_fingers if self.boost is not None else 0
+        if self.sink_fingers != self.cascode_fingers + shifted:
+            raise UnitError(f"{owner}.sink_fingers = {self.sink_fingers}: must carry the "
+                            f"cascode and the boost's diode ({self.cascode_fingers} + {shifted})")
+        for key in ("sense", "refresh"):
+            check_length(owner, key, getattr(self, key), self.pdk.rule("mim.width"),
+                         self.pdk.grid_nm)
+        self.switch.check(owner, "switch", self.pdk)
+        for boost in (self.boost, self.p_boost):
+            if boost is not None:
+                boost.check(owner, self.pdk)
+
+    @property
+    def tail_current(self) -> float:
+        return self.tail_fingers * self.bias.finger_current
+
+    @property
+    def branch_current(self) -> float:
+        return self.cascode_fingers * self.bias.finger_current
+
+    def _switch(self, name: str, a: str, b: str, phase: str) -> list[Device]:
+        return [mos(self.pdk, f"{name}N", N, (a, phase, b, "VSS"), self.switch),
+                mos(self.pdk, f"{name}P", P, (a, f"{phase}B", b, "VDD"), self.switch)]
+
+    def _boost(self, side: str, sink: str, gate: str) -> list[Device]:
+        """Diode from Y onto the sink node, common-source stage from Y to the gate."""
+        assert self.boost is not None
+        pdk, boost, unit = self.pdk, self.boost, self.bias.p_unit
+        lifted = f"Y{side}"
+        return [
+            mos(pdk, f"MBD{side}", N, (lifted, lifted, sink, "VSS"), boost.shifter,
+                boost.shifter_count),
+            mos(pdk, f"MBI{side}", P, (lifted, "VBP", "VDD", "VDD"), unit, boost.shifter_fingers),
+            mos(pdk, f"MBA{side}", N, (gate, lifted, "VSS", "VSS"), boost.amplifier,
+                boost.amplifier_count),
+            mos(pdk, f"MBL{side}", P, (gate, "VBP", "VDD", "VDD"), unit, boost.load_fingers),
+        ]
+
+    def _p_boost(self, side: str, fold: str, gate: str) -> list[Device]:
+        """Diode from the folding node down to YP, common-source stage from YP to
+        the PMOS cascode's gate."""
+        assert self.p_boost is not None
+        pdk, boost, unit = self.pdk, self.p_boost, self.bias.n_unit
+        lowered = f"YP{side}"
+        return [
+            mos(pdk, f"MPBD{side}", P, (lowered, lowered, fold, "VDD"), boost.shifter,
+                boost.shifter_count),
+            mos(pdk, f"MPBI{side}", N, (lowered, "VBN", "VSS", "VSS"), unit,
+                boost.shifter_fingers),
+            mos(pdk, f"MPBA{side}", P, (gate, lowered, "VDD", "VDD"), boost.amplifier,
+                boost.amplifier_count),
+            mos(pdk, f"MPBL{side}", N, (gate, "VBN", "VSS", "VSS"), unit, boost.load_fingers),
+        ]
+
+    def circuit(self) -> Subckt:
+        pdk, bias = self.pdk, self.bias
+        subckt = Subckt(self.name, self.ports)
+
+        # cascoded tail and input pair
+        subckt.add(mos(pdk, "MTAIL", N, ("XT", "VBN", "VSS", "VSS"), bias.n_unit,
+                       self.tail_fingers))
+        subckt.add(mos(pdk, "MTAILC", N, ("TAIL", "VBNC", "XT", "VSS"), bias.n_cascode,
+                       self.tail_fingers))
+        subckt.children.append(self.pair.circuit())
+        subckt.instances.append(Instance("PAIR", self.pair.name,
+                                         ("F1", "F2", "VINP", "VINN", "TAIL", "VSS")))
+
+        # folding branches, side 1 from VINP drives VOUTN
+        for side, out in (("1", "VOUTN"), ("2", "VOUTP")):
+            fold, sink = f"F{side}", f"S{side}"
+            subckt.add(mos(pdk, f"MSRC{side}", P, (fold, "VBP", "VDD", "VDD"), bias.p_unit,
+                           self.source_fingers))
+            p_gate = "VBPC" if self.p_boost is None else f"GP{side}"
+            subckt.add(mos(pdk, f"MPC{side}", P, (out, p_gate, fold, "VDD"), bias.p_cascode,
+                           self.cascode_fingers))
+            if self.p_boost is not None:
+                for device in self._p_boost(side, fold, p_gate):
+                    subckt.add(device)
+            gate = "VBNC" if self.boost is None else f"G{side}"
+            subckt.add(mos(pdk, f"MNC{side}", N, (out, gate, sink, "VSS"), bias.n_cascode,
+                           self.cascode_fingers))
+            if self.boost is not None:
+                for device in self._boost(side, sink, gate):
+                    subckt.add(device)
+            subckt.add(mos(pdk, f"MSINK{side}", N, (sink, "VBN", "VSS", "VSS"), bias.n_unit,
+                           self.sink_fingers - self.cmfb_fingers))
+            subckt.add(mos(pdk, f"MSINKC{side}", N, (sink, "CMFB", "VSS", "VSS"), bias.n_unit,
+                           self.cmfb_fingers))
+
+        # switched-capacitor CMFB, top plates on the quiet side
+        for side, sense in (("1", "SENSEP"), ("2", "SENSEN")):
+            near, far = f"RA{side}", f"RB{side}"
+            subckt.add(mim(pdk, f"CS{side}", "CMFB", sense, self.sense))
+            subckt.add(mim(pdk, f"CR{side}", far, near, self.refresh))
+            for device in (self._switch(f"SA{side}", near, sense, "P1")
+                           + self._switch(f"SB{side}", far, "CMFB", "P1")
+                           + self._switch(f"SC{side}", near, "VCM", "P2")
+                           + self._switch(f"SD{side}", far, "VBN", "P2")):
+                subckt.add(device)
+        return subckt
+
+    def stacked(self) -> list[Stacked]:
+        return stacked_devices(self.pdk, self.circuit(), switches=("SA", "SB", "SC", "SD"))
+
+    def signal(self) -> list[SignalDevice]:
+        """Side 1 from VINP to VOUTN: pair finger, source, cascodes and both sinks."""
+        fingers = [device for device in self.pair.circuit().devices
+                   if device.nets[1] == "G1" and "D1" in (device.nets[0], device.nets[2])]
+        found = [SignalDevice("pair", f"xpair.x{fingers[0].name.lower()}", N, len(fingers)),
+                 SignalDevice("source", "xmsrc1", P), SignalDevice("pcascode", "xmpc1", P),
+                 SignalDevice("ncascode", "xmnc1", N), SignalDevice("sink", "xmsink1", N),
+                 SignalDevice("sinkc", "xmsinkc1", N)]
+        if self.boost is not None:
+            found += [SignalDevice("shifter", "xmbd1", N), SignalDevice("feed", "xmbi1", P),
+                      SignalDevice("amplifier", "xmba1", N), SignalDevice("load", "xmbl1", P)]
+        if self.p_boost is not None:
+            found += [SignalDevice("pshifter", "xmpbd1", P), SignalDevice("pfeed", "xmpbi1", N),
+                      SignalDevice("pamplifier", "xmpba1", P),
+                      SignalDevice("pload", "xmpbl1", N)]
+        return found
+
+
+def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:
+    """The blocks whose circuits exist so far, at the sizes the stage uses.
+
+    On SG13G2 the NMOS devices are longer and the cascodes gain-boosted,
+    because sg13_lv_nmos has a third of the PMOS's intrinsic gain, and the
+    bias uses plain diodes, because its weakly inverted devices leave no room
+    for a cascode's Vds under their Vgs. The tail carries 240 uA for the time
+    constant at ss_hot.
+    """
+    if pdk.name != "sg13g2":
+        bias = Bias(pdk)
+        return bias, Ota(pdk, bias, DiffPairCC(pdk))
+    bias = Bias(pdk, n_unit=MosUnit(um(4), um(2)), n_cascode=MosUnit(um(4), um(1)),
+                cascode_mirrors=False)
+    boost = Boost(shifter=MosUnit(um(8), um(0.5)), amplifier=MosUnit(um(1), um(1)),
+                  amplifier_count=8, load_fingers=16)
+    return bias, Ota(pdk, bias, DiffPairCC(pdk, finger_w=um(4)), tail_fingers=48,
+                     source_fingers=37, sink_fingers=15, switch=MosUnit(um(1), um(0.13)),
+                     boost=boost)
