@@ -16,8 +16,9 @@ from .devices import mim_wl_ff
 from .measure import (MeasureError, boost_figures, caparray_figures, clock_figures, comparator_figures, dac_figures, gain_figures,
                       headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
                       ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures, supply_figures,
-                      table_figures)
+                      symmetry_figures, table_figures)
 from .netlist import to_spice
+from .ota import circuit_cells
 from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
 from .sampler import BootstrapSwitch, CapArray
 from .stage import drawn_cells, stage_cells
@@ -137,15 +138,22 @@ def post(args: argparse.Namespace) -> int:
     return 0
 
 
-def caps(args: argparse.Namespace) -> int:
-    """Figures of a drawn cell's capacitors from its extracted netlist."""
-    pdk = pdks.get(args.pdk)
+def extracted_netlist(args: argparse.Namespace) -> Path:
+    """The --netlist file, or else $SIGNOFF_NETLIST, through which signoff
+    hands a bench the cell's extracted netlist."""
     source = args.netlist if args.netlist is not None else os.environ.get("SIGNOFF_NETLIST")
     if not source:
         raise MeasureError("no extracted netlist (set SIGNOFF_NETLIST or --netlist)")
     path = Path(source)
     if not path.is_file():
         raise MeasureError(f"no extracted netlist at '{path}'")
+    return path
+
+
+def caps(args: argparse.Namespace) -> int:
+    """Figures of a drawn cell's capacitors from its extracted netlist."""
+    pdk = pdks.get(args.pdk)
+    path = extracted_netlist(args)
     cells = {cell.name: cell for cell in drawn_cells(pdk)}
     cell = cells.get(args.cell)
     extracted = read_extracted(path.read_text(errors="replace"), pdk.mim)
@@ -162,6 +170,25 @@ def caps(args: argparse.Namespace) -> int:
     else:
         raise MeasureError(f"no capacitor figures for cell '{args.cell}'")
     for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def symmetry(args: argparse.Namespace) -> int:
+    """Coupling parts of a cell's two halves from its extracted netlist."""
+    pdk = pdks.get(args.pdk)
+    path = extracted_netlist(args)
+    _, ota = circuit_cells(pdk)
+    halves = {ota.name: (ota.mirror_nets, ota.coupling_parts)}
+    if args.cell not in halves:
+        raise MeasureError(f"no coupling parts for cell '{args.cell}'")
+    mirror, parts = halves[args.cell]
+    extracted = read_extracted(path.read_text(errors="replace"), pdk.mim)
+
+    def model(w: float, l: float) -> float:
+        return mim_wl_ff(pdk, w, l)
+
+    for name, value in symmetry_figures(extracted, mirror, parts, model).items():
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -218,6 +245,12 @@ def main(argv: list[str] | None = None) -> int:
     capacitors.add_argument("--pdk", required=True)
     capacitors.add_argument("--netlist", help="extracted netlist, instead of $SIGNOFF_NETLIST")
     capacitors.set_defaults(run=caps)
+    halves = commands.add_parser("symmetry", help="coupling parts of a cell's two halves "
+                                 "in its extracted netlist")
+    halves.add_argument("cell", help="ota")
+    halves.add_argument("--pdk", required=True)
+    halves.add_argument("--netlist", help="extracted netlist, instead of $SIGNOFF_NETLIST")
+    halves.set_defaults(run=symmetry)
     ring = commands.add_parser("rings", help="guard rings and dummy rings of the drawn cells")
     ring.add_argument("--pdk", required=True)
     ring.add_argument("--gds", required=True, help="folder of the layouts, e.g. build/sky130/gds")

@@ -4,14 +4,15 @@
 from __future__ import annotations
 
 import math
-from collections.abc import Callable, Iterable
+from collections.abc import Callable, Iterable, Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-HOLD_LIMIT    = 5e-3      # held CMFB net against the transient, V
-SETTLE_LIMIT  = 1e-3      # output common-mode drift over the deck's drift window, V
+HOLD_LIMIT      = 5e-3      # held CMFB net against the transient, V
+SETTLE_LIMIT    = 1e-3      # output common-mode drift over the deck's drift window, V
+SYMMETRY_LIMIT  = 0.05      # a coupling part's difference between the halves, fF
 
 
 class MeasureError(ValueError):
@@ -980,6 +981,54 @@ def caparray_figures(extracted: Extracted, mim_ff: Callable[[float, float], floa
     figures["sum_mismatch_ff"] = round(abs(figures["sump_ff"] - figures["sumn_ff"]), 6)
     figures["hand_ff"] = hand_ff
     figures["hand_error_pct"] = max(hand_errors, key=abs)
+    return figures
+
+
+def symmetry_figures(extracted: Extracted, mirror: Mapping[str, str],
+                     parts: Sequence[tuple[str, str]],
+                     mim_ff: Callable[[float, float], float]) -> dict[str, float]:
+    """Coupling of each part (a, b) of half 1 and of its mirror (mirror[a],
+    mirror[b]) of half 2, their difference and the worst |difference|.
+
+    Figures are named <a>_<b>_ff and <a'>_<b'>_ff, the difference, half 1
+    less half 2, <a>_<b>_diff_ff, and worst_ff. A net on the axis maps to
+    itself. Every net of a part must be in the extracted netlist. Two nets
+    that are there but share no capacitor couple by 0 fF. The caller judges
+    worst_ff, against SYMMETRY_LIMIT or a limit of its own.
+    """
+    if not parts:
+        raise MeasureError("no coupling parts to compare")
+    for net, image in mirror.items():
+        if mirror.get(image) != net:
+            raise MeasureError(f"{net} mirrors to {image}, which does not mirror back")
+    nets = extracted.nets()
+    figures: dict[str, float] = {}
+    differences = []
+    for a, b in parts:
+        if a == b:
+            raise MeasureError(f"part ({a}, {b}) joins a net to itself")
+        for net in (a, b):
+            if net not in mirror:
+                raise MeasureError(f"no mirror net for {net}")
+        mirror_a, mirror_b = mirror[a], mirror[b]
+        if {a, b} == {mirror_a, mirror_b}:
+            raise MeasureError(f"part ({a}, {b}) is its own mirror")
+        for net in (a, b, mirror_a, mirror_b):
+            if net not in nets:
+                raise MeasureError(f"no net {net} in the extracted netlist")
+        one = coupling_ff(extracted, a, b, mim_ff)
+        two = coupling_ff(extracted, mirror_a, mirror_b, mim_ff)
+        names = (f"{a}_{b}_ff".lower(), f"{mirror_a}_{mirror_b}_ff".lower(),
+                 f"{a}_{b}_diff_ff".lower())
+        for name in names:
+            if name in figures:
+                raise MeasureError(f"part ({a}, {b}) gives {name} a second time")
+        # rounded well below the digits Magic prints, as the halves can add
+        # the same values in another order
+        difference = round(one - two, 6)
+        figures.update(zip(names, (one, two, difference)))
+        differences.append(difference)
+    figures["worst_ff"] = max(abs(difference) for difference in differences)
     return figures
 
 

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+from collections.abc import Mapping
 from dataclasses import dataclass, field, replace
+from types import MappingProxyType
 from typing import ClassVar
 
 from .devices import MosUnit, Polarity, mim, mos
@@ -220,6 +222,21 @@ class Ota:
     ports: ClassVar[tuple[str, ...]] = (
         "VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN", "VCM", "VBN", "VBNC", "VBP",
         "VBPC", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
+
+    # layout halves, CMFB on the axis
+    mirror_nets: ClassVar[Mapping[str, str]] = MappingProxyType({
+        "VINP":  "VINN",   "VINN":  "VINP",
+        "F1":    "F2",     "F2":    "F1",
+        "VOUTN": "VOUTP",  "VOUTP": "VOUTN",
+        "CMFB":  "CMFB"})
+
+    # coupling parts of side 1
+    coupling_parts: ClassVar[tuple[tuple[str, str], ...]] = (
+        ("VOUTN", "VINP"),
+        ("VOUTN", "VINN"),
+        ("VOUTN", "F1"),
+        ("VOUTN", "F2"),
+        ("VINP",  "CMFB"))
 
     def __post_init__(self) -> None:
         owner = type(self).__name__

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# test_symmetry.py : coupling parts of a cell's two halves
+# ----------------------------------------------------------------------------
+import pytest
+
+from nonoverlap_forge.cli import main
+from nonoverlap_forge.devices import mim_wl_ff
+from nonoverlap_forge.measure import (SYMMETRY_LIMIT, Extracted, MeasureError, read_extracted,
+                                      symmetry_figures)
+from nonoverlap_forge.ota import Ota
+from nonoverlap_forge.pdk import sky130
+
+MIM = sky130.mim
+MIRROR = Ota.mirror_nets
+PARTS = Ota.coupling_parts
+
+# wiring of each part of side 1 in fF
+WIRING = {("VOUTN", "VINP"): 0.42, ("VOUTN", "VINN"): 0.08, ("VOUTN", "F1"): 1.3,
+          ("VOUTN", "F2"): 0.02, ("VINP", "CMFB"): 0.11}
+
+
+def spelled(net):
+    return net.lower() if net in ("F1", "F2", "CMFB") else net
+
+
+def model(w, l):
+    return mim_wl_ff(sky130, w, l)
+
+
+def netlist(offsets=None, extra=""):
+    """The OTA's parts on both sides, side 2 moved by offsets (fF) per part of
+    side 1, inner nets in lower case as Magic writes them."""
+    offsets = offsets or {}
+    lines = ["* ota symmetry case, written by hand",
+             ".subckt ota VINP VINN VOUTP VOUTN SENSEP SENSEN VSS",
+             f"X0 cmfb SENSEP {MIM} w=5 l=5",
+             f"X1 cmfb SENSEN {MIM} w=5 l=5",
+             "X2 f1 VINP tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+             "X3 f2 VINN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    for number, ((a, b), value) in enumerate(WIRING.items()):
+        mirror_a, mirror_b = MIRROR[a], MIRROR[b]
+        lines.append(f"C{2 * number} {spelled(a)} {spelled(b)} {value}f")
+        lines.append(f"C{2 * number + 1} {spelled(mirror_a)} {spelled(mirror_b)} "
+                     f"{value + offsets.get((a, b), 0.0):.6f}f")
+    lines += ["C10 f1 VSS 3.1f", "C11 f2 VSS 3.1f", extra, ".ends ota", ""]
+    return "\n".join(lines)
+
+
+def figures(offsets=None, extra=""):
+    return symmetry_figures(read_extracted(netlist(offsets, extra), MIM), MIRROR, PARTS, model)
+
+
+# ============================================================================
+# Parts of the OTA
+# ============================================================================
+
+def test_mirror_is_an_involution_over_every_part():
+    for net, image in MIRROR.items():
+        assert MIRROR[image] == net
+    assert MIRROR["CMFB"] == "CMFB"
+    for a, b in PARTS:
+        assert a in MIRROR and b in MIRROR
+        assert {a, b} != {MIRROR[a], MIRROR[b]}
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def test_balanced_halves_by_hand():
+    found = figures()
+    assert found["voutn_vinp_ff"] == pytest.approx(0.42)
+    assert found["voutp_vinn_ff"] == pytest.approx(0.42)
+    assert found["voutp_f1_ff"] == pytest.approx(0.02)
+    assert found["vinn_cmfb_ff"] == pytest.approx(0.11)
+    assert found["voutn_f1_diff_ff"] == 0
+    assert found["worst_ff"] == 0
+    assert len(found) == 3 * len(PARTS) + 1
+
+
+@pytest.mark.parametrize("offset", [0.049, -0.049, 0.051, -0.051])
+def test_worst_just_inside_and_past_the_limit(offset):
+    found = figures({("VOUTN", "F2"): offset})
+    assert found["voutn_f2_diff_ff"] == pytest.approx(-offset, abs=1e-9)
+    assert found["worst_ff"] == pytest.approx(abs(offset), abs=1e-9)
+    assert (found["worst_ff"] <= SYMMETRY_LIMIT) == (abs(offset) < SYMMETRY_LIMIT)
+
+
+@pytest.mark.parametrize("first, last", [(-0.045, 0.03), (0.03, -0.045)])
+def test_worst_is_taken_in_either_order(first, last):
+    found = figures({PARTS[0]: first, PARTS[-1]: last})
+    assert found["worst_ff"] == pytest.approx(0.045, abs=1e-9)
+
+
+def test_mim_device_counts_in_its_part():
+    found = figures(extra=f"X9 VINP cmfb {MIM} w=2 l=2")
+    assert found["vinp_cmfb_ff"] == pytest.approx(0.11 + model(2, 2))
+    assert found["worst_ff"] == pytest.approx(model(2, 2), abs=1e-6)
+
+
+def test_nets_without_a_capacitor_between_them_couple_by_zero():
+    text = "\n".join(line for line in netlist().splitlines() if "VOUTP f1 " not in line)
+    found = symmetry_figures(read_extracted(text, MIM), MIRROR, PARTS, model)
+    assert found["voutp_f1_ff"] == 0
+    assert found["worst_ff"] == pytest.approx(0.02)
+
+
+# ============================================================================
+# Failures
+# ============================================================================
+
+def test_missing_net_fails():
+    text = "\n".join(line for line in netlist().splitlines() if " f2 " not in f" {line.lower()} ")
+    with pytest.raises(MeasureError, match="no net F2"):
+        symmetry_figures(read_extracted(text, MIM), MIRROR, PARTS, model)
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(MeasureError, match="unreadable number"):
+        figures(extra="C12 VOUTN VINP 0.4x")
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        read_extracted(netlist().replace(".ends ota", ""), MIM)
+
+
+@pytest.mark.parametrize("mirror, parts, message", [
+    ({"A": "B", "B": "A"}, [("A", "C")], "no mirror net for C"),
+    ({"A": "B", "B": "C", "C": "A"}, [("A", "C")], "does not mirror back"),
+    ({"A": "B", "B": "A"}, [("A", "B")], "its own mirror"),
+    ({"A": "A"}, [("A", "A")], "to itself"),
+    ({"A": "B", "B": "A", "C": "C"}, [("A", "C"), ("B", "C")], "a second time"),
+    ({"A": "B", "B": "A"}, [], "no coupling parts"),
+])
+def test_ill_formed_halves_fail(mirror, parts, message):
+    extracted = Extracted((), {frozenset(pair): 1.0 for pair in (("A", "C"), ("B", "C"))})
+    with pytest.raises(MeasureError, match=message):
+        symmetry_figures(extracted, mirror, parts, model)
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def test_command_prints_figures_from_a_netlist_or_signoff(tmp_path, capsys, monkeypatch):
+    path = tmp_path / "ota.pex.spice"
+    path.write_text(netlist({("VOUTN", "VINN"): 0.051}))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main(["symmetry", "ota", "--pdk", "sky130", "--netlist", str(path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "voutp_vinp_ff = 0.131" in printed and "worst_ff = 0.051" in printed
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert main(["symmetry", "ota", "--pdk", "sky130"]) == 0
+    assert "worst_ff = 0.051" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_command_without_a_netlist_fails(tmp_path, capsys, monkeypatch, value):
+    monkeypatch.chdir(tmp_path)
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_NETLIST", value)
+    assert main(["symmetry", "ota", "--pdk", "sky130"]) == 1
+    captured = capsys.readouterr()
+    assert "no extracted netlist" in captured.err and "worst_ff" not in captured.out
+
+
+def test_command_on_an_unknown_cell_or_garbled_netlist_fails(tmp_path, capsys):
+    path = tmp_path / "ota.pex.spice"
+    path.write_text(netlist())
+    assert main(["symmetry", "caparray", "--pdk", "sky130", "--netlist", str(path)]) == 1
+    assert "no coupling parts for cell 'caparray'" in capsys.readouterr().err
+    path.write_text(netlist(extra="C12 VOUTN VINP"))
+    assert main(["symmetry", "ota", "--pdk", "sky130", "--netlist", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "two nets and a value" in captured.err and "worst_ff" not in captured.out
+    assert main(["symmetry", "ota", "--pdk", "sky130", "--netlist",
+                 str(tmp_path / "nowhere.spice")]) == 1
+    assert "no extracted netlist at" in capsys.readouterr().err
