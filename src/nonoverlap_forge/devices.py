@@ -606,3 +606,106 @@ def via1_column(pen: Pen, x: int, y0: int, y1: int) -> list[int]:
     for y in centres:
         pen.rect("via", Box.centred(x, y, size, size))
     return centres
+
+
+# ============================================================================
+# Banks: rows of one polarity in one tap ring
+# ============================================================================
+
+BANK_ROW_GAP = 600          # top metal of a row to the lowest shape of the next
+
+
+def striped(first: str, second: str, fingers: int) -> tuple[str, ...]:
+    """Diffusion columns of fingers in parallel: first, second, first, ..."""
+    return tuple(first if index % 2 == 0 else second for index in range(fingers + 1))
+
+
+def row_nets(row: MosRow) -> tuple[list[str], list[str]]:
+    """The row's diffusion nets and gate nets, each in order of first appearance."""
+    columns = list(dict.fromkeys(row.columns))
+    gates = list(dict.fromkeys(net for net, _, _ in row.groups()))
+    return columns, gates
+
+
+@dataclass
+class DrawnBank:
+    """Where a bank's nets can be reached: (net, y) at the left or right via
+    column, in the pen's coordinates, and the ring's met1 sides."""
+
+    left: list[tuple[str, int]]
+    right: list[tuple[str, int]]
+    x_left: int
+    x_right: int
+    ring: list[Box]
+    outer: Box
+
+
+def draw_bank(pen: Pen, polarity: Polarity, rows: list[MosRow], x0: int, y0: int,
+              right_nets: frozenset[str] = frozenset()) -> DrawnBank:
+    """Rows stacked upward from y0, left edges at x0 inside the ring, each
+    diffusion and gate net on a met1 bus that runs to a via column left of
+    the rows, or right of them for right_nets. Gate nets after a row's first
+    rise in li above the straps to a bus of their own."""
+    pdk = pen.pdk
+    grid = pdk.grid_nm
+    half = bus_height(pdk) // 2
+    pitch = bus_height(pdk) + pdk.nm("met1.space") + 2 * grid
+    via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+    x_left = x0 - 400
+    width = max(row_length(pdk, row) for row in rows)
+    x_right = x0 + width + 400
+    size = pdk.nm("mcon.size")
+
+    left: list[tuple[str, int]] = []
+    right: list[tuple[str, int]] = []
+    diffusions: list[Box] = []
+    y = y0
+    for row in rows:
+        columns, gates = row_nets(row)
+        levels = bus_levels(pdk, row, len(columns))
+        lowest = min(levels[-1] - half, -pdk.nm("poly.endcap"))
+        y -= lowest
+        drawn = draw_row(pen, row, x0, y)
+        diffusions.append(drawn.diff)
+
+        # diffusion buses
+        for net, level in zip(columns, levels):
+            span = contact_bus(pen, drawn, row, net, y + level)
+            reach = (x_right + via_reach) if net in right_nets else span[1]
+            start = span[0] if net in right_nets else x_left - via_reach
+            pen.rect("met1", Box(start, y + level - half, reach, y + level - half + bus_height(pdk)))
+            (right if net in right_nets else left).append((net, y + level))
+
+        # gate buses on the straps, or on li risers above them where a via
+        # pad would come too near the highest diffusion bus or another gate bus
+        gate_y = y + strap_cut_offset(pdk, row) + pdk.nm("licon.size") // 2
+        first = max(gate_y, y + max(levels) + pitch)
+        top = gate_y + gate_bus_half(pdk)
+        for index, net in enumerate(gates):
+            contacts = gate_contacts(drawn, row, net)
+            level = first + index * pitch
+            if level != gate_y:
+                for x, cy in contacts:
+                    pen.rect("li", Box(x - size // 2, cy, x + size // 2, level + size // 2))
+            reach = x_right if net in right_nets else x_left
+            placed = [(x, level) for x, _ in contacts]
+            bus = gate_bus(pen, placed, level, reach)
+            (right if net in right_nets else left).append((net, level))
+            top = max(top, bus.y1)
+        y = top + BANK_ROW_GAP
+
+    # one implant over the rows, so that no gap narrower than the implant spacing opens
+    implant = diffusions[0]
+    for diff in diffusions[1:]:
+        implant = implant.union(diff)
+    pen.rect(polarity.implant, implant.grow(pdk.nm("implant.diff")))
+
+    # vias at the via columns, met2 pads long along x
+    for x, found in ((x_left, left), (x_right, right)):
+        for _, level in found:
+            via1(pen, x, level)
+    inner = Box(x_left - via_reach - 400, y0 - 400, x_right + via_reach + 400, y - BANK_ROW_GAP + 400)
+    inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
+                -(-inner.y1 // grid) * grid)
+    ring = draw_tap_ring(pen, inner, polarity)
+    return DrawnBank(left, right, x_left, x_right, ring, inner.grow(tap_ring_width(pdk)))

@@ -3,18 +3,30 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
-from collections.abc import Mapping
+from collections.abc import Callable, Mapping
 from dataclasses import dataclass, field, replace
 from types import MappingProxyType
 from typing import ClassVar
 
-from .devices import MosUnit, Polarity, mim, mos
+from .devices import (DrawnBank, MosRow, MosUnit, Pen, Polarity, draw_bank, mim, mos, snap,
+                      draw_tap_ring, striped, tap_ring_width, via1, via3)
+from .geometry import Box, Cell
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
+from .route import jumper, stub, track, track_pitch
 from .primitives import DiffPairCC, MirrorCascode
 from .units import Amperes, Length, UnitError, check_count, check_length, um
 
 N, P = Polarity.N, Polarity.P
+
+# Layout spacings in nm
+BANK_GAP     = 1500       # ring to ring between banks
+CAP_GAP      = 2000       # switch banks to the CMFB capacitors
+CHANNEL_GAP  = 1200       # outermost ring to the first track
+PAIR_JUMP    = 1500       # a drain jumper off the pair's middle
+GATE_TAP     = 800        # a gate jumper in from its bus's end
+RING_MARGIN  = 500        # outermost shape to the block's ring
+TAB_OFFSET   = 600        # bottom-plate tab above the plate's lower edge
 
 
 @dataclass(frozen=True)
@@ -375,6 +387,198 @@ class Ota:
                       SignalDevice("pamplifier", "xmpba1", P),
                       SignalDevice("pload", "xmpbl1", N)]
         return found
+
+    # ------------------------------------------------------------------------
+    # layout
+    # ------------------------------------------------------------------------
+
+    def directions(self) -> dict[str, str]:
+        return {"VINP": "INPUT", "VINN": "INPUT", "VOUTP": "OUTPUT", "VOUTN": "OUTPUT",
+                **{net: "INPUT" for net in ("P1", "P1B", "P2", "P2B")}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    def half_nets(self, side: str) -> dict[str, str]:
+        """Nets of one side by role: side 1 drives VOUTN and senses SENSEP."""
+        output, sense = ("VOUTN", "SENSEP") if side == "1" else ("VOUTP", "SENSEN")
+        return {"F": f"F{side}", "S": f"S{side}", "OUT": output, "SENSE": sense,
+                "RA": f"RA{side}", "RB": f"RB{side}"}
+
+    def half_banks(self, nets: dict[str, str]) -> list[tuple[Polarity, list[MosRow]]]:
+        """Each side's banks from the pair outwards: tail half and NMOS branch,
+        PMOS branch, and the CMFB switches of each polarity."""
+        bias, half_tail = self.bias, self.tail_fingers // 2
+        n_unit, n_casc = bias.n_unit, bias.n_cascode
+        p_unit, p_casc = bias.p_unit, bias.p_cascode
+        fold, sink, out = nets["F"], nets["S"], nets["OUT"]
+        sinks = self.sink_fingers
+
+        def row(polarity: Polarity, unit: MosUnit, columns: tuple[str, ...],
+                gates: tuple[str, ...]) -> MosRow:
+            return MosRow(polarity, unit.w.nm, unit.l.nm, columns, gates)
+
+        nmos = [row(N, n_unit, striped("VSS", "XT", half_tail), ("VBN",) * half_tail),
+                row(N, n_casc, striped("XT", "TAIL", half_tail), ("VBNC",) * half_tail),
+                row(N, n_unit, striped("VSS", sink, sinks),
+                    ("VBN",) * (sinks - self.cmfb_fingers) + ("CMFB",) * self.cmfb_fingers),
+                row(N, n_casc, striped(sink, out, self.cascode_fingers),
+                    ("VBNC",) * self.cascode_fingers)]
+        halves = [self.source_fingers // 2, self.source_fingers - self.source_fingers // 2]
+        pmos = [row(P, p_casc, striped(fold, out, self.cascode_fingers),
+                    ("VBPC",) * self.cascode_fingers)]
+        pmos += [row(P, p_unit, striped("VDD", fold, count), ("VBP",) * count)
+                 for count in halves]
+        switches = []
+        for polarity, suffix in ((N, ""), (P, "B")):
+            switches.append((polarity, [
+                row(polarity, self.switch, (nets["SENSE"], nets["RA"]), (f"P1{suffix}",)),
+                row(polarity, self.switch, (nets["RA"], "VCM"), (f"P2{suffix}",)),
+                row(polarity, self.switch, ("CMFB", nets["RB"]), (f"P1{suffix}",)),
+                row(polarity, self.switch, (nets["RB"], "VBN"), (f"P2{suffix}",))]))
+        return [(N, nmos), (P, pmos), *switches]
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        cell = Cell(pdk, self.name)
+        pair = self.pair.layout()
+        pair_box = pair.bbox()
+        half_height = pair_box.height // 2
+        ring_half = tap_ring_width(pdk) // 2
+
+        # both halves, side 1 above the axis and side 2 mirrored below it
+        halves = []
+        for side, pen in (("1", Pen(cell)), ("2", Pen(cell, mirrored=True))):
+            nets = self.half_nets(side)
+            banks = []
+            y = half_height + BANK_GAP
+            for polarity, rows in self.half_banks(nets):
+                right = frozenset({nets["OUT"], nets["SENSE"]})
+                drawn = draw_bank(pen, polarity, rows, 0, y, right)
+                banks.append((polarity, drawn))
+                y = drawn.outer.y1 + BANK_GAP
+            halves.append((side, pen, nets, banks))
+        upper = halves[0][3]
+        left_edge = min(drawn.outer.x0 for _, drawn in upper)
+        right_edge = max(drawn.outer.x1 for _, drawn in upper)
+
+        # CMFB capacitors right of the switch banks
+        caps_x = max(drawn.outer.x1 for _, drawn in upper[2:]) + CAP_GAP
+        caps_right = caps_x + self.refresh.nm + 2 * pdk.nm("capm.met3")
+        right_edge = max(right_edge, caps_right + pdk.nm("capm.met3.space"))
+
+        # the pair on the axis, its left edge on the banks'
+        placed = cell.place(pair, left_edge - pair_box.x0, -half_height)
+        pins = {net: [pin.box for pin in placed if pin.net == net]
+                for net in ("D1", "D2", "G1", "G2", "S")}
+        drain = snap(pins["D1"][0].cy + PAIR_JUMP, grid)
+        gate = pins["G1"][0].cy
+        pair_ring = half_height - ring_half
+
+        # channels: one met3 track a net, left of the banks and right of the outputs
+        pitch = track_pitch(Pen(cell))
+        left_nets = ["TAIL", "XT", "S", "F", "VIN", "VSS", "VDD", "VBN", "VBNC", "VBP", "VBPC",
+                     "CMFB", "RA", "RB", "VCM", "P1", "P1B", "P2", "P2B"]
+        x_track = {net: left_edge - CHANNEL_GAP - index * pitch
+                   for index, net in enumerate(left_nets)}
+        x_track["OUT"] = right_edge + CHANNEL_GAP
+        x_track["SENSE"] = right_edge + CHANNEL_GAP + pitch
+        own = {"OUT", "SENSE", "F", "S", "RA", "RB", "VIN"}
+
+        for side, pen, nets, banks in halves:
+            names = {**nets, "VIN": "VINP" if side == "1" else "VINN"}
+            role_of = {net: role for role, net in names.items()}
+            ys: dict[str, list[int]] = {"F": [drain], "VIN": [gate], "TAIL": [0],
+                                        "VSS": [pair_ring]}
+
+            def reach(net: str, y: int) -> int:
+                role = role_of.get(net, net)
+                ys.setdefault(role, []).append(y)
+                return x_track[role]
+
+            for polarity, drawn in banks:
+                for net, y in drawn.left:
+                    stub(pen, drawn.x_left, reach(net, y), y)
+                for net, y in drawn.right:
+                    stub(pen, drawn.x_right, reach(net, y), y)
+                # the ring's lower left corner to its supply
+                x, y = drawn.outer.x0 + ring_half, drawn.outer.y0 + ring_half
+                via1(pen, x, y)
+                stub(pen, x, reach("VSS" if polarity is N else "VDD", y), y)
+            self._capacitors(pen, banks, caps_x, reach)
+
+            # the pair's ring to VSS
+            x = left_edge + ring_half
+            via1(pen, x, pair_ring)
+            stub(pen, x, x_track["VSS"], pair_ring)
+
+            # tracks, shared ones from the axis so that both halves join
+            for role, found in ys.items():
+                low = min(found) if role in own else 0
+                box = track(pen, x_track[role], low, max(found))
+                net = names.get(role, role)
+                if net in self.ports:
+                    cell.pin(net, "met3", box)
+                elif net in ("CMFB", "F1", "F2"):
+                    cell.label(net, "met3", box)
+
+        # the pair's drains, gates and source in met4 to their tracks
+        pen = Pen(cell)
+        jumper(pen, pins["D1"][0].cx, x_track["F"], drain)
+        jumper(pen, pins["D2"][0].cx, x_track["F"], -drain)
+        for net, y in (("G1", gate), ("G2", -gate)):
+            jumper(pen, snap(pins[net][0].x0 + GATE_TAP, grid), x_track["VIN"], y)
+        source = min(pins["S"], key=lambda box: box.cx)
+        jumper(pen, source.cx, x_track["TAIL"], 0)
+
+        # ring round the whole block
+        inner = cell.bbox().grow(RING_MARGIN)
+        inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
+                    -(-inner.y1 // grid) * grid)
+        draw_tap_ring(pen, inner, N)
+        cell.place_origin()
+        return cell
+
+    def _capacitors(self, pen: Pen, banks: list[tuple[Polarity, DrawnBank]], caps_x: int,
+                    reach: Callable[[str, int], int]) -> None:
+        """Sense and refresh capacitors of one side; top plates through via3 in
+        met4, bottom plates through a met3 tab and via3."""
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        y = banks[2][1].outer.y0
+        enclosure = pdk.nm("capm.met3")
+        for top, bottom, side, tab_right in (("CMFB", "SENSE", self.sense.nm, True),
+                                             ("RB", "RA", self.refresh.nm, False)):
+            capm = Box(caps_x + enclosure, y + enclosure, caps_x + enclosure + side,
+                       y + enclosure + side)
+            pen.rect("capm", capm)
+            pen.rect("met3", capm.grow(enclosure))
+            cy = snap(capm.cy, grid)
+            pen.rect("via3", Box.centred(capm.cx, cy, pdk.nm("via3.size"), pdk.nm("via3.size")))
+            x_top = reach(top, cy)
+            width = pdk.nm("via3.size") + 2 * pdk.nm("met4.via3")
+            pen.rect("met4", Box(x_top - width // 2, cy - width // 2, capm.cx + width // 2,
+                                 cy - width // 2 + width))
+            pen.rect("via3", Box.centred(x_top, cy, pdk.nm("via3.size"), pdk.nm("via3.size")))
+            pen.rect("met3", Box.centred(x_top, cy, width, width))
+            # bottom plate: a tab beyond the top plate, via3 on it
+            tab_y = snap(capm.y0 + TAB_OFFSET, grid)
+            clear = pdk.nm("capm.via3.space") + pdk.nm("via3.size") // 2 + pdk.nm("met3.via3")
+            if tab_right:
+                tab_x = capm.x1 + clear
+                pen.rect("met3", Box(capm.x1, tab_y - width // 2, tab_x + width // 2,
+                                     tab_y + width // 2))
+            else:
+                tab_x = capm.x0 - clear
+                pen.rect("met3", Box(tab_x - width // 2, tab_y - width // 2, capm.x0,
+                                     tab_y + width // 2))
+            x_bottom = reach(bottom, tab_y)
+            via3(pen, tab_x, tab_y)
+            pen.rect("met4", Box(min(tab_x, x_bottom) - width // 2, tab_y - width // 2,
+                                 max(tab_x, x_bottom) + width // 2, tab_y + width // 2))
+            via3(pen, x_bottom, tab_y)
+            y = capm.y1 + enclosure + pdk.nm("capm.plate.space")
 
 
 def circuit_cells(pdk: Pdk) -> tuple[Bias, Ota]:

@@ -89,5 +89,8 @@ def stage_cells(pdk: Pdk) -> Stage:
 def drawn_cells(pdk: Pdk) -> list[Drawable]:
     """Every cell that the library draws for the kit, at the sizes the stage uses."""
     sampler = sampler_cells(pdk)
-    return [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units),
-            sampler.input_switch, subadc_cells(pdk)[0].comparator]
+    cells: list[Drawable] = [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units),
+                             sampler.input_switch, subadc_cells(pdk)[0].comparator]
+    if pdk.drawable:
+        cells.append(circuit_cells(pdk)[1])
+    return cells
