@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom clean
+.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom plots clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -54,6 +54,14 @@ size-set: $(VENV)/.done
 size-sweep: $(VENV)/.done
 	$(FORGE) sweep --pdk sky130 --out build/sweep/sky130
 	signoff run build/sweep/sky130/sweep.toml --only drc,lvs -j $(JOBS)
+
+# images of the drawn cells that the datasheets show, in the kit's layer
+# colours, outside CI; the PNGs under doc/images are committed
+PLOTS := caparray comparator bootstrap_switch diffpair_cc mirror_cascode
+
+plots: $(VENV)/.done
+	$(MAKE) views KIT=sky130
+	$(FORGE) plot --pdk sky130 --gds build/sky130/gds --cells $(PLOTS) --out doc/images
 
 # ============================================================================
 # Tests and sign-off

@@ -296,6 +296,16 @@ one, so linear gradients in both directions leave each half's ratio alone.
 The 16 active units are surrounded by 20 dummies, six by six units on a
 pitch of 6.5 um in x.
 
+The following figure shows the cell's layout in the SKY130 kit's KLayout
+layer colours. It was drawn by ``make plots`` (2026-12-23, KLayout 0.30.12)
+from the GDS that ``make views`` writes.
+
+.. figure:: images/caparray.png
+   :alt: Layout of caparray, six rows of six MIM units inside a VSS ring
+
+   Layout of ``caparray``, 44.33 um by 42.34 um, side P at the top and the
+   summing-node pins at the right edge.
+
 The top plates are the summing nodes. Each unit's capm is joined by two
 columns of four via3 to a met4 strap 1 um wide, and a stub joins the strap to
 a met4 spine between the two rows of its half, which leaves the cell at the

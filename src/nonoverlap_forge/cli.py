@@ -18,6 +18,7 @@ from .measure import (MeasureError, boost_figures, caparray_figures, clock_figur
                       ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures, supply_figures,
                       table_figures)
 from .netlist import to_spice
+from .plot import PlotError, layer_properties, plot
 from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
 from .sampler import BootstrapSwitch, CapArray
 from .stage import drawn_cells, stage_cells
@@ -185,6 +186,17 @@ def rings(args: argparse.Namespace) -> int:
     return 1 if broken else 0
 
 
+def plots(args: argparse.Namespace) -> int:
+    """PNG images of drawn layouts for the datasheets."""
+    pdk = pdks.get(args.pdk)
+    lyp = layer_properties(pdk, args.lyp)
+    for name in args.cells:
+        out = Path(args.out) / f"{name}.png"
+        width, height = plot(Path(args.gds) / f"{name}.gds", lyp, out)
+        print(f"{out}: {width} x {height} px, {out.stat().st_size / 1000:.1f} kB")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="nonoverlap-forge")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -222,10 +234,17 @@ def main(argv: list[str] | None = None) -> int:
     ring.add_argument("--pdk", required=True)
     ring.add_argument("--gds", required=True, help="folder of the layouts, e.g. build/sky130/gds")
     ring.set_defaults(run=rings)
+    image = commands.add_parser("plot", help="PNG images of drawn layouts for the datasheets")
+    image.add_argument("--pdk", required=True)
+    image.add_argument("--gds", required=True, help="folder of the layouts, e.g. build/sky130/gds")
+    image.add_argument("--cells", nargs="+", required=True, help="cells to draw")
+    image.add_argument("--out", required=True, help="folder of the images, e.g. doc/images")
+    image.add_argument("--lyp", help="layer properties, instead of the kit's under $PDK_ROOT")
+    image.set_defaults(run=plots)
     args = parser.parse_args(argv)
     try:
         return int(args.run(args))
-    except (pdks.PdkError, BenchError, MeasureError, RingError, ValueError) as error:
+    except (pdks.PdkError, BenchError, MeasureError, RingError, PlotError, ValueError) as error:
         print(f"nonoverlap-forge: {error}", file=sys.stderr)
         return 1
 

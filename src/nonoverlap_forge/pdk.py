@@ -44,6 +44,7 @@ class Pdk:
     # thin-oxide gate capacitance per area and gate overlap per width and side
     cox_ff_um2: float = 0.0
     overlap_ff_um: float = 0.0
+    layer_properties: str = ""                # KLayout's layer colours, under $PDK_ROOT
     layers: dict[str, tuple[int, int]] = field(default_factory=dict)
     rules: dict[str, Rule] = field(default_factory=dict)
 
@@ -219,6 +220,7 @@ sky130 = Pdk(
     # m multiplies the device, mult scales the kit's mismatch term by 1/sqrt(mult)
     multipliers=("m", "mult"),
     mos_probe="@m.{path}.m{model}[{param}]",
+    layer_properties="sky130A/libs.tech/klayout/tech/sky130A.lyp",
     layers=SKY130_LAYERS,
     rules=SKY130_RULES,
 )
@@ -259,6 +261,7 @@ sg13g2 = Pdk(
     mos_probe="@n.{path}.n{model}[{param}]",
     probe_names={"gmbs": "gmb", "vdsat": "vdss"},
     um_suffix="u",
+    layer_properties="ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
     rules=SG13G2_RULES,
 )
 
