@@ -453,8 +453,9 @@ class Ota:
             nets = self.half_nets(side)
             banks = []
             y = half_height + BANK_GAP
+            # the CMFB's floating nets leave right, away from the clocks
+            right = frozenset({nets["OUT"], nets["SENSE"], nets["RA"], nets["RB"], "CMFB"})
             for polarity, rows in self.half_banks(nets):
-                right = frozenset({nets["OUT"], nets["SENSE"]})
                 drawn = draw_bank(pen, polarity, rows, 0, y, right)
                 banks.append((polarity, drawn))
                 y = drawn.outer.y1 + BANK_GAP
@@ -478,12 +479,16 @@ class Ota:
 
         # channels: one met3 track a net, left of the banks and right of the outputs
         pitch = track_pitch(Pen(cell))
-        left_nets = ["TAIL", "XT", "S", "F", "VIN", "VSS", "VDD", "VBN", "VBNC", "VBP", "VBPC",
-                     "CMFB", "RA", "RB", "VCM", "P1", "P1B", "P2", "P2B"]
+        # The CMFB's floating nets (RA, RB, CMFB) have the right channel to
+        # themselves: an unequal coupling of a few fF to a clock and its
+        # complement shifts the output common mode by tens of mV.
+        left_nets = ["P1", "P1B", "P2", "P2B", "VCM", "VBN", "VBNC", "VBP", "VBPC", "VSS", "VDD",
+                     "TAIL", "XT", "S", "F", "VIN"]
+        right_nets = ["OUT", "SENSE", "RA", "RB", "CMFB"]
         x_track = {net: left_edge - CHANNEL_GAP - index * pitch
                    for index, net in enumerate(left_nets)}
-        x_track["OUT"] = right_edge + CHANNEL_GAP
-        x_track["SENSE"] = right_edge + CHANNEL_GAP + pitch
+        x_track.update({net: right_edge + CHANNEL_GAP + index * pitch
+                        for index, net in enumerate(right_nets)})
         own = {"OUT", "SENSE", "F", "S", "RA", "RB", "VIN"}
 
         for side, pen, nets, banks in halves:
@@ -549,7 +554,7 @@ class Ota:
         y = banks[2][1].outer.y0
         enclosure = pdk.nm("capm.met3")
         for top, bottom, side, tab_right in (("CMFB", "SENSE", self.sense.nm, True),
-                                             ("RB", "RA", self.refresh.nm, False)):
+                                             ("RB", "RA", self.refresh.nm, True)):
             capm = Box(caps_x + enclosure, y + enclosure, caps_x + enclosure + side,
                        y + enclosure + side)
             pen.rect("capm", capm)
@@ -558,8 +563,8 @@ class Ota:
             pen.rect("via3", Box.centred(capm.cx, cy, pdk.nm("via3.size"), pdk.nm("via3.size")))
             x_top = reach(top, cy)
             width = pdk.nm("via3.size") + 2 * pdk.nm("met4.via3")
-            pen.rect("met4", Box(x_top - width // 2, cy - width // 2, capm.cx + width // 2,
-                                 cy - width // 2 + width))
+            pen.rect("met4", Box(min(x_top, capm.cx) - width // 2, cy - width // 2,
+                                 max(x_top, capm.cx) + width // 2, cy - width // 2 + width))
             pen.rect("via3", Box.centred(x_top, cy, pdk.nm("via3.size"), pdk.nm("via3.size")))
             pen.rect("met3", Box.centred(x_top, cy, width, width))
             # bottom plate: a tab beyond the top plate, via3 on it
