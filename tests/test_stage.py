@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_stage.py : bias, OTA and mirror circuits, and their benches
 # ----------------------------------------------------------------------------
+from collections import Counter
 from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from nonoverlap_forge.benches import BENCHES, BenchError, render
-from nonoverlap_forge.devices import MosUnit, Polarity, mos
+from nonoverlap_forge.devices import MosUnit, Polarity, mos, row_devices
+from nonoverlap_forge.geometry import GeometryError
 from nonoverlap_forge.netlist import inner_name, to_spice
 from nonoverlap_forge.pdk import sg13g2, sky130
 from nonoverlap_forge.primitives import DiffPairCC, MirrorCascode
@@ -174,6 +177,63 @@ def test_boost_refuses_a_size_below_the_rule(ota):
                 sink_fingers=15)
     with pytest.raises(UnitError, match="must carry the cascode and the boost's diode"):
         replace(ota, boost=replace(small, amplifier=MosUnit(um(1), um(1))))
+
+
+# ============================================================================
+# Bias layout
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def bias_cell():
+    return Bias(sky130).layout()
+
+
+def test_bias_pins_match_its_ports(bias_cell):
+    assert sorted(pin.net for pin in bias_cell.pins) == sorted(Bias.ports)
+    assert {pin.layer for pin in bias_cell.pins} == {"met3"}
+
+
+def test_bias_pins_lie_on_their_metal(bias_cell):
+    for pin in bias_cell.pins:
+        assert (kdb.Region(pin.box.kdb()) - bias_cell.region(pin.layer)).is_empty(), pin
+
+
+def test_bias_places_its_mirrors_as_instances(bias, bias_cell):
+    children = sorted(bias_cell.layout.cell(instance.cell_index).name
+                      for instance in bias_cell.cell.each_inst())
+    assert children == sorted([bias.n_mirror().name, bias.p_mirror().name])
+
+
+def fingers_by_device(devices):
+    """Fingers of each device by drain and source, gate, w and l."""
+    found = Counter()
+    for device in devices:
+        params = dict(device.params)
+        key = (frozenset((device.nets[0], device.nets[2])), device.nets[1], params["w"],
+               params["l"])
+        found[key] += int(params.get("m", 1))
+    return found
+
+
+def test_bias_banks_hold_the_schematic_devices(bias):
+    drawn = [device for _, rows in bias.banks() for index, row in enumerate(rows)
+             for device in row_devices(sky130, row, "B", f"R{index}_")]
+    assert fingers_by_device(drawn) == fingers_by_device(bias.circuit().devices)
+
+
+def test_bias_banks_follow_more_fingers(bias):
+    wider = replace(bias, branch_fingers=4)
+    row = wider.banks()[0][1][0]
+    assert row.columns.count("VSS") == 7 and len(row.gates) == 12
+    assert sorted(pin.net for pin in wider.layout().pins) == sorted(Bias.ports)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"branch_fingers": 3}, "must be even"),
+    ({"cascode_mirrors": False}, "cascode mirrors only")])
+def test_bias_layout_refuses_what_it_cannot_draw(bias, change, message):
+    with pytest.raises(GeometryError, match=message):
+        replace(bias, **change).layout()
 
 
 # ============================================================================

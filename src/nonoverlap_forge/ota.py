@@ -10,7 +10,7 @@ from typing import ClassVar
 
 from .devices import (DrawnBank, MosRow, MosUnit, Pen, Polarity, draw_bank, mim, mos, snap,
                       draw_tap_ring, striped, tap_ring_width, via1, via3)
-from .geometry import Box, Cell
+from .geometry import Box, Cell, GeometryError
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
 from .route import jumper, stub, track, track_pitch
@@ -170,6 +170,118 @@ class Bias:
 
     def stacked(self) -> list[Stacked]:
         return stacked_devices(self.pdk, self.circuit())
+
+    # ------------------------------------------------------------------------
+    # layout
+    # ------------------------------------------------------------------------
+
+    # channel tracks from the blocks outwards, VSS beside the block's ring
+    track_nets: ClassVar[tuple[str, ...]] = ("IBIAS", "VBP", "VBPC", "VBN", "VBNC", "VDD",
+                                             "VSS")
+
+    def directions(self) -> dict[str, str]:
+        return {"IBIAS": "INPUT", **{net: "OUTPUT" for net in ("VBN", "VBNC", "VBP", "VBPC")}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    def banks(self) -> list[tuple[Polarity, list[MosRow]]]:
+        """The reference and both pulls in one NMOS row with VSS columns between
+        them, the VBNC diode in a row above, and the VBPC diode in a PMOS bank."""
+        fingers = self.branch_fingers
+        columns: tuple[str, ...] = ("VSS",)
+        for net in ("IBIAS", "VBP", "VBPC"):
+            columns += striped("VSS", net, fingers)[1:]
+        gates = ("IBIAS",) * (3 * fingers)
+        n_bias, p_bias = self.n_cascode_bias, self.p_cascode_bias
+        nmos = [MosRow(N, self.n_unit.w.nm, self.n_unit.l.nm, columns, gates),
+                MosRow(N, n_bias.w.nm, n_bias.l.nm, ("VBNC", "VSS"), ("VBNC",))]
+        pmos = [MosRow(P, p_bias.w.nm, p_bias.l.nm, ("VBPC", "VDD"), ("VBPC",))]
+        return [(N, nmos), (P, pmos)]
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        if not self.cascode_mirrors:
+            raise GeometryError(f"{self.name}: drawn with cascode mirrors only")
+        if self.branch_fingers % 2:
+            raise GeometryError(f"{self.name}.branch_fingers = {self.branch_fingers}: must be "
+                                "even to share VSS columns in one row")
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        ring_half = tap_ring_width(pdk) // 2
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        # a stub's half height and its spacing
+        clear = pdk.nm("met2.space") + pdk.nm("via2.size") // 2 + pdk.nm("met2.via2.one")
+
+        # banks from the bottom up, NMOS first
+        banks = []
+        y = 0
+        for polarity, rows in self.banks():
+            drawn = draw_bank(pen, polarity, rows, 0, y)
+            banks.append((polarity, drawn))
+            y = drawn.outer.y1 + BANK_GAP
+        left_edge = min(drawn.outer.x0 for _, drawn in banks)
+
+        # channel left of the blocks
+        pitch = track_pitch(pen)
+        x_track = {net: left_edge - CHANNEL_GAP - index * pitch
+                   for index, net in enumerate(self.track_nets)}
+        ys: dict[str, list[int]] = {net: [] for net in self.track_nets}
+
+        def reach(x: int, net: str, y: int) -> None:
+            stub(pen, x, x_track[net], y)
+            ys[net].append(y)
+
+        for polarity, drawn in banks:
+            for net, y_port in drawn.left:
+                reach(drawn.x_left, net, y_port)
+            x, y_ring = drawn.outer.x0 + ring_half, drawn.outer.y0 + ring_half
+            via1(pen, x, y_ring)
+            reach(x, "VSS" if polarity is N else "VDD", y_ring)
+
+        # mirrors above the banks, NMOS first, their left edges on the banks'
+        mirrors = ((self.n_mirror(), {"IN": "VBN", "CASC": "VBNC", "S": "VSS", "B": "VSS"}),
+                   (self.p_mirror(), {"IN": "VBP", "CASC": "VBPC", "OUT1": "VBN",
+                                      "OUT2": "VBNC", "S": "VDD", "B": "VDD"}))
+        for mirror, nets in mirrors:
+            child = mirror.layout()
+            placed = cell.place(child, left_edge - child.bbox().x0, y - child.bbox().y0)
+            connector = next(pin.box for pin in placed if pin.net == "IN")
+            for pin in placed:
+                net, box = nets[pin.net], pin.box
+                y_pin = snap(box.cy, grid)
+                if pin.layer == "met2":
+                    reach(box.cx, net, y_pin)
+                    continue
+                x = box.x0 + (ring_half if pin.net == "B" else via_reach)
+                via1(pen, x, y_pin)
+                crossing = (x > connector.x0 - clear
+                            and connector.y0 - clear < y_pin < connector.y1 + clear)
+                if crossing:
+                    # a stub would cross the IN connector's met2: over it in met4
+                    jumper(pen, x, x_track[net], y_pin)
+                    ys[net].append(y_pin)
+                else:
+                    reach(x, net, y_pin)
+            y = cell.bbox().y1 + BANK_GAP
+
+        # tracks, a pin on each
+        for net in self.track_nets:
+            cell.pin(net, "met3", track(pen, x_track[net], min(ys[net]), max(ys[net])))
+
+        # ring round the whole block, tied to the VSS track at its lowest stub; its
+        # implant must clear that of the NMOS bank's ring below, hence the wider margin
+        implant = 2 * pdk.nm("implant.diff") + pdk.nm("implant.space")
+        inner = cell.bbox().grow(max(RING_MARGIN, implant))
+        inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
+                    -(-inner.y1 // grid) * grid)
+        draw_tap_ring(pen, inner, N)
+        x, y_tie = inner.x0 - ring_half, min(ys["VSS"])
+        via1(pen, x, y_tie)
+        stub(pen, x, x_track["VSS"], y_tie)
+        cell.place_origin()
+        return cell
 
 
 # ============================================================================

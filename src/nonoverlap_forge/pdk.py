@@ -196,6 +196,7 @@ SKY130_RULES = _rules(
     ("nwell.space",         "nwell.2a",   1270,  "nwell spacing"),
     ("implant.diff",        "nsd.5a",     125,   "N+ and P+ implant enclosure of diffusion"),
     ("implant.width",       "nsd.1",      380,   "N+ and P+ implant width"),
+    ("implant.space",       "nsd.2",      380,   "N+ and P+ implant spacing"),
     ("mim.width",           "capm.1",     1000,  "MIM top plate width"),
 )
 
