@@ -332,3 +332,53 @@ def test_stage_load_of_the_next_stage():
     stage = stage_cells(sky130)
     # 8 units of 5 um (53.045 fF) and two 4C networks of 2.8 um units (17.405 fF)
     assert stage.next_stage_ff() == pytest.approx(8 * 53.045 + 2 * 4 * 17.405)
+
+
+# ============================================================================
+# OTA layout
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def ota_cells():
+    ota = circuit_cells(sky130)[1]
+    return ota, ota.layout()
+
+
+def test_ota_pins_match_its_ports(ota_cells):
+    ota, cell = ota_cells
+    assert {pin.net for pin in cell.pins} == set(ota.ports)
+
+
+def test_ota_pins_lie_on_their_metal(ota_cells):
+    _, cell = ota_cells
+    for pin in cell.pins:
+        assert (kdb.Region(pin.box.kdb()) - cell.region(pin.layer)).is_empty(), pin
+
+
+def test_ota_places_its_pair_as_an_instance(ota_cells):
+    ota, cell = ota_cells
+    children = [cell.layout.cell(instance.cell_index).name for instance in cell.cell.each_inst()]
+    assert children == [ota.pair.name]
+
+
+def test_ota_banks_hold_the_schematic_devices(ota_cells):
+    ota, _ = ota_cells
+    drawn = [device for side in "12" for _, rows in ota.half_banks(ota.half_nets(side))
+             for index, row in enumerate(rows)
+             for device in row_devices(sky130, row, "B", f"R{index}_")]
+    mos = [device for device in ota.circuit().devices
+           if device.model in (sky130.nmos, sky130.pmos)]
+    assert fingers_by_device(drawn) == fingers_by_device(mos)
+
+
+def test_ota_halves_mirror_each_other(ota_cells):
+    """Outside the pair, which is turned rather than mirrored, every shape of
+    li, met1, met2 and met3 has its mirror image about the axis, so that each
+    coupling part has its twin."""
+    ota, cell = ota_cells
+    pair = next(cell.cell.each_inst()).bbox()
+    mirror = kdb.Trans(kdb.Trans.M0, 0, pair.bottom + pair.top)
+    for layer in ("li", "met1", "met2", "met3"):
+        region = kdb.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*sky130.layer(layer))))
+        region = (region - kdb.Region(pair)).merged()
+        assert (region ^ region.transformed(mirror)).is_empty(), layer

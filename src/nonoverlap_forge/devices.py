@@ -689,9 +689,9 @@ def draw_bank(pen: Pen, polarity: Polarity, rows: list[MosRow], x0: int, y0: int
                     pen.rect("li", Box(x - size // 2, cy, x + size // 2, level + size // 2))
             reach = x_right if net in right_nets else x_left
             placed = [(x, level) for x, _ in contacts]
-            bus = gate_bus(pen, placed, level, reach)
+            gate_bus(pen, placed, level, reach)
             (right if net in right_nets else left).append((net, level))
-            top = max(top, bus.y1)
+            top = max(top, level + gate_bus_half(pdk))
         y = top + BANK_ROW_GAP
 
     # one implant over the rows, so that no gap narrower than the implant spacing opens
