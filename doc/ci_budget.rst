@@ -101,8 +101,12 @@ the five corners, timed the same way; its time was not cut.
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
 =============================  ===========  ========  ==============================================
-``ota_dc``                     ota, bias    5         31.7 s, 6.3 s a run, in CI
-``loop``                       ota, bias    5         26.9 s, 5.4 s a run, in CI
+``ota_dc``                     ota, bias    5         31.7 s, 6.3 s a run, schematic, before the layout
+``loop``                       ota, bias    5         26.9 s, 5.4 s a run, schematic, before the layout
+``ota_dc`` (extracted)         ota, bias    5         127.9 s, 25.6 s a run, in CI, cap 10 s, over it
+``loop`` (extracted)           ota, bias    5         89.6 s, 17.9 s a run, in CI, cap 10 s, over it
+``ota_symmetry``               ota          1         under 1 s, in CI
+``ota_dc``, ``loop`` (RC)      ota, bias    5 + 5     outside CI, about 15 min wall at five runs at a time
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
@@ -133,9 +137,9 @@ Bench                          Cell         Runs      Measured
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================
 
-``signoff run`` runs ``ota_dc`` and ``loop`` on the schematic while the OTA has
-no layout, and no row uses ``headroom``, so it is run only by ``make
-headroom``. The sizing decks run only through ``make sizing`` and
+``signoff run`` runs ``ota_dc`` and ``loop`` on the extracted OTA and bias
+since both are laid out, and no row uses ``headroom``, so it is run only by
+``make headroom``. The sizing decks run only through ``make sizing`` and
 ``make nfet-gmid`` (2026-12-22) and are not part of CI. With every SKY130 bench in
 place, the checks of ``signoff run signoff/stage-sky130.toml -j 6`` took
 307 s of wall time together (2026-12-23), the spec check 219 s and the
@@ -151,3 +155,51 @@ SG13G2 comparator and sampler benches are over their caps by 1.5 to 5
 times; they were not cut further, because the PSP models' operating point
 at each of the search's transients takes most of the time (five operating
 points alone took 11.4 s at tt in a hand run of the deck, 2026-12-23).
+
+3. Slow-down after extraction
+=============================
+
+The OTA and bias are the first blocks laid out. ``signoff sim
+signoff/stage-sky130.toml BENCH -j 1`` over the five corners (on a scratch
+copy, 2026-12-23, while other simulations used four to six cores) took the
+CPU times of the following table, extraction of the two cells included.
+
+=========  ==========  ==========  =========
+Bench      schematic   extracted   slow-down
+=========  ==========  ==========  =========
+ota_dc     32.7 s      127.9 s     3.9
+loop       26.3 s      89.6 s      3.4
+=========  ==========  ==========  =========
+
+A single ``ota_dc`` run at tt took 7.7 s on the schematic and 24.3 s
+extracted, a slow-down of 3.2. Most of it is the 1.2 us clocked transient
+(16.5 s of the extracted run's 22.6 s of analysis), and the cause is the
+device count. The schematic carries each device once with its finger count,
+and the extracted netlist carries every finger as a transistor of its own
+(222 against 52). The wiring's 262 capacitors add little.
+
+The later blocks' schematic runs are therefore held to their caps divided by
+3.5. The plan allows 75 CPU-minutes of simulation for both kits at their
+extracted run times, which at SG13G2's factor of 1.6 leaves about 1730 s to
+SKY130. The two OTA benches take 218 s of that as measured. The rest is
+rebalanced in proportion to the plan's caps, a factor of 0.69, as listed in
+the following table.
+
+==============================  =======  ==============  ==================
+Bench                           Runs     Cap extracted   Schematic held to
+==============================  =======  ==============  ==================
+``ktc``                         5        6.9 s           2.0 s
+``sampler``                     5 + 5    27.7 s          7.9 s
+``comparator``                  40       8.3 s           2.4 s
+``kickback``                    5        8.3 s           2.4 s
+``gain``                        40       10.4 s          3.0 s
+``settling``                    5 + 5    20.8 s          5.9 s
+``table``                       6        20.8 s          5.9 s
+``supply``, ``capgain``         6        13.9 s          4.0 s
+==============================  =======  ==============  ==================
+
+Every one of these benches is over its schematic hold today, by 1.5 to 8
+times (section 2), so each needs its CI form (architecture, section 6.6)
+before its block is laid out, or the total rises above the plan's. The
+comparator's one-transient form is the largest single saving.
+

@@ -34,6 +34,7 @@ SG13G2. Each row of the table below says what it was found from:
   the plan and a description of the drawn array with its extracted figures,
   with Magic extractions of shapes drawn for the review and an ideal
   flip-around stage in ngspice.
+- R8-1: the runs of the OTA's first layout on its extracted netlist.
 
 1. Findings
 ===========
@@ -612,3 +613,15 @@ in the architecture, section 7.
        switch per capacitor and side, and the array has a bottom net and
        riser for each.
      - The sampler's schematic and the array's LVS.
+   * - R8-1
+     - In the OTA's first layout the CMFB's floating nets (RA, RB, CMFB)
+       shared the left channel with the clocks, and their tracks and stubs
+       ran beside P2B for tens of um (CMFB 4.5 fF to P2B against 0.3 fF to
+       P2). The extracted OTA's output common mode settled 40 mV above VCM
+       at ss_cold, still moving, and ``ota_dc`` refused the run.
+     - Serious
+     - The floating nets have a channel of their own on the right, away from
+       the clocks, whose couplings to them are now 0.15 fF or less and equal
+       to those of the complements within 0.08 fF.
+     - ``signoff run``: ``ota_dc`` at five corners after extraction, output
+       common mode 3.7 to 12.5 mV above VCM (OTA datasheet, section 7.2).

@@ -15,8 +15,8 @@ the four gate voltages of the OTA through wide-swing cascode mirrors. Every
 current of the OTA is a whole number of the bias cell's fingers, so the
 currents follow IBIAS and the folding nodes stay balanced at every corner.
 Sections 1 to 5 cover the SKY130 schematic, and section 6 the SG13G2 one, which
-comes from the same classes with other field values. The cells have no layout
-yet.
+comes from the same classes with other field values. The SKY130 cells are
+laid out (section 7); the SG13G2 ones are not.
 
 1. Circuit
 ==========
@@ -245,8 +245,7 @@ ff_hot     68.69       63.26        68.70         0.9      153      0.428   2.44
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met on the schematic at every
-corner, and signoff's item ``ota_dc_gain/schematic`` passes. The row itself
-stays on the pending list until the OTA is laid out.
+corner, and after extraction as well (section 7.3).
 
 3.2 loop
 --------
@@ -640,6 +639,170 @@ not kept.
 6.7 Limits of the SG13G2 note
 -----------------------------
 
-The bias and OTA have no layout. The boost loops were judged through the phase
+The SG13G2 bias and OTA have no layout. The boost loops were judged through the phase
 margins of ``loop`` and the review's step runs, which include them. Mismatch was
 simulated only by the review bench (R4-2).
+
+7. Layout (SKY130)
+==================
+
+7.1 Floorplan
+-------------
+
+``Ota.layout()`` draws the OTA in 37.6 by 152.7 um (5745 um²), and
+``Bias.layout()`` the bias in 20.6 by 49.2 um (1013 um²). The OTA is
+mirrored about a horizontal axis through the input pair, side 1 (VINP, F1,
+VOUTN) above it and side 2 below. The pair is a ``diffpair_cc`` instance on
+the axis. From the axis outwards each half holds the following banks, each a
+set of rows of one polarity in its own tap ring:
+
+- the NMOS bank: half of the tail (13 fingers of the sink and 13 of its
+  cascode), the sink row (9 fingers on VBN and 4 on CMFB) and the NMOS cascode
+  row;
+- the PMOS bank: the PMOS cascode row and the source in two rows of 13;
+- the CMFB switches, one bank of four single-finger NMOS rows and one of
+  PMOS rows;
+- right of the switches, the CMFB sense capacitor (5 by 5 um) and the refresh
+  capacitor (7 by 7 um), top plates taken up through via3 in met4.
+
+Every diffusion and gate net of a row runs on a met1 bus to a via column at
+the bank's side and on in met2 to a met3 track. The left channel holds the
+clocks (innermost), VCM, the biases, the supplies and the tail, sink, fold
+and input nets. The right channel holds the outputs, SENSEP and SENSEN and
+the CMFB's floating nets RA, RB and CMFB. The pair's drains, gates and source
+reach their tracks in met4. The pins lie on the tracks in met3, and the
+whole block sits in a P+ ring. The inner nets CMFB, F1 and F2 are labelled
+on their tracks. The bias places the bias cell's two ``mirror_cascode``
+instances above an NMOS bank (reference and pulls in one 4/1 um row, the
+VBNC diode in a second) and a PMOS bank (the VBPC diode), with a channel of
+seven tracks on the left.
+
+The plots below are drawn by ``make plots`` from the built GDS
+(``nonoverlap-forge plot``, KLayout, 2026-12-23).
+
+.. figure:: images/ota.png
+
+   OTA, side 1 above the axis.
+
+.. figure:: images/bias.png
+
+   Bias.
+
+7.2 CMFB nets and the clocks
+----------------------------
+
+In the first drawing the CMFB's floating nets shared the left channel with
+the clocks. Their tracks and met2 stubs ran beside P2B and P2 for tens of
+um, and the extracted netlist gave CMFB 4.5 fF to P2B against 0.3 fF to P2,
+and RA1 1.9 fF to P2B against 0.7 fF to P2. Charge from the unequal couplings
+reaches the CMFB net in each non-overlap gap, and the output common mode
+settled 40 mV above VCM at ss_cold in ``ota_dc`` (``signoff sim`` of
+``ota_dc`` on the extracted OTA, 2026-12-23), still moving by 1.35 mV over
+the drift window, so the bench refused the run. With the clock couplings
+of the extracted netlist removed by hand, the same deck settled at VCM within
+1 mV. With RA, RB and CMFB in a channel of their own on the right, every
+coupling of those nets to a clock is 0.15 fF or less and equal to that to
+the complement within 0.08 fF, and the output common mode lies 3.7 to 4.2 mV
+above VCM at four corners and 12.5 mV above it at ss_cold (section 7.3),
+against 0.4 to 1.4 mV on the schematic. The case is listed in the design
+review as R8-1.
+
+7.3 Extracted figures
+---------------------
+
+The extracted figures come from ``signoff run signoff/stage-sky130.toml -j
+6`` (2026-12-23, C-only extraction, the bias extracted as well), and the
+schematic ones from ``signoff sim`` of the same benches with ``--schematic``
+the same day. They are listed in the following table.
+
+=========  ============  ============  ============  ============  ==========  ==========  ==========  ==========
+Corner     dc_gain_db    dc_gain_db    end_gain_db   end_gain_db   pm_deg      pm_deg      tau_ns      tau_ns
+           schematic     extracted     schematic     extracted     schematic   extracted   schematic   extracted
+=========  ============  ============  ============  ============  ==========  ==========  ==========  ==========
+tt         70.28         70.27         67.47         67.44         78.7        78.1        2.14        2.27
+ss_cold    70.82         70.80         68.09         68.11         78.4        77.9        1.95        2.07
+ss_hot     69.45         69.45         63.23         63.07         79.5        78.8        2.57        2.72
+ff_cold    69.65         69.64         67.83         67.82         78.3        77.8        1.86        1.97
+ff_hot     68.69         68.68         63.26         63.11         79.5        78.8        2.44        2.59
+=========  ============  ============  ============  ============  ==========  ==========  ==========  ==========
+
+``tau_ns`` is that of ``ota_dc``, 1 / (2 pi beta ugf). The row
+``ota_dc_gain`` (at least 55 dB) is met after extraction at every corner, and
+the stretch row ``phase_margin`` (at least 60 deg) as well, at 77.8 to
+78.8 deg. The wiring adds 672 fF to the block in all, which lowers the
+unity-gain frequency by 3 to 4 % and the feedback factor from 0.427 to
+0.418 at tt, so the time constant rises by about 6 %. The differential loop
+gain at 1 kHz is 59.0 to 61.2 dB, as on the schematic.
+
+7.4 Symmetry
+------------
+
+``nonoverlap-forge symmetry ota`` reads the extracted netlist and compares
+each coupling part with its mirror (architecture, section 3.4, item 2): each
+output to each input and to each folding node, and each input to the CMFB
+net. It runs in ``signoff run`` as the command bench ``ota_symmetry`` under
+the project's row ``ota_balance`` (at most 0.05 fF between the halves). The
+parts are listed in the following table (the same run as section 7.3).
+
+=========================  ==========  ==========  ===========
+Part (side 1, side 2)      side 1 fF   side 2 fF   difference
+=========================  ==========  ==========  ===========
+VOUTN-VINP, VOUTP-VINN     0           0           0
+VOUTN-VINN, VOUTP-VINP     0           0           0
+VOUTN-F1, VOUTP-F2         5.114       5.114       0
+VOUTN-F2, VOUTP-F1         0           0           0
+VINP-CMFB, VINN-CMFB       0           0           0
+=========================  ==========  ==========  ===========
+
+The outputs leave on the right and the inputs on the left, so no output or
+input couples to the other side's nets or to the CMFB net in the extraction.
+Outside the pair, which is turned rather than mirrored, the li, met1, met2
+and met3 of the two halves are mirror images (``tests/test_stage.py``).
+The coupling between two adjacent tracks was compared with a hand figure.
+VCM and P2B run side by side in the left channel over 140.0 um, 0.36 um
+apart. As parallel plates of met3's 0.845 um thickness in oxide
+(34.5 aF/um²) they give 11.3 fF, without the fringe. The extraction gives
+14.4 fF for the pair, with the fringing fields and a few stub crossings.
+
+7.5 Resistance
+--------------
+
+The OTA was extracted once with resistance as well, outside CI (``signoff
+sim`` of ``ota_dc`` and ``loop`` on a scratch copy of
+``signoff/stage-sky130.toml`` whose ``ota`` entry sets ``parasitics =
+"rc"``, 2026-12-23, 6800 resistors). The figures against the C-only ones
+of section 7.3 are listed in the following table.
+
+=========  ===========  ===========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner     dc_gain_db   dc_gain_db   pm_deg      pm_deg      fc_dm_mhz   fc_dm_mhz   loop tau    loop tau
+           C only       RC           C only      RC          C only      RC          C only ns   RC ns
+=========  ===========  ===========  ==========  ==========  ==========  ==========  ==========  ==========
+tt         70.27        70.33        78.1        81.7        89.1        75.6        1.79        2.11
+ss_cold    70.80        70.88        77.9        81.1        97.8        83.4        1.63        1.91
+ss_hot     69.45        69.50        78.8        82.4        74.0        63.5        2.15        2.51
+ff_cold    69.64        69.70        77.8        81.3        103.1       86.6        1.54        1.84
+ff_hot     68.68        68.71        78.8        82.1        78.1        67.7        2.04        2.35
+=========  ===========  ===========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The gain moves by less than 0.1 dB. The resistance of the long met3 tracks
+and of the narrow met1 buses lowers the loop's crossing by 14 to 16 % and
+raises the phase margin by 3 to 4 deg, so the loop's time constant rises by
+15 to 19 %. ``ota_dc``'s time constant rises by 3 to 4 % (2.05 to 2.80 ns).
+The stage's settling has a margin of seven to one on SKY130 (stage
+datasheet, section 4), but the architecture extracts resistance in CI when
+the stage's settling moves by 0.02 % of the step, and that is judged on the
+extracted stage. In the ``loop`` run with resistance the output common mode
+at ss_cold settled 40.6 mV above VCM, against 12.7 mV with capacitance alone
+and 13.6 mV in the ``ota_dc`` run with resistance at the same corner. The
+cause was not separated.
+
+7.6 Limits of the layout
+------------------------
+
+The OTA is tall and narrow (152.7 by 37.6 um), because every bank of a half
+is stacked above the last; the stage's floorplan may want the switch banks
+and capacitors beside the PMOS bank. The rows have no dummy fingers at their
+ends, and the tail is split between the halves rather than drawn in common
+centroid with the pair. The output common mode after extraction lies up to
+12.5 mV above VCM (ss_cold), against 1.4 mV on the schematic. Mismatch was
+not simulated on the extracted netlist.

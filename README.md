@@ -15,7 +15,9 @@ latch with its set-reset latch, whose gates `inv` and `nor2` are cells of their 
 that `signoff run` signs off beside them. `make rings` checks that every drawn cell sits in a closed tap ring
 and that every active unit of the array has a dummy beside it, and the planted faults `guard_ring_removed`,
 `dummy_ring_removed` and `caparray_spacing_cut` are caught. The SKY130 `ota` (folded cascode with cascoded tail and switched-capacitor CMFB) and
-its `bias` exist as schematics with their benches `ota_dc`, `loop` and `headroom`, and are not laid out yet.
+its `bias` are laid out, the OTA mirrored about its input pair, and their benches `ota_dc` and `loop` run on
+the extracted netlists (`headroom` on the schematic). `nonoverlap-forge symmetry ota` compares the coupling
+parts of the OTA's two halves in its extracted netlist, and the planted fault `ota_out_to_cascode` is caught.
 The SKY130 clock generator `clockgen` exists as a schematic with its bench `clockgen`, and the
 bottom-plate `sampler` with its benches `sampler` (SFDR) and `ktc` (the kT/C noise source against `.noise`).
 The SKY130 `subadc` (two comparators behind C onto 3C threshold networks) and `dac` exist as schematics with their benches `comparator`, `kickback` and
@@ -44,7 +46,8 @@ corners, outside CI (`FINGER=3 LENGTH=0.35` for another size, `PAIR=` for anothe
 `make size-sweep` runs DRC and LVS on a wider sweep of 630 sizes, outside CI.
 `make cmfb-switch` simulates the SG13G2 OTA's CMFB switch at VCM, ss and -40 C, and `make switches` the SKY130
 switch devices' conductance over the signal levels at ss and -40 C, outside CI. `make crossings` runs every bench
-at the crossing corners of both kits, outside CI. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
+at the crossing corners of both kits, outside CI. `make plots` draws the PNG plots of the laid-out cells in
+`doc/images` from the built GDS. `.ci/run` installs what is missing and calls `make check` with an empty HOME.
 
 ## Tools
 
