@@ -654,6 +654,13 @@ class Ota:
         inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
                     -(-inner.y1 // grid) * grid)
         draw_tap_ring(pen, inner, N)
+
+        # the block's ring to the VSS track at its lower and upper left corners
+        x = inner.x0 - ring_half
+        for y in (inner.y0 - ring_half, inner.y1 + ring_half):
+            via1(pen, x, y)
+            stub(pen, x, x_track["VSS"], y)
+            track(pen, x_track["VSS"], y, 0)
         cell.place_origin()
         return cell
 
