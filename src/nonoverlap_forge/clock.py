@@ -6,8 +6,9 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import MosUnit, Polarity, column_widths, fill_line, licon_column, licon_row, mos
-from .geometry import Box, Cell, GeometryError
+from .devices import (MosUnit, Pen, Polarity, column_widths, draw_tap_ring, fill_line,
+                      licon_column, licon_row, mos, snap, tap_ring_width, via1, via2)
+from .geometry import Box, Cell, GeometryError, Pin
 from .netlist import Instance, Subckt
 from .pdk import Pdk
 from .units import UnitError, check_count, um
@@ -24,6 +25,15 @@ PAD_TO_OUTPUT = 410     # single gate pad to the output column, centre to centre
 PIN_LONG      = 370     # met1 pin pads, long side: 230 nm short side meets m1.6 at this length
 N_ROOM        = 420     # row heights that every gate keeps, so that gates abut on their rails
 P_ROOM        = 1680
+
+# clockgen drawing, in nm
+GROUP_GAP     = 1000    # between gate groups of unlike height: implant space and the VDD strap
+Y_RAISE       = 300     # output vias above their pins, clear of the input vias beside them
+FIRST_TRACK   = 4400    # lowest met3 track, above every pin via
+SPAN_SPACE    = 320     # met3 between two nets that share a track
+RING_SIDE     = 600     # gates to the guard ring, left and right
+RING_BELOW    = 500     # VSS rails to the guard ring
+RING_ABOVE    = 500     # highest track or nwell to the guard ring
 
 
 # ============================================================================
@@ -324,6 +334,161 @@ class Clockgen:
         chain("DL1_", "P1", "D1", self.p1_stages)
         chain("DL2_", "P2", "D2", self.p2_stages)
         return subckt
+
+    def directions(self) -> dict[str, str]:
+        return {"CLK": "INPUT",
+                **{net: "OUTPUT" for net in ("P1", "P1B", "P1E", "P1EB", "P2", "P2B")}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    def groups(self) -> list[list[str]]:
+        """Instances left to right in three groups: the NOR pair with P2's own
+        path up to its drivers, the six drivers, and the feedback chains."""
+        p2_path = [f"DP2_{index}" for index in range(self.p2_slow)]
+        feedback = ([f"DL1_{index}" for index in range(self.p1_stages)]
+                    + [f"DL2_{index}" for index in range(self.p2_stages)])
+        return [["ICLK", "N1", "N2", *p2_path, "I2A", "I2B"],
+                ["I2C", "I2D", "I1A", "I1B", "I1C", "I1D"],
+                feedback]
+
+    def layout(self) -> Cell:
+        """One row of gates on common rails, its groups of unlike height
+        joined at the gaps, met3 tracks over the row and a P+ ring round it.
+
+        Every pin reaches its net's track by a met2 drop. The phases leave
+        by met2 on the top edge, each beside its complement, and CLK by its
+        track on the left edge.
+        """
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        circuit = self.circuit()
+        instances = {instance.name: instance for instance in circuit.instances}
+        drawn = {gate.name: gate.layout() for gate in (self.gate, self.nor, self.slow, self.driver)}
+        ports = {gate.name: gate.ports for gate in (self.gate, self.nor, self.slow, self.driver)}
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        drop = pdk.nm("met2.width")
+
+        # gates, each group on rails of one height
+        x = 0
+        spans: list[tuple[int, int, Cell]] = []
+        placed: dict[str, list[Pin]] = {}
+        for group in self.groups():
+            children = [drawn[instances[name].subckt] for name in group]
+            heights = {(pin.box.y0, pin.box.y1) for child in children for pin in child.pins
+                       if pin.net == "VDD"}
+            if len(heights) != 1:
+                raise GeometryError(f"{self.name}: gates of one group on unlike VDD rails")
+            x0 = x
+            for name, child in zip(group, children):
+                placed[name] = cell.place(child, x, 0)
+                x += child.bbox().width
+            spans.append((x0, x, children[0]))
+            x += GROUP_GAP
+        row_x1 = x - GROUP_GAP
+
+        # pin points of every net; outputs via above their pins
+        points: dict[str, list[tuple[int, int]]] = {}
+        outputs: dict[str, tuple[int, int]] = {}
+        for name, pins in placed.items():
+            instance = instances[name]
+            for pin in pins:
+                net = instance.nets[ports[instance.subckt].index(pin.net)]
+                if net in ("VDD", "VSS"):
+                    continue
+                box = pin.box
+                y = box.cy
+                if pin.net == "Y":
+                    y = snap(box.cy + Y_RAISE, grid)
+                    cell.rect("met1", Box(box.cx - via_reach, box.cy, box.cx + via_reach,
+                                          y + via_reach))
+                    outputs[net] = (box.cx, y)
+                via1(pen, box.cx, y, met1_along_x=False, met2_along_x=False)
+                points.setdefault(net, []).append((box.cx, y))
+
+        # rails joined across the gaps, VDD by a strap from the low rail to the high one
+        rail_height = RAIL_HEIGHT
+        vdd_points = []
+        for (_, left_x1, left), (right_x0, _, right) in zip(spans, spans[1:]):
+            cell.rect("met1", Box(left_x1, 0, right_x0, rail_height))
+            rails = [next(pin.box for pin in child.pins if pin.net == "VDD")
+                     for child in (left, right)]
+            cell.rect("met1", Box(left_x1, min(rail.y0 for rail in rails), right_x0,
+                                  max(rail.y1 for rail in rails)))
+            centre = snap((left_x1 + right_x0) // 2, grid)
+            low = min(rails, key=lambda rail: rail.y0)
+            via1(pen, centre, low.cy, met1_along_x=False, met2_along_x=False)
+            vdd_points.append((centre, low.cy))
+            wells = [child.region("nwell").bbox() for child in (left, right)]
+            well_y0, well_y1 = max(well.bottom for well in wells), min(well.top for well in wells)
+            if well_y1 <= well_y0:
+                raise GeometryError(f"{self.name}: nwells of neighbouring groups do not meet")
+            cell.rect("nwell", Box(left_x1, well_y0, right_x0, well_y1))
+
+        # guard ring box: the row, the tracks and their margins
+        ring = tap_ring_width(pdk)
+        inner_x0, inner_x1 = -RING_SIDE, row_x1 + RING_SIDE
+        outer_x0 = inner_x0 - ring
+
+        # tracks: nets sharing one where their spans leave room, VDD on top
+        half = (pdk.nm("via2.size") + 2 * pdk.nm("met3.via2")) // 2
+        shortest = -(-pdk.nm("met3.area") // (2 * half))
+        segments: dict[str, tuple[int, int]] = {}
+        for net, xy in points.items():
+            low = outer_x0 if net == "CLK" else min(px for px, _ in xy) - half
+            high = max(px for px, _ in xy) + half
+            if high - low < shortest:
+                grow = -(-(shortest - (high - low)) // (2 * grid)) * grid
+                low, high = low - grow, high + grow
+            segments[net] = (low, high)
+        level: dict[str, int] = {}
+        ends: list[int] = []
+        for net, (low, high) in sorted(segments.items(), key=lambda item: item[1]):
+            for index, end in enumerate(ends):
+                if end + SPAN_SPACE <= low:
+                    level[net], ends[index] = index, high
+                    break
+            else:
+                level[net] = len(ends)
+                ends.append(high)
+        pitch = 2 * half + SPAN_SPACE + 60
+        level["VDD"] = len(ends)
+        segments["VDD"] = (vdd_points[0][0] - half, vdd_points[-1][0] + half)
+        points["VDD"] = vdd_points
+        track_y = {net: FIRST_TRACK + index * pitch for net, index in level.items()}
+        top = max(track_y.values()) + half
+        top = max(top, max(child.bbox().height for _, _, child in spans))
+        inner = Box(inner_x0, -RING_BELOW, inner_x1, snap(top + RING_ABOVE + grid - 1, grid))
+        outer_y1 = inner.y1 + ring
+
+        # drops to the tracks, phases on to the top edge
+        for net, xy in points.items():
+            y_track = track_y[net]
+            for px, py in xy:
+                if py >= y_track:
+                    raise GeometryError(f"{self.name}: pin of {net} above its track")
+                if (px, py) == outputs.get(net) and net in self.ports:
+                    cell.pin(net, "met2", Box(px - drop // 2, py, px + drop // 2, outer_y1))
+                else:
+                    cell.rect("met2", Box(px - drop // 2, py, px + drop // 2, y_track))
+                via2(pen, px, y_track, met2_along_x=False)
+            low, high = segments[net]
+            box = Box(low, y_track - half, high, y_track - half + 2 * half)
+            if net in ("CLK", "VDD"):
+                cell.pin(net, "met3", box)
+            else:
+                cell.rect("met3", box)
+
+        # ring round the block, tied to the VSS rails along the bottom, VSS pin over the rails
+        draw_tap_ring(pen, inner, N)
+        cell.rect("met1", Box(0, inner.y0, row_x1, rail_height))
+        cell.pin("VSS", "met2", Box(0, 0, row_x1, rail_height))
+        for centre in fill_line(0, row_x1, pdk.nm("via.size"), 2000, grid):
+            via1(pen, centre, rail_height // 2)
+        cell.place_origin()
+        return cell
 
 
 def clock_cells(pdk: Pdk) -> Clockgen:
