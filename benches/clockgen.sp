@@ -7,8 +7,11 @@ Vclk   clk    0      pulse(0 {vdd} {{ period / 4 }} {{ clock_edge }} {{ clock_ed
 
 Xdut   clk p1 p1b p1e p1eb p2 p2b vdd 0 clockgen
 
-* the next stage's generator, on CLK inverted by one library gate
-Xflip  clk clkn vdd 0 inv
+* the next stage's generator, on CLK inverted by one gate of the library inverter's
+* size; the deck carries that gate as its own subcircuit, since an extracted clockgen
+* is flat and holds no inv
+{{ flip_gate }}
+Xflip  clk clkn vdd 0 flip
 Xnext  clkn q1 q1b q1e q1eb q2 q2b vdd 0 clockgen
 
 * switch gates on every phase of both generators

@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Any
 
@@ -225,6 +225,7 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "stacked": probes(pdk, ota, bias), "signal": signal(pdk, ota),
         "clock_edge": CLOCK_EDGE, "clock_step": CLOCK_STEP, "clock_periods": CLOCK_PERIODS,
         "clock_load_ff": CLOCK_LOAD_FF,
+        "flip_gate": "\n".join(replace(stage.clock.gate, name="flip").circuit().lines()),
         "vrefp": float(pdk.vrefp), "vrefn": float(pdk.vrefn),
         "samples": SAMPLES, "carrier_bin": CARRIER_BIN, "sample_skip": SAMPLE_SKIP,
         "sample_step": SAMPLE_STEP, "tone_hz": CARRIER_BIN / SAMPLES / PERIOD,
