@@ -10,6 +10,7 @@ from .devices import (MosUnit, Pen, Polarity, column_widths, draw_tap_ring, fill
                       licon_column, licon_row, mos, snap, tap_ring_width, via1, via2)
 from .geometry import Box, Cell, GeometryError, Pin
 from .netlist import Instance, Subckt
+from .route import track_pitch
 from .pdk import Pdk
 from .units import UnitError, check_count, um
 
@@ -409,18 +410,17 @@ class Clockgen:
                 points.setdefault(net, []).append((box.cx, y))
 
         # rails joined across the gaps, VDD by a strap from the low rail to the high one
-        rail_height = RAIL_HEIGHT
         vdd_points = []
         for (_, left_x1, left), (right_x0, _, right) in zip(spans, spans[1:]):
-            cell.rect("met1", Box(left_x1, 0, right_x0, rail_height))
+            cell.rect("met1", Box(left_x1, 0, right_x0, RAIL_HEIGHT))
             rails = [next(pin.box for pin in child.pins if pin.net == "VDD")
                      for child in (left, right)]
             cell.rect("met1", Box(left_x1, min(rail.y0 for rail in rails), right_x0,
                                   max(rail.y1 for rail in rails)))
             centre = snap((left_x1 + right_x0) // 2, grid)
-            low = min(rails, key=lambda rail: rail.y0)
-            via1(pen, centre, low.cy, met1_along_x=False, met2_along_x=False)
-            vdd_points.append((centre, low.cy))
+            low_rail = min(rails, key=lambda rail: rail.y0)
+            via1(pen, centre, low_rail.cy, met1_along_x=False, met2_along_x=False)
+            vdd_points.append((centre, low_rail.cy))
             wells = [child.region("nwell").bbox() for child in (left, right)]
             well_y0, well_y1 = max(well.bottom for well in wells), min(well.top for well in wells)
             if well_y1 <= well_y0:
@@ -453,7 +453,7 @@ class Clockgen:
             else:
                 level[net] = len(ends)
                 ends.append(high)
-        pitch = 2 * half + SPAN_SPACE + 60
+        pitch = track_pitch(pen)
         level["VDD"] = len(ends)
         segments["VDD"] = (vdd_points[0][0] - half, vdd_points[-1][0] + half)
         points["VDD"] = vdd_points
@@ -483,10 +483,10 @@ class Clockgen:
 
         # ring round the block, tied to the VSS rails along the bottom, VSS pin over the rails
         draw_tap_ring(pen, inner, N)
-        cell.rect("met1", Box(0, inner.y0, row_x1, rail_height))
-        cell.pin("VSS", "met2", Box(0, 0, row_x1, rail_height))
+        cell.rect("met1", Box(0, inner.y0, row_x1, RAIL_HEIGHT))
+        cell.pin("VSS", "met2", Box(0, 0, row_x1, RAIL_HEIGHT))
         for centre in fill_line(0, row_x1, pdk.nm("via.size"), 2000, grid):
-            via1(pen, centre, rail_height // 2)
+            via1(pen, centre, RAIL_HEIGHT // 2)
         cell.place_origin()
         return cell
 
