@@ -300,6 +300,67 @@ def test_clockgen_refuses_an_inverting_chain(field):
 
 
 # ============================================================================
+# Clock generator layout
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def clock_drawn():
+    from nonoverlap_forge.clock import clock_cells
+    clock = clock_cells(sky130)
+    return clock, clock.layout()
+
+
+def test_clockgen_pins_match_its_ports(clock_drawn):
+    clock, cell = clock_drawn
+    assert sorted(pin.net for pin in cell.pins) == sorted(clock.ports)
+    assert {pin.layer for pin in cell.pins} <= {"met2", "met3"}
+
+
+def test_clockgen_pins_lie_on_their_metal(clock_drawn):
+    _, cell = clock_drawn
+    for pin in cell.pins:
+        assert (kdb.Region(pin.box.kdb()) - cell.region(pin.layer)).is_empty(), pin
+
+
+def test_clockgen_places_the_schematic_gates_as_instances(clock_drawn):
+    clock, cell = clock_drawn
+    children = Counter(cell.layout.cell(instance.cell_index).name
+                       for instance in cell.cell.each_inst())
+    assert children == Counter(instance.subckt for instance in clock.circuit().instances)
+    assert sum(children.values()) == 21
+
+
+def test_clockgen_pins_on_their_edges(clock_drawn):
+    _, cell = clock_drawn
+    extent = cell.bbox()
+    pins = {pin.net: pin.box for pin in cell.pins}
+    assert pins["CLK"].x0 < min(box.x0 for box in pins.values() if box is not pins["CLK"])
+    phases = sorted(("P1", "P1B", "P1E", "P1EB", "P2", "P2B"), key=lambda net: pins[net].cx)
+    assert all(extent.y1 - pins[net].y1 < 200 for net in phases)
+    # each phase beside its complement
+    for phase, complement in (("P1", "P1B"), ("P1E", "P1EB"), ("P2", "P2B")):
+        assert abs(phases.index(phase) - phases.index(complement)) == 1
+
+
+def test_clockgen_refuses_a_group_on_unlike_rails(clock_drawn):
+    from nonoverlap_forge.clock import Inverter
+    clock, _ = clock_drawn
+    # 0.42 um is the widest N finger that keeps the common rails
+    wider = Inverter(sky130, MosUnit(um(0.43), um(0.15)), MosUnit(um(0.84), um(0.15)))
+    with pytest.raises(GeometryError, match="unlike VDD rails"):
+        replace(clock, gate=wider).layout()
+
+
+def test_clockgen_bench_carries_its_own_flip_gate(tmp_path, ota, bias):
+    render(sky130, ota, bias, ROOT / "benches", tmp_path)
+    deck = (tmp_path / "clockgen.sp").read_text()
+    assert ".subckt flip A Y VDD VSS" in deck
+    assert "Xflip  clk clkn vdd 0 flip" in deck
+    assert not [line for line in deck.splitlines()
+                if line.startswith("X") and line.split()[-1] == "inv"]
+
+
+# ============================================================================
 # stage
 # ============================================================================
 
