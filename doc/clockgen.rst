@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. clockgen.rst : clock generator design note, SKY130 schematic
+.. clockgen.rst : clock generator design note, SKY130 schematic and layout
 .. ----------------------------------------------------------------------------
 
 ===============
@@ -14,7 +14,7 @@ P1E is taken two gates before P1, so it falls first and opens the
 bottom-plate switch at the sampling instant. Each phase comes with its
 complement for the transmission gates. The gates are the library's own
 inverters and NOR2, and no standard cell is placed. This note covers the
-SKY130 schematic. The cell has no layout yet.
+SKY130 schematic and its layout (section 6).
 
 1. Pins
 =======
@@ -59,12 +59,14 @@ the next stage's P1E. The flip switch of this stage must stay closed until
 the next stage has sampled (second plan review, case 1). ``handover_ns`` is
 the time from the moment the next stage's P1E switch is fully open to the
 moment this stage's P2 switch starts to open, the next stage's CLK being
-inverted by one library inverter in the bench. Its row asks for 0.1 ns. That
+inverted in the bench by one inverter of the library ``inv``'s size. The deck
+carries that inverter as its own subcircuit ``flip``, because an extracted
+``clockgen`` is flat and holds no ``inv``. Its row asks for 0.1 ns. That
 margin covers the skew of CLK between two neighbouring stages' generators,
 which are a few hundred micrometres apart on metal, a few picoseconds, and the
 mismatch of the about ten gates in the two paths, about 2 % of their 0.5 ns,
-by a factor of several. The clock generator gives 0.31 to 0.46 ns
-(section 5).
+by a factor of several. The clock generator gives 0.31 to 0.46 ns on the
+schematic (section 5) and 0.61 to 0.87 ns extracted (section 6).
 
 4. Hand figures
 ===============
@@ -102,12 +104,85 @@ ff_hot     1.14             0.85              0.85            0.35
 =========  ===============  ================  ==============  =============
 
 The rows ``clock_gap`` (at least 0.5 ns) and ``clock_handover`` (at least
-0.1 ns) are met at every corner. They stay on the pending list until the
-clock generator is laid out. The gap after sampling is above the 1 ns of the
+0.1 ns) are met at every corner, on the schematic and on the extracted
+layout (section 6.3). The gap after sampling is above the 1 ns of the
 architecture's timing (section 3.2) at the slow corners, because P2's path
 carries the hand-over delay, and so P2 starts up to 1.5 ns after P1 ends.
 
-6. Limits of this note
+6. Layout
+=========
+
+6.1 Floorplan
+-------------
+
+The cell measures 31.87 by 10.64 um (339.1 um2, ring and implant included).
+The 21 gates are placed as instances of the schematic's own ``inv``,
+``nor2``, ``inv_slow`` and ``inv_drive`` cells in one row on common VSS
+rails, in three groups from left to right:
+
+- ICLK, N1, N2, the four slow inverters of P2's path, I2A and I2B;
+- the six drivers, I2C and I2D, then I1A to I1D;
+- the six slow inverters of the feedback chains, DL1 then DL2.
+
+The drivers are taller than the other gates, so their VDD rail lies higher.
+The groups are 1 um apart. In each gap a met1 strap joins the two VDD
+rails, an nwell joins the two wells, and a via stack takes VDD to its track.
+Every gate pin reaches its net's met3 track over the row by a met2 drop, and
+an output's via sits 0.3 um above its pin to clear the input vias beside it.
+Five tracks carry the signal nets, nets sharing a track where their spans
+leave room, and a sixth on top carries VDD. The phases leave in met2 on the
+top edge from their drivers, in the order P2B, P2, P1EB, P1E, P1B, P1, so
+each phase runs beside its complement. CLK leaves on its track at the left
+edge, VDD is a pin on its track, and VSS a met2 pin over the rails. A P+ ring
+drawn with the cell encloses the whole block and is joined to the VSS rails
+along the bottom.
+
+The plot below is drawn by ``make plots`` from the built GDS
+(``nonoverlap-forge plot``, KLayout, 2026-12-23).
+
+.. figure:: images/clockgen.png
+
+   Clock generator, CLK on the left, the phases on the top edge.
+
+6.2 Sign-off of the cell
+------------------------
+
+The cell alone was run through ``signoff run build/scratch/clockcell.toml
+--only drc,lvs,pex,lef -v -j 2`` (a copy of the stage configuration holding
+only ``clockgen``, 2026-12-23). DRC, LVS (46 devices and 9 ports), PEX
+(64.6 fF of wiring, no resistors) and LEF passed. ``make rings`` finds the
+guard ring closed around every device. The full stage configuration was not
+run.
+
+6.3 Extracted against schematic
+-------------------------------
+
+The gap and hand-over were simulated on copies of the full stage
+configuration with the bench of section 5 (2026-12-23), on the extracted
+netlist by ``signoff sim build/scratch/clocksim.toml clockgen`` and on the
+schematic by ``signoff sim build/scratch/clocksch.toml clockgen --schematic``.
+They are compared in the following table.
+
+=========  =================  =================  ==================  ==================
+Corner     gap_min_ns sch.    gap_min_ns ext.    handover_ns sch.    handover_ns ext.
+=========  =================  =================  ==================  ==================
+tt         0.91               1.41               0.37                0.73
+ss_cold    0.99               1.54               0.39                0.79
+ss_hot     1.11               1.72               0.46                0.87
+ff_cold    0.76               1.17               0.31                0.61
+ff_hot     0.85               1.29               0.35                0.66
+=========  =================  =================  ==================  ==================
+
+Both rows are met at every corner after extraction. The extracted gaps are
+about half as large again as the schematic ones, and the hand-over about
+twice as large. Each node of the slow chains carries 2 to 3 fF of wiring on
+top of its 8 fF of gate and junction, and D2, which spans the row, carries
+8 fF, so every slow stage of the gap's path is slower by a quarter or more. The gap after sampling (P1 off to P2 on) grows
+the same way, to 1.61 to 2.36 ns extracted against 1.01 to 1.51 ns on the
+schematic, beyond the 1 ns of the architecture's timing (section 3.2). It
+shortens the amplify phase and has no row of its own.
+
+7. Limits of this note
 ======================
 
 The 100 fF per phase stands in for the switch gates. By hand the sampler's
