@@ -106,6 +106,7 @@ Bench                          Cell         Runs      Measured
 ``ota_dc`` (extracted)         ota, bias    5         127.9 s, 25.6 s a run, in CI, cap 10 s, over it
 ``loop`` (extracted)           ota, bias    5         89.6 s, 17.9 s a run, in CI, cap 10 s, over it
 ``ota_symmetry``               ota          1         under 1 s, in CI
+``clockgen`` (extracted)       clockgen     5         43.5 s, 8.7 s a run, in CI (40.3 s on the schematic)
 ``ota_dc``, ``loop`` (RC)      ota, bias    5 + 5     outside CI, about 15 min wall at five runs at a time
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
@@ -176,7 +177,10 @@ extracted, a slow-down of 3.2. Most of it is the 1.2 us clocked transient
 (16.5 s of the extracted run's 22.6 s of analysis), and the cause is the
 device count. The schematic carries each device once with its finger count,
 and the extracted netlist carries every finger as a transistor of its own
-(222 against 52). The wiring's 262 capacitors add little.
+(222 against 52). The wiring's 262 capacitors add little. The clock
+generator, whose gates are one device a finger on both sides, runs 1.08 times
+slower extracted (``clockgen``, 43.5 s against 40.3 s of CPU time over the
+five corners on one core, 2026-12-23).
 
 The later blocks' schematic runs are therefore held to their caps divided by
 3.5. The plan allows 75 CPU-minutes of simulation for both kits at their
