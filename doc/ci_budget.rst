@@ -65,7 +65,13 @@ faults ``guard_ring_removed``, ``dummy_ring_removed`` and
 ``caparray_spacing_cut`` it took 2680.4 s (45 min) of wall time and 4985.8 s
 of CPU time on two cores, and 1027.6 s of wall time and 4921.3 s of CPU time
 on the other six cores at the same time (2026-12-23, commit 8e35d64). A later
-commit of the same cells took 1016.3 s of wall time on six cores. The step times of the first run (2026-12-22) put
+commit of the same cells took 1016.3 s of wall time on six cores. With the
+OTA, the bias and the clock generator laid out and their benches on the
+extracted netlists, the fault ``ota_out_to_cascode`` and the ``ota_symmetry``
+bench, it took 3006 s (50.1 min) of wall time on two cores and 1140 s on the
+other six at the same time (2026-12-23, commit 059bebf), at the plan's
+target of 50 minutes and within the 60-minute limit. The two-core run shared
+the machine with the six-core one for its first 19 minutes. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
