@@ -650,7 +650,9 @@ simulated only by the review bench (R4-2).
 -------------
 
 ``Ota.layout()`` draws the OTA in 37.6 by 152.7 um (5745 um²), and
-``Bias.layout()`` the bias in 20.6 by 49.2 um (1013 um²). The OTA is
+``Bias.layout()`` the bias in 20.6 by 49.2 um (1013 um²), as ``make views``
+prints them and ``signoff run signoff/stage-sky130.toml`` reports the areas
+(2026-12-23). The OTA is
 mirrored about a horizontal axis through the input pair, side 1 (VINP, F1,
 VOUTN) above it and side 2 below. The pair is a ``diffpair_cc`` instance on
 the axis. From the axis outwards each half holds the following banks, each a

@@ -613,6 +613,7 @@ def via1_column(pen: Pen, x: int, y0: int, y1: int) -> list[int]:
 # ============================================================================
 
 BANK_ROW_GAP = 600          # top metal of a row to the lowest shape of the next
+BANK_CLEAR   = 400          # rows to their via columns, and every shape to the ring
 
 
 def striped(first: str, second: str, fingers: int) -> tuple[str, ...]:
@@ -651,9 +652,9 @@ def draw_bank(pen: Pen, polarity: Polarity, rows: list[MosRow], x0: int, y0: int
     half = bus_height(pdk) // 2
     pitch = bus_height(pdk) + pdk.nm("met1.space") + 2 * grid
     via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
-    x_left = x0 - 400
+    x_left = x0 - BANK_CLEAR
     width = max(row_length(pdk, row) for row in rows)
-    x_right = x0 + width + 400
+    x_right = x0 + width + BANK_CLEAR
     size = pdk.nm("mcon.size")
 
     left: list[tuple[str, int]] = []
@@ -704,8 +705,7 @@ def draw_bank(pen: Pen, polarity: Polarity, rows: list[MosRow], x0: int, y0: int
     for x, found in ((x_left, left), (x_right, right)):
         for _, level in found:
             via1(pen, x, level)
-    inner = Box(x_left - via_reach - 400, y0 - 400, x_right + via_reach + 400, y - BANK_ROW_GAP + 400)
-    inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
-                -(-inner.y1 // grid) * grid)
+    inner = Box(x_left - via_reach, y0, x_right + via_reach, y - BANK_ROW_GAP).grow(BANK_CLEAR)
+    inner = inner.on_grid(grid)
     ring = draw_tap_ring(pen, inner, polarity)
     return DrawnBank(left, right, x_left, x_right, ring, inner.grow(tap_ring_width(pdk)))

@@ -63,6 +63,11 @@ class Box:
         """The box mirrored about the x axis."""
         return Box(self.x0, -self.y1, self.x1, -self.y0)
 
+    def on_grid(self, grid: int) -> Box:
+        """The least box on the grid that holds this one."""
+        return Box(self.x0 // grid * grid, self.y0 // grid * grid, -(-self.x1 // grid) * grid,
+                   -(-self.y1 // grid) * grid)
+
     def shifted(self, dx: int, dy: int) -> Box:
         return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 

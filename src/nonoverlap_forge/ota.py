@@ -274,8 +274,7 @@ class Bias:
         # implant must clear that of the NMOS bank's ring below, hence the wider margin
         implant = 2 * pdk.nm("implant.diff") + pdk.nm("implant.space")
         inner = cell.bbox().grow(max(RING_MARGIN, implant))
-        inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
-                    -(-inner.y1 // grid) * grid)
+        inner = inner.on_grid(grid)
         draw_tap_ring(pen, inner, N)
         x, y_tie = inner.x0 - ring_half, min(ys["VSS"])
         via1(pen, x, y_tie)
@@ -651,8 +650,7 @@ class Ota:
 
         # ring round the whole block
         inner = cell.bbox().grow(RING_MARGIN)
-        inner = Box(snap(inner.x0, grid), snap(inner.y0, grid), -(-inner.x1 // grid) * grid,
-                    -(-inner.y1 // grid) * grid)
+        inner = inner.on_grid(grid)
         draw_tap_ring(pen, inner, N)
 
         # the block's ring to the VSS track at its lower and upper left corners
