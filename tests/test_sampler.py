@@ -48,13 +48,19 @@ def test_boosted_gate_is_a_labelled_net_on_the_switch():
 def test_sampler_units_and_switches():
     sampler = sampler_cells(sky130)
     circuit = sampler.circuit()
-    caps = [device for device in circuit.devices if device.model == sky130.mim]
+    assert not any(device.model == sky130.mim for device in circuit.devices)
+    # C1 and C2 are the array's, whose ports carry the sampler's nets of the same names
+    array = next(child for child in circuit.children if child.name == "caparray")
+    assert circuit.instances[0].subckt == "caparray"
+    assert circuit.instances[0].nets == array.ports
+    caps = [device for device in array.devices
+            if device.model == sky130.mim and device.nets[0] != "VSS"]
     for bottom in ("B1P", "B2P", "B1N", "B2N"):
         assert sum(1 for cap in caps if cap.nets[1] == bottom) == 4
     assert {cap.nets[0] for cap in caps} == {"SUMP", "SUMN"}
     assert sampler.side_ff() == pytest.approx(8 * 53.045)
     assert [instance.name for instance in circuit.instances] == [
-        "SB1P", "SB2P", "SFP", "SMP", "SB1N", "SB2N", "SFN", "SMN"]
+        "CA", "SB1P", "SB2P", "SFP", "SMP", "SB1N", "SB2N", "SFN", "SMN"]
     assert sampler.switches() == ("SB1P", "SB2P", "SB1N", "SB2N")
     # each side's C2 flips onto its own side's output through a bootstrapped switch
     flips = {instance.name: instance for instance in circuit.instances

@@ -4,17 +4,19 @@
 from __future__ import annotations
 
 import math
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
-                      column_widths, draw_row, draw_tap, draw_tap_ring, fill_line, gate_ff, mcon,
-                      mim, mim_ff, mos, row_length, snap, strap_cut_offset, tap_ring_width, via1,
-                      via1_column, via2, via3)
-from .geometry import Box, Cell
+from .devices import (BANK_CLEAR, DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height,
+                      bus_levels, column_widths, draw_bank, draw_row, draw_tap, draw_tap_ring,
+                      fill_line, gate_ff, mcon, mim, mim_ff, mos, row_length, snap,
+                      strap_cut_offset, striped, tap_ring_width, via1, via1_column, via2, via3)
+from .geometry import Box, Cell, GeometryError, Pin
 from .netlist import Device, Instance, Subckt
 from .pdk import Pdk
 from .primitives import RING_CLEARANCE
+from .route import stub, track, track_pitch, track_width, via_stack
 from .units import Length, UnitError, check_count, check_length, um
 
 N, P = Polarity.N, Polarity.P
@@ -24,6 +26,21 @@ BOOST_OVER_GATE = 3
 
 # width of the VOUT wire from the switch to its pin, nm
 VOUT_RUN = 800
+
+# sampler layout, nm
+SIDE_GAP      = 1200      # a block to the next channel
+SWITCH_GAP    = 2600      # stacked switches, room for four links
+AXIS_ROOM     = 900       # axis to the inner input switch
+RESET_ROOM    = 400       # axis to the reset switch's rings
+LINK_PITCH    = 600       # met2 links side by side
+LINK_HALF     = 140
+SHIELD_REACH  = 600       # VSS shield beyond the summing line
+SHIELD_OVER   = 300       # shield beyond the feeds that pass under it
+SUM_STUB      = 400       # met4 from a bank's summing bus to the line
+VIA_INSET     = 400       # a via on a ring, in from its end
+BAND_GAP      = 1000      # highest block to the first line along the edge
+RING_MARGIN   = 500       # outermost shape to the block's ring
+BANK_GAP      = 1500      # ring to ring between banks
 
 
 @dataclass(frozen=True)
@@ -442,6 +459,18 @@ class Sampler:
         for key in ("summing", "level", "reset"):
             getattr(self, key).check(owner, key, self.pdk)
 
+    def directions(self) -> dict[str, str]:
+        controls = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "MID", "MIDB", "DN",
+                    "DNB")
+        return {"VINP": "INPUT", "VINN": "INPUT", **{net: "INPUT" for net in controls}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    def array(self) -> CapArray:
+        """C1 and C2 of both sides as the array that the layout places."""
+        return CapArray(self.pdk, self.unit, self.units)
+
     def side_ff(self) -> float:
         """Nominal sampling capacitance of one side, C1 and C2, in fF."""
         return 2 * self.units * mim_ff(self.pdk, self.unit)
@@ -466,7 +495,9 @@ class Sampler:
     def circuit(self) -> Subckt:
         pdk = self.pdk
         subckt = Subckt(self.name, self.ports)
-        subckt.children.append(self.input_switch.circuit())
+        array = self.array()
+        subckt.children += [self.input_switch.circuit(), array.circuit()]
+        subckt.instances.append(Instance("CA", array.name, array.ports))
         # side P samples VINP onto SUMP and flips onto OUTP in P2, side N the reverse
         sides = (("P", "VINP", "SUMP", "OUTP", "VREFP", "VREFN"),
                  ("N", "VINN", "SUMN", "OUTN", "VREFN", "VREFP"))
@@ -475,8 +506,6 @@ class Sampler:
             for cap in (c1, c2):
                 subckt.instances.append(Instance(f"S{cap}", self.input_switch.name,
                                                  (vin, cap, "P1", "P1B", "VDD", "VSS")))
-                for index in range(self.units):
-                    subckt.add(mim(pdk, f"C{cap}_{index}", summing, cap, self.unit))
             subckt.instances.append(Instance(f"SF{side}", self.input_switch.name,
                                              (out, c2, "P2", "P2B", "VDD", "VSS")))
             subckt.instances.append(Instance(f"SM{side}", self.input_switch.name,
@@ -495,16 +524,366 @@ class Sampler:
             subckt.add(device)
         return subckt
 
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+    # Side N is drawn above the axis and side P is its mirror image, so that
+    # each half faces the OTA half that takes its summing node. From the left:
+    # a channel of met3 tracks that joins both halves and holds the pins, the
+    # input switches, the array, channel A, the flip and middle-level
+    # switches, channel B and the banks of the summing and level switches.
+    # Each half's clocks and references reach channels A and B along its
+    # outer edge on met2 lines. The summing node leaves the array on met4 and
+    # runs straight to the right edge, and nothing but a VSS shield lies
+    # under it. The reset switch sits on the axis, and the output and clock
+    # that feed it pass under the summing node on met2, below that shield.
+
+    LEFT_NETS: ClassVar[tuple[str, ...]] = (
+        "VSS", "VDD", "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "DN", "DNB",
+        "MID", "MIDB", "VCM", "VCMI", "VREFP", "VREFN")
+    CHANNEL_A: ClassVar[tuple[str, ...]] = ("B1", "B2", "P2", "P2B", "MID", "MIDB", "VDD", "VSS")
+    CHANNEL_B: ClassVar[tuple[str, ...]] = (
+        "VSS", "OUT", "CLK", "", "VDD", "VCM", "B1", "VCMI", "VU", "VD", "P1E", "P1EB", "UP",
+        "UPB", "DN", "DNB")
+    BAND: ClassVar[tuple[str, ...]] = (
+        "VSS", "VDD", "VCM", "VCMI", "VU", "VD", "P1E", "P1EB", "UP", "UPB", "DN", "DNB", "P2",
+        "P2B", "MID", "MIDB", "CLK")
+    # axis-band tracks of the reset switch, on channel B's places that end above
+    RESET_TRACKS: ClassVar[dict[str, str]] = {"OUTN": "VCM", "OUTP": "B1", "P1": "VCMI",
+                                              "P1B": "VU"}
+
+    def half_nets(self, side: str) -> dict[str, str]:
+        """Net of each role in a half: side N above the axis, side P below."""
+        up, down = ("VREFN", "VREFP") if side == "N" else ("VREFP", "VREFN")
+        return {"VIN": f"VIN{side}", "SUM": f"SUM{side}", "OUT": f"OUT{side}",
+                "B1": f"B1{side}", "B2": f"B2{side}", "VU": up, "VD": down,
+                "CLK": "P1" if side == "N" else "P1B"}
+
+    def layout(self) -> Cell:
+        if self.boosted_summing:
+            raise GeometryError(f"{self.name}: the layout draws the summing switch as a "
+                                "transmission gate only")
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        cell = Cell(pdk, self.name)
+        switch = self.input_switch.layout()
+        array = self.array().layout()
+        width, height = switch.bbox().width, switch.bbox().height
+        pitch = track_pitch(Pen(cell))
+        half_track = track_width(Pen(cell)) // 2
+        ring_half = tap_ring_width(pdk) // 2
+        below = BANK_CLEAR + tap_ring_width(pdk)
+        outside = below + BANK_CLEAR + pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+
+        # columns
+        x_left = {net: index * pitch for index, net in enumerate(self.LEFT_NETS)}
+        x_vin = len(self.LEFT_NETS) * pitch
+        x_switch = x_vin + SIDE_GAP
+        x_array = x_switch + width + SIDE_GAP
+        x_a0 = x_array + array.bbox().width + SIDE_GAP
+        x_a = {role: x_a0 + index * pitch for index, role in enumerate(self.CHANNEL_A)}
+        x_flip = x_a["VSS"] + SIDE_GAP
+        x_b0 = x_flip + width + SIDE_GAP
+        x_b = {role: x_b0 + index * pitch for index, role in enumerate(self.CHANNEL_B) if role}
+        bank_x = max(x_b.values()) + half_track + SIDE_GAP + outside
+
+        # the array, side N up
+        axis = array.bbox().height // 2
+        placed = cell.place(array, x_array, axis, mirrored=True)
+        left_ys: dict[str, list[int]] = {}
+        sum_lines = []
+        tops = []
+        reset_ends: dict[str, int] = {}
+
+        for side, pen in (("N", Pen(cell)), ("P", Pen(cell, mirrored=True))):
+            nets = self.half_nets(side)
+            role_of = {net: role for role, net in nets.items()}
+            pins = self._half_pins(pen, placed)
+            channel_a: dict[str, list[int]] = {}
+            channel_b: dict[str, list[int]] = {}
+
+            def left(net: str, y: int, pen: Pen = pen) -> int:
+                left_ys.setdefault(net, []).append(-y if pen.mirrored else y)
+                return x_left[net]
+
+            def at_a(role: str, y: int, channel: dict[str, list[int]] = channel_a) -> int:
+                channel.setdefault(role, []).append(y)
+                return x_a[role]
+
+            def at_b(role: str, y: int, channel: dict[str, list[int]] = channel_b) -> int:
+                channel.setdefault(role, []).append(y)
+                return x_b[role]
+
+            # input switches, C2's next to the axis
+            vin_ys = []
+            lower_top = None
+            for y0, cap in ((AXIS_ROOM, "B2"), (AXIS_ROOM + height + SWITCH_GAP, "B1")):
+                found = self._put(cell, pen, switch, x_switch, y0, turned=False)
+                top = y0 + height
+                vin = found["VIN"][0]
+                stub(pen, vin.x0, x_vin, snap(vin.cy, grid))
+                vin_ys.append(snap(vin.cy, grid))
+                vout = found["VOUT"][0]
+                riser = pins[cap]["met3"]
+                stub(pen, vout.x1, riser.cx, snap(vout.cy, grid))
+                if snap(vout.cy, grid) + half_track > riser.y1:
+                    pen.rect("met3", Box(riser.x0, riser.y1 - 1000, riser.x1,
+                                         snap(vout.cy, grid) + half_track + 100))
+                self._clock_links(pen, found, top, {"CK": "P1", "CKB": "P1B"},
+                                  lambda net, y: left(net, y))
+                ring = found["VSS"][0]
+                x = ring.x0 + VIA_INSET
+                via1(pen, x, snap(ring.cy, grid))
+                stub(pen, x, left("VSS", snap(ring.cy, grid)), snap(ring.cy, grid))
+                vdd = found["VDD"][0]
+                if lower_top is None:
+                    # next to the axis, shared with the other half's switch
+                    pen.rect("met2", Box(vdd.x0, -LINK_HALF, vdd.x1, vdd.y1))
+                    pen.rect("met2", Box(x_left["VDD"], -LINK_HALF, vdd.x1, LINK_HALF))
+                    via2(pen, left("VDD", 0), 0)
+                else:
+                    y = y0 - LINK_PITCH // 2
+                    pen.rect("met2", Box(vdd.x0, y, vdd.x1, vdd.y1))
+                    stub(pen, vdd.cx, left("VDD", y), y)
+                lower_top = top
+                tops.append(top + 2 * LINK_PITCH)
+            track(pen, x_vin, min(vin_ys), max(vin_ys))
+            pen.pin(nets["VIN"], "met3", Box(x_vin - half_track, min(vin_ys) - half_track,
+                                             x_vin + half_track, max(vin_ys) + half_track))
+
+            # the array's right edge: bottom plates out, its ring to VSS
+            for cap in ("B1", "B2"):
+                pin = pins[cap]["met2"]
+                stub(pen, pin.x0, at_a(cap, snap(pin.cy, grid)), snap(pin.cy, grid))
+            vss = pins["VSS"]["met1"]
+            x = vss.x1 - VIA_INSET
+            via1(pen, x, snap(vss.cy, grid))
+            stub(pen, x, at_a("VSS", snap(vss.cy, grid)), snap(vss.cy, grid))
+            summing = pins["SUM"]["met4"]
+            sum_lines.append((pen, nets["SUM"], summing))
+
+            # flip and middle-level switches, turned: outputs left, inputs right
+            shield_top = summing.y1 + SHIELD_REACH
+            y_flip = shield_top + 2 * LINK_PITCH
+            y_middle = y_flip + height + SWITCH_GAP
+            for y0, cap, source, clocks in ((y_flip, "B2", "OUT", {"CK": "P2", "CKB": "P2B"}),
+                                            (y_middle, "B1", "VCM",
+                                             {"CK": "MID", "CKB": "MIDB"})):
+                found = self._put(cell, pen, switch, x_flip, y0, turned=True)
+                top = y0 + height
+                vout = found["VOUT"][0]
+                stub(pen, vout.x0, at_a(cap, snap(vout.cy, grid)), snap(vout.cy, grid))
+                vin = found["VIN"][0]
+                stub(pen, vin.x1, at_b(source, snap(vin.cy, grid)), snap(vin.cy, grid))
+                ring = found["VSS"][0]
+                x = ring.x0 + VIA_INSET
+                via1(pen, x, snap(ring.cy, grid))
+                stub(pen, x, at_a("VSS", snap(ring.cy, grid)), snap(ring.cy, grid))
+                vdd = found["VDD"][0]
+                y = y0 - LINK_PITCH // 2 - (LINK_PITCH if source == "OUT" else 0)
+                pen.rect("met2", Box(vdd.x0, y, vdd.x1, vdd.y1))
+                stub(pen, vdd.cx, at_a("VDD", y), y)
+                last = self._clock_links(pen, found, top, clocks, at_a)
+                if source == "OUT":
+                    # C1's plates reach channel B between the switches
+                    y = last + LINK_PITCH
+                    via2(pen, at_a("B1", y), y)
+                    stub(pen, x_a["B1"], at_b("B1", y), y)
+                tops.append(top + 2 * LINK_PITCH)
+
+            # summing and level switches above the summing node
+            banks = []
+            y = summing.y1 + SHIELD_REACH + below
+            for polarity, rows in self._switch_rows(nets):
+                drawn = draw_bank(pen, polarity, rows, bank_x, y, frozenset({nets["SUM"]}))
+                banks.append((polarity, drawn))
+                y = drawn.outer.y1 + BANK_GAP + below
+            for polarity, drawn in banks:
+                for net, y in drawn.left:
+                    stub(pen, drawn.x_left, at_b(role_of.get(net, net), y), y)
+                for net, y in drawn.right:
+                    via_stack(pen, drawn.x_right, y, "met4")
+                    pen.rect("met4", Box(drawn.x_right - SUM_STUB // 2, summing.y0,
+                                         drawn.x_right + SUM_STUB // 2, y + SUM_STUB // 2))
+                # the ring's upper left corner, clear of the reset feeds below
+                x, y = drawn.outer.x0 + ring_half, drawn.outer.y1 - ring_half
+                via1(pen, x, y)
+                stub(pen, x, at_b("VSS" if polarity is N else "VDD", y), y)
+                tops.append(drawn.outer.y1)
+
+            # the reset switch's feeds under the summing node, behind a VSS shield
+            shield = Box(x_a["VSS"] - half_track, summing.y0 - SHIELD_REACH,
+                         x_b["CLK"] + half_track + SHIELD_OVER, shield_top)
+            pen.rect("met3", shield)
+            at_a("VSS", snap(shield.cy, grid))
+            at_b("VSS", snap(shield.cy, grid))
+            cross_top = snap(shield.y1 + pdk.nm("met3.space") + half_track + grid, grid)
+            cross_low = shield.y0 - pdk.nm("met3.space") - half_track
+            for role, end in (("CLK", cross_low), ("OUT", cross_low - LINK_PITCH)):
+                x = at_b(role, cross_top)
+                via2(pen, x, cross_top, met2_along_x=False)
+                pen.rect("met2", Box(x - LINK_HALF, end, x + LINK_HALF, cross_top))
+                net = nets[role]
+                target = x_b[self.RESET_TRACKS[net]]
+                stub(pen, x, target, end)
+                reset_ends[net] = -end if pen.mirrored else end
+            at_a("VSS", 0)
+            at_b("VSS", 0)
+            at_b("VDD", 0)
+
+            # clocks and references along the half's outer edge
+            band_y = max(tops) + BAND_GAP
+            for index, role in enumerate(self.BAND):
+                y = band_y + index * LINK_PITCH
+                net = nets.get(role, role)
+                xs = [left(net, y)]
+                if role in self.CHANNEL_A:
+                    xs.append(at_a(role, y))
+                if role in x_b:
+                    xs.append(at_b(role, y))
+                pen.rect("met2", Box(min(xs), y - LINK_HALF, max(xs), y + LINK_HALF))
+                for x in xs:
+                    via2(pen, x, y)
+
+            for x_of, channel in ((x_a, channel_a), (x_b, channel_b)):
+                for role, spans in channel.items():
+                    box = track(pen, x_of[role], min(spans), max(spans))
+                    if role == "OUT":
+                        cell.pin(nets["OUT"], "met3", box)
+
+        self._reset(cell, bank_x, x_b, reset_ends, below)
+
+        # the left channel joins the halves and holds the pins
+        pen = Pen(cell)
+        for net, spans in left_ys.items():
+            box = track(pen, x_left[net], min(spans), max(spans))
+            cell.pin(net, "met3", box)
+
+        # ring round the block, to VSS at its left corners
+        inner = cell.bbox().grow(RING_MARGIN).on_grid(grid)
+        draw_tap_ring(pen, inner, N)
+        x = inner.x0 - ring_half
+        for y in (inner.y0 - ring_half, inner.y1 + ring_half):
+            via1(pen, x, y)
+            stub(pen, x, x_left["VSS"], y)
+        track(pen, x_left["VSS"], inner.y0 - ring_half, inner.y1 + ring_half)
+
+        # the summing nodes, straight out over the ring
+        for pen, net, summing in sum_lines:
+            line = Box(summing.x0, summing.y0, inner.x1 + 2 * ring_half, summing.y1)
+            pen.rect("met4", line)
+            pen.pin(net, "met4", Box(line.x1 - 1000, line.y0, line.x1, line.y1))
+        cell.place_origin()
+        return cell
+
+    def _put(self, cell: Cell, pen: Pen, child: Cell, x: int, y: int,
+             turned: bool) -> dict[str, list[Box]]:
+        """A switch with its lower left corner at (x, y) of the half, clock
+        pins up: mirrored, or turned so that its output faces left. Returns
+        its pins in the half's coordinates."""
+        box = child.bbox()
+        dx = x + (box.width if turned else 0)
+        dy = y + box.height
+        mirrored = not turned
+        if pen.mirrored:
+            placed = cell.place(child, dx, -dy, turned, not mirrored)
+        else:
+            placed = cell.place(child, dx, dy, turned, mirrored)
+        found: dict[str, list[Box]] = {}
+        for pin in placed:
+            found.setdefault(pin.net, []).append(pin.box.mirrored() if pen.mirrored
+                                                  else pin.box)
+        return found
+
+    def _half_pins(self, pen: Pen, placed: list[Pin]) -> dict[str, dict[str, Box]]:
+        """The array's pins on a half's side of the axis, by role and layer,
+        in the half's coordinates; the outer of two met2 pins of a net."""
+        found: dict[str, dict[str, Box]] = {}
+        side = "P" if pen.mirrored else "N"
+        for pin in placed:
+            box = pin.box.mirrored() if pen.mirrored else pin.box
+            if pin.net == "VSS":
+                box = Box(box.x0, abs(box.cy) - box.height // 2, box.x1,
+                          abs(box.cy) - box.height // 2 + box.height)
+                found.setdefault("VSS", {})["met1"] = box
+                continue
+            if box.y0 < 0 or not pin.net.endswith(side):
+                continue
+            role = pin.net[:-1]
+            known = found.setdefault(role, {})
+            if pin.layer not in known or box.y0 > known[pin.layer].y0:
+                known[pin.layer] = box
+        return found
+
+    def _clock_links(self, pen: Pen, found: dict[str, list[Box]], top: int,
+                     clocks: dict[str, str], reach: Callable[[str, int], int]) -> int:
+        """A switch's clock pins up over its top edge and left to their
+        tracks, the right-hand pin's link higher. Returns the highest link."""
+        pins = sorted(((found[pin][0], net) for pin, net in clocks.items()),
+                      key=lambda item: item[0].cx)
+        y = top
+        for index, (box, net) in enumerate(pins):
+            y = top + (index + 1) * LINK_PITCH
+            pen.rect("met2", Box(box.x0, box.y1 - 100, box.x1, y + LINK_HALF))
+            stub(pen, box.cx, reach(net, y), y)
+        return y
+
+    def _switch_rows(self, nets: dict[str, str]) -> list[tuple[Polarity, list[MosRow]]]:
+        """Summing switch and the two level switches of a half, by polarity."""
+        summing, level = self.summing, self.level
+        sum_net, b1 = nets["SUM"], nets["B1"]
+        banks = []
+        for polarity, unit, fingers, level_unit, level_fingers, suffix in (
+                (N, summing.n, summing.n_fingers, level.n, level.n_fingers, ""),
+                (P, summing.p, summing.p_fingers, level.p, level.p_fingers, "B")):
+            rows = [MosRow(polarity, unit.w.nm, unit.l.nm, striped(sum_net, "VCMI", fingers),
+                           (f"P1E{suffix}",) * fingers)]
+            for role, control in (("VU", "UP"), ("VD", "DN")):
+                rows.append(MosRow(polarity, level_unit.w.nm, level_unit.l.nm,
+                                   striped(b1, nets[role], level_fingers),
+                                   (f"{control}{suffix}",) * level_fingers))
+            banks.append((polarity, rows))
+        return banks
+
+    def _reset(self, cell: Cell, x0: int, x_b: dict[str, int], ends: dict[str, int],
+               below: int) -> None:
+        """The reset switch on the axis: its NMOS above, its PMOS below, fed by
+        the tracks that come under the summing nodes."""
+        pdk = self.pdk
+        ring_half = tap_ring_width(pdk) // 2
+        reset = self.reset
+        found: dict[str, list[int]] = {net: [end] for net, end in ends.items()}
+        for pen, polarity, unit, fingers, gate, supply in (
+                (Pen(cell), N, reset.n, reset.n_fingers, "P1", "VSS"),
+                (Pen(cell, mirrored=True), P, reset.p, reset.p_fingers, "P1B", "VDD")):
+            first, second = ("OUTP", "OUTN") if polarity is N else ("OUTN", "OUTP")
+            row = MosRow(polarity, unit.w.nm, unit.l.nm, striped(first, second, fingers),
+                         (gate,) * fingers)
+            drawn = draw_bank(pen, polarity, [row], x0, RESET_ROOM + below)
+            for net, y in drawn.left:
+                x = x_b[self.RESET_TRACKS[net]]
+                stub(pen, drawn.x_left, x, y)
+                found[net].append(-y if pen.mirrored else y)
+            x, y = drawn.outer.x0 + ring_half, drawn.outer.y0 + ring_half
+            via1(pen, x, y)
+            stub(pen, x, x_b[supply], y)
+        pen = Pen(cell)
+        for net, ys in found.items():
+            track(pen, x_b[self.RESET_TRACKS[net]], min(ys), max(ys))
+
 
 def sampler_cells(pdk: Pdk) -> Sampler:
     """The sampler at the sizes the stage uses.
 
     On SG13G2 the unit is 5.8 um for about 50 fF of cap_cmim, the switches
     take the kit's 0.13 um length, the boost capacitor is larger for the
-    thicker gate oxide's load, and the summing switch is bootstrapped.
+    thicker gate oxide's load, and the summing switch is bootstrapped. On
+    SKY130 the level switches' PMOS and the reset switch are drawn in fingers
+    of their widths, so that the reset switch fits between the summing nodes.
     """
     if pdk.name != "sg13g2":
-        return Sampler(pdk, BootstrapSwitch(pdk))
+        return Sampler(pdk, BootstrapSwitch(pdk), level=gates(2, 3, 1, 2),
+                       reset=gates(2, 2, 2, 2))
     switch = BootstrapSwitch(pdk, switch=MosUnit(um(5), um(0.13)),
                              device=MosUnit(um(1), um(0.13)), boost=um(14))
     return Sampler(pdk, switch, unit=um(5.8), boosted_summing=True)
@@ -573,6 +952,8 @@ class CapArray:
         if self.units % 2:
             raise UnitError(f"{owner}.units = {self.units}: must be even, so that each row "
                             "holds as many C1 as C2 units")
+        if not self.pdk.drawable:
+            return
         if self.TAB_GAP < self.TAB_REACH + self.pdk.nm("capm.met3.space"):
             raise UnitError(f"{owner}: a tab leaves less than capm.11 to the next row")
         reach = self.VIA_DEPTH + self.pdk.nm("via3.size") // 2 + self.pdk.nm("met3.via3.one")
