@@ -176,6 +176,7 @@ SKY130_RULES = _rules(
     ("met3.via2",           "met3.4",     65,    "met3 enclosure of via2"),
     ("met3.width",          "met3.1",     300,   "met3 width"),
     ("met3.space",          "met3.2",     300,   "met3 spacing"),
+    ("met3.wide.space",     "met3.3d",    400,   "met3 spacing to met3 wider than 3 um"),
     ("met3.area",           "met3.6",     240000, "met3 area, nm2"),
     ("via3.size",           "via3.1",     200,   "via3 width"),
     ("via3.space",          "via3.2",     200,   "via3 spacing"),

@@ -541,13 +541,15 @@ class Sampler:
     LEFT_NETS: ClassVar[tuple[str, ...]] = (
         "VSS", "VDD", "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "DN", "DNB",
         "MID", "MIDB", "VCM", "VCMI", "VREFP", "VREFN")
-    CHANNEL_A: ClassVar[tuple[str, ...]] = ("B1", "B2", "P2", "P2B", "MID", "MIDB", "VDD", "VSS")
+    # the gaps keep wide-metal spacing to the shield, which VSS joins
+    CHANNEL_A: ClassVar[tuple[str, ...]] = ("B1", "B2", "P2", "P2B", "MID", "MIDB", "VDD", "",
+                                            "VSS")
     CHANNEL_B: ClassVar[tuple[str, ...]] = (
-        "VSS", "OUT", "CLK", "", "VDD", "VCM", "B1", "VCMI", "VU", "VD", "P1E", "P1EB", "UP",
-        "UPB", "DN", "DNB")
+        "VSS", "OUT", "P1", "P1B", "", "VDD", "VCM", "B1", "VCMI", "VU", "VD", "P1E", "P1EB",
+        "UP", "UPB", "DN", "DNB")
     BAND: ClassVar[tuple[str, ...]] = (
         "VSS", "VDD", "VCM", "VCMI", "VU", "VD", "P1E", "P1EB", "UP", "UPB", "DN", "DNB", "P2",
-        "P2B", "MID", "MIDB", "CLK")
+        "P2B", "MID", "MIDB", "P1", "P1B")
     # axis-band tracks of the reset switch, on channel B's places that end above
     RESET_TRACKS: ClassVar[dict[str, str]] = {"OUTN": "VCM", "OUTP": "B1", "P1": "VCMI",
                                               "P1B": "VU"}
@@ -556,8 +558,7 @@ class Sampler:
         """Net of each role in a half: side N above the axis, side P below."""
         up, down = ("VREFN", "VREFP") if side == "N" else ("VREFP", "VREFN")
         return {"VIN": f"VIN{side}", "SUM": f"SUM{side}", "OUT": f"OUT{side}",
-                "B1": f"B1{side}", "B2": f"B2{side}", "VU": up, "VD": down,
-                "CLK": "P1" if side == "N" else "P1B"}
+                "B1": f"B1{side}", "B2": f"B2{side}", "VU": up, "VD": down}
 
     def layout(self) -> Cell:
         if self.boosted_summing:
@@ -581,7 +582,7 @@ class Sampler:
         x_switch = x_vin + SIDE_GAP
         x_array = x_switch + width + SIDE_GAP
         x_a0 = x_array + array.bbox().width + SIDE_GAP
-        x_a = {role: x_a0 + index * pitch for index, role in enumerate(self.CHANNEL_A)}
+        x_a = {role: x_a0 + index * pitch for index, role in enumerate(self.CHANNEL_A) if role}
         x_flip = x_a["VSS"] + SIDE_GAP
         x_b0 = x_flip + width + SIDE_GAP
         x_b = {role: x_b0 + index * pitch for index, role in enumerate(self.CHANNEL_B) if role}
@@ -593,7 +594,7 @@ class Sampler:
         left_ys: dict[str, list[int]] = {}
         sum_lines = []
         tops = []
-        reset_ends: dict[str, int] = {}
+        reset_ends: dict[str, list[int]] = {}
 
         for side, pen in (("N", Pen(cell)), ("P", Pen(cell, mirrored=True))):
             nets = self.half_nets(side)
@@ -711,22 +712,25 @@ class Sampler:
                 stub(pen, x, at_b("VSS" if polarity is N else "VDD", y), y)
                 tops.append(drawn.outer.y1)
 
-            # the reset switch's feeds under the summing node, behind a VSS shield
-            shield = Box(x_a["VSS"] - half_track, summing.y0 - SHIELD_REACH,
-                         x_b["CLK"] + half_track + SHIELD_OVER, shield_top)
+            # The reset switch's output and both clocks pass under the summing
+            # node on met2, below a VSS shield that covers their turns too,
+            # so that the halves see P1 and P1B alike.
+            cross_top = snap(shield_top + pdk.nm("met3.wide.space") + half_track + grid, grid)
+            first = snap(summing.y0 - SHIELD_REACH, grid)
+            bundle = ("P1B", "P1", "OUT")
+            for index, role in enumerate(bundle):
+                x = at_b(role, cross_top)
+                end = first - index * LINK_PITCH
+                via2(pen, x, cross_top, met2_along_x=False)
+                pen.rect("met2", Box(x - LINK_HALF, end, x + LINK_HALF, cross_top))
+                net = nets.get(role, role)
+                stub(pen, x, x_b[self.RESET_TRACKS[net]], end)
+                reset_ends.setdefault(net, []).append(-end if pen.mirrored else end)
+            shield = Box(x_a["VSS"], end - SHIELD_REACH,
+                         x_b["P1B"] + half_track + SHIELD_OVER, shield_top)
             pen.rect("met3", shield)
             at_a("VSS", snap(shield.cy, grid))
             at_b("VSS", snap(shield.cy, grid))
-            cross_top = snap(shield.y1 + pdk.nm("met3.space") + half_track + grid, grid)
-            cross_low = shield.y0 - pdk.nm("met3.space") - half_track
-            for role, end in (("CLK", cross_low), ("OUT", cross_low - LINK_PITCH)):
-                x = at_b(role, cross_top)
-                via2(pen, x, cross_top, met2_along_x=False)
-                pen.rect("met2", Box(x - LINK_HALF, end, x + LINK_HALF, cross_top))
-                net = nets[role]
-                target = x_b[self.RESET_TRACKS[net]]
-                stub(pen, x, target, end)
-                reset_ends[net] = -end if pen.mirrored else end
             at_a("VSS", 0)
             at_b("VSS", 0)
             at_b("VDD", 0)
@@ -845,14 +849,14 @@ class Sampler:
             banks.append((polarity, rows))
         return banks
 
-    def _reset(self, cell: Cell, x0: int, x_b: dict[str, int], ends: dict[str, int],
+    def _reset(self, cell: Cell, x0: int, x_b: dict[str, int], ends: dict[str, list[int]],
                below: int) -> None:
         """The reset switch on the axis: its NMOS above, its PMOS below, fed by
         the tracks that come under the summing nodes."""
         pdk = self.pdk
         ring_half = tap_ring_width(pdk) // 2
         reset = self.reset
-        found: dict[str, list[int]] = {net: [end] for net, end in ends.items()}
+        found: dict[str, list[int]] = {net: list(spans) for net, spans in ends.items()}
         for pen, polarity, unit, fingers, gate, supply in (
                 (Pen(cell), N, reset.n, reset.n_fingers, "P1", "VSS"),
                 (Pen(cell, mirrored=True), P, reset.p, reset.p_fingers, "P1B", "VDD")):
