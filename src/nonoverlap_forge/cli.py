@@ -13,15 +13,16 @@ from . import pdk as pdks
 from .benches import BenchError, render
 from .checks import RingError, check_cell
 from .devices import mim_wl_ff
-from .measure import (MeasureError, boost_figures, caparray_figures, clock_figures, comparator_figures, dac_figures, gain_figures,
-                      headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
-                      ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures, supply_figures,
-                      symmetry_figures, table_figures)
+from .measure import (MeasureError, boost_figures, caparray_figures, clock_figures,
+                      comparator_figures, dac_figures, gain_figures, headroom_figures,
+                      hold_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures,
+                      read_extracted, read_raw, sampler_figures, settling_figures,
+                      summing_budget_figures, supply_figures, symmetry_figures, table_figures)
 from .netlist import to_spice
 from .ota import circuit_cells
 from .plot import PlotError, layer_properties, plot
 from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
-from .sampler import BootstrapSwitch, CapArray
+from .sampler import BootstrapSwitch, CapArray, sampler_cells
 from .stage import drawn_cells, stage_cells
 from .units import um
 from .views import build, write_circuits
@@ -180,7 +181,9 @@ def symmetry(args: argparse.Namespace) -> int:
     pdk = pdks.get(args.pdk)
     path = extracted_netlist(args)
     _, ota = circuit_cells(pdk)
-    halves = {ota.name: (ota.mirror_nets, ota.coupling_parts)}
+    sampler = sampler_cells(pdk)
+    halves = {ota.name: (ota.mirror_nets, ota.coupling_parts),
+              sampler.name: (sampler.mirror_nets, sampler.coupling_parts)}
     if args.cell not in halves:
         raise MeasureError(f"no coupling parts for cell '{args.cell}'")
     mirror, parts = halves[args.cell]
@@ -189,7 +192,13 @@ def symmetry(args: argparse.Namespace) -> int:
     def model(w: float, l: float) -> float:
         return mim_wl_ff(pdk, w, l)
 
-    for name, value in symmetry_figures(extracted, mirror, parts, model).items():
+    figures = symmetry_figures(extracted, mirror, parts, model)
+    if args.cell == sampler.name:
+        # the summing switch's own gates are part of the switch, not of the wiring
+        figures.update(summing_budget_figures(
+            extracted, model, (("SUMN", "OUTN", "OUTP"), ("SUMP", "OUTP", "OUTN")),
+            sampler.CLOCKS, ("P1E", "P1EB")))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1032,6 +1032,37 @@ def symmetry_figures(extracted: Extracted, mirror: Mapping[str, str],
     return figures
 
 
+def summing_budget_figures(extracted: Extracted, mim_ff: Callable[[float, float], float],
+                           halves: Sequence[tuple[str, str, str]], clocks: Sequence[str],
+                           exempt: Sequence[str]) -> dict[str, float]:
+    """Coupling of each half's summing node to its own output, to the other
+    output, to every clock net together and to the clocks other than those in
+    exempt, and the worst half of each. A half is given as (summing node, own
+    output, other output). Figures are named <summing>_<kind>_ff and
+    <kind>_worst_ff."""
+    if not halves or not clocks:
+        raise MeasureError("no halves or no clocks to sum")
+    nets = extracted.nets()
+    figures: dict[str, float] = {}
+    worst: dict[str, list[float]] = {}
+    for summing, own, other in halves:
+        for net in (summing, own, other, *clocks):
+            if net not in nets:
+                raise MeasureError(f"no net {net} in the extracted netlist")
+        values = {
+            "own_output": coupling_ff(extracted, summing, own, mim_ff),
+            "other_output": coupling_ff(extracted, summing, other, mim_ff),
+            "clocks": sum(coupling_ff(extracted, summing, net, mim_ff) for net in clocks),
+            "other_clocks": sum(coupling_ff(extracted, summing, net, mim_ff)
+                                for net in clocks if net not in exempt)}
+        for kind, value in values.items():
+            figures[f"{summing}_{kind}_ff".lower()] = value
+            worst.setdefault(kind, []).append(value)
+    for kind, found in worst.items():
+        figures[f"{kind}_worst_ff"] = max(found)
+    return figures
+
+
 def boost_figures(extracted: Extracted, mim_ff: Callable[[float, float], float],
                   hand_ff: float, gate_ff: float, gate: str = "GATE") -> dict[str, float]:
     """The boost capacitor of a bootstrapped switch against its hand figure,

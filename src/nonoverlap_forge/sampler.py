@@ -4,8 +4,9 @@
 from __future__ import annotations
 
 import math
-from collections.abc import Callable
+from collections.abc import Callable, Mapping
 from dataclasses import dataclass, field
+from types import MappingProxyType
 from typing import ClassVar
 
 from .devices import (BANK_CLEAR, DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height,
@@ -36,6 +37,7 @@ LINK_PITCH    = 600       # met2 links side by side
 LINK_HALF     = 140
 SHIELD_REACH  = 600       # VSS shield beyond the summing line
 SHIELD_OVER   = 300       # shield beyond the feeds that pass under it
+FEED_DROP     = 1500      # summing line to the highest turn of the feeds below it
 SUM_STUB      = 400       # met4 from a bank's summing bus to the line
 VIA_INSET     = 400       # a via on a ring, in from its end
 BAND_GAP      = 1000      # highest block to the first line along the edge
@@ -452,6 +454,23 @@ class Sampler:
         "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "MID", "MIDB", "DN", "DNB",
         "VDD", "VSS")
 
+    CLOCKS: ClassVar[tuple[str, ...]] = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB",
+                                         "MID", "MIDB", "DN", "DNB")
+
+    # side N's net of each side P net, and nets that both halves share
+    mirror_nets: ClassVar[Mapping[str, str]] = MappingProxyType({
+        "SUMN": "SUMP", "SUMP": "SUMN", "OUTN": "OUTP", "OUTP": "OUTN",
+        "VINN": "VINP", "VINP": "VINN", "B1N": "B1P", "B1P": "B1N", "B2N": "B2P", "B2P": "B2N",
+        "VREFN": "VREFP", "VREFP": "VREFN",
+        **{net: net for net in (*CLOCKS, "VSS", "VDD", "VCM", "VCMI")}})
+
+    # coupling parts of side N: the summing node to both outputs, its bottom
+    # plates and every clock, and the input on its branch
+    coupling_parts: ClassVar[tuple[tuple[str, str], ...]] = (
+        ("SUMN", "OUTN"), ("SUMN", "OUTP"), ("SUMN", "B1N"), ("SUMN", "B2N"),
+        *(("SUMN", net) for net in CLOCKS),
+        ("VINN", "VSS"), ("VINN", "B1N"), ("VINN", "B2N"), ("VINN", "P1"), ("VINN", "P1B"))
+
     def __post_init__(self) -> None:
         owner = type(self).__name__
         check_length(owner, "unit", self.unit, self.pdk.rule("mim.width"), self.pdk.grid_nm)
@@ -716,7 +735,7 @@ class Sampler:
             # node on met2, below a VSS shield that covers their turns too,
             # so that the halves see P1 and P1B alike.
             cross_top = snap(shield_top + pdk.nm("met3.wide.space") + half_track + grid, grid)
-            first = snap(summing.y0 - SHIELD_REACH, grid)
+            first = snap(summing.y0 - FEED_DROP, grid)
             bundle = ("P1B", "P1", "OUT")
             for index, role in enumerate(bundle):
                 x = at_b(role, cross_top)
@@ -755,7 +774,7 @@ class Sampler:
                     if role == "OUT":
                         cell.pin(nets["OUT"], "met3", box)
 
-        self._reset(cell, bank_x, x_b, reset_ends, below)
+        self._reset(cell, bank_x, x_b, reset_ends)
 
         # the left channel joins the halves and holds the pins
         pen = Pen(cell)
@@ -849,26 +868,32 @@ class Sampler:
             banks.append((polarity, rows))
         return banks
 
-    def _reset(self, cell: Cell, x0: int, x_b: dict[str, int], ends: dict[str, list[int]],
-               below: int) -> None:
-        """The reset switch on the axis: its NMOS above, its PMOS below, fed by
-        the tracks that come under the summing nodes."""
+    def _reset(self, cell: Cell, x0: int, x_b: dict[str, int],
+               ends: dict[str, list[int]]) -> None:
+        """The reset switch on the axis, its NMOS above and its PMOS below, each
+        with its gate bus towards the axis, so that both summing nodes lie
+        about as far from P1 as from P1B. The tracks that come under the
+        summing nodes feed it."""
         pdk = self.pdk
         ring_half = tap_ring_width(pdk) // 2
         reset = self.reset
         found: dict[str, list[int]] = {net: list(spans) for net, spans in ends.items()}
-        for pen, polarity, unit, fingers, gate, supply in (
-                (Pen(cell), N, reset.n, reset.n_fingers, "P1", "VSS"),
-                (Pen(cell, mirrored=True), P, reset.p, reset.p_fingers, "P1B", "VDD")):
+        for mirrored, polarity, unit, fingers, gate, supply in (
+                (True, N, reset.n, reset.n_fingers, "P1", "VSS"),
+                (False, P, reset.p, reset.p_fingers, "P1B", "VDD")):
             first, second = ("OUTP", "OUTN") if polarity is N else ("OUTN", "OUTP")
             row = MosRow(polarity, unit.w.nm, unit.l.nm, striped(first, second, fingers),
                          (gate,) * fingers)
-            drawn = draw_bank(pen, polarity, [row], x0, RESET_ROOM + below)
+            probe = draw_bank(Pen(Cell(pdk, "probe")), polarity, [row], x0, 0)
+            # drawn downward from the axis, then mirrored up for the NMOS
+            y0 = -(RESET_ROOM + probe.outer.height) - probe.outer.y0
+            pen = Pen(cell, mirrored=mirrored)
+            drawn = draw_bank(pen, polarity, [row], x0, y0)
             for net, y in drawn.left:
                 x = x_b[self.RESET_TRACKS[net]]
                 stub(pen, drawn.x_left, x, y)
                 found[net].append(-y if pen.mirrored else y)
-            x, y = drawn.outer.x0 + ring_half, drawn.outer.y0 + ring_half
+            x, y = drawn.outer.x0 + ring_half, drawn.outer.y1 - ring_half
             via1(pen, x, y)
             stub(pen, x, x_b[supply], y)
         pen = Pen(cell)
