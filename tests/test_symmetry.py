@@ -176,3 +176,91 @@ def test_command_on_an_unknown_cell_or_garbled_netlist_fails(tmp_path, capsys):
     assert main(["symmetry", "ota", "--pdk", "sky130", "--netlist",
                  str(tmp_path / "nowhere.spice")]) == 1
     assert "no extracted netlist at" in capsys.readouterr().err
+
+
+# ============================================================================
+# Sampler
+# ============================================================================
+
+from nonoverlap_forge.measure import summing_budget_figures  # noqa: E402
+from nonoverlap_forge.sampler import Sampler  # noqa: E402
+
+HALVES = (("SUMN", "OUTN", "OUTP"), ("SUMP", "OUTP", "OUTN"))
+CLOCKS = Sampler.CLOCKS
+
+
+def sampler_netlist(own=(0.03, 0.03), clock=(0.02, 0.02), extra=""):
+    """Both summing nodes with their arrays' units, a coupling to their own
+    outputs and to P1 (fF per half, N first), and P1E on both at 0.2 fF."""
+    lines = ["* sampler budget case, written by hand",
+             ".subckt sampler SUMN SUMP OUTN OUTP B1N B1P " + " ".join(CLOCKS) + " VSS",
+             f"X0 SUMN B1N {MIM} w=5 l=5", f"X1 SUMP B1P {MIM} w=5 l=5",
+             f"C0 SUMN OUTN {own[0]}f", f"C1 SUMP OUTP {own[1]}f",
+             f"C2 SUMN P1 {clock[0]}f", f"C3 SUMP P1 {clock[1]}f",
+             "C4 SUMN P1E 0.2f", "C5 SUMP P1E 0.2f", "C6 SUMN OUTP 0.01f",
+             *[f"C{7 + index} {net} VSS 1f" for index, net in enumerate(CLOCKS)],
+             "C30 OUTN VSS 1f", "C31 OUTP VSS 1f", extra, ".ends sampler", ""]
+    return "\n".join(lines)
+
+
+def budget(**keys):
+    extracted = read_extracted(sampler_netlist(**keys), MIM)
+    return summing_budget_figures(extracted, model, HALVES, CLOCKS, ("P1E", "P1EB"))
+
+
+def test_sampler_mirror_covers_every_part():
+    mirror = Sampler.mirror_nets
+    for net, image in mirror.items():
+        assert mirror[image] == net
+    assert all(mirror[clock] == clock for clock in CLOCKS)
+    for a, b in Sampler.coupling_parts:
+        assert {a, b} != {mirror[a], mirror[b]}
+    assert ("SUMN", "OUTN") in Sampler.coupling_parts and ("SUMN", "OUTP") in Sampler.coupling_parts
+    assert all(("SUMN", clock) in Sampler.coupling_parts for clock in CLOCKS)
+
+
+def test_budget_by_hand():
+    found = budget()
+    assert found["sumn_own_output_ff"] == pytest.approx(0.03)
+    assert found["sumn_other_output_ff"] == pytest.approx(0.01)
+    assert found["sump_other_output_ff"] == 0
+    assert found["sumn_clocks_ff"] == pytest.approx(0.22)
+    assert found["sumn_other_clocks_ff"] == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("first, last", [(0.03, 0.251), (0.251, 0.03)])
+def test_budget_worst_half_in_either_order(first, last):
+    found = budget(own=(first, last), clock=(last / 10, first / 10))
+    assert found["own_output_worst_ff"] == pytest.approx(0.251)
+    assert found["other_clocks_worst_ff"] == pytest.approx(0.0251)
+    assert found["clocks_worst_ff"] == pytest.approx(0.2251)
+
+
+def test_budget_fails_on_a_missing_net_or_nothing_to_sum():
+    extracted = read_extracted(sampler_netlist(), MIM)
+    with pytest.raises(MeasureError, match="no net OUTX"):
+        summing_budget_figures(extracted, model, (("SUMN", "OUTX", "OUTP"),), CLOCKS, ())
+    with pytest.raises(MeasureError, match="no halves or no clocks"):
+        summing_budget_figures(extracted, model, (), CLOCKS, ())
+    with pytest.raises(MeasureError, match="no halves or no clocks"):
+        summing_budget_figures(extracted, model, HALVES, (), ())
+
+
+def test_sampler_command_needs_every_part_net(tmp_path, capsys):
+    path = tmp_path / "sampler.spice"
+    path.write_text(sampler_netlist())
+    assert main(["symmetry", "sampler", "--pdk", "sky130", "--netlist", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "no net" in captured.err and "worst_ff" not in captured.out
+
+
+def test_sampler_command_prints_parts_and_budget(tmp_path, capsys):
+    path = tmp_path / "sampler.spice"
+    extra = "\n".join([f"X2 SUMN B2N {MIM} w=5 l=5", f"X3 SUMP B2P {MIM} w=5 l=5",
+                       "C40 VINN VSS 3f", "C41 VINP VSS 3.06f"])
+    path.write_text(sampler_netlist(own=(0.03, 0.02), extra=extra))
+    assert main(["symmetry", "sampler", "--pdk", "sky130", "--netlist", str(path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "sumn_outn_diff_ff = 0.01" in printed
+    assert "vinn_vss_diff_ff = -0.06" in printed and "worst_ff = 0.06" in printed
+    assert "own_output_worst_ff = 0.03" in printed
