@@ -264,3 +264,25 @@ def test_sampler_command_prints_parts_and_budget(tmp_path, capsys):
     assert "sumn_outn_diff_ff = 0.01" in printed
     assert "vinn_vss_diff_ff = -0.06" in printed and "worst_ff = 0.06" in printed
     assert "own_output_worst_ff = 0.03" in printed
+
+
+PAIRS = (("P1", "P1B"), ("P1E", "P1EB"))
+
+
+@pytest.mark.parametrize("first, last", [(0.02, 0.07), (0.07, 0.02)])
+def test_pair_net_in_either_order(first, last):
+    extracted = read_extracted(sampler_netlist(clock=(first, last),
+                                               extra="C50 SUMN P1B 0.05f\nC51 SUMP P1B 0.05f"),
+                               MIM)
+    found = summing_budget_figures(extracted, model, HALVES, CLOCKS, ("P1E", "P1EB"), PAIRS)
+    assert found["sumn_p1_net_ff"] == pytest.approx(first - 0.05)
+    assert found["sump_p1_net_ff"] == pytest.approx(last - 0.05)
+    # P1E against a P1EB of nothing: 0.2 fF on both halves
+    assert found["sumn_p1e_net_ff"] == pytest.approx(0.2)
+    assert found["pair_net_worst_ff"] == pytest.approx(0.2)
+
+
+def test_pair_outside_the_clocks_fails():
+    extracted = read_extracted(sampler_netlist(), MIM)
+    with pytest.raises(MeasureError, match="not among the clocks"):
+        summing_budget_figures(extracted, model, HALVES, ("P1",), (), (("P1", "P1B"),))

@@ -197,7 +197,8 @@ def symmetry(args: argparse.Namespace) -> int:
         # the summing switch's own gates are part of the switch, not of the wiring
         figures.update(summing_budget_figures(
             extracted, model, (("SUMN", "OUTN", "OUTP"), ("SUMP", "OUTP", "OUTN")),
-            sampler.CLOCKS, ("P1E", "P1EB")))
+            sampler.CLOCKS, ("P1E", "P1EB"),
+            tuple(zip(sampler.CLOCKS[::2], sampler.CLOCKS[1::2]))))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1034,14 +1034,21 @@ def symmetry_figures(extracted: Extracted, mirror: Mapping[str, str],
 
 def summing_budget_figures(extracted: Extracted, mim_ff: Callable[[float, float], float],
                            halves: Sequence[tuple[str, str, str]], clocks: Sequence[str],
-                           exempt: Sequence[str]) -> dict[str, float]:
+                           exempt: Sequence[str],
+                           pairs: Sequence[tuple[str, str]] = ()) -> dict[str, float]:
     """Coupling of each half's summing node to its own output, to the other
     output, to every clock net together and to the clocks other than those in
     exempt, and the worst half of each. A half is given as (summing node, own
     output, other output). Figures are named <summing>_<kind>_ff and
-    <kind>_worst_ff."""
+    <kind>_worst_ff. For each clock pair (phase, complement) the coupling to
+    the phase less that to the complement, <summing>_<phase>_net_ff, which
+    edges of both move charge by, and pair_net_worst_ff, the largest of
+    their sizes."""
     if not halves or not clocks:
         raise MeasureError("no halves or no clocks to sum")
+    for pair in pairs:
+        if any(net not in clocks for net in pair):
+            raise MeasureError(f"clock pair {pair} is not among the clocks")
     nets = extracted.nets()
     figures: dict[str, float] = {}
     worst: dict[str, list[float]] = {}
@@ -1058,6 +1065,11 @@ def summing_budget_figures(extracted: Extracted, mim_ff: Callable[[float, float]
         for kind, value in values.items():
             figures[f"{summing}_{kind}_ff".lower()] = value
             worst.setdefault(kind, []).append(value)
+        for phase, complement in pairs:
+            balance = round(coupling_ff(extracted, summing, phase, mim_ff)
+                            - coupling_ff(extracted, summing, complement, mim_ff), 6)
+            figures[f"{summing}_{phase}_net_ff".lower()] = balance
+            worst.setdefault("pair_net", []).append(abs(balance))
     for kind, found in worst.items():
         figures[f"{kind}_worst_ff"] = max(found)
     return figures

@@ -35,7 +35,9 @@ AXIS_ROOM     = 900       # axis to the inner input switch
 RESET_ROOM    = 400       # axis to the reset switch's rings
 LINK_PITCH    = 600       # met2 links side by side
 LINK_HALF     = 140
-SHIELD_REACH  = 600       # VSS shield beyond the summing line
+SHIELD_REACH  = 800       # VSS shield beyond the summing line
+STRIP_GAP     = 350       # summing line to the met4 VSS strip above it
+STRIP_WIDTH   = 400
 SHIELD_OVER   = 300       # shield beyond the feeds that pass under it
 FEED_DROP     = 1500      # summing line to the highest turn of the feeds below it
 SUM_STUB      = 400       # met4 from a bank's summing bus to the line
@@ -437,6 +439,9 @@ class Sampler:
     With boosted_summing the summing node's switch is the bootstrapped switch
     too, with VCMI on its input side, where a transmission gate's PMOS
     would give most of the sampled noise at more than 4kT gds.
+
+    subadc_room (width, height) is left empty on the axis between the two
+    halves' input switches, where the stage places the sub-ADC.
     """
 
     pdk: Pdk
@@ -447,6 +452,7 @@ class Sampler:
     level: GateSizes = field(default_factory=lambda: gates(2, 6))
     reset: GateSizes = field(default_factory=lambda: gates(4, 4))
     boosted_summing: bool = False
+    subadc_room: tuple[Length, Length] = (um(0), um(0))
     name: str = "sampler"
 
     ports: ClassVar[tuple[str, ...]] = (
@@ -477,6 +483,8 @@ class Sampler:
         check_count(owner, "units", self.units, 1)
         for key in ("summing", "level", "reset"):
             getattr(self, key).check(owner, key, self.pdk)
+        for index, length in enumerate(self.subadc_room):
+            check_length(owner, f"subadc_room[{index}]", length, None, self.pdk.grid_nm)
 
     def directions(self) -> dict[str, str]:
         controls = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "MID", "MIDB", "DN",
@@ -599,7 +607,8 @@ class Sampler:
         x_left = {net: index * pitch for index, net in enumerate(self.LEFT_NETS)}
         x_vin = len(self.LEFT_NETS) * pitch
         x_switch = x_vin + SIDE_GAP
-        x_array = x_switch + width + SIDE_GAP
+        room_width, room_height = (length.nm for length in self.subadc_room)
+        x_array = max(x_switch + width, x_vin + half_track + SIDE_GAP + room_width) + SIDE_GAP
         x_a0 = x_array + array.bbox().width + SIDE_GAP
         x_a = {role: x_a0 + index * pitch for index, role in enumerate(self.CHANNEL_A) if role}
         x_flip = x_a["VSS"] + SIDE_GAP
@@ -636,8 +645,8 @@ class Sampler:
 
             # input switches, C2's next to the axis
             vin_ys = []
-            lower_top = None
-            for y0, cap in ((AXIS_ROOM, "B2"), (AXIS_ROOM + height + SWITCH_GAP, "B1")):
+            lowest = AXIS_ROOM + room_height // 2
+            for y0, cap in ((lowest, "B2"), (lowest + height + SWITCH_GAP, "B1")):
                 found = self._put(cell, pen, switch, x_switch, y0, turned=False)
                 top = y0 + height
                 vin = found["VIN"][0]
@@ -656,16 +665,9 @@ class Sampler:
                 via1(pen, x, snap(ring.cy, grid))
                 stub(pen, x, left("VSS", snap(ring.cy, grid)), snap(ring.cy, grid))
                 vdd = found["VDD"][0]
-                if lower_top is None:
-                    # next to the axis, shared with the other half's switch
-                    pen.rect("met2", Box(vdd.x0, -LINK_HALF, vdd.x1, vdd.y1))
-                    pen.rect("met2", Box(x_left["VDD"], -LINK_HALF, vdd.x1, LINK_HALF))
-                    via2(pen, left("VDD", 0), 0)
-                else:
-                    y = y0 - LINK_PITCH // 2
-                    pen.rect("met2", Box(vdd.x0, y, vdd.x1, vdd.y1))
-                    stub(pen, vdd.cx, left("VDD", y), y)
-                lower_top = top
+                y = y0 - LINK_PITCH // 2
+                pen.rect("met2", Box(vdd.x0, y, vdd.x1, vdd.y1))
+                stub(pen, vdd.cx, left("VDD", y), y)
                 tops.append(top + 2 * LINK_PITCH)
             track(pen, x_vin, min(vin_ys), max(vin_ys))
             pen.pin(nets["VIN"], "met3", Box(x_vin - half_track, min(vin_ys) - half_track,
@@ -750,6 +752,16 @@ class Sampler:
             pen.rect("met3", shield)
             at_a("VSS", snap(shield.cy, grid))
             at_b("VSS", snap(shield.cy, grid))
+
+            # A met4 VSS strip on the shield screens the summing line from
+            # the flip switch above it, whose boost capacitor's top plate
+            # follows the output through P2 (0.18 fF without it).
+            strip = Box(shield.x0, summing.y1 + STRIP_GAP, shield.x1,
+                        summing.y1 + STRIP_GAP + STRIP_WIDTH)
+            pen.rect("met4", strip)
+            cut = pdk.nm("via3.size")
+            for x in fill_line(strip.x0 + 200, strip.x1 - 200, cut, 4 * cut, grid):
+                pen.rect("via3", Box.centred(x, strip.cy, cut, cut))
             at_a("VSS", 0)
             at_b("VSS", 0)
             at_b("VDD", 0)
@@ -911,8 +923,10 @@ def sampler_cells(pdk: Pdk) -> Sampler:
     of their widths, so that the reset switch fits between the summing nodes.
     """
     if pdk.name != "sg13g2":
+        # the sub-ADC's room: two comparators of 24.2 um stacked about the
+        # axis, their networks beside them; an estimate until it is drawn
         return Sampler(pdk, BootstrapSwitch(pdk), level=gates(2, 3, 1, 2),
-                       reset=gates(2, 2, 2, 2))
+                       reset=gates(2, 2, 2, 2), subadc_room=(um(24), um(52)))
     switch = BootstrapSwitch(pdk, switch=MosUnit(um(5), um(0.13)),
                              device=MosUnit(um(1), um(0.13)), boost=um(14))
     return Sampler(pdk, switch, unit=um(5.8), boosted_summing=True)
