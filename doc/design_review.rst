@@ -35,6 +35,10 @@ SG13G2. Each row of the table below says what it was found from:
   with Magic extractions of shapes drawn for the review and an ideal
   flip-around stage in ngspice.
 - R8-1: the runs of the OTA's first layout on its extracted netlist.
+- R9-1 to R9-11: a fresh review of the sampler's layout, from the
+  requirements, the plan and a description of the drawn sampler with the
+  couplings of its C-only extraction, with hand calculations and nothing
+  simulated.
 
 1. Findings
 ===========
@@ -625,3 +629,108 @@ in the architecture, section 7.
        to those of the complements within 0.08 fF.
      - ``signoff run``: ``ota_dc`` at five corners after extraction, output
        common mode 3.7 to 12.5 mV above VCM (OTA datasheet, section 7.2).
+   * - R9-1
+     - The input switches of the two halves lay 1.8 um apart at the axis, so
+       the sub-ADC had no place between them at the input edge, as the
+       floorplan puts it.
+     - Serious
+     - The sampler leaves a room of 24 by 52 um on the axis between the
+       halves' input switches (``subadc_room``), an estimate from two
+       comparators stacked about the axis until the sub-ADC is drawn.
+     - The sampler's DRC and LVS; the stage's floorplan when the sub-ADC is
+       placed (not drawn yet).
+   * - R9-2
+     - The reset switch sits on the axis between the two summing lines, so
+       its output and clock lines pass under both summing nodes, against
+       the rule that no clock or output line crosses a summing node. A met3
+       VSS shield lies between them (SUMN to OUTN 0.060 fF without it, 0.025
+       fF with it and the strip of R9-6).
+     - Medium
+     - None yet. The plan's cell list gives the sampler no reset switch,
+       which was added with the stage's first runs. Moving it to the OTA's
+       output edge, where both outputs meet and no summing line runs, is
+       left to the stage's layout. Until then the crossings stay shielded.
+     - ``sampler_symmetry`` (own and other output per half); ``residue_gain``
+       after extraction of the stage (not run yet).
+   * - R9-3
+     - The summing node couples 0.41 to 0.45 fF to the clock lines together
+       against a budget of 0.1 fF, 0.31 fF of it to the summing switch's own
+       P1E and P1EB buses inside its bank, and 0.104 to 0.14 fF without
+       them.
+     - Medium
+     - The reset feeds turn 1.5 um below the summing line under the shield,
+       the reset switch's gate buses face the axis, and a VSS strip screens
+       the flip switch (R9-6): 0.088 fF without the switch's own gates, 0.40
+       fF with them. Whether a switch's own gate buses count in the budget
+       is for the plan to say; they move common-mode charge only (0.163 fF
+       net on both halves).
+     - ``sampler_symmetry`` (other_clocks_worst_ff, pair_net figures).
+   * - R9-4
+     - The symmetry check compares each clock net alone, so a phase and its
+       complement could each differ by up to 0.05 fF between halves and
+       still pass, a net imbalance of up to 0.1 fF.
+     - Minor
+     - The figures add, per half, each pair's coupling to the phase less
+       that to the complement. P1 against P1B is -0.018 fF on side N and
+       -0.027 fF on side P.
+     - ``sampler_symmetry`` (``*_net_ff``, pair_net_worst_ff).
+   * - R9-5
+     - A cell-alone extraction cannot close a per-net budget of the stage,
+       whose summing nets run on into the OTA and whose outputs come back
+       from the OTA's right edge.
+     - Medium
+     - None in this work; the coupling table of the extracted stage belongs
+       to the stage's layout.
+     - The stage's coupling table (not built yet).
+   * - R9-6
+     - The boosted nodes of the flip and middle-level switches were not
+       reported. The flip switch's boost capacitor top plate, whose met4
+       strap faced the summing line 1.8 um away, coupled 0.18 fF to it, and
+       in P2 it follows the output, so it acts as summing-to-output coupling
+       (about 0.08 % of gain).
+     - Medium
+     - A met4 VSS strip on the shield between the summing line and the
+       switches. Every boosted node now couples less than 0.0005 fF to the
+       summing node, and the four nodes are coupling parts.
+     - ``sampler_symmetry`` (sumn_xsfn_b_ff and the other boosted nodes).
+   * - R9-7
+     - Side N lies above the axis, so its clock lines take the long route
+       up the left edge and along the top, where the plan's floorplan names
+       side P.
+     - Minor
+     - None. The OTA's upper half takes SUMN on its VINP, and the sampler
+       follows it. The plan's row reads with the halves named the other way.
+     - The stage's floorplan (not drawn yet).
+   * - R9-8
+     - All twelve clocks run the height of the input edge beside both VIN
+       tracks (VINN to P1B 0.64 fF, to P1 0.12 fF), and side P's clock lines
+       run along the sampler's bottom edge inside the cell.
+     - Minor
+     - None in the sampler. The couplings are equal on both halves, VIN is
+       driven by the source, and the bottom edge faces the digital strip in
+       the stage. Pins of side P under channels A and B are a choice for the
+       stage's layout.
+     - ``sampler_symmetry`` (VIN parts); ``sampler_sfdr`` after extraction.
+   * - R9-9
+     - C1 and C2 extract at 217.4 fF each against the budget's 200 fF, so
+       benches that take the nominal capacitance misjudge the load and the
+       kT/C figure.
+     - Minor
+     - None. The unit is 5 um (53.05 fF drawn); the rest is the plates'
+       wiring. ``ktc`` on the extracted sampler gives 1.04 to 1.22 against
+       1.25.
+     - ``ktc`` after extraction at five corners.
+   * - R9-10
+     - The summing switch's NMOS has its source at VCMI (1.2 V), so with
+       1.62 to 1.8 V on its gate it barely conducts, and the PMOS sets the
+       sampling instant.
+     - Minor
+     - None in this work. It is a question for the schematic and the
+       timing, not the layout; no operating point was run for it.
+     - Not covered.
+   * - R9-11
+     - The array holds both halves, so couplings across the axis (SUMN to
+       B1P, B2P and SUMP) were not reported.
+     - Minor
+     - None needed. Each is below 0.0005 fF in the extraction.
+     - The sampler's extraction (``nonoverlap-forge symmetry sampler``).

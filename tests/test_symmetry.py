@@ -257,7 +257,10 @@ def test_sampler_command_needs_every_part_net(tmp_path, capsys):
 def test_sampler_command_prints_parts_and_budget(tmp_path, capsys):
     path = tmp_path / "sampler.spice"
     extra = "\n".join([f"X2 SUMN B2N {MIM} w=5 l=5", f"X3 SUMP B2P {MIM} w=5 l=5",
-                       "C40 VINN VSS 3f", "C41 VINP VSS 3.06f"])
+                       "C40 VINN VSS 3f", "C41 VINP VSS 3.06f",
+                       *[f"C{42 + index} XS{switch}{side}_{node} VSS 1f"
+                         for index, (switch, side, node) in enumerate(
+                             (s, d, n) for s in "FM" for d in "NP" for n in ("B", "GATE"))]])
     path.write_text(sampler_netlist(own=(0.03, 0.02), extra=extra))
     assert main(["symmetry", "sampler", "--pdk", "sky130", "--netlist", str(path)]) == 0
     printed = capsys.readouterr().out.splitlines()

@@ -468,13 +468,17 @@ class Sampler:
         "SUMN": "SUMP", "SUMP": "SUMN", "OUTN": "OUTP", "OUTP": "OUTN",
         "VINN": "VINP", "VINP": "VINN", "B1N": "B1P", "B1P": "B1N", "B2N": "B2P", "B2P": "B2N",
         "VREFN": "VREFP", "VREFP": "VREFN",
+        **{f"XS{switch}{side}_{node}": f"XS{switch}{other}_{node}"
+           for switch in "FM" for node in ("B", "GATE") for side, other in ("NP", "PN")},
         **{net: net for net in (*CLOCKS, "VSS", "VDD", "VCM", "VCMI")}})
 
     # coupling parts of side N: the summing node to both outputs, its bottom
-    # plates and every clock, and the input on its branch
+    # plates, every clock and the boosted nodes of the flip and middle-level
+    # switches beside it (extracted names), and the input on its branch
     coupling_parts: ClassVar[tuple[tuple[str, str], ...]] = (
         ("SUMN", "OUTN"), ("SUMN", "OUTP"), ("SUMN", "B1N"), ("SUMN", "B2N"),
         *(("SUMN", net) for net in CLOCKS),
+        ("SUMN", "XSFN_B"), ("SUMN", "XSFN_GATE"), ("SUMN", "XSMN_B"), ("SUMN", "XSMN_GATE"),
         ("VINN", "VSS"), ("VINN", "B1N"), ("VINN", "B2N"), ("VINN", "P1"), ("VINN", "P1B"))
 
     def __post_init__(self) -> None:
