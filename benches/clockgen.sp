@@ -3,6 +3,10 @@
 * clockgen.sp : gaps between the phases' on-windows and the hand-over
 * ----------------------------------------------------------------------------
 Vdd    vdd    0      {vdd}
+Vcm    vcm    0      {{ vcm }}
+Vcmi   vcmi   0      {{ vcmi }}
+Vrefp  vrefp  0      {{ vrefp }}
+Vrefn  vrefn  0      {{ vrefn }}
 Vclk   clk    0      pulse(0 {vdd} {{ period / 4 }} {{ clock_edge }} {{ clock_edge }} {{ period / 2 - clock_edge }} {{ period }})
 
 Xdut   clk p1 p1b p1e p1eb p2 p2b vdd 0 clockgen
@@ -14,9 +18,15 @@ Xdut   clk p1 p1b p1e p1eb p2 p2b vdd 0 clockgen
 Xflip  clk clkn vdd 0 flip
 Xnext  clkn q1 q1b q1e q1eb q2 q2b vdd 0 clockgen
 
-* switch gates on every phase of both generators
-{%- for node in ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "q1", "q1b", "q1e", "q1eb", "q2", "q2b") %}
-C{{ node }}   {{ node }}  0      {{ clock_load_ff }}f
+* this stage's sampler on the phases under test: inputs and outputs on VCM and
+* the summing nodes on VCMI, where the previous stage and the OTA hold them; the
+* middle level on and the other DAC levels off
+Xsmp   vcm vcm vcmi vcmi vcm vcm vcmi vcm vrefp vrefn p1 p1b p1e p1eb p2 p2b 0 vdd vdd 0 0 vdd vdd 0 sampler
+
+* hand gate capacitance: the OTA's CMFB switches, the sub-ADC and the DAC on
+* this stage's phases, and the whole next stage, its sampler too, on its own
+{%- for net, load in clock_loads.this.items() | list + clock_loads.next.items() | list %}
+C{{ "%-6s" | format(net) }} {{ "%-6s" | format(net) }} 0      {{ load }}f
 {%- endfor %}
 
 .control

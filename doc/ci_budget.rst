@@ -103,6 +103,16 @@ middle-level switches and the ideal amplifier of its P2, close to its cap.
 since the fresh review of the stage (design review R6-1), 48 conversions a
 run, and rose from 9.0 s at tt and 15.3 s at ss_cold to 18.8 s a run over
 the five corners, timed the same way; its time was not cut.
+``clockgen`` was timed again with the sampler's switch gates on its phases
+(clock generator datasheet, section 5), five corners with ``-j 1`` on one
+core (``taskset -c``, 2026-12-24), as CPU time, the extracted runs with the
+extraction of ``clockgen`` included. On SKY130 it rose from 58.2 s (43.5 s
+the day before) to 108.6 s extracted and from 41.6 s to 93.7 s on the
+schematic, and on SG13G2 from 93.8 s to 170.9 s. That adds about 2
+CPU-minutes to CI for both kits. The whole ``.ci/run`` was not timed again.
+A second sampler on the next stage's phases would have taken 142.2 s and
+277.9 s on the two schematics, and was left out. The plan gives
+``clockgen`` no cap of its own.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -112,12 +122,12 @@ Bench                          Cell         Runs      Measured
 ``ota_dc`` (extracted)         ota, bias    5         127.9 s, 25.6 s a run, in CI, cap 10 s, over it
 ``loop`` (extracted)           ota, bias    5         89.6 s, 17.9 s a run, in CI, cap 10 s, over it
 ``ota_symmetry``               ota          1         under 1 s, in CI
-``clockgen`` (extracted)       clockgen     5         43.5 s, 8.7 s a run, in CI (40.3 s on the schematic)
+``clockgen`` (extracted)       clockgen     5         108.6 s, 21.7 s a run, in CI, extraction included
 ``ota_dc``, ``loop`` (RC)      ota, bias    5 + 5     outside CI, about 15 min wall at five runs at a time
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
-``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
+``clockgen``                   clockgen     5         93.7 s, 18.7 s a run, schematic, outside CI
 ``sampler``                    sampler      5         193.4 s, 38.7 s a run, in CI, cap 40 s
 ``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
 ``comparator``                 subadc       5 + 30    94.2 s, 18.8 s a run, in CI, cap 12 s, over it
@@ -126,7 +136,7 @@ Bench                          Cell         Runs      Measured
 ``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
 ``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
 ``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
-``clockgen`` (SG13G2)           clockgen     5         17.8 s a run, in CI
+``clockgen`` (SG13G2)           clockgen     5         170.9 s, 34.2 s a run, in CI
 ``sampler`` (SG13G2)            sampler      5         62.2 s a run, in CI, cap 40 s, over it
 ``ktc`` (SG13G2)                sampler      5         5.8 s a run, in CI
 ``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, in CI, cap 12 s, over it
@@ -186,7 +196,9 @@ and the extracted netlist carries every finger as a transistor of its own
 (222 against 52). The wiring's 262 capacitors add little. The clock
 generator, whose gates are one device a finger on both sides, runs 1.08 times
 slower extracted (``clockgen``, 43.5 s against 40.3 s of CPU time over the
-five corners on one core, 2026-12-23).
+five corners on one core, 2026-12-23). With the sampler's gates on its
+phases it took 108.6 s against 93.7 s, extraction included (2026-12-24),
+1.16 times.
 
 The later blocks' schematic runs are therefore held to their caps divided by
 3.5. The plan allows 75 CPU-minutes of simulation for both kits at their

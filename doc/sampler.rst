@@ -249,9 +249,8 @@ laid out.
 6. Limits of this note
 ======================
 
-The clock generator's 100 fF stand-in loads were not replaced by the
-sampler's gates. The summing switch's PMOS alone puts about 28 fF on P1EB
-per side by hand. In the stage the clock generator drives the real gates,
+The ``clockgen`` bench drives this sampler's switch gates (clock generator
+datasheet, section 5.1). In the stage the clock generator drives the real gates,
 and the stage benches (stage datasheet) cover them. The
 SG13G2 sampler is written from the same classes at SKY130's sizes; its
 ``sampler`` and ``ktc`` figures at the five corners are in the SG13G2 design

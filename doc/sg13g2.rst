@@ -134,7 +134,9 @@ ff_hot     1.99197   0.207       75.9      0.942     2.8       1.039      0.870
 Every binding row is met on the schematic at the five corners, with no
 wrong code in the table and no wrong DAC level. ``err_lo_mv`` is the
 negative of ``err_hi_mv`` within 0.01 mV. The clock gaps are 0.67 to
-1.15 ns and the hand-over 0.28 to 0.50 ns. Over 30 mismatch samples at tt
+1.15 ns and the hand-over 0.28 to 0.50 ns with the ``clockgen`` bench's
+former 100 fF loads, and 0.58 to 1.00 ns and 0.40 to 0.71 ns with the
+sampler's gates (clock generator datasheet, section 5.4). Over 30 mismatch samples at tt
 the gain is 1.9914 to 1.9949 (sigma 0.00094; by hand 1 % um over 5.8 um
 per unit gives a ratio sigma of 0.12 % and a gain sigma of 0.0012), within
 ``residue_gain_mc``, and the thresholds' mean +/- 3 sigma is -27.0 to

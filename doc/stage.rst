@@ -193,7 +193,8 @@ Vref/64 (12.5 mV), so a table run with mismatch could miss
 constant of the whole converter rather than an error of its steps. The output common mode at the end of P2 lies within 8 mV
 of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the same hand runs).
 The clock
-generator drives the sampler's real gates here, and the ``clockgen`` bench
-still uses 100 fF stand-ins. The SG13G2 stage is written from the same
+generator drives the sampler's real gates here, as it does in the
+``clockgen`` bench, where the other blocks are capacitors of their hand gate
+capacitance (clock generator datasheet, section 5.1). The SG13G2 stage is written from the same
 classes; its figures at the five corners and over mismatch are in the SG13G2
 design note, section 2.

@@ -360,6 +360,83 @@ def test_clockgen_bench_carries_its_own_flip_gate(tmp_path, ota, bias):
                 if line.startswith("X") and line.split()[-1] == "inv"]
 
 
+PHASES = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B")
+
+
+def phase_gates(pdk, subckt, nets, cells, found):
+    """Add the linear-region gate capacitance of every MOS under subckt whose
+    gate is on a phase; nets maps subckt's ports to the stage's nets."""
+    from nonoverlap_forge.devices import gate_ff
+    for device in subckt.devices:
+        if device.model in (pdk.nmos, pdk.pmos) and nets.get(device.nets[1]) in PHASES:
+            params = dict(device.params)
+            unit = MosUnit(um(params["w"]), um(params["l"]))
+            found[nets[device.nets[1]]] += gate_ff(pdk, unit, int(params.get("m", 1)))
+    for instance in subckt.instances:
+        child = cells[instance.subckt]
+        inner = {port: nets.get(net) for port, net in zip(child.ports, instance.nets)}
+        phase_gates(pdk, child, inner, cells, found)
+
+
+def every_cell(subckt, cells):
+    for child in subckt.children:
+        cells[child.name] = child
+        every_cell(child, cells)
+    return cells
+
+
+@pytest.mark.parametrize("pdk", [sky130, sg13g2], ids=["sky130", "sg13g2"])
+def test_clockgen_bench_loads_count_every_gate_on_the_phases(pdk):
+    from nonoverlap_forge.benches import block_loads_ff, sampler_loads_ff
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(pdk)
+    top = stage.circuit()
+    cells = every_cell(top, {})
+    blocks = {"others": Counter(), "sampler": Counter()}
+    for instance in top.instances:
+        if instance.name == "CLK":
+            continue
+        child = cells[instance.subckt]
+        found = blocks["sampler" if instance.name == "SMP" else "others"]
+        phase_gates(pdk, child, dict(zip(child.ports, instance.nets)), cells, found)
+    for name, hand in (("others", block_loads_ff(stage)),
+                       ("sampler", sampler_loads_ff(stage.sampler))):
+        assert set(hand) == set(PHASES)
+        for phase in PHASES:
+            assert hand[phase] == pytest.approx(blocks[name][phase], abs=1e-9), (name, phase)
+
+
+def test_clockgen_bench_drives_the_sampler_and_hand_loads(tmp_path, ota, bias):
+    from nonoverlap_forge.benches import block_loads_ff, sampler_loads_ff
+    from nonoverlap_forge.stage import stage_cells
+    render(sky130, ota, bias, ROOT / "benches", tmp_path)
+    deck = (tmp_path / "clockgen.sp").read_text()
+    lines = {line.split()[0]: line.split()[1:] for line in deck.splitlines()
+             if line[:1] in ("X", "C")}
+    assert lines["Xsmp"][-1] == "sampler"
+    assert lines["Xsmp"][10:16] == ["p1", "p1b", "p1e", "p1eb", "p2", "p2b"]
+    # DAC controls static, analog nets on the kit's bench levels
+    assert lines["Xsmp"][:10] == ["vcm", "vcm", "vcmi", "vcmi", "vcm", "vcm", "vcmi", "vcm",
+                                  "vrefp", "vrefn"]
+    assert lines["Xsmp"][16:24] == ["0", "vdd", "vdd", "0", "0", "vdd", "vdd", "0"]
+    assert "Vcmi   vcmi   0      1.2" in deck and "Vrefn  vrefn  0      0.5" in deck
+    # no sampler on the next stage: its gates are capacitors with the others'
+    assert sum(1 for fields in lines.values() if fields[-1] == "sampler") == 1
+    stage = stage_cells(sky130)
+    others, sampler = block_loads_ff(stage), sampler_loads_ff(stage.sampler)
+    for phase in PHASES:
+        net = phase.lower()
+        if others[phase]:
+            assert lines[f"C{net}"] == [net, "0", f"{round(others[phase], 3)}f"]
+        else:
+            assert f"C{net}" not in lines
+        following = "q" + net[1:]
+        assert lines[f"C{following}"] == [following, "0",
+                                          f"{round(others[phase] + sampler[phase], 3)}f"]
+    # the summing switches' PMOS, 16 um a side, dominate P1EB on SKY130
+    assert sampler["P1EB"] == pytest.approx(2 * (8.33 * 16 * 0.15 + 2 * 0.245 * 16))
+
+
 # ============================================================================
 # stage
 # ============================================================================

@@ -12,11 +12,13 @@ from typing import Any
 import jinja2
 import numpy as np
 
-from .devices import Polarity
+from .clock import Inverter, Nor2
+from .devices import Polarity, gate_ff
 from .measure import SEARCH_RESOLUTION_MV, TABLE
 from .pdk import Pdk
 from .ota import AmplifyLoad, Bias, Ota
-from .stage import stage_cells
+from .sampler import Sampler
+from .stage import Stage, stage_cells
 
 BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc", "comparator", "dac",
            "kickback", "gain", "settling", "supply", "table")
@@ -33,11 +35,10 @@ TSTEP          = 0.1e-9
 PERIODS        = 30
 DRIFT_PERIODS  = 5
 
-# Clock generator bench: CLK edges, time step, periods and the load on each phase
+# Clock generator bench: CLK edges, time step and periods
 CLOCK_EDGE     = 0.1e-9
 CLOCK_STEP     = 0.01e-9
 CLOCK_PERIODS  = 4
-CLOCK_LOAD_FF  = 100.0
 
 # Sampler bench: 64 held samples of a -1 dBFS tone at 31/64 fs after a few periods
 SAMPLES        = 64
@@ -191,6 +192,57 @@ def signal(pdk: Pdk, ota: Ota) -> list[DeviceProbe]:
             for device in ota.signal()]
 
 
+def block_loads_ff(stage: Stage) -> dict[str, float]:
+    """Hand gate capacitance on each phase from the OTA, sub-ADC and DAC, in
+    fF, each gate at its linear-region figure, the most that it shows.
+
+    The OTA's CMFB switches put four NMOS on each of P1 and P2 and four PMOS
+    on each complement. The sub-ADC takes P1EB on one inverter and P2 on a
+    slow inverter and a NOR input, and the DAC takes P2B on three NOR inputs.
+    Only the sampler takes P1E.
+    """
+    pdk = stage.pdk
+    switch = gate_ff(pdk, stage.ota.switch)
+
+    def logic(cell: Inverter | Nor2) -> float:
+        return gate_ff(pdk, cell.n) + gate_ff(pdk, cell.p)
+
+    return {"P1": 4 * switch, "P1B": 4 * switch, "P1E": 0.0,
+            "P1EB": logic(stage.subadc.gate),
+            "P2": 4 * switch + logic(stage.subadc.slow) + logic(stage.subadc.nor),
+            "P2B": 4 * switch + 3 * logic(stage.dac.nor)}
+
+
+def sampler_loads_ff(sampler: Sampler) -> dict[str, float]:
+    """Hand gate capacitance of the sampler on each phase, in fF: four input
+    switches and the reset gate on P1, two flip switches on P2, and the
+    summing switches on P1E."""
+    pdk = sampler.pdk
+    # a bootstrapped switch's CK and CKB each take two of its small devices
+    boosted = 2 * gate_ff(pdk, sampler.input_switch.device)
+    reset = sampler.reset
+    if sampler.boosted_summing:
+        early = early_b = 2 * boosted
+    else:
+        early = 2 * gate_ff(pdk, sampler.summing.n, sampler.summing.n_fingers)
+        early_b = 2 * gate_ff(pdk, sampler.summing.p, sampler.summing.p_fingers)
+    return {"P1": 4 * boosted + gate_ff(pdk, reset.n, reset.n_fingers),
+            "P1B": 4 * boosted + gate_ff(pdk, reset.p, reset.p_fingers),
+            "P1E": early, "P1EB": early_b, "P2": 2 * boosted, "P2B": 2 * boosted}
+
+
+def phase_loads(stage: Stage) -> dict[str, dict[str, float]]:
+    """The capacitors of the clockgen bench, net to fF: the OTA, sub-ADC and
+    DAC on this stage's phases, beside the deck's sampler instance, and the
+    whole next stage by hand on its own phases (q1 for P1 and so on)."""
+    others = block_loads_ff(stage)
+    sampler = sampler_loads_ff(stage.sampler)
+    this = {phase.lower(): round(load, 3) for phase, load in others.items() if load}
+    following = {"q" + phase[1:].lower(): round(load + sampler[phase], 3)
+                 for phase, load in others.items()}
+    return {"this": this, "next": following}
+
+
 def noise_points(seed: int, step: float = NOISE_STEP, span: float = NOISE_SPAN) -> str:
     """PWL pairs of unit Gaussian values every step over span, from seed."""
     count = int(round(span / step)) + 1
@@ -224,7 +276,7 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "swing_targets": [round(vref + step * SWING_STEP, 6) for step in range(SWING_STEPS)],
         "stacked": probes(pdk, ota, bias), "signal": signal(pdk, ota),
         "clock_edge": CLOCK_EDGE, "clock_step": CLOCK_STEP, "clock_periods": CLOCK_PERIODS,
-        "clock_load_ff": CLOCK_LOAD_FF,
+        "clock_loads": phase_loads(stage),
         "flip_gate": "\n".join(replace(stage.clock.gate, name="flip").circuit().lines()),
         "vrefp": float(pdk.vrefp), "vrefn": float(pdk.vrefn),
         "samples": SAMPLES, "carrier_bin": CARRIER_BIN, "sample_skip": SAMPLE_SKIP,
