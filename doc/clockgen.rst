@@ -298,6 +298,34 @@ the same way, to 1.48 to 2.17 ns extracted against 0.88 to 1.32 ns on the
 schematic, beyond the 1 ns of the architecture's timing (section 3.2). It
 shortens the amplify phase and has no row of its own.
 
+6.4 With the sampler extracted
+------------------------------
+
+Since the sampler is laid out, the same deck drives its extracted gates and
+wiring. ``signoff sim build/scratch/clk1.toml clockgen -j 1`` (a copy of the
+stage configuration, one core, 2026-12-24) gave the figures of the
+following table, first at the former largest time step of 0.01 ns and then
+at 0.04 ns, which the bench now uses.
+
+=========  ==================  ==================  ==================  ==================
+Corner     gap_min_ns 0.01 ns  gap_min_ns 0.04 ns  handover_ns 0.01    handover_ns 0.04
+=========  ==================  ==================  ==================  ==================
+tt         1.435               1.437               0.921               0.924
+ss_cold    1.575               1.576               1.001               1.005
+ss_hot     1.743               1.746               1.102               1.104
+ff_cold    1.198               1.200               0.774               0.776
+ff_hot     1.319               1.322               0.845               0.847
+=========  ==================  ==================  ==================  ==================
+
+Both rows are met at every corner, and the sampler's extracted wiring
+widens the gaps by 0.15 to 0.22 ns against section 6.3. The coarser step
+moves no figure by more than 5 ps and cut the five runs from 140 s to 38 s
+of CPU time, extraction included. On the SG13G2 schematic the 0.04 ns step
+gave a least gap of 0.589 ns at ff_cold and a hand-over of 0.406 ns there
+(``signoff sim build/scratch/clkg.toml clockgen --schematic -j 1``, the
+same day), against 0.58 and 0.40 ns at 0.01 ns in section 5.4, in 57.6 s of
+CPU time for the five corners against 170.9 s.
+
 7. Limits of this note
 ======================
 

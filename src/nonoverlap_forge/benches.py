@@ -37,7 +37,7 @@ DRIFT_PERIODS  = 5
 
 # Clock generator bench: CLK edges, time step and periods
 CLOCK_EDGE     = 0.1e-9
-CLOCK_STEP     = 0.01e-9
+CLOCK_STEP     = 0.04e-9
 CLOCK_PERIODS  = 4
 
 # Sampler bench: 64 held samples of a -1 dBFS tone at 31/64 fs after a few periods
