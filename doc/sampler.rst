@@ -16,8 +16,8 @@ P2 C2's bottom plate goes to its own side's output through a second
 bootstrapped switch (the flip), and C1's to VREFP, VCM or VREFN, as the DAC
 controls UP, MID and DN choose, VCM through a third bootstrapped switch. The OTA drives each side's output from the
 other summing node's input, so the feedback is negative. During P1 a reset
-switch joins the two outputs. This note covers the SKY130 schematic.
-Neither cell has a layout yet.
+switch joins the two outputs. This note covers the SKY130 schematic and,
+in section 7, the SKY130 layout.
 
 1. Pins
 =======
@@ -256,3 +256,128 @@ SG13G2 sampler is written from the same classes at SKY130's sizes; its
 ``sampler`` and ``ktc`` figures at the five corners are in the SG13G2 design
 note, section 2. The capacitors are nominal: the kit's corner files shift the
 MIM density, which the noise source's size does not follow.
+
+7. Layout (SKY130)
+==================
+
+7.1 Floorplan
+-------------
+
+``Sampler.layout()`` draws the sampler in 124.5 by 141.6 um (17,619 um2,
+``signoff run signoff/stage-sky130.toml``, 2026-12-24), with the
+``caparray`` and eight ``bootstrap_switch`` instances placed. Side N lies
+above the horizontal axis and side P is its mirror image, so that each half
+faces the OTA half that takes its summing node (the OTA's upper half takes
+SUMN on its VINP). From the left edge each half holds:
+
+- a channel of 18 met3 tracks (VSS, VDD, the twelve clocks and controls,
+  VCM, VCMI, VREFP, VREFN), shared by both halves and carrying their pins;
+- the VIN track and the two input switches, C1's outermost and C2's below
+  it, with a room of 24 by 52 um on the axis between the halves' switches
+  for the sub-ADC (``subadc_room``, an estimate until the sub-ADC is drawn);
+- the array, whose bottom plates leave at its left edge on met3 risers to
+  the input switches and at its right edge on met2, and whose summing node
+  leaves its right edge on met4;
+- channel A (C1's and C2's bottom plates, P2, P2B, MID, MIDB, VDD, VSS), the
+  flip switch and the middle-level switch, stacked above the summing line
+  and turned so that their outputs face channel A and their inputs
+  channel B;
+- channel B and one NMOS and one PMOS bank holding the summing switch (to
+  VCMI) and the two level switches (to VREFP and VREFN), the summing rows
+  nearest the summing line.
+
+Each half's clocks and references come from the left channel along the
+half's outer edge on met2 lines, so side N's clock lines run up the left
+edge and along the top. A switch's clock pins reach their tracks over its
+top edge. Each summing node runs straight from the array to the right edge
+on met4 (40.9 um). Under it a met3 VSS shield spans channels A and B, and a
+met4 VSS strip on the shield lies between the summing line and the flip
+switch. The reset switch sits on the axis between the two summing lines,
+its NMOS above and its PMOS below with their gate buses towards the axis,
+and each half feeds it the half's output, P1 and P1B on met2 lines that
+turn under the shield. The whole block sits in a P+ ring.
+
+The plot below is drawn by ``make plots`` from the built GDS
+(``nonoverlap-forge plot``, KLayout, 2026-12-24).
+
+.. figure:: images/sampler.png
+
+   Sampler, side N above the axis, the sub-ADC's room on the left.
+
+The drawing changed three sizes of the schematic on SKY130, with the same
+widths: the level switches' PMOS is two fingers of 3 um, and the reset
+switch two fingers of 2 um for each device, so that it fits between the
+summing lines. The sampler's schematic now places the array as an instance
+(``caparray``, dummies included) in place of its own MIM devices.
+
+7.2 Summing nodes and couplings
+-------------------------------
+
+``nonoverlap-forge symmetry sampler`` reads the coupling parts of both halves
+from the extracted netlist (Magic, C only). On the sampler alone
+(``signoff extract``, 2026-12-24) it gave the figures of the following
+table, in fF. Couplings below 0.0005 fF are listed as 0.
+
+=================================  ========  ========  ==========
+Part                               side N    side P    budget
+=================================  ========  ========  ==========
+summing node to own output         0.024     0.025     0.25
+summing node to other output       0.014     0.015
+summing node to C1, C2             217.414   217.414
+                                   217.391   217.391
+to P1, P1B                         0.016     0.012
+                                   0.034     0.039
+to P1E, P1EB (own switch's gates)  0.073     0.073
+                                   0.237     0.237
+to UP, DN                          0.011     0.011
+                                   0.026     0.026
+to P2, P2B, MID, MIDB, UPB, DNB    0         0
+to boosted nodes of flip and MID   0         0
+to the other half's nets           0         0
+clocks together                    0.398     0.398     0.1
+clocks without P1E, P1EB           0.088     0.088     0.1
+input to VSS                       3.492     3.492
+input to C1's, C2's bottom plate   2.165     2.165
+                                   2.167     2.167
+input to P1, P1B                   0.119     0.119
+                                   0.637     0.637
+=================================  ========  ========  ==========
+
+The largest difference between the halves is 0.0048 fF, in P1 and P1B,
+against the project's row ``sampler_balance`` (at most 0.05 fF). The reset
+switch is the one part drawn once on the axis rather than mirrored. Each
+summing node carries 449.2 fF, 14.4 fF of it besides C1 and C2, 11.5 fF to
+VSS. The coupling to the clocks together is 0.398 fF against the plan's 0.1
+fF, 0.31 fF of it to the summing switch's own P1E and P1EB buses beside its
+summing buses in the bank, whose 0.163 fF difference moves the same charge
+on both halves. Without those two the clocks couple 0.088 fF. Whether a
+switch's own gate buses belong in the budget is listed in the design review
+(R9-3).
+
+The output and both P1 phases of each half pass under the summing line on
+their way to the reset switch, where the plan's rule lets no clock or output
+line cross it. Without the shield the summing node coupled 0.060 fF to its
+own output (a first drawing, 2026-12-24), and with it 0.024 fF. In an
+earlier drawing the flip switch's boost capacitor top plate, which follows
+the output through P2, coupled 0.18 fF to the summing node across 1.8 um,
+which the met4 strip brought below 0.0005 fF (design review R9-6).
+
+One figure was compared with a hand calculation. The shield under 17.37 um
+of the 0.6 um summing line adds, by the kit's Magic coefficients, 84.03
+aF/um2 of area and 70.52 aF/um of fringe on each edge against 8.42 aF/um2
+and 36.68 aF/um to the substrate without it: 1.97 fF. The extraction of the
+same drawing with and without the shield gave 2.57 fF more from SUMN to VSS
+(an earlier drawing with the shield 0.6 um beyond the line, before the
+strip and the sub-ADC's room, 2026-12-24). The rest is the fringe of the
+lines under the shield, whose couplings to the summing node the shield took
+over (OUTN 0.060 to 0.032 fF, P1 0.043 to 0.024 fF).
+
+7.3 Faults
+----------
+
+``faults/bootstrap_cap_open.patch`` leaves out the met4 from the boost
+capacitor's top plate to B's island in ``bootstrap_switch``, so the top
+plate floats. ``signoff run signoff/stage-sky130.toml`` (2026-12-24) caught
+it both ways: ``bootstrap_cap_open_lvs`` by LVS of the sampler (and of the
+switch), and ``bootstrap_cap_open_sfdr`` by ``sampler_sfdr``, 5.8 to 42.7 dB
+at the five corners against 60 dB.
