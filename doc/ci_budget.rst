@@ -112,7 +112,11 @@ schematic, and on SG13G2 from 93.8 s to 170.9 s. That adds about 2
 CPU-minutes to CI for both kits. The whole ``.ci/run`` was not timed again.
 A second sampler on the next stage's phases would have taken 142.2 s and
 277.9 s on the two schematics, and was left out. The plan gives
-``clockgen`` no cap of its own.
+``clockgen`` no cap of its own. ``dac`` was timed again once the DAC was
+laid out, on the extracted DAC and clock generator and on their schematics,
+five corners each with ``-j 1`` on one core (``taskset -c 2``, 2026-12-24),
+as CPU time with the extraction of both cells included. The former 28.5 s
+was timed while a ``.ci/run`` used two other cores.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -148,7 +152,8 @@ Bench                          Cell         Runs      Measured
 ``table`` (SG13G2)              stage        5 + 1     16.8 s a run, in CI
 ``input_pair_quarter_w``       stage        5         settling at five corners, in CI
 ``c2_one_unit_short``          stage        5         gain at five corners, in CI
-``dac``                        dac          5         28.5 s, 5.7 s a run, in CI
+``dac`` (extracted)            dac          5         18.4 s, 3.7 s a run, in CI, extraction included
+``dac``                        dac          5         16.2 s, 3.2 s a run, schematic, outside CI
 ``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
@@ -198,7 +203,8 @@ generator, whose gates are one device a finger on both sides, runs 1.08 times
 slower extracted (``clockgen``, 43.5 s against 40.3 s of CPU time over the
 five corners on one core, 2026-12-23). With the sampler's gates on its
 phases it took 108.6 s against 93.7 s, extraction included (2026-12-24),
-1.16 times.
+1.16 times. The DAC, drawn the same way, runs 1.14 times slower with the
+clock generator extracted beside it (section 2, 2026-12-24).
 
 The later blocks' schematic runs are therefore held to their caps divided by
 3.5. The plan allows 75 CPU-minutes of simulation for both kits at their

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. subadc.rst : comparator, sub-ADC and DAC design note, SKY130 schematic
+.. subadc.rst : comparator, sub-ADC and DAC design note, SKY130
 .. ----------------------------------------------------------------------------
 
 =========================
@@ -12,7 +12,9 @@ each behind C onto 3C networks that shift its inputs so that it flips at
 ``dac`` turns the two decisions and P2 into the controls of the sampler's
 level switches and the code D1 D0 (first reference, section 4, table 1).
 ``comparator`` is the StrongARM latch with its output latch. This note covers
-the SKY130 schematic. None of the three has a layout yet.
+the SKY130 schematic and the DAC's layout (section 4.2). The comparator's
+layout is described in the primitives datasheet, and the sub-ADC has no
+layout yet.
 
 1. Pins
 =======
@@ -126,6 +128,9 @@ reaches it in steps of 0.1 um, 2.8 um: 17.4 fF by the model, 4C = 69.6 fF.
 4. DAC
 ======
 
+4.1 Circuit
+-----------
+
 HI gives code 10 and UP (C1 of side P to VREFP), HI low with LO code 01 and
 MID (VCM), and neither code 00 and DN. UP, MID and DN are each a NOR of P2B
 with the inverted decision, so they are on only in P2, and each drives a
@@ -133,6 +138,114 @@ pair of 2/0.15 and 4/0.15 um inverters for its control and complement. DN
 also needs HI low, so that the pair that no input gives (HI without LO)
 turns on UP alone and never two levels at once. D1 follows HI and D0 the
 middle decision, and both are valid through P2.
+
+4.2 Layout
+----------
+
+The cell measures 24.10 by 10.78 um (259.7 um², ring and implant included).
+It is drawn as the clock generator is. The 16 gates are placed as instances
+of the schematic's own ``inv``, ``nor2`` and ``inv_dac`` cells in one row on
+common VSS rails, in two groups from left to right:
+
+- the decoding gates NM, NL, ID1A, IM, IL, NUP, NDN and NMID;
+- the drivers, IUPA and IUPB, IMIDA and IMIDB, IDNA and IDNB, then ID1B and
+  ID0B.
+
+The drivers are taller than the decoding gates, so their VDD rail lies
+higher. The groups are 1 um apart, and in the gap a met1 strap joins the two
+VDD rails, an nwell joins the two wells, and a via stack takes VDD to its
+track. Every gate pin that has a load inside the cell reaches its net's met3
+track over the row by a met2 drop. Six tracks carry the signal nets, nets
+sharing a track where their spans leave room, and a seventh on top carries
+VDD over the whole row. NDN is placed before NMID because in the schematic's
+order the three levels' NOR outputs and the inputs needed a seventh signal
+track. UP, MID, DN, D1 and D0 have no load inside the cell and leave by met2
+straight from their drivers, without a track. A P+ ring drawn with the cell
+encloses the whole block and is joined to the VSS rails along the bottom.
+
+The pins of the layout are listed in the following table.
+
+==============================  =====  ===========================================
+Pin                             Layer  Place
+==============================  =====  ===========================================
+HI, HIB, LO, LOB, P2B           met3   left edge, each on its track
+UPB, UP, MIDB, MID, DNB, DN     met2   top edge, in this order from the left
+D1, D0                          met2   bottom edge, from the last two drivers
+VDD                             met3   top track, over the whole row
+VSS                             met2   over the rails, 0.4 um short of D1's drop
+==============================  =====  ===========================================
+
+The plot below is drawn by ``make plots`` from the built GDS
+(``nonoverlap-forge plot``, KLayout 0.30.12, 2026-12-24).
+
+.. figure:: images/dac.png
+
+   DAC, the inputs on the left, the level controls on the top edge and D1,
+   D0 on the bottom edge at the right.
+
+4.3 Sign-off of the cell
+------------------------
+
+The cell alone was run through ``signoff run build/scratch/daclay.toml
+--only drc,lvs,pex,lef -v -j 2`` (a copy of the stage configuration holding
+only ``dac``, 2026-12-24). DRC, LVS (42 devices and 15 ports), PEX (61.9 fF
+of wiring, no resistors) and LEF (15 pins) passed.
+``nonoverlap-forge rings --pdk sky130 --gds build/sky130/gds`` finds the
+guard ring closed around every device, with 194 licons. The full stage
+configuration was not run.
+
+The extracted wiring of the nets that leave or enter the cell is listed in
+the following table, in fF. VDD and VSS carry 25.7 and 24.3 fF, and the
+inner net with the most is MDB (7.0 fF), which spans the row from IM to ID0B.
+
+=========  ======  =========  ======
+Net        fF      Net        fF
+=========  ======  =========  ======
+HI         4.19    UP         2.16
+HIB        3.41    UPB        3.14
+LO         1.82    MID        2.02
+LOB        1.28    MIDB       2.93
+P2B        6.86    DN         1.94
+D1         1.75    DNB        2.85
+D0         1.61
+=========  ======  =========  ======
+
+4.4 Extracted against schematic
+-------------------------------
+
+``dac_levels`` was run with the ``dac`` bench of section 5 on a copy of the
+stage configuration that holds ``clockgen`` and ``dac`` (2026-12-24, ngspice
+45), on the extracted netlists by ``signoff sim build/scratch/dacsim.toml dac
+-j 1`` and on the schematics with ``--schematic``, each on one core
+(``taskset -c 2``). Both gave no wrong level or code at any of the five
+corners, and every output read lay within 0.3 mV of its rail in both.
+
+The bench reads the levels in the middle of each phase, so it cannot see the
+wiring. The delays from P2B crossing VDD/2 to the last of the six controls
+crossing VDD/2 were therefore read once by hand, with ``meas`` lines added
+to copies of the same runs' decks and run with ngspice. They are listed in
+the following table, in ns, for the first P2 of each level (on) and its end
+(off).
+
+=========  ==========  ==========  ===========  ===========
+Corner     on, sch.    on, ext.    off, sch.    off, ext.
+=========  ==========  ==========  ===========  ===========
+tt         0.207       0.279       0.197        0.272
+ss_cold    0.244       0.336       0.235        0.313
+ss_hot     0.238       0.316       0.263        0.352
+ff_cold    0.191       0.245       0.154        0.209
+ff_hot     0.176       0.236       0.181        0.233
+=========  ==========  ==========  ===========  ===========
+
+The extracted DAC is 0.05 to 0.09 ns slower, 1.3 to 1.4 times. On the
+extracted netlist DN is the slowest control at every corner. Its NOR output
+runs from NDN past NMID and the gap to IDNA and carries 4.9 fF of wiring,
+against 4.4 fF for MID's and 3.3 fF for UP's. The settling budget allows
+about 0.5 ns for the flip and DAC switching (architecture, section 3.3,
+item 4), and the slowest extracted control turns on 0.34 ns after P2B, at
+ss_cold. P2B itself came 0.7 to 1.0 ns later in the extracted runs (1.77 to
+2.60 ns after CLK falls, against 1.07 to 1.62 ns), because the clock
+generator is extracted there too.
 
 5. Benches
 ==========
@@ -190,8 +303,9 @@ more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -30.7 to
 (``threshold_hi_mc``, ``threshold_lo_mc``). Their means, 199.5 mV and
 -201.3 mV as thresholds, lie within 1.3 mV of the 200 mV by hand, against the
 67 mV that 2C for 3C would add and the 400 mV of a swapped sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
-most 12.5 mV, a stretch row) is met. The rows stay on the pending list until
-the sub-ADC and the DAC are laid out.
+most 12.5 mV, a stretch row) is met. ``dac_levels`` is also met on the
+extracted DAC (section 4.4) and has left the pending list. The other rows
+stay on it until the sub-ADC is laid out.
 
 The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
 fewer than its field says. signoff's fault check caught it on
@@ -211,3 +325,9 @@ ends of each search show. The SG13G2 cells are written from the same classes at
 SKY130's device sizes, with the unit capacitor from the same rule (4.64 um);
 their threshold, kickback and DAC figures at the five corners and the
 thresholds over mismatch are in the SG13G2 design note, section 2.
+
+The DAC's control delays were read once by hand (section 4.4), not by a
+bench of the project's. Its pins are placed for the stage's digital strip
+beside ``clockgen`` (architecture, section 3.4). The stage is not drawn yet,
+so the routes to the sub-ADC, the clock generator and the sampler's level
+switches are not checked. The DAC is not drawn on SG13G2.

@@ -6,7 +6,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .clock import Inverter, Nor2, clock_cells
+from .clock import (FIRST_TRACK, GROUP_GAP, RAIL_HEIGHT, SPAN_SPACE, Y_RAISE, Inverter, Nor2,
+                    clock_cells)
 from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
                       column_widths, contact_bus, draw_row, draw_tap_ring, fill_line, gate_ff,
                       gates_to_ring,
@@ -16,7 +17,7 @@ from .geometry import Box, Cell, GeometryError, Pin
 from .netlist import Instance, Subckt
 from .pdk import Pdk
 from .primitives import CONNECTOR_GAP, RING_CLEARANCE, ROUTE_SPACE, STRAP_TO_BUS
-from .route import wire
+from .route import track_pitch, wire
 from .sampler import GateSizes, gate_pair, gates
 from .units import Length, UnitError, check_count, check_length, um
 
@@ -37,6 +38,12 @@ RING_SIDE    = 520      # gates' P+ implant to the ring's, nsd.1 apart
 # 4C against the comparator's input capacitance Cp, at least (architecture,
 # section 3.3, item 7: the offset is attenuated by 4C / (4C + Cp))
 FOUR_C_OVER_CP = 5.7
+
+# DAC drawing, in nm; rails, gaps and tracks as the clock generator's
+DAC_RING_SIDE  = 600    # gates to the guard ring, left and right
+DAC_RING_BELOW = 500    # VSS rails to the guard ring
+DAC_RING_ABOVE = 500    # highest track or nwell to the guard ring
+CODE_CLEAR     = 400    # VSS pin and its vias to a code's drop
 
 
 # ============================================================================
@@ -674,6 +681,9 @@ class Dac:
     ports: ClassVar[tuple[str, ...]] = (
         "HI", "HIB", "LO", "LOB", "P2B", "UP", "UPB", "MID", "MIDB", "DN", "DNB", "D1", "D0",
         "VDD", "VSS")
+    inputs: ClassVar[tuple[str, ...]] = ("HI", "HIB", "LO", "LOB", "P2B")
+    levels: ClassVar[tuple[str, ...]] = ("UP", "UPB", "MID", "MIDB", "DN", "DNB")
+    codes: ClassVar[tuple[str, ...]] = ("D1", "D0")
 
     def circuit(self) -> Subckt:
         subckt = Subckt(self.name, self.ports)
@@ -703,6 +713,182 @@ class Dac:
         inverter("ID1B", self.driver, "D1B", "D1")
         inverter("ID0B", self.driver, "MDB", "D0")
         return subckt
+
+    def directions(self) -> dict[str, str]:
+        return {**{net: "INPUT" for net in self.inputs},
+                **{net: "OUTPUT" for net in self.levels + self.codes}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    def groups(self) -> list[list[str]]:
+        """Instances left to right in two groups: the decoding gates, those on
+        the inputs first, and the drivers, each level's pair together and the
+        code's last. NDN comes before NMID, which saves a track."""
+        return [["NM", "NL", "ID1A", "IM", "IL", "NUP", "NDN", "NMID"],
+                ["IUPA", "IUPB", "IMIDA", "IMIDB", "IDNA", "IDNB", "ID1B", "ID0B"]]
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+
+    def layout(self) -> Cell:
+        """One row of gates on common rails, the drivers' group joined to the
+        decoding gates' at the gap, met3 tracks over the row and a P+ ring
+        round it, as the clock generator is drawn.
+
+        The inputs enter on their tracks at the left edge. The level controls
+        leave by met2 on the top edge from their drivers, each beside its
+        complement, and D1 and D0 by met2 on the bottom edge. A net that only
+        leaves the cell has no track.
+        """
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        circuit = self.circuit()
+        instances = {instance.name: instance for instance in circuit.instances}
+        kinds = (self.gate, self.nor, self.driver)
+        drawn = {gate.name: gate.layout() for gate in kinds}
+        ports = {gate.name: gate.ports for gate in kinds}
+        placed_names = [name for group in self.groups() for name in group]
+        if sorted(placed_names) != sorted(instances):
+            raise GeometryError(f"{self.name}: groups do not hold every gate once")
+        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+        drop = pdk.nm("met2.width")
+
+        # gates, each group on rails of one height
+        x = 0
+        spans: list[tuple[int, int, Cell]] = []
+        placed: dict[str, list[Pin]] = {}
+        for group in self.groups():
+            children = [drawn[instances[name].subckt] for name in group]
+            heights = {(pin.box.y0, pin.box.y1) for child in children for pin in child.pins
+                       if pin.net == "VDD"}
+            if len(heights) != 1:
+                raise GeometryError(f"{self.name}: gates of one group on unlike VDD rails")
+            x0 = x
+            for name, child in zip(group, children):
+                placed[name] = cell.place(child, x, 0)
+                x += child.bbox().width
+            spans.append((x0, x, children[0]))
+            x += GROUP_GAP
+        row_x1 = x - GROUP_GAP
+
+        # pin points of every net; outputs via above their pins
+        points: dict[str, list[tuple[int, int]]] = {}
+        outputs: dict[str, tuple[int, int]] = {}
+        for name, pins in placed.items():
+            instance = instances[name]
+            for pin in pins:
+                net = instance.nets[ports[instance.subckt].index(pin.net)]
+                if net in ("VDD", "VSS"):
+                    continue
+                box = pin.box
+                y = box.cy
+                if pin.net == "Y":
+                    y = snap(box.cy + Y_RAISE, grid)
+                    cell.rect("met1", Box(box.cx - via_reach, box.cy, box.cx + via_reach,
+                                          y + via_reach))
+                    outputs[net] = (box.cx, y)
+                via1(pen, box.cx, y, met1_along_x=False, met2_along_x=False)
+                points.setdefault(net, []).append((box.cx, y))
+
+        # rails joined across the gap, VDD by a strap from the low rail to the high one
+        vdd_x = []
+        for (_, left_x1, left), (right_x0, _, right) in zip(spans, spans[1:]):
+            cell.rect("met1", Box(left_x1, 0, right_x0, RAIL_HEIGHT))
+            rails = [next(pin.box for pin in child.pins if pin.net == "VDD")
+                     for child in (left, right)]
+            cell.rect("met1", Box(left_x1, min(rail.y0 for rail in rails), right_x0,
+                                  max(rail.y1 for rail in rails)))
+            centre = snap((left_x1 + right_x0) // 2, grid)
+            low_rail = min(rails, key=lambda rail: rail.y0)
+            via1(pen, centre, low_rail.cy, met1_along_x=False, met2_along_x=False)
+            vdd_x.append((centre, low_rail.cy))
+            wells = [child.region("nwell").bbox() for child in (left, right)]
+            well_y0, well_y1 = max(well.bottom for well in wells), min(well.top for well in wells)
+            if well_y1 <= well_y0:
+                raise GeometryError(f"{self.name}: nwells of neighbouring groups do not meet")
+            cell.rect("nwell", Box(left_x1, well_y0, right_x0, well_y1))
+
+        # guard ring box: the row, the tracks and their margins
+        ring = tap_ring_width(pdk)
+        inner_x0, inner_x1 = -DAC_RING_SIDE, row_x1 + DAC_RING_SIDE
+        outer_x0 = inner_x0 - ring
+
+        # tracks: inputs and nets with a load inside, sharing one where their spans
+        # leave room, VDD on top over the whole row
+        half = (pdk.nm("via2.size") + 2 * pdk.nm("met3.via2")) // 2
+        shortest = -(-pdk.nm("met3.area") // (2 * half))
+        segments: dict[str, tuple[int, int]] = {}
+        for net, xy in points.items():
+            if net not in self.inputs and len(xy) < 2:
+                continue
+            low = outer_x0 if net in self.inputs else min(px for px, _ in xy) - half
+            high = max(px for px, _ in xy) + half
+            if high - low < shortest:
+                grow = -(-(shortest - (high - low)) // (2 * grid)) * grid
+                low, high = low - grow, high + grow
+            segments[net] = (low, high)
+        level: dict[str, int] = {}
+        ends: list[int] = []
+        for net, (low, high) in sorted(segments.items(), key=lambda item: item[1]):
+            for index, end in enumerate(ends):
+                if end + SPAN_SPACE <= low:
+                    level[net], ends[index] = index, high
+                    break
+            else:
+                level[net] = len(ends)
+                ends.append(high)
+        pitch = track_pitch(pen)
+        level["VDD"] = len(ends)
+        segments["VDD"] = (0, row_x1)
+        points["VDD"] = vdd_x
+        track_y = {net: FIRST_TRACK + index * pitch for net, index in level.items()}
+        top = max(track_y.values()) + half
+        top = max(top, max(child.bbox().height for _, _, child in spans))
+        inner = Box(inner_x0, -DAC_RING_BELOW, inner_x1,
+                    snap(top + DAC_RING_ABOVE + grid - 1, grid))
+        outer_y0, outer_y1 = inner.y0 - ring, inner.y1 + ring
+
+        # drops to the tracks, levels on to the top edge, codes down to the bottom
+        for net, xy in points.items():
+            if net not in track_y:
+                px, py = xy[0]
+                if net in self.levels:
+                    cell.pin(net, "met2", Box(px - drop // 2, py, px + drop // 2, outer_y1))
+                elif net in self.codes:
+                    cell.pin(net, "met2", Box(px - drop // 2, outer_y0, px + drop // 2, py))
+                else:
+                    raise GeometryError(f"{self.name}: {net} has no load and leaves no edge")
+                continue
+            y_track = track_y[net]
+            for px, py in xy:
+                if py >= y_track:
+                    raise GeometryError(f"{self.name}: pin of {net} above its track")
+                if (px, py) == outputs.get(net) and net in self.levels:
+                    cell.pin(net, "met2", Box(px - drop // 2, py, px + drop // 2, outer_y1))
+                else:
+                    cell.rect("met2", Box(px - drop // 2, py, px + drop // 2, y_track))
+                via2(pen, px, y_track, met2_along_x=False)
+            low, high = segments[net]
+            box = Box(low, y_track - half, high, y_track - half + 2 * half)
+            if net in self.inputs or net == "VDD":
+                cell.pin(net, "met3", box)
+            else:
+                cell.rect("met3", box)
+
+        # ring round the block, tied to the VSS rails along the bottom; the VSS pin over
+        # the rails stops short of the codes' drops
+        draw_tap_ring(pen, inner, N)
+        cell.rect("met1", Box(0, inner.y0, row_x1, RAIL_HEIGHT))
+        vss_x1 = snap(min(outputs[net][0] for net in self.codes) - drop // 2 - CODE_CLEAR, grid)
+        cell.pin("VSS", "met2", Box(0, 0, vss_x1, RAIL_HEIGHT))
+        for centre in fill_line(CODE_CLEAR, vss_x1 - CODE_CLEAR, pdk.nm("via.size"), 2000, grid):
+            via1(pen, centre, RAIL_HEIGHT // 2)
+        cell.place_origin()
+        return cell
 
 
 def least_unit(pdk: Pdk, comparator: Comparator, units: int = 4) -> Length:
