@@ -18,10 +18,14 @@ and that every active unit of the array has a dummy beside it, and the planted f
 its `bias` are laid out, the OTA mirrored about its input pair, and their benches `ota_dc` and `loop` run on
 the extracted netlists (`headroom` on the schematic). `nonoverlap-forge symmetry ota` compares the coupling
 parts of the OTA's two halves in its extracted netlist, and the planted fault `ota_out_to_cascode` is caught.
-The SKY130 clock generator `clockgen` exists as a schematic with its bench `clockgen`, and the
-bottom-plate `sampler` with its benches `sampler` (SFDR) and `ktc` (the kT/C noise source against `.noise`).
-The SKY130 `subadc` (two comparators behind C onto 3C threshold networks) and `dac` exist as schematics with their benches `comparator`, `kickback` and
-`dac`, and the planted fault `threshold_cap_2c` is caught. The whole SKY130 `stage` exists as a schematic with
+The SKY130 clock generator `clockgen` and the bottom-plate `sampler` (array, bootstrapped switches and the
+switches between the array and the OTA) are laid out, and their benches `clockgen` (which drives the
+sampler's own gates), `sampler` (SFDR) and `ktc` (the kT/C noise source against `.noise`) run on the
+extracted netlists. `nonoverlap-forge symmetry sampler` compares the summing nodes' coupling parts of both
+halves, and the planted faults `bootstrap_cap_open_sfdr` and `bootstrap_cap_open_lvs` are caught. The SKY130
+`dac` is laid out and its bench `dac` runs extracted; the `subadc` (two comparators behind C onto 3C
+threshold networks) exists as a schematic with its benches `comparator` and `kickback`, and the planted
+fault `threshold_cap_2c` is caught. The whole SKY130 `stage` exists as a schematic with
 its benches `gain`, `settling`, `supply` and `table` (the acceptance table), and the planted faults
 `input_pair_quarter_w` and `c2_one_unit_short` are caught. `signoff/crossings-sky130.toml` adds the crossing
 corners, which are run once outside CI.
