@@ -36,10 +36,10 @@ Ran    outn   vcm    10meg
 
 .control
 echo "raw period_ns {{ period * 1e9 }}"
-echo "raw first_ns {{ (sample_skip + 1.2) * period * 1e9 }}"
+echo "raw first_ns {{ '%g' % (sample_first * 1e9) }}"
 echo "raw samples {{ samples }}"
 echo "raw carrier_bin {{ carrier_bin }}"
-tran {{ sample_step }} {{ sampler_stop }}
+tran {{ sample_step }} {{ sampler_stop }} 0 {{ sample_tmax }}
 let held = v(outp) - v(outn)
 wrdata sampler.txt held
 .endc

@@ -103,6 +103,16 @@ middle-level switches and the ideal amplifier of its P2, close to its cap.
 since the fresh review of the stage (design review R6-1), 48 conversions a
 run, and rose from 9.0 s at tt and 15.3 s at ss_cold to 18.8 s a run over
 the five corners, timed the same way; its time was not cut.
+``sampler`` then took its CI form (sampler datasheet, section 4.1), a
+largest step of 2 ns in place of 0.1 ns and a stop 1 ns after the last
+read, and was timed over the five corners with ``signoff sim
+build/scratch/smpbench-KIT.toml sampler --schematic --corner CORNER -j 1``,
+one corner at a time on one core (``taskset -c``), with the CPU time of each
+command from ``/usr/bin/time`` (2026-12-24). Its SKY130 run is over the
+schematic hold of section 3, 7.9 s, and its SG13G2 run over SG13G2's, 12.7 s
+(1.6 times SKY130's), while both lie within their extracted caps of 27.7 s
+and 44 s. With the extracted clock generator and switches the SKY130 run took
+2 % more Newton iterations than on the schematic.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -118,7 +128,7 @@ Bench                          Cell         Runs      Measured
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
 ``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
-``sampler``                    sampler      5         193.4 s, 38.7 s a run, in CI, cap 40 s
+``sampler``                    sampler      5         55.9 s, 11.2 s a run, CI form, in CI, hold 7.9 s, over it
 ``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
 ``comparator``                 subadc       5 + 30    94.2 s, 18.8 s a run, in CI, cap 12 s, over it
 ``kickback``                   subadc       5         63.6 s, 12.7 s a run, in CI, cap 12 s, over it
@@ -127,7 +137,7 @@ Bench                          Cell         Runs      Measured
 ``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
 ``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
 ``clockgen`` (SG13G2)           clockgen     5         17.8 s a run, in CI
-``sampler`` (SG13G2)            sampler      5         62.2 s a run, in CI, cap 40 s, over it
+``sampler`` (SG13G2)            sampler      5         135.0 s, 27.0 s a run, CI form, in CI, hold 12.7 s, over it
 ``ktc`` (SG13G2)                sampler      5         5.8 s a run, in CI
 ``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, in CI, cap 12 s, over it
 ``kickback`` (SG13G2)           subadc       5         15.8 s a run, in CI, cap 12 s, over it
@@ -158,10 +168,11 @@ eight runs at a time, so they are high. That run took 590.9 s of wall time
 and 63.6 CPU-minutes, 36 of them in the comparator's 35 runs, whose search
 converts a previous input before every level (48 conversions a run on
 SKY130, 44 on SG13G2, where nine halvings reach the resolution). The
-SG13G2 comparator and sampler benches are over their caps by 1.5 to 5
-times; they were not cut further, because the PSP models' operating point
-at each of the search's transients takes most of the time (five operating
-points alone took 11.4 s at tt in a hand run of the deck, 2026-12-23).
+SG13G2 comparator bench is five times over its cap. It was not cut further,
+because the PSP models' operating point at each of the search's transients
+takes most of the time (five operating points alone took 11.4 s at tt in a
+hand run of the deck, 2026-12-23). The SG13G2 sampler bench was 1.5 times
+over its cap in that run and is within it in its CI form.
 
 3. Slow-down after extraction
 =============================

@@ -194,8 +194,8 @@ and let the summing nodes hold the sample instead. They then rose to about
 1.53 V, where the summing switch's PMOS, its gate at VDD, leaked at ff,
 125 C and 1.62 V, and the held value drooped through P2 (59.6 dB at that
 crossing, 2026-12-23), a state that the stage never reaches. The deck writes the differential
-output, and the post command reads 64 held values, one per period, 8
-ns into P2 from the third period on, and gives ``sfdr_db`` by
+output, and the post command reads 64 held values, one per period, late
+in P2 (1.7 ns before CLK rises) from the third period on, and gives ``sfdr_db`` by
 ``measure.fft``: the carrier over the largest other bin, DC left out,
 rectangular window. A tone outside its bin, fewer than 16 samples, a run
 that ends early or a value that is not a number fails.
@@ -216,12 +216,118 @@ within 5 mV. The held gates are forced by the hold, so their difference,
 0.01 mV or less, shows that the hold took the right nodes and values rather
 than that a free node agreed.
 
+4.1 CI form of the sampler bench
+--------------------------------
+
+Each held sample takes a period of its own, so the ``sampler`` bench runs
+66 periods whatever its step. The time goes to the clock edges. About 100
+time points fall in each 40 ns period of a run, on both kits, and three
+quarters of them lie in the 4 ns after each CLK edge, while the clock
+generator's chains switch and the switches and the ideal amplifier settle.
+The held and tracking phases between need few points. The first form of the
+deck limited every step to 0.1 ns, which made about 430 points a period.
+The CI form lets ngspice choose its step from the truncation error up to
+2 ns (``SAMPLE_TMAX``) and stops the run 1 ns after the last read, at 2649 ns
+in place of 2700 ns. The 64 samples, the tone, the two periods before the
+first sample, the noise source and ngspice's tolerances are those of the
+first form.
+
+The SFDR is set by the largest bin of the kT/C noise at its fixed seeds (bin
+11 at tt on SKY130, 1.4 dB above the third harmonic in bin 29), so a change
+of the sampled noise values moves it by tenths of a dB. The samples of the
+same tt run read from the first or the second period on gave 81.54 and
+81.44 dB against 81.60 dB. The two skipped periods, 3 % of the run, were
+therefore kept. The tone was left at 31/64 fs, because the count of periods,
+not the tone, sets the time.
+
+The variants weighed at tt are listed in the following table, with the
+accepted time points and the SFDR of each. They were run by hand with
+``ngspice -b`` from the run folders of ``signoff sim`` with the former stop
+time of 2700 ns (2026-12-24).
+
+=======================  =============  =============  =============  ===============
+Largest step, options    SKY130 points  SKY130 dB      SG13G2 points  SG13G2 dB
+=======================  =============  =============  =============  ===============
+0.1 ns (first form)      29264          81.600         29214          77.141
+0.1 ns, reltol=1e-4      37943          81.647         37390          77.095
+1 ns                     7810           81.675         7953           77.021
+2 ns (CI form)           6817           81.667         6931           77.024
+5 ns                     6359           80.469         not run        not run
+2 ns, trtol=14           5630           81.592         6112           77.179
+2 ns, reltol=2e-3        5637           81.582         6111           77.242
+2 ns, chgtol=1e-13       4556           81.660         stopped        stopped
+2 ns, method=gear        9554           81.618         not run        not run
+=======================  =============  =============  =============  ===============
+
+Both the first form and the CI form lie within 0.07 dB of the run at
+reltol=1e-4. Apart from the carrier, the CI form's samples at tt differ from
+that run's by at most 3.8 uV in any bin on SKY130 and 4.3 uV on SG13G2, against
+about 120 uV for the largest spur on both kits. A 5 ns step moved the figure
+by 1.1 dB. The looser tolerances cut the points by 17 to 33 % on SKY130 and
+kept its figure, but on SG13G2 trtol=14 and reltol=2e-3 moved the samples by
+up to 16 uV in a bin, and chgtol=1e-13 stopped the transient at 690 ns (time
+step too small). The tolerances were therefore left at ngspice's defaults on
+both kits. Gear integration took more points than the trapezoidal rule.
+
+The two forms were compared at the five corners of both kits by ``signoff
+sim build/scratch/smpold-KIT.toml sampler --schematic --corner CORNER -j 1``
+(a copy of the stage configuration whose ``sampler`` deck is the first form)
+and the same command on ``build/scratch/smpbench-KIT.toml`` with the CI
+form, one run at a time on one core (``taskset -c``, 2026-12-24). ngspice 45
+gives only wall time in its own log, so the CPU time, user and system, is
+that of the command from ``/usr/bin/time``. The figures are listed in the
+following table.
+
+=======  =======  ============  ============  ==========  ===========  ===========
+Kit      Corner   First form    CI form       Difference  First form   CI form
+                  sfdr_db       sfdr_db       dB          CPU s        CPU s
+=======  =======  ============  ============  ==========  ===========  ===========
+SKY130   tt       81.600        81.667        +0.067      36.6         9.9
+SKY130   ss_cold  83.019        83.018        -0.001      33.2         11.3
+SKY130   ss_hot   80.391        80.448        +0.057      34.2         10.8
+SKY130   ff_cold  82.730        82.635        -0.095      32.2         13.8
+SKY130   ff_hot   80.312        80.290        -0.022      28.1         10.2
+SG13G2   tt       77.141        77.024        -0.117      74.9         24.2
+SG13G2   ss_cold  78.219        78.422        +0.203      65.2         25.4
+SG13G2   ss_hot   75.976        75.783        -0.193      68.0         26.2
+SG13G2   ff_cold  78.225        78.427        +0.202      67.8         31.7
+SG13G2   ff_hot   75.924        75.944        +0.020      60.4         27.5
+=======  =======  ============  ============  ==========  ===========  ===========
+
+The run takes 11.2 s on SKY130 and 27.0 s on SG13G2 on average, against
+32.9 s and 67.2 s for the first form in the same runs. Other simulations
+shared the machine, and a repeat of the SKY130 tt run of the CI form took
+19.1 s, so the times are a guide. At tt and at ff_hot, the corner of least
+SFDR in the first form on both kits, the figures agree within 0.12 dB. Three
+SG13G2 corners move by 0.2 dB. Runs at reltol=1e-4 and 0.1 ns gave 78.204 dB
+at ss_cold and 75.946 dB at ss_hot, within 0.03 dB of the first form and
+0.22 dB of the CI form. At those corners the CI form's samples carry up to
+12 uV of numerical error in a bin, against 5 uV for the first form. The
+error arises where the steps lie below 0.5 ns, since a 0.5 ns limit gave the
+same figures. trtol=3.5 brought it to 2 uV at ss_cold for 30 % more Newton
+iterations. It was not taken, because every figure stays within 0.3 dB of
+the first form and 15 dB above the row's limit.
+
+With the extracted clock generator and bootstrapped switches of SKY130 in
+place of their schematics (the sampler's own wiring is not drawn yet), the
+CI form's tt run took 2 % more Newton iterations than on the schematic and
+gave 81.558 dB, against 81.564 dB of the first form on the same netlists.
+That run's netlists came from ``signoff sim
+build/scratch/smpbench-sky130.toml sampler --corner tt`` and ``signoff run
+build/scratch/smppex-sky130.toml --only pex`` (the switch alone), and the
+deck was run by hand with ``ngspice -b`` (2026-12-24). ``signoff run`` on
+copies of both stage configurations with ``--only spec -j 2``, whose SKY130
+runs take the extracted clock generator, met ``sampler_sfdr`` on the
+schematic with 80.24 to 82.92 dB on SKY130 and 75.78 to 78.43 dB on SG13G2
+over the five corners (2026-12-24).
+
 5. Results
 ==========
 
 The figures come from ``signoff run signoff/stage-sky130.toml`` (2026-12-23,
 ngspice 45) with the bootstrapped flip and middle-level switches and the
-bench of section 4, and are listed in the following table. The first
+first form of the bench of section 4 (section 4.1), and are listed in the
+following table. The first
 version, with transmission gates for those switches and the sample held on
 the summing nodes, gave 76.0 to 82.4 dB and 1.002 to 1.191.
 

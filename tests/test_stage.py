@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from nonoverlap_forge.benches import BENCHES, BenchError, render
+from nonoverlap_forge.benches import BENCHES, CLOCK_LEAD, SAMPLE_TMAX, BenchError, render
 from nonoverlap_forge.devices import MosUnit, Polarity, mos, row_devices
 from nonoverlap_forge.geometry import GeometryError
 from nonoverlap_forge.netlist import inner_name, to_spice
@@ -268,6 +268,24 @@ def test_benches_without_limits_fail(tmp_path, ota, bias):
         (benches / path.name).write_text(path.read_text())
     with pytest.raises(BenchError, match="stage-sky130.limits.toml"):
         render(sky130, ota, bias, benches, tmp_path / "out")
+
+
+@pytest.mark.parametrize("pdk", [sky130, sg13g2], ids=["sky130", "sg13g2"])
+def test_sampler_bench_stops_just_after_its_last_read(tmp_path, pdk):
+    bias, ota = circuit_cells(pdk)
+    render(pdk, ota, bias, ROOT / "benches", tmp_path)
+    deck = (tmp_path / "sampler.sp").read_text().splitlines()
+    printed = {line.split()[2]: float(line.split()[3].rstrip('"'))
+               for line in deck if line.startswith('echo "raw ')}
+    (tran,) = [line.split() for line in deck if line.startswith("tran ")]
+    stop, largest = float(tran[2]), float(tran[4])
+    period = printed["period_ns"] * 1e-9
+    last = printed["first_ns"] * 1e-9 + (printed["samples"] - 1) * period
+    assert printed["samples"] == 64 and printed["carrier_bin"] == 31
+    assert last < stop <= last + 1e-9 + 1e-15
+    # the last read lies in P2, before CLK rises at a quarter period less the lead
+    assert last % period < period / 4 - CLOCK_LEAD
+    assert largest == pytest.approx(SAMPLE_TMAX)
 
 
 

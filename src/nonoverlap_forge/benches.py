@@ -39,12 +39,21 @@ CLOCK_STEP     = 0.01e-9
 CLOCK_PERIODS  = 4
 CLOCK_LOAD_FF  = 100.0
 
-# Sampler bench: 64 held samples of a -1 dBFS tone at 31/64 fs after a few periods
+# Sampler bench: 64 held samples of a -1 dBFS tone at 31/64 fs after a few
+# periods, each read late in the P2 that holds it, 1.2 periods after its own
+# period began (1.7 ns before CLK rises). The run stops 1 ns after the last read.
 SAMPLES        = 64
 CARRIER_BIN    = 31
 SAMPLE_SKIP    = 2
+SAMPLE_READ    = 1.2
+SAMPLE_TAIL    = 1e-9
 SAMPLE_STEP    = 0.1e-9
 TONE_DBFS      = -1.0
+# Largest internal step of the sampler bench. The clock edges and the settling
+# after them set much shorter steps of their own, so the limit acts only where
+# the phases hold still. 1 ns and 2 ns gave the SFDR of a 0.1 ns step within
+# 0.12 dB on both kits, and 5 ns moved it by 1.1 dB.
+SAMPLE_TMAX    = 2e-9
 
 # kT/C source of the transient benches: unit Gaussian values from a fixed seed
 # per side, a new one every quarter period, so that the fall of P1E, a few
@@ -211,7 +220,8 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
     if table_stop > NOISE_SPAN:
         raise BenchError(f"the table bench runs {table_stop * 1e9:g} ns, beyond the "
                          f"{NOISE_SPAN * 1e9:g} ns of its noise source")
-    sampler_stop = (SAMPLE_SKIP + SAMPLES + 1.5) * PERIOD
+    sample_first = round((SAMPLE_SKIP + SAMPLE_READ) * PERIOD, 12)
+    sampler_stop = round(sample_first + (SAMPLES - 1) * PERIOD + SAMPLE_TAIL, 12)
     if sampler_stop > NOISE_SPAN:
         raise BenchError(f"the sampler bench runs {sampler_stop * 1e9:g} ns, beyond the "
                          f"{NOISE_SPAN * 1e9:g} ns of its noise source")
@@ -227,8 +237,9 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "clock_load_ff": CLOCK_LOAD_FF,
         "flip_gate": "\n".join(replace(stage.clock.gate, name="flip").circuit().lines()),
         "vrefp": float(pdk.vrefp), "vrefn": float(pdk.vrefn),
-        "samples": SAMPLES, "carrier_bin": CARRIER_BIN, "sample_skip": SAMPLE_SKIP,
-        "sample_step": SAMPLE_STEP, "tone_hz": CARRIER_BIN / SAMPLES / PERIOD,
+        "samples": SAMPLES, "carrier_bin": CARRIER_BIN,
+        "sample_step": SAMPLE_STEP, "sample_first": sample_first, "sample_tmax": SAMPLE_TMAX,
+        "tone_hz": CARRIER_BIN / SAMPLES / PERIOD,
         "tone_amplitude": vref * 10 ** (TONE_DBFS / 20),
         "noise_step": NOISE_STEP, "clock_lead": CLOCK_LEAD, "sampler_stop": sampler_stop,
         "noise_p": noise_points(NOISE_SEEDS[0]), "noise_n": noise_points(NOISE_SEEDS[1]),
