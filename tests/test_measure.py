@@ -590,6 +590,25 @@ def test_ktc_figures_of_the_tt_run(cases):
         "held_sb1p_mv", "held_sb2p_mv", "held_sb1n_mv", "held_sb2n_mv"}
 
 
+def test_ktc_held_gates_of_an_extracted_netlist_keep_their_names(cases):
+    from nonoverlap_forge.measure import ktc_figures
+    raw = ktc_raw(cases)
+    for key in ("gate_tran", "gate_hold"):
+        raw[key] = [[name.replace(".gate", "_gate"), value] for name, value in raw[key]]
+    assert set(name for name in ktc_figures(raw) if name.startswith("held_")) == {
+        "held_sb1p_mv", "held_sb2p_mv", "held_sb1n_mv", "held_sb2n_mv"}
+
+
+def test_ktc_two_gates_of_one_name_fail(cases):
+    from nonoverlap_forge.measure import ktc_figures
+    raw = ktc_raw(cases)
+    for key in ("gate_tran", "gate_hold"):
+        raw[key] = [[name.replace("xdut.xsb2n.gate", "xsb1p.gate"), value]
+                    for name, value in raw[key]]
+    with pytest.raises(MeasureError, match="both give held_sb1p_mv"):
+        ktc_figures(raw)
+
+
 def test_ktc_doubled_capacitance_fails(cases):
     from nonoverlap_forge.measure import ktc_figures
     with pytest.raises(MeasureError, match="kT/C of 848.7 fF"):

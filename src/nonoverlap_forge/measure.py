@@ -541,7 +541,10 @@ def ktc_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
             raise MeasureError(f"held gate {name} at {held[name]:.4f} V differs from the "
                                f"transient's {transient[name]:.4f} V by more than "
                                f"{KTC_HOLD_LIMIT * 1e3:g} mV")
-        figures[f"held_{_short(name)}_mv"] = 1e3 * difference
+        key = f"held_{_short(name)}_mv"
+        if key in figures:
+            raise MeasureError(f"held gates {name} and another both give {key}")
+        figures[key] = 1e3 * difference
     return figures
 
 
@@ -558,9 +561,14 @@ def _named(raw: dict[str, list[list[float | str]]], key: str) -> dict[str, float
 
 
 def _short(path: str) -> str:
-    """xdut.xsb1p.gate -> sb1p: the switch instance, without its prefix."""
+    """xdut.xsb1p.gate, or xdut.xsb1p_gate as signoff names a net of an
+    extracted netlist -> sb1p: the switch instance, without its prefix."""
     parts = path.split(".")
-    return parts[-2].removeprefix("x") if len(parts) >= 2 else path
+    if len(parts) < 2:
+        return path
+    if len(parts) == 2 and parts[1].endswith("_gate"):
+        return parts[1].removesuffix("_gate").removeprefix("x")
+    return parts[-2].removeprefix("x")
 
 
 # ============================================================================
