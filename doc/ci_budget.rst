@@ -126,7 +126,18 @@ command from ``/usr/bin/time`` (2026-12-24). Its SKY130 run is over the
 schematic hold of section 3, 7.9 s, and its SG13G2 run over SG13G2's, 12.7 s
 (1.6 times SKY130's), while both lie within their extracted caps of 27.7 s
 and 44 s. With the extracted clock generator and switches the SKY130 run took
-2 % more Newton iterations than on the schematic.
+2 % more Newton iterations than on the schematic. Once the sampler was laid
+out, ``sampler``, ``ktc`` and ``clockgen`` were timed on its extracted
+netlist, five corners each with ``signoff sim build/scratch/NAME.toml BENCH
+-j 1`` on one core (``taskset -c``, CPU time from ``/usr/bin/time``,
+extraction included, 2026-12-24, while helpers' simulations used other
+cores). ``sampler`` took 99.1 s extracted against 69.0 s on the schematic
+the same hour, a slow-down of 1.4, and ``ktc`` 20.5 s against 17.2 s; both
+lie within their extracted caps of section 3. ``clockgen``, which now drives
+the extracted sampler, took 140 s at its former largest step of 0.01 ns and
+47.3 s at 0.04 ns, which moved no figure by more than 5 ps (clock generator
+datasheet, section 6.4). The fault ``bootstrap_cap_open_sfdr`` adds a run of
+``sampler`` at the five corners on its own extraction.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -136,25 +147,29 @@ Bench                          Cell         Runs      Measured
 ``ota_dc`` (extracted)         ota, bias    5         127.9 s, 25.6 s a run, in CI, cap 10 s, over it
 ``loop`` (extracted)           ota, bias    5         89.6 s, 17.9 s a run, in CI, cap 10 s, over it
 ``ota_symmetry``               ota          1         under 1 s, in CI
-``clockgen`` (extracted)       clockgen     5         108.6 s, 21.7 s a run, in CI, extraction included
+``clockgen`` (extracted)       clockgen     547.3 s, 9.5 s a run, in CI, sampler extracted, 0.04 ns step
 ``ota_dc``, ``loop`` (RC)      ota, bias    5 + 5     outside CI, about 15 min wall at five runs at a time
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
 ``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
 ``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
-``clockgen``                   clockgen     5         93.7 s, 18.7 s a run, schematic, outside CI
-``sampler``                    sampler      5         193.4 s, 38.7 s a run, in CI, cap 40 s
-``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, in CI
-``sampler``                    sampler      5         55.9 s, 11.2 s a run, CI form, in CI, hold 7.9 s, over it
-``ktc``                        sampler      5         15.6 s, 3.1 s a run, in CI, cap 10 s
+``clockgen``                   clockgen     593.7 s, 18.7 s a run, schematic, 0.01 ns step, former
+``sampler``                    sampler      5193.4 s, 38.7 s a run, former deck, cap 40 s
+``clockgen``                   clockgen     541.4 s, 8.3 s a run, 100 fF loads, former
+``sampler``                    sampler      555.9 s, 11.2 s a run, CI form, schematic, outside CI
+``ktc``                        sampler      515.6 s, 3.1 s a run, schematic, outside CI
+``sampler`` (extracted)        sampler      5         99.1 s, 19.8 s a run, in CI, cap 27.7 s
+``ktc`` (extracted)            sampler      5         20.5 s, 4.1 s a run, in CI, cap 6.9 s
+``sampler_symmetry``           sampler      1         under 1 s, in CI
+``bootstrap_cap_open_sfdr``    sampler      5         sampler_sfdr at five corners extracted, in CI
 ``comparator``                 subadc       5 + 30    94.2 s, 18.8 s a run, in CI, cap 12 s, over it
 ``kickback``                   subadc       5         63.6 s, 12.7 s a run, in CI, cap 12 s, over it
 ``gain``                       stage        5 + 30    68.4 s, 13.7 s a run, in CI, cap 15 s
 ``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
 ``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
 ``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
-``clockgen`` (SG13G2)           clockgen     5         170.9 s, 34.2 s a run, in CI
-``sampler`` (SG13G2)            sampler      5         62.2 s a run, in CI, cap 40 s, over it
-``clockgen`` (SG13G2)           clockgen     5         17.8 s a run, in CI
+``clockgen`` (SG13G2)           clockgen     57.6 s, 11.5 s a run, in CI, 0.04 ns step (170.9 s at 0.01 ns)
+``sampler`` (SG13G2)            sampler      62.2 s a run, former deck
+``clockgen`` (SG13G2)           clockgen     17.8 s a run, 100 fF loads, former
 ``sampler`` (SG13G2)            sampler      5         135.0 s, 27.0 s a run, CI form, in CI, hold 12.7 s, over it
 ``ktc`` (SG13G2)                sampler      5         5.8 s a run, in CI
 ``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, in CI, cap 12 s, over it

@@ -17,7 +17,7 @@ bootstrapped switch (the flip), and C1's to VREFP, VCM or VREFN, as the DAC
 controls UP, MID and DN choose, VCM through a third bootstrapped switch. The OTA drives each side's output from the
 other summing node's input, so the feedback is negative. During P1 a reset
 switch joins the two outputs. This note covers the SKY130 schematic and,
-in section 7, the SKY130 layout.
+in section 6, the SKY130 layout.
 
 1. Pins
 =======
@@ -349,24 +349,12 @@ side in a breakdown of the ss_cold ``.noise`` by device, 2026-12-23), and
 the kit's channel noise in the linear region is below 4kT gds, more so at
 the slow corners. A larger summing PMOS would bring the ratio towards 1 by
 giving the 50 ohm sources a larger share, at the cost of more capacitance on
-the summing node. Both rows stay on the pending list until the sampler is
-laid out.
+the summing node. Section 6.4 gives both rows after extraction.
 
-6. Limits of this note
-======================
-
-The ``clockgen`` bench drives this sampler's switch gates (clock generator
-datasheet, section 5.1). In the stage the clock generator drives the real gates,
-and the stage benches (stage datasheet) cover them. The
-SG13G2 sampler is written from the same classes at SKY130's sizes; its
-``sampler`` and ``ktc`` figures at the five corners are in the SG13G2 design
-note, section 2. The capacitors are nominal: the kit's corner files shift the
-MIM density, which the noise source's size does not follow.
-
-7. Layout (SKY130)
+6. Layout (SKY130)
 ==================
 
-7.1 Floorplan
+6.1 Floorplan
 -------------
 
 ``Sampler.layout()`` draws the sampler in 124.5 by 141.6 um (17,619 um2,
@@ -416,7 +404,7 @@ switch two fingers of 2 um for each device, so that it fits between the
 summing lines. The sampler's schematic now places the array as an instance
 (``caparray``, dummies included) in place of its own MIM devices.
 
-7.2 Summing nodes and couplings
+6.2 Summing nodes and couplings
 -------------------------------
 
 ``nonoverlap-forge symmetry sampler`` reads the coupling parts of both halves
@@ -478,7 +466,7 @@ strip and the sub-ADC's room, 2026-12-24). The rest is the fringe of the
 lines under the shield, whose couplings to the summing node the shield took
 over (OUTN 0.060 to 0.032 fF, P1 0.043 to 0.024 fF).
 
-7.3 Faults
+6.3 Faults
 ----------
 
 ``faults/bootstrap_cap_open.patch`` leaves out the met4 from the boost
@@ -487,3 +475,52 @@ plate floats. ``signoff run signoff/stage-sky130.toml`` (2026-12-24) caught
 it both ways: ``bootstrap_cap_open_lvs`` by LVS of the sampler (and of the
 switch), and ``bootstrap_cap_open_sfdr`` by ``sampler_sfdr``, 5.8 to 42.7 dB
 at the five corners against 60 dB.
+
+6.4 Extracted against schematic
+-------------------------------
+
+Both rows were run with the bench's CI form (section 4.1) on the extracted
+sampler, clock generator included, by ``signoff sim build/scratch/NAME.toml
+BENCH -j 1``, and on the schematic with ``--schematic``, each on one core
+(copies of the stage configuration, 2026-12-24, ngspice 45). The schematic
+carries the drawn finger counts of section 6.1. They are listed in the
+following table.
+
+=========  ===========  ===========  ==========  ==========  ============  ============
+Corner     sfdr_db sch  sfdr_db ext  ratio sch   ratio ext   noise_uv sch  noise_uv ext
+=========  ===========  ===========  ==========  ==========  ============  ============
+tt         81.65        81.47        1.092       1.122       128.0         124.6
+ss_cold    82.91        82.93        1.191       1.219       103.4         101.1
+ss_hot     80.39        80.58        1.166       1.195       138.1         134.7
+ff_cold    82.58        82.53        1.020       1.052       120.7         117.1
+ff_hot     80.36        80.20        1.002       1.036       160.6         155.3
+=========  ===========  ===========  ==========  ==========  ============  ============
+
+``sampler_sfdr`` is met at every corner after extraction, 80.2 to 82.9 dB,
+within 0.2 dB of the schematic. ``ktc_noise`` is met at every corner, 1.04 to
+1.22 against 0.8 to 1.25. Extraction lowers the held noise by 2 to 3 %, as
+the summing node's 14.4 fF of wiring adds to the 424 fF that the kT/C
+source is sized from, and so raises the ratio by 0.03. The least margin is
+at ss_cold, 1.219 against 1.25. The boosted gates rise 0.86 to 0.89 of VDD
+above the input after extraction against 0.88 to 0.91 on the schematic, as
+the switch's wiring loads the boost capacitor. Each held gate matched its
+transient value within 0.01 mV.
+
+7. Limits of this note
+======================
+
+The ``clockgen`` bench drives this sampler's switch gates (clock generator
+datasheet, section 5.1). In the stage the clock generator drives the real gates,
+and the stage benches (stage datasheet) cover them. The
+SG13G2 sampler is written from the same classes at SKY130's sizes; its
+``sampler`` and ``ktc`` figures at the five corners are in the SG13G2 design
+note, section 2. The capacitors are nominal: the kit's corner files shift the
+MIM density, which the noise source's size does not follow.
+
+The layout's figures are from a C-only extraction of the sampler alone. The
+summing nodes run on into the OTA and the outputs come back from its right
+edge, so the couplings of section 6.2 are the sampler's share, and the
+stage's own table is still to come with its layout. The sub-ADC's room is
+an estimate. The reset switch's shielded crossings and the clock budget's
+reading are open in the design review (R9-2, R9-3). The SG13G2 sampler is
+not drawn. No extraction with resistance was run on the sampler.
