@@ -260,6 +260,88 @@ class Nor2:
 # clockgen
 # ============================================================================
 
+@dataclass
+class GateRow:
+    """Gates placed in one row by groups: each group's extent and one of its
+    gates, each instance's placed pins, the via point of every signal pin by
+    net, each output's via point, the VDD vias in the gaps and the row's end."""
+
+    spans: list[tuple[int, int, Cell]]
+    placed: dict[str, list[Pin]]
+    points: dict[str, list[tuple[int, int]]]
+    outputs: dict[str, tuple[int, int]]
+    vdd_points: list[tuple[int, int]]
+    row_x1: int
+
+
+def draw_gate_row(cell: Cell, groups: list[list[str]], instances: dict[str, Instance],
+                  drawn: dict[str, Cell], ports: dict[str, tuple[str, ...]]) -> GateRow:
+    """The instances of groups in one row from x = 0 on shared VSS rails, each
+    group on rails of one height and GROUP_GAP apart, the rails joined across
+    each gap, VDD by a strap from the low rail to the high one with a via for
+    its track, and a via1 on every signal pin, outputs raised by Y_RAISE."""
+    pdk = cell.pdk
+    grid = pdk.grid_nm
+    pen = Pen(cell)
+    via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
+
+    # gates, each group on rails of one height
+    x = 0
+    spans: list[tuple[int, int, Cell]] = []
+    placed: dict[str, list[Pin]] = {}
+    for group in groups:
+        children = [drawn[instances[name].subckt] for name in group]
+        heights = {(pin.box.y0, pin.box.y1) for child in children for pin in child.pins
+                   if pin.net == "VDD"}
+        if len(heights) != 1:
+            raise GeometryError(f"{cell.name}: gates of one group on unlike VDD rails")
+        x0 = x
+        for name, child in zip(group, children):
+            placed[name] = cell.place(child, x, 0)
+            x += child.bbox().width
+        spans.append((x0, x, children[0]))
+        x += GROUP_GAP
+    row_x1 = x - GROUP_GAP
+
+    # pin points of every net; outputs via above their pins
+    points: dict[str, list[tuple[int, int]]] = {}
+    outputs: dict[str, tuple[int, int]] = {}
+    for name, pins in placed.items():
+        instance = instances[name]
+        for pin in pins:
+            net = instance.nets[ports[instance.subckt].index(pin.net)]
+            if net in ("VDD", "VSS"):
+                continue
+            box = pin.box
+            y = box.cy
+            if pin.net == "Y":
+                y = snap(box.cy + Y_RAISE, grid)
+                cell.rect("met1", Box(box.cx - via_reach, box.cy, box.cx + via_reach,
+                                      y + via_reach))
+                outputs[net] = (box.cx, y)
+            via1(pen, box.cx, y, met1_along_x=False, met2_along_x=False)
+            points.setdefault(net, []).append((box.cx, y))
+
+    # rails joined across the gaps, VDD by a strap from the low rail to the high one
+    vdd_points = []
+    for (_, left_x1, left), (right_x0, _, right) in zip(spans, spans[1:]):
+        cell.rect("met1", Box(left_x1, 0, right_x0, RAIL_HEIGHT))
+        rails = [next(pin.box for pin in child.pins if pin.net == "VDD")
+                 for child in (left, right)]
+        cell.rect("met1", Box(left_x1, min(rail.y0 for rail in rails), right_x0,
+                              max(rail.y1 for rail in rails)))
+        centre = snap((left_x1 + right_x0) // 2, grid)
+        low_rail = min(rails, key=lambda rail: rail.y0)
+        via1(pen, centre, low_rail.cy, met1_along_x=False, met2_along_x=False)
+        vdd_points.append((centre, low_rail.cy))
+        wells = [child.region("nwell").bbox() for child in (left, right)]
+        well_y0, well_y1 = max(well.bottom for well in wells), min(well.top for well in wells)
+        if well_y1 <= well_y0:
+            raise GeometryError(f"{cell.name}: nwells of neighbouring groups do not meet")
+        cell.rect("nwell", Box(left_x1, well_y0, right_x0, well_y1))
+    return GateRow(spans, placed, points, outputs, vdd_points, row_x1)
+
+
 @dataclass(frozen=True)
 class Clockgen:
     """Non-overlapping phases from CLK: P1 and P1E while CLK is high (sample),
@@ -369,63 +451,11 @@ class Clockgen:
         instances = {instance.name: instance for instance in circuit.instances}
         drawn = {gate.name: gate.layout() for gate in (self.gate, self.nor, self.slow, self.driver)}
         ports = {gate.name: gate.ports for gate in (self.gate, self.nor, self.slow, self.driver)}
-        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
         drop = pdk.nm("met2.width")
 
-        # gates, each group on rails of one height
-        x = 0
-        spans: list[tuple[int, int, Cell]] = []
-        placed: dict[str, list[Pin]] = {}
-        for group in self.groups():
-            children = [drawn[instances[name].subckt] for name in group]
-            heights = {(pin.box.y0, pin.box.y1) for child in children for pin in child.pins
-                       if pin.net == "VDD"}
-            if len(heights) != 1:
-                raise GeometryError(f"{self.name}: gates of one group on unlike VDD rails")
-            x0 = x
-            for name, child in zip(group, children):
-                placed[name] = cell.place(child, x, 0)
-                x += child.bbox().width
-            spans.append((x0, x, children[0]))
-            x += GROUP_GAP
-        row_x1 = x - GROUP_GAP
-
-        # pin points of every net; outputs via above their pins
-        points: dict[str, list[tuple[int, int]]] = {}
-        outputs: dict[str, tuple[int, int]] = {}
-        for name, pins in placed.items():
-            instance = instances[name]
-            for pin in pins:
-                net = instance.nets[ports[instance.subckt].index(pin.net)]
-                if net in ("VDD", "VSS"):
-                    continue
-                box = pin.box
-                y = box.cy
-                if pin.net == "Y":
-                    y = snap(box.cy + Y_RAISE, grid)
-                    cell.rect("met1", Box(box.cx - via_reach, box.cy, box.cx + via_reach,
-                                          y + via_reach))
-                    outputs[net] = (box.cx, y)
-                via1(pen, box.cx, y, met1_along_x=False, met2_along_x=False)
-                points.setdefault(net, []).append((box.cx, y))
-
-        # rails joined across the gaps, VDD by a strap from the low rail to the high one
-        vdd_points = []
-        for (_, left_x1, left), (right_x0, _, right) in zip(spans, spans[1:]):
-            cell.rect("met1", Box(left_x1, 0, right_x0, RAIL_HEIGHT))
-            rails = [next(pin.box for pin in child.pins if pin.net == "VDD")
-                     for child in (left, right)]
-            cell.rect("met1", Box(left_x1, min(rail.y0 for rail in rails), right_x0,
-                                  max(rail.y1 for rail in rails)))
-            centre = snap((left_x1 + right_x0) // 2, grid)
-            low_rail = min(rails, key=lambda rail: rail.y0)
-            via1(pen, centre, low_rail.cy, met1_along_x=False, met2_along_x=False)
-            vdd_points.append((centre, low_rail.cy))
-            wells = [child.region("nwell").bbox() for child in (left, right)]
-            well_y0, well_y1 = max(well.bottom for well in wells), min(well.top for well in wells)
-            if well_y1 <= well_y0:
-                raise GeometryError(f"{self.name}: nwells of neighbouring groups do not meet")
-            cell.rect("nwell", Box(left_x1, well_y0, right_x0, well_y1))
+        row = draw_gate_row(cell, self.groups(), instances, drawn, ports)
+        spans, points, outputs, vdd_points, row_x1 = (row.spans, row.points, row.outputs,
+                                                      row.vdd_points, row.row_x1)
 
         # guard ring box: the row, the tracks and their margins
         ring = tap_ring_width(pdk)

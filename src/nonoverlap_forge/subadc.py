@@ -6,7 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import ClassVar
 
-from .clock import (FIRST_TRACK, GROUP_GAP, RAIL_HEIGHT, SPAN_SPACE, Y_RAISE, Inverter, Nor2,
+from .clock import (FIRST_TRACK, RAIL_HEIGHT, SPAN_SPACE, Inverter, Nor2, draw_gate_row,
                     clock_cells)
 from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
                       column_widths, contact_bus, draw_row, draw_tap_ring, fill_line, gate_ff,
@@ -754,63 +754,11 @@ class Dac:
         placed_names = [name for group in self.groups() for name in group]
         if sorted(placed_names) != sorted(instances):
             raise GeometryError(f"{self.name}: groups do not hold every gate once")
-        via_reach = pdk.nm("via.size") // 2 + pdk.nm("met1.via.one")
         drop = pdk.nm("met2.width")
 
-        # gates, each group on rails of one height
-        x = 0
-        spans: list[tuple[int, int, Cell]] = []
-        placed: dict[str, list[Pin]] = {}
-        for group in self.groups():
-            children = [drawn[instances[name].subckt] for name in group]
-            heights = {(pin.box.y0, pin.box.y1) for child in children for pin in child.pins
-                       if pin.net == "VDD"}
-            if len(heights) != 1:
-                raise GeometryError(f"{self.name}: gates of one group on unlike VDD rails")
-            x0 = x
-            for name, child in zip(group, children):
-                placed[name] = cell.place(child, x, 0)
-                x += child.bbox().width
-            spans.append((x0, x, children[0]))
-            x += GROUP_GAP
-        row_x1 = x - GROUP_GAP
-
-        # pin points of every net; outputs via above their pins
-        points: dict[str, list[tuple[int, int]]] = {}
-        outputs: dict[str, tuple[int, int]] = {}
-        for name, pins in placed.items():
-            instance = instances[name]
-            for pin in pins:
-                net = instance.nets[ports[instance.subckt].index(pin.net)]
-                if net in ("VDD", "VSS"):
-                    continue
-                box = pin.box
-                y = box.cy
-                if pin.net == "Y":
-                    y = snap(box.cy + Y_RAISE, grid)
-                    cell.rect("met1", Box(box.cx - via_reach, box.cy, box.cx + via_reach,
-                                          y + via_reach))
-                    outputs[net] = (box.cx, y)
-                via1(pen, box.cx, y, met1_along_x=False, met2_along_x=False)
-                points.setdefault(net, []).append((box.cx, y))
-
-        # rails joined across the gap, VDD by a strap from the low rail to the high one
-        vdd_x = []
-        for (_, left_x1, left), (right_x0, _, right) in zip(spans, spans[1:]):
-            cell.rect("met1", Box(left_x1, 0, right_x0, RAIL_HEIGHT))
-            rails = [next(pin.box for pin in child.pins if pin.net == "VDD")
-                     for child in (left, right)]
-            cell.rect("met1", Box(left_x1, min(rail.y0 for rail in rails), right_x0,
-                                  max(rail.y1 for rail in rails)))
-            centre = snap((left_x1 + right_x0) // 2, grid)
-            low_rail = min(rails, key=lambda rail: rail.y0)
-            via1(pen, centre, low_rail.cy, met1_along_x=False, met2_along_x=False)
-            vdd_x.append((centre, low_rail.cy))
-            wells = [child.region("nwell").bbox() for child in (left, right)]
-            well_y0, well_y1 = max(well.bottom for well in wells), min(well.top for well in wells)
-            if well_y1 <= well_y0:
-                raise GeometryError(f"{self.name}: nwells of neighbouring groups do not meet")
-            cell.rect("nwell", Box(left_x1, well_y0, right_x0, well_y1))
+        row = draw_gate_row(cell, self.groups(), instances, drawn, ports)
+        spans, points, outputs, vdd_x, row_x1 = (row.spans, row.points, row.outputs,
+                                                 row.vdd_points, row.row_x1)
 
         # guard ring box: the row, the tracks and their margins
         ring = tap_ring_width(pdk)
