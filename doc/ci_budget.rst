@@ -71,7 +71,12 @@ extracted netlists, the fault ``ota_out_to_cascode`` and the ``ota_symmetry``
 bench, it took 3006 s (50.1 min) of wall time on two cores and 1140 s on the
 other six at the same time (2026-12-23, commit 059bebf), at the plan's
 target of 50 minutes and within the 60-minute limit. The two-core run shared
-the machine with the six-core one for its first 19 minutes. The step times of the first run (2026-12-22) put
+the machine with the six-core one for its first 19 minutes. With the sampler
+and the DAC laid out, the ``sampler``, ``ktc`` and ``clockgen`` benches on the
+extracted sampler and clock generator, and the two bootstrap faults, it took
+2794 s (46.6 min) of wall time and 5082 s of CPU time on two cores
+(2026-12-24, commit 6119177, ``taskset -c 0,1``, empty HOME), while
+simulations of other work used the other six cores. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
