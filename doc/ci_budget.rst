@@ -138,6 +138,16 @@ the extracted sampler, took 140 s at its former largest step of 0.01 ns and
 47.3 s at 0.04 ns, which moved no figure by more than 5 ps (clock generator
 datasheet, section 6.4). The fault ``bootstrap_cap_open_sfdr`` adds a run of
 ``sampler`` at the five corners on its own extraction.
+Once the sub-ADC was laid out, ``comparator`` and ``kickback`` were timed on
+its extracted netlist and the extracted clock generator, and on their
+schematics, five corners each with ``signoff sim build/scratch/NAME.toml
+BENCH -j 1`` on one core (``taskset -c``, CPU time of the whole command from
+``/usr/bin/time``, 2026-12-24, two such commands on two cores at a time).
+``comparator`` took 133.4 s extracted against 92.2 s on the schematic, and
+``kickback`` 67.4 s against 53.5 s. The comparator's 30 samples at tt add
+about 13 CPU-minutes extracted at the same rate. The fault
+``threshold_cap_2c`` now runs ``threshold_hi`` at the five corners on its
+own extraction, about 2.2 CPU-minutes more.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -183,7 +193,12 @@ Bench                          Cell         Runs      Measured
 ``c2_one_unit_short``          stage        5         gain at five corners, in CI
 ``dac`` (extracted)            dac          5         18.4 s, 3.7 s a run, in CI, extraction included
 ``dac``                        dac          5         16.2 s, 3.2 s a run, schematic, outside CI
-``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, in CI
+``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, schematic, former
+``comparator`` (extracted)     subadc       5 + 30    133.4 s, 26.7 s a run, in CI, cap 8.3 s, over it
+``kickback`` (extracted)       subadc       5         67.4 s, 13.5 s a run, in CI, cap 8.3 s, over it
+``comparator``                 subadc       5         92.2 s, 18.4 s a run, schematic, outside CI
+``kickback``                   subadc       5         53.5 s, 10.7 s a run, schematic, outside CI
+``threshold_cap_2c`` (fault)   subadc       5         threshold_hi at five corners extracted, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================
@@ -234,7 +249,9 @@ slower extracted (``clockgen``, 43.5 s against 40.3 s of CPU time over the
 five corners on one core, 2026-12-23). With the sampler's gates on its
 phases it took 108.6 s against 93.7 s, extraction included (2026-12-24),
 1.16 times. The DAC, drawn the same way, runs 1.14 times slower with the
-clock generator extracted beside it (section 2, 2026-12-24).
+clock generator extracted beside it (section 2, 2026-12-24). The sub-ADC's
+``comparator`` runs 1.45 times slower extracted and ``kickback`` 1.26 times
+(section 2, 2026-12-24).
 
 The later blocks' schematic runs are therefore held to their caps divided by
 3.5. The plan allows 75 CPU-minutes of simulation for both kits at their

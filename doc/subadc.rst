@@ -12,9 +12,9 @@ each behind C onto 3C networks that shift its inputs so that it flips at
 ``dac`` turns the two decisions and P2 into the controls of the sampler's
 level switches and the code D1 D0 (first reference, section 4, table 1).
 ``comparator`` is the StrongARM latch with its output latch. This note covers
-the SKY130 schematic and the DAC's layout (section 4.2). The comparator's
-layout is described in the primitives datasheet, and the sub-ADC has no
-layout yet.
+the SKY130 schematic, the DAC's layout (section 4.2) and the sub-ADC's
+layout (section 5). The comparator's layout is described in the primitives
+datasheet.
 
 1. Pins
 =======
@@ -213,7 +213,7 @@ D0         1.61
 4.4 Extracted against schematic
 -------------------------------
 
-``dac_levels`` was run with the ``dac`` bench of section 5 on a copy of the
+``dac_levels`` was run with the ``dac`` bench of section 6 on a copy of the
 stage configuration that holds ``clockgen`` and ``dac`` (2026-12-24, ngspice
 45), on the extracted netlists by ``signoff sim build/scratch/dacsim.toml dac
 -j 1`` and on the schematics with ``--schematic``, each on one core
@@ -247,7 +247,240 @@ ss_cold. P2B itself came 0.7 to 1.0 ns later in the extracted runs (1.77 to
 2.60 ns after CLK falls, against 1.07 to 1.62 ns), because the clock
 generator is extracted there too.
 
-5. Benches
+5. Sub-ADC layout
+=================
+
+5.1 Floorplan
+-------------
+
+``SubAdc.layout()`` draws the sub-ADC in 58.64 by 62.69 um (3676 um²,
+``signoff run build/scratch/x.toml --only drc,lvs,pex,lef``, 2026-12-24), with
+both comparators and the eight gates of its logic placed as instances. The
+HI half lies above the horizontal axis and the LO half is its mirror image
+with sides P and N exchanged. Each half calls the side that takes VREFP on
+its C side a (P in HI, N in LO) and the other side b, so that each reference
+and each side's input lie at the same place in both halves. From the left
+edge the block holds:
+
+- a channel of 13 met3 tracks (VIN of each side, VSS, VDD, VREFP, VREFN, VCMI,
+  P2, P1EB, TRK, TRKB, REF, REFB), shared by both halves and carrying the pins;
+- a column with the logic on the axis, the REF path above it and the TRK and
+  LAT paths mirrored below, and each half's NMOS bank (five rows) and PMOS
+  bank (two rows) beyond it, each bank in its own ring;
+- a channel of nine met3 tracks of the half's own nets, the C and 3C bottom
+  plates of both sides and the two top plates, each top plate between VSS
+  tracks;
+- the threshold array on the axis, four columns by eleven rows of 2.8 um
+  units;
+- the two comparators, HI above the axis as drawn and LO below it turned by
+  180 degrees, their lower edges 50 nm from the axis and their rings'
+  implants joined across it;
+- a channel of three met3 tracks (VDD, TRK, LAT), which the comparators'
+  supplies, enables and clocks reach along the axis.
+
+The whole block sits in a P+ ring tied to VSS at its left corners, to which
+the dummy frame and both comparators' rings are joined. The decisions leave
+over the comparators' outer edges on met4 to pieces of the left channel's
+tracks at the top and bottom edges. VINN crosses the axis on met4 and VINP on
+met2, so that each half's side a and side b tracks carry the input of that
+side.
+
+The array holds 16 active units in the middle two columns of the four rows
+next to the axis on each side, and 28 dummies around them (the end columns,
+the row on the axis and the outermost rows), every dummy's top plate tied to
+its bottom plate and every bottom plate to one VSS frame in met3. The active
+units of a half are placed as listed in the following table, rows counted
+from the axis out. Both networks have their centroid at the middle of the
+half, each side's C unit lies next to it, and the half turned by 180 degrees
+about its middle maps side a onto side b.
+
+=====  ============  ============
+Row    column 1      column 2
+=====  ============  ============
+1      b, 3C         a, 3C
+2      a, C          b, 3C
+3      a, 3C         b, C
+4      b, 3C         a, 3C
+=====  ============  ============
+
+Each unit's top plate is strapped in met4 and joins a met4 line in the gap
+next to its row, above the unit for side a and below it for side b. The
+three inner gaps of a half each hold a line of side a, a VSS line and a line
+of side b. The lines run left over the dummy column to the half's own
+channel, and side a's line of the second gap and side b's line of the first
+land on the comparator's inputs, both running on to its far input so that
+the two are equally long. Each bottom plate leaves its unit by a met3 tab
+and a via stack to a met1 track under its row, and by a met4 jumper from
+the array's left edge to its own track.
+
+In each half's NMOS bank the X reset switch of each side has a row of its
+own at the foot of the bank, X at the row's right end, followed by the two
+sides' input rows and the shared 3C reset row. The first drawing placed
+both X resets in one row of two fingers sharing VCMI. X of side a then ran
+across that row over its REF gate, and X of side b beside the TRK gates of
+the input row below it. The top plates coupled 0.102 fF (side a) and
+0.015 fF (side b) to REF and 0.101 and 0.183 fF to TRK, and the thresholds
+came out at +6.3 and -5.6 mV at tt and the mean +/- 3 sigma of HI at -32.1
+to 48.3 mV (``signoff sim build/scratch/sim.toml comparator -j 1`` on the
+extracted netlists, 2026-12-24). With
+the rows of their own the REF couplings are 0.024 and 0.026 fF and the TRK
+couplings 0.094 and 0.113 fF.
+
+The plot below is drawn from the built GDS by ``nonoverlap-forge plot``,
+as ``make plots`` draws it (KLayout 0.30.12, 2026-12-24).
+
+.. figure:: images/subadc.png
+
+   Sub-ADC, HI above the axis, the pins on the left edge, the array in the
+   middle and the comparators on the right.
+
+The sampler reserves a room of 24 by 52 um on its axis for the sub-ADC
+(sampler datasheet, section 6.1), which the drawn block exceeds by 34.6 um
+in width and 10.7 um in height. The room is to be renewed in the stage's
+floorplan.
+
+5.2 Threshold networks
+----------------------
+
+``nonoverlap-forge caps subadc --pdk sky130 --netlist
+build/extracted/subadc.spice`` reads each network's C and 3C from the
+extracted netlist (``signoff extract build/scratch/x.toml subadc``, Magic, C
+only, 2026-12-24). A capacitor is its MIM devices by the kit's model and the
+wiring between the same two nets. The figures are listed in the following
+table. LO mirrors HI, so its side N equals HI's side P and its side P HI's
+side N to the last digit printed.
+
+===============  ==========  ==========  ==========  ==========
+Figure           HI, P (a)   HI, N (b)   LO, N (a)   LO, P (b)
+===============  ==========  ==========  ==========  ==========
+C (fF)           18.412      18.352      18.412      18.352
+3C (fF)          55.441      55.247      55.441      55.247
+3C / C           3.0112      3.0104      3.0112      3.0104
+X wiring (fF)    23.918      24.627      23.874      24.688
+===============  ==========  ==========  ==========  ==========
+
+The ratios lie 0.37 % above the drawn 3 (``ratio_error_pct``). By hand a unit
+of 2.8 um is 7.84 um² at the kit's 2 fF/um², 15.68 fF. The kit's model
+grows each side by 0.15 um, 2.95 um squared, 17.41 fF. The extracted C is
+17.0 to 17.4 % above the hand figure (``hand_error_pct``) and 5.4 to 5.8 %
+above the model, the rest being the top plate's wiring over its own bottom
+plate's tab and track, 1.0 fF for C and 3.0 to 3.2 fF for 3C. From the
+extracted shares C / (C + 3C) and the references (VREFP 1.3 V, VREFN 0.5 V,
+VCMI 1.2 V) the thresholds are +/-199.48 mV, against 200 mV by hand.
+
+5.3 Top plates
+--------------
+
+The wiring of each top plate X to the other nets is listed in the following
+table, in fF, from the same extraction. The comparator's own nodes are the
+drains and tail of its input pair, which its own layout gives (3.6 fF on
+INP in the comparator alone).
+
+=============================  ========  ========  ========  ========
+Part                           XHP (a)   XHN (b)   XLN (a)   XLP (b)
+=============================  ========  ========  ========  ========
+VSS                            17.992    18.334    17.899    18.426
+own 3C bottom plate            3.226     3.032     3.226     3.032
+own C bottom plate             1.007     0.947     1.007     0.947
+other side's X                 2.683     2.683     2.685     2.685
+comparator's own nodes         1.329     1.277     1.366     1.241
+other side's 3C bottom plate   0.691     0.858     0.691     0.858
+other side's C bottom plate    0.288     0.308     0.288     0.308
+VDD                            0.397     0.384     0.390     0.352
+VCMI                           0.218     0.218     0.218     0.218
+TRK                            0.094     0.113     0.101     0.145
+REF, REFB, TRKB, LAT           0.052     0.074     0.063     0.078
+decisions                      0.166     0.021     0.166     0.021
+other half's X                 0.005     0.337     0.004     0.337
+total                          28.151    28.606    28.106    28.667
+=============================  ========  ========  ========  ========
+
+Besides its own C and 3C each top plate carries 23.9 to 24.7 fF, side b
+0.71 fF (HI) and 0.81 fF (LO) more than side a (``x_mismatch_ff``). The two
+halves' side b couple 0.337 fF to each other, their lines of the first gap
+being the top-plate lines nearest the axis, 4.8 um apart across it. HIB (in
+LO, LO) couples 0.166 fF to side a.
+A decision moves only after the comparator has decided. The wiring is twice
+the comparator's input capacitance of 12.0 fF (section 3), so that Cp rises
+from about 12 fF on the schematic to about 36 fF. The comparator's offset
+reaches the input scaled by (4C + Cp) / 4C (section 2), 1.49 with the
+extracted 4C of 73.8 fF against 1.17 on the schematic.
+
+5.4 Sign-off of the cell
+------------------------
+
+The cell alone was run through ``signoff run build/scratch/x.toml --only
+drc,lvs,pex,lef -v -j 3`` (a copy of the stage configuration holding only
+``subadc`` and the size set, 2026-12-24). DRC, LVS (136 devices and 13
+ports), PEX (456.2 fF of wiring, no resistors) and LEF (13 pins, 58.64 by
+62.69 um) passed. ``nonoverlap-forge rings --pdk sky130 --gds
+build/sky130/gds`` finds the guard ring closed around every device, with 704
+licons, and a dummy ring of 28 units around the 16 active ones. The pins of
+the layout are listed in the following table.
+
+==============================  =====  ==============================================
+Pin                             Layer  Place
+==============================  =====  ==============================================
+VINN, VINP                      met3   first track, upper and lower half
+VSS, VDD, VREFP, VREFN, VCMI    met3   their tracks, over both halves
+P2, P1EB                        met3   their tracks, beside the axis
+HIB, HI                         met3   P2's and P1EB's columns at the top edge
+LO, LOB                         met3   P2's and P1EB's columns at the bottom edge
+==============================  =====  ==============================================
+
+5.5 Extracted against schematic
+-------------------------------
+
+The comparator and kickback benches were run on the extracted sub-ADC and
+clock generator by ``signoff sim build/scratch/sim.toml BENCH -j 1`` and on
+their schematics with ``--schematic``, each on one core (``taskset -c``,
+copies of the stage configuration, 2026-12-24, ngspice 45). The comparator
+bench is the one of section 6 (a search of 48 conversions a run). The
+figures are listed in the following table, in mV.
+
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner     err_hi sch  err_hi ext  err_lo sch  err_lo ext  kick sch    kick ext
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+tt         1.86        -0.10       -1.86       -0.10       2.23        1.46
+ss_cold    1.86        -0.29       -1.86       0.10        1.80        0.71
+ss_hot     0.68        -0.49       -0.68       0.29        1.84        0.81
+ff_cold    2.25        -0.29       -2.25       -0.29       3.04        1.95
+ff_hot     1.47        1.27        -1.47       1.07        2.96        1.93
+=========  ==========  ==========  ==========  ==========  ==========  ==========
+
+``threshold_hi`` and ``threshold_lo`` are met at every corner after
+extraction, -0.49 to 1.27 mV and -0.29 to 1.07 mV against +/-50 mV. The
+layout moves the thresholds inward by 0.2 to 2.5 mV against the schematic's
+of the same day. ``kickback`` (a stretch row, at most 12.5 mV) is met at
+0.71 to 1.95 mV, lower than on the schematic. The top plates' 24 fF of
+wiring takes a share of the latch's kick before it reaches the bottom
+plates, which no run separated. ``kick_en_mv`` is 2.36 to 4.52 mV against
+1.92 to 4.02 mV on the schematic.
+
+Over 30 mismatch samples at tt (``signoff sim build/scratch/sim.toml
+comparator -j 3``, 2026-12-24) the mean +/- 3 sigma is -41.5 to 36.7 mV for
+HI (mean -2.4 mV, sigma 13.0 mV) and -38.7 to 39.3 mV for LO (mean 0.3 mV,
+sigma 13.0 mV), within +/-50 mV by 8.5 mV or more (``threshold_hi_mc``,
+``threshold_lo_mc``). On the schematic the same day (``--schematic``) they
+were -30.7 to 29.5 mV (mean -0.6 mV, sigma 10.0 mV) and -21.4 to 19.2 mV
+(mean -1.1 mV, sigma 6.8 mV). The means stay within 2.5 mV of zero, and the
+spread rose. The top plates' wiring scales the comparator's offset by
+(73.8 + 36) / 73.8 against (69.6 + 12) / 69.6, 1.27 times (section 5.3),
+which takes HI's sigma from 10.0 to 12.7 mV. The two comparators are the
+same circuit, yet their schematic sigmas differ by 1.5 times over the same
+30 samples, so the samples cannot tell a further cause of LO's larger rise.
+``dac_levels`` is met with no wrong level or code at any corner in the same
+configuration (``signoff run build/scratch/fault.toml --only faults``, whose
+clean run simulates every row, 2026-12-24).
+
+The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
+fewer, in the schematic and in the drawn array, where the unit left out
+keeps its place with both plates on X. signoff's fault check caught it
+after extraction on ``threshold_hi``, 64.9 to 66.1 mV at the five corners
+(``signoff run build/scratch/fault.toml --only faults``, 2026-12-24), against
+Vref/12 = 66.7 mV by hand.
+
+6. Benches
 ==========
 
 ``comparator`` converts a DC differential input through 50 ohm per side from
@@ -273,7 +506,7 @@ move of either input node within 2 ns after P1EB rises (the latch follows two in
 ``kick_en_mv``, the same after the tails turn on (TRK rising). The 2 ns
 after a latch edge include the input switches' opening at P2.
 
-6. Results
+7. Results
 ==========
 
 The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
@@ -304,8 +537,8 @@ more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -30.7 to
 -201.3 mV as thresholds, lie within 1.3 mV of the 200 mV by hand, against the
 67 mV that 2C for 3C would add and the 400 mV of a swapped sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
 most 12.5 mV, a stretch row) is met. ``dac_levels`` is also met on the
-extracted DAC (section 4.4) and has left the pending list. The other rows
-stay on it until the sub-ADC is laid out.
+extracted DAC (section 4.4). The rows after the sub-ADC's extraction are in
+section 5.5.
 
 The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
 fewer than its field says. signoff's fault check caught it on
@@ -313,7 +546,7 @@ fewer than its field says. signoff's fault check caught it on
 signoff/stage-sky130.toml``, 2026-12-23), against Vref/12 = 66.7 mV by
 hand.
 
-7. Limits of this note
+8. Limits of this note
 ======================
 
 The comparators' current alone was read by the fresh review (R6-2), not by a
@@ -331,3 +564,13 @@ bench of the project's. Its pins are placed for the stage's digital strip
 beside ``clockgen`` (architecture, section 3.4). The stage is not drawn yet,
 so the routes to the sub-ADC, the clock generator and the sampler's level
 switches are not checked. The DAC is not drawn on SG13G2.
+
+The sub-ADC's figures after extraction come from the comparator bench of
+section 6, which converts 48 times a run. They were not run with a
+one-transient form of the bench. The sub-ADC was extracted alone, so the
+couplings of its pins' tracks to the stage's nets around it are not known,
+and the block is larger than the room that the sampler keeps for it
+(section 5.1). The top plates' 24 fF of wiring, most of it to VSS on the
+lines and tracks that join the units to the reset switches on the left, was
+not cut, and it leaves the mismatch rows 8.5 mV inside their limit. The
+sub-ADC is not drawn on SG13G2.

@@ -10,8 +10,7 @@ import pytest
 
 from nonoverlap_forge.devices import mim_wl_ff
 from nonoverlap_forge.measure import (Extracted, MeasureError, boost_figures, caparray_figures,
-                                      coupling_ff,
-                                      net_ff, read_extracted)
+                                      coupling_ff, net_ff, read_extracted, subadc_figures)
 from nonoverlap_forge.pdk import sky130
 
 MIM = sky130.mim
@@ -175,3 +174,103 @@ def test_boost_without_one_capacitor_or_its_gate_fails():
         boost_figures(lost, model, 200.0, 10.0)
     with pytest.raises(MeasureError, match="positive"):
         boost_figures(switch(), model, 200.0, 0.0)
+
+
+# ============================================================================
+# sub-ADC figures
+# ============================================================================
+
+UNIT = 2.8
+HAND = UNIT ** 2 * 2.0                  # area only, at the kit's 2 fF/um2
+REFERENCES = (1.3, 0.5, 1.2)            # VREFP, VREFN, VCMI
+NETWORKS = ("HP", "HN", "LP", "LN")
+
+
+def networks(c=None, three=None, ground=None):
+    """C as one unit and 3C as three, top plate X; c and three scale a
+    network's capacitor by a wiring share, ground adds X to VSS."""
+    c, three, ground = c or {}, three or {}, ground or {}
+    unit = model(UNIT, UNIT)
+    mims, wiring = [], {}
+    for key in NETWORKS:
+        x, bc, b3 = f"X{key}", f"BC{key}", f"B3{key}"
+        mims.append((x, bc, UNIT, UNIT))
+        mims += [(x, b3, UNIT, UNIT)] * 3
+        wiring[frozenset((x, bc))] = unit * (c.get(key, 1.0) - 1)
+        wiring[frozenset((x, b3))] = 3 * unit * (three.get(key, 1.0) - 1)
+        wiring[frozenset((x, "VSS"))] = 5.0 + ground.get(key, 0.0)
+    return Extracted(tuple(mims), wiring)
+
+
+def subadc(extracted, hand=HAND, ratio=3.0):
+    return subadc_figures(extracted, model, hand, ratio, REFERENCES)
+
+
+def test_balanced_networks_by_hand():
+    figures = subadc(networks())
+    unit = model(UNIT, UNIT)
+    assert unit == pytest.approx(2.0 * 2.95 ** 2)
+    for key in ("hp", "hn", "lp", "ln"):
+        assert figures[f"c_{key}_ff"] == pytest.approx(unit)
+        assert figures[f"c3_{key}_ff"] == pytest.approx(3 * unit)
+        assert figures[f"ratio_{key}"] == pytest.approx(3.0)
+        assert figures[f"x_wiring_{key}_ff"] == pytest.approx(5.0)
+    # a quarter of (1.3 - 1.2) less a quarter of (0.5 - 1.2)
+    assert figures["threshold_hi_mv"] == pytest.approx(200.0)
+    assert figures["threshold_lo_mv"] == pytest.approx(-200.0)
+    assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["x_mismatch_ff"] == 0
+    assert figures["hand_error_pct"] == pytest.approx(100 * (unit - HAND) / HAND)
+
+
+def test_threshold_of_a_larger_c_by_hand():
+    # side N of HI with 3 % more C: its share is 1.03 / 4.03 of (0.5 - 1.2)
+    figures = subadc(networks(c={"HN": 1.03}))
+    assert figures["threshold_hi_mv"] == pytest.approx(1e3 * (0.1 / 4 + 0.7 * 1.03 / 4.03))
+    assert figures["threshold_hi_mv"] == pytest.approx(203.908, abs=1e-3)
+    assert figures["threshold_lo_mv"] == pytest.approx(-200.0)
+
+
+@pytest.mark.parametrize("scales, worst", [((1.01, 0.98), -2.0), ((0.98, 1.01), -2.0),
+                                           ((1.03, 0.98), 3.0), ((0.98, 1.03), 3.0)])
+def test_worst_ratio_error_in_either_order(scales, worst):
+    high, low = scales
+    figures = subadc(networks(three={"HP": high, "LN": low}))
+    assert figures["ratio_error_pct"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("grounds, worst", [((0.2, 0.5), -0.5), ((0.5, 0.2), 0.5)])
+def test_worst_x_mismatch_in_either_order(grounds, worst):
+    # more on HP is a positive difference, more on LN a negative one
+    first, second = grounds
+    figures = subadc(networks(ground={"HP": first, "LN": second}))
+    assert figures["x_mismatch_ff"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("scales", [(1.02, 1.05), (1.05, 1.02)])
+def test_worst_hand_error_in_either_order(scales):
+    first, second = scales
+    figures = subadc(networks(c={"LP": first, "HN": second}), hand=model(UNIT, UNIT))
+    assert figures["hand_error_pct"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_hand_figure_and_ratio_just_past_zero():
+    extracted = networks()
+    for hand, ratio in ((0.0, 3.0), (HAND, 0.0), (-HAND, 3.0)):
+        with pytest.raises(MeasureError, match="positive"):
+            subadc(extracted, hand, ratio)
+    assert subadc(extracted, 1e-9, 1e-9)["ratio_error_pct"] > 0
+
+
+def test_network_without_a_capacitor_or_net_fails():
+    extracted = networks()
+    mims = tuple(mim for mim in extracted.mims if mim[:2] != ("XLN", "BCLN"))
+    with pytest.raises(MeasureError, match="no capacitance between XLN and BCLN"):
+        subadc(Extracted(mims, extracted.wiring))
+    # a last trace of wiring is enough to count as a capacitor
+    wiring = {**extracted.wiring, frozenset(("XLN", "BCLN")): 1e-6}
+    assert subadc(Extracted(mims, wiring))["c_ln_ff"] == pytest.approx(1e-6)
+    mims = tuple(mim for mim in extracted.mims if mim[1] != "B3HP")
+    wiring = {pair: value for pair, value in extracted.wiring.items() if "B3HP" not in pair}
+    with pytest.raises(MeasureError, match="no net B3HP"):
+        subadc(Extracted(mims, wiring))

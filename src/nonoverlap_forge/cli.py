@@ -17,13 +17,15 @@ from .measure import (MeasureError, boost_figures, caparray_figures, clock_figur
                       comparator_figures, dac_figures, gain_figures, headroom_figures,
                       hold_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures,
                       read_extracted, read_raw, sampler_figures, settling_figures,
-                      summing_budget_figures, supply_figures, symmetry_figures, table_figures)
+                      subadc_figures, summing_budget_figures, supply_figures, symmetry_figures,
+                      table_figures)
 from .netlist import to_spice
 from .ota import circuit_cells
 from .plot import PlotError, layer_properties, plot
 from .primitives import DiffPairCC, size_set, size_set_toml, sweep_set
 from .sampler import BootstrapSwitch, CapArray, sampler_cells
 from .stage import drawn_cells, stage_cells
+from .subadc import SubAdc
 from .units import um
 from .views import build, write_circuits
 
@@ -169,6 +171,10 @@ def caps(args: argparse.Namespace) -> int:
     elif isinstance(cell, BootstrapSwitch):
         hand = cell.boost.um ** 2 * pdk.mim_ff_um2
         figures = boost_figures(extracted, model, hand, cell.switch_gate_ff())
+    elif isinstance(cell, SubAdc):
+        hand = cell.unit.um ** 2 * pdk.mim_ff_um2
+        figures = subadc_figures(extracted, model, hand, float(cell.three_units()),
+                                 (float(pdk.vrefp), float(pdk.vrefn), float(pdk.vcmi)))
     else:
         raise MeasureError(f"no capacitor figures for cell '{args.cell}'")
     for name, value in figures.items():
@@ -263,7 +269,7 @@ def main(argv: list[str] | None = None) -> int:
     figures.set_defaults(run=post)
     capacitors = commands.add_parser("caps", help="capacitor figures of a drawn cell's "
                                      "extracted netlist")
-    capacitors.add_argument("cell", help="caparray or bootstrap_switch")
+    capacitors.add_argument("cell", help="caparray, bootstrap_switch or subadc")
     capacitors.add_argument("--pdk", required=True)
     capacitors.add_argument("--netlist", help="extracted netlist, instead of $SIGNOFF_NETLIST")
     capacitors.set_defaults(run=caps)

@@ -992,6 +992,60 @@ def caparray_figures(extracted: Extracted, mim_ff: Callable[[float, float], floa
     return figures
 
 
+def subadc_figures(extracted: Extracted, mim_ff: Callable[[float, float], float],
+                   hand_ff: float, drawn_ratio: float,
+                   references: tuple[float, float, float]) -> dict[str, float]:
+    """C and 3C of each of the sub-ADC's four networks, the ratio 3C / C
+    against the drawn one, the top plate's wiring to every other net, the
+    worst difference of that wiring between a comparator's sides and the
+    worst difference of C from the hand figure of one unit.
+
+    Each comparator's threshold follows by charge sharing from the shares
+    C / (C + 3C) of its sides, with X reset to VCMI: HI takes VREFP on side P
+    and VREFN on side N, LO the reverse. references is (VREFP, VREFN, VCMI)
+    in V; the thresholds are in mV.
+    """
+    if not hand_ff > 0 or not drawn_ratio > 0:
+        raise MeasureError("the hand figure and the drawn ratio must be positive")
+    vrefp, vrefn, vcmi = references
+    shares: dict[str, float] = {}
+    figures: dict[str, float] = {}
+    ratio_errors, hand_errors, mismatches = [], [], []
+    for key in "HL":
+        wiring = {}
+        for side in "PN":
+            name = f"{key}{side}".lower()
+            top = f"X{key}{side}"
+            values = []
+            for bottom in (f"BC{key}{side}", f"B3{key}{side}"):
+                if bottom not in extracted.nets():
+                    raise MeasureError(f"no net {bottom} in the extracted netlist")
+                value = coupling_ff(extracted, top, bottom, mim_ff)
+                if not value > 0:
+                    raise MeasureError(f"no capacitance between {top} and {bottom}")
+                values.append(value)
+            c, three = values
+            figures[f"c_{name}_ff"] = c
+            figures[f"c3_{name}_ff"] = three
+            figures[f"ratio_{name}"] = three / c
+            ratio_errors.append(100 * (three / c / drawn_ratio - 1))
+            hand_errors.append(100 * (c - hand_ff) / hand_ff)
+            wiring[side] = net_ff(extracted, top, mim_ff) - c - three
+            figures[f"x_wiring_{name}_ff"] = wiring[side]
+            shares[f"{key}{side}"] = c / (c + three)
+        mismatches.append(wiring["P"] - wiring["N"])
+    figures["ratio_error_pct"] = max(ratio_errors, key=abs)
+    worst: float = max(mismatches, key=abs)
+    figures["x_mismatch_ff"] = round(worst, 6)
+    figures["threshold_hi_mv"] = 1e3 * (shares["HP"] * (vrefp - vcmi)
+                                        - shares["HN"] * (vrefn - vcmi))
+    figures["threshold_lo_mv"] = 1e3 * (shares["LP"] * (vrefn - vcmi)
+                                        - shares["LN"] * (vrefp - vcmi))
+    figures["hand_ff"] = hand_ff
+    figures["hand_error_pct"] = max(hand_errors, key=abs)
+    return figures
+
+
 def symmetry_figures(extracted: Extracted, mirror: Mapping[str, str],
                      parts: Sequence[tuple[str, str]],
                      mim_ff: Callable[[float, float], float]) -> dict[str, float]:

@@ -92,5 +92,5 @@ def drawn_cells(pdk: Pdk) -> list[Drawable]:
     cells: list[Drawable] = [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units),
                              sampler.input_switch, subadc_cells(pdk)[0].comparator]
     if pdk.drawable:
-        cells += [*circuit_cells(pdk), clock_cells(pdk), sampler, subadc_cells(pdk)[1]]
+        cells += [*circuit_cells(pdk), clock_cells(pdk), sampler, *subadc_cells(pdk)]
     return cells

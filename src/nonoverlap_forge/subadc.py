@@ -3,22 +3,23 @@
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from typing import ClassVar
 
 from .clock import (FIRST_TRACK, RAIL_HEIGHT, SPAN_SPACE, Inverter, Nor2, draw_gate_row,
                     clock_cells)
-from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height, bus_levels,
-                      column_widths, contact_bus, draw_row, draw_tap_ring, fill_line, gate_ff,
-                      gates_to_ring,
+from .devices import (DrawnRow, MosRow, MosUnit, Pen, Polarity, bus_height,
+                      bus_levels, column_widths, contact_bus, draw_bank, draw_row, draw_tap_ring,
+                      fill_line, gate_ff, gates_to_ring,
                       licon_row, mim, mim_ff, mos, row_length, snap, strap_cut_offset,
-                      tap_ring_width, via1, via2)
+                      tap_ring_width, via1, via2, via3)
 from .geometry import Box, Cell, GeometryError, Pin
 from .netlist import Instance, Subckt
 from .pdk import Pdk
 from .primitives import CONNECTOR_GAP, RING_CLEARANCE, ROUTE_SPACE, STRAP_TO_BUS
-from .route import track_pitch, wire
-from .sampler import GateSizes, gate_pair, gates
+from .route import jumper, stub, track, track_pitch, track_width
+from .sampler import CapArray, GateSizes, gate_pair, gates
 from .units import Length, UnitError, check_count, check_length, um
 
 N, P = Polarity.N, Polarity.P
@@ -44,6 +45,35 @@ DAC_RING_SIDE  = 600    # gates to the guard ring, left and right
 DAC_RING_BELOW = 500    # VSS rails to the guard ring
 DAC_RING_ABOVE = 500    # highest track or nwell to the guard ring
 CODE_CLEAR     = 400    # VSS pin and its vias to a code's drop
+
+# Sub-ADC drawing, in nm
+UNIT_COLUMN_GAP = 1500    # threshold units side by side, their bottom plates capm.2b apart
+UNIT_ROW_GAP    = 1800    # rows of units, a tab's reach and capm.11 across each gap
+LINE_CLEAR      = 150     # a tab to the top-plate line beside it
+TAB_SPAN        = (300, 1200)     # a unit's tab, from the unit's left edge
+TAB_REACH       = 450     # tab beyond the top plate
+TAB_VIA         = 250     # the tab's via2 beyond the top plate
+STUB_SPAN       = (1600, 2200)    # met4 from a unit's strap to its line
+STRAP_INSET     = 450     # met4 strap inside the top plate, ends
+LINE_WIDTH      = 400     # met4 lines of the top plates in the gaps between rows
+TRACK_DEPTH     = 500     # bottom-plate met1 under its row, in from the row's edge
+FRAME_REACH     = 600     # dummy frame beyond the outer units' plates
+TIE_DEPTH       = 300     # an outer dummy's via3 beyond its top plate
+EXIT_GAP        = 1600    # outer top plate to the bottom-plate exits, capm.11 and a pad
+LEVEL_PITCH     = 800     # met4 levels of the logic's jumpers
+FIRST_LEVEL     = 2600    # lowest of them, from the axis
+AXIS_LINE       = 500     # TRK below the axis and VDD above it, LAT on it
+CROSS_LOW       = 1000    # VINP's met2 crossing and VINN's met4 crossing of the axis
+CROSS_HIGH      = 1800
+RAIL_TIE        = 600     # logic rails' vias left of the gates
+LOGIC_GAP       = 1000    # logic to the N banks
+OUTPUT_RISE     = 700     # comparator top to the first output level, and between levels
+COMPARATOR_LIFT = 50      # axis to each comparator's lower edge, inputs landing clear of its vias
+COMPARATOR_SUPPLY_DROP = 900      # the comparator's supply strap below its CK bus
+CHANNEL_GAP     = 1200    # a block to the next channel
+BANK_GAP        = 1500    # ring to ring between banks
+RING_MARGIN     = 500     # outermost shape to the block's ring
+LINK_WIDTH      = 200     # met1 from a gate's output onto the next gate's input
 
 
 # ============================================================================
@@ -589,6 +619,7 @@ class SubAdc:
     ports: ClassVar[tuple[str, ...]] = (
         "VINP", "VINN", "VREFP", "VREFN", "VCMI", "P1EB", "P2", "HI", "HIB", "LO", "LOB",
         "VDD", "VSS")
+    dummy_ring: ClassVar[bool] = True
 
     def __post_init__(self) -> None:
         owner = type(self).__name__
@@ -641,7 +672,7 @@ class SubAdc:
             for side, vin, ref in (("P", "VINP", ref_p), ("N", "VINN", ref_n)):
                 x, bc, b3 = f"X{key}{side}", f"BC{key}{side}", f"B3{key}{side}"
                 subckt.add(mim(pdk, f"C{key}{side}", x, bc, self.unit))
-                for index in range(self.three):
+                for index in range(self.three_units()):
                     subckt.add(mim(pdk, f"C3{key}{side}_{index}", x, b3, self.unit))
                 for device in (
                         gate_pair(pdk, f"SIC{key}{side}", vin, bc, "TRK", "TRKB", self.track)
@@ -654,6 +685,627 @@ class SubAdc:
                 f"K{key}", self.comparator.name, (f"X{key}P", f"X{key}N", "LAT", "TRK", out,
                                                   outb, *supply)))
         return subckt
+
+    def three_units(self) -> int:
+        """Units of the larger capacitor, as the circuit and the layout build it."""
+        return self.three
+
+    def directions(self) -> dict[str, str]:
+        return {**{net: "INPUT" for net in ("VINP", "VINN", "P1EB", "P2")},
+                **{net: "OUTPUT" for net in ("HI", "HIB", "LO", "LOB")}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+    # From the left: a channel of met3 tracks that joins both halves and holds
+    # the pins, a column with the logic on the axis and each half's NMOS and
+    # PMOS switches beyond it, a channel of the half's own nets, the threshold
+    # array on the axis with a full ring of dummy units, and the comparators.
+    # The HI half lies above the axis and the LO half is its mirror image with
+    # sides P and N exchanged, so that VINP and VINN reach the two halves
+    # alike and each reference lies at the same place in both. The top plates
+    # leave the array on met4 spines in the gaps between its rows, to the
+    # comparator's inputs on the right and to the reset switches on the left.
+    # LAT, TRK and the comparators' VDD run along the axis to a channel right
+    # of the comparators; the decisions leave over the comparators' outer
+    # edges on met4.
+
+    MAIN: ClassVar[tuple[str, ...]] = ("VINb", "VINa", "VSS", "VDD", "VREFP", "VREFN", "VCMI",
+                                       "P2", "P1EB", "TRK", "TRKB", "REF", "REFB")
+    OWN: ClassVar[tuple[str, ...]] = ("Ca", "3a", "3b", "Cb", "Xa", "Xb")
+    # the own channel's tracks, the top plates between VSS shields
+    OWN_SLOTS: ClassVar[tuple[str, ...]] = ("Ca", "3a", "3b", "Cb", "VSS", "Xa", "VSS2", "Xb",
+                                            "VSS3")
+    RIGHT: ClassVar[tuple[str, ...]] = ("VDD", "TRK", "LAT")
+
+    def half_nets(self, half: str) -> dict[str, str]:
+        """Net of each role in the HI (H) or LO (L) half of the layout. Side a
+        is P in HI and N in LO, and takes VREFP; side b takes VREFN."""
+        a, b = ("P", "N") if half == "H" else ("N", "P")
+        nets = {}
+        for role, side, ref in (("a", a, "VREFP"), ("b", b, "VREFN")):
+            nets.update({f"X{role}": f"X{half}{side}", f"C{role}": f"BC{half}{side}",
+                         f"3{role}": f"B3{half}{side}", f"VIN{role}": f"VIN{side}",
+                         f"REF{role}": ref})
+        return nets
+
+    def slots(self) -> list[list[tuple[str, str, int]]]:
+        """Units of a half from the axis out, two a row, as (side, capacitor,
+        index), the capacitor C or 3. Both networks have their centroid in the
+        middle of the half, the two C units lie next to it, and the half
+        turned about its middle maps side a onto side b."""
+        return [[("b", "3", 0), ("a", "3", 0)], [("a", "C", 0), ("b", "3", 1)],
+                [("a", "3", 1), ("b", "C", 0)], [("b", "3", 2), ("a", "3", 2)]]
+
+    def bank_rows(self, nets: dict[str, str], polarity: Polarity) -> list[MosRow]:
+        """The switches of a half. Each NMOS row of a side runs from its
+        reference through C, the input and 3C, and the reset switches of 3C
+        share VCMI between the sides; a PMOS row holds all of a side.
+
+        Each side's X reset has a row of its own at the foot of the NMOS bank,
+        X at its right end. X of side a ran over the shared row's REF gate
+        and X of side b beside the TRK gates of the row below; the thresholds
+        moved outward by about 3 mV of the 5 mV that the layout added."""
+        if polarity is N:
+            unit = self.switch.n
+            rows = [MosRow(N, unit.w.nm, unit.l.nm,
+                           (nets[f"REF{s}"], nets[f"C{s}"], nets[f"VIN{s}"], nets[f"3{s}"],
+                            nets[f"VIN{s}"], nets[f"C{s}"]), ("REF",) + ("TRK",) * 4)
+                    for s in "ab"]
+            resets = [MosRow(N, unit.w.nm, unit.l.nm, ("VCMI", nets[f"X{s}"]), ("REF",))
+                      for s in "ab"]
+            return resets + rows + [MosRow(N, unit.w.nm, unit.l.nm,
+                                           (nets["3a"], "VCMI", nets["3b"]), ("REF", "REF"))]
+        unit = self.switch.p
+        return [MosRow(P, unit.w.nm, unit.l.nm,
+                       (nets[f"REF{s}"], nets[f"C{s}"], nets[f"VIN{s}"], nets[f"C{s}"],
+                        nets[f"VIN{s}"], nets[f"3{s}"], nets[f"VIN{s}"], nets[f"3{s}"], "VCMI",
+                        nets[f"X{s}"]), ("REFB",) + ("TRKB",) * 6 + ("REFB", "REFB"))
+                for s in "ab"]
+
+    def _check_drawable(self) -> None:
+        """The layout's array and rows hold exactly these counts and sizes."""
+        switch, track_ = self.switch, self.track
+        if self.three != 3:
+            raise GeometryError(f"{self.name}: drawn with a larger capacitor of 3 units only")
+        if (switch.n_fingers, switch.p_fingers, track_.n_fingers, track_.p_fingers) != (1, 1, 2, 3):
+            raise GeometryError(f"{self.name}: drawn with single reset fingers, two NMOS and "
+                                "three PMOS input fingers only")
+        if track_.n != switch.n or track_.p != switch.p or switch.n.l != switch.p.l:
+            raise GeometryError(f"{self.name}: drawn with input fingers of the reset switches' "
+                                "sizes and one length only")
+
+    def layout(self) -> Cell:
+        self._check_drawable()
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        pitch = track_pitch(pen)
+        half_track = track_width(pen) // 2
+        ring_half = tap_ring_width(pdk) // 2
+        size = self.unit.nm
+        enclosure = pdk.nm("capm.met3")
+        comparator = self.comparator.layout()
+        width, height = comparator.bbox().width, comparator.bbox().height
+        halves = (("H", Pen(cell)), ("L", Pen(cell, mirrored=True)))
+
+        # main channel, the bank column and its probes
+        x_main = {role: index * pitch for index, role in enumerate(self.MAIN)}
+        column_x0 = x_main[self.MAIN[-1]] + half_track + CHANNEL_GAP
+        own = frozenset(role for role in self.OWN)
+        probes = {}
+        for polarity in (N, P):
+            nets = self.half_nets("H")
+            right = frozenset(nets[role] for role in own)
+            probes[polarity] = draw_bank(Pen(Cell(pdk, "probe")), polarity,
+                                         self.bank_rows(nets, polarity), 0, 0, right)
+        bank_x = column_x0 - min(probe.outer.x0 for probe in probes.values())
+        logic = self._logic_plan(column_x0 + RAIL_TIE + CHANNEL_GAP // 2)
+        column_x1 = max(bank_x + max(probe.outer.x1 for probe in probes.values()),
+                        logic.right + CHANNEL_GAP // 2)
+
+        # own channel, the array and the comparators
+        x_own = {role: column_x1 + CHANNEL_GAP + half_track + index * pitch
+                 for index, role in enumerate(self.OWN_SLOTS)}
+        x_exit = x_own[self.OWN_SLOTS[-1]] + half_track + pdk.nm("met3.space") + 250
+        array_x = x_exit + EXIT_GAP
+        column_pitch = size + UNIT_COLUMN_GAP
+        columns = [array_x + index * column_pitch for index in range(4)]
+        array_x1 = columns[-1] + size
+        comparator_x = array_x1 + enclosure + FRAME_REACH + pdk.nm("met3.space")
+        x_right = {role: comparator_x + width + CHANNEL_GAP // 2 + half_track + index * pitch
+                   for index, role in enumerate(self.RIGHT)}
+
+        # rows of the array in a half and the top-plate lines between them: side
+        # a above its units and b below, both sides with a VSS line between
+        # them in each inner gap
+        reach = TAB_REACH + LINE_CLEAR + LINE_WIDTH // 2
+        double = 2 * reach + 2 * LINE_WIDTH + 2 * pdk.nm("met4.space")
+        gaps = [UNIT_ROW_GAP, double, double, double, UNIT_ROW_GAP]
+        row_y = [size // 2 + sum(gaps[:index + 1]) + index * size for index in range(5)]
+        lines: list[list[tuple[str, int]]] = []
+        for gap in range(5):
+            found = []
+            if gap > 0:
+                found.append(("Xa", row_y[gap - 1] + size + reach))
+            if gap < 4:
+                found.append(("Xb", row_y[gap] - reach))
+            lines.append(found)
+
+        main_ys: dict[str, list[int]] = {role: [] for role in self.MAIN}
+        pieces: dict[tuple[str, str], list[int]] = {}
+        names = {("VINb", "H"): "VINN", ("VINb", "L"): "VINP"}
+        own_ys: dict[str, dict[str, list[int]]] = {}
+        right_ys: dict[str, list[int]] = {role: [] for role in self.RIGHT}
+
+        # comparators, HI as drawn and LO turned, so that each half sees its
+        # own side a on the left input
+        placed = {"H": cell.place(comparator, comparator_x, COMPARATOR_LIFT),
+                  "L": cell.place(comparator, comparator_x + width, -COMPARATOR_LIFT,
+                                  turned=True)}
+        # their rings' implants, closer than nsd.2, joined across the axis
+        implant = pdk.nm("implant.diff")
+        pen.rect("psdm", Box(comparator_x, -COMPARATOR_LIFT - implant,
+                             comparator_x + width, COMPARATOR_LIFT + implant))
+        inputs = sorted(pin.box.cx for pin in placed["H"] if pin.net in ("INP", "INN"))
+        x_land = {"Xa": inputs[0], "Xb": inputs[1]}
+
+        self._frame(cell, columns, row_y)
+        for half, half_pen in halves:
+            nets = self.half_nets(half)
+            own_ys[half] = {role: [] for role in self.OWN_SLOTS}
+            self._array_half(half_pen, columns, row_y, lines, x_exit, x_own, x_land,
+                             own_ys[half])
+            pins = [Pin(pin.net, pin.layer, pin.box.mirrored() if half_pen.mirrored else pin.box)
+                    for pin in placed[half]]
+            top = max(COMPARATOR_LIFT + height, row_y[-1] + size + enclosure)
+            names.update(self._comparator_wiring(half_pen, half, pins, top,
+                                                 x_right, right_ys, x_main, pieces))
+
+        # switches above and below the logic
+        bank_y0 = logic.height + LOGIC_GAP - probes[N].outer.y0
+        for half, half_pen in halves:
+            nets = self.half_nets(half)
+            slot = {nets["VINa"]: "VINa", nets["VINb"]: "VINb",
+                    **{net: net for net in self.MAIN if net not in ("VINa", "VINb")}}
+            role_of = {nets[role]: role for role in self.OWN}
+            y0 = bank_y0
+            for polarity in (N, P):
+                drawn = draw_bank(half_pen, polarity, self.bank_rows(nets, polarity), bank_x, y0,
+                                  frozenset(role_of))
+                for net, y in drawn.left:
+                    role = slot[net]
+                    stub(half_pen, drawn.x_left, x_main[role], y)
+                    if role.startswith("VIN"):
+                        pieces.setdefault((role, half), []).append(y)
+                    else:
+                        main_ys[role].append(-y if half_pen.mirrored else y)
+                x, y = drawn.outer.x0 + ring_half, drawn.outer.y0 + ring_half
+                via1(half_pen, x, y)
+                supply = "VSS" if polarity is N else "VDD"
+                stub(half_pen, x, x_main[supply], y)
+                main_ys[supply].append(-y if half_pen.mirrored else y)
+                for net, y in drawn.right:
+                    role = role_of[net]
+                    stub(half_pen, drawn.x_right, x_own[role], y)
+                    own_ys[half][role].append(y)
+                if polarity is N:
+                    # the shields from the ring's lower right corner
+                    x, y = drawn.outer.x1 - ring_half, drawn.outer.y0 + ring_half
+                    via1(half_pen, x, y)
+                    for role in ("VSS", "VSS2"):
+                        via2(half_pen, x_own[role], y)
+                    stub(half_pen, x, x_own["VSS3"], y)
+                    for role in ("VSS", "VSS2", "VSS3"):
+                        own_ys[half][role].append(y)
+                y0 = drawn.outer.y1 + BANK_GAP - probes[P].outer.y0
+
+        # logic on the axis, LAT, TRK and VDD along it to the right channel
+        starts = self._logic(cell, logic, x_main, main_ys)
+        for role, y, x_from in (("LAT", 0, starts["LAT"]), ("TRK", -AXIS_LINE, starts["TRK"]),
+                                ("VDD", AXIS_LINE, x_main["VDD"])):
+            if role == "VDD":
+                via2(pen, x_from, y)
+                main_ys["VDD"].append(y)
+            stub(pen, x_from, x_right[role], y)
+            right_ys[role].append(y)
+
+        # VINN crosses the axis on met4 and VINP on met2
+        jump = pdk.nm("via3.size") + 2 * pdk.nm("met4.via3")
+        low, high = x_main["VINb"], x_main["VINa"]
+        via3(pen, low, CROSS_HIGH)
+        via3(pen, high, -CROSS_HIGH)
+        pen.rect("met4", Box(low - jump // 2, CROSS_HIGH - jump // 2, high + jump // 2,
+                             CROSS_HIGH + jump // 2))
+        pen.rect("met4", Box(high - jump // 2, -CROSS_HIGH - jump // 2, high + jump // 2,
+                             CROSS_HIGH + jump // 2))
+        strip = pdk.nm("via2.size") + 2 * pdk.nm("met2.via2")
+        via2(pen, high, CROSS_LOW)
+        via2(pen, low, -CROSS_LOW)
+        pen.rect("met2", Box(low - strip // 2, CROSS_LOW - strip // 2, high, CROSS_LOW + strip // 2))
+        pen.rect("met2", Box(low - strip // 2, -CROSS_LOW, low + strip // 2, CROSS_LOW))
+        pieces.setdefault(("VINb", "H"), []).append(CROSS_HIGH)
+        pieces.setdefault(("VINa", "H"), []).append(CROSS_LOW)
+        pieces.setdefault(("VINb", "L"), []).append(CROSS_LOW)
+        pieces.setdefault(("VINa", "L"), []).append(CROSS_HIGH)
+
+        # tracks of the halves' own nets and of the right channel
+        for half, half_pen in halves:
+            channel = own_ys[half]
+            for role in ("VSS", "VSS2", "VSS3"):
+                channel[role] += channel["Xa"] + channel["Xb"]
+            for role, spans in channel.items():
+                track(half_pen, x_own[role], min(spans), max(spans))
+        for role, ys in right_ys.items():
+            box = track(pen, x_right[role], min(ys), max(ys))
+            if role in ("TRK", "LAT"):
+                cell.label(role, "met3", box)
+
+        # main channel and its pins
+        for (role, half), ys in pieces.items():
+            half_pen = halves[0][1] if half == "H" else halves[1][1]
+            box = track(half_pen, x_main[role], min(ys), max(ys))
+            if (role, half) in names:
+                cell.pin(names[(role, half)], "met3", box)
+        for role in self.MAIN:
+            if not main_ys[role] or role == "VSS":
+                continue
+            box = track(pen, x_main[role], min(main_ys[role]), max(main_ys[role]))
+            if role in self.ports:
+                cell.pin(role, "met3", box)
+            else:
+                cell.label(role, "met3", box)
+
+        # ring round the block, to VSS at its left corners
+        inner = cell.bbox().grow(RING_MARGIN).on_grid(grid)
+        draw_tap_ring(pen, inner, N)
+        x = inner.x0 - ring_half
+        for y in (inner.y0 - ring_half, inner.y1 + ring_half):
+            via1(pen, x, y)
+            stub(pen, x, x_main["VSS"], y)
+            main_ys["VSS"].append(y)
+        cell.pin("VSS", "met3", track(pen, x_main["VSS"], min(main_ys["VSS"]),
+                                      max(main_ys["VSS"])))
+
+        # the dummy frame and the comparators' rings to the block's ring
+        frame_x = (columns[0] + array_x1) // 2
+        frame_top = row_y[-1] + size + enclosure
+        for _, half_pen in halves:
+            y = inner.y1 + ring_half if not half_pen.mirrored else ring_half - inner.y0
+            half_pen.rect("met3", Box(frame_x - 300, frame_top - 300, frame_x + 300, y))
+            via2(half_pen, frame_x, y)
+            via1(half_pen, frame_x, y)
+            strap_y = COMPARATOR_LIFT + 4000
+            half_pen.rect("met1", Box(comparator_x + width - 400, strap_y,
+                                      inner.x1 + ring_half, strap_y + 500))
+        cell.place_origin()
+        return cell
+
+    # ------------------------------------------------------------------------
+
+    def _frame(self, cell: Cell, columns: list[int], row_y: list[int]) -> None:
+        """Bottom plates of the dummy units as one met3 frame: the end
+        columns over both halves, the row on the axis and the outer rows."""
+        pdk = self.pdk
+        size = self.unit.nm
+        enclosure = pdk.nm("capm.met3")
+        x0 = columns[0] - enclosure - FRAME_REACH
+        x1 = columns[-1] + size + enclosure + FRAME_REACH
+        top = row_y[-1] + size + enclosure
+        cell.rect("met3", Box(x0, -top, columns[0] + size + enclosure, top))
+        cell.rect("met3", Box(columns[-1] - enclosure, -top, x1, top))
+        cell.rect("met3", Box(x0, -(size // 2 + enclosure), x1, size // 2 + enclosure))
+        for sign in (1, -1):
+            y0, y1 = row_y[-1] - enclosure, top
+            cell.rect("met3", Box(x0, min(sign * y0, sign * y1), x1, max(sign * y0, sign * y1)))
+        # the row on the axis, drawn once
+        pen = Pen(cell)
+        for index, x in enumerate(columns):
+            self._dummy(pen, x, -size // 2, self._tie_x(columns, index), 0)
+
+    def _tie_x(self, columns: list[int], index: int) -> int:
+        """Where a dummy of an outer row ties its plates: in the column gap
+        on its right, or beyond the last column."""
+        size = self.unit.nm
+        if index < len(columns) - 1:
+            return columns[index] + size + UNIT_COLUMN_GAP // 2
+        return columns[index] + size + self.pdk.nm("capm.met3") + TIE_DEPTH
+
+    def _unit(self, pen: Pen, x0: int, y0: int) -> Box:
+        """Top plate, its bottom plate's met3 and a met4 strap on two columns
+        of via3; returns the top plate."""
+        pdk = self.pdk
+        size = self.unit.nm
+        plate = Box(x0, y0, x0 + size, y0 + size)
+        pen.rect("capm", plate)
+        pen.rect("met3", plate.grow(pdk.nm("capm.met3")))
+        count = (size - 2 * pdk.nm("capm.via3")) // CapArray.VIA3_PITCH
+        cut = pdk.nm("via3.size")
+        for offset in CapArray.VIA3_COLUMNS:
+            for index in range(count):
+                y = plate.cy + (2 * index - (count - 1)) * CapArray.VIA3_PITCH // 2
+                pen.rect("via3", Box.centred(plate.cx + offset, y, cut, cut))
+        pen.rect("met4", Box(plate.cx - CapArray.STRAP_WIDTH // 2, y0 + STRAP_INSET,
+                             plate.cx + CapArray.STRAP_WIDTH // 2, y0 + size - STRAP_INSET))
+        return plate
+
+    def _dummy(self, pen: Pen, x0: int, y0: int, tie_x: int, tie_y: int) -> None:
+        """A dummy unit whose top plate reaches its bottom plate through a
+        via3 at (tie_x, tie_y) on met3 beside it."""
+        plate = self._unit(pen, x0, y0)
+        via3(pen, tie_x, tie_y)
+        half = LINE_WIDTH // 2
+        pen.rect("met4", Box(min(plate.cx, tie_x - half), tie_y - half,
+                             max(plate.cx, tie_x + half), tie_y + half))
+
+    def _array_half(self, pen: Pen, columns: list[int], row_y: list[int],
+                    lines: list[list[tuple[str, int]]], x_exit: int, x_own: dict[str, int],
+                    x_land: dict[str, int], own_ys: dict[str, list[int]]) -> None:
+        """One half of the threshold array: four rows of two active units between
+        dummy columns, the outer dummy row, the top-plate lines and the exits.
+
+        Side a's units reach the line above them and side b's the line below,
+        each through a stub and with its tab on the same side, so that the half
+        turned about its middle maps one side's wiring onto the other's.
+        """
+        pdk = self.pdk
+        size = self.unit.nm
+        enclosure = pdk.nm("capm.met3")
+
+        # outer dummy row and the end columns
+        for index, x in enumerate(columns):
+            self._dummy(pen, x, row_y[-1], self._tie_x(columns, index), row_y[-1] + size // 2)
+        for y0 in row_y[:-1]:
+            self._dummy(pen, columns[0], y0, columns[0] - enclosure - TIE_DEPTH, y0 + size // 2)
+            self._dummy(pen, columns[-1], y0, columns[-1] + size + enclosure + TIE_DEPTH,
+                        y0 + size // 2)
+
+        # active units, the bottom plates on a met1 track under their row
+        for row, (y0, units) in enumerate(zip(row_y, self.slots())):
+            for column, (side, cap, index) in zip(columns[1:3], units):
+                up = side == "a"
+                line_y = dict(lines[row + 1 if up else row])[f"X{side}"]
+                direction = 1 if up else -1
+                edge = y0 + size if up else y0
+                tab_x0, tab_x1 = TAB_SPAN if up else (size - TAB_SPAN[1], size - TAB_SPAN[0])
+                stub_x0, stub_x1 = STUB_SPAN if up else (size - STUB_SPAN[1],
+                                                         size - STUB_SPAN[0])
+                self._unit(pen, column, y0)
+                pen.rect("met3", Box(column + tab_x0, min(edge, edge + direction * TAB_REACH),
+                                     column + tab_x1, max(edge, edge + direction * TAB_REACH)))
+                strap_end = edge - direction * STRAP_INSET
+                pen.rect("met4", Box(column + stub_x0, min(strap_end, line_y),
+                                     column + stub_x1, max(strap_end, line_y)))
+                via_y = edge + direction * TAB_VIA
+                x = column + (tab_x0 + tab_x1) // 2
+                if cap == "3" and index >= self.three_units():
+                    # a unit left out of the larger capacitor keeps both plates on X
+                    via3(pen, x, via_y)
+                    reach = pdk.nm("via3.size") // 2 + pdk.nm("met4.via3")
+                    pen.rect("met4", Box(min(x - reach, column + stub_x0),
+                                         min(via_y - reach, line_y),
+                                         max(x + reach, column + stub_x1),
+                                         max(via_y + reach, line_y)))
+                    continue
+                track_y = edge - direction * TRACK_DEPTH
+                via2(pen, x, via_y, met2_along_x=False)
+                strip = pdk.nm("via2.size") + 2 * pdk.nm("met2.via2")
+                pen.rect("met2", Box(x - strip // 2, min(via_y, track_y), x + strip // 2,
+                                     max(via_y, track_y)))
+                via1(pen, x, track_y)
+                bus = bus_height(pdk)
+                pen.rect("met1", Box(x_exit, track_y - bus // 2, x, track_y - bus // 2 + bus))
+                via1(pen, x_exit, track_y)
+                role = f"{cap}{side}"
+                jumper(pen, x_exit, x_own[role], track_y)
+                own_ys[role].append(track_y)
+
+        # top-plate lines, out to the own channel; b's next to the axis and a's
+        # above it land on the comparator, both running on to its far input
+        pad = self._pad_side()
+        half = LINE_WIDTH // 2
+        for gap, found in enumerate(lines):
+            if len(found) == 2:
+                y = (found[0][1] + found[1][1]) // 2
+                shield_x = columns[-1] + size // 2
+                pen.rect("met4", Box(x_own["VSS2"] - half, y - half, shield_x + half, y + half))
+                via3(pen, x_own["VSS2"], y)
+                via3(pen, shield_x, y)
+                own_ys["VSS2"].append(y)
+            for role, y in found:
+                landing = gap == (0 if role == "Xb" else 1)
+                end = x_land["Xb"] if landing else columns[2] + size
+                pen.rect("met4", Box(x_own[role] - half, y - half, end + half, y + half))
+                via3(pen, x_own[role], y)
+                own_ys[role].append(y)
+                if landing:
+                    x = x_land[role]
+                    via3(pen, x, y)
+                    pen.rect("met3", Box.centred(x, y, pad, pad))
+                    via2(pen, x, y)
+                    via1(pen, x, y)
+
+    def _comparator_wiring(self, pen: Pen, half: str, pins: list[Pin], top: int,
+                           x_right: dict[str, int], right_ys: dict[str, list[int]],
+                           x_main: dict[str, int], pieces: dict[tuple[str, str], list[int]]
+                           ) -> dict[tuple[str, str], str]:
+        """A comparator's enable, clock and supply to the right channel, and
+        its decisions over its outer edge, top, to the main channel; returns
+        the decisions' pins by main-channel place. pins are in the half's own
+        coordinates."""
+        pdk = self.pdk
+        found: dict[str, list[Box]] = {}
+        for pin in pins:
+            found.setdefault(pin.net, []).append(pin.box)
+        sign = -1 if pen.mirrored else 1
+        enable = max(found["EN"], key=lambda box: box.cx)
+        via1(pen, enable.cx, enable.cy)
+        stub(pen, enable.cx, x_right["TRK"], enable.cy)
+        right_ys["TRK"].append(sign * enable.cy)
+        clock = found["CK"][0]
+        stub(pen, clock.x1 - 200, x_right["LAT"], clock.cy)
+        right_ys["LAT"].append(sign * clock.cy)
+        middle = sum(box.cx for net in ("INP", "INN") for box in found[net]) // 2
+        supply_y = clock.y0 - COMPARATOR_SUPPLY_DROP
+        via1(pen, middle + SUPPLY_X, supply_y, met1_along_x=False)
+        stub(pen, middle + SUPPLY_X, x_right["VDD"], supply_y)
+        right_ys["VDD"].append(sign * supply_y)
+
+        # decisions: the one reaching left to the P2 slot, the other to P1EB's
+        outputs = sorted(((found[net][0], net) for net in ("OUTP", "OUTN")),
+                         key=lambda item: item[0].x0)
+        names = {"OUTP": "HI" if half == "H" else "LO", "OUTN": "HIB" if half == "H" else "LOB"}
+        placed = {}
+        riser = pdk.nm("met3.width")
+        for index, ((box, net), role) in enumerate(zip(outputs, ("P2", "P1EB"))):
+            x0 = box.x0 if index == 0 else box.x1 - riser
+            level = top + (index + 1) * OUTPUT_RISE
+            pen.rect("met3", Box(x0, box.y0, x0 + riser, level))
+            jumper_x = x0 + riser // 2
+            via3(pen, jumper_x, level)
+            jump = pdk.nm("via3.size") + 2 * pdk.nm("met4.via3")
+            pen.rect("met4", Box(x_main[role] - jump // 2, level - jump // 2,
+                                 jumper_x + jump // 2, level + jump // 2))
+            via3(pen, x_main[role], level)
+            pieces.setdefault((role, half), []).append(level)
+            placed[(role, half)] = names[net]
+        return placed
+
+    def _logic_plan(self, x0: int) -> LogicPlan:
+        """The REF path in a row above the axis and the TRK and LAT paths in a
+        mirrored row below it, shifted so that NT's second input lies under
+        IR4's output."""
+        instances = {instance.name: instance for instance in self.circuit().instances}
+        drawn = {gate.name: gate.layout() for gate in (self.gate, self.slow, self.nor)}
+
+        def child(name: str) -> Cell:
+            return drawn[instances[name].subckt]
+
+        def pin_x(name: str, port: str) -> int:
+            return next(pin.box.cx for pin in child(name).pins if pin.net == port)
+
+        rows = (("IR1", "IR2", "IR3", "IR4"), ("IL1", "IL2", "NT", "IT"))
+        widths = {name: child(name).bbox().width for row in rows for name in row}
+        offset = (sum(widths[name] for name in rows[0][:3]) + pin_x("IR4", "Y")
+                  - sum(widths[name] for name in rows[1][:2]) - pin_x("NT", "B"))
+        places: dict[str, tuple[Cell, int, bool]] = {}
+        right = x0
+        for row, shift, mirrored in ((rows[0], max(0, -offset), False),
+                                     (rows[1], max(0, offset), True)):
+            x = x0 + shift
+            for name in row:
+                places[name] = (child(name), x, mirrored)
+                x += widths[name]
+            right = max(right, x)
+        pad = self._pad_side() // 2
+        height = max(max(cell.bbox().height for cell in drawn.values()),
+                     FIRST_LEVEL + 3 * LEVEL_PITCH + pad)
+        return LogicPlan(places, right, height)
+
+    def _pad_side(self) -> int:
+        """Side of a square met3 pad that meets the area rule."""
+        pdk = self.pdk
+        side = math.isqrt(pdk.nm("met3.area") - 1) + 1
+        return -(-side // (2 * pdk.grid_nm)) * 2 * pdk.grid_nm
+
+    def _jump(self, pen: Pen, x: int, x_to: int, y: int) -> None:
+        """met4 from a met2 drop at x to a met3 track at x_to; the drop's via2
+        pad is long along y, clear of drops beside it."""
+        pdk = self.pdk
+        via2(pen, x, y, met2_along_x=False)
+        via3(pen, x, y)
+        pen.rect("met3", Box.centred(x, y, self._pad_side(), self._pad_side()))
+        via3(pen, x_to, y)
+        width = pdk.nm("via3.size") + 2 * pdk.nm("met4.via3")
+        pen.rect("met4", Box(min(x, x_to) - width // 2, y - width // 2,
+                             max(x, x_to) - width // 2 + width, y - width // 2 + width))
+
+    def _logic(self, cell: Cell, plan: LogicPlan, x_main: dict[str, int],
+               main_ys: dict[str, list[int]]) -> dict[str, int]:
+        """The gates on the axis, joined in met1 along their rows, and their
+        nets to the main channel on met4 levels beyond the pins; returns where
+        LAT and TRK start along the axis."""
+        pdk = self.pdk
+        pen = Pen(cell)
+        pins: dict[tuple[str, str], Box] = {}
+        for name, (child, x, mirrored) in plan.places.items():
+            for pin in cell.place(child, x, 0, mirrored=mirrored):
+                pins[(name, pin.net)] = pin.box
+
+        # each output to the next gate's input along the row
+        for first, second in (("IR1", "IR2"), ("IR2", "IR3"), ("IR3", "IR4"), ("IL1", "IL2"),
+                              ("NT", "IT")):
+            out, into = pins[(first, "Y")], pins[(second, "A")]
+            reach = into.x0 + LINK_WIDTH
+            pen.rect("met1", Box(out.x0, out.y0, reach, out.y1))
+            pen.rect("met1", Box(into.x0, min(into.y0, out.y0), reach, max(into.y1, out.y1)))
+
+        # rails: VSS on the axis, VDD at both ends, tied left of the gates
+        left = min(x for _, x, _ in plan.places.values())
+        tie = left - RAIL_TIE
+        firsts = {mirrored: min(x for _, x, flag in plan.places.values() if flag == mirrored)
+                  for mirrored in (False, True)}
+        rail = pins[("IR1", "VSS")]
+        pen.rect("met1", Box(tie - LINK_WIDTH, -rail.y1, left, rail.y1))
+        via1(pen, tie, 0)
+        stub(pen, tie, x_main["VSS"], 0)
+        main_ys["VSS"].append(0)
+        vdd = pins[("IR1", "VDD")]
+        for sign, mirrored in ((1, False), (-1, True)):
+            y0, y1 = sorted((sign * vdd.y0, sign * vdd.y1))
+            pen.rect("met1", Box(tie - LINK_WIDTH, y0, firsts[mirrored], y1))
+            via1(pen, tie, sign * vdd.cy)
+            stub(pen, tie, x_main["VDD"], sign * vdd.cy)
+            main_ys["VDD"].append(sign * vdd.cy)
+
+        # nets to the main channel, one met4 level each, nearest pins first
+        drop = pdk.nm("met2.width")
+        taps = ((1, (("P2", "IR1", "A"), ("REFB", "IR1", "Y"), ("REF", "IR2", "Y"))),
+                (-1, (("P1EB", "IL1", "A"), ("P2", "NT", "A"), ("TRK", "IT", "A"),
+                      ("TRKB", "IT", "Y"))))
+        for sign, row in taps:
+            for index, (role, name, port) in enumerate(
+                    sorted(row, key=lambda tap: pins[(tap[1], tap[2])].cx)):
+                box = pins[(name, port)]
+                level = sign * (FIRST_LEVEL + index * LEVEL_PITCH)
+                via1(pen, box.cx, box.cy, met1_along_x=False, met2_along_x=False)
+                pen.rect("met2", Box(box.cx - drop // 2, min(box.cy, level), box.cx + drop // 2,
+                                     max(box.cy, level)))
+                self._jump(pen, box.cx, x_main[role], level)
+                main_ys[role].append(level)
+
+        # REFDD from IR4 down to NT in met3, over the axis lines
+        out, into = pins[("IR4", "Y")], pins[("NT", "B")]
+        if out.cx != into.cx:
+            raise GeometryError(f"{self.name}: NT's second input is not under IR4's output")
+        via1(pen, out.cx, out.cy, met1_along_x=False, met2_along_x=False)
+        via1(pen, into.cx, into.cy, met2_along_x=False)
+        for y in (out.cy, into.cy):
+            via2(pen, out.cx, y, met2_along_x=False)
+        riser = pdk.nm("met3.width")
+        pen.rect("met3", Box(out.cx - riser // 2, into.cy, out.cx + riser // 2, out.cy))
+
+        # LAT and TRK up to their lines along the axis
+        lat, trk = pins[("IL2", "Y")], pins[("IT", "A")]
+        via1(pen, lat.cx, lat.cy, met1_along_x=False, met2_along_x=False)
+        for box, y in ((lat, 0), (trk, -AXIS_LINE)):
+            pen.rect("met2", Box(box.cx - drop // 2, box.cy, box.cx + drop // 2, y))
+        return {"LAT": lat.cx, "TRK": trk.cx}
+
+
+@dataclass(frozen=True)
+class LogicPlan:
+    """The sub-ADC's gates as placed: each instance's cell, its origin's x
+    and whether it is mirrored below the axis, the rows' right end and the
+    height of the logic on each side of the axis."""
+
+    places: dict[str, tuple[Cell, int, bool]]
+    right: int
+    height: int
 
 
 # ============================================================================
@@ -853,10 +1505,13 @@ def least_unit(pdk: Pdk, comparator: Comparator, units: int = 4) -> Length:
 def subadc_cells(pdk: Pdk) -> tuple[SubAdc, Dac]:
     """The sub-ADC and DAC at the sizes the stage uses, with the clock
     generator's gates. The unit capacitor is the least that keeps 4C at
-    FOUR_C_OVER_CP times the comparator's input (2.8 um on SKY130)."""
+    FOUR_C_OVER_CP times the comparator's input (2.8 um on SKY130). Where
+    the library draws the kit, the input switches are fingers of the reset
+    switches' sizes, so that a side's switches share one row of each kind."""
     clock = clock_cells(pdk)
     driver = Inverter(pdk, MosUnit(um(2), um(0.15)), MosUnit(um(4), um(0.15)), name="inv_dac")
     comparator = Comparator(pdk, buffer=clock.gate, hold=clock.nor)
+    track = gates(1, 2, 2, 3) if pdk.drawable else gates(2, 6)
     return (SubAdc(pdk, comparator, clock.gate, clock.slow, clock.nor,
-                   unit=least_unit(pdk, comparator)),
+                   unit=least_unit(pdk, comparator), track=track),
             Dac(pdk, clock.gate, clock.nor, driver))

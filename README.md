@@ -23,9 +23,10 @@ switches between the array and the OTA) are laid out, and their benches `clockge
 sampler's own gates), `sampler` (SFDR) and `ktc` (the kT/C noise source against `.noise`) run on the
 extracted netlists. `nonoverlap-forge symmetry sampler` compares the summing nodes' coupling parts of both
 halves, and the planted faults `bootstrap_cap_open_sfdr` and `bootstrap_cap_open_lvs` are caught. The SKY130
-`dac` is laid out and its bench `dac` runs extracted; the `subadc` (two comparators behind C onto 3C
-threshold networks) exists as a schematic with its benches `comparator` and `kickback`, and the planted
-fault `threshold_cap_2c` is caught. The whole SKY130 `stage` exists as a schematic with
+`dac` and the `subadc` (two comparators behind C onto 3C threshold networks, in common centroid inside a
+ring of dummy units) are laid out, their benches `dac`, `comparator` and `kickback` run extracted,
+`nonoverlap-forge caps subadc` reads the extracted networks' C, 3C and top-plate wiring, and the planted
+fault `threshold_cap_2c` is caught after extraction. The whole SKY130 `stage` exists as a schematic with
 its benches `gain`, `settling`, `supply` and `table` (the acceptance table), and the planted faults
 `input_pair_quarter_w` and `c2_one_unit_short` are caught. `signoff/crossings-sky130.toml` adds the crossing
 corners, which are run once outside CI.
@@ -74,7 +75,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on 
 | `doc/ota.rst` | the OTA and bias: circuit, hand sizing, benches and results at five corners |
 | `doc/clockgen.rst` | the clock generator: phases, hand-over, hand figures and results at five corners |
 | `doc/sampler.rst` | the bootstrapped switch and sampler: circuit, switch sizes, hand figures, benches and results at five corners |
-| `doc/subadc.rst` | the comparators, sub-ADC and DAC: thresholds, the comparator's versions, benches and results at five corners and 30 samples |
+| `doc/subadc.rst` | the comparators, sub-ADC and DAC: thresholds, the comparator's versions, the sub-ADC's and DAC's layouts, benches and results at five corners and 30 samples, extracted against schematic |
 | `doc/stage.rst` | the whole stage: pins, operation, the gain, settling, supply and table benches, results, hand checks and faults |
 | `doc/crossings.rst` | the crossing corners and every bench's figures there |
 | `doc/sg13g2.rst` | the SG13G2 stage: its sizes with their hand figures, results, hand checks and faults |
