@@ -74,6 +74,10 @@ CHANNEL_GAP     = 1200    # a block to the next channel
 BANK_GAP        = 1500    # ring to ring between banks
 RING_MARGIN     = 500     # outermost shape to the block's ring
 LINK_WIDTH      = 200     # met1 from a gate's output onto the next gate's input
+FRAME_TIE       = 600     # met3 from the dummy frame to the block's ring
+RING_STRAP_Y    = 4000    # met1 from a comparator's ring to the block's, above its lower edge
+RING_STRAP      = 500     # that strap's width
+RING_STRAP_IN   = 400     # and its reach into the comparator's ring
 
 
 # ============================================================================
@@ -700,18 +704,9 @@ class SubAdc:
     # ------------------------------------------------------------------------
     # Layout
     # ------------------------------------------------------------------------
-    # From the left: a channel of met3 tracks that joins both halves and holds
-    # the pins, a column with the logic on the axis and each half's NMOS and
-    # PMOS switches beyond it, a channel of the half's own nets, the threshold
-    # array on the axis with a full ring of dummy units, and the comparators.
-    # The HI half lies above the axis and the LO half is its mirror image with
-    # sides P and N exchanged, so that VINP and VINN reach the two halves
-    # alike and each reference lies at the same place in both. The top plates
-    # leave the array on met4 spines in the gaps between its rows, to the
-    # comparator's inputs on the right and to the reset switches on the left.
-    # LAT, TRK and the comparators' VDD run along the axis to a channel right
-    # of the comparators; the decisions leave over the comparators' outer
-    # edges on met4.
+    # The LO half is the HI half's mirror image with sides P and N exchanged,
+    # so that VINP and VINN reach the two halves alike and each reference
+    # lies at the same place in both.
 
     MAIN: ClassVar[tuple[str, ...]] = ("VINb", "VINa", "VSS", "VDD", "VREFP", "VREFN", "VCMI",
                                        "P2", "P1EB", "TRK", "TRKB", "REF", "REFB")
@@ -976,12 +971,13 @@ class SubAdc:
         frame_top = row_y[-1] + size + enclosure
         for _, half_pen in halves:
             y = inner.y1 + ring_half if not half_pen.mirrored else ring_half - inner.y0
-            half_pen.rect("met3", Box(frame_x - 300, frame_top - 300, frame_x + 300, y))
+            tie = FRAME_TIE // 2
+            half_pen.rect("met3", Box(frame_x - tie, frame_top - tie, frame_x + tie, y))
             via2(half_pen, frame_x, y)
             via1(half_pen, frame_x, y)
-            strap_y = COMPARATOR_LIFT + 4000
-            half_pen.rect("met1", Box(comparator_x + width - 400, strap_y,
-                                      inner.x1 + ring_half, strap_y + 500))
+            strap_y = COMPARATOR_LIFT + RING_STRAP_Y
+            half_pen.rect("met1", Box(comparator_x + width - RING_STRAP_IN, strap_y,
+                                      inner.x1 + ring_half, strap_y + RING_STRAP))
         cell.place_origin()
         return cell
 
