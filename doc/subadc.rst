@@ -406,6 +406,11 @@ from about 12 fF on the schematic to about 36 fF. The comparator's offset
 reaches the input scaled by (4C + Cp) / 4C (section 2), 1.49 with the
 extracted 4C of 73.8 fF against 1.17 on the schematic.
 
+The inputs carry 21.28 fF (VINP) and 21.20 fF (VINN) of wiring in the same
+extraction, 4.69 fF of it between them, and differ by 0.08 fF, most of it to
+VSS (6.49 against 6.38 fF). Their crossing of the axis, VINP on met2 and
+VINN on met4, is the one place where the drawing does not mirror them.
+
 5.4 Sign-off of the cell
 ------------------------
 
