@@ -138,6 +138,39 @@ the extracted sampler, took 140 s at its former largest step of 0.01 ns and
 47.3 s at 0.04 ns, which moved no figure by more than 5 ps (clock generator
 datasheet, section 6.4). The fault ``bootstrap_cap_open_sfdr`` adds a run of
 ``sampler`` at the five corners on its own extraction.
+``comparator`` then took its CI form, one transient a run (sub-ADC
+datasheet, section 5), and was timed over the five corners with ``signoff
+sim signoff/stage-KIT.toml comparator --schematic --samples 0 -j 1`` on one
+core (``taskset -c``, CPU time from ``/usr/bin/time``, 2026-12-24), while
+other helpers' simulations used other cores. It took 57.1 s on SKY130 and
+100.8 s on SG13G2, 11.4 s and 20.2 s a run. The former search, timed the
+same way in the same hour, took 92.7 s and 307.9 s, 18.5 s and 61.6 s a run.
+At 40 runs a kit the CI form saves about 5 CPU-minutes on SKY130 and 28 on
+SG13G2. It is still over the schematic holds of section 3, 2.4 s on SKY130
+and 3.8 s on SG13G2 (1.6 times), by 4.8 and 5.3 times, and over the
+extracted caps of 8.3 s and 13.3 s by 1.4 and 1.5 times before any
+extraction. Each test needs two conversions (design review R6-1), 40 in a
+run on SKY130 and 36 on SG13G2, and 92 % of the time points lie within 4 ns
+after a CLK edge, so the bench's own settings have little left to cut. What
+was tried is listed below, each from hand runs of the tt deck on one core
+with the same figures unless stated.
+
+- A first step of 2 ns and a largest step of 20 ns, in place of 0.5 ns and
+  5 ns: 4903 time points against 4957 on SKY130, no time gained. Not kept.
+- Gear integration, which the figures need (sub-ADC datasheet, section 5),
+  takes 52 % more iterations than the trapezoidal rule on SKY130 (30185
+  against 19889). Gear at ``reltol=2e-3`` and the trapezoidal rule with
+  ``xmu`` of 0.4 and 0.45 took 7.1 s and 6.5 s of analysis against 9.6 s,
+  but moved the SKY130 figures by 0.59 and 0.78 mV. Not kept.
+- Gear of order 3: 4997 time points, no time gained. Not kept.
+- Gmin stepping skipped on the way to the operating point: 2.2 s of 23.1 s
+  of analysis on SG13G2. Kept.
+- A search window of Vref/16 either side would save one test of each
+  search (10 %), but the fault ``threshold_cap_2c`` puts the thresholds
+  69.6 mV (SKY130) and 43.8 mV (SG13G2) out, beyond that window, and its
+  runs would give no figure. Not run.
+- The first CLK edge is 2 ns into the run, and the run stops 1 ns after
+  the last read. Nothing was cut there.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -161,7 +194,8 @@ Bench                          Cell         Runs      Measured
 ``ktc`` (extracted)            sampler      5         20.5 s, 4.1 s a run, in CI, cap 6.9 s
 ``sampler_symmetry``           sampler      1         under 1 s, in CI
 ``bootstrap_cap_open_sfdr``    sampler      5         sampler_sfdr at five corners extracted, in CI
-``comparator``                 subadc       5 + 30    94.2 s, 18.8 s a run, in CI, cap 12 s, over it
+``comparator``                 subadc       5 + 30    94.2 s, 18.8 s a run, former search
+``comparator``                 subadc       5 + 30    57.1 s, 11.4 s a run, one transient, in CI, hold 2.4 s, over it
 ``kickback``                   subadc       5         63.6 s, 12.7 s a run, in CI, cap 12 s, over it
 ``gain``                       stage        5 + 30    68.4 s, 13.7 s a run, in CI, cap 15 s
 ``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
@@ -172,7 +206,8 @@ Bench                          Cell         Runs      Measured
 ``clockgen`` (SG13G2)           clockgen     17.8 s a run, 100 fF loads, former
 ``sampler`` (SG13G2)            sampler      5         135.0 s, 27.0 s a run, CI form, in CI, hold 12.7 s, over it
 ``ktc`` (SG13G2)                sampler      5         5.8 s a run, in CI
-``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, in CI, cap 12 s, over it
+``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, former search
+``comparator`` (SG13G2)         subadc       5 + 30    100.8 s, 20.2 s a run, one transient, in CI, hold 3.8 s, over it
 ``kickback`` (SG13G2)           subadc       5         15.8 s a run, in CI, cap 12 s, over it
 ``dac`` (SG13G2)                dac          5         5.6 s a run, in CI
 ``gain`` (SG13G2)               stage        5 + 30    12.8 s a run, in CI
@@ -201,11 +236,12 @@ folders of ``signoff run signoff/stage-sg13g2.toml -j 8`` (2026-12-23),
 eight runs at a time, so they are high. That run took 590.9 s of wall time
 and 63.6 CPU-minutes, 36 of them in the comparator's 35 runs, whose search
 converts a previous input before every level (48 conversions a run on
-SKY130, 44 on SG13G2, where nine halvings reach the resolution). The
-SG13G2 comparator bench is five times over its cap. It was not cut further,
-because the PSP models' operating point at each of the search's transients
-takes most of the time (five operating points alone took 11.4 s at tt in a
-hand run of the deck, 2026-12-23). The SG13G2 sampler bench was 1.5 times
+SKY130, 44 on SG13G2, where nine halvings reach the resolution). That
+SG13G2 comparator bench was five times over its cap, because the PSP
+models' operating point at each of the search's transients took most of
+the time (five operating points alone took 11.4 s at tt in a
+hand run of the deck, 2026-12-23), and its one-transient form above
+needs one operating point a run. The SG13G2 sampler bench was 1.5 times
 over its cap in that run and is within it in its CI form.
 
 3. Slow-down after extraction

@@ -250,15 +250,50 @@ generator is extracted there too.
 5. Benches
 ==========
 
-``comparator`` converts a DC differential input through 50 ohm per side from
-the operating point: 2 ns of P2, P1 and its gap, the decision, read 2 ns
-after CLK falls, in P2, with a time step of at most 0.5 ns. For each
-comparator a search starts Vref/8 either side of its ideal threshold, checks
-that the two ends decide apart, and halves the interval ten times, to 0.195
-mV. It prints ``err_hi_mv`` and ``err_lo_mv``, the midpoint less +Vref/4 or
--Vref/4, and the steps. The post fails when the ends do not decide apart,
-when the last interval is wider than 0.25 mV, or when a line is missing or
-garbled. The ``_mc`` rows run it at 30 samples.
+``comparator`` finds both thresholds in one transient from the operating
+point, with the comparators clocked by the clock generator at 25 MHz as in
+the stage. Each test is two conversions: a previous input Vref/16 beyond the
+ideal threshold, away from zero (R6-1), and then the level under test. Each
+input steps in through 50 ohm per side as CLK rises, while P2 still holds
+the sub-ADC's input switches open. The switches close about 2 ns later, the
+bottom plates track the level for about 18 ns, and the decision is read
+2 ns after CLK falls. The level under test is held on a 1 nF node of the
+testbench. A current source moves it while the previous input is converted,
+when the level is not connected to the input, down after a high decision
+and up after a low one. The first test is at the ideal threshold, the second
+Vref/16 from it, and each later step is half the one before, so the search
+reaches Vref/8 either side. HI is searched first and LO after it, with ten
+tests each on SKY130 (0.195 mV) and nine on SG13G2 (0.244 mV).
+
+The post takes each tested level as the 1 nF node held it at the read,
+with its decision, and gives ``err_hi_mv`` and ``err_lo_mv`` as the middle
+of the least level decided high and the greatest decided low. It fails when
+a decision is not within 10 % of VDD of a rail, when a level does not
+follow the decision before it, when every level decided alike (a threshold
+outside the window), when the last interval is wider than 0.25 mV, or when
+a line is missing or garbled. The ``_mc`` rows run it at 30 samples.
+
+At ff_cold, the fastest corner, the decisions changed 0.34 ns (SKY130) and
+0.40 ns (SG13G2) after the current source had stopped, and the input
+switches closed 1.7 ns after an input step had ended. These margins were
+read from the waveforms of hand runs of the ff_cold decks of the timing
+runs of section 6 (2026-12-24).
+
+The transient uses Gear integration and skips gmin stepping. With the
+trapezoidal rule the time steps through the clock edges grew to about
+50 ps, and the gate outputs rang from one time point to the next after
+their edges. The figures then moved by up to 0.8 mV, more than the search's
+resolution, with the order of the two searches and even with the nodes
+saved. On SKY130 at tt the one-transient form gave -1.86 mV for LO with HI
+searched first and -1.07 mV with LO first or with more nodes saved. The
+figures that Gear gives agree within 0.003 mV with those of the
+trapezoidal rule at ``reltol=1e-5`` (SKY130 at tt and ff_cold, SG13G2 at
+ss_cold, hand runs of the decks, 2026-12-24). ``reltol=3e-4`` gave the same
+figures but took more time than Gear. Damping the trapezoidal rule
+(``xmu`` of 0.4 and 0.45) and Gear at ``reltol=2e-3`` were faster but moved
+the SKY130 tt figures by 0.6 and 0.8 mV. The SG13G2 operating point is
+found by source stepping after both kinds of gmin stepping have failed,
+and skipping those saved 2.2 s of a 23 s run at tt with the same figures.
 
 ``dac`` steps the decision pairs (HI, LO) 11, 01, 00, 10 and 11 once a
 period, 0.5 ns after CLK falls, as the comparators decide, with the gates
@@ -276,20 +311,51 @@ after a latch edge include the input switches' opening at P2.
 6. Results
 ==========
 
-The figures come from ``signoff run signoff/stage-sky130.toml -j 8``
-(2026-12-23, ngspice 45) on the schematic, with the dummy fingers of the
-comparator's input pair in its schematic (primitives datasheet, section 9),
-and are listed in the following table.
+The thresholds come from ``signoff sim signoff/stage-sky130.toml comparator
+--schematic --samples 0 -j 1`` with the bench of section 5 (2026-12-24,
+ngspice 45), and the other figures from ``signoff run
+signoff/stage-sky130.toml -j 8`` (2026-12-23, ngspice 45), both on the
+schematic with the dummy fingers of the comparator's input pair in its
+schematic (primitives datasheet, section 9). They are listed in the
+following table.
 
 =========  ==========  ==========  ============  ===========  ==============
 Corner     err_hi_mv   err_lo_mv   level_errors  kick_mv      kick_en_mv
 =========  ==========  ==========  ============  ===========  ==============
-tt         1.1         -1.1        0             2.31         3.86
-ss_cold    2.1         -2.1        0             1.87         2.41
-ss_hot     0.9         -0.9        0             1.66         3.58
-ff_cold    2.6         -2.2        0             3.05         4.60
-ff_hot     1.3         -1.5        0             2.90         4.98
+tt         1.46        -1.46       0             2.31         3.86
+ss_cold    1.86        -1.86       0             1.87         2.41
+ss_hot     0.88        -0.88       0             1.66         3.58
+ff_cold    2.05        -2.05       0             3.05         4.60
+ff_hot     1.46        -1.46       0             2.90         4.98
 =========  ==========  ==========  ============  ===========  ==============
+
+On SG13G2 ``signoff sim signoff/stage-sg13g2.toml`` with the same options
+gave ``err_hi_mv`` of 0.37, 0.37, 0.12, 0.61 and 2.08 mV at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, and ``err_lo_mv`` the negative of each within
+0.001 mV.
+
+The former bench, which started each test from the operating point, and
+the bench of section 5 were run on the schematic at tt and at ff_cold, the
+worse of the two cold corners on both kits, each with the trapezoidal rule
+and with Gear (``signoff sim`` with ``--samples 0 -j 1`` on copies of the
+stage configurations that name each deck, 2026-12-24). The figures are
+listed in the following table, as ``err_hi_mv`` and ``err_lo_mv``.
+
+======  =======  =============  ============  ====================  ===================
+Kit     Corner   Former, trap.  Former, Gear  One transient, trap.  One transient, Gear
+======  =======  =============  ============  ====================  ===================
+SKY130  tt       1.07, -1.07    1.46, -1.46   1.07, -1.86           1.46, -1.46
+SKY130  ff_cold  2.64, -2.25    2.05, -2.05   2.64, -2.44           2.05, -2.05
+SG13G2  tt       0.37, -0.37    0.37, -0.37   0.37, -0.37           0.37, -0.37
+SG13G2  ff_cold  0.61, -0.61    0.61, -0.61   0.61, -0.61           0.61, -0.61
+======  =======  =============  ============  ====================  ===================
+
+With Gear the two forms agree within 0.003 mV at both corners on both kits.
+With the trapezoidal rule SKY130's figures lie up to 0.6 mV from those of
+Gear in either form (section 5). SG13G2's do not move at these corners, but
+at ss_cold the former bench gave 0.61 mV against 0.37 mV. The LO figure of
+-1.86 mV at tt is that numerical error, not a property of the one-transient
+search, and so were the former datasheet's 1.1 and 2.6 mV.
 
 The version before the resets to VCMI, the gated set inputs and the later
 latch, with a search from the operating point and no previous conversion,
@@ -298,12 +364,18 @@ gave 3.0 to 16.7 mV (``signoff run``, 2026-12-23).
 ``threshold_hi`` and ``threshold_lo`` (+/-50 mV, Vref/16) are met at every
 corner, and the systematic error, kickback and switch charge included, stays
 within the Vref/32 (25 mV) of the architecture's budget (DR6) by 22 mV or
-more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -30.7 to
-29.7 mV for HI and -21.8 to 19.3 mV for LO, within +/-50 mV by 19 mV or more
-(``threshold_hi_mc``, ``threshold_lo_mc``). Their means, 199.5 mV and
--201.3 mV as thresholds, lie within 1.3 mV of the 200 mV by hand, against the
-67 mV that 2C for 3C would add and the 400 mV of a swapped sign. ``dac_levels`` (at most 0) is met at every corner. ``kickback`` (at
-most 12.5 mV, a stretch row) is met. ``dac_levels`` is also met on the
+more. Over 30 mismatch samples at tt the mean +/- 3 sigma is -30.9 to
+29.9 mV for HI and -21.6 to 19.3 mV for LO, within +/-50 mV by 19 mV or more
+(``threshold_hi_mc``, ``threshold_lo_mc``, ``signoff sim
+signoff/stage-sky130.toml comparator --schematic --corner tt -j 1``,
+2026-12-24). The former bench gave -30.7 to 29.7 mV and -21.8 to 19.3 mV
+(2026-12-23). The means, 199.5 mV and -201.2 mV as thresholds, lie within
+1.2 mV of the 200 mV by hand, against the 67 mV that 2C for 3C would add
+and the 400 mV of a swapped sign. On SG13G2 the same command on
+``stage-sg13g2.toml`` with ``-j 3`` gave -26.9 to 26.9 mV and -21.3 to
+18.0 mV (former bench -27.0 to 27.0 mV and -21.3 to 18.1 mV). ``dac_levels``
+(at most 0) is met at every corner. ``kickback`` (at most 12.5 mV, a
+stretch row) is met. ``dac_levels`` is also met on the
 extracted DAC (section 4.4) and has left the pending list. The other rows
 stay on it until the sub-ADC is laid out.
 
@@ -311,7 +383,36 @@ The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
 fewer than its field says. signoff's fault check caught it on
 ``threshold_hi/schematic`` with 69.4 to 70.2 mV (``signoff run
 signoff/stage-sky130.toml``, 2026-12-23), against Vref/12 = 66.7 mV by
-hand.
+hand. The bench of section 5 on a patched copy gave 69.6 and 69.2 mV at tt
+and ff_cold on SKY130, and 43.8 mV at both on SG13G2 (``signoff sim``,
+2026-12-24). signoff's fault check was not run again.
+
+A review draw of 30 samples at tt with seed 20261223 on SG13G2 stopped with
+the former bench at sample 30 (seed 612230030). ngspice ended one transient
+of the HI search with "timestep too small" at 62.55 ns and named the clock
+generator's node S1. That transient tested 130.37 mV, 0.12 mV below the
+sample's flip point (130.49 mV by the bench of section 5), so the latch was
+still resolving 0.15 ns after LAT had risen. The clock generator did not
+race. CLK, S1, P1E and LAT had each switched once and in order, and S2 was
+still held low by its delay chain. With Gear the same transient ran on, and
+its phases lay within 20 ps of those of the nominal circuit, with gaps of
+0.85 and 1.13 ns against 0.86 and 1.11 ns. With the trapezoidal rule the
+steps after the edges were 50 ps long, P1E rang by up to 50 mV from one
+time point to the next after its fall and S1 by 3 to 5 mV about ground, and
+no step converged while the latch resolved. The transient ran through with
+Gear, with a largest step of 50 ps, or at ``reltol=1e-4``, and so did six
+other levels from 130.2 to 131.0 mV with the trapezoidal rule (hand runs
+of the sample's deck, 2026-12-24). The bench was at fault, and it now uses
+Gear (section 5).
+
+The draw was run again with ``signoff sim signoff/stage-sg13g2.toml
+comparator --schematic --corner tt --samples 30 --seed 20261223 -j 3``
+(2026-12-24). Every sample was measured, and the mean +/- 3 sigma is -24.3
+to 25.7 mV for HI (mean 0.7 mV, sigma 8.3 mV) and -23.6 to 21.8 mV for LO
+(mean -0.9 mV, sigma 7.6 mV), within +/-31.25 mV by 5.5 mV or more. Sample
+30 gives 5.5 and 0.6 mV. The one-transient bench with the trapezoidal rule
+also measured every sample of the draw, -24.3 to 25.9 mV and -23.8 to
+21.7 mV.
 
 7. Limits of this note
 ======================
@@ -320,11 +421,13 @@ The comparators' current alone was read by the fresh review (R6-2), not by a
 bench of the project's, and the stage's ``supply`` bench counts it. The
 decision time against
 the rise of P2 was read once, at tt for a version before the last, and not
-at every corner; the search's conversions decided at every corner, as the
-ends of each search show. The SG13G2 cells are written from the same classes at
-SKY130's device sizes, with the unit capacitor from the same rule (4.64 um);
-their threshold, kickback and DAC figures at the five corners and the
-thresholds over mismatch are in the SG13G2 design note, section 2.
+at every corner; the search's conversions decided at every corner, since
+the post takes a decision only within 10 % of VDD of a rail. The SG13G2
+cells are written from the same classes at SKY130's device sizes, with the
+unit capacitor from the same rule (4.64 um); their kickback and DAC figures
+at the five corners are in the SG13G2 design note, section 2, and their
+thresholds from the former bench too. Those of the bench of section 5 are
+in section 6 here. The crossing corners were not run again with it.
 
 The DAC's control delays were read once by hand (section 4.4), not by a
 bench of the project's. Its pins are placed for the stage's digital strip

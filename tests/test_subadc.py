@@ -1,17 +1,23 @@
 # ----------------------------------------------------------------------------
 # test_subadc.py : comparator, sub-ADC and DAC, and their benches' figures
 # ----------------------------------------------------------------------------
-# tests/cases/subadc_tt holds the raw lines of the comparator and dac benches'
-# tt runs on the SKY130 schematic (signoff sim, 2026-12-23).
+# tests/cases/subadc_tt holds the raw lines of the dac bench's tt run on the
+# SKY130 schematic (signoff sim, 2026-12-23) and of the one-transient
+# comparator bench's, Gear integration (signoff sim signoff/stage-sky130.toml
+# comparator --schematic --samples 0 -j 1, 2026-12-24).
+from pathlib import Path
+
 import klayout.db as kdb
 import numpy as np
 import pytest
 from test_primitives import nets_of
 
+from nonoverlap_forge.benches import render, search_plan
 from nonoverlap_forge.clock import Inverter, Nor2
 from nonoverlap_forge.measure import (MeasureError, comparator_figures, dac_expected,
                                       dac_figures, kick, read_raw)
-from nonoverlap_forge.pdk import sky130
+from nonoverlap_forge.ota import circuit_cells
+from nonoverlap_forge.pdk import sg13g2, sky130
 from nonoverlap_forge.subadc import Comparator, SubAdc, subadc_cells
 from nonoverlap_forge.units import UnitError, um
 
@@ -151,56 +157,144 @@ def test_comparator_pair_devices_match():
 # Comparator figures
 # ============================================================================
 
+def bisection(threshold_mv, window_mv=100.0, steps=10, vdd=1.8):
+    """Rows of an ideal search for a flip point threshold_mv from the ideal,
+    as the bench prints them: test, offset in V, decision in V."""
+    rows, level = [], 0.0
+    for k in range(steps):
+        high = level > threshold_mv
+        rows.append([float(k), level * 1e-3, vdd if high else 0.0])
+        level += -window_mv / 2 ** (k + 1) if high else window_mv / 2 ** (k + 1)
+    return rows
+
+
 def test_comparator_figures_of_the_tt_run(cases):
     figures = comparator_figures(raw_of(cases, "comparator_raw.txt"))
-    assert figures["err_hi_mv"] == pytest.approx(6.7385, abs=1e-3)
-    assert figures["err_lo_mv"] == pytest.approx(-6.7385, abs=1e-3)
+    assert figures["err_hi_mv"] == pytest.approx(1.4648, abs=1e-3)
+    assert figures["err_lo_mv"] == pytest.approx(-1.4648, abs=1e-3)
     assert figures["steps_hi"] == figures["steps_lo"] == 10
-    assert figures["resolution_mv"] <= 0.25
+    assert figures["resolution_mv"] == pytest.approx(0.1953, abs=1e-3)
 
 
-def test_comparator_search_just_past_its_resolution_fails(cases):
+def test_comparator_search_by_hand():
+    raw = {"vdd": [[1.8]], "hi_test": bisection(12.3), "lo_test": bisection(-7.7)}
+    figures = comparator_figures(raw)
+    assert abs(figures["err_hi_mv"] - 12.3) < 0.1
+    assert abs(figures["err_lo_mv"] + 7.7) < 0.1
+    assert figures["resolution_mv"] == pytest.approx(200 / 2 ** 10)
+
+
+def test_comparator_rows_in_any_order_give_the_same_figures(cases):
     raw = raw_of(cases, "comparator_raw.txt")
-    below = float(raw["hi_below"][0][0])
-    raw["hi_above"] = [[below + 0.2499e-3]]
-    assert comparator_figures(raw)["resolution_mv"] == pytest.approx(0.2499)
-    raw["hi_above"] = [[below + 0.2501e-3]]
-    with pytest.raises(MeasureError, match="0.2501 mV wide"):
-        comparator_figures(raw)
-    raw["hi_above"] = [[below - 0.1e-3]]
-    with pytest.raises(MeasureError, match="wide"):
-        comparator_figures(raw)
+    figures = comparator_figures(raw)
+    raw["hi_test"] = raw["hi_test"][::-1]
+    raw["lo_test"] = raw["lo_test"][3:] + raw["lo_test"][:3]
+    assert comparator_figures(raw) == figures
+
+
+@pytest.mark.parametrize("width_mv, fails", [(0.2499, False), (0.2501, True)])
+def test_comparator_search_just_past_its_resolution(width_mv, fails):
+    raw = {"vdd": [[1.8]], "lo_test": bisection(3.0),
+           "hi_test": [[0.0, 0.0, 1.8], [1.0, -width_mv * 1e-3, 0.0]]}
+    if fails:
+        with pytest.raises(MeasureError, match=f"{width_mv:.4f} mV wide"):
+            comparator_figures(raw)
+    else:
+        figures = comparator_figures(raw)
+        assert figures["resolution_mv"] == pytest.approx(width_mv)
+        assert figures["err_hi_mv"] == pytest.approx(-width_mv / 2)
 
 
 @pytest.mark.parametrize("hi_mv, lo_mv", [(0.2, 0.1), (0.1, 0.2)])
-def test_comparator_resolution_is_the_wider_search_in_either_order(cases, hi_mv, lo_mv):
-    raw = raw_of(cases, "comparator_raw.txt")
-    raw["hi_above"] = [[float(raw["hi_below"][0][0]) + hi_mv * 1e-3]]
-    raw["lo_above"] = [[float(raw["lo_below"][0][0]) + lo_mv * 1e-3]]
+def test_comparator_resolution_is_the_wider_search_in_either_order(hi_mv, lo_mv):
+    raw = {"vdd": [[1.8]],
+           "hi_test": [[0.0, 0.0, 1.8], [1.0, -hi_mv * 1e-3, 0.0]],
+           "lo_test": [[0.0, 0.0, 0.0], [1.0, lo_mv * 1e-3, 1.8]]}
     assert comparator_figures(raw)["resolution_mv"] == pytest.approx(0.2)
 
 
-@pytest.mark.parametrize("below, above", [(1.8, 1.8), (0.0, 0.0), (1.8, 0.0)])
-def test_comparator_ends_that_do_not_decide_apart_fail(cases, below, above):
-    raw = raw_of(cases, "comparator_raw.txt")
-    raw["lo_end"] = [["below", below, 1.8], ["above", above, 1.8]]
+@pytest.mark.parametrize("tests", [
+    [(0.3, True), (-0.2, False), (0.1, True), (0.0, False)],
+    [(-0.2, False), (0.3, True), (0.0, False), (0.1, True)]])
+def test_comparator_takes_the_least_high_and_greatest_low_in_either_order(tests):
+    rows = [[float(k), level * 1e-3, 1.8 if high else 0.0]
+            for k, (level, high) in enumerate(tests)]
+    raw = {"vdd": [[1.8]], "hi_test": rows, "lo_test": bisection(1.0)}
+    assert comparator_figures(raw)["err_hi_mv"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("decision, fails", [(0.179, False), (0.181, True), (1.621, False),
+                                             (1.619, True)])
+def test_comparator_decision_just_inside_and_past_its_margin(decision, fails):
+    rows = bisection(0.5)
+    rail = 0.0 if decision < 0.9 else 1.8
+    next(row for row in rows if row[2] == rail)[2] = decision
+    raw = {"vdd": [[1.8]], "hi_test": rows, "lo_test": bisection(-0.5)}
+    if fails:
+        with pytest.raises(MeasureError, match="not within 10% of a rail"):
+            comparator_figures(raw)
+    else:
+        assert comparator_figures(raw)["err_hi_mv"] == pytest.approx(0.5, abs=0.1)
+
+
+@pytest.mark.parametrize("threshold_mv", [150.0, -150.0])
+def test_comparator_threshold_outside_the_window_fails(threshold_mv):
+    raw = {"vdd": [[1.8]], "hi_test": bisection(0.0), "lo_test": bisection(threshold_mv)}
     with pytest.raises(MeasureError, match="outside the window"):
+        comparator_figures(raw)
+
+
+def test_comparator_search_that_does_not_follow_its_decisions_fails():
+    rows = bisection(10.0)
+    rows[4][1] = rows[3][1]
+    raw = {"vdd": [[1.8]], "hi_test": rows, "lo_test": bisection(-10.0)}
+    with pytest.raises(MeasureError, match="after a (high|low) decision at test 3"):
+        comparator_figures(raw)
+    rows = bisection(10.0)
+    rows[4][1] = rows[3][1] + (-1e-3 if rows[3][2] < 0.9 else 1e-3)
+    with pytest.raises(MeasureError, match="after a (high|low) decision at test 3"):
+        comparator_figures({"vdd": [[1.8]], "hi_test": rows, "lo_test": bisection(-10.0)})
+
+
+def test_comparator_high_below_a_low_fails():
+    # 0 low, +0.1 high, then a step too far down to -0.05 mV that decides high
+    rows = [[0.0, 0.0, 0.0], [1.0, 0.1e-3, 1.8], [2.0, -0.05e-3, 1.8]]
+    raw = {"vdd": [[1.8]], "hi_test": rows, "lo_test": bisection(-1.0)}
+    with pytest.raises(MeasureError, match="-0.0500 mV wide"):
         comparator_figures(raw)
 
 
 def test_comparator_missing_or_garbled_search_fails(cases):
     raw = raw_of(cases, "comparator_raw.txt")
-    raw["hi_end"] = raw["hi_end"][:1]
-    with pytest.raises(MeasureError, match="not below and above"):
+    del raw["lo_test"]
+    with pytest.raises(MeasureError, match="no raw lo_test rows"):
         comparator_figures(raw)
     raw = raw_of(cases, "comparator_raw.txt")
-    raw["hi_end"] = [["below", "garbled", 1.8], raw["hi_end"][1]]
-    with pytest.raises(MeasureError, match="not an end"):
+    raw["hi_test"][2] = [2.0, "garbled", 1.8]
+    with pytest.raises(MeasureError, match="not a test, an offset and a decision"):
         comparator_figures(raw)
     raw = raw_of(cases, "comparator_raw.txt")
-    del raw["lo_below"]
-    with pytest.raises(MeasureError, match="no raw value lo_below"):
+    raw["hi_test"][2] = [2.0, 0.01]
+    with pytest.raises(MeasureError, match="not a test, an offset and a decision"):
         comparator_figures(raw)
+    raw = raw_of(cases, "comparator_raw.txt")
+    raw["hi_test"][2] = [2.5, 0.01, 1.8]
+    with pytest.raises(MeasureError, match="not a test, an offset and a decision"):
+        comparator_figures(raw)
+    raw = raw_of(cases, "comparator_raw.txt")
+    del raw["hi_test"][4]
+    with pytest.raises(MeasureError, match="not 0 to 8"):
+        comparator_figures(raw)
+    raw = raw_of(cases, "comparator_raw.txt")
+    raw["lo_test"][4] = raw["lo_test"][5]
+    with pytest.raises(MeasureError, match="names test 5 twice"):
+        comparator_figures(raw)
+    raw = raw_of(cases, "comparator_raw.txt")
+    del raw["vdd"]
+    with pytest.raises(MeasureError, match="no raw value vdd"):
+        comparator_figures(raw)
+    with pytest.raises(MeasureError, match="unreadable number"):
+        read_raw("raw hi_test 3 0.0012x 1.8\n")
 
 
 # ============================================================================
@@ -338,3 +432,51 @@ def test_search_steps_reach_the_resolution():
     # 256 mV is exactly 0.25 mV after 10, and a little more needs 11
     assert search_steps(0.128) == 10
     assert search_steps(0.1281) == 11
+
+
+def test_search_plan_moves_each_level_between_its_reads():
+    from nonoverlap_forge.benches import (CLOCK_EDGE, DECIDE_NS, PERIOD, SEARCH_P2,
+                                          search_plan)
+    plan = search_plan(0.8)
+    assert plan["steps"] == 10 and [c["out"] for c in plan["comparators"]] == ["hi", "lo"]
+
+    def points(entries):
+        return [tuple(float(value) for value in entry.split()) for entry in entries]
+
+    # every corner of the rates and the input select lies on one of CLK's
+    corners = [0.0, CLOCK_EDGE, PERIOD / 2, PERIOD / 2 + CLOCK_EDGE, PERIOD]
+    for entries in [plan["select"]] + [c["rate"] for c in plan["comparators"]]:
+        for time, _ in points(entries)[1:]:
+            phase = (time - SEARCH_P2) % PERIOD
+            assert min(abs(phase - corner) for corner in corners) < 1e-15
+
+    # test k's pulse moves its level by window / 2**k, after the read before
+    for comparator in plan["comparators"]:
+        rate = points(comparator["rate"])
+        reads = [test["read"] for test in comparator["tests"]]
+        pulses = [rate[index:index + 4] for index in range(1, len(rate), 4)]
+        assert len(pulses) == plan["steps"] - 1
+        for k, pulse in enumerate(pulses, 1):
+            area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(pulse, pulse[1:]))
+            assert area * 1e9 == pytest.approx(0.1 / 2 ** k, rel=1e-6)
+            assert reads[k - 1] < pulse[0][0] and pulse[-1][0] < reads[k] - PERIOD
+        for read in reads:
+            assert (read - SEARCH_P2 - PERIOD / 2) % PERIOD == pytest.approx(DECIDE_NS * 1e-9)
+    assert plan["stop"] > plan["comparators"][1]["tests"][-1]["read"]
+    assert plan["swap"] > plan["comparators"][0]["tests"][-1]["read"]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_comparator_deck_runs_gear_and_reads_every_test(tmp_path, kit):
+    pdk = {"sky130": sky130, "sg13g2": sg13g2}[kit]
+    bias, ota = circuit_cells(pdk)
+    render(pdk, ota, bias, Path(__file__).parent.parent / "benches", tmp_path)
+    deck = (tmp_path / "comparator.sp").read_text().splitlines()
+    # Gear, never the trapezoidal rule
+    assert ".option method=gear gminsteps=0" in deck
+    plan = search_plan(float(pdk.vref))
+    reads = [line for line in deck if line.startswith("meas tran decided")]
+    assert len(reads) == 2 * plan["steps"] == (20 if kit == "sky130" else 18)
+    (tran,) = [line.split() for line in deck if line.startswith("tran ")]
+    last = plan["comparators"][1]["tests"][-1]["read"]
+    assert float(tran[2]) == pytest.approx(last + 1e-9)

@@ -76,8 +76,18 @@ KTC_FSTOP      = 1e12
 
 # Threshold search: from the ideal threshold +/- Vref/8, halved until the
 # interval is within the resolution, each step a conversion of a previous
-# input and one of the level under test, read 2 ns after CLK falls, in P2
+# input and one of the level under test, read 2 ns after CLK falls, in P2.
+# All of it is one transient.
 SEARCH_STEP    = 0.5e-9
+SEARCH_TMAX    = 5e-9
+# The search runs with Gear integration. With the trapezoidal rule the steps
+# of about 50 ps through the clock edges left the gate outputs ringing from
+# one point to the next, which moved a SKY130 threshold by up to 0.8 mV with
+# the order of the two searches, and ended an SG13G2 mismatch run (timestep
+# too small) while a latch resolved a level 0.12 mV from its flip point.
+# Gmin stepping is skipped, because on SG13G2 both kinds failed before source
+# stepping found the operating point, and took 2 s of a 23 s run.
+SEARCH_OPTIONS = "method=gear gminsteps=0"
 SEARCH_P2      = 2e-9
 DECIDE_NS      = 2.0
 
@@ -94,6 +104,58 @@ def search_steps(window: float) -> int:
     """Halvings of a search from window either side of a threshold down to
     the measurement's resolution."""
     return math.ceil(math.log2(2 * window / (SEARCH_RESOLUTION_MV * 1e-3)))
+
+
+def search_plan(vref: float, edge: float = CLOCK_EDGE) -> dict[str, Any]:
+    """Times and sources of the one-transient threshold search: HI's tests, then
+    LO's, each a conversion of the previous input and one of the level.
+
+    Conversion j tracks in the P1 from CLK's rise at SEARCH_P2 + j PERIOD and
+    decides as CLK falls half a period later. Its input steps in as CLK rises,
+    while P2 still holds the sub-ADC's input switches open, so that the step
+    adds no corner of its own to the transient. Test k of a comparator moves
+    its level by window / 2**k, down after a high decision and up after a low
+    one, while CLK is high in the P1 of its previous input's conversion, with
+    the rate's corners on CLK's own.
+    """
+    window = vref / 8
+    steps = search_steps(window)
+    rise = SEARCH_P2
+
+    def t(value: float) -> float:
+        return round(value, 12)
+
+    def change(conversion: int) -> float:
+        return t(rise + conversion * PERIOD)
+
+    comparators: list[dict[str, Any]] = []
+    select = ["0 1"]
+    for order, (out, ideal) in enumerate((("hi", vref / 4), ("lo", -vref / 4))):
+        prev = ideal + (window / 2 if ideal > 0 else -window / 2)
+        rate: list[str] = ["0 0"]
+        tests: list[dict[str, Any]] = []
+        for k in range(steps):
+            test = order * steps + k
+            previous, conversion = 2 * test, 2 * test + 1
+            if k:
+                start = rise + previous * PERIOD
+                end = start + PERIOD / 2 + edge
+                amplitude = window / 2 ** k / (end - start - edge) * 1e-9
+                rate += [f"{t(start)} 0", f"{t(start + edge)} {amplitude:.9g}",
+                         f"{t(end - edge)} {amplitude:.9g}", f"{t(end)} 0"]
+            if test:
+                select += [f"{change(previous)} 0", f"{t(change(previous) + edge)} 1"]
+            select += [f"{change(conversion)} 1", f"{t(change(conversion) + edge)} 0"]
+            tests.append({"k": k, "read": t(rise + conversion * PERIOD + PERIOD / 2
+                                           + DECIDE_NS * 1e-9)})
+        comparators.append({"out": out, "ideal": ideal, "prev": prev, "tests": tests,
+                            "rate": rate})
+    # LO's section starts as its first previous input steps in
+    swap = change(2 * steps)
+    last = tests[-1]["read"]
+    return {"window": window, "steps": steps, "comparators": comparators,
+            "select": select, "swap": swap, "swap_end": t(swap + edge),
+            "stop": t(last + 1e-9)}
 
 
 def dac_cases(pairs: tuple[tuple[int, int], ...] = DAC_PAIRS) -> list[dict[str, Any]]:
@@ -297,11 +359,9 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "noise_p": noise_points(NOISE_SEEDS[0]), "noise_n": noise_points(NOISE_SEEDS[1]),
         "noise_span": NOISE_SPAN, "side_ff": round(sampler.side_ff(), 6),
         "held_gates": [f"xdut.x{name.lower()}.gate" for name in sampler.switches()],
-        "search_steps": search_steps(vref / 8), "search_step": SEARCH_STEP, "window": vref / 8,
-        "decide_ns": DECIDE_NS,
-        "search_p2": SEARCH_P2, "vdd_half": float(pdk.vdd) / 2,
-        "decide_at": round(SEARCH_P2 + PERIOD * 3 / 2 + DECIDE_NS * 1e-9, 12),
-        "search_switch": round(SEARCH_P2 + PERIOD / 2 + STEP_AFTER, 12),
+        "search": search_plan(vref), "search_step": SEARCH_STEP, "search_tmax": SEARCH_TMAX,
+        "search_options": SEARCH_OPTIONS,
+        "search_p2": SEARCH_P2, "decide_ns": DECIDE_NS, "vdd_half": float(pdk.vdd) / 2,
         "dac_cases": dac_cases(), "dac_settle": DAC_SETTLE,
         "dac_loads": {net.lower(): round(load, 3)
                       for net, load in sampler.control_loads_ff().items()},

@@ -576,39 +576,71 @@ def _short(path: str) -> str:
 # ============================================================================
 
 SEARCH_RESOLUTION_MV = 0.25
+DECISION_MARGIN      = 0.1      # a decision counts within 10 % of VDD of its rail
+
+
+def search_tests(raw: dict[str, list[list[float | str]]], out: str,
+                 vdd: float) -> list[tuple[float, bool]]:
+    """The levels of one comparator's search in the order tested, each less the
+    ideal threshold and with its decision (True for high), from rows
+    'raw OUT_test K OFFSET DECISION'."""
+    rows = raw.get(f"{out}_test", [])
+    if not rows:
+        raise MeasureError(f"no raw {out}_test rows")
+    tests: dict[int, tuple[float, bool]] = {}
+    for row in rows:
+        if len(row) != 3 or any(isinstance(value, str) for value in row) or \
+                float(row[0]) != int(float(row[0])):
+            raise MeasureError(f"raw {out}_test row is not a test, an offset and a decision: {row}")
+        index, level, decision = int(float(row[0])), float(row[1]), float(row[2])
+        if index in tests:
+            raise MeasureError(f"raw {out}_test names test {index} twice")
+        if decision > (1 - DECISION_MARGIN) * vdd:
+            tests[index] = (level, True)
+        elif decision < DECISION_MARGIN * vdd:
+            tests[index] = (level, False)
+        else:
+            raise MeasureError(f"the {out} comparator reads {decision:.3f} V at test {index} "
+                               f"({1e3 * level:+.4f} mV), not within {DECISION_MARGIN:.0%} of a "
+                               f"rail")
+    if sorted(tests) != list(range(len(tests))):
+        raise MeasureError(f"the {out} search has tests {sorted(tests)}, not 0 to "
+                           f"{len(tests) - 1}")
+    return [tests[index] for index in range(len(tests))]
 
 
 def comparator_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
     """Each comparator's flip point from the count-limited search, less its
     ideal threshold of +Vref/4 (hi) or -Vref/4 (lo), in mV.
 
-    The search's two ends must decide apart (low below, high above), and the
-    final interval must be 0.25 mV or narrower, or the run fails.
+    The bench prints each tested level less the ideal threshold. The flip
+    point is the middle of the least level decided high and the greatest
+    decided low. Each level must follow the decision before it (down after
+    high, up after low), both decisions must occur, the least high must lie
+    above the greatest low, and the two must lie within 0.25 mV, or the run
+    fails.
     """
-    vref = scalar(raw, "vref")
+    vdd = scalar(raw, "vdd")
     figures: dict[str, float] = {}
-    for out, ideal in (("hi", vref / 4), ("lo", -vref / 4)):
-        ends = {}
-        for row in raw.get(f"{out}_end", []):
-            if len(row) != 3 or not isinstance(row[0], str) or any(
-                    isinstance(value, str) for value in row[1:]):
-                raise MeasureError(f"raw {out}_end row is not an end, a level and VDD: {row}")
-            ends[row[0]] = (float(row[1]), float(row[2]))
-        if set(ends) != {"below", "above"}:
-            raise MeasureError(f"the {out} search has ends {sorted(ends)}, not below and above")
-        below_level, vdd = ends["below"]
-        above_level, _ = ends["above"]
-        if not below_level < vdd / 2 < above_level:
-            raise MeasureError(f"the {out} comparator decides {below_level:.3f} V below and "
-                               f"{above_level:.3f} V above its window, not low and high: "
-                               f"its threshold is outside the window")
-        below, above = scalar(raw, f"{out}_below"), scalar(raw, f"{out}_above")
+    for out in ("hi", "lo"):
+        tests = search_tests(raw, out, vdd)
+        for index, ((level, high), (following, _)) in enumerate(zip(tests, tests[1:])):
+            if (following < level) != high or following == level:
+                raise MeasureError(f"the {out} search moved from {1e3 * level:+.4f} mV to "
+                                   f"{1e3 * following:+.4f} mV after a "
+                                   f"{'high' if high else 'low'} decision at test {index}")
+        highs = [level for level, high in tests if high]
+        lows = [level for level, high in tests if not high]
+        if not highs or not lows:
+            raise MeasureError(f"the {out} comparator decided {'high' if highs else 'low'} at "
+                               f"every level: its threshold is outside the window")
+        above, below = min(highs), max(lows)
         width = 1e3 * (above - below)
         if not 0 < width <= SEARCH_RESOLUTION_MV:
             raise MeasureError(f"the {out} search ends {width:.4f} mV wide, not within "
                                f"0 to {SEARCH_RESOLUTION_MV} mV")
-        figures[f"err_{out}_mv"] = 1e3 * ((below + above) / 2 - ideal)
-        figures[f"steps_{out}"] = scalar(raw, f"{out}_steps")
+        figures[f"err_{out}_mv"] = 1e3 * (below + above) / 2
+        figures[f"steps_{out}"] = float(len(tests))
         figures["resolution_mv"] = max(width, figures.get("resolution_mv", 0.0))
     return figures
 
