@@ -664,7 +664,7 @@ cells are written from the same classes at SKY130's device sizes, with the
 unit capacitor from the same rule (4.64 um); their kickback and DAC figures
 at the five corners are in the SG13G2 design note, section 2, and their
 thresholds from the former bench too. Those of the bench of section 6 are
-in section 6 here. The crossing corners were not run again with it.
+in section 7 here. The crossing corners were not run again with it.
 
 The DAC's control delays were read once by hand (section 4.4), not by a
 bench of the project's. Its pins are placed for the stage's digital strip
