@@ -478,12 +478,21 @@ same circuit, yet their schematic sigmas differ by 1.5 times over the same
 configuration (``signoff run build/scratch/fault.toml --only faults``, whose
 clean run simulates every row, 2026-12-24).
 
+The table and the mismatch figures above come from the former search with
+the trapezoidal rule. With the one-transient search and Gear integration of
+section 6, ``signoff run signoff/stage-sky130.toml -j 3`` (2026-12-24) gave
+``threshold_hi`` of -3.03 to -0.10 mV and ``threshold_lo`` of -0.29 to 1.46
+mV at the five corners on the extracted sub-ADC, and over the 30 samples at
+tt -41.8 to 37.0 mV (HI) and -38.3 to 39.1 mV (LO), within +/-50 mV by
+8.2 mV or more. These are the figures that signoff judges.
+
 The fault ``threshold_cap_2c`` builds the larger capacitor from one unit
 fewer, in the schematic and in the drawn array, where the unit left out
 keeps its place with both plates on X. signoff's fault check caught it
 after extraction on ``threshold_hi``, 64.9 to 66.1 mV at the five corners
 (``signoff run build/scratch/fault.toml --only faults``, 2026-12-24), against
-Vref/12 = 66.7 mV by hand.
+Vref/12 = 66.7 mV by hand, and at 64.7 to 77.1 mV with the one-transient
+search (``signoff run signoff/stage-sky130.toml -j 3``, 2026-12-24).
 
 6. Benches
 ==========
