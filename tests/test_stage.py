@@ -538,3 +538,111 @@ def test_ota_halves_mirror_each_other(ota_cells):
         region = kdb.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*sky130.layer(layer))))
         region = (region - kdb.Region(pair)).merged()
         assert (region ^ region.transformed(mirror)).is_empty(), layer
+
+
+def net_metal(cell):
+    """li to met4 and the MIM top plates of each labelled net, traced through
+    their contacts and vias; via3 on a top plate joins it to met4 only."""
+    layout, top = cell.layout, cell.cell
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    chain = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
+    layers = {name: extractor.make_layer(layout.layer(*sky130.layer(name)), name)
+              for name in chain + ["via3", "met4", "capm"]}
+    on_plate = layers["via3"] & layers["capm"]
+    off_plate = layers["via3"] - layers["capm"]
+    extractor.register(on_plate, "via3_capm")
+    extractor.register(off_plate, "via3_met3")
+    for name in chain + ["met4", "capm"]:
+        extractor.connect(layers[name])
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for via, lower in ((on_plate, "capm"), (off_plate, "met3")):
+        extractor.connect(via)
+        extractor.connect(via, layers[lower])
+        extractor.connect(via, layers["met4"])
+    for metal in ("met1", "met2", "met3", "met4"):
+        text = extractor.make_text_layer(layout.layer(*sky130.layer(f"{metal}.label")),
+                                         f"{metal}_text")
+        extractor.connect(layers[metal], text)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    found = {}
+    for net in circuit.each_net():
+        if net.name:
+            found[net.name] = {name: extractor.shapes_of_net(net, layers[name], True)
+                               for name in ("li", "met1", "met2", "met3", "met4", "capm")}
+    return found
+
+
+@pytest.fixture(scope="module")
+def ota_nets(ota_cells):
+    return net_metal(ota_cells[1])
+
+
+def everything(layers):
+    region = kdb.Region()
+    for shapes in layers.values():
+        region += shapes
+    return region.merged()
+
+
+# no clock of the CMFB switches runs within this of an input line, in nm
+INPUT_CLEARANCE = 10000
+
+
+def test_ota_clocks_keep_clear_of_the_inputs(ota_cells, ota_nets):
+    ota, _ = ota_cells
+    for clock in ota.clocks:
+        near = everything(ota_nets[clock]).sized(INPUT_CLEARANCE)
+        for net in ("VINP", "VINN"):
+            assert (near & everything(ota_nets[net])).is_empty(), (clock, net)
+
+
+def test_ota_clock_columns_sit_between_vss_shields(ota_cells, ota_nets):
+    """Right of the banks each clock crosses the axis in a met3 column, with
+    a VSS column on either side of the four."""
+    ota, cell = ota_cells
+    pair = next(cell.cell.each_inst()).bbox()
+    axis = kdb.Region(kdb.Box(pair.right, pair.center().y - 1, cell.bbox().x1,
+                              pair.center().y + 1))
+    crossing = {net: [shape.bbox().center().x for shape in
+                      ota_nets[net]["met3"].interacting(axis).each()]
+                for net in (*ota.clocks, "VSS", "CMFB")}
+    columns = sorted((x, net) for net in (*ota.clocks, "VSS") for x in crossing[net])
+    assert [net for _, net in columns] == ["VSS", "P2B", "P2", "P1B", "P1", "VSS"]
+    assert all(x < min(crossing["CMFB"]) for x, _ in columns)
+
+
+def test_ota_pins_where_the_stage_finds_them(ota_cells, ota_nets):
+    """The stage comes up in met3 to the lower box of each clock and supply
+    and down to the upper box of each bias line, and reaches the inputs in
+    met4 from the left edge; no other net's metal lies in the way."""
+    ota, cell = ota_cells
+    extent = cell.bbox()
+    boxes = {}
+    for pin in cell.pins:
+        boxes.setdefault(pin.net, []).append(pin.box)
+
+    def others(net, layer):
+        region = kdb.Region()
+        for name, layers in ota_nets.items():
+            if name != net:
+                region += layers[layer]
+        return region
+
+    for net in (*ota.clocks, "VDD", "VSS"):
+        box = min(boxes[net], key=lambda box: box.y0)
+        way = kdb.Region(kdb.Box(box.x0, extent.y0, box.x1, box.y0))
+        assert (way & others(net, "met3")).is_empty(), net
+    for net in ("VDD", "VSS", "VBN", "VBNC", "VBP", "VBPC", "VCM"):
+        box = max(boxes[net], key=lambda box: box.y1)
+        way = kdb.Region(kdb.Box(box.x0, box.y1, box.x1, extent.y1))
+        assert (way & others(net, "met3")).is_empty(), net
+    for net in ("VINP", "VINN"):
+        (box,) = boxes[net]
+        way = kdb.Region(kdb.Box(extent.x0, box.y0, box.x0, box.y1))
+        assert (way & others(net, "met4")).is_empty(), net
+    clocks_right = max(everything(ota_nets[clock]).bbox().right for clock in ota.clocks)
+    for net in ("VOUTP", "VOUTN", "SENSEP", "SENSEN"):
+        (box,) = boxes[net]
+        assert box.x0 > clocks_right, net

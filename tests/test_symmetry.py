@@ -16,7 +16,8 @@ PARTS = Ota.coupling_parts
 
 # wiring of each part of side 1 in fF
 WIRING = {("VOUTN", "VINP"): 0.42, ("VOUTN", "VINN"): 0.08, ("VOUTN", "F1"): 1.3,
-          ("VOUTN", "F2"): 0.02, ("VINP", "CMFB"): 0.11}
+          ("VOUTN", "F2"): 0.02, ("VINP", "CMFB"): 0.11, ("VINP", "P1"): 0.03,
+          ("VINP", "P1B"): 0.02, ("VINP", "P2"): 0.01, ("VINP", "P2B"): 0.01}
 
 
 def spelled(net):
@@ -42,7 +43,7 @@ def netlist(offsets=None, extra=""):
         lines.append(f"C{2 * number} {spelled(a)} {spelled(b)} {value}f")
         lines.append(f"C{2 * number + 1} {spelled(mirror_a)} {spelled(mirror_b)} "
                      f"{value + offsets.get((a, b), 0.0):.6f}f")
-    lines += ["C10 f1 VSS 3.1f", "C11 f2 VSS 3.1f", extra, ".ends ota", ""]
+    lines += ["C90 f1 VSS 3.1f", "C91 f2 VSS 3.1f", extra, ".ends ota", ""]
     return "\n".join(lines)
 
 
@@ -61,6 +62,7 @@ def test_mirror_is_an_involution_over_every_part():
     for a, b in PARTS:
         assert a in MIRROR and b in MIRROR
         assert {a, b} != {MIRROR[a], MIRROR[b]}
+    assert all(MIRROR[clock] == clock and ("VINP", clock) in PARTS for clock in Ota.clocks)
 
 
 # ============================================================================
@@ -150,6 +152,30 @@ def test_command_prints_figures_from_a_netlist_or_signoff(tmp_path, capsys, monk
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
     assert main(["symmetry", "ota", "--pdk", "sky130"]) == 0
     assert "worst_ff = 0.051" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("first, last", [(0.03, 0.06), (0.06, 0.03)])
+def test_command_prints_the_inputs_clock_budget(tmp_path, capsys, first, last):
+    path = tmp_path / "ota.pex.spice"
+    text = netlist({("VINP", "P1"): last - 0.03})
+    path.write_text(text.replace("VINP P1 0.03f", f"VINP P1 {first}f"))
+    assert main(["symmetry", "ota", "--pdk", "sky130", "--netlist", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vinp_clocks_ff"]) == pytest.approx(first + 0.04)
+    assert float(printed["vinn_clocks_ff"]) == pytest.approx(last + 0.04)
+    assert float(printed["clocks_worst_ff"]) == pytest.approx(0.1)
+    assert float(printed["vinp_p1_net_ff"]) == pytest.approx(first - 0.02)
+    assert float(printed["pair_net_worst_ff"]) == pytest.approx(0.04)
+    assert float(printed["vinp_own_output_ff"]) == pytest.approx(0.42)
+    assert float(printed["worst_ff"]) == pytest.approx(abs(first - last))
+
+
+def test_command_without_a_clock_net_fails(tmp_path, capsys):
+    path = tmp_path / "ota.pex.spice"
+    path.write_text("\n".join(line for line in netlist().splitlines() if " P2B " not in line))
+    assert main(["symmetry", "ota", "--pdk", "sky130", "--netlist", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "no net P2B" in captured.err and "worst_ff" not in captured.out
 
 
 @pytest.mark.parametrize("value", [None, ""])

@@ -199,6 +199,11 @@ def symmetry(args: argparse.Namespace) -> int:
         return mim_wl_ff(pdk, w, l)
 
     figures = symmetry_figures(extracted, mirror, parts, model)
+    if args.cell == ota.name:
+        # each input's own output is the one its C2 returns from in the stage
+        figures.update(summing_budget_figures(
+            extracted, model, (("VINP", "VOUTN", "VOUTP"), ("VINN", "VOUTP", "VOUTN")),
+            ota.clocks, (), tuple(zip(ota.clocks[::2], ota.clocks[1::2]))))
     if args.cell == sampler.name:
         # the summing switch's own gates are part of the switch, not of the wiring
         figures.update(summing_budget_figures(

@@ -9,7 +9,7 @@ from types import MappingProxyType
 from typing import ClassVar
 
 from .devices import (DrawnBank, MosRow, MosUnit, Pen, Polarity, draw_bank, mim, mos, snap,
-                      draw_tap_ring, striped, tap_ring_width, via1, via3)
+                      draw_tap_ring, striped, tap_ring_width, via1, via2, via3)
 from .geometry import Box, Cell, GeometryError
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
@@ -346,12 +346,16 @@ class Ota:
         "VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN", "VCM", "VBN", "VBNC", "VBP",
         "VBPC", "P1", "P1B", "P2", "P2B", "VDD", "VSS")
 
-    # layout halves, CMFB on the axis
+    # CMFB switch clocks, from the banks outwards in the left channel
+    clocks: ClassVar[tuple[str, ...]] = ("P1", "P1B", "P2", "P2B")
+
+    # layout halves, CMFB and the clocks on the axis
     mirror_nets: ClassVar[Mapping[str, str]] = MappingProxyType({
         "VINP":  "VINN",   "VINN":  "VINP",
         "F1":    "F2",     "F2":    "F1",
         "VOUTN": "VOUTP",  "VOUTP": "VOUTN",
-        "CMFB":  "CMFB"})
+        "CMFB":  "CMFB",
+        **{net: net for net in clocks}})
 
     # coupling parts of side 1
     coupling_parts: ClassVar[tuple[tuple[str, str], ...]] = (
@@ -359,7 +363,8 @@ class Ota:
         ("VOUTN", "VINN"),
         ("VOUTN", "F1"),
         ("VOUTN", "F2"),
-        ("VINP",  "CMFB"))
+        ("VINP",  "CMFB"),
+        *(("VINP", net) for net in clocks))
 
     def __post_init__(self) -> None:
         owner = type(self).__name__
@@ -557,6 +562,10 @@ class Ota:
         pair_box = pair.bbox()
         half_height = pair_box.height // 2
         ring_half = tap_ring_width(pdk) // 2
+        pitch = track_pitch(Pen(cell))
+        clocks = self.clocks
+        # the clocks' levels and columns from the inside out, between VSS shields
+        nested = ("VSS", *clocks[::-1], "VSS")
 
         # both halves, side 1 above the axis and side 2 mirrored below it
         halves = []
@@ -566,10 +575,13 @@ class Ota:
             y = half_height + BANK_GAP
             # the CMFB's floating nets leave right, away from the clocks
             right = frozenset({nets["OUT"], nets["SENSE"], nets["RA"], nets["RB"], "CMFB"})
-            for polarity, rows in self.half_banks(nets):
+            for index, (polarity, rows) in enumerate(self.half_banks(nets)):
                 drawn = draw_bank(pen, polarity, rows, 0, y, right)
                 banks.append((polarity, drawn))
                 y = drawn.outer.y1 + BANK_GAP
+                if index == 1:
+                    # room for the levels between the PMOS bank and the switches
+                    y += len(nested) * pitch
             halves.append((side, pen, nets, banks))
         upper = halves[0][3]
         left_edge = min(drawn.outer.x0 for _, drawn in upper)
@@ -589,18 +601,30 @@ class Ota:
         pair_ring = half_height - ring_half
 
         # channels: one met3 track a net, left of the banks and right of the outputs
-        pitch = track_pitch(Pen(cell))
         # The CMFB's floating nets (RA, RB, CMFB) have the right channel to
         # themselves: an unequal coupling of a few fF to a clock and its
         # complement shifts the output common mode by tens of mV.
-        left_nets = ["P1", "P1B", "P2", "P2B", "VCM", "VBN", "VBNC", "VBP", "VBPC", "VSS", "VDD",
-                     "TAIL", "XT", "S", "F", "VIN"]
+        left_nets = [*clocks, "VCM", "VBN", "VBNC", "VBP", "VBPC", "VSS", "VDD", "TAIL", "XT",
+                     "S", "F", "VIN"]
         right_nets = ["OUT", "SENSE", "RA", "RB", "CMFB"]
         x_track = {net: left_edge - CHANNEL_GAP - index * pitch
                    for index, net in enumerate(left_nets)}
-        x_track.update({net: right_edge + CHANNEL_GAP + index * pitch
+        own = {"OUT", "SENSE", "F", "S", "RA", "RB", "VIN", *clocks}
+
+        # The clocks stop short of the input lines, which cross the left
+        # channel on the axis. Each half's clock leaves the channel on a level
+        # above the PMOS bank and joins its twin in a column right of the
+        # banks. The levels and columns nest, so no clock crosses another.
+        # The VSS levels and columns shield them from the banks' outputs and
+        # from the right channel, whose CMFB track would otherwise see the
+        # outermost clock alone over the whole column (2.4 fF against 0.24 fF
+        # to its complement).
+        middle = (upper[1][1].outer.y1 + upper[2][1].outer.y0) // 2
+        levels = [(net, right_edge + CHANNEL_GAP + index * pitch,
+                   snap(middle + (2 * index - len(nested) + 1) * pitch // 2, grid))
+                  for index, net in enumerate(nested)]
+        x_track.update({net: right_edge + CHANNEL_GAP + (len(nested) + index) * pitch
                         for index, net in enumerate(right_nets)})
-        own = {"OUT", "SENSE", "F", "S", "RA", "RB", "VIN"}
 
         for side, pen, nets, banks in halves:
             names = {**nets, "VIN": "VINP" if side == "1" else "VINN"}
@@ -623,6 +647,13 @@ class Ota:
                 via1(pen, x, y)
                 stub(pen, x, reach("VSS" if polarity is N else "VDD", y), y)
             self._capacitors(pen, banks, caps_x, reach)
+
+            # clock levels and columns
+            for net, x, y in levels:
+                via2(pen, x_track[net], y)
+                stub(pen, x_track[net], x, y)
+                track(pen, x, 0, y)
+                ys[net].append(y)
 
             # the pair's ring to VSS
             x = left_edge + ring_half
