@@ -245,7 +245,7 @@ ff_hot     68.69       63.26        68.70         0.9      153      0.428   2.44
 =========  ==========  ===========  ============  =======  =======  ======  ======  =====  ======
 
 The row ``ota_dc_gain`` (at least 55 dB) is met on the schematic at every
-corner, and after extraction as well (section 7.3).
+corner, and after extraction as well (section 7.4).
 
 3.2 loop
 --------
@@ -649,10 +649,11 @@ simulated only by the review bench (R4-2).
 7.1 Floorplan
 -------------
 
-``Ota.layout()`` draws the OTA in 37.6 by 152.7 um (5745 um²), and
-``Bias.layout()`` the bias in 20.6 by 49.2 um (1013 um²), as ``make views``
-prints them and ``signoff run signoff/stage-sky130.toml`` reports the areas
-(2026-12-23). The OTA is
+``Ota.layout()`` draws the OTA in 41.8 by 161.0 um (6722.5 um²), as
+``make views`` prints it and ``signoff run`` of a scratch copy of
+``signoff/stage-sky130.toml`` with ``--only drc,lvs,pex,lef`` reports the
+area (2026-12-24). ``Bias.layout()`` draws the bias in 20.6 by 49.2 um
+(1013 um², ``signoff run signoff/stage-sky130.toml``, 2026-12-23). The OTA is
 mirrored about a horizontal axis through the input pair, side 1 (VINP, F1,
 VOUTN) above it and side 2 below. The pair is a ``diffpair_cc`` instance on
 the axis. From the axis outwards each half holds the following banks, each a
@@ -662,16 +663,19 @@ set of rows of one polarity in its own tap ring:
   cascode), the sink row (9 fingers on VBN and 4 on CMFB) and the NMOS cascode
   row;
 - the PMOS bank: the PMOS cascode row and the source in two rows of 13;
+- the levels on which the clocks leave the left channel (section 7.3);
 - the CMFB switches, one bank of four single-finger NMOS rows and one of
   PMOS rows;
 - right of the switches, the CMFB sense capacitor (5 by 5 um) and the refresh
   capacitor (7 by 7 um), top plates taken up through via3 in met4.
 
 Every diffusion and gate net of a row runs on a met1 bus to a via column at
-the bank's side and on in met2 to a met3 track. The left channel holds the
-clocks (innermost), VCM, the biases, the supplies and the tail, sink, fold
-and input nets. The right channel holds the outputs, SENSEP and SENSEN and
-the CMFB's floating nets RA, RB and CMFB. The pair's drains, gates and source
+the bank's side and on in met2 to a met3 track. The left channel holds VCM,
+the biases, the supplies and the tail, sink, fold and input nets, and beside
+the switch banks the four clocks, innermost. Right of the banks the clocks
+cross the axis in columns between two VSS shields (section 7.3). Beyond them
+the right channel holds the outputs, SENSEP and SENSEN and the CMFB's
+floating nets RA, RB and CMFB. The pair's drains, gates and source
 reach their tracks in met4. The pins lie on the tracks in met3, and the
 whole block sits in a P+ ring. The inner nets CMFB, F1 and F2 are labelled
 on their tracks. The bias places the bias cell's two ``mirror_cascode``
@@ -680,7 +684,8 @@ VBNC diode in a second) and a PMOS bank (the VBPC diode), with a channel of
 seven tracks on the left.
 
 The plots below are drawn by ``make plots`` from the built GDS
-(``nonoverlap-forge plot``, KLayout, 2026-12-23).
+(``nonoverlap-forge plot``, KLayout), the OTA's on 2026-12-24 and the
+bias's on 2026-12-23.
 
 .. figure:: images/ota.png
 
@@ -701,50 +706,117 @@ reaches the CMFB net in each non-overlap gap, and the output common mode
 settled 40 mV above VCM at ss_cold in ``ota_dc`` (``signoff sim`` of
 ``ota_dc`` on the extracted OTA, 2026-12-23), still moving by 1.35 mV over
 the drift window, so the bench refused the run. With the clock couplings
-of the extracted netlist removed by hand, the same deck settled at VCM within
+deleted from the extracted netlist, the same deck settled at VCM within
 1 mV. With RA, RB and CMFB in a channel of their own on the right, every
-coupling of those nets to a clock is 0.15 fF or less and equal to that to
-the complement within 0.08 fF, and the output common mode lies 3.7 to 4.2 mV
-above VCM at four corners and 12.5 mV above it at ss_cold (section 7.3),
-against 0.4 to 1.4 mV on the schematic. The case is listed in the design
-review as R8-1.
+coupling of those nets to a clock was 0.15 fF or less and equal to that to
+the complement within 0.08 fF, and the output common mode lay 3.7 to 4.2 mV
+above VCM at four corners and 12.5 mV above it at ss_cold, against 0.4 to
+1.4 mV on the schematic. The case is listed in the design review as R8-1.
+The couplings after the clocks were moved off the inputs are given in
+section 7.3.
 
-7.3 Extracted figures
+7.3 Clocks and the inputs
+-------------------------
+
+The input lines VINP and VINN enter in met4 at the left edge and cross the
+left channel near the axis to the pair's gates, and no clock runs in that
+band. The architecture lets no clock cross a summing node or run beside it,
+and budgets the node's coupling to every clock line together at 0.1 fF
+(section 3.4, item 1).
+
+Each clock keeps its met3 track in the left channel only beside the switch
+banks. In the lower half the track starts at the OTA's bottom edge, where
+the stage feeds it, and in the upper half it ends at the top switch. Between
+the PMOS bank and the switch banks of each half the clock leaves the channel
+on a met2 level and runs right to a met3 column beyond the NMOS and PMOS
+banks, which crosses the axis and meets the level of the other half. The
+columns pass the pair at 10.7 um or more from the nearest input metal. The
+levels and columns nest. P1, the innermost track of the channel, takes the
+level nearest the switches and the outermost column, and P2B takes the level
+nearest the PMOS bank and the innermost column, so no clock crosses another
+and each phase runs beside its complement. A VSS level and column on either
+side of the four shield them. In trial drawings (``signoff extract``,
+2026-12-24), without the outer shield the CMFB track of the right channel
+saw the outermost column alone over its length, 2.4 fF to P1 against
+0.24 fF to P1B, and without the inner one the banks' CMFB exits saw the
+innermost column, 0.33 fF to P2B against 0.14 fF to P2.
+
+The coupling of each input to each clock in the extracted OTA is listed in
+the following table. The figures before the change are those of the
+previous layout (``signoff extract`` and ``nonoverlap-forge symmetry ota``,
+2026-12-24), and the figures after it come from ``ota_symmetry`` in the run
+of section 7.4.
+
+==================  =============  =============  =============  =============
+Part                before, VINP   before, VINN   after, VINP    after, VINN
+                    fF             fF             fF             fF
+==================  =============  =============  =============  =============
+to P1               0.127          0.097          0              0
+to P1B              0.061          0.061          0              0
+to P2               0.061          0.061          0              0
+to P2B              0.061          0.061          0              0
+to every clock      0.311          0.280          0              0
+==================  =============  =============  =============  =============
+
+Before the change the input lines crossed all four clock tracks in met4.
+P1, the track next to the pair, also ran within 3 um of the met1 that takes
+VINP up the pair's left side. The pair is turned rather than mirrored, so
+that of VINN lies on its right side, and P1's difference between the
+halves, 0.030 fF, used most of the 0.05 fF of ``ota_balance``. After the change the
+extraction holds no capacitance between an input and a clock.
+
+The columns cross the CMFB and output exits of the NMOS and PMOS banks, met2
+under met3, and each crossing adds about 0.05 fF. CMFB now couples 0.24 fF
+to P1 and to P1B (0.14 fF before) and 0.14 fF to P2 and to P2B (0.04 fF
+before), and each output 0.10 fF to every clock. Each coupling is equal to
+that of the complement within 0.001 fF, so the charge of a phase and its
+complement cancels. RA and RB are unchanged (at most 0.09 fF, each within
+0.08 fF of its complement). The output common mode now lies 1.7 to 2.3 mV
+above VCM at four corners and 9.7 mV above it at ss_cold (``ota_dc``,
+section 7.4), against 3.7 to 4.2 mV and 12.5 mV with the previous layout in
+a run of the same day.
+
+7.4 Extracted figures
 ---------------------
 
-The extracted figures come from ``signoff run signoff/stage-sky130.toml -j
-6`` (2026-12-23, C-only extraction, the bias extracted as well), and the
-schematic ones from ``signoff sim`` of the same benches with ``--schematic``
-the same day. They are listed in the following table.
+The extracted figures come from ``signoff sim`` of ``ota_dc``, ``loop`` and
+``ota_symmetry`` on a scratch copy of ``signoff/stage-sky130.toml`` (``-j
+3``, 2026-12-24, C-only extraction, the bias extracted as well), and the
+schematic ones from ``signoff sim`` of the same benches with
+``--schematic`` (2026-12-23). They are listed in the following table.
 
 =========  ============  ============  ============  ============  ==========  ==========  ==========  ==========
 Corner     dc_gain_db    dc_gain_db    end_gain_db   end_gain_db   pm_deg      pm_deg      tau_ns      tau_ns
            schematic     extracted     schematic     extracted     schematic   extracted   schematic   extracted
 =========  ============  ============  ============  ============  ==========  ==========  ==========  ==========
-tt         70.28         70.27         67.47         67.44         78.7        78.1        2.14        2.27
-ss_cold    70.82         70.80         68.09         68.11         78.4        77.9        1.95        2.07
-ss_hot     69.45         69.45         63.23         63.07         79.5        78.8        2.57        2.72
-ff_cold    69.65         69.64         67.83         67.82         78.3        77.8        1.86        1.97
-ff_hot     68.69         68.68         63.26         63.11         79.5        78.8        2.44        2.59
+tt         70.28         70.27         67.47         67.46         78.7        78.2        2.14        2.27
+ss_cold    70.82         70.81         68.09         68.11         78.4        77.9        1.95        2.07
+ss_hot     69.45         69.45         63.23         63.18         79.5        78.9        2.57        2.73
+ff_cold    69.65         69.65         67.83         67.83         78.3        77.8        1.86        1.97
+ff_hot     68.69         68.68         63.26         63.22         79.5        78.9        2.44        2.59
 =========  ============  ============  ============  ============  ==========  ==========  ==========  ==========
 
 ``tau_ns`` is that of ``ota_dc``, 1 / (2 pi beta ugf). The row
 ``ota_dc_gain`` (at least 55 dB) is met after extraction at every corner, and
 the stretch row ``phase_margin`` (at least 60 deg) as well, at 77.8 to
-78.8 deg. The wiring adds 672 fF to the block in all, which lowers the
-unity-gain frequency by 3 to 4 % and the feedback factor from 0.427 to
-0.418 at tt, so the time constant rises by about 6 %. The differential loop
-gain at 1 kHz is 59.0 to 61.2 dB, as on the schematic.
+78.9 deg. The wiring adds 744 fF to the block in all (``ota.wiring_fF`` of
+the run of section 7.1), which lowers the unity-gain frequency by 3.5 to
+4.1 % and the feedback factor from 0.427 to 0.418 at tt, so the time
+constant rises by about 6 %. The differential loop gain at 1 kHz is 59.0 to
+61.2 dB, as on the schematic. The previous layout, with 694 fF of wiring,
+gave the same figures within 0.11 dB, 0.1 deg and 0.01 ns in a run of the
+same day.
 
-7.4 Symmetry
+7.5 Symmetry
 ------------
 
 ``nonoverlap-forge symmetry ota`` reads the extracted netlist and compares
 each coupling part with its mirror (architecture, section 3.4, item 2): each
 output to each input and to each folding node, and each input to the CMFB
-net. It runs in ``signoff run`` as the command bench ``ota_symmetry`` under
-the project's row ``ota_balance`` (at most 0.05 fF between the halves). The
-parts are listed in the following table (the same run as section 7.3).
+net and to each clock. It runs in ``signoff run`` as the command bench
+``ota_symmetry`` under the project's row ``ota_balance`` (at most 0.05 fF
+between the halves). The parts are listed in the following table (the same
+run as section 7.4).
 
 =========================  ==========  ==========  ===========
 Part (side 1, side 2)      side 1 fF   side 2 fF   difference
@@ -754,57 +826,78 @@ VOUTN-VINN, VOUTP-VINP     0           0           0
 VOUTN-F1, VOUTP-F2         5.114       5.114       0
 VOUTN-F2, VOUTP-F1         0           0           0
 VINP-CMFB, VINN-CMFB       0           0           0
+VINP-P1, VINN-P1           0           0           0
+VINP-P1B, VINN-P1B         0           0           0
+VINP-P2, VINN-P2           0           0           0
+VINP-P2B, VINN-P2B         0           0           0
 =========================  ==========  ==========  ===========
 
 The outputs leave on the right and the inputs on the left, so no output or
 input couples to the other side's nets or to the CMFB net in the extraction.
+Like the sampler's, the bench also prints each input's coupling to its own
+and to the other output and to the clocks together (``clocks_worst_ff``),
+and for P1 and P2 the coupling to the phase less that to the complement
+(``pair_net_worst_ff``). The stage's budget for the clocks is 0.1 fF per
+summing node, and the OTA's share is 0 fF in this run.
 Outside the pair, which is turned rather than mirrored, the li, met1, met2
 and met3 of the two halves are mirror images (``tests/test_stage.py``).
 The coupling between two adjacent tracks was compared with a hand figure.
-VCM and P2B run side by side in the left channel over 140.0 um, 0.36 um
+VCM and VBN run side by side in the left channel over 148.3 um, 0.36 um
 apart. As parallel plates of met3's 0.845 um thickness in oxide
-(34.5 aF/um²) they give 11.3 fF, without the fringe. The extraction gives
-14.4 fF for the pair, with the fringing fields and a few stub crossings.
+(34.5 aF/um²) they give 12.0 fF, without the fringe. The extraction gives
+14.9 fF for the pair, with the fringing fields and a few stub crossings.
 
-7.5 Resistance
+7.6 Resistance
 --------------
 
-The OTA was extracted once with resistance as well, outside CI (``signoff
-sim`` of ``ota_dc`` and ``loop`` on a scratch copy of
-``signoff/stage-sky130.toml`` whose ``ota`` entry sets ``parasitics =
-"rc"``, 2026-12-23, 6800 resistors). The figures against the C-only ones
-of section 7.3 are listed in the following table.
+The OTA is also extracted with resistance, outside CI (``signoff sim`` of
+``ota_dc`` and ``loop`` on a scratch copy of ``signoff/stage-sky130.toml``
+whose ``ota`` entry sets ``parasitics = "rc"``, ``-j 3``, 2026-12-24, 6972
+resistors, 44 minutes). The figures against the C-only ones of section 7.4
+are listed in the following table.
 
 =========  ===========  ===========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner     dc_gain_db   dc_gain_db   pm_deg      pm_deg      fc_dm_mhz   fc_dm_mhz   loop tau    loop tau
            C only       RC           C only      RC          C only      RC          C only ns   RC ns
 =========  ===========  ===========  ==========  ==========  ==========  ==========  ==========  ==========
-tt         70.27        70.33        78.1        81.7        89.1        75.6        1.79        2.11
-ss_cold    70.80        70.88        77.9        81.1        97.8        83.4        1.63        1.91
-ss_hot     69.45        69.50        78.8        82.4        74.0        63.5        2.15        2.51
-ff_cold    69.64        69.70        77.8        81.3        103.1       86.6        1.54        1.84
-ff_hot     68.68        68.71        78.8        82.1        78.1        67.7        2.04        2.35
+tt         70.27        70.34        78.2        82.7        88.8        73.5        1.79        2.17
+ss_cold    70.81        70.90        77.9        81.8        97.5        81.7        1.63        1.95
+ss_hot     69.45        69.51        78.9        83.3        73.8        61.8        2.16        2.58
+ff_cold    69.65        69.72        77.8        82.3        102.8       84.1        1.55        1.89
+ff_hot     68.68        68.72        78.9        83.0        77.9        65.8        2.04        2.42
 =========  ===========  ===========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The gain moves by less than 0.1 dB. The resistance of the long met3 tracks
-and of the narrow met1 buses lowers the loop's crossing by 14 to 16 % and
-raises the phase margin by 3 to 4 deg, so the loop's time constant rises by
-15 to 19 %. ``ota_dc``'s time constant rises by 3 to 4 % (2.05 to 2.80 ns).
+and of the narrow met1 buses lowers the loop's crossing by 15 to 18 % and
+raises the phase margin by 4 to 4.5 deg, so the loop's time constant rises
+by 18 to 22 %. ``ota_dc``'s time constant rises by 3 to 4 % (2.06 to
+2.81 ns). The previous layout, extracted in the same way on the same day
+(``loop`` at tt and ss_cold only), crossed at 75.0 and 83.0 MHz, so the new
+drawing loses a further 2 % of the crossing with resistance. The cause was
+not traced.
+
+The differential loop gain at 1 kHz is 29.8 to 31.2 dB in the runs with
+resistance, against 59.0 to 61.2 dB with capacitance alone, and it was 32.1
+and 31.4 dB with the previous layout at tt and ss_cold. The open-loop gain
+of ``ota_dc`` moves by less than 0.1 dB with resistance, so the ``loop``
+figure is not taken as the OTA's. Its cause was not traced either.
+
 The stage's settling has a margin of seven to one on SKY130 (stage
 datasheet, section 4), but the architecture extracts resistance in CI when
 the stage's settling moves by 0.02 % of the step, and that is judged on the
 extracted stage. In the ``loop`` run with resistance the output common mode
-at ss_cold settled 40.6 mV above VCM, against 12.7 mV with capacitance alone
-and 13.6 mV in the ``ota_dc`` run with resistance at the same corner. The
-cause was not separated.
+at ss_cold settled 37.5 mV above VCM, against 9.8 mV with capacitance alone
+and 10.1 mV in the ``ota_dc`` run with resistance at the same corner. The
+previous layout gave 39.8 and 12.7 mV in the ``loop`` runs of the same day.
+The cause was not separated.
 
-7.6 Limits of the layout
+7.7 Limits of the layout
 ------------------------
 
-The OTA is tall and narrow (152.7 by 37.6 um), because every bank of a half
+The OTA is tall and narrow (161.0 by 41.8 um), because every bank of a half
 is stacked above the last; the stage's floorplan may want the switch banks
 and capacitors beside the PMOS bank. The rows have no dummy fingers at their
 ends, and the tail is split between the halves rather than drawn in common
 centroid with the pair. The output common mode after extraction lies up to
-12.5 mV above VCM (ss_cold), against 1.4 mV on the schematic. Mismatch was
+9.7 mV above VCM (ss_cold), against 1.4 mV on the schematic. Mismatch was
 not simulated on the extracted netlist.
