@@ -625,10 +625,14 @@ in the architecture, section 7.
        at ss_cold, still moving, and ``ota_dc`` refused the run.
      - Serious
      - The floating nets have a channel of their own on the right, away from
-       the clocks, whose couplings to them are now 0.15 fF or less and equal
-       to those of the complements within 0.08 fF.
+       the clocks, whose couplings to them were then 0.15 fF or less and equal
+       to those of the complements within 0.08 fF. Since the clocks were moved
+       off the inputs' band (OTA datasheet, section 7.3) their columns cross
+       the CMFB's exits: CMFB couples 0.24 fF to P1 and to P1B and 0.14 fF to
+       P2 and to P2B, each equal to its complement's within 0.001 fF.
      - ``signoff run``: ``ota_dc`` at five corners after extraction, output
-       common mode 3.7 to 12.5 mV above VCM (OTA datasheet, section 7.2).
+       common mode 3.7 to 12.5 mV above VCM with the first routing, 1.7 to
+       9.7 mV with the clocks moved (OTA datasheet, sections 7.2 and 7.3).
    * - R9-1
      - The input switches of the two halves lay 1.8 um apart at the axis, so
        the sub-ADC had no place between them at the input edge, as the
