@@ -6,15 +6,35 @@ from __future__ import annotations
 from dataclasses import dataclass
 from typing import ClassVar
 
+import klayout.db as kdb
+
 from .clock import Clockgen, clock_cells
+from .devices import Pen, snap, via2, via3
+from .geometry import Box, Cell, GeometryError
 from .netlist import Instance, Subckt
 from .ota import Bias, Ota, circuit_cells
 from .pdk import Pdk
 from .primitives import default_cells
+from .route import track, track_pitch, track_width
 from .sampler import CapArray, Sampler, sampler_cells
 from .subadc import Dac, SubAdc, subadc_cells
 from .units import UnitError
 from .views import Drawable
+
+# Stage drawing, in nm
+EDGE_GAP     = 3000     # boundary to the blocks, the pins' columns in between
+BLOCK_GAP    = 2000     # ring to ring between blocks side by side
+CHANNEL_GAP  = 1200     # a block to the nearest level of a channel
+STRIP_GAP    = 3000     # clock generator to the DAC, the DAC's input columns between
+SENSE_GAP    = 1000     # OTA's ring to the sense lines
+PIN_LENGTH   = 1000     # pin shape at a line's boundary end
+
+# bottom channel: the digital strip's phases and level controls, and the
+# analog rails from the supply pins
+BOTTOM_NETS = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "MID", "MIDB", "DN",
+               "DNB", "VSS", "VDD")
+# top channel: the bias lines and VCM between the sampler and the OTA
+TOP_NETS = ("VCM", "VSS", "VDD", "VBNC", "VBN", "VBPC", "VBP")
 
 
 # ============================================================================
@@ -78,6 +98,229 @@ class Stage:
             subckt.instances.append(Instance(name, block.name, pins))
         return subckt
 
+    def directions(self) -> dict[str, str]:
+        inputs = ("VINP", "VINN", "CLK", "IBIAS", "VREFP", "VREFN", "VCM", "VCMI")
+        return {**{net: "INPUT" for net in inputs},
+                **{net: "OUTPUT" for net in ("VOUTP", "VOUTN", "D1", "D0")}}
+
+    def uses(self) -> dict[str, str]:
+        return {"VDD": "POWER", "VSS": "GROUND"}
+
+    # ------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------
+    # The sampler and the OTA share one axis, the N half above it. The digital
+    # strip lies along the bottom edge under a channel of met4 levels that
+    # carries the phases, the level controls and the analog rails to the
+    # blocks' met3 lines, which come down to it. The bias sits above the OTA
+    # over a second channel. Every block keeps its own ring.
+
+    def layout(self) -> Cell:
+        pdk = self.pdk
+        grid = pdk.grid_nm
+        cell = Cell(pdk, self.name)
+        pen = Pen(cell)
+        pitch = track_pitch(pen)
+        half = track_width(pen) // 2
+        blocks = (self.sampler, self.ota, self.bias, self.clock, self.dac)
+        drawn = {block.name: block.layout() for block in blocks}
+        size = {name: child.bbox() for name, child in drawn.items()}
+        sampler, ota, bias = self.sampler.name, self.ota.name, self.bias.name
+        clock, dac = self.clock.name, self.dac.name
+
+        def local(name: str, net: str, upper: bool = False) -> Box:
+            boxes = [pin.box for pin in drawn[name].pins if pin.net == net]
+            if not boxes:
+                raise GeometryError(f"{self.name}: {name} has no pin {net}")
+            return max(boxes, key=lambda box: box.y1) if upper else min(boxes,
+                                                                        key=lambda box: box.y0)
+
+        # placement
+        s_axis = snap((local(sampler, "SUMP").cy + local(sampler, "SUMN").cy) // 2, grid)
+        o_axis = snap((local(ota, "VINP").cy + local(ota, "VINN").cy) // 2, grid)
+        x_sampler = EDGE_GAP
+        x_ota = x_sampler + size[sampler].width + BLOCK_GAP
+        x_clock = x_sampler
+        x_dac = x_clock + size[clock].width + STRIP_GAP
+        y_strip = EDGE_GAP
+        strip_top = y_strip + max(size[clock].height, size[dac].height)
+        first = snap(strip_top + CHANNEL_GAP + half, grid)
+        bottom = {net: first + index * pitch for index, net in enumerate(BOTTOM_NETS)}
+        axis = max(bottom.values()) + half + CHANNEL_GAP + max(s_axis, o_axis)
+        y_sampler, y_ota = axis - s_axis, axis - o_axis
+        block_top = max(y_sampler + size[sampler].height, y_ota + size[ota].height)
+        first = snap(block_top + CHANNEL_GAP + half, grid)
+        top = {net: first + index * pitch for index, net in enumerate(TOP_NETS)}
+        y_bias = max(top.values()) + half + CHANNEL_GAP
+        x_bias = x_ota + local(ota, "VDD", True).cx - pitch - local(bias, "VBP").cx
+        y_top = y_bias + size[bias].height + CHANNEL_GAP
+        origins = {sampler: (x_sampler, y_sampler), ota: (x_ota, y_ota),
+                   bias: (x_bias, y_bias), clock: (x_clock, y_strip), dac: (x_dac, y_strip)}
+        for name, (x, y) in origins.items():
+            cell.place(drawn[name], x, y)
+
+        def at(name: str, net: str, upper: bool = False) -> Box:
+            x, y = origins[name]
+            return local(name, net, upper).shifted(x, y)
+
+        def mid(box: Box) -> int:
+            return snap(box.cy, grid)
+
+        def level(y: int, xs: list[int]) -> None:
+            pen.rect("met4", Box(min(xs) - half, y - half, max(xs) + half, y + half))
+            for x in xs:
+                via3(pen, x, y)
+
+        def rise(box: Box, y: int) -> None:
+            """A block's met2 pin on up to a met3 line at y."""
+            x = box.cx
+            y_via = box.y1 - pdk.nm("met2.via2.one") - pdk.nm("via2.size") // 2
+            via2(pen, x, y_via, met2_along_x=False)
+            track(pen, x, y_via, y)
+
+        # bottom channel: phases, level controls and the analog rails
+        pins_x = {"VSS": x_sampler - 2 * pitch, "VDD": x_sampler - pitch}
+        for net, y in bottom.items():
+            line = at(sampler, net)
+            xs = [line.cx]
+            track(pen, line.cx, y, line.y0 + half)
+            if net in ("P1", "P1B", "P2", "P2B", "VDD", "VSS"):
+                line = at(ota, net)
+                xs.append(line.cx)
+                track(pen, line.cx, y, line.y0 + half)
+            if net in self.clock.ports[1:7]:
+                box = at(clock, net)
+                rise(box, y)
+                xs.append(box.cx)
+            if net in self.dac.levels:
+                box = at(dac, net)
+                rise(box, y)
+                xs.append(box.cx)
+            if net in pins_x:
+                pen.rect("met3", Box(pins_x[net] - half, 0, pins_x[net] + half, y + half))
+                cell.pin(net, "met3", Box(pins_x[net] - half, 0, pins_x[net] + half,
+                                          PIN_LENGTH))
+                xs.append(pins_x[net])
+            if net == "P2B":
+                box = at(dac, net)
+                x = x_dac - pitch
+                pen.rect("met3", Box(x - half, box.y0, box.x0 + half, box.y1))
+                track(pen, x, mid(box), y)
+                xs.append(x)
+            level(y, xs)
+
+        # the digital strip's rails, apart from the analog ones up to the pins
+        rail = at(clock, "VSS")
+        x = pins_x["VSS"]
+        via2(pen, x, mid(rail))
+        far = at(dac, "VSS")
+        pen.rect("met2", Box(x, rail.y0, far.x0 + half, rail.y1))
+        vdd_clock, vdd_dac = at(clock, "VDD"), at(dac, "VDD")
+        points = [(pins_x["VDD"], mid(vdd_clock)), (vdd_clock.x0 + half, mid(vdd_clock)),
+                  (vdd_dac.x0 + half, mid(vdd_dac))]
+        for x, y in points:
+            via3(pen, x, y)
+        pen.rect("met4", Box(pins_x["VDD"] - half, mid(vdd_clock) - half, vdd_dac.x0 + 2 * half,
+                             mid(vdd_dac) + half))
+
+        # top channel: bias lines and VCM; references and IBIAS on to the top edge
+        for net, y in top.items():
+            line = at(ota, net, upper=True)
+            track(pen, line.cx, line.y1 - half, y)
+            xs = [line.cx]
+            if net == "VCM":
+                xs.append(at(sampler, net, upper=True).cx)
+            else:
+                source = at(bias, net)
+                track(pen, source.cx, y, source.y0 + half)
+                xs.append(source.cx)
+            level(y, xs)
+        for name, net in ((sampler, "VREFP"), (sampler, "VREFN"), (sampler, "VCM"),
+                          (sampler, "VCMI"), (bias, "IBIAS")):
+            line = at(name, net, upper=True)
+            pen.rect("met3", Box(line.x0, line.y1 - half, line.x1, y_top))
+            cell.pin(net, "met3", Box(line.x0, y_top - PIN_LENGTH, line.x1, y_top))
+
+        # summing nodes: met4 from the sampler's edge, a jog in the gap, on to
+        # the OTA's input lines
+        x_jog = snap((x_sampler + size[sampler].width + x_ota) // 2, grid)
+        for summing, vin in (("SUMN", "VINP"), ("SUMP", "VINN")):
+            start, end = at(sampler, summing), at(ota, vin)
+            pen.rect("met4", Box(start.x0, start.y0, x_jog + half, start.y1))
+            pen.rect("met4", Box(x_jog - half, min(mid(start), mid(end)) - half, x_jog + half,
+                                 max(mid(start), mid(end)) + half))
+            pen.rect("met4", Box(x_jog - half, mid(end) - half, end.x0 + 2 * half, mid(end) + half))
+
+        # outputs: met4 back to the sampler's output tracks, clear of the switch
+        # banks' summing stubs, met3 out to the right edge, and each sense
+        # line beside the OTA from the other half down or up to its output
+        space = pdk.nm("met4.space")
+        x_sense = x_ota + size[ota].width + SENSE_GAP
+        x_right = x_sense + 2 * pitch + CHANNEL_GAP
+        for index, (output, sampled, sense) in enumerate((("VOUTP", "OUTP", "SENSEP"),
+                                                          ("VOUTN", "OUTN", "SENSEN"))):
+            sign = -1 if index == 0 else 1
+            line, pin = at(sampler, sampled), at(ota, output)
+            x0, y0 = origins[sampler]
+            window = Box(line.x0 - x0, 0, size[sampler].width, s_axis) if sign < 0 else \
+                Box(line.x0 - x0, s_axis, size[sampler].width, size[sampler].height)
+            found = drawn[sampler].region("met4") & kdb.Region(window.kdb())
+            if found.is_empty():
+                raise GeometryError(f"{self.name}: no summing stubs beside {sampled}")
+            edge = found.bbox().bottom if sign < 0 else found.bbox().top
+            clear = y0 + edge + sign * (space + half)
+            inner = pin.y1 - half if sign < 0 else pin.y0 + half
+            y = snap(min(clear, inner) if sign < 0 else max(clear, inner), grid)
+            track(pen, line.cx, y, mid(line))
+            via3(pen, line.cx, y)
+            via3(pen, pin.cx, y)
+            pen.rect("met4", Box(line.cx - half, y - half, x_right - PIN_LENGTH // 2 + half,
+                                 y + half))
+            via3(pen, x_right - PIN_LENGTH // 2, y)
+            cell.pin(output, "met3", Box(x_right - PIN_LENGTH, y - half, x_right, y + half))
+
+            # the OTA's right column of tracks lies between the sense pin and
+            # the edge, so the tap leaves on met4 where that layer is free
+            tap = at(ota, sense)
+            x = x_sense + index * pitch
+            blocked = drawn[ota].region("met4").sized(space + half) & kdb.Region(
+                Box(tap.x0 - x_ota, 0, size[ota].width, size[ota].height).kdb())
+            tap_y = _free(blocked, tap.y0 + half - y_ota, tap.y1 - half - y_ota, grid) + y_ota
+            via3(pen, tap.cx, tap_y)
+            pen.rect("met4", Box(tap.cx - half, tap_y - half, x + half, tap_y + half))
+            via3(pen, x, tap_y)
+            track(pen, x, tap_y, y)
+            via3(pen, x, y)
+
+        # inputs: met4 from the left edge over the sampler's channel
+        for net in ("VINP", "VINN"):
+            line = at(sampler, net)
+            y = snap(mid(line), grid)
+            cell.pin(net, "met3", Box(0, y - half, PIN_LENGTH, y + half))
+            via3(pen, PIN_LENGTH // 2, y)
+            via3(pen, line.cx, y)
+            pen.rect("met4", Box(PIN_LENGTH // 2 - half, y - half, line.cx + half, y + half))
+
+        # clock in and codes out along the bottom edge
+        clk = at(clock, "CLK")
+        x = clk.x0 + half
+        pen.rect("met3", Box(x - half, 0, x + half, clk.y1))
+        cell.pin("CLK", "met3", Box(x - half, 0, x + half, PIN_LENGTH))
+        for net in self.dac.codes:
+            code = at(dac, net)
+            cell.pin(net, "met2", Box(code.x0, 0, code.x1, code.y0 + PIN_LENGTH))
+        return cell
+
+
+def _free(blocked: kdb.Region, low: int, high: int, grid: int) -> int:
+    """The y in low to high nearest its middle that no blocked shape covers."""
+    middle = snap((low + high) // 2, grid)
+    spans = sorted((box.bottom, box.top) for box in (shape.bbox() for shape in blocked.each()))
+    for y in sorted(range(snap(low, grid), high + 1, grid), key=lambda y: abs(y - middle)):
+        if not any(bottom <= y <= top for bottom, top in spans):
+            return y
+    raise GeometryError(f"no free met4 between {low} and {high}")
+
 
 def stage_cells(pdk: Pdk) -> Stage:
     """The stage from the cells at the sizes it uses."""
@@ -92,5 +335,6 @@ def drawn_cells(pdk: Pdk) -> list[Drawable]:
     cells: list[Drawable] = [*default_cells(pdk), CapArray(pdk, sampler.unit, sampler.units),
                              sampler.input_switch, subadc_cells(pdk)[0].comparator]
     if pdk.drawable:
-        cells += [*circuit_cells(pdk), clock_cells(pdk), sampler, subadc_cells(pdk)[1]]
+        cells += [*circuit_cells(pdk), clock_cells(pdk), sampler, subadc_cells(pdk)[1],
+                  stage_cells(pdk)]
     return cells
