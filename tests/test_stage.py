@@ -538,3 +538,62 @@ def test_ota_halves_mirror_each_other(ota_cells):
         region = kdb.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*sky130.layer(layer))))
         region = (region - kdb.Region(pair)).merged()
         assert (region ^ region.transformed(mirror)).is_empty(), layer
+
+
+# ============================================================================
+# stage layout
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def stage_drawn():
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(sky130)
+    return stage, stage.layout()
+
+
+def test_stage_pins_match_its_ports(stage_drawn):
+    stage, cell = stage_drawn
+    assert sorted({pin.net for pin in cell.pins}) == sorted(stage.ports)
+    assert len(cell.pins) == len(stage.ports)
+
+
+def test_stage_pins_on_the_edges_of_the_plan(stage_drawn):
+    # inputs left, outputs right, clock, codes and supplies at the bottom,
+    # references and bias at the top
+    _, cell = stage_drawn
+    box = cell.bbox()
+    edge = {pin.net: pin.box for pin in cell.pins}
+    assert all(edge[net].x0 == box.x0 for net in ("VINP", "VINN"))
+    assert all(edge[net].x1 == box.x1 for net in ("VOUTP", "VOUTN"))
+    assert all(edge[net].y0 == box.y0 for net in ("CLK", "D1", "D0", "VDD", "VSS"))
+    assert all(edge[net].y1 == box.y1 for net in ("VREFP", "VREFN", "VCM", "VCMI", "IBIAS"))
+    assert all(pin.layer in ("met2", "met3") for pin in cell.pins)
+
+
+def test_stage_halves_mirror_about_one_axis(stage_drawn):
+    _, cell = stage_drawn
+    edge = {pin.net: pin.box for pin in cell.pins}
+    assert edge["VINP"].cy + edge["VINN"].cy == edge["VOUTP"].cy + edge["VOUTN"].cy
+    assert edge["VINP"].cy < edge["VINN"].cy and edge["VOUTP"].cy < edge["VOUTN"].cy
+
+
+def test_stage_places_each_block_once_and_draws_no_device(stage_drawn):
+    stage, cell = stage_drawn
+    children = Counter(cell.layout.cell(instance.cell_index).name
+                       for instance in cell.cell.each_inst())
+    assert children == Counter(block.name for block in stage.blocks()
+                               if block is not stage.subadc)
+    for layer in ("diff", "tap", "poly", "li", "capm"):
+        assert cell.cell.shapes(cell.layout.layer(*sky130.layer(layer))).is_empty()
+
+
+def test_stage_mirror_covers_every_part():
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(sky130)
+    mirror = stage.mirror_nets()
+    for net, image in mirror.items():
+        assert mirror[image] == net
+    parts = stage.coupling_parts()
+    assert ("SUMN", "VOUTN") in parts and ("SUMN", "VOUTP") in parts
+    assert ("SUMN", "XSMP_B1N") in parts and mirror["XSMP_B1N"] == "XSMP_B1P"
+    assert all(mirror[net] == net for net in ("P1", "P2", "UP", "VSS"))

@@ -182,8 +182,10 @@ def symmetry(args: argparse.Namespace) -> int:
     path = extracted_netlist(args)
     _, ota = circuit_cells(pdk)
     sampler = sampler_cells(pdk)
+    stage = stage_cells(pdk)
     halves = {ota.name: (ota.mirror_nets, ota.coupling_parts),
-              sampler.name: (sampler.mirror_nets, sampler.coupling_parts)}
+              sampler.name: (sampler.mirror_nets, sampler.coupling_parts),
+              stage.name: (stage.mirror_nets(), stage.coupling_parts())}
     if args.cell not in halves:
         raise MeasureError(f"no coupling parts for cell '{args.cell}'")
     mirror, parts = halves[args.cell]
@@ -193,12 +195,14 @@ def symmetry(args: argparse.Namespace) -> int:
         return mim_wl_ff(pdk, w, l)
 
     figures = symmetry_figures(extracted, mirror, parts, model)
-    if args.cell == sampler.name:
+    if args.cell in (sampler.name, stage.name):
         # the summing switch's own gates are part of the switch, not of the wiring
+        out = "V" if args.cell == stage.name else ""
+        clocks = tuple(stage.stage_net(net) for net in sampler.CLOCKS)
         figures.update(summing_budget_figures(
-            extracted, model, (("SUMN", "OUTN", "OUTP"), ("SUMP", "OUTP", "OUTN")),
-            sampler.CLOCKS, ("P1E", "P1EB"),
-            tuple(zip(sampler.CLOCKS[::2], sampler.CLOCKS[1::2]))))
+            extracted, model, (("SUMN", f"{out}OUTN", f"{out}OUTP"),
+                               ("SUMP", f"{out}OUTP", f"{out}OUTN")),
+            clocks, ("P1E", "P1EB"), tuple(zip(clocks[::2], clocks[1::2]))))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -64,6 +64,26 @@ class Stage:
         "VINP", "VINN", "VOUTP", "VOUTN", "D1", "D0", "CLK", "IBIAS", "VREFP", "VREFN", "VCM",
         "VCMI", "VDD", "VSS")
 
+    # the sampler's halves as the extracted stage names them: its outputs
+    # are the stage's, its inner nets carry the instance's prefix
+    @staticmethod
+    def stage_net(net: str) -> str:
+        if net in ("OUTP", "OUTN"):
+            return "V" + net
+        if net in Sampler.ports or net in ("SUMP", "SUMN"):
+            return net
+        return "XSMP_" + net
+
+    def mirror_nets(self) -> dict[str, str]:
+        mirror = {self.stage_net(net): self.stage_net(image)
+                  for net, image in self.sampler.mirror_nets.items()}
+        return {**mirror, **{net: net for net in ("P1", "P1B", "P2", "P2B", "VBN", "VBNC", "VBP",
+                                                   "VBPC")}}
+
+    def coupling_parts(self) -> tuple[tuple[str, str], ...]:
+        return tuple((self.stage_net(a), self.stage_net(b))
+                     for a, b in self.sampler.coupling_parts)
+
     def blocks(self) -> tuple[Bias, Ota, Clockgen, Sampler, SubAdc, Dac]:
         return self.bias, self.ota, self.clock, self.sampler, self.subadc, self.dac
 
