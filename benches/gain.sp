@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 * The differential input is {{ gain_levels | join(', ') }} times Vref for one conversion each,
 * through 50 ohm per side, and steps {{ '%g' % (step_after * 1e9) }} ns after each sampling edge. The first
-* conversion settles the stage after the operating point. Each residue is read
+* conversion settles the stage after the operating point. Each residue, and the
+* summing nodes' difference that gives the OTA's gain in the run, is read
 * {{ read_lead * 1e9 }} ns before the CLK rise that ends its P2.
 {% include "stage_setup.sp" %}
 Vclk   clk    0      pulse(0 {vdd} {{ period / 4 - clock_lead }} {{ clock_edge }} {{ clock_edge }} {{ period / 2 - clock_edge }} {{ period }})
@@ -18,9 +19,12 @@ echo "raw vref {{ vref }}"
 echo "raw next_ff {{ next_ff }}"
 tran {{ stage_step }} {{ gain_stop }}
 let residue = v(voutp) - v(voutn)
+let summing = v(xdut.sumn) - v(xdut.sump)
 {%- for case in gain_conversions %}
 meas tran r find residue at={{ case.read }}
 echo "raw residue {{ case.level }} $&r"
+meas tran s find summing at={{ case.read }}
+echo "raw summing {{ case.level }} $&s"
 {%- endfor %}
 .endc
 .end

@@ -263,3 +263,97 @@ def test_capgain_refuses_impossible_capacitances(args):
     from nonoverlap_forge.measure import capgain
     with pytest.raises(MeasureError):
         capgain(*args)
+
+
+# ============================================================================
+# capgain from an extracted stage
+# ============================================================================
+
+def extracted_stage(sides=None):
+    """A stage netlist written for the test: each side's C1, C2, its coupling
+    to its own output (cf) and to the other output (cx), and the rest of the
+    summing node to VSS (cp), in fF."""
+    from nonoverlap_forge.measure import read_extracted
+    sides = sides or {}
+    lines = [".subckt stage VINP VINN VOUTP VOUTN VSS"]
+    for side, own, other in (("N", "VOUTN", "VOUTP"), ("P", "VOUTP", "VOUTN")):
+        values = {"c1": 212.0, "c2": 212.0, "cf": 0.06, "cx": 0.015, "cp": 25.0,
+                  **sides.get(side, {})}
+        for name, net in (("c1", f"XSMP_B1{side}"), ("c2", f"XSMP_B2{side}"), ("cf", own),
+                          ("cx", other), ("cp", "VSS")):
+            lines.append(f"C{name}{side} SUM{side} {net} {values[name]}f")
+    lines.append(".ends stage")
+    return read_extracted("\n".join(lines) + "\n", "sky130_fd_pr__cap_mim_m3_1")
+
+
+def gain_run(gain=1.998, amplifier=3263.0, levels=(-0.125, -0.125, 0.125), vref=0.8):
+    lines = [f"raw vref {vref}", "raw next_ff 563.6"]
+    for level in levels:
+        residue = gain * level * vref
+        lines += [f"raw residue {level} {residue}", f"raw summing {level} {residue / amplifier}"]
+    return read_raw("\n".join(lines) + "\n")
+
+
+def charge_solution_cx(c1, c2, cp, cf, cx, a):
+    import numpy as np
+    total, feedback = c1 + c2 + cf + cx + cp, c2 + cf - cx
+    vs, vout = np.linalg.solve(np.array([[total, -feedback], [a, 1.0]]),
+                               np.array([-(c1 + c2), 0.0]))
+    return vout
+
+
+def test_capgain_figures_against_the_charge_equations():
+    from nonoverlap_forge.measure import capgain_figures
+    expected = charge_solution_cx(212, 212, 25, 0.06, 0.015, 3263)
+    figures = capgain_figures(gain_run(gain=expected), extracted_stage(), lambda w, l: 0.0)
+    assert figures["gain_cap_n"] == pytest.approx(expected, rel=1e-9)
+    assert figures["a_db"] == pytest.approx(20 * math.log10(3263), rel=1e-9)
+    assert figures["cp_p_ff"] == pytest.approx(25.0)
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-7)
+
+
+def test_capgain_error_by_hand():
+    # 0.1 % low in the run against an ideal amplifier's 424 / 212.045
+    from nonoverlap_forge.measure import capgain_figures
+    ideal = (212 + 212) / (212 + 0.06 - 0.015)
+    figures = capgain_figures(gain_run(gain=ideal * 0.999, amplifier=1e12), extracted_stage(),
+                              lambda w, l: 0.0)
+    assert figures["error_pct"] == pytest.approx(0.1 / 0.999, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [("N", "P"), ("P", "N")])
+def test_capgain_error_is_the_worse_side_in_either_order(first, second):
+    from nonoverlap_forge.measure import capgain_figures
+    netlist = extracted_stage({first: {"c2": 210.0}, second: {"c2": 211.0}})
+    figures = capgain_figures(gain_run(amplifier=1e12, gain=2.0), netlist, lambda w, l: 0.0)
+    worse = (212 + 210) / (210 + 0.045)
+    assert figures["error_pct"] == pytest.approx(100 * (worse - 2) / 2, rel=1e-6)
+
+
+def test_capgain_fails_on_a_wrong_sense_or_a_missing_input():
+    from nonoverlap_forge.measure import capgain_figures
+    model = lambda w, l: 0.0  # noqa: E731
+    with pytest.raises(MeasureError, match="not above 1"):
+        capgain_figures(gain_run(amplifier=-3263), extracted_stage(), model)
+    raw = gain_run()
+    for row in raw["summing"]:
+        row[1] = 1e-5
+    with pytest.raises(MeasureError, match="do not move"):
+        capgain_figures(raw, extracted_stage(), model)
+    raw = gain_run()
+    del raw["summing"]
+    with pytest.raises(MeasureError, match="no raw summing rows"):
+        capgain_figures(raw, extracted_stage(), model)
+    raw = gain_run()
+    raw["summing"][2][0] = 0.25
+    with pytest.raises(MeasureError, match="same levels"):
+        capgain_figures(raw, extracted_stage(), model)
+    raw = gain_run()
+    raw["summing"][1] = [-0.125, "garbled"]
+    with pytest.raises(MeasureError, match="not 2 numbers"):
+        capgain_figures(raw, extracted_stage(), model)
+    from nonoverlap_forge.measure import read_extracted
+    netlist = read_extracted(".subckt stage SUMN SUMP VSS\nC1 SUMN VSS 1f\nC2 SUMP VSS 1f\n"
+                             ".ends stage\n", "sky130_fd_pr__cap_mim_m3_1")
+    with pytest.raises(MeasureError, match="no net XSMP_B1N"):
+        capgain_figures(gain_run(), netlist, model)

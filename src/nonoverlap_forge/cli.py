@@ -13,8 +13,8 @@ from . import pdk as pdks
 from .benches import BenchError, render
 from .checks import RingError, check_cell
 from .devices import mim_wl_ff
-from .measure import (MeasureError, boost_figures, caparray_figures, clock_figures,
-                      comparator_figures, dac_figures, gain_figures, headroom_figures,
+from .measure import (MeasureError, boost_figures, capgain_figures, caparray_figures,
+                      clock_figures, comparator_figures, dac_figures, gain_figures, headroom_figures,
                       hold_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures,
                       read_extracted, read_raw, sampler_figures, settling_figures,
                       summing_budget_figures, supply_figures, symmetry_figures, table_figures)
@@ -127,6 +127,16 @@ def post(args: argparse.Namespace) -> int:
         figures = FROM_RAW[args.bench](raw)
     elif args.bench in FROM_FOLDER:
         figures = FROM_FOLDER[args.bench](folder)
+    elif args.bench == "capgain":
+        # the run's cells.spice holds the extracted stage that signoff simulated
+        if not args.pdk:
+            raise MeasureError("capgain needs --pdk for the MIM model")
+        pdk = pdks.get(args.pdk)
+        cells = folder / "cells.spice"
+        if not cells.is_file():
+            raise MeasureError(f"no cells.spice in '{folder}'")
+        extracted = read_extracted(cells.read_text(errors="replace"), pdk.mim)
+        figures = capgain_figures(raw, extracted, lambda w, l: mim_wl_ff(pdk, w, l))
     elif args.bench == "loop":
         figures = loop_figures(folder)
         figures.update(hold_figures(raw))
@@ -262,8 +272,10 @@ def main(argv: list[str] | None = None) -> int:
     wide.add_argument("--out", required=True, help="output folder, e.g. build/sweep/sky130")
     wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
-    figures.add_argument("bench", choices=(*FROM_RAW, *FROM_FOLDER, "loop", "headroom"))
+    figures.add_argument("bench", choices=(*FROM_RAW, *FROM_FOLDER, "capgain", "loop",
+                                           "headroom"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
+    figures.add_argument("--pdk", help="kit of the run, for capgain")
     figures.set_defaults(run=post)
     capacitors = commands.add_parser("caps", help="capacitor figures of a drawn cell's "
                                      "extracted netlist")

@@ -847,6 +847,57 @@ def capgain(c1_ff: float, c2_ff: float, cp_ff: float, coupling_ff: float,
     return (c1_ff + c2_ff) / feedback / (1 + 1 / loop)
 
 
+def capgain_figures(raw: dict[str, list[list[float | str]]], extracted: Extracted,
+                    mim_ff: Callable[[float, float], float]) -> dict[str, float]:
+    """The gain bench's residue gain against the gain that each side's
+    extracted capacitances and the OTA's gain in the same run give.
+
+    The OTA's gain is the step of the residue over the step of the summing
+    nodes' difference (SUMN less SUMP, raw 'summing' rows) between the two
+    conversions after the first. On side N, C1 and C2 join SUMN to XSMP_B1N
+    and XSMP_B2N, Cf to VOUTN and Cx to VOUTP, and Cp is the rest of SUMN's
+    capacitance. Cx carries the other output's opposite swing, so the
+    feedback is C2 + Cf - Cx, and the node's total C1 + C2 + Cf + Cx + Cp.
+    Device capacitances (the OTA's input gates, the switches' junctions)
+    are not in the extracted wiring and are left out of Cp. error_pct is the
+    larger side's |G - gain| / gain in %.
+    """
+    simulated = gain_figures(raw)["gain"]
+    residues = _conversions(raw, "residue", 2)
+    summing = _conversions(raw, "summing", 2)
+    if [level for level, _ in residues] != [level for level, _ in summing]:
+        raise MeasureError("the residue and summing rows are not read at the same levels")
+    step = summing[1][1] - summing[0][1]
+    if step == 0:
+        raise MeasureError("the summing nodes do not move between the conversions")
+    amplifier = (residues[1][1] - residues[0][1]) / step
+    if not amplifier > 1:
+        raise MeasureError(f"the OTA's gain in the run is {amplifier:.4g}, not above 1: "
+                           "the summing rows have the wrong sense or no signal")
+    figures = {"gain_sim": simulated, "a_db": 20 * math.log10(amplifier)}
+    errors = []
+    for side, own, other in (("N", "VOUTN", "VOUTP"), ("P", "VOUTP", "VOUTN")):
+        node = f"SUM{side}"
+        parts = {}
+        for name, net in (("c1", f"XSMP_B1{side}"), ("c2", f"XSMP_B2{side}"), ("cf", own),
+                          ("cx", other)):
+            if net not in extracted.nets():
+                raise MeasureError(f"no net {net} in the extracted netlist")
+            parts[name] = coupling_ff(extracted, node, net, mim_ff)
+        if not parts["c1"] > 0 or not parts["c2"] > 0:
+            raise MeasureError(f"no capacitor between {node} and its bottom plates")
+        rest = net_ff(extracted, node, mim_ff) - sum(parts.values())
+        gain = capgain(parts["c1"], parts["c2"], rest + 2 * parts["cx"],
+                       parts["cf"] - parts["cx"], figures["a_db"])
+        lower = side.lower()
+        figures.update({f"{name}_{lower}_ff": value for name, value in parts.items()})
+        figures[f"cp_{lower}_ff"] = rest
+        figures[f"gain_cap_{lower}"] = gain
+        errors.append(100 * abs(gain - simulated) / simulated)
+    figures["error_pct"] = max(errors)
+    return figures
+
+
 # ============================================================================
 # Extracted capacitances
 # ============================================================================
