@@ -71,7 +71,12 @@ extracted netlists, the fault ``ota_out_to_cascode`` and the ``ota_symmetry``
 bench, it took 3006 s (50.1 min) of wall time on two cores and 1140 s on the
 other six at the same time (2026-12-23, commit 059bebf), at the plan's
 target of 50 minutes and within the 60-minute limit. The two-core run shared
-the machine with the six-core one for its first 19 minutes. The step times of the first run (2026-12-22) put
+the machine with the six-core one for its first 19 minutes. With the sampler
+and the DAC laid out, the ``sampler``, ``ktc`` and ``clockgen`` benches on the
+extracted sampler and clock generator, and the two bootstrap faults, it took
+2794 s (46.6 min) of wall time and 5082 s of CPU time on two cores
+(2026-12-24, commit 6119177, ``taskset -c 0,1``, empty HOME), while
+simulations of other work used the other six cores. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger
@@ -138,6 +143,16 @@ the extracted sampler, took 140 s at its former largest step of 0.01 ns and
 47.3 s at 0.04 ns, which moved no figure by more than 5 ps (clock generator
 datasheet, section 6.4). The fault ``bootstrap_cap_open_sfdr`` adds a run of
 ``sampler`` at the five corners on its own extraction.
+Once the sub-ADC was laid out, ``comparator`` and ``kickback`` were timed on
+its extracted netlist and the extracted clock generator, and on their
+schematics, five corners each with ``signoff sim build/scratch/NAME.toml
+BENCH -j 1`` on one core (``taskset -c``, CPU time of the whole command from
+``/usr/bin/time``, 2026-12-24, two such commands on two cores at a time).
+``comparator`` took 133.4 s extracted against 92.2 s on the schematic, and
+``kickback`` 67.4 s against 53.5 s. The comparator's 30 samples at tt add
+about 13 CPU-minutes extracted at the same rate. The fault
+``threshold_cap_2c`` now runs ``threshold_hi`` at the five corners on its
+own extraction, about 2.2 CPU-minutes more.
 
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
@@ -183,7 +198,12 @@ Bench                          Cell         Runs      Measured
 ``c2_one_unit_short``          stage        5         gain at five corners, in CI
 ``dac`` (extracted)            dac          5         18.4 s, 3.7 s a run, in CI, extraction included
 ``dac``                        dac          5         16.2 s, 3.2 s a run, schematic, outside CI
-``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, in CI
+``threshold_cap_2c`` (fault)   subadc       5         22 s wall of ``signoff run`` on 8 cores, schematic, former
+``comparator`` (extracted)     subadc       5 + 30    133.4 s, 26.7 s a run, in CI, cap 8.3 s, over it
+``kickback`` (extracted)       subadc       5         67.4 s, 13.5 s a run, in CI, cap 8.3 s, over it
+``comparator``                 subadc       5         92.2 s, 18.4 s a run, schematic, outside CI
+``kickback``                   subadc       5         53.5 s, 10.7 s a run, schematic, outside CI
+``threshold_cap_2c`` (fault)   subadc       5         threshold_hi at five corners extracted, in CI
 ``diffpair_gmid`` (sizing)     diffpair_cc  5         23 s for five corners, outside CI
 ``size-sweep`` (DRC, LVS)      primitives   1         92 s wall, 630 sizes, 339 s CPU on 8 cores, outside CI
 =============================  ===========  ========  ==============================================
@@ -234,7 +254,9 @@ slower extracted (``clockgen``, 43.5 s against 40.3 s of CPU time over the
 five corners on one core, 2026-12-23). With the sampler's gates on its
 phases it took 108.6 s against 93.7 s, extraction included (2026-12-24),
 1.16 times. The DAC, drawn the same way, runs 1.14 times slower with the
-clock generator extracted beside it (section 2, 2026-12-24).
+clock generator extracted beside it (section 2, 2026-12-24). The sub-ADC's
+``comparator`` runs 1.45 times slower extracted and ``kickback`` 1.26 times
+(section 2, 2026-12-24).
 
 The later blocks' schematic runs are therefore held to their caps divided by
 3.5. The plan allows 75 CPU-minutes of simulation for both kits at their
