@@ -582,7 +582,7 @@ def test_stage_places_each_block_once_and_draws_no_device(stage_drawn):
     children = Counter(cell.layout.cell(instance.cell_index).name
                        for instance in cell.cell.each_inst())
     assert children == Counter(block.name for block in stage.blocks()
-                               if block is not stage.subadc)
+                               )
     for layer in ("diff", "tap", "poly", "li", "capm"):
         assert cell.cell.shapes(cell.layout.layer(*sky130.layer(layer))).is_empty()
 

@@ -927,10 +927,10 @@ def sampler_cells(pdk: Pdk) -> Sampler:
     of their widths, so that the reset switch fits between the summing nodes.
     """
     if pdk.name != "sg13g2":
-        # the sub-ADC's room: two comparators of 24.2 um stacked about the
-        # axis, their networks beside them; an estimate until it is drawn
+        # the sub-ADC's room: the drawn sub-ADC (58.64 by 62.69 um) and a
+        # channel of 3.2 um above and below it for its decisions
         return Sampler(pdk, BootstrapSwitch(pdk), level=gates(2, 3, 1, 2),
-                       reset=gates(2, 2, 2, 2), subadc_room=(um(24), um(52)))
+                       reset=gates(2, 2, 2, 2), subadc_room=(um(58.64), um(69.09)))
     switch = BootstrapSwitch(pdk, switch=MosUnit(um(5), um(0.13)),
                              device=MosUnit(um(1), um(0.13)), boost=um(14))
     return Sampler(pdk, switch, unit=um(5.8), boosted_summing=True)

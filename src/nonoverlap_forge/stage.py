@@ -16,23 +16,26 @@ from .ota import Bias, Ota, circuit_cells
 from .pdk import Pdk
 from .primitives import default_cells
 from .route import track, track_pitch, track_width
-from .sampler import CapArray, Sampler, sampler_cells
+from .sampler import SIDE_GAP, CapArray, Sampler, sampler_cells
 from .subadc import Dac, SubAdc, subadc_cells
 from .units import UnitError
 from .views import Drawable
 
 # Stage drawing, in nm
-EDGE_GAP     = 3000     # boundary to the blocks, the pins' columns in between
+EDGE_GAP     = 6000     # boundary to the blocks, the pins' and decisions' columns in between
 BLOCK_GAP    = 2000     # ring to ring between blocks side by side
 CHANNEL_GAP  = 1200     # a block to the nearest level of a channel
-STRIP_GAP    = 3000     # clock generator to the DAC, the DAC's input columns between
+STRIP_GAP    = 4500     # clock generator to the DAC, the DAC's input columns between
+TURN_GAP     = 1200     # sub-ADC's edge to the first turn of its decisions
 SENSE_GAP    = 1000     # OTA's ring to the sense lines
 PIN_LENGTH   = 1000     # pin shape at a line's boundary end
 
 # bottom channel: the digital strip's phases and level controls, and the
 # analog rails from the supply pins
-BOTTOM_NETS = ("P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB", "MID", "MIDB", "DN",
-               "DNB", "VSS", "VDD")
+BOTTOM_NETS = ("HI", "HIB", "LO", "LOB", "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "UP", "UPB",
+               "MID", "MIDB", "DN", "DNB", "VSS", "VDD")
+# the sub-ADC's nets from the sampler's left channel
+SUBADC_NETS = ("VSS", "VDD", "VREFP", "VREFN", "VCMI", "P2", "P1EB")
 # top channel: the bias lines and VCM between the sampler and the OTA
 TOP_NETS = ("VCM", "VSS", "VDD", "VBNC", "VBN", "VBPC", "VBP")
 
@@ -142,11 +145,11 @@ class Stage:
         pen = Pen(cell)
         pitch = track_pitch(pen)
         half = track_width(pen) // 2
-        blocks = (self.sampler, self.ota, self.bias, self.clock, self.dac)
+        blocks = (self.sampler, self.ota, self.bias, self.clock, self.dac, self.subadc)
         drawn = {block.name: block.layout() for block in blocks}
         size = {name: child.bbox() for name, child in drawn.items()}
         sampler, ota, bias = self.sampler.name, self.ota.name, self.bias.name
-        clock, dac = self.clock.name, self.dac.name
+        clock, dac, subadc = self.clock.name, self.dac.name, self.subadc.name
 
         def local(name: str, net: str, upper: bool = False) -> Box:
             boxes = [pin.box for pin in drawn[name].pins if pin.net == net]
@@ -174,8 +177,15 @@ class Stage:
         y_bias = max(top.values()) + half + CHANNEL_GAP
         x_bias = x_ota + local(ota, "VDD", True).cx - pitch - local(bias, "VBP").cx
         y_top = y_bias + size[bias].height + CHANNEL_GAP
+        x_subadc = x_sampler + local(sampler, "VINP").x1 + SIDE_GAP
+        y_subadc = snap(axis - size[subadc].height // 2, grid)
+        room = (self.sampler.subadc_room[0].nm, self.sampler.subadc_room[1].nm)
+        if size[subadc].width > room[0] or size[subadc].height + 2 * (TURN_GAP + pitch) > room[1]:
+            raise GeometryError(f"{self.name}: the sampler's room {room} does not hold the "
+                                f"sub-ADC and its decisions' turns")
         origins = {sampler: (x_sampler, y_sampler), ota: (x_ota, y_ota),
-                   bias: (x_bias, y_bias), clock: (x_clock, y_strip), dac: (x_dac, y_strip)}
+                   bias: (x_bias, y_bias), clock: (x_clock, y_strip), dac: (x_dac, y_strip),
+                   subadc: (x_subadc, y_subadc)}
         for name, (x, y) in origins.items():
             cell.place(drawn[name], x, y)
 
@@ -198,12 +208,35 @@ class Stage:
             via2(pen, x, y_via, met2_along_x=False)
             track(pen, x, y_via, y)
 
-        # bottom channel: phases, level controls and the analog rails
+        # The decisions leave the sub-ADC at its top (HI) and bottom (LO)
+        # edges, turn over the sampler's channel on met4 in the room's gaps
+        # and come down a column each along the left edge.
+        margin_x = {net: x_sampler - (3 + index) * pitch
+                    for index, net in enumerate(("HI", "HIB", "LO", "LOB"))}
+        margin_top: dict[str, int] = {}
+        for upward, pair in ((True, ("HIB", "HI")), (False, ("LO", "LOB"))):
+            for index, net in enumerate(pair):
+                pin = at(subadc, net)
+                edge = y_subadc + size[subadc].height if upward else y_subadc
+                y = edge + (TURN_GAP + index * pitch) * (1 if upward else -1)
+                track(pen, pin.cx, y, pin.y1 - half if upward else pin.y0 + half)
+                via3(pen, pin.cx, y)
+                pen.rect("met4", Box(margin_x[net] - half, y - half, pin.cx + half, y + half))
+                via3(pen, margin_x[net], y)
+                margin_top[net] = y
+
+        # bottom channel: decisions, phases, level controls and the analog rails
         pins_x = {"VSS": x_sampler - 2 * pitch, "VDD": x_sampler - pitch}
+        inputs = sorted(self.dac.inputs, key=lambda net: -at(dac, net).y0)
         for net, y in bottom.items():
-            line = at(sampler, net)
-            xs = [line.cx]
-            track(pen, line.cx, y, line.y0 + half)
+            xs = []
+            if net in margin_x:
+                track(pen, margin_x[net], y, margin_top[net])
+                xs.append(margin_x[net])
+            else:
+                line = at(sampler, net)
+                xs.append(line.cx)
+                track(pen, line.cx, y, line.y0 + half)
             if net in ("P1", "P1B", "P2", "P2B", "VDD", "VSS"):
                 line = at(ota, net)
                 xs.append(line.cx)
@@ -221,9 +254,10 @@ class Stage:
                 cell.pin(net, "met3", Box(pins_x[net] - half, 0, pins_x[net] + half,
                                           PIN_LENGTH))
                 xs.append(pins_x[net])
-            if net == "P2B":
+            if net in inputs:
+                # the highest input turns nearest the DAC
                 box = at(dac, net)
-                x = x_dac - pitch
+                x = x_dac - (1 + inputs.index(net)) * pitch
                 pen.rect("met3", Box(x - half, box.y0, box.x0 + half, box.y1))
                 track(pen, x, mid(box), y)
                 xs.append(x)
@@ -260,6 +294,48 @@ class Stage:
             line = at(name, net, upper=True)
             pen.rect("met3", Box(line.x0, line.y1 - half, line.x1, y_top))
             cell.pin(net, "met3", Box(line.x0, y_top - PIN_LENGTH, line.x1, y_top))
+
+        # sub-ADC: each input from the sampler's input line, the supplies,
+        # references and clocks from the sampler's left channel, each on met4
+        # where the sub-ADC has none between its edge and the pin
+        used: list[int] = []
+        metal = drawn[subadc].region("met4")
+        metal.merge()
+        cuts = drawn[subadc].region("via3")
+        # the shortest pins first, as they have the fewest places
+        for net in sorted(("VINP", *SUBADC_NETS), key=lambda net: at(subadc, net).height):
+            pin = at(subadc, net)
+            own = cuts & kdb.Region(local(subadc, net).kdb())
+            taken = [y - y_subadc for y in used]
+            # a pin that has its own via3 takes the feed at one of them
+            ends = sorted({snap(cut.bbox().center().y, grid) for cut in own.each()})
+            ends = [y for y in ends if all(abs(y - other) >= pitch for other in taken)]
+            if ends:
+                y = ends[len(ends) // 2] + y_subadc
+                new_cut = False
+            else:
+                window = metal.not_interacting(own).sized(pdk.nm("met4.space") + half) & \
+                    kdb.Region(Box(0, 0, pin.x1 - x_subadc + half, size[subadc].height).kdb())
+                window += kdb.Region([Box(0, y - pitch + 1, size[subadc].width,
+                                          y + pitch - 1).kdb() for y in taken])
+                y = _free(window, pin.y0 + half - y_subadc, pin.y1 - half - y_subadc,
+                          grid) + y_subadc
+                new_cut = True
+            nets = [(net, y)]
+            if net == "VINP":
+                nets.append(("VINN", 2 * axis - y))
+            for name, y in nets:
+                target, line = at(subadc, name), at(sampler, name)
+                if not target.y0 + half <= y <= target.y1 - half:
+                    raise GeometryError(f"{self.name}: {name} of the sub-ADC has no room "
+                                        f"for its feed at {y}")
+                if not line.y0 <= y <= line.y1:
+                    track(pen, line.cx, y, line.y1 - half if y > line.y1 else line.y0 + half)
+                via3(pen, line.cx, y)
+                if new_cut:
+                    via3(pen, target.cx, y)
+                pen.rect("met4", Box(line.cx - half, y - half, target.cx + half, y + half))
+                used.append(y)
 
         # summing nodes: met4 from the sampler's edge, a jog in the gap, on to
         # the OTA's input lines
