@@ -169,3 +169,54 @@ def test_licon_gap_just_inside_and_just_past_the_reach(tmp_path, gap, passed):
     path = tmp_path / "frame.gds"
     layout.write(str(path))
     assert check_cell(path, sky130).passed is passed
+
+
+# ============================================================================
+# cells of blocks
+# ============================================================================
+
+def blocks(tmp_path, children, own=None):
+    """A top cell that places each (cell, dx) child, and optionally a bare
+    diffusion of its own at own (x, y) in nm."""
+    from nonoverlap_forge.geometry import Box, Cell
+    top = Cell(sky130, "blocks")
+    for child, dx in children:
+        top.place(child, dx, 0)
+    if own is not None:
+        top.rect("diff", Box(own[0], own[1], own[0] + 420, own[1] + 420))
+    path = tmp_path / "blocks.gds"
+    top.write_gds(str(path))
+    return path
+
+
+def bare():
+    """A cell with a diffusion and no ring."""
+    from nonoverlap_forge.geometry import Box, Cell
+    cell = Cell(sky130, "bare")
+    cell.rect("diff", Box(0, 0, 420, 420))
+    return cell
+
+
+def test_cell_of_ringed_blocks_passes(tmp_path):
+    ring = GuardRing(sky130).layout()
+    report = check_cell(blocks(tmp_path, [(ring, 0), (DiffPairCC(sky130).layout(), 20000)]),
+                        sky130)
+    assert report.passed, report.problems
+    assert report.notes == ("guard ring closed around every device, in the rings of its 2 "
+                            "blocks",)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_block_without_a_ring_is_broken_in_either_place(tmp_path, order):
+    children = [GuardRing(sky130).layout(), bare()]
+    if order:
+        children.reverse()
+    report = check_cell(blocks(tmp_path, [(children[0], 0), (children[1], 20000)]), sky130)
+    assert report.problems == (f"{GUARD}: block bare of blocks has no closed tap ring "
+                               "around its devices",)
+
+
+def test_device_of_the_cell_of_blocks_needs_a_ring_of_its_own(tmp_path):
+    path = blocks(tmp_path, [(GuardRing(sky130).layout(), 0)], own=(30000, 0))
+    report = check_cell(path, sky130)
+    assert report.problems == (f"{GUARD}: no closed tap ring around every device of blocks",)

@@ -83,6 +83,39 @@ def guard_ring(layout: kdb.Layout, top: kdb.Cell, pdk: Pdk) -> tuple[list[str], 
     return [f"{GUARD}: no closed tap ring around every device of {top.name}"], []
 
 
+def _ring_hole(layout: kdb.Layout, cell: kdb.Cell, pdk: Pdk) -> kdb.Region | None:
+    """The hole of the cell's tap ring that holds every device of the cell."""
+    devices = _region(layout, cell, pdk, "diff") + _region(layout, cell, pdk, "capm")
+    for polygon in _region(layout, cell, pdk, "tap").each():
+        for hole in range(polygon.holes()):
+            inside = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
+            if (devices - inside).is_empty():
+                return inside
+    return None
+
+
+def block_rings(layout: kdb.Layout, top: kdb.Cell, pdk: Pdk) -> tuple[list[str], list[str]]:
+    """A cell that draws no device itself and only places blocks: every block
+    placed has a closed ring around all of its devices. The blocks' licons are
+    judged by their own checks."""
+    count = 0
+    for instance in top.each_inst():
+        child = layout.cell(instance.cell_index)
+        if _ring_hole(layout, child, pdk) is None:
+            return [f"{GUARD}: block {child.name} of {top.name} has no closed tap ring "
+                    f"around its devices"], []
+        count += 1
+    return [], [f"guard ring closed around every device, in the rings of its {count} blocks"]
+
+
+def _draws_devices(layout: kdb.Layout, top: kdb.Cell, pdk: Pdk) -> bool:
+    for name in ("diff", "capm"):
+        index = layout.find_layer(*pdk.layer(name))
+        if index is not None and not top.shapes(index).is_empty():
+            return True
+    return False
+
+
 # ============================================================================
 # Dummy ring
 # ============================================================================
@@ -145,9 +178,13 @@ def dummy_ring(found: list[Unit], name: str) -> tuple[list[str], list[str]]:
 # ============================================================================
 
 def check_cell(gds: Path, pdk: Pdk, array: bool = False) -> RingReport:
-    """The guard ring of the cell in gds and, for a capacitor array, its dummy ring."""
+    """The guard ring of the cell in gds, or the rings of its blocks where it
+    only places blocks, and, for a capacitor array, its dummy ring."""
     layout, top = _layout(gds)
     problems, notes = guard_ring(layout, top, pdk)
+    if problems and not _draws_devices(layout, top, pdk) and top.child_instances():
+        # a cell of blocks, such as the stage, adds no ring of its own
+        problems, notes = block_rings(layout, top, pdk)
     if array:
         more, also = dummy_ring(units(layout, top, pdk), top.name)
         problems += more
