@@ -316,8 +316,9 @@ class Stage:
             else:
                 window = metal.not_interacting(own).sized(pdk.nm("met4.space") + half) & \
                     kdb.Region(Box(0, 0, pin.x1 - x_subadc + half, size[subadc].height).kdb())
-                window += kdb.Region([Box(0, y - pitch + 1, size[subadc].width,
-                                          y + pitch - 1).kdb() for y in taken])
+                for other in taken:
+                    window.insert(Box(0, other - pitch + 1, size[subadc].width,
+                                      other + pitch - 1).kdb())
                 y = _free(window, pin.y0 + half - y_subadc, pin.y1 - half - y_subadc,
                           grid) + y_subadc
                 new_cut = True
@@ -358,9 +359,9 @@ class Stage:
             sign = -1 if index == 0 else 1
             line, pin = at(sampler, sampled), at(ota, output)
             x0, y0 = origins[sampler]
-            window = Box(line.x0 - x0, 0, size[sampler].width, s_axis) if sign < 0 else \
+            beside = Box(line.x0 - x0, 0, size[sampler].width, s_axis) if sign < 0 else \
                 Box(line.x0 - x0, s_axis, size[sampler].width, size[sampler].height)
-            found = drawn[sampler].region("met4") & kdb.Region(window.kdb())
+            found = drawn[sampler].region("met4") & kdb.Region(beside.kdb())
             if found.is_empty():
                 raise GeometryError(f"{self.name}: no summing stubs beside {sampled}")
             edge = found.bbox().bottom if sign < 0 else found.bbox().top
