@@ -58,7 +58,7 @@ size-sweep: $(VENV)/.done
 # images of the drawn cells that the datasheets show, in the kit's layer
 # colours, outside CI; the PNGs under doc/images are committed
 PLOTS := caparray comparator bootstrap_switch diffpair_cc mirror_cascode ota bias clockgen sampler dac \
-         subadc
+         subadc stage
 
 plots: $(VENV)/.done
 	$(MAKE) views KIT=sky130
