@@ -597,3 +597,13 @@ def test_stage_mirror_covers_every_part():
     assert ("SUMN", "VOUTN") in parts and ("SUMN", "VOUTP") in parts
     assert ("SUMN", "XSMP_B1N") in parts and mirror["XSMP_B1N"] == "XSMP_B1P"
     assert all(mirror[net] == net for net in ("P1", "P2", "UP", "VSS"))
+
+
+def test_stage_parts_leave_out_the_inputs_total_to_vss():
+    from nonoverlap_forge.stage import stage_cells
+    stage = stage_cells(sky130)
+    parts = stage.coupling_parts()
+    assert ("VINN", "VSS") in stage.sampler.coupling_parts
+    assert ("VINN", "VSS") not in parts
+    assert ("VINN", "XSMP_B1N") in parts and ("VINN", "P1") in parts
+    assert len(parts) == len(stage.sampler.coupling_parts) - 1

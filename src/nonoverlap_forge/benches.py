@@ -203,6 +203,9 @@ TABLE_LEVELS   = (TABLE[0][0], *(level for level, _, _ in TABLE))
 SETTLE_READS   = (4, 8, 12, 16)
 SETTLE_FINAL   = 216
 SETTLE_TMAX    = 0.3e-9
+# ta after CLK's fall, at most, in ns: the drawn stage's clock lines put the
+# rise of P2 4.1 to 5.5 ns after it, against 1.2 to 1.9 ns on the schematic
+SETTLE_LATE    = 10
 
 
 def conversions(levels: tuple[float, ...]) -> list[dict[str, float]]:
@@ -382,7 +385,8 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "settle_reads": list(SETTLE_READS), "settle_final": SETTLE_FINAL,
         "settle_rise": round(PERIOD / 4 - CLOCK_LEAD, 12),
         "settle_fall": round(PERIOD * 3 / 4 - CLOCK_LEAD, 12), "settle_tmax": SETTLE_TMAX,
-        "settle_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (SETTLE_FINAL + 4) * 1e-9, 12),
+        "settle_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (SETTLE_FINAL + SETTLE_LATE) * 1e-9,
+                             12),
     }
 
 

@@ -84,8 +84,11 @@ class Stage:
                                                    "VBPC")}}
 
     def coupling_parts(self) -> tuple[tuple[str, str], ...]:
+        """The sampler's parts, less each input's total to VSS: in the stage
+        that total holds the sub-ADC's branch too, and the sampler's own is
+        judged on the sampler alone."""
         return tuple((self.stage_net(a), self.stage_net(b))
-                     for a, b in self.sampler.coupling_parts)
+                     for a, b in self.sampler.coupling_parts if (a, b) != ("VINN", "VSS"))
 
     def blocks(self) -> tuple[Bias, Ota, Clockgen, Sampler, SubAdc, Dac]:
         return self.bias, self.ota, self.clock, self.sampler, self.subadc, self.dac
@@ -302,16 +305,25 @@ class Stage:
         metal = drawn[subadc].region("met4")
         metal.merge()
         cuts = drawn[subadc].region("via3")
-        # the shortest pins first, as they have the fewest places
-        for net in sorted(("VINP", *SUBADC_NETS), key=lambda net: at(subadc, net).height):
+        # The inputs are fed at their pins' outer ends, and every other feed
+        # between them, so that no feed crosses an input line. The shortest
+        # pins go first, as they have the fewest places.
+        inner = (0, size[subadc].height)
+        others = sorted(SUBADC_NETS, key=lambda net: at(subadc, net).height)
+        for net in ("VINP", *others):
             pin = at(subadc, net)
+            low = max(pin.y0 + half - y_subadc, inner[0])
+            high = min(pin.y1 - half - y_subadc, inner[1])
             own = cuts & kdb.Region(local(subadc, net).kdb())
             taken = [y - y_subadc for y in used]
+            prefer = low if net == "VINP" else (low + high) // 2
             # a pin that has its own via3 takes the feed at one of them
-            ends = sorted({snap(cut.bbox().center().y, grid) for cut in own.each()})
-            ends = [y for y in ends if all(abs(y - other) >= pitch for other in taken)]
+            ends = sorted({snap(cut.bbox().center().y, grid) for cut in own.each()},
+                          key=lambda y: abs(y - prefer))
+            ends = [y for y in ends if low <= y <= high
+                    and all(abs(y - other) >= pitch for other in taken)]
             if ends:
-                y = ends[len(ends) // 2] + y_subadc
+                y = ends[0] + y_subadc
                 new_cut = False
             else:
                 window = metal.not_interacting(own).sized(pdk.nm("met4.space") + half) & \
@@ -319,9 +331,10 @@ class Stage:
                 for other in taken:
                     window.insert(Box(0, other - pitch + 1, size[subadc].width,
                                       other + pitch - 1).kdb())
-                y = _free(window, pin.y0 + half - y_subadc, pin.y1 - half - y_subadc,
-                          grid) + y_subadc
+                y = _free(window, low, high, grid, prefer) + y_subadc
                 new_cut = True
+            if net == "VINP":
+                inner = (y - y_subadc + pitch, 2 * axis - y - y_subadc - pitch)
             nets = [(net, y)]
             if net == "VINP":
                 nets.append(("VINN", 2 * axis - y))
@@ -409,9 +422,11 @@ class Stage:
         return cell
 
 
-def _free(blocked: kdb.Region, low: int, high: int, grid: int) -> int:
-    """The y in low to high nearest its middle that no blocked shape covers."""
-    middle = snap((low + high) // 2, grid)
+def _free(blocked: kdb.Region, low: int, high: int, grid: int,
+          prefer: int | None = None) -> int:
+    """The y in low to high nearest prefer (its middle unless given) that no
+    blocked shape covers."""
+    middle = snap((low + high) // 2 if prefer is None else prefer, grid)
     spans = sorted((box.bottom, box.top) for box in (shape.bbox() for shape in blocked.each()))
     for y in sorted(range(snap(low, grid), high + 1, grid), key=lambda y: abs(y - middle)):
         if not any(bottom <= y <= top for bottom, top in spans):
