@@ -13,7 +13,7 @@ VINN, and each side's C2 flips onto the output that follows its own input,
 so VOUTP - VOUTN = 2 Vi - d Vref with d = +1, 0 or -1 for the codes 10, 01
 and 00 (first reference, section 5). The OTA's CMFB senses the outputs
 where the flip switches join them. The cell holds no ideal element. This
-datasheet covers the SKY130 schematic. The stage has no layout yet.
+datasheet covers SKY130, the schematic and the drawn stage (section 7).
 
 1. Pins
 =======
@@ -181,11 +181,138 @@ design's tau of 1.54 to 1.87 ns, below the architecture's target of 2 to
 the design's. A gain of 7/3 (2.333) is expected by hand for C2 of three
 units.
 
-7. Limits of this datasheet
+7. Layout
+=========
+
+7.1 Floorplan
+-------------
+
+The stage is a hierarchy of the project's own cells, each with its own ring,
+and adds no ring or device of its own. It measures 208.3 by 247.1 um
+(51,474 um², the stretch row ``area``). The blocks are placed by the
+architecture's floorplan (section 3.4), as listed in the following table,
+with the sampler and the OTA on one axis and the N half above it.
+
+=============  ===============  ===================================================
+Block          Size (um)        Place
+=============  ===============  ===================================================
+sampler        159.1 x 158.7    left, its channel of 18 tracks along the left edge
+subadc         58.6 x 62.7      in the sampler's room on the axis, by the inputs
+ota            37.6 x 152.7     right of the sampler, 2 um between the rings
+bias           20.6 x 49.2      above the OTA, away from the clocks
+clockgen       31.9 x 10.6      bottom edge, under the sampler's channel
+dac            24.1 x 10.8      bottom edge, right of the clock generator
+=============  ===============  ===================================================
+
+The sampler's room for the sub-ADC is its drawn size with a channel of
+3.2 um above and below it. Below the blocks a channel of 18 met4 levels
+carries the phases, the level controls, the decisions and the analog rails
+to the blocks' met3 lines, which come down to it. A second channel between
+the OTA and the bias joins the bias lines and VCM. The summing nodes leave
+the sampler on met4 and reach the OTA's input lines by one jog in the gap,
+mirrored about the axis. The outputs return on met4 to the sampler's output
+tracks below the switch banks' summing stubs and leave at the right edge on
+met3. Each sense line runs beside the OTA from its own half to the other
+half's output. The sub-ADC takes its inputs from the sampler's input lines
+at the outer ends of its input pins, and its supplies, references and
+clocks from the sampler's channel between them, so that no feed crosses an
+input line. Its decisions leave at its top (HI) and bottom (LO) edges, turn
+over the sampler's channel in the room's gaps and run down the left edge to
+the DAC. VDD and VSS feed the digital strip and the analog blocks apart and
+meet only at the pins. The drawing is shown in the following figure.
+
+.. figure:: images/stage.png
+
+   The drawn stage in the kit's layer colours (``make plots``)
+
+The stage passes drc, lvs (435 devices, 14 ports), pex, lef and the ring
+check, which judges a cell that only places blocks by its blocks' rings
+(``signoff run signoff/stage-sky130.toml -j 3``, 2026-12-24).
+
+7.2 Couplings of the summing nodes
+----------------------------------
+
+The couplings of each summing node and input are read from the extracted
+stage by ``nonoverlap-forge symmetry stage`` (the ``stage_symmetry`` bench,
+2026-12-24) and listed in the following table in fF, against the
+architecture's budgets (section 3.3, item 8, and 3.4, items 1 and 2).
+
+=========================  ========  ========  ===============================
+Part                       Side N    Side P    Budget
+=========================  ========  ========  ===============================
+own output                 0.058     0.058     0.25 per side
+other output               0.014     0.015
+P1                         0.144     0.109
+P1B                        0.095     0.100
+P2, P2B                    0.061     0.061
+UP, DN                     0.037     0.037
+clocks but P1E, P1EB       0.399     0.368     0.1 for every clock together
+P1E, P1EB (own switch)     0.310     0.310     gates of the summing switch
+input to P1, P1B           0.928     0.928
+largest difference         0.035               0.05 between the halves
+=========================  ========  ========  ===============================
+
+``stage_balance`` (at most 0.05 fF) is met at 0.035 fF, on P1. The input's
+total to VSS is left out of the parts, since in the stage it holds the
+sub-ADC's branch too, and 0.068 fF of the 11.4 fF differ between VINP and
+VINN there, from the sub-ADC's input pins (sub-ADC datasheet, section 5).
+The sampler's own is judged by ``sampler_balance`` on the sampler. The
+clocks other than the summing switch's own reach each summing node with
+0.37 to 0.40 fF against the budget of 0.1 fF. Of that, P1, P1B, P2 and P2B
+add 0.06 to 0.14 fF each where the OTA's input lines cross its channel of
+CMFB clocks on their way to the pair (OTA datasheet), and the P1 difference
+between the halves comes from the OTA too (0.127 against 0.097 fF in the
+extracted OTA alone). The budget is not met.
+
+7.3 Extracted against schematic
+-------------------------------
+
+The rows on the extracted stage (``signoff run signoff/stage-sky130.toml -j
+3``, 2026-12-24, ngspice 45) and on the schematic (the same command on the
+stage before it was drawn, the same day) are listed in the following table.
+
+=========  ================  ==============  ==============  ==============
+Corner     residue_gain      settling (%)    supply (mA)     table_residue
+           sch / ext         sch / ext       sch / ext       (%) sch / ext
+=========  ================  ==============  ==============  ==============
+tt         1.9983 / 1.9975   0.011 / 0.044   0.597 / 0.670   0.108 / 0.220
+ss_cold    1.9984 / 1.9979   0.023 / 0.042   0.537 / 0.611   0.108 / 0.209
+ss_hot     1.9981 / 1.9951   0.032 / 0.132   0.561 / 0.630   0.125 / 0.466
+ff_cold    1.9981 / 1.9976   0.010 / 0.020   0.619 / 0.703   0.113 / 0.196
+ff_hot     1.9974 / 1.9959   0.017 / 0.092   0.636 / 0.714   0.154 / 0.299
+=========  ================  ==============  ==============  ==============
+
+Every row is met after extraction. ``table_codes`` is 0 at every corner,
+``residue_gain_mc`` is 1.9961 to 1.9984 over the 30 samples and ``capgain``
+0.031 % at tt. The residue moves most at ss_hot, where the gain is 0.0051
+above its limit. The clock lines of the drawn stage carry 110 to 200 fF of
+wiring each (P2 183 fF, of it 82 fF to P2B beside it), against the sampler's
+gates and 100 fF of hand load in the ``clockgen`` bench, so P2 rises 4.1 to
+5.5 ns after CLK falls against 1.2 to 1.9 ns on the schematic (the
+``settling`` runs' ta). The amplify phase is shorter by that, and the
+residue read 0.2 ns before CLK rises has less time to settle. The clocks
+charging that wiring add 0.07 mA to the supply current. The ``settling``
+bench reads from ta on, and stops 10 ns after its last read counted from
+CLK's fall for this reason.
+
+``capgain`` reads C1, C2, the summing node's other capacitances and its
+couplings to both outputs from the extracted stage in the run's folder, and
+the OTA's gain from the same run, as the step of the residue over the step
+of the summing nodes' difference between the two conversions (68.3 dB at
+tt on the extracted stage, 70.3 dB on the schematic). C1 and C2 are 217.4 fF
+each, Cp 22.9 fF of wiring, Cf 0.058 fF and Cx 0.015 fF, and the gain by
+the charge equations is 1.9981 against 1.99748 simulated, 0.031 %. The
+devices' own capacitance at the summing node (the OTA's input gates, about
+59 fF, and the switches' junctions, about 10 fF, section 5) is not in the
+extracted wiring and is left out. By section 5 a factor of two in Cp moves
+the gain by 0.010 %.
+
+8. Limits of this datasheet
 ===========================
 
-The figures are of the schematic, with the next stage's capacitance but no
-wiring. The residue's offset over mismatch (sigma 4.8 mV) is not a row: the
+The figures of sections 4 to 6 are of the schematic, with the next stage's
+capacitance but no wiring, and those of section 7 of the stage extracted
+with wiring capacitance only. The residue's offset over mismatch (sigma 4.8 mV) is not a row: the
 table is judged at the five corners without mismatch, as the specification
 defines it. The largest offset of the 30 samples, 13.2 mV, is above
 Vref/64 (12.5 mV), so a table run with mismatch could miss
@@ -195,6 +322,9 @@ of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the same hand runs).
 The clock
 generator drives the sampler's real gates here, as it does in the
 ``clockgen`` bench, where the other blocks are capacitors of their hand gate
-capacitance (clock generator datasheet, section 5.1). The SG13G2 stage is written from the same
+capacitance (clock generator datasheet, section 5.1). The ``clock_gap`` and
+``clock_handover`` rows come from that bench, not from the drawn stage,
+whose clock lines are slower (section 7.3). The clock drivers were not
+resized for the stage's wiring. The SG13G2 stage is written from the same
 classes; its figures at the five corners and over mismatch are in the SG13G2
 design note, section 2.

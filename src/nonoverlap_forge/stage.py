@@ -308,12 +308,12 @@ class Stage:
         # The inputs are fed at their pins' outer ends, and every other feed
         # between them, so that no feed crosses an input line. The shortest
         # pins go first, as they have the fewest places.
-        inner = (0, size[subadc].height)
+        between = (0, size[subadc].height)
         others = sorted(SUBADC_NETS, key=lambda net: at(subadc, net).height)
         for net in ("VINP", *others):
             pin = at(subadc, net)
-            low = max(pin.y0 + half - y_subadc, inner[0])
-            high = min(pin.y1 - half - y_subadc, inner[1])
+            low = max(pin.y0 + half - y_subadc, between[0])
+            high = min(pin.y1 - half - y_subadc, between[1])
             own = cuts & kdb.Region(local(subadc, net).kdb())
             taken = [y - y_subadc for y in used]
             prefer = low if net == "VINP" else (low + high) // 2
@@ -334,7 +334,7 @@ class Stage:
                 y = _free(window, low, high, grid, prefer) + y_subadc
                 new_cut = True
             if net == "VINP":
-                inner = (y - y_subadc + pitch, 2 * axis - y - y_subadc - pitch)
+                between = (y - y_subadc + pitch, 2 * axis - y - y_subadc - pitch)
             nets = [(net, y)]
             if net == "VINP":
                 nets.append(("VINN", 2 * axis - y))
@@ -360,6 +360,19 @@ class Stage:
             pen.rect("met4", Box(x_jog - half, min(mid(start), mid(end)) - half, x_jog + half,
                                  max(mid(start), mid(end)) + half))
             pen.rect("met4", Box(x_jog - half, mid(end) - half, end.x0 + 2 * half, mid(end) + half))
+            cell.label(summing, "met4", Box(start.x0, start.y0, x_jog + half, start.y1))
+
+        # Labels in this cell on the inner nets that the stage benches hold
+        # or read, since an extraction under a planted fault keeps the top
+        # cell's labels only. The OTA's CMFB net takes the name that the
+        # extraction of the whole stage gives it.
+        cell.label("VBN", "met4", Box(at(ota, "VBN", True).cx - half, top["VBN"] - half,
+                                      at(ota, "VBN", True).cx + half, top["VBN"] + half))
+        cell.label("P2", "met4", Box(at(sampler, "P2").cx - half, bottom["P2"] - half,
+                                     at(sampler, "P2").cx + half, bottom["P2"] + half))
+        x, y = _text_point(drawn[ota], "CMFB", "met3")
+        cell.label("XOTA_CMFB", "met3", Box.centred(x + origins[ota][0], y + origins[ota][1],
+                                                    2 * half, 2 * half))
 
         # outputs: met4 back to the sampler's output tracks, clear of the switch
         # banks' summing stubs, met3 out to the right edge, and each sense
@@ -420,6 +433,15 @@ class Stage:
             code = at(dac, net)
             cell.pin(net, "met2", Box(code.x0, 0, code.x1, code.y0 + PIN_LENGTH))
         return cell
+
+
+def _text_point(cell: Cell, text: str, layer: str) -> tuple[int, int]:
+    """Where a drawn cell labels one of its inner nets."""
+    texts = cell.layout.layer(*cell.pdk.layer(f"{layer}.label"))
+    for shape in cell.cell.shapes(texts).each():
+        if shape.is_text() and shape.text_string == text:
+            return shape.text_pos.x, shape.text_pos.y
+    raise GeometryError(f"{cell.name}: no {layer} label {text}")
 
 
 def _free(blocked: kdb.Region, low: int, high: int, grid: int,
