@@ -84,7 +84,10 @@ stage after the operating point and is not counted. The transient steps at
   ss_cold the residue is within 0.04 mV of its 12 ns value from 8 ns on,
   and drifts back past it over the next 200 ns). A move against the step's
   sense, or a second move not smaller than the first, gives no time
-  constant, and the run fails.
+  constant. Then ``decays`` is 0 and ``tau_ns`` is not printed, while
+  ``error_pct`` still stands, since a stage that slews through the reads
+  has failed to settle rather than failed to run. The fault
+  ``input_pair_quarter_w`` does that on the drawn stage.
 - ``supply`` converts +Vref and -Vref in turn and prints ``idd_ma``, the mean
   current from VDD over the four periods after the first conversion, the 10
   uA of IBIAS included. VREFP, VREFN, VCM and VCMI are fed apart and not

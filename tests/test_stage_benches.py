@@ -125,9 +125,11 @@ def test_settling_time_constant_is_the_larger_in_both_orders():
     {"plus_12": 0.9},                        # +Vref moves 101 mV from 8 to 12 ns, 99 before
     {"minus_4": -0.8},                       # -Vref moves against its sense from 4 to 8 ns
 ])
-def test_settling_without_a_decay_from_4_to_12_ns_fails(changes):
-    with pytest.raises(MeasureError, match="no time constant"):
-        settling_figures(raw(settling_text(0.8, -0.8, **changes)))
+def test_settling_without_a_decay_from_4_to_12_ns_gives_no_time_constant(changes):
+    # a stage that slews through the reads still has its settling error
+    figures = settling_figures(raw(settling_text(0.8, -0.8, **changes)))
+    assert figures["decays"] == 0 and "tau_ns" not in figures
+    assert figures["error_pct"] >= 0
 
 
 @pytest.mark.parametrize("text", [
@@ -357,3 +359,14 @@ def test_capgain_fails_on_a_wrong_sense_or_a_missing_input():
                              ".ends stage\n", "sky130_fd_pr__cap_mim_m3_1")
     with pytest.raises(MeasureError, match="no net XSMP_B1N"):
         capgain_figures(gain_run(), netlist, model)
+
+
+@pytest.mark.parametrize("changes", [
+    {"plus_4": 0.7985, "plus_12": 0.7999, "plus_16": 0.7999, "minus_16": -0.8},
+    {"minus_4": -0.7985, "minus_12": -0.7999, "minus_16": -0.7999, "plus_16": 0.8}])
+def test_settling_slewing_on_either_sign_keeps_its_error(changes):
+    # one sign moving 0.5 mV from 4 to 8 ns and 0.9 mV from 8 to 12 ns: no
+    # time constant, and its error at 16 ns of 0.0125 % of the step stands
+    figures = settling_figures(raw(settling_text(**changes)))
+    assert figures["decays"] == 0 and "tau_ns" not in figures
+    assert figures["error_pct"] == pytest.approx(0.0125)

@@ -790,7 +790,10 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
     sense of the step, the larger of the two signs. It leaves vfinal out,
     which the held phase's slow drift moves by tens of uV after the residue
     has settled. A difference against the step's sense, or a second one not
-    smaller than the first, gives no time constant, and the run fails.
+    smaller than the first, gives no time constant: then decays is 0 and
+    tau_ns is left out, while error_pct still stands, as a stage that slews
+    through the reads is a settling failure rather than a run that failed.
+    decays is 1 when both signs give a time constant.
     """
     reads: dict[float, dict[float, float]] = {}
     for sign, at, value in _numbers(raw, "settle", 3):
@@ -800,6 +803,7 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
     if set(reads) != {1.0, -1.0}:
         raise MeasureError(f"settling reads for signs {sorted(reads)}, not +1 and -1")
     worst, tau = 0.0, 0.0
+    decays = True
     for sign, values in reads.items():
         final_at = max(values)
         for at in (0.0, 4.0, 8.0, 12.0, SETTLE_AT_NS):
@@ -816,11 +820,12 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
         first = sign * (values[8.0] - values[4.0])
         second = sign * (values[12.0] - values[8.0])
         if not 0 < second < first:
-            raise MeasureError(f"the sign {sign:+g} residue moves {1e3 * first:.4f} mV from 4 "
-                               f"to 8 ns and {1e3 * second:.4f} mV from 8 to 12 ns: it does "
-                               f"not decay, so it gives no time constant")
+            decays = False
+            continue
         tau = max(tau, 4.0 / math.log(first / second))
-    return {"error_pct": worst, "tau_ns": tau}
+    if not decays:
+        return {"error_pct": worst, "decays": 0.0}
+    return {"error_pct": worst, "decays": 1.0, "tau_ns": tau}
 
 
 def supply_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
