@@ -13,8 +13,8 @@ from . import pdk as pdks
 from .benches import BenchError, render
 from .checks import RingError, check_cell
 from .devices import mim_wl_ff
-from .measure import (MeasureError, boost_figures, caparray_figures, clock_figures,
-                      comparator_figures, dac_figures, gain_figures, headroom_figures,
+from .measure import (MeasureError, boost_figures, capgain_figures, caparray_figures,
+                      clock_figures, comparator_figures, dac_figures, gain_figures, headroom_figures,
                       hold_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures,
                       read_extracted, read_raw, sampler_figures, settling_figures,
                       subadc_figures, summing_budget_figures, supply_figures, symmetry_figures,
@@ -129,6 +129,16 @@ def post(args: argparse.Namespace) -> int:
         figures = FROM_RAW[args.bench](raw)
     elif args.bench in FROM_FOLDER:
         figures = FROM_FOLDER[args.bench](folder)
+    elif args.bench == "capgain":
+        # the run's cells.spice holds the extracted stage that signoff simulated
+        if not args.pdk:
+            raise MeasureError("capgain needs --pdk for the MIM model")
+        pdk = pdks.get(args.pdk)
+        cells = folder / "cells.spice"
+        if not cells.is_file():
+            raise MeasureError(f"no cells.spice in '{folder}'")
+        extracted = read_extracted(cells.read_text(errors="replace"), pdk.mim)
+        figures = capgain_figures(raw, extracted, lambda w, l: mim_wl_ff(pdk, w, l))
     elif args.bench == "loop":
         figures = loop_figures(folder)
         figures.update(hold_figures(raw))
@@ -188,8 +198,10 @@ def symmetry(args: argparse.Namespace) -> int:
     path = extracted_netlist(args)
     _, ota = circuit_cells(pdk)
     sampler = sampler_cells(pdk)
+    stage = stage_cells(pdk)
     halves = {ota.name: (ota.mirror_nets, ota.coupling_parts),
-              sampler.name: (sampler.mirror_nets, sampler.coupling_parts)}
+              sampler.name: (sampler.mirror_nets, sampler.coupling_parts),
+              stage.name: (stage.mirror_nets(), stage.coupling_parts())}
     if args.cell not in halves:
         raise MeasureError(f"no coupling parts for cell '{args.cell}'")
     mirror, parts = halves[args.cell]
@@ -204,12 +216,14 @@ def symmetry(args: argparse.Namespace) -> int:
         figures.update(summing_budget_figures(
             extracted, model, (("VINP", "VOUTN", "VOUTP"), ("VINN", "VOUTP", "VOUTN")),
             ota.clocks, (), tuple(zip(ota.clocks[::2], ota.clocks[1::2]))))
-    if args.cell == sampler.name:
+    if args.cell in (sampler.name, stage.name):
         # the summing switch's own gates are part of the switch, not of the wiring
+        out = "V" if args.cell == stage.name else ""
+        clocks = tuple(stage.stage_net(net) for net in sampler.CLOCKS)
         figures.update(summing_budget_figures(
-            extracted, model, (("SUMN", "OUTN", "OUTP"), ("SUMP", "OUTP", "OUTN")),
-            sampler.CLOCKS, ("P1E", "P1EB"),
-            tuple(zip(sampler.CLOCKS[::2], sampler.CLOCKS[1::2]))))
+            extracted, model, (("SUMN", f"{out}OUTN", f"{out}OUTP"),
+                               ("SUMP", f"{out}OUTP", f"{out}OUTN")),
+            clocks, ("P1E", "P1EB"), tuple(zip(clocks[::2], clocks[1::2]))))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
@@ -269,8 +283,10 @@ def main(argv: list[str] | None = None) -> int:
     wide.add_argument("--out", required=True, help="output folder, e.g. build/sweep/sky130")
     wide.set_defaults(run=sweep)
     figures = commands.add_parser("post", help="figures of a bench run from $SIGNOFF_DIR")
-    figures.add_argument("bench", choices=(*FROM_RAW, *FROM_FOLDER, "loop", "headroom"))
+    figures.add_argument("bench", choices=(*FROM_RAW, *FROM_FOLDER, "capgain", "loop",
+                                           "headroom"))
     figures.add_argument("--dir", help="run folder, instead of $SIGNOFF_DIR")
+    figures.add_argument("--pdk", help="kit of the run, for capgain")
     figures.set_defaults(run=post)
     capacitors = commands.add_parser("caps", help="capacitor figures of a drawn cell's "
                                      "extracted netlist")

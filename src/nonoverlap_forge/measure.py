@@ -790,7 +790,10 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
     sense of the step, the larger of the two signs. It leaves vfinal out,
     which the held phase's slow drift moves by tens of uV after the residue
     has settled. A difference against the step's sense, or a second one not
-    smaller than the first, gives no time constant, and the run fails.
+    smaller than the first, gives no time constant: then decays is 0 and
+    tau_ns is left out, while error_pct still stands, as a stage that slews
+    through the reads is a settling failure rather than a run that failed.
+    decays is 1 when both signs give a time constant.
     """
     reads: dict[float, dict[float, float]] = {}
     for sign, at, value in _numbers(raw, "settle", 3):
@@ -800,6 +803,7 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
     if set(reads) != {1.0, -1.0}:
         raise MeasureError(f"settling reads for signs {sorted(reads)}, not +1 and -1")
     worst, tau = 0.0, 0.0
+    decays = True
     for sign, values in reads.items():
         final_at = max(values)
         for at in (0.0, 4.0, 8.0, 12.0, SETTLE_AT_NS):
@@ -816,11 +820,12 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
         first = sign * (values[8.0] - values[4.0])
         second = sign * (values[12.0] - values[8.0])
         if not 0 < second < first:
-            raise MeasureError(f"the sign {sign:+g} residue moves {1e3 * first:.4f} mV from 4 "
-                               f"to 8 ns and {1e3 * second:.4f} mV from 8 to 12 ns: it does "
-                               f"not decay, so it gives no time constant")
+            decays = False
+            continue
         tau = max(tau, 4.0 / math.log(first / second))
-    return {"error_pct": worst, "tau_ns": tau}
+    if not decays:
+        return {"error_pct": worst, "decays": 0.0}
+    return {"error_pct": worst, "decays": 1.0, "tau_ns": tau}
 
 
 def supply_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
@@ -877,6 +882,57 @@ def capgain(c1_ff: float, c2_ff: float, cp_ff: float, coupling_ff: float,
     beta = feedback / (c1_ff + feedback + cp_ff)
     loop = 10 ** (gain_db / 20) * beta
     return (c1_ff + c2_ff) / feedback / (1 + 1 / loop)
+
+
+def capgain_figures(raw: dict[str, list[list[float | str]]], extracted: Extracted,
+                    mim_ff: Callable[[float, float], float]) -> dict[str, float]:
+    """The gain bench's residue gain against the gain that each side's
+    extracted capacitances and the OTA's gain in the same run give.
+
+    The OTA's gain is the step of the residue over the step of the summing
+    nodes' difference (SUMN less SUMP, raw 'summing' rows) between the two
+    conversions after the first. On side N, C1 and C2 join SUMN to XSMP_B1N
+    and XSMP_B2N, Cf to VOUTN and Cx to VOUTP, and Cp is the rest of SUMN's
+    capacitance. Cx carries the other output's opposite swing, so the
+    feedback is C2 + Cf - Cx, and the node's total C1 + C2 + Cf + Cx + Cp.
+    Device capacitances (the OTA's input gates, the switches' junctions)
+    are not in the extracted wiring and are left out of Cp. error_pct is the
+    larger side's |G - gain| / gain in %.
+    """
+    simulated = gain_figures(raw)["gain"]
+    residues = _conversions(raw, "residue", 2)
+    summing = _conversions(raw, "summing", 2)
+    if [level for level, _ in residues] != [level for level, _ in summing]:
+        raise MeasureError("the residue and summing rows are not read at the same levels")
+    step = summing[1][1] - summing[0][1]
+    if step == 0:
+        raise MeasureError("the summing nodes do not move between the conversions")
+    amplifier = (residues[1][1] - residues[0][1]) / step
+    if not amplifier > 1:
+        raise MeasureError(f"the OTA's gain in the run is {amplifier:.4g}, not above 1: "
+                           "the summing rows have the wrong sense or no signal")
+    figures = {"gain_sim": simulated, "a_db": 20 * math.log10(amplifier)}
+    errors = []
+    for side, own, other in (("N", "VOUTN", "VOUTP"), ("P", "VOUTP", "VOUTN")):
+        node = f"SUM{side}"
+        parts = {}
+        for name, net in (("c1", f"XSMP_B1{side}"), ("c2", f"XSMP_B2{side}"), ("cf", own),
+                          ("cx", other)):
+            if net not in extracted.nets():
+                raise MeasureError(f"no net {net} in the extracted netlist")
+            parts[name] = coupling_ff(extracted, node, net, mim_ff)
+        if not parts["c1"] > 0 or not parts["c2"] > 0:
+            raise MeasureError(f"no capacitor between {node} and its bottom plates")
+        rest = net_ff(extracted, node, mim_ff) - sum(parts.values())
+        gain = capgain(parts["c1"], parts["c2"], rest + 2 * parts["cx"],
+                       parts["cf"] - parts["cx"], figures["a_db"])
+        lower = side.lower()
+        figures.update({f"{name}_{lower}_ff": value for name, value in parts.items()})
+        figures[f"cp_{lower}_ff"] = rest
+        figures[f"gain_cap_{lower}"] = gain
+        errors.append(100 * abs(gain - simulated) / simulated)
+    figures["error_pct"] = max(errors)
+    return figures
 
 
 # ============================================================================
