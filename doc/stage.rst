@@ -191,8 +191,8 @@ units.
 -------------
 
 The stage is a hierarchy of the project's own cells, each with its own ring,
-and adds no ring or device of its own. It measures 208.3 by 247.1 um
-(51,474 um², the stretch row ``area``). The blocks are placed by the
+and adds no ring or device of its own. It measures 212.4 by 249.4 um
+(52,988 um², the stretch row ``area``). The blocks are placed by the
 architecture's floorplan (section 3.4), as listed in the following table,
 with the sampler and the OTA on one axis and the N half above it.
 
@@ -201,7 +201,7 @@ Block          Size (um)        Place
 =============  ===============  ===================================================
 sampler        159.1 x 158.7    left, its channel of 18 tracks along the left edge
 subadc         58.6 x 62.7      in the sampler's room on the axis, by the inputs
-ota            37.6 x 152.7     right of the sampler, 2 um between the rings
+ota            41.8 x 161.0     right of the sampler, 2 um between the rings
 bias           20.6 x 49.2      above the OTA, away from the clocks
 clockgen       31.9 x 10.6      bottom edge, under the sampler's channel
 dac            24.1 x 10.8      bottom edge, right of the clock generator
@@ -245,27 +245,26 @@ Part                       Side N    Side P    Budget
 =========================  ========  ========  ===============================
 own output                 0.058     0.058     0.25 per side
 other output               0.014     0.015
-P1                         0.144     0.109
-P1B                        0.095     0.100
-P2, P2B                    0.061     0.061
+P1                         0.016     0.012
+P1B                        0.034     0.039
+P2, P2B                    0         0
 UP, DN                     0.037     0.037
-clocks but P1E, P1EB       0.399     0.368     0.1 for every clock together
+clocks but P1E, P1EB       0.088     0.088     0.1 for every clock together
 P1E, P1EB (own switch)     0.310     0.310     gates of the summing switch
 input to P1, P1B           0.928     0.928
-largest difference         0.035               0.05 between the halves
+largest difference         0.005               0.05 between the halves
 =========================  ========  ========  ===============================
 
-``stage_balance`` (at most 0.05 fF) is met at 0.035 fF, on P1. The input's
-total to VSS is left out of the parts, since in the stage it holds the
-sub-ADC's branch too, and 0.068 fF of the 11.4 fF differ between VINP and
-VINN there, from the sub-ADC's input pins (sub-ADC datasheet, section 5).
-The sampler's own is judged by ``sampler_balance`` on the sampler. The
-clocks other than the summing switch's own reach each summing node with
-0.37 to 0.40 fF against the budget of 0.1 fF. Of that, P1, P1B, P2 and P2B
-add 0.06 to 0.14 fF each where the OTA's input lines cross its channel of
-CMFB clocks on their way to the pair (OTA datasheet), and the P1 difference
-between the halves comes from the OTA too (0.127 against 0.097 fF in the
-extracted OTA alone). The budget is not met.
+``stage_balance`` (at most 0.05 fF) is met at 0.005 fF. The input's total to
+VSS is left out of the parts, since in the stage it holds the sub-ADC's
+branch too, and 0.068 fF of the 11.4 fF differ between VINP and VINN there,
+from the sub-ADC's input pins (sub-ADC datasheet, section 5). The sampler's
+own is judged by ``sampler_balance`` on the sampler. The clocks other than
+the summing switch's own reach each summing node with 0.088 fF, within the
+budget of 0.1 fF. With the OTA's first drawing, whose input lines crossed
+its channel of CMFB clocks, they reached 0.37 to 0.40 fF and the P1
+difference between the halves was 0.035 fF. The OTA's clocks now keep off
+the inputs' band (OTA datasheet, section 7.3).
 
 7.3 Extracted against schematic
 -------------------------------
