@@ -26,9 +26,11 @@ halves, and the planted faults `bootstrap_cap_open_sfdr` and `bootstrap_cap_open
 `dac` and the `subadc` (two comparators behind C onto 3C threshold networks, in common centroid inside a
 ring of dummy units) are laid out, their benches `dac`, `comparator` and `kickback` run extracted,
 `nonoverlap-forge caps subadc` reads the extracted networks' C, 3C and top-plate wiring, and the planted
-fault `threshold_cap_2c` is caught after extraction. The whole SKY130 `stage` exists as a schematic with
-its benches `gain`, `settling`, `supply` and `table` (the acceptance table), and the planted faults
-`input_pair_quarter_w` and `c2_one_unit_short` are caught. `signoff/crossings-sky130.toml` adds the crossing
+fault `threshold_cap_2c` is caught after extraction. The whole SKY130 `stage` is laid out as a hierarchy of
+these blocks, each in its own ring, and its benches `gain`, `settling`, `supply`, `table` (the acceptance
+table) and `capgain` (the gain from the extracted capacitances) run on the extracted stage.
+`nonoverlap-forge symmetry stage` compares the summing nodes' and inputs' coupling parts of both halves, and
+the planted faults `input_pair_quarter_w` and `c2_one_unit_short` are caught after extraction. `signoff/crossings-sky130.toml` adds the crossing
 corners, which are run once outside CI.
 The SG13G2 `ota` and `bias` come from the same classes, with gain-boosted NMOS cascodes and plain bias mirrors,
 and the rest of the SG13G2 stage comes from the same classes as well, with its own sizes; it runs every bench
