@@ -16,6 +16,7 @@ from nonoverlap_forge.pdk import sg13g2, sky130
 from nonoverlap_forge.primitives import DiffPairCC, MirrorCascode
 from nonoverlap_forge.ota import Bias, Boost, Ota, circuit_cells
 from nonoverlap_forge.units import UnitError, um
+from tracing import traced
 
 ROOT = Path(__file__).parent.parent
 
@@ -543,29 +544,7 @@ def test_ota_halves_mirror_each_other(ota_cells):
 def net_metal(cell):
     """li to met4 and the MIM top plates of each labelled net, traced through
     their contacts and vias; via3 on a top plate joins it to met4 only."""
-    layout, top = cell.layout, cell.cell
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    chain = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
-    layers = {name: extractor.make_layer(layout.layer(*sky130.layer(name)), name)
-              for name in chain + ["via3", "met4", "capm"]}
-    on_plate = layers["via3"] & layers["capm"]
-    off_plate = layers["via3"] - layers["capm"]
-    extractor.register(on_plate, "via3_capm")
-    extractor.register(off_plate, "via3_met3")
-    for name in chain + ["met4", "capm"]:
-        extractor.connect(layers[name])
-    for lower, upper in zip(chain, chain[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    for via, lower in ((on_plate, "capm"), (off_plate, "met3")):
-        extractor.connect(via)
-        extractor.connect(via, layers[lower])
-        extractor.connect(via, layers["met4"])
-    for metal in ("met1", "met2", "met3", "met4"):
-        text = extractor.make_text_layer(layout.layer(*sky130.layer(f"{metal}.label")),
-                                         f"{metal}_text")
-        extractor.connect(layers[metal], text)
-    extractor.extract_netlist()
-    circuit = extractor.netlist().circuit_by_name(top.name)
+    extractor, layers, circuit = traced(cell)
     found = {}
     for net in circuit.each_net():
         if net.name:

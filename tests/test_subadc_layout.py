@@ -11,6 +11,7 @@ from nonoverlap_forge.geometry import GeometryError
 from nonoverlap_forge.pdk import sky130
 from nonoverlap_forge.sampler import gates
 from nonoverlap_forge.subadc import SubAdc, subadc_cells
+from tracing import traced
 
 UNITS = 44          # four columns of eleven rows, the axis row in the middle
 ACTIVE = 16         # C and three units of 3C for each of four networks
@@ -26,27 +27,7 @@ def networks(cell):
     """Top plates of the array grouped by the net that joins them, each
     plate as its centre; via3 on a top plate joins it to met4, elsewhere it
     joins met3 and met4."""
-    layout, top = cell.layout, cell.cell
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    chain = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
-    layers = {name: extractor.make_layer(layout.layer(*sky130.layer(name)), name)
-              for name in chain + ["via3", "met4", "capm"]}
-    on_plate = layers["via3"] & layers["capm"]
-    off_plate = layers["via3"] - layers["capm"]
-    extractor.register(on_plate, "via3_capm")
-    extractor.register(off_plate, "via3_met3")
-    for name in chain + ["met4", "capm"]:
-        extractor.connect(layers[name])
-    for lower, upper in zip(chain, chain[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    for via, lower in ((on_plate, "capm"), (off_plate, "met3")):
-        extractor.connect(via)
-        extractor.connect(via, layers[lower])
-        extractor.connect(via, layers["met4"])
-    text = extractor.make_text_layer(layout.layer(*sky130.layer("met3.label")), "met3t")
-    extractor.connect(layers["met3"], text)
-    extractor.extract_netlist()
-    circuit = extractor.netlist().circuit_by_name(top.name)
+    extractor, layers, circuit = traced(cell, ("met3",))
     found = {}
     for net in circuit.each_net():
         plates = extractor.shapes_of_net(net, layers["capm"], True)
