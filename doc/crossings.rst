@@ -133,8 +133,58 @@ devices in the OTA's output branch under Vref/2 of swing need more than
 not mended in this work and stand on the pending list with these figures
 (``spec:crossings:sg13g2``).
 
-5. Limits of this report
+5. SKY130 after extraction
+==========================
+
+With the stage drawn, the same benches were run on the extracted cells at
+the five crossing corners (``signoff sim signoff/crossings-sky130.toml``
+with the benches of ``make crossings`` and without ``--schematic``,
+``--samples 0 -j 3``, 2026-12-24, ngspice 45). The figures are listed in the
+following table, a dash where the run gave none.
+
+===================  ===========  ==========  ==========  ==========  ==========
+Figure               ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
+===================  ===========  ==========  ==========  ==========  ==========
+ota_dc.dc_gain_db    -            67.91       67.22       70.81       68.69
+loop.pm_deg          -            78.9        78.9        77.7        79.1
+clockgen.gap_min_ns  2.18         -           1.62        1.62        1.36
+clockgen.handover_ns 1.43         -           1.04        1.03        0.87
+sampler.sfdr_db      83.2         80.2        78.4        82.8        80.3
+ktc.ratio            1.215        1.194       1.036       1.060       1.192
+comparator.err_hi_mv -            -0.7        -1.9        -0.5        0.5
+comparator.err_lo_mv -            0.9         -0.9        0.1         0.7
+kickback.kick_mv     0.20         0.67        0.94        0.67        1.92
+dac.level_errors     0            0           0           0           0
+gain.gain            1.99581      1.99138     1.99462     1.99761     1.99615
+settling.error_pct   0.119        0.262       0.140       0.038       0.105
+supply.idd_ma        0.529        0.573       0.650       0.617       0.714
+table.code_errors    0            0           0           0           0
+table.residue_err    0.418        1.045       0.842       0.189       0.253
+===================  ===========  ==========  ==========  ==========  ==========
+
+``settling`` misses at ss_hot_low, 0.262 % against 0.25 %, where the
+schematic gave 0.118 %. The residue gain there, 1.9914, and the table's
+1.045 % of Vref hold with less margin than on the schematic (1.9976 and
+0.588 %). The drawn stage's clock lines delay the amplify phase by 2.5 to
+3.6 ns (stage datasheet, section 7.3), and the outputs carry the wiring of
+the feedback and sense lines, which slows the settling that ``settling``
+times from the rise of P2. Four runs gave no figure:
+
+- ``ota_dc`` and ``loop`` at ss_cold_low: the extracted OTA's output common
+  mode still moves 2.4 mV over the bench's drift window against the 1 mV
+  that the post accepts.
+- ``comparator`` at ss_cold_low: the HI comparator read 1.13 V at a test
+  50 mV above its threshold, not within 10 % of a rail, so its decision was
+  not complete when read.
+- ``clockgen`` at ss_hot_low: ngspice stopped with 'timestep too small' at
+  150 ns, at the reference source VREFN.
+
+None of these is mended in this work. They stand on the pending list
+(``spec:crossings:sky130``) with these figures.
+
+6. Limits of this report
 ========================
 
-The crossings are of the schematic without mismatch. They are to be
-repeated on the extracted netlists once the stage is laid out.
+The crossings are of the schematic and of the extracted SKY130 cells
+without mismatch. The SG13G2 stage is not drawn, so its crossings are of
+the schematic only.
