@@ -41,26 +41,26 @@ mends of section 3 and those of the fresh review of the switch changes
 (design review R6-1 to R6-3), and are listed in the following table. Every bench ran
 at every crossing corner, so each block's shortest bench is among them.
 
-===================  ===========  ==========  ==========  ==========  ==========
-Figure               ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
-===================  ===========  ==========  ==========  ==========  ==========
-ota_dc.dc_gain_db    69.79        67.92       67.23       70.82       68.69
-ota_dc.end_gain_db   57.97        41.46       44.17       68.09       63.27
-loop.pm_deg          78.4         79.5        79.5        78.2        79.7
-clockgen.gap_min_ns  1.31         1.34        1.01        0.99        0.85
-clockgen.handover_ns 0.56         0.56        0.43        0.39        0.35
-sampler.sfdr_db      82.9         80.4        78.7        82.9        80.4
-ktc.ratio            1.187        1.164       1.002       1.028       1.162
-comparator.err_hi_mv 3.2          -0.7        0.9         2.8         1.5
-comparator.err_lo_mv -3.0         0.7         -0.9        -2.8        -1.5
-kickback.kick_mv     0.87         1.08        2.67        1.87        2.90
-dac.level_errors     0            0           0           0           0
-gain.gain            1.99811      1.99763     1.99698     1.99830     1.99757
-settling.error_pct   0.042        0.118       0.060       0.017       0.022
-supply.idd_ma        0.462        0.512       0.583       0.537       0.637
-table.code_errors    0            0           0           0           0
-table.residue_err    0.150        0.588       0.611       0.111       0.149
-===================  ===========  ==========  ==========  ==========  ==========
+====================  ===========  ==========  ==========  ==========  ==========
+Figure                ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
+====================  ===========  ==========  ==========  ==========  ==========
+ota_dc.dc_gain_db     69.79        67.92       67.23       70.82       68.69
+ota_dc.end_gain_db    57.97        41.46       44.17       68.09       63.27
+loop.pm_deg           78.4         79.5        79.5        78.2        79.7
+clockgen.gap_min_ns   1.31         1.34        1.01        0.99        0.85
+clockgen.handover_ns  0.56         0.56        0.43        0.39        0.35
+sampler.sfdr_db       82.9         80.4        78.7        82.9        80.4
+ktc.ratio             1.187        1.164       1.002       1.028       1.162
+comparator.err_hi_mv  3.2          -0.7        0.9         2.8         1.5
+comparator.err_lo_mv  -3.0         0.7         -0.9        -2.8        -1.5
+kickback.kick_mv      0.87         1.08        2.67        1.87        2.90
+dac.level_errors      0            0           0           0           0
+gain.gain             1.99811      1.99763     1.99698     1.99830     1.99757
+settling.error_pct    0.042        0.118       0.060       0.017       0.022
+supply.idd_ma         0.462        0.512       0.583       0.537       0.637
+table.code_errors     0            0           0           0           0
+table.residue_err     0.150        0.588       0.611       0.111       0.149
+====================  ===========  ==========  ==========  ==========  ==========
 
 Every row of the specification holds at every crossing corner. The least
 margins are those of the full-scale cases of DR12. On 1.62 V at 125 C the
@@ -100,25 +100,25 @@ The figures come from ``signoff sim signoff/crossings-sg13g2.toml`` with
 every bench (2026-12-23, ngspice 45) on the schematic, and are listed in
 the following table.
 
-===================  ===========  ==========  ==========  ==========  ==========
-Figure               ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
-===================  ===========  ==========  ==========  ==========  ==========
-ota_dc.dc_gain_db    56.77        52.61       54.92       60.81       59.91
-ota_dc.end_gain_db   57.19        47.84       38.21       59.81       43.89
-loop.pm_deg          71.9         73.4        73.2        71.2        72.6
-clockgen.gap_min_ns  1.08         1.36        1.03        0.87        0.90
-clockgen.handover_ns 0.33         0.57        0.50        0.30        0.45
-sampler.sfdr_db      78.5         76.0        75.9        78.2        75.9
-ktc.ratio            1.041        1.036       0.941       0.947       1.038
-comparator.err_hi_mv -1.3         -0.1        1.6         0.6         2.1
-kickback.kick_mv     2.03         1.45        4.17        2.60        3.39
-dac.level_errors     0            0           0           0           0
-gain.gain            1.98998      1.98218     1.98498     1.99291     1.99253
-settling.error_pct   0.384        0.103       0.362       0.009       0.187
-supply.idd_ma        0.802        0.823       0.958       0.904       1.036
-table.code_errors    0            0           0           0           0
-table.residue_err    1.172        3.202       2.992       0.446       0.815
-===================  ===========  ==========  ==========  ==========  ==========
+====================  ===========  ==========  ==========  ==========  ==========
+Figure                ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
+====================  ===========  ==========  ==========  ==========  ==========
+ota_dc.dc_gain_db     56.77        52.61       54.92       60.81       59.91
+ota_dc.end_gain_db    57.19        47.84       38.21       59.81       43.89
+loop.pm_deg           71.9         73.4        73.2        71.2        72.6
+clockgen.gap_min_ns   1.08         1.36        1.03        0.87        0.90
+clockgen.handover_ns  0.33         0.57        0.50        0.30        0.45
+sampler.sfdr_db       78.5         76.0        75.9        78.2        75.9
+ktc.ratio             1.041        1.036       0.941       0.947       1.038
+comparator.err_hi_mv  -1.3         -0.1        1.6         0.6         2.1
+kickback.kick_mv      2.03         1.45        4.17        2.60        3.39
+dac.level_errors      0            0           0           0           0
+gain.gain             1.98998      1.98218     1.98498     1.99291     1.99253
+settling.error_pct    0.384        0.103       0.362       0.009       0.187
+supply.idd_ma         0.802        0.823       0.958       0.904       1.036
+table.code_errors     0            0           0           0           0
+table.residue_err     1.172        3.202       2.992       0.446       0.815
+====================  ===========  ==========  ==========  ==========  ==========
 
 At 1.2 V, with slow transistors against fast passives and the reverse,
 every row holds. At 1.08 V four rows miss: ``ota_dc_gain`` (52.6 and
@@ -142,25 +142,25 @@ with the benches of ``make crossings`` and without ``--schematic``,
 ``--samples 0 -j 3``, 2026-12-24, ngspice 45). The figures are listed in the
 following table, a dash where the run gave none.
 
-===================  ===========  ==========  ==========  ==========  ==========
-Figure               ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
-===================  ===========  ==========  ==========  ==========  ==========
-ota_dc.dc_gain_db    -            67.91       67.22       70.81       68.69
-loop.pm_deg          -            78.9        78.9        77.7        79.1
-clockgen.gap_min_ns  2.18         -           1.62        1.62        1.36
-clockgen.handover_ns 1.43         -           1.04        1.03        0.87
-sampler.sfdr_db      83.2         80.2        78.4        82.8        80.3
-ktc.ratio            1.215        1.194       1.036       1.060       1.192
-comparator.err_hi_mv -            -0.7        -1.9        -0.5        0.5
-comparator.err_lo_mv -            0.9         -0.9        0.1         0.7
-kickback.kick_mv     0.20         0.67        0.94        0.67        1.92
-dac.level_errors     0            0           0           0           0
-gain.gain            1.99581      1.99138     1.99462     1.99761     1.99615
-settling.error_pct   0.119        0.262       0.140       0.038       0.105
-supply.idd_ma        0.529        0.573       0.650       0.617       0.714
-table.code_errors    0            0           0           0           0
-table.residue_err    0.418        1.045       0.842       0.189       0.253
-===================  ===========  ==========  ==========  ==========  ==========
+====================  ===========  ==========  ==========  ==========  ==========
+Figure                ss_cold_low  ss_hot_low  ff_hot_low  ss_fast_rc  ff_slow_rc
+====================  ===========  ==========  ==========  ==========  ==========
+ota_dc.dc_gain_db     -            67.91       67.22       70.81       68.69
+loop.pm_deg           -            78.9        78.9        77.7        79.1
+clockgen.gap_min_ns   2.18         -           1.62        1.62        1.36
+clockgen.handover_ns  1.43         -           1.04        1.03        0.87
+sampler.sfdr_db       83.2         80.2        78.4        82.8        80.3
+ktc.ratio             1.215        1.194       1.036       1.060       1.192
+comparator.err_hi_mv  -            -0.7        -1.9        -0.5        0.5
+comparator.err_lo_mv  -            0.9         -0.9        0.1         0.7
+kickback.kick_mv      0.20         0.67        0.94        0.67        1.92
+dac.level_errors      0            0           0           0           0
+gain.gain             1.99581      1.99138     1.99462     1.99761     1.99615
+settling.error_pct    0.119        0.262       0.140       0.038       0.105
+supply.idd_ma         0.529        0.573       0.650       0.617       0.714
+table.code_errors     0            0           0           0           0
+table.residue_err     0.418        1.045       0.842       0.189       0.253
+====================  ===========  ==========  ==========  ==========  ==========
 
 ``settling`` misses at ss_hot_low, 0.262 % against 0.25 %, where the
 schematic gave 0.118 %. The residue gain there, 1.9914, and the table's
