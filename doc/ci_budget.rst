@@ -76,7 +76,17 @@ and the DAC laid out, the ``sampler``, ``ktc`` and ``clockgen`` benches on the
 extracted sampler and clock generator, and the two bootstrap faults, it took
 2794 s (46.6 min) of wall time and 5082 s of CPU time on two cores
 (2026-12-24, commit 6119177, ``taskset -c 0,1``, empty HOME), while
-simulations of other work used the other six cores. The step times of the first run (2026-12-22) put
+simulations of other work used the other six cores. With the sub-ADC and
+the whole SKY130 stage laid out, every SKY130 bench on the extracted cells,
+the one-transient comparator bench, the ``capgain`` and ``stage_symmetry``
+benches and both stage faults after extraction, it took 3090 s (51.5 min) of
+wall time on two cores (2026-12-24, commit d1ffbee, ``taskset -c 5,6``,
+empty HOME), within the 60-minute limit and over the plan's target of 50
+minutes, while other simulations used four to five of the other cores.
+signoff's spec check took 1320 s and its faults 319 s on SKY130, and 1168 s
+and 190 s on SG13G2. The stage benches' CI forms of branch
+``wt-stagebench`` (about 2 times faster on SKY130 for ``gain`` and
+``settling``) are not in that run. The step times of the first run (2026-12-22) put
 ``make venv`` at about 15 s and mypy without a cache at about 2 s.
 
 2. Run ledger

@@ -269,25 +269,26 @@ the inputs' band (OTA datasheet, section 7.3).
 7.3 Extracted against schematic
 -------------------------------
 
-The rows on the extracted stage (``signoff run signoff/stage-sky130.toml -j
-3``, 2026-12-24, ngspice 45) and on the schematic (the same command on the
-stage before it was drawn, the same day) are listed in the following table.
+The rows on the extracted stage (the clean-clone ``.ci/run`` of commit
+d1ffbee on two cores, 2026-12-24, ngspice 45) and on the schematic
+(``signoff run signoff/stage-sky130.toml -j 3`` on the stage before it was
+drawn, the same day) are listed in the following table.
 
 =========  ================  ==============  ==============  ==============
 Corner     residue_gain      settling (%)    supply (mA)     table_residue
            sch / ext         sch / ext       sch / ext       (%) sch / ext
 =========  ================  ==============  ==============  ==============
-tt         1.9983 / 1.9975   0.011 / 0.044   0.597 / 0.670   0.108 / 0.220
-ss_cold    1.9984 / 1.9979   0.023 / 0.042   0.537 / 0.611   0.108 / 0.209
-ss_hot     1.9981 / 1.9951   0.032 / 0.132   0.561 / 0.630   0.125 / 0.466
-ff_cold    1.9981 / 1.9976   0.010 / 0.020   0.619 / 0.703   0.113 / 0.196
-ff_hot     1.9974 / 1.9959   0.017 / 0.092   0.636 / 0.714   0.154 / 0.299
+tt         1.9983 / 1.9974   0.011 / 0.046   0.597 / 0.672   0.108 / 0.193
+ss_cold    1.9984 / 1.9979   0.023 / 0.048   0.537 / 0.613   0.108 / 0.188
+ss_hot     1.9981 / 1.9949   0.032 / 0.130   0.561 / 0.632   0.125 / 0.456
+ff_cold    1.9981 / 1.9976   0.010 / 0.021   0.619 / 0.704   0.113 / 0.163
+ff_hot     1.9974 / 1.9959   0.017 / 0.095   0.636 / 0.715   0.154 / 0.263
 =========  ================  ==============  ==============  ==============
 
 Every row is met after extraction. ``table_codes`` is 0 at every corner,
-``residue_gain_mc`` is 1.9961 to 1.9984 over the 30 samples and ``capgain``
-0.031 % at tt. The residue moves most at ss_hot, where the gain is 0.0051
-above its limit. The clock lines of the drawn stage carry 110 to 200 fF of
+``residue_gain_mc`` is 1.9961 to 1.9983 over the 30 samples and ``capgain``
+0.031 % at tt, and signoff ends SIGNOFF PASS for SKY130 in that run. The
+residue moves most at ss_hot, where the gain is 0.0049 above its limit. The clock lines of the drawn stage carry 110 to 200 fF of
 wiring each (P2 183 fF, of it 82 fF to P2B beside it), against the sampler's
 gates and 100 fF of hand load in the ``clockgen`` bench, so P2 rises 4.1 to
 5.5 ns after CLK falls against 1.2 to 1.9 ns on the schematic (the
@@ -308,6 +309,21 @@ devices' own capacitance at the summing node (the OTA's input gates, about
 59 fF, and the switches' junctions, about 10 fF, section 5) is not in the
 extracted wiring and is left out. By section 5 a factor of two in Cp moves
 the gain by 0.010 %.
+
+7.4 Extracted with resistance
+----------------------------
+
+The stage and the sampler were extracted once with wiring resistance
+(``parasitics = "rc"`` on a scratch copy of the configuration, ``signoff
+sim ... settling --samples 0 --corner tt,ss_hot -j 1``, 2026-12-24). The
+stage's netlist then holds 22,748 resistors, and a ``settling`` run took
+about 20 minutes. ``settling`` gave 0.076 % at tt and 0.182 % at ss_hot,
+against 0.046 % and 0.130 % with capacitance only, 0.030 % and 0.052 % of
+the step more. By the architecture (section 3.4) a move of more than
+0.02 % means that resistance must be extracted in CI too. That is not done:
+at these run times CI could not hold it, and it stands as an open finding.
+The ``sampler`` and ``table`` benches with resistance were started in the
+same run and had not finished when this datasheet was written.
 
 8. Limits of this datasheet
 ===========================
