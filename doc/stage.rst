@@ -323,7 +323,8 @@ the step more. By the architecture (section 3.4) a move of more than
 0.02 % means that resistance must be extracted in CI too. That is not done:
 at these run times CI could not hold it, and it stands as an open finding.
 The ``sampler`` and ``table`` benches with resistance were started in the
-same run and had not finished when this datasheet was written.
+same run and stopped unfinished, so SFDR and the table were not compared
+with resistance.
 
 8. Limits of this datasheet
 ===========================
