@@ -14,9 +14,9 @@ from .benches import BenchError, render
 from .checks import RingError, check_cell
 from .devices import mim_wl_ff
 from .measure import (MeasureError, boost_figures, capgain_figures, caparray_figures,
-                      clock_figures, comparator_figures, dac_figures, gain_figures, headroom_figures,
-                      hold_figures, kickback_figures, ktc_figures, loop_figures, ota_dc_figures,
-                      read_extracted, read_raw, sampler_figures, settling_figures,
+                      clock_figures, comparator_figures, dac_figures, gain_figures,
+                      headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
+                      ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures,
                       subadc_figures, summing_budget_figures, supply_figures, symmetry_figures,
                       table_figures)
 from .netlist import to_spice
