@@ -162,20 +162,21 @@ table.code_errors     0            0           0           0           0
 table.residue_err     0.418        1.045       0.842       0.189       0.253
 ====================  ===========  ==========  ==========  ==========  ==========
 
-``settling`` misses at ss_hot_low, 0.262 % against 0.25 %, where the
-schematic gave 0.118 %. The residue gain there, 1.9914, and the table's
-1.045 % of Vref hold with less margin than on the schematic (1.9976 and
-0.588 %). The drawn stage's clock lines delay the amplify phase by 2.5 to
+Three rows miss. ``settling`` misses at ss_hot_low, 0.262 % against
+0.25 %, where the schematic gave 0.118 %. The residue gain there, 1.9914,
+and the table's 1.045 % of Vref hold with less margin than on the
+schematic (1.9976 and 0.588 %). The drawn stage's clock lines delay the amplify phase by 2.5 to
 3.6 ns (stage datasheet, section 7.3), and the outputs carry the wiring of
 the feedback and sense lines, which slows the settling that ``settling``
-times from the rise of P2. Four runs gave no figure:
+times from the rise of P2. ``threshold_hi`` and ``threshold_lo`` miss at
+ss_cold_low: both thresholds lie outside +/-Vref/16 there, moved outward,
+with every decision complete when read. The ``comparator`` run's search
+gave no figure for them (the dashes in the table). Three more runs gave no
+figure:
 
 - ``ota_dc`` and ``loop`` at ss_cold_low: the extracted OTA's output common
   mode still moves 2.4 mV over the bench's drift window against the 1 mV
   that the post accepts.
-- ``comparator`` at ss_cold_low: the HI comparator read 1.13 V at a test
-  50 mV above its threshold, not within 10 % of a rail, so its decision was
-  not complete when read.
 - ``clockgen`` at ss_hot_low: ngspice stopped with 'timestep too small' at
   150 ns, at the reference source VREFN.
 

@@ -41,15 +41,16 @@ While CLK is high (P1) the bottom plates of C1 and C2 follow the input, the
 summing nodes sit at VCMI, the outputs are joined and the sub-ADC's networks
 track the input. P1E falls 0.21 to 0.33 ns after CLK falls through VDD/2
 and sets the sampling instant, and the comparators decide on the same edge.
-P2 rises 1.23 to 1.89 ns after that fall, and then C2 flips onto the
-output, the DAC puts C1 on its level and the OTA settles the residue until
-CLK rises again. The residue is read 0.2 ns before that rise, 17.9 to
-18.6 ns after P2 rose. A next stage on inverted CLK
-samples it there. The sampler, sub-ADC, DAC and clock generator have design
-notes of their own, and the OTA and bias theirs.
+P2 rises 1.23 to 1.89 ns after that fall on the schematic (4.1 to 5.5 ns
+on the drawn stage, section 7.3), and then C2 flips onto the output, the
+DAC puts C1 on its level and the OTA settles the residue until CLK rises
+again. The residue is read 0.2 ns before that rise, on the schematic 17.9
+to 18.6 ns after P2 rose. A next stage on inverted CLK samples it there.
+The sampler, sub-ADC, DAC and clock generator have design notes of their
+own, and the OTA and bias theirs.
 
-The two delays come from hand runs at the five corners (2026-12-23,
-ngspice 45): the run decks that ``signoff sim signoff/stage-sky130.toml
+The schematic's two delays come from hand runs at the five corners
+(2026-12-23, ngspice 45): the run decks that ``signoff sim signoff/stage-sky130.toml
 settling --schematic`` wrote, each with lines that measure the CLK fall, the
 P1E fall and the P2 rise added after both transients, run again with
 ``ngspice -b run.sp`` in a copy of each run folder. The earliest figures are
@@ -293,7 +294,10 @@ wiring each (P2 183 fF, of it 82 fF to P2B beside it), against the sampler's
 gates and 100 fF of hand load in the ``clockgen`` bench, so P2 rises 4.1 to
 5.5 ns after CLK falls against 1.2 to 1.9 ns on the schematic (the
 ``settling`` runs' ta). The amplify phase is shorter by that, and the
-residue read 0.2 ns before CLK rises has less time to settle. The clocks
+residue read 0.2 ns before CLK rises has less time to settle. At 25 MS/s
+the next stage samples the drawn stage's residue before ta + 16 ns, where
+``settling`` reads it with CLK held low, so the residue it receives carries
+more error than the ``settling`` figures above. The clocks
 charging that wiring add 0.07 mA to the supply current. The ``settling``
 bench reads from ta on, and stops 10 ns after its last read counted from
 CLK's fall for this reason.
@@ -336,8 +340,10 @@ table is judged at the five corners without mismatch, as the specification
 defines it. The largest offset of the 30 samples, 13.2 mV, is above
 Vref/64 (12.5 mV), so a table run with mismatch could miss
 ``table_residue`` in some samples, although in a pipeline that offset is a
-constant of the whole converter rather than an error of its steps. The output common mode at the end of P2 lies within 8 mV
-of VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the same hand runs).
+constant of the whole converter rather than an error of its steps. On
+the schematic, the output common mode at the end of P2 lies within 8 mV of
+VCM (0.893 to 0.904 V at tt, ss_cold and ff_hot in the same hand runs). On
+the drawn stage it lies further below VCM.
 The clock
 generator drives the sampler's real gates here, as it does in the
 ``clockgen`` bench, where the other blocks are capacitors of their hand gate
