@@ -9,7 +9,7 @@ op
 {%- for name in held %}
 alter {{ name }} = 1
 {%- endfor %}
-tran {{ tstep }} {{ tstop }}
+tran {{ tstep }} {{ tstop }} 0 {{ hold_tmax }}
 {%- for name in held %}
 alter {{ name }} = 1e12
 {%- endfor %}

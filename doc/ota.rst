@@ -313,6 +313,17 @@ from its transient mean by more than 5 mV, or if the output common mode still
 moves by more than 1 mV over the last five periods. The held net and the
 transient agree within 0.03 mV at every corner.
 
+The transient takes steps of at most 2 ns between the clock edges. Against
+the 0.1 ns step it had before, ``ota_dc_gain`` and ``phase_margin`` of the
+extracted SKY130 OTA came out the same to 0.0001 dB and 0.0001 deg at the
+five corners, and those of the SG13G2 schematic moved by 0.0014 dB and
+0.0001 deg at most (``signoff sim signoff/stage-KIT.toml ota_dc loop
+--samples 0 -j 3``, ``--schematic`` on SG13G2, against the clean-clone CI
+run of commit 06f2b06, 2026-12-24). A hand run of the extracted tt deck
+moved the output common mode by 9 uV and the gains at the swing ends by
+0.0014 dB at most. At 5 ns the common mode moved by 40 uV and the run was
+no faster.
+
 The switch is needed because the output common mode moves 1e4 times as much
 as the CMFB net. A servo that stayed on through the inductor in the transient
 kept pulling the net by microvolts, which set the common mode swinging slowly
