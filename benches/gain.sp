@@ -14,10 +14,14 @@ Vclk   clk    0      pulse(0 {vdd} {{ period / 4 - clock_lead }} {{ clock_edge }
 Rp     tp     vinp   50
 Rn     tn     vinn   50
 
+* a tighter reltol, because at the default the step control left the
+* residues short; the operating point goes straight to its stepping
+.option reltol={{ gain_reltol }} {{ stage_options }}
+
 .control
 echo "raw vref {{ vref }}"
 echo "raw next_ff {{ next_ff }}"
-tran {{ stage_step }} {{ gain_stop }}
+tran {{ stage_step }} {{ gain_stop }} 0 {{ gain_tmax }}
 let residue = v(voutp) - v(voutn)
 let summing = v(xdut.sumn) - v(xdut.sump)
 {%- for case in gain_conversions %}

@@ -13,9 +13,19 @@ Vin{{ side }}   t{{ side }}     0      dc {{ vcm }}
 R{{ side }}     t{{ side }}     vin{{ side }}   50
 {%- endfor %}
 
+* pacer: its corners every {{ '%g' % (settle_pace * 1e9) }} ns up to {{ '%g' % (settle_paced * 1e9) }} ns are breakpoints, which
+* keep the steps short through the reads up to ta + {{ settle_reads[-1] }} ns; the held phase
+* after them takes steps of up to {{ '%g' % (settle_tmax * 1e9) }} ns
+Vpace  pace   0      pwl({{ settle_pacer }})
+
+* reltol=1e-5, because the error is a difference of about 10 uV on the
+* residue; the operating point goes straight to its stepping
+.option reltol={{ settle_reltol }} {{ stage_options }}
+
 .control
 echo "raw vref {{ vref }}"
 echo "raw next_ff {{ next_ff }}"
+echo "raw paced {{ settle_paced }}"
 {%- for sign in (1, -1) %}
 
 * Vi = {{ "+" if sign > 0 else "-" }}Vref

@@ -2,9 +2,13 @@
 # test_stage_benches.py : figures of the gain, settling, supply and table benches
 # ----------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import pytest
 
+from nonoverlap_forge.benches import (CLOCK_LEAD, GAIN_RELTOL, GAIN_TMAX, PERIOD, SETTLE_LATE,
+                                      SETTLE_PACE, SETTLE_READS, SETTLE_RELTOL, SETTLE_TMAX,
+                                      BenchError, pacer, render)
 from nonoverlap_forge.measure import (TABLE, MeasureError, gain_figures, read_raw,
                                       settling_figures, supply_figures, table_figures)
 
@@ -57,16 +61,21 @@ def test_gain_refuses_missing_or_garbled_runs(text):
 # settling
 # ============================================================================
 
+PACED = 56.25e-9
+
+
 def settling_text(plus_16: float, minus_16: float, plus_12: float = 0.7999,
                   minus_12: float = -0.7999, plus_4: float = 0.7,
-                  minus_4: float = -0.7) -> str:
-    """+Vref settles from 0 to 0.8, -Vref from 0 to -0.8, reads in ns."""
-    lines = []
-    for sign, at_4, at_12, at_16 in ((1, plus_4, plus_12, plus_16),
-                                     (-1, minus_4, minus_12, minus_16)):
+                  minus_4: float = -0.7, plus_ta: float = 34.5e-9,
+                  minus_ta: float = 34.5e-9) -> str:
+    """+Vref settles from 0 to 0.8, -Vref from 0 to -0.8, reads in ns, ta in s."""
+    lines = [f"raw paced {PACED}"]
+    for sign, at_4, at_12, at_16, ta in ((1, plus_4, plus_12, plus_16, plus_ta),
+                                         (-1, minus_4, minus_12, minus_16, minus_ta)):
         reads = {0: 0.0, 4: at_4, 8: sign * (0.8 - 1e-3), 12: at_12,
                  16: at_16, 216: 0.8 * sign}
         lines += [f"raw settle {sign} {at} {value}" for at, value in reads.items()]
+        lines.append(f"raw ta {sign} {ta}")
     return "\n".join(lines) + "\n"
 
 
@@ -132,7 +141,21 @@ def test_settling_without_a_decay_from_4_to_12_ns_gives_no_time_constant(changes
     assert figures["error_pct"] >= 0
 
 
+@pytest.mark.parametrize("side", ["plus_ta", "minus_ta"])
+def test_settling_read_at_16_ns_must_lie_within_the_short_steps(side):
+    # the pacer's last corner at 56.25 ns leaves ta at most 40.25 ns
+    within = settling_figures(raw(settling_text(0.8, -0.8, **{side: 40.24e-9})))
+    assert within["error_pct"] == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="past the short steps"):
+        settling_figures(raw(settling_text(0.8, -0.8, **{side: 40.26e-9})))
+
+
 @pytest.mark.parametrize("text", [
+    settling_text(0.8, -0.8).replace(f"raw paced {PACED}\n", ""),
+    settling_text(0.8, -0.8).replace(f"raw paced {PACED}", "raw paced late"),
+    settling_text(0.8, -0.8).replace("raw ta -1 3.45e-08\n", ""),
+    settling_text(0.8, -0.8).replace("raw ta -1 3.45e-08", "raw ta 1 3.45e-08"),
+    settling_text(0.8, -0.8).replace("raw ta 1 3.45e-08", "raw ta 1 nan"),
     settling_text(0.8, -0.8).replace("raw settle 1 16 0.8\n", ""),
     settling_text(0.8, -0.8).replace("raw settle -1 4 -0.7\n", ""),
     settling_text(0.8, -0.8).replace("raw settle -1 216", "raw settle -1 14"),
@@ -145,6 +168,64 @@ def test_settling_without_a_decay_from_4_to_12_ns_gives_no_time_constant(changes
 def test_settling_refuses_missing_or_garbled_reads(text):
     with pytest.raises(MeasureError):
         settling_figures(raw(text))
+
+
+# ============================================================================
+# settling pacer
+# ============================================================================
+
+def test_pacer_corners_alternate_up_to_the_first_at_or_past_the_end():
+    assert pacer(3e-9, 1e-9) == [(0.0, 0), (1e-9, 1), (2e-9, 0), (3e-9, 1)]
+
+
+def test_pacer_end_just_past_a_corner_takes_one_more():
+    assert pacer(3.001e-9, 1e-9)[-1] == (4e-9, 0)
+    assert pacer(2.999e-9, 1e-9)[-1] == (3e-9, 1)
+
+
+@pytest.mark.parametrize("end, gap", [
+    (3e-9, 0.0), (3e-9, -1e-9), (0.0, 1e-9), (-3e-9, 1e-9), (float("nan"), 1e-9),
+    (3e-9, float("nan")), (float("inf"), 1e-9), (1e-6, 1e-12)])
+def test_pacer_refuses_a_garbled_or_endless_schedule(end, gap):
+    with pytest.raises(BenchError):
+        pacer(end, gap)
+
+
+def rendered(folder: Path, kit: str, bench: str) -> list[str]:
+    from nonoverlap_forge.ota import circuit_cells
+    from nonoverlap_forge.pdk import sg13g2, sky130
+    pdk = {"sky130": sky130, "sg13g2": sg13g2}[kit]
+    bias, ota = circuit_cells(pdk)
+    render(pdk, ota, bias, Path(__file__).parent.parent / "benches", folder)
+    return (folder / f"{bench}.sp").read_text().splitlines()
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_settling_deck_paces_past_the_latest_read(tmp_path, kit):
+    deck = rendered(tmp_path, kit, "settling")
+    (source,) = [line for line in deck if line.startswith("Vpace")]
+    words = source.split("pwl(")[1].rstrip(")").split()
+    times = [float(word) for word in words[::2]]
+    assert times[0] == 0 and all(later - earlier == pytest.approx(SETTLE_PACE)
+                                 for earlier, later in zip(times, times[1:]))
+    latest = PERIOD * 3 / 4 - CLOCK_LEAD + (SETTLE_LATE + SETTLE_READS[-1]) * 1e-9
+    assert times[-2] < latest <= times[-1]
+    assert f'echo "raw paced {times[-1]:g}"' in deck
+    for line in deck:
+        if line.startswith("tran "):
+            assert float(line.split()[4]) == SETTLE_TMAX
+
+
+@pytest.mark.parametrize("kit, stepped", [("sky130", False), ("sg13g2", True)])
+def test_gain_and_settling_decks_take_their_tolerance(tmp_path, kit, stepped):
+    for bench, reltol in (("gain", GAIN_RELTOL), ("settling", SETTLE_RELTOL)):
+        deck = rendered(tmp_path, kit, bench)
+        (options,) = [line.split()[1:] for line in deck if line.startswith(".option")]
+        assert f"reltol={reltol:g}" in options and "noopiter" in options
+        assert ("gminsteps=0" in options) == stepped
+    (tran,) = [line.split() for line in rendered(tmp_path, kit, "gain")
+               if line.startswith("tran ")]
+    assert float(tran[4]) == GAIN_TMAX
 
 
 # ============================================================================

@@ -189,6 +189,19 @@ STAGE_STEP     = 0.1e-9
 # residues and a mean current (0.1 ns gave the same within 0.01 mV and 0.1 %)
 STAGE_TMAX     = 1e-9
 GAIN_LEVELS    = (-0.125, -0.125, 0.125)
+# Largest step of the gain bench. 1 ns moved the SKY130 gain by 1.5e-4 at tt
+# against reltol=1e-5, and by 5.9e-5 with reltol=1e-4.
+GAIN_TMAX      = 0.3e-9
+# Tolerance and operating point of the gain and settling benches. At
+# ngspice's default reltol the gain was 1.1e-4 low at SKY130's ss_hot and
+# 1.7e-4 low at SG13G2's tt against reltol=1e-5, and the settling error
+# 0.018 % low at SKY130's ss_hot, 0.030 % low at SG13G2's tt and 0.153 %
+# high at its ss_hot. The operating point skips the plain Newton attempt,
+# which fails on both kits, and on SG13G2 gmin stepping too, which fails
+# there before source stepping succeeds.
+GAIN_RELTOL    = 1e-4
+STAGE_OPTIONS  = "noopiter"
+SOURCE_STEPPED = ("sg13g2",)
 
 # Supply bench: full scale in turn, the first conversion not counted
 SUPPLY_LEVELS  = (1.0, -1.0, 1.0, -1.0, 1.0)
@@ -198,14 +211,27 @@ SUPPLY_LEVELS  = (1.0, -1.0, 1.0, -1.0, 1.0)
 TABLE_LEVELS   = (TABLE[0][0], *(level for level, _, _ in TABLE))
 
 # Settling bench: one P1, then P2 held; reads after ta in ns, the last the
-# value that the held phase settles to. A largest step of 1 ns moved the
-# figure by 0.04 % at ss_cold against 0.1 ns, and 0.3 ns by 0.001 %.
+# value that the held phase settles to
 SETTLE_READS   = (4, 8, 12, 16)
 SETTLE_FINAL   = 216
-SETTLE_TMAX    = 0.3e-9
 # ta after CLK's fall, at most, in ns: the drawn stage's clock lines put the
 # rise of P2 4.1 to 5.5 ns after it, against 1.2 to 1.9 ns on the schematic
 SETTLE_LATE    = 10
+# Steps are kept short up to CLK's fall plus SETTLE_LATE and the last read
+# before vfinal by a pacer source whose corners are breakpoints. ngspice
+# cuts the step after a breakpoint to a tenth of the gap and lets each later
+# step at most double, so the longest step between corners is 0.4 of the
+# gap, 0.3 ns here. A largest step of 1 ns moved the figure by 0.04 % at
+# ss_cold against 0.1 ns, and 0.3 ns by 0.001 %. The held phase after the
+# pacer's last corner takes steps of up to SETTLE_TMAX. A pacer that began
+# just before CLK's fall moved the SG13G2 figure by 0.044 % at ss_hot.
+# The figure is a difference of about 10 uV on the residue, so it takes
+# reltol=1e-5: at SKY130's ss_hot the paced form lay 0.004 % from the
+# reference at reltol=1e-4 and 0.001 % at 1e-5.
+SETTLE_PACE    = 0.75e-9
+SETTLE_TMAX    = 5e-9
+SETTLE_RELTOL  = 1e-5
+PACER_CORNERS  = 1000
 
 
 def conversions(levels: tuple[float, ...]) -> list[dict[str, float]]:
@@ -216,6 +242,17 @@ def conversions(levels: tuple[float, ...]) -> list[dict[str, float]]:
              "change": round(sample + (index - 1) * PERIOD + STEP_AFTER, 12),
              "read": round(sample + index * PERIOD + PERIOD / 2 - READ_LEAD, 12)}
             for index, level in enumerate(levels)]
+
+
+def pacer(end: float, gap: float = SETTLE_PACE) -> list[tuple[float, int]]:
+    """Corners of the pacer source, time and level: 0 and 1 in turn every gap
+    from time 0 to the first corner at or after end."""
+    if not (gap > 0 and end > 0 and math.isfinite(end)):
+        raise BenchError(f"a pacer to {end:g} s every {gap:g} s")
+    count = math.ceil(round(end / gap, 6))
+    if count > PACER_CORNERS:
+        raise BenchError(f"a pacer of {count} corners, more than {PACER_CORNERS}")
+    return [(round(index * gap, 12), index % 2) for index in range(count + 1)]
 
 
 # Swing search beyond the full-scale ends, in differential volts
@@ -334,6 +371,8 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
     supply_conversions = conversions(SUPPLY_LEVELS)
     table_conversions = conversions(TABLE_LEVELS)
     table_stop = round(table_conversions[-1]["read"] + 1e-9, 12)
+    settle_fall = round(PERIOD * 3 / 4 - CLOCK_LEAD, 12)
+    corners = pacer(settle_fall + (SETTLE_LATE + SETTLE_READS[-1]) * 1e-9)
     if table_stop > NOISE_SPAN:
         raise BenchError(f"the table bench runs {table_stop * 1e9:g} ns, beyond the "
                          f"{NOISE_SPAN * 1e9:g} ns of its noise source")
@@ -374,7 +413,9 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "kick_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (len(KICK_LEVELS) - 0.25) * PERIOD, 12),
         "ktc_periods": KTC_PERIODS, "ktc_fstart": KTC_FSTART, "ktc_fstop": KTC_FSTOP,
         "next_ff": round(stage.next_stage_ff(), 6), "release": RELEASE, "step_after": STEP_AFTER,
-        "read_lead": READ_LEAD, "stage_step": STAGE_STEP, "stage_tmax": STAGE_TMAX, "gain_levels": GAIN_LEVELS,
+        "read_lead": READ_LEAD, "stage_step": STAGE_STEP, "stage_tmax": STAGE_TMAX,
+        "gain_tmax": GAIN_TMAX, "gain_reltol": GAIN_RELTOL, "gain_levels": GAIN_LEVELS,
+        "stage_options": STAGE_OPTIONS + (" gminsteps=0" if pdk.name in SOURCE_STEPPED else ""),
         "gain_conversions": gain_conversions,
         "gain_stop": round(gain_conversions[-1]["read"] + 1e-9, 12),
         "supply_levels": SUPPLY_LEVELS, "supply_conversions": supply_conversions,
@@ -384,9 +425,11 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "table_stop": table_stop,
         "settle_reads": list(SETTLE_READS), "settle_final": SETTLE_FINAL,
         "settle_rise": round(PERIOD / 4 - CLOCK_LEAD, 12),
-        "settle_fall": round(PERIOD * 3 / 4 - CLOCK_LEAD, 12), "settle_tmax": SETTLE_TMAX,
-        "settle_stop": round(PERIOD * 3 / 4 - CLOCK_LEAD + (SETTLE_FINAL + SETTLE_LATE) * 1e-9,
-                             12),
+        "settle_fall": settle_fall, "settle_tmax": SETTLE_TMAX, "settle_pace": SETTLE_PACE,
+        "settle_reltol": SETTLE_RELTOL,
+        "settle_stop": round(settle_fall + (SETTLE_FINAL + SETTLE_LATE) * 1e-9, 12),
+        "settle_pacer": " ".join(f"{time:.12g} {level}" for time, level in corners),
+        "settle_paced": corners[-1][0],
     }
 
 

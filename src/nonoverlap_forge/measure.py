@@ -794,7 +794,19 @@ def settling_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float
     tau_ns is left out, while error_pct still stands, as a stage that slews
     through the reads is a settling failure rather than a run that failed.
     decays is 1 when both signs give a time constant.
+
+    Each sign's ta (raw 'ta' rows, s) must leave its read at 16 ns within the
+    bench's short steps, which end at raw 'paced' (s).
     """
+    paced = scalar(raw, "paced")
+    starts = _numbers(raw, "ta", 2)
+    if sorted(sign for sign, _ in starts) != [-1.0, 1.0]:
+        raise MeasureError(f"ta for signs {[sign for sign, _ in starts]}, not +1 and -1")
+    for sign, at in starts:
+        if not at + SETTLE_AT_NS * 1e-9 <= paced:
+            raise MeasureError(f"ta + {SETTLE_AT_NS:g} ns is {(at * 1e9 + SETTLE_AT_NS):.2f} ns "
+                               f"for sign {sign:+g}, past the short steps that end at "
+                               f"{paced * 1e9:.2f} ns")
     reads: dict[float, dict[float, float]] = {}
     for sign, at, value in _numbers(raw, "settle", 3):
         if at in reads.setdefault(sign, {}):
