@@ -198,6 +198,36 @@ with the same figures unless stated.
 - The first CLK edge is 2 ns into the run, and the run stops 1 ns after
   the last read. Nothing was cut there.
 
+``gain`` and ``settling`` then took their tolerance forms (stage
+datasheet, section 3) and were timed over the five corners with ``signoff
+sim CONFIG BENCH --samples 0 -j 1`` on one core (``taskset -c``, CPU time
+of the whole command from ``/usr/bin/time``, SKY130 on the extracted stage
+with its extraction included, SG13G2 on the schematic, 2026-12-24, three
+such commands on cores 2 to 4 at a time while a CI run used two other
+cores), against the former decks timed the same way the same hour, as
+listed in the following table in CPU seconds a run.
+
+==================  ==========  ==========  =========
+Bench               Former      New form    Ratio
+==================  ==========  ==========  =========
+gain, SKY130        14.8        22.2        1.50
+settling, SKY130    20.0        31.1        1.55
+gain, SG13G2        11.5        14.8        1.29
+settling, SG13G2    18.1        24.7        1.36
+table, SG13G2       25.7        not cut
+supply, SG13G2      14.3        not cut
+==================  ==========  ==========  =========
+
+Both new forms cost more than the former ones, which were cut for time at
+a tolerance that their figures do not bear. Back to back on one core the
+SKY130 ``gain`` at tt took 16.8 s and 18.0 s. The same forms at the
+former steps would take about 1.5 times as long (SKY130 ``settling``
+12,935 Newton iterations at tt against 9,497 with the pacer, SG13G2
+14,443 against 9,308), and in the extracted SKY130 runs about 8 s of each
+run is ngspice's expansion and parsing of the netlist, which no bench
+setting reaches. At 40 ``gain`` and 10 ``settling`` runs a kit they add
+about 10 CPU-minutes to CI for both kits.
+
 =============================  ===========  ========  ==============================================
 Bench                          Cell         Runs      Measured
 =============================  ===========  ========  ==============================================
@@ -225,6 +255,8 @@ Bench                          Cell         Runs      Measured
 ``kickback``                   subadc       5         63.6 s, 12.7 s a run, in CI, cap 12 s, over it
 ``gain``                       stage        5 + 30    68.4 s, 13.7 s a run, in CI, cap 15 s
 ``settling``                   stage        5         68.1 s, 13.6 s a run, in CI, cap 30 s
+``gain`` (extracted)           stage        5 + 30    110.9 s, 22.2 s a run, new form, in CI
+``settling`` (extracted)       stage        5         155.3 s, 31.1 s a run, new form, in CI
 ``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
 ``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
 ``clockgen`` (SG13G2)           clockgen     57.6 s, 11.5 s a run, in CI, 0.04 ns step (170.9 s at 0.01 ns)
@@ -236,8 +268,10 @@ Bench                          Cell         Runs      Measured
 ``comparator`` (SG13G2)         subadc       5 + 30    100.8 s, 20.2 s a run, one transient, in CI, hold 3.8 s, over it
 ``kickback`` (SG13G2)           subadc       5         15.8 s a run, in CI, cap 12 s, over it
 ``dac`` (SG13G2)                dac          5         5.6 s a run, in CI
-``gain`` (SG13G2)               stage        5 + 30    12.8 s a run, in CI
-``settling`` (SG13G2)           stage        5         15.6 s a run, in CI
+``gain`` (SG13G2)               stage        5 + 30    12.8 s a run, former
+``settling`` (SG13G2)           stage        5         15.6 s a run, former
+``gain`` (SG13G2)               stage        5 + 30    74.0 s, 14.8 s a run, new form, in CI
+``settling`` (SG13G2)           stage        5         123.3 s, 24.7 s a run, new form, in CI
 ``supply`` (SG13G2)             stage        5         10.6 s a run, in CI
 ``table`` (SG13G2)              stage        5 + 1     16.8 s a run, in CI
 ``input_pair_quarter_w``       stage        5         settling at five corners, in CI

@@ -69,7 +69,8 @@ then held only by charge. Ideal switches hold the summing nodes at VCMI and
 the CMFB net where the output common mode is VCM, and open 1 ns into the
 transient, before the first P1. The first conversion of each run settles the
 stage after the operating point and is not counted. The transient steps at
-0.1 ns and at most 1 ns (0.1 ns for ``gain``).
+0.1 ns and at most 1 ns in ``supply`` and ``table``, and at most 0.3 ns in
+``gain``. ``gain`` and ``settling`` run at tighter tolerances (below).
 
 - ``gain`` converts -Vref/8 twice and +Vref/8 once, the input stepping 5 ns
   after each sampling edge, and prints ``gain``, the slope between the last
@@ -104,6 +105,57 @@ stage after the operating point and is not counted. The transient steps at
 The post command fails on a missing or garbled line, on inputs other than
 the table's, on a code bit between the rails and on a residue against its
 input's sign.
+
+At ngspice's default tolerance (reltol 1e-3) the ``gain`` and ``settling``
+figures depend on the step control by more than their use allows, because
+each is a small difference of residues held by charge. ``gain`` therefore
+runs at reltol 1e-4 with a largest step of 0.3 ns, and ``settling`` at
+reltol 1e-5. A pacer source in the ``settling`` deck, a piecewise-linear
+wave whose corners every 0.75 ns are breakpoints, keeps its steps at or
+below 0.3 ns up to CLK's fall plus 10 ns (the latest ta allowed) plus
+16 ns, and the 200 ns of held P2 after that take steps of up to 5 ns. The
+post command fails if a ta leaves the read at ta + 16 ns outside the
+paced span. Both benches skip the plain Newton attempt of the operating
+point, which fails on both kits, and on SG13G2 gmin stepping too.
+
+The forms were compared with reference runs at reltol 1e-5 with the former
+step limits (0.1 ns for ``gain``, 0.3 ns for ``settling``), by hand runs of
+the decks that ``signoff sim`` wrote (``ngspice -b``, one core each,
+2026-12-24) and the CI forms' own ``signoff sim ... --samples 0 -j 1`` at
+the five corners the same day, as listed in the following table. The
+SKY130 figures are of the extracted stage and the SG13G2 figures of its
+schematic.
+
+========================  ========  ==========  ==========  ==========
+Figure                    Corner    Former      CI form     Reference
+========================  ========  ==========  ==========  ==========
+gain, SKY130              tt        1.997441    1.997474    1.997468
+gain, SKY130              ss_hot    1.994860    1.994951    1.994970
+gain, SG13G2              tt        1.992813    1.992976    1.992983
+error_pct, SKY130         tt        0.0464      0.0446      0.0443
+error_pct, SKY130         ss_hot    0.1299      0.1488      0.1479
+error_pct, SG13G2         tt        0.0027      0.0310      0.0326
+error_pct, SG13G2         ss_hot    0.1859      0.0251      0.0332
+========================  ========  ==========  ==========  ==========
+
+A step of 0.05 ns at the default tolerance gave a SKY130 gain of 1.997459
+at tt. The former ``gain`` lay up to 1.7e-4 from the reference (SG13G2,
+tt) and the former ``settling`` up to 0.153 % (SG13G2, ss_hot, where its
+figure of 0.186 % is an artefact of the tolerance). The CI forms lie
+within 2e-5 and 0.002 % of the reference, except ``settling`` at
+SG13G2's ss_hot, 0.008 % below it. There the reference's vfinal for +Vref
+lies 29 uV above that for -Vref, while the paced form gives both within
+1 uV, and the same gap stays with reltol 1e-5 and a largest step of 0.1
+ns in the reference or 1 ns in the paced hold. It is open which is right.
+A largest ``gain`` step of 1 ns moved the SKY130 gain at tt by 1.5e-4 at
+the default tolerance and by 5.9e-5 at reltol 1e-4, and reltol 1e-4 with
+trtol 70 and a largest step of 0.3 ns gave the figure of
+the default tolerance, so the error lies in the step control's truncation
+estimate. The hand runs took ngspice's HSPICE compatibility mode
+(``ngbehavior=hsa``), as signoff's runs report, because without it the
+SKY130 gain at ss_hot moved by 9e-5. The ``table`` and ``supply`` benches
+were not compared at tighter tolerances. The times are in the CI budget,
+section 2.
 
 4. Results
 ==========
