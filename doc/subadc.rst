@@ -542,6 +542,22 @@ the SKY130 tt figures by 0.6 and 0.8 mV. The SG13G2 operating point is
 found by source stepping after both kinds of gmin stepping have failed,
 and skipping those saved 2.2 s of a 23 s run at tt with the same figures.
 
+On the extracted SKY130 sub-ADC the figures depend on the step control
+more than on the schematic. Hand runs of the five corners' decks that
+``signoff sim signoff/stage-KIT.toml comparator --samples 0 -j 3`` wrote
+(extracted SKY130, SG13G2 schematic, 2026-12-24) were repeated with a
+tighter truncation tolerance (``trtol=3`` against the default 7) and with
+``reltol=1e-4``, which agreed with each other within 0.5 mV. Against
+them, SKY130's HI threshold at ff_cold moved from -3.03 to -0.68 mV and
+its LO threshold from 1.46 to 0.29 mV, and every other SKY130 figure by
+0.4 mV at most. SG13G2's moved by 0.5 mV at most (ff_hot). The
+bench's figures therefore hold to about 2.5 mV, a twentieth of the
+rows' limit, although the search resolves 0.25 mV. The tighter forms took
+19 to 24 % (``trtol=3``) and about twice (``reltol=1e-4``) the CPU time, and
+are not used. A looser ``trtol``, tried to save time, left decisions
+between the rails when read at two SKY130 corners with 10 and at all five
+with 14.
+
 ``dac`` steps the decision pairs (HI, LO) 11, 01, 00, 10 and 11 once a
 period, 0.5 ns after CLK falls, as the comparators decide, with the gates
 of the sampler's level switches on every level control (7.0 to 83.5 fF, by
