@@ -13,7 +13,7 @@ from .devices import (DrawnBank, MosRow, MosUnit, Pen, Polarity, draw_bank, mim,
 from .geometry import Box, Cell, GeometryError
 from .netlist import Device, Instance, Subckt, inner_name
 from .pdk import Pdk
-from .route import jumper, stub, track, track_pitch
+from .route import jumper, stub, track, track_pitch, track_width
 from .primitives import DiffPairCC, MirrorCascode
 from .units import Amperes, Length, UnitError, check_count, check_length, um
 
@@ -27,6 +27,12 @@ PAIR_JUMP    = 1500       # a drain jumper off the pair's middle
 GATE_TAP     = 800        # a gate jumper in from its bus's end
 RING_MARGIN  = 500        # outermost shape to the block's ring
 TAB_OFFSET   = 600        # bottom-plate tab above the plate's lower edge
+# The supply tracks of the left channel are wide. At one via pad's width the
+# VDD track between the two PMOS banks put 2.4 mV between their sources,
+# which the stage extracted with resistance showed as a 7.9 mV residue
+# offset. Kept under 3 um, above which met3 needs wider spacing.
+RAIL_WIDTH   = 2800
+RAILS        = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -607,8 +613,18 @@ class Ota:
         left_nets = [*clocks, "VCM", "VBN", "VBNC", "VBP", "VBPC", "VSS", "VDD", "TAIL", "XT",
                      "S", "F", "VIN"]
         right_nets = ["OUT", "SENSE", "RA", "RB", "CMFB"]
-        x_track = {net: left_edge - CHANNEL_GAP - index * pitch
-                   for index, net in enumerate(left_nets)}
+        narrow = track_width(Pen(cell))
+
+        def lane(net: str) -> int:
+            return RAIL_WIDTH if net in RAILS else narrow
+
+        x_track: dict[str, int] = {}
+        x = left_edge - CHANNEL_GAP
+        for index, net in enumerate(left_nets):
+            if index:
+                wider = lane(net) + lane(left_nets[index - 1]) - 2 * narrow
+                x -= pitch + -(-wider // (2 * grid)) * grid
+            x_track[net] = x
         own = {"OUT", "SENSE", "F", "S", "RA", "RB", "VIN", *clocks}
 
         # The clocks stop short of the input lines, which cross the left
@@ -663,7 +679,7 @@ class Ota:
             # tracks, shared ones from the axis so that both halves join
             for role, found in ys.items():
                 low = min(found) if role in own else 0
-                box = track(pen, x_track[role], low, max(found))
+                box = track(pen, x_track[role], low, max(found), lane(role))
                 net = names.get(role, role)
                 if net in self.ports:
                     cell.pin(net, "met3", box)
@@ -689,7 +705,7 @@ class Ota:
         for y in (inner.y0 - ring_half, inner.y1 + ring_half):
             via1(pen, x, y)
             stub(pen, x, x_track["VSS"], y)
-            track(pen, x_track["VSS"], y, 0)
+            track(pen, x_track["VSS"], y, 0, RAIL_WIDTH)
         cell.place_origin()
         return cell
 

@@ -55,9 +55,9 @@ def stub(pen: Pen, x_from: int, x_to: int, y: int) -> None:
     via2(pen, x_to, y)
 
 
-def track(pen: Pen, x: int, y0: int, y1: int) -> Box:
+def track(pen: Pen, x: int, y0: int, y1: int, width: int | None = None) -> Box:
     """A vertical met3 track from y0 to y1, ends covering their via pads."""
-    width = track_width(pen)
+    width = width or track_width(pen)
     low, high = min(y0, y1) - width // 2, max(y0, y1) - width // 2 + width
     short = -(-pen.pdk.nm("met3.area") // width) - (high - low)
     if short > 0:
