@@ -84,10 +84,17 @@ wall time on two cores (2026-12-24, commit d1ffbee, ``taskset -c 5,6``,
 empty HOME), within the 60-minute limit and over the plan's target of 50
 minutes, while other simulations used four to five of the other cores.
 signoff's spec check took 1320 s and its faults 319 s on SKY130, and 1168 s
-and 190 s on SG13G2. The stage benches' CI forms of branch
-``wt-stagebench`` (about 2 times faster on SKY130 for ``gain`` and
-``settling``) are not in that run. The step times of the first run (2026-12-22) put
-``make venv`` at about 15 s and mypy without a cache at about 2 s.
+and 190 s on SG13G2. The same stage at commit 06f2b06 took 2783 s
+(46.4 min) of wall time and 88.5 CPU-minutes on two cores (``taskset -c
+0,1``, empty HOME, 2026-12-24) with the other cores nearly idle. With the
+OTA benches' longer steps (section 2) and ``gain`` and ``settling`` at the
+tolerances their figures need (stage datasheet, section 3), commit
+24a439d took 2598 s (43.3 min) of wall time and 82.2 CPU-minutes the same
+way (``taskset -c 2,3``), while helpers' simulations used four other
+cores. signoff's spec check took 1009 s and its faults 323 s on SKY130,
+and 1010 s and 186 s on SG13G2. The step times of the first run
+(2026-12-22) put ``make venv`` at about 15 s and mypy without a cache at
+about 2 s.
 
 2. Run ledger
 =============
@@ -198,6 +205,14 @@ with the same figures unless stated.
 - The first CLK edge is 2 ns into the run, and the run stops 1 ns after
   the last read. Nothing was cut there.
 
+The OTA benches then took steps of up to 2 ns in their clocked transient
+(OTA datasheet, section 4.1). They were timed from the run folders of
+``signoff sim signoff/stage-KIT.toml ota_dc loop --samples 0 -j 3`` on
+three cores (``taskset -c 5,6,7``, 2026-12-24, extraction not counted),
+the SKY130 runs on the extracted OTA and bias and the SG13G2 runs on the
+schematic. Of an extracted SKY130 ``ota_dc`` run at tt, the transient took
+4.9 s and the operating points of the swing search about 6 s.
+
 ``gain`` and ``settling`` then took their tolerance forms (stage
 datasheet, section 3) and were timed over the five corners with ``signoff
 sim CONFIG BENCH --samples 0 -j 1`` on one core (``taskset -c``, CPU time
@@ -233,19 +248,23 @@ Bench                          Cell         Runs      Measured
 =============================  ===========  ========  ==============================================
 ``ota_dc``                     ota, bias    5         31.7 s, 6.3 s a run, schematic, before the layout
 ``loop``                       ota, bias    5         26.9 s, 5.4 s a run, schematic, before the layout
-``ota_dc`` (extracted)         ota, bias    5         127.9 s, 25.6 s a run, in CI, cap 10 s, over it
-``loop`` (extracted)           ota, bias    5         89.6 s, 17.9 s a run, in CI, cap 10 s, over it
+``ota_dc`` (extracted)         ota, bias    5         127.9 s, 25.6 s a run, 0.1 ns step, former
+``loop`` (extracted)           ota, bias    5         89.6 s, 17.9 s a run, 0.1 ns step, former
+``ota_dc`` (extracted)         ota, bias    5         65.8 s, 13.2 s a run, in CI, 2 ns step, cap 10 s, over it
+``loop`` (extracted)           ota, bias    5         36.9 s, 7.4 s a run, in CI, 2 ns step
 ``ota_symmetry``               ota          1         under 1 s, in CI
-``clockgen`` (extracted)       clockgen     547.3 s, 9.5 s a run, in CI, sampler extracted, 0.04 ns step
+``clockgen`` (extracted)       clockgen     5         47.3 s, 9.5 s a run, in CI, sampler extracted, 0.04 ns step
 ``ota_dc``, ``loop`` (RC)      ota, bias    5 + 5     outside CI, about 15 min wall at five runs at a time
 ``headroom``                   ota, bias    2         7.2 s a run, ``make headroom``, outside CI
-``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, in CI, over the cap
-``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, in CI
-``clockgen``                   clockgen     593.7 s, 18.7 s a run, schematic, 0.01 ns step, former
-``sampler``                    sampler      5193.4 s, 38.7 s a run, former deck, cap 40 s
-``clockgen``                   clockgen     541.4 s, 8.3 s a run, 100 fF loads, former
-``sampler``                    sampler      555.9 s, 11.2 s a run, CI form, schematic, outside CI
-``ktc``                        sampler      515.6 s, 3.1 s a run, schematic, outside CI
+``ota_dc`` (SG13G2)            ota, bias    5         69.5 s, 13.9 s a run, 0.1 ns step, former
+``loop`` (SG13G2)              ota, bias    5         47.2 s, 9.4 s a run, 0.1 ns step, former
+``ota_dc`` (SG13G2)            ota, bias    5         27.0 s, 5.4 s a run, in CI, 2 ns step
+``loop`` (SG13G2)              ota, bias    5         18.5 s, 3.7 s a run, in CI, 2 ns step
+``clockgen``                   clockgen     5         93.7 s, 18.7 s a run, schematic, 0.01 ns step, former
+``sampler``                    sampler      5         5193.4 s, 38.7 s a run, former deck, cap 40 s
+``clockgen``                   clockgen     5         41.4 s, 8.3 s a run, 100 fF loads, former
+``sampler``                    sampler      5         55.9 s, 11.2 s a run, CI form, schematic, outside CI
+``ktc``                        sampler      5         15.6 s, 3.1 s a run, schematic, outside CI
 ``sampler`` (extracted)        sampler      5         99.1 s, 19.8 s a run, in CI, cap 27.7 s
 ``ktc`` (extracted)            sampler      5         20.5 s, 4.1 s a run, in CI, cap 6.9 s
 ``sampler_symmetry``           sampler      1         under 1 s, in CI
@@ -259,21 +278,21 @@ Bench                          Cell         Runs      Measured
 ``settling`` (extracted)       stage        5         155.3 s, 31.1 s a run, new form, in CI
 ``supply``                     stage        5         53.2 s, 10.6 s a run, in CI, cap 20 s
 ``table``                      stage        5 + 1     53.1 s, 10.6 s a run, in CI, cap 30 s
-``clockgen`` (SG13G2)           clockgen     57.6 s, 11.5 s a run, in CI, 0.04 ns step (170.9 s at 0.01 ns)
-``sampler`` (SG13G2)            sampler      62.2 s a run, former deck
-``clockgen`` (SG13G2)           clockgen     17.8 s a run, 100 fF loads, former
-``sampler`` (SG13G2)            sampler      5         135.0 s, 27.0 s a run, CI form, in CI, hold 12.7 s, over it
-``ktc`` (SG13G2)                sampler      5         5.8 s a run, in CI
-``comparator`` (SG13G2)         subadc       5 + 30    60.1 s a run, former search
-``comparator`` (SG13G2)         subadc       5 + 30    100.8 s, 20.2 s a run, one transient, in CI, hold 3.8 s, over it
-``kickback`` (SG13G2)           subadc       5         15.8 s a run, in CI, cap 12 s, over it
-``dac`` (SG13G2)                dac          5         5.6 s a run, in CI
-``gain`` (SG13G2)               stage        5 + 30    12.8 s a run, former
-``settling`` (SG13G2)           stage        5         15.6 s a run, former
-``gain`` (SG13G2)               stage        5 + 30    74.0 s, 14.8 s a run, new form, in CI
-``settling`` (SG13G2)           stage        5         123.3 s, 24.7 s a run, new form, in CI
-``supply`` (SG13G2)             stage        5         10.6 s a run, in CI
-``table`` (SG13G2)              stage        5 + 1     16.8 s a run, in CI
+``clockgen`` (SG13G2)          clockgen     5         57.6 s, 11.5 s a run, in CI, 0.04 ns step (170.9 s at 0.01 ns)
+``sampler`` (SG13G2)           sampler      5         62.2 s a run, former deck
+``clockgen`` (SG13G2)          clockgen     5         17.8 s a run, 100 fF loads, former
+``sampler`` (SG13G2)           sampler      5         135.0 s, 27.0 s a run, CI form, in CI, hold 12.7 s, over it
+``ktc`` (SG13G2)               sampler      5         5.8 s a run, in CI
+``comparator`` (SG13G2)        subadc       5 + 30    60.1 s a run, former search
+``comparator`` (SG13G2)        subadc       5 + 30    100.8 s, 20.2 s a run, one transient, in CI, hold 3.8 s, over it
+``kickback`` (SG13G2)          subadc       5         15.8 s a run, in CI, cap 12 s, over it
+``dac`` (SG13G2)               dac          5         5.6 s a run, in CI
+``gain`` (SG13G2)              stage        5 + 30    12.8 s a run, former
+``settling`` (SG13G2)          stage        5         15.6 s a run, former
+``gain`` (SG13G2)              stage        5 + 30    74.0 s, 14.8 s a run, new form, in CI
+``settling`` (SG13G2)          stage        5         123.3 s, 24.7 s a run, new form, in CI
+``supply`` (SG13G2)            stage        5         10.6 s a run, in CI
+``table`` (SG13G2)             stage        5 + 1     16.8 s a run, in CI
 ``input_pair_quarter_w``       stage        5         settling at five corners, in CI
 ``c2_one_unit_short``          stage        5         gain at five corners, in CI
 ``dac`` (extracted)            dac          5         18.4 s, 3.7 s a run, in CI, extraction included
@@ -364,3 +383,39 @@ times (section 2), so each needs its CI form (architecture, section 6.6)
 before its block is laid out, or the total rises above the plan's. The
 comparator's one-transient form is the largest single saving.
 
+With every SKY130 block laid out, each bench's mean time a run in the
+clean-clone CI of commit 24a439d (two cores, 2026-12-24, from the run
+folders' times, so a run that waited for a core counts its wait) is listed
+in the following table against the caps above, SKY130 on the extracted
+cells and SG13G2 on its schematic.
+
+==============================  =======  ============  ============  =============
+Bench                           Runs     SKY130 (s)    SG13G2 (s)    Cap ext. (s)
+==============================  =======  ============  ============  =============
+``ota_dc``                      5        19.8          4.9           10
+``loop``                        5        6.3           2.8           10
+``clockgen``                    5        8.5           14.5          none
+``sampler``                     5 + 5    18.9          28.7          27.7
+``ktc``                         5        3.0           6.3           6.9
+``comparator``                  35 + 5   19.7          23.4          8.3
+``kickback``                    5        15.6          17.3          8.3
+``dac``                         5        4.3           6.9           none
+``gain``                        35 + 5   14.8          14.1          10.4
+``settling``                    5 + 5    22.2          20.5          20.8
+``table``                       5        22.9          16.8          20.8
+``supply``                      5        13.8          10.4          13.9
+``capgain``                     1        17.9          none          13.9
+==============================  =======  ============  ============  =============
+
+The run times add up to 64.3 minutes for the spec checks of both kits and
+17.7 for their faults, whose runs shared the cores with the faulted
+copies' extraction. The whole CI took 82.2 CPU-minutes, of which DRC,
+LVS, extraction and LEF of the SKY130 cells took about 1.2 CPU-minutes
+(the same checks run alone on commit 529b552) and the views, pytest and
+the Python environment about 1.5, so the simulations took about 77
+CPU-minutes with the fault copies' extraction, against the plan's 75 for
+both kits. ``comparator`` alone takes about 27 of them, ``gain`` 19. The
+comparator bench is over its cap by 2.4 times on SKY130 and 2.8 times on
+SG13G2, and the caps cannot be rebalanced to take it within the plan's
+total, which SG13G2's extraction will raise further. This is open, with
+what was tried in section 2 and the sub-ADC datasheet, section 6.
