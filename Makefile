@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom plots clean
+.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom startup plots clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -158,6 +158,21 @@ headroom: $(VENV)/.done
 		signoff sim signoff/stage-sg13g2.toml headroom ota_dc --schematic --corner $$corner \
 			--at vdd=1.08 --out build/signoff/headroom-sg13g2-$$corner-1.08 || failed=1; \
 	done; exit $$failed
+
+# conversions from a cold start to a settled full-scale residue at the five
+# corners, SKY130 on its extracted stage and SG13G2 on its schematic; a kit
+# that fails does not stop the other's runs
+STARTUP := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+startup: $(VENV)/.done
+	$(MAKE) views KIT=sky130
+	$(MAKE) views KIT=sg13g2
+	@failed=0; \
+	signoff sim signoff/stage-sky130.toml startup --samples 0 --corner $(STARTUP) -j $(JOBS) \
+		--out build/signoff/startup-sky130 || failed=1; \
+	signoff sim signoff/stage-sg13g2.toml startup --schematic --samples 0 --corner $(STARTUP) -j $(JOBS) \
+		--out build/signoff/startup-sg13g2 || failed=1; \
+	exit $$failed
 
 # conductance of the SG13G2 CMFB switch at VCM, ss and -40 C
 cmfb-switch:

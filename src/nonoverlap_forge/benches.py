@@ -21,7 +21,7 @@ from .sampler import Sampler
 from .stage import Stage, stage_cells
 
 BENCHES = ("ota_dc", "loop", "headroom", "clockgen", "sampler", "ktc", "comparator", "dac",
-           "kickback", "gain", "settling", "supply", "table")
+           "kickback", "gain", "settling", "supply", "table", "startup")
 
 # Clock of the OTA benches, 25 MS/s, P2 first
 PERIOD     = 40e-9
@@ -236,6 +236,13 @@ SETTLE_TMAX    = 5e-9
 SETTLE_RELTOL  = 1e-5
 PACER_CORNERS  = 1000
 
+# Start-up bench: supplies, references and bias ramped from 0 over one
+# ramp, ended before the first sampling edge, then full scale in turn
+STARTUP_RAMP   = 20e-9
+STARTUP_COUNT  = 30
+STARTUP_RELTOL = 1e-4
+STARTUP_TMAX   = 0.3e-9
+
 
 def conversions(levels: tuple[float, ...]) -> list[dict[str, float]]:
     """Each conversion's input level in Vref, the time its input steps to it
@@ -374,6 +381,11 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
     supply_conversions = conversions(SUPPLY_LEVELS)
     table_conversions = conversions(TABLE_LEVELS)
     table_stop = round(table_conversions[-1]["read"] + 1e-9, 12)
+    startup_conversions = conversions(tuple(1.0 if index % 2 == 0 else -1.0
+                                            for index in range(STARTUP_COUNT)))
+    if STARTUP_RAMP >= PERIOD * 3 / 4 - CLOCK_LEAD:
+        raise BenchError(f"a start-up ramp of {STARTUP_RAMP * 1e9:g} ns reaches past the "
+                         "first sampling edge")
     settle_fall = round(PERIOD * 3 / 4 - CLOCK_LEAD, 12)
     corners = pacer(settle_fall + (SETTLE_LATE + SETTLE_READS[-1]) * 1e-9)
     if table_stop > NOISE_SPAN:
@@ -427,6 +439,9 @@ def context(pdk: Pdk, ota: Ota, bias: Bias, limits: dict[str, Any]) -> dict[str,
         "supply_stop": round(PERIOD / 4 - CLOCK_LEAD + len(SUPPLY_LEVELS) * PERIOD, 12),
         "table_levels": TABLE_LEVELS, "table_conversions": table_conversions,
         "table_stop": table_stop,
+        "startup_conversions": startup_conversions, "startup_ramp": STARTUP_RAMP,
+        "startup_reltol": STARTUP_RELTOL, "startup_tmax": STARTUP_TMAX,
+        "startup_stop": round(startup_conversions[-1]["read"] + 1e-9, 12),
         "settle_reads": list(SETTLE_READS), "settle_final": SETTLE_FINAL,
         "settle_rise": round(PERIOD / 4 - CLOCK_LEAD, 12),
         "settle_fall": settle_fall, "settle_tmax": SETTLE_TMAX, "settle_pace": SETTLE_PACE,

@@ -17,8 +17,8 @@ from .measure import (MeasureError, boost_figures, capgain_figures, caparray_fig
                       clock_figures, comparator_figures, dac_figures, gain_figures,
                       headroom_figures, hold_figures, kickback_figures, ktc_figures, loop_figures,
                       ota_dc_figures, read_extracted, read_raw, sampler_figures, settling_figures,
-                      subadc_figures, summing_budget_figures, supply_figures, symmetry_figures,
-                      table_figures)
+                      startup_figures, subadc_figures, summing_budget_figures, supply_figures,
+                      symmetry_figures, table_figures)
 from .netlist import to_spice
 from .ota import circuit_cells
 from .plot import PlotError, layer_properties, plot
@@ -110,7 +110,7 @@ def sweep(args: argparse.Namespace) -> int:
 FROM_RAW: dict[str, Callable[[dict[str, list[list[float | str]]]], dict[str, float]]] = {
     "ota_dc": ota_dc_figures, "ktc": ktc_figures, "comparator": comparator_figures,
     "dac": dac_figures, "gain": gain_figures, "settling": settling_figures,
-    "supply": supply_figures, "table": table_figures}
+    "supply": supply_figures, "table": table_figures, "startup": startup_figures}
 FROM_FOLDER: dict[str, Callable[[Path], dict[str, float]]] = {
     "clockgen": clock_figures, "sampler": sampler_figures, "kickback": kickback_figures}
 

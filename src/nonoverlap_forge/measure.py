@@ -875,6 +875,63 @@ def table_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
     return {"code_errors": float(errors), "residue_err_pct": worst}
 
 
+# Start-up: the band around the settled residue in Vref, the last reads of
+# each sign that give the settled value, and how far those may lie from
+# their mean in Vref before the run counts as still moving
+STARTUP_BAND   = 1 / 64
+STARTUP_TAIL   = 4
+STARTUP_STILL  = 1 / 1024
+
+
+def startup_figures(raw: dict[str, list[list[float | str]]]) -> dict[str, float]:
+    """conversions: the number of the first conversion after power-up from
+    which every residue lies within Vref/64 of the settled value of its
+    sign, the mean of that sign's last reads; err_pct_N: conversion N's
+    residue less that value, in % of Vref.
+
+    Rows are 'conversion N LEVEL RESIDUE', N from 1 in order, LEVEL +1 or
+    -1. The last reads of a sign must agree within Vref/1024, and the band
+    must be entered before them, or the run has not settled and fails.
+    """
+    vref = scalar(raw, "vref")
+    if vref <= 0:
+        raise MeasureError(f"Vref is {vref:g} V")
+    rows = _numbers(raw, "conversion", 3)
+    numbers = [row[0] for row in rows]
+    if numbers != [float(index) for index in range(1, len(rows) + 1)]:
+        raise MeasureError(f"conversions numbered {numbers}, not 1 to {len(rows)} in order")
+
+    settled: dict[float, float] = {}
+    for sign in (1.0, -1.0):
+        residues = [residue for _, level, residue in rows if level == sign]
+        if len(residues) < 2 * STARTUP_TAIL:
+            raise MeasureError(f"{len(residues)} conversions at {sign:+g} Vref, "
+                               f"need at least {2 * STARTUP_TAIL}")
+        tail = residues[-STARTUP_TAIL:]
+        mean = sum(tail) / len(tail)
+        spread = max(abs(value - mean) for value in tail) / vref
+        if spread > STARTUP_STILL:
+            raise MeasureError(f"not settled: the last {STARTUP_TAIL} residues at {sign:+g} "
+                               f"Vref still move by {100 * spread:.3f} % of Vref")
+        if sign * mean < vref / 2:
+            raise MeasureError(f"the settled residue at {sign:+g} Vref is {mean:.4f} V, "
+                               "not a full-scale residue")
+        settled[sign] = mean
+    if any(level not in settled for _, level, _ in rows):
+        raise MeasureError(f"levels {sorted({row[1] for row in rows})}, not +1 and -1 Vref")
+
+    errors = [(residue - settled[level]) / vref for _, level, residue in rows]
+    outside = [index for index, error in enumerate(errors) if abs(error) > STARTUP_BAND]
+    first = outside[-1] + 2 if outside else 1
+    if first > len(rows) - 2 * STARTUP_TAIL:
+        raise MeasureError(f"not settled: conversion {first - 1} of {len(rows)} still lies "
+                           f"outside Vref/64 of its settled value")
+    figures = {"conversions": float(first)}
+    for index, error in enumerate(errors, 1):
+        figures[f"err_pct_{index}"] = 100 * error
+    return figures
+
+
 def capgain(c1_ff: float, c2_ff: float, cp_ff: float, coupling_ff: float,
             gain_db: float) -> float:
     """Residue gain from the capacitances of one side and the OTA's DC gain.
