@@ -183,7 +183,7 @@ cmfb-switch:
 		grep '^conductance_us' || exit 1
 
 # every bench at the crossing corners of both kits, on the schematic, outside CI
-CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc
+CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc,sf_cold,sf_hot,fs_cold,fs_hot
 # A kit whose crossings miss a row does not stop the other kit's runs, and
 # the target fails at the end.
 crossings: $(VENV)/.done
