@@ -13,7 +13,8 @@ allow: slow and cold, and fast and hot, at VDD - 10 %, slow and hot at
 VDD - 10 % for the table and settling at full scale (design review DR12),
 and slow transistors against fast passives and the reverse. VREFP, VREFN,
 VCM and VCMI stay at their nominal values, as a reference buffer would hold
-them. The runs are made once, outside CI, with ``make crossings``, which
+them. The skew corners of section 6 pair slow NMOS with fast PMOS and the
+reverse. The runs are made once, outside CI, with ``make crossings``, which
 calls ``signoff sim signoff/crossings-sky130.toml`` on the schematic with
 no mismatch samples. The SG13G2 crossings are in section 4.
 
@@ -183,7 +184,81 @@ figure:
 None of these is mended in this work. They stand on the pending list
 (``spec:crossings:sky130``) with these figures.
 
-6. Limits of this report
+6. Skew corners
+===============
+
+The skew corners pair slow NMOS with fast PMOS (sf) and the reverse (fs),
+at -40 C and 125 C, on the nominal supply (1.8 V and 1.2 V) with nominal
+passives, as listed in the following table. signoff takes ``sf`` and
+``fs`` as the corner's process, and loads the SKY130 library's ``sf`` and
+``fs`` sections and SG13G2's ``mos_sf`` and ``mos_fs`` with ``res_typ``
+and ``cap_typ``.
+
+=========  ========  ==========  =========
+Corner     Process   T (C)       Passives
+=========  ========  ==========  =========
+sf_cold    sf        -40         nominal
+sf_hot     sf        125         nominal
+fs_cold    fs        -40         nominal
+fs_hot     fs        125         nominal
+=========  ========  ==========  =========
+
+Every bench ran at the four corners with ``signoff sim
+signoff/crossings-KIT.toml BENCH ... --samples 0 --corner
+sf_cold,sf_hot,fs_cold,fs_hot -j 1`` (2026-12-24, ngspice 45), SG13G2 on
+the schematic and SKY130 on the extracted cells, with ``gain`` and
+``settling`` in the tolerance forms of the stage datasheet, section 3. The
+figures are listed in the following table, SKY130 first.
+
+====================  ========  ========  ========  ========  ========  ========  ========  ========
+Figure                SKY130                                  SG13G2
+--------------------  --------------------------------------  --------------------------------------
+\                     sf_cold   sf_hot    fs_cold   fs_hot    sf_cold   sf_hot    fs_cold   fs_hot
+====================  ========  ========  ========  ========  ========  ========  ========  ========
+ota_dc.dc_gain_db     69.94     68.91     70.62     69.30     60.89     59.23     61.02     59.38
+ota_dc.end_gain_db    68.08     63.33     68.68     63.29     59.94     45.02     60.22     43.61
+loop.pm_deg           77.6      78.6      78.2      79.1      71.1      72.7      70.9      72.5
+clockgen.gap_min_ns   1.49      1.58      1.36      1.54      0.66      0.89      0.66      0.90
+clockgen.handover_ns  0.99      1.03      0.84      0.95      0.45      0.64      0.44      0.65
+sampler.sfdr_db       82.3      80.3      82.9      80.3      78.1      75.9      78.2      75.8
+ktc.ratio             1.150     1.118     1.126     1.114     0.996     0.991     0.996     0.991
+comparator.err_hi_mv  -2.1      2.1       0.1       -4.8      -0.6      -0.1      0.9       0.6
+comparator.err_lo_mv  0.1       -2.2      -0.3      4.8       0.6       0.1       -0.9      -0.6
+kickback.kick_mv      1.80      1.14      1.45      0.86      2.80      2.65      3.47      2.53
+dac.level_errors      0         0         0         0         0         0         0         0
+gain.gain             1.99771   1.99605   1.99783   1.99561   1.99336   1.99210   1.99330   1.99216
+settling.error_pct    0.051     0.106     0.024     0.120     0.006     0.132     0.012     0.169
+supply.idd_ma         0.632     0.671     0.675     0.659     0.984     0.955     0.974     0.962
+table.code_errors     0         2         0         0         0         0         0         0
+table.residue_err     0.165     99.79     0.147     0.347     0.410     0.893     0.421     0.857
+====================  ========  ========  ========  ========  ========  ========  ========  ========
+
+On SG13G2 every row holds at the four skew corners. The least margins are
+those of ``residue_gain`` at sf_hot (1.9921 against 1.99) and of
+``settling`` at fs_hot (0.169 % against 0.25 %). An earlier check had
+given a settling error of 0.266 % and a gain of 1.9917 at sf_hot. Those
+figures are not reproduced by the benches' present forms, which run
+``gain`` at reltol 1e-4 and ``settling`` at reltol 1e-5, and at the
+default tolerance the former ``settling`` lay up to 0.153 % above the
+reference at SG13G2's ss_hot (stage datasheet, section 3).
+
+On the extracted SKY130 stage two rows miss at sf_hot: ``table_codes``
+(2 against 0) and ``table_residue`` (99.79 % of Vref against 1.5625 %).
+The inputs +0.2 Vref and -0.2 Vref were given the codes 10 and 00 in
+place of 01, so their residues lie a whole Vref away from the table's,
+while the ``comparator`` bench at the same corner puts both thresholds
+within 2.3 mV of +/-Vref/4, 40 mV outside the two inputs. The same
+extracted deck at reltol 1e-4 (``ngspice -b`` on a copy of the run
+folder, 2026-12-24) gave the table's codes, with a worst residue error of
+0.300 % of Vref, and the ``table`` bench on the schematic gave no wrong code at
+sf_hot and sf_cold (0.133 % and 0.117 %). The wrong codes therefore depend
+on the step control of the ``table`` bench, which runs at ngspice's
+default reltol of 1e-3, and the row stands as missed until the bench is
+run at a tolerance its decisions bear. This is not mended in this work.
+Every other row holds on SKY130, with ``settling`` at 0.120 % (fs_hot)
+and the gain at 1.9956 (fs_hot) the least margins.
+
+7. Limits of this report
 ========================
 
 The crossings are of the schematic and of the extracted SKY130 cells

@@ -191,7 +191,46 @@ threshold_cap_2c        threshold_hi, 43.1 to 48.2 mV at every corner
 By hand 2C for 3C moves the threshold from Vref/4 to Vref/3, 41.7 mV, and
 C2 of three units gives a gain of 7/3 less the finite-gain error.
 
-5. Limits of this note
+5. Start-up
+===========
+
+The ``startup`` bench of the stage datasheet, section 8, powers the
+schematic up from all-zero nodes with the supplies, references and IBIAS
+ramped from 0 over 20 ns. The figures come from ``signoff sim
+signoff/stage-sg13g2.toml startup --schematic --samples 0`` at the five
+corners with ``-j 1`` (2026-12-24, ngspice 45, 97 s a run at tt), and are
+listed in the following table: the first three errors, the last
+conversion outside Vref/64 with its error, and the largest error from
+the count on, all in % of Vref.
+
+=========  ===========  ======  ======  ======  ============  ===========
+Corner     conversions  err 1   err 2   err 3   last outside  after
+=========  ===========  ======  ======  ======  ============  ===========
+tt         10           -87.38  86.34   -77.48  9: -3.70      0.405
+ss_cold    8            -89.76  86.67   -87.74  7: -8.15      0.353
+ss_hot     15           -86.77  85.46   -54.59  14: 2.35      1.291
+ff_cold    9            -88.23  87.54   -83.00  8: 2.37       0.191
+ff_hot     15           -91.38  54.05   -69.02  14: 2.77      1.304
+=========  ===========  ======  ======  ======  ============  ===========
+
+The first five or six residues are 54 to 99 % of Vref off, and the stage
+stays within Vref/64 from the eighth to the fifteenth conversion after
+power-up. At the hot corners the residue swings about its settled value
+by 1 to 8 % of Vref for eight more periods and still moves by up to
+0.07 % of Vref over the last eight. A hand run of the tt deck that also
+read VBN, the CMFB net and the output common mode at each read
+(``ngspice -b`` on a copy of the run folder, 2026-12-24) shows why. VBN,
+charged from IBIAS through the bias mirror into the OTA's tail gates, is
+at 0.09 V after the first conversion, 0.25 V after the fifth and within
+1 % of its final 0.342 V only from the eighth. Meanwhile the output
+common mode rises to 1.18 V by the fourth, and the CMFB pulls it back
+through 0.59 V to within 1 mV of its final 0.600 V from the eighteenth. The same deck at reltol 1e-5 gave the same count,
+with every error within 0.08 % of Vref of the bench's and within 0.003 %
+from the count on. An earlier check gave residues about 5 % of Vref off in
+the first three periods at tt. Its conditions are not recorded, and this
+bench's first residues lie much further off.
+
+6. Limits of this note
 ======================
 
 The results are of the schematic. The slow common-mode drift at the hot

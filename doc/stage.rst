@@ -382,7 +382,57 @@ The ``sampler`` and ``table`` benches with resistance were started in the
 same run and stopped unfinished, so SFDR and the table were not compared
 with resistance.
 
-8. Limits of this datasheet
+8. Start-up
+===========
+
+The ``startup`` bench powers the stage up from rest. Every node starts at
+0 V (``tran ... uic``), and no node is held or initialised. VDD, VREFP,
+VREFN, VCM, VCMI and IBIAS ramp linearly from 0 to their values over
+20 ns, and CLK and the input sources swing with them. The ramp ends before
+the first sampling edge, 29.7 ns into the run, so that the first
+conversion samples at full supply and the count is that of the stage's
+own start-up. A slower ramp would hide part of it inside the supply's
+rise. The input is +Vref and -Vref in turn for 30 conversions, through
+50 ohm per side, and each residue is read 0.2 ns before the CLK rise that
+ends its P2, as in ``table``. Each sign's settled value is the mean of its
+last four residues, which must agree within Vref/1024. ``conversions`` is
+the number of the first conversion from which every residue lies within
+Vref/64 (1.5625 % of Vref) of its sign's settled value, and ``err_pct_N``
+is conversion N's residue less that value in % of Vref. The post command
+fails when the band is entered only among the last eight conversions, or
+when a settled residue is not a full-scale one of its input's sign. The
+bench runs at reltol 1e-4 with a largest step of 0.3 ns, as ``gain``
+does. No row uses it, and it is run with ``make startup`` outside CI.
+
+The figures come from ``signoff sim signoff/stage-sky130.toml startup
+--samples 0 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`` on the
+extracted stage (2026-12-24, ngspice 45, 140 s a run with the extraction),
+and are listed in the following table: the first three errors, the last
+conversion outside the band with its error, and the largest error from the
+count on, all in % of Vref.
+
+=========  ===========  ======  ======  ======  ============  ===========
+Corner     conversions  err 1   err 2   err 3   last outside  after
+=========  ===========  ======  ======  ======  ============  ===========
+tt         8            -82.70  82.45   -82.81  7: -2.08      0.013
+ss_cold    9            -87.31  81.03   -81.44  8: 1.90       0.310
+ss_hot     7            -81.08  80.94   -81.28  6: 66.08      0.919
+ff_cold    8            -89.89  83.57   -83.96  7: -85.80     0.172
+ff_hot     7            -83.79  83.55   -83.96  6: 54.60      0.203
+=========  ===========  ======  ======  ======  ============  ===========
+
+For the first five conversions the residue is about 0.14 V of its
+input's sign in place of 0.8 V, 81 to 90 % of Vref short, and the stage
+converts within the band from the seventh to the ninth conversion after
+power-up, 240 to 320 ns. On the SG13G2 schematic a hand run traced the same
+delay to VBN, which IBIAS charges through the bias mirror into the OTA's
+tail gates (SG13G2 design note, section 5). The SKY130 bias nets were not
+read. A hand
+run of the tt deck at reltol 1e-5 (``ngspice -b`` on a copy of the run
+folder, 2026-12-24) gave the same count, with every error within 0.04 %
+of Vref of the bench's and within 0.0003 % from the count on.
+
+9. Limits of this datasheet
 ===========================
 
 The figures of sections 4 to 6 are of the schematic, with the next stage's
