@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 FORGE   := $(VENV)/bin/nonoverlap-forge
 JOBS    := $(shell nproc)
 
-.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom plots clean
+.PHONY: all venv constraints views size-set size-sweep cmfb-switch switches crossings test signoff table rings ring-step check sizing nfet-gmid headroom startup plots clean
 
 all: $(VENV)/.done
 	@for kit in $(KITS); do $(FORGE) views --pdk $$kit --out build/$$kit --benches benches || exit 1; done
@@ -159,6 +159,21 @@ headroom: $(VENV)/.done
 			--at vdd=1.08 --out build/signoff/headroom-sg13g2-$$corner-1.08 || failed=1; \
 	done; exit $$failed
 
+# conversions from a cold start to a settled full-scale residue at the five
+# corners, SKY130 on its extracted stage and SG13G2 on its schematic; a kit
+# that fails does not stop the other's runs
+STARTUP := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+startup: $(VENV)/.done
+	$(MAKE) views KIT=sky130
+	$(MAKE) views KIT=sg13g2
+	@failed=0; \
+	signoff sim signoff/stage-sky130.toml startup --samples 0 --corner $(STARTUP) -j $(JOBS) \
+		--out build/signoff/startup-sky130 || failed=1; \
+	signoff sim signoff/stage-sg13g2.toml startup --schematic --samples 0 --corner $(STARTUP) -j $(JOBS) \
+		--out build/signoff/startup-sg13g2 || failed=1; \
+	exit $$failed
+
 # conductance of the SG13G2 CMFB switch at VCM, ss and -40 C
 cmfb-switch:
 	@mkdir -p build/sg13g2/sizing
@@ -168,7 +183,7 @@ cmfb-switch:
 		grep '^conductance_us' || exit 1
 
 # every bench at the crossing corners of both kits, on the schematic, outside CI
-CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc
+CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ss_fast_rc,ff_slow_rc,sf_cold,sf_hot,fs_cold,fs_hot
 # A kit whose crossings miss a row does not stop the other kit's runs, and
 # the target fails at the end.
 crossings: $(VENV)/.done
