@@ -39,6 +39,8 @@ SG13G2. Each row of the table below says what it was found from:
   requirements, the plan and a description of the drawn sampler with the
   couplings of its C-only extraction, with hand calculations and nothing
   simulated.
+- R10-1: the stage extracted once with wiring resistance (stage
+  datasheet, section 7.4).
 
 1. Findings
 ===========
@@ -738,3 +740,14 @@ in the architecture, section 7.
      - Minor
      - None needed. Each is below 0.0005 fF in the extraction.
      - The sampler's extraction (``nonoverlap-forge symmetry sampler``).
+   * - R10-1
+     - With wiring resistance every residue of ``table`` lay 7.9 mV high at
+       tt (0.19 to 1.16 % of Vref). The OTA's VDD track, one via pad wide
+       and fed at one end, put the two halves' PMOS source banks 2.35 mV
+       apart.
+     - Serious
+     - The OTA's VDD and VSS tracks are 2.8 um wide. The one-conversion
+       deck gave +0.59 mV against +7.92 mV, and ``table`` 0.232 % against
+       0.195 % with capacitance only.
+     - ``table`` with resistance at tt, outside CI (stage datasheet,
+       section 7.4). CI extracts capacitance only and cannot see it.

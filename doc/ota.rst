@@ -689,7 +689,11 @@ the right channel holds the outputs, SENSEP and SENSEN and the CMFB's
 floating nets RA, RB and CMFB. The pair's drains, gates and source
 reach their tracks in met4. The pins lie on the tracks in met3, and the
 whole block sits in a P+ ring. The inner nets CMFB, F1 and F2 are labelled
-on their tracks. The bias places the bias cell's two ``mirror_cascode``
+on their tracks. The VDD and VSS tracks are 2.8 um wide and the others one
+via pad wide. With a VDD track of one pad's width, fed from its lower end
+in the stage, the two halves' PMOS source banks sat 2.35 mV apart on VDD
+(18.6 ohm between them at 130 uA a bank), and the stage extracted with
+resistance gave every residue 7.9 mV high (stage datasheet, section 7.4). The bias places the bias cell's two ``mirror_cascode``
 instances above an NMOS bank (reference and pulls in one 4/1 um row, the
 VBNC diode in a second) and a PMOS bank (the VBPC diode), with a channel of
 seven tracks on the left.

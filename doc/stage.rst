@@ -78,8 +78,8 @@ stage after the operating point and is not counted. The transient steps at
 - ``settling`` lets CLK rise and fall once and then holds it low, so that
   the conversion's P2 goes on. It reads the residue at ta, the rise of P2
   inside the stage, at ta + 4, 8, 12 and 16 ns and at ta + 216 ns (vfinal),
-  for +Vref and -Vref in two transients. ``error_pct`` is |v(ta + 16 ns) -
-  vfinal| / |vfinal - v(ta)| x 100, the worse sign. ``tau_ns`` is the time
+  for +Vref and -Vref in two transients. ``error_pct`` is ``|v(ta + 16 ns) -
+  vfinal| / |vfinal - v(ta)| x 100``, the worse sign. ``tau_ns`` is the time
   constant 4 ns / ln(d1 / d2) of the moves d1 from 4 to 8 ns and d2 from 8
   to 12 ns, the larger of the two signs. It leaves vfinal out, which the
   held phase's slow drift moves after the residue has settled (on SG13G2 at
@@ -244,8 +244,8 @@ units.
 -------------
 
 The stage is a hierarchy of the project's own cells, each with its own ring,
-and adds no ring or device of its own. It measures 212.4 by 249.4 um
-(52,988 um², the stretch row ``area``). The blocks are placed by the
+and adds no ring or device of its own. It measures 217.4 by 251.6 um
+(54,685 um², the stretch row ``area``). The blocks are placed by the
 architecture's floorplan (section 3.4), as listed in the following table,
 with the sampler and the OTA on one axis and the N half above it.
 
@@ -323,24 +323,25 @@ the inputs' band (OTA datasheet, section 7.3).
 -------------------------------
 
 The rows on the extracted stage (the clean-clone ``.ci/run`` of commit
-d1ffbee on two cores, 2026-12-24, ngspice 45) and on the schematic
+529b552 on two cores, 2026-12-24, ngspice 45) and on the schematic
 (``signoff run signoff/stage-sky130.toml -j 3`` on the stage before it was
-drawn, the same day) are listed in the following table.
+drawn, 2026-12-24, with ``gain`` and ``settling`` in their former forms at
+the default tolerance, section 3) are listed in the following table.
 
 =========  ================  ==============  ==============  ==============
 Corner     residue_gain      settling (%)    supply (mA)     table_residue
            sch / ext         sch / ext       sch / ext       (%) sch / ext
 =========  ================  ==============  ==============  ==============
-tt         1.9983 / 1.9974   0.011 / 0.046   0.597 / 0.672   0.108 / 0.193
-ss_cold    1.9984 / 1.9979   0.023 / 0.048   0.537 / 0.613   0.108 / 0.188
-ss_hot     1.9981 / 1.9949   0.032 / 0.130   0.561 / 0.632   0.125 / 0.456
-ff_cold    1.9981 / 1.9976   0.010 / 0.021   0.619 / 0.704   0.113 / 0.163
-ff_hot     1.9974 / 1.9959   0.017 / 0.095   0.636 / 0.715   0.154 / 0.263
+tt         1.9983 / 1.9975   0.011 / 0.045   0.597 / 0.672   0.108 / 0.195
+ss_cold    1.9984 / 1.9979   0.023 / 0.050   0.537 / 0.614   0.108 / 0.192
+ss_hot     1.9981 / 1.9949   0.032 / 0.151   0.561 / 0.633   0.125 / 0.463
+ff_cold    1.9981 / 1.9976   0.010 / 0.022   0.619 / 0.705   0.113 / 0.164
+ff_hot     1.9974 / 1.9959   0.017 / 0.092   0.636 / 0.716   0.154 / 0.265
 =========  ================  ==============  ==============  ==============
 
 Every row is met after extraction. ``table_codes`` is 0 at every corner,
-``residue_gain_mc`` is 1.9961 to 1.9983 over the 30 samples and ``capgain``
-0.031 % at tt, and signoff ends SIGNOFF PASS for SKY130 in that run. The
+``residue_gain_mc`` is 1.9964 to 1.9988 over the 30 samples and ``capgain``
+0.030 % at tt, and signoff ends SIGNOFF PASS for SKY130 in that run. The
 residue moves most at ss_hot, where the gain is 0.0049 above its limit. The clock lines of the drawn stage carry 110 to 200 fF of
 wiring each (P2 183 fF, of it 82 fF to P2B beside it), against the sampler's
 gates and 100 fF of hand load in the ``clockgen`` bench, so P2 rises 4.1 to
@@ -367,7 +368,7 @@ extracted wiring and is left out. By section 5 a factor of two in Cp moves
 the gain by 0.010 %.
 
 7.4 Extracted with resistance
-----------------------------
+-----------------------------
 
 The stage and the sampler were extracted once with wiring resistance
 (``parasitics = "rc"`` on a scratch copy of the configuration, ``signoff
@@ -378,9 +379,21 @@ against 0.046 % and 0.130 % with capacitance only, 0.030 % and 0.052 % of
 the step more. By the architecture (section 3.4) a move of more than
 0.02 % means that resistance must be extracted in CI too. That is not done:
 at these run times CI could not hold it, and it stands as an open finding.
-The ``sampler`` and ``table`` benches with resistance were started in the
-same run and stopped unfinished, so SFDR and the table were not compared
-with resistance.
+The ``sampler`` and ``table`` benches were then run with resistance at tt
+(``signoff sim`` on the same scratch copy with ``--corner tt -j 2``,
+2026-12-24). SFDR came out at 81.73 dB against 81.50 dB with capacitance
+only. Every residue of ``table`` lay 7.8 to 8.1 mV above its C-only
+value, the slope unchanged, so ``table_residue`` rose from 0.19 % to
+1.16 % of Vref. One-conversion decks at Vi = 0 with chosen nets' resistance
+shorted traced the offset to the OTA's VDD track, one via pad wide in
+met3 and fed at its lower end, which left side 1's PMOS source bank
+2.35 mV lower on VDD than side 2's. Shorting VDD alone brought the offset
+from +7.92 mV to -1.04 mV (-0.08 mV with capacitance only), and VSS
+accounted for about -0.7 mV the other way. The OTA's VDD and VSS tracks
+are now 2.8 um wide (OTA datasheet, section 7). The same deck then gave
++0.59 mV, and ``table`` with resistance 0.232 % of Vref at tt against
+0.195 % with capacitance only (2026-12-24). Resistance is still not
+extracted in CI, so a fault of this kind shows only in such a run.
 
 8. Start-up
 ===========
